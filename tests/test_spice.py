@@ -1,0 +1,56 @@
+import pytest
+
+from scofab import spice
+
+
+def test_measures_read_each_name_once():
+    text = "tpd                 =  3.72870e-11 targ=  1.1e-09 trig=  1.06e-09\nrise = 5e-11\n"
+    assert spice.measures(text, ["tpd", "rise"]) == {"tpd": pytest.approx(3.7287e-11), "rise": pytest.approx(5e-11)}
+
+
+def test_measures_refuse_missing_repeated_or_garbled():
+    with pytest.raises(spice.SimulationError, match="found 0"):
+        spice.measures("other = 1\n", ["tpd"])
+    with pytest.raises(spice.SimulationError, match="found 2"):
+        spice.measures("tpd = 1\ntpd = 2\n", ["tpd"])
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.measures("tpd = failed\n", ["tpd"])
+
+
+def test_read_table_by_name(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(out) i(vdd)\n 0 0.1 -1e-3\n 1e-9 1.7 -2e-3\n")
+    table = spice.read_table(path)
+    assert list(table) == ["time", "v(out)", "i(vdd)"]
+    assert table["v(out)"][1] == pytest.approx(1.7)
+    assert table["i(vdd)"][0] == pytest.approx(-1e-3)
+
+
+def test_read_table_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(spice.SimulationError, match="was not written"):
+        spice.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "garbled.txt"
+    path.write_text(" time v(out)\n 0 0.1\n 1e-9 oops\n")
+    with pytest.raises(spice.SimulationError, match="not numbers"):
+        spice.read_table(path)
+    path.write_text(" time v(out) v(in)\n 0 0.1\n 1e-9 1.7\n")
+    with pytest.raises(spice.SimulationError, match="columns"):
+        spice.read_table(path)
+
+
+def test_includes_need_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
+        spice.signoff_includes()
+
+
+def test_run_reports_a_failed_simulation(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 {undefined_value}\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "broken", minutes=1)
+
+
+def test_run_returns_measures(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    text = spice.run(deck, tmp_path, "divider", minutes=1)
+    assert spice.measures(text, ["v(b)"])["v(b)"] == pytest.approx(0.75)
