@@ -1,0 +1,171 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from scofab import pfdcp
+from scofab.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "pfdcp"
+
+
+def pulse_train(pulses, stop=41e-9, step=1e-12):
+    """Current in amperes: a list of (start, width, amplitude) rectangles with 20 ps edges."""
+    time = numpy.arange(0, stop, step)
+    current = numpy.zeros_like(time)
+    for start, width, amplitude in pulses:
+        rise = numpy.clip((time - start) / 20e-12, 0, 1)
+        fall = numpy.clip((time - start - width) / 20e-12, 0, 1)
+        current += amplitude * (rise - fall)
+    return time, current
+
+
+def read_case(name):
+    rows = numpy.loadtxt(CASES / name, comments="#", ndmin=2)
+    return rows[:, 0], rows[:, 1]
+
+
+# CHARGE PER CYCLE
+
+def test_known_pulse_charge():
+    # 125 uA for 110 ps is 13.75 fC, in the second of two cycles
+    time, current = pulse_train([(25e-9, 110e-12, 125e-6)])
+    charges = pfdcp.cycle_charges(time, current, [0.0, 20e-9], 20e-9)
+    assert charges[0] == pytest.approx(0.0, abs=1e-18)
+    assert charges[1] == pytest.approx(13.75e-15, rel=1e-3)
+
+
+def test_charge_sign_follows_current():
+    time, current = pulse_train([(5e-9, 300e-12, -125e-6)])
+    charge, = pfdcp.cycle_charges(time, current, [0.0], 20e-9)
+    assert charge == pytest.approx(-37.5e-15, rel=1e-3)
+
+
+def test_double_current_is_caught():
+    time, single = pulse_train([(5e-9, 200e-12, 125e-6)])
+    _, double = pulse_train([(5e-9, 200e-12, 250e-6)])
+    one, = pfdcp.cycle_charges(time, single, [0.0], 20e-9)
+    two, = pfdcp.cycle_charges(time, double, [0.0], 20e-9)
+    assert two / one == pytest.approx(2.0, rel=1e-3)
+    assert one == pytest.approx(25e-15, rel=1e-3)
+
+
+def test_window_outside_run_fails():
+    time, current = pulse_train([(5e-9, 200e-12, 125e-6)])
+    with pytest.raises(MeasureError, match="outside the run"):
+        pfdcp.cycle_charges(time, current, [30e-9], 20e-9)
+
+
+def test_bad_period_fails():
+    time, current = pulse_train([(5e-9, 200e-12, 125e-6)])
+    with pytest.raises(MeasureError, match="period"):
+        pfdcp.cycle_charges(time, current, [0.0], 0.0)
+
+
+# OVERLAP
+
+def test_overlap_from_case_file():
+    # dn passes 0.9 V rising at 1.20 ns and up passes it falling at 1.39 ns
+    time, up = read_case("overlap_up.txt")
+    _, dn = read_case("overlap_dn.txt")
+    assert pfdcp.longest_overlap(time, up, dn, 0.9) == pytest.approx(190e-12, rel=1e-6)
+
+
+def test_overlap_longest_in_both_orders():
+    time = numpy.arange(0, 10e-9, 1e-12)
+    short = (time > 1e-9) & (time < 1.05e-9)
+    long = (time > 5e-9) & (time < 5.2e-9)
+    up = numpy.where(short | long, 1.8, 0.0)
+    assert pfdcp.longest_overlap(time, up, up, 0.9) == pytest.approx(200e-12, abs=2e-12)
+    up = numpy.where(short | long, 1.8, 0.0)[::-1]
+    assert pfdcp.longest_overlap(time, up, up, 0.9) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_exclusive_pulses_have_no_overlap():
+    time = numpy.arange(0, 10e-9, 1e-12)
+    up = numpy.where((time > 1e-9) & (time < 1.5e-9), 1.8, 0.0)
+    dn = numpy.where((time > 1.5e-9) & (time < 2e-9), 1.8, 0.0)
+    assert pfdcp.longest_overlap(time, up, dn, 0.9) == 0.0
+
+
+def test_overlap_rejects_garbled_input():
+    time = numpy.arange(0, 1e-9, 1e-12)
+    up = numpy.zeros_like(time)
+    with pytest.raises(MeasureError, match="same length"):
+        pfdcp.longest_overlap(time, up[:-1], up, 0.9)
+    garbled = up.copy()
+    garbled[10] = numpy.nan
+    with pytest.raises(MeasureError, match="finite"):
+        pfdcp.longest_overlap(time, garbled, up, 0.9)
+
+
+def test_missing_case_file_fails():
+    with pytest.raises(OSError):
+        read_case("no_such_case.txt")
+
+
+# SIGN AND GROWTH
+
+ERRORS = [10e-12, 20e-12, 50e-12, -10e-12, -20e-12, -50e-12]
+
+
+def ideal(errors, current=125e-6, tr=100e-12):
+    return [numpy.sign(e) * current * (abs(e) + tr) for e in errors]
+
+
+def test_ideal_detector_figures():
+    sign_min, growth_min = pfdcp.detector_figures(ERRORS, ideal(ERRORS))
+    assert sign_min == pytest.approx(125e-6 * 110e-12)
+    assert growth_min == pytest.approx(125e-6 * 10e-12)
+
+
+def test_swapped_sign_is_caught():
+    charges = ideal(ERRORS)
+    charges[4] = -charges[4]
+    sign_min, _ = pfdcp.detector_figures(ERRORS, charges)
+    assert sign_min == pytest.approx(-125e-6 * 120e-12)
+
+
+def test_worst_growth_picked_in_both_orders():
+    charges = ideal(ERRORS)
+    charges[1] = 125e-6 * 105e-12  # UP at 20 ps below UP at 10 ps
+    _, growth = pfdcp.detector_figures(ERRORS, charges)
+    assert growth == pytest.approx(-125e-6 * 5e-12)
+    _, growth = pfdcp.detector_figures(ERRORS[::-1], charges[::-1])
+    assert growth == pytest.approx(-125e-6 * 5e-12)
+
+
+def test_worst_sign_picked_on_either_side():
+    up_bad = ideal(ERRORS)
+    up_bad[0] = -1e-15
+    dn_bad = ideal(ERRORS)
+    dn_bad[3] = 2e-15
+    assert pfdcp.detector_figures(ERRORS, up_bad)[0] == pytest.approx(-1e-15)
+    assert pfdcp.detector_figures(ERRORS, dn_bad)[0] == pytest.approx(-2e-15)
+
+
+def test_detector_figures_reject_bad_lists():
+    with pytest.raises(MeasureError, match="same length"):
+        pfdcp.detector_figures(ERRORS, ideal(ERRORS)[:-1])
+    with pytest.raises(MeasureError, match="at least two"):
+        pfdcp.detector_figures([10e-12, 20e-12, -10e-12], ideal([10e-12, 20e-12, -10e-12]))
+    with pytest.raises(MeasureError, match="finite"):
+        pfdcp.detector_figures(ERRORS, ideal(ERRORS)[:-1] + [float("nan")])
+    with pytest.raises(MeasureError, match="twice"):
+        pfdcp.detector_figures(ERRORS[:-1] + [10e-12], ideal(ERRORS))
+
+
+# PULSE WIDTH
+
+def test_pulse_width_from_step():
+    charges = ideal([10e-12, -10e-12], tr=100e-12)
+    assert pfdcp.pulse_width(charges[0], charges[1], 10e-12, 125e-6) == pytest.approx(100e-12)
+    assert pfdcp.pulse_width(charges[0], charges[1], 10e-12, 250e-6) == pytest.approx(45e-12)
+
+
+def test_pulse_width_rejects_bad_current():
+    with pytest.raises(MeasureError, match="positive"):
+        pfdcp.pulse_width(1e-15, -1e-15, 10e-12, 0.0)
