@@ -1,0 +1,39 @@
+# DAC, first cut
+
+## Design
+
+The DAC sources idac = 82 uA + code x 35 nA into the ring's idac input, with code = 32 x (thermometer lines high) + bin[4:0]. Every source is a pfet from vdd with its own cascode, and every switched source steers its current either to idac or to vss, so the sources never stop.
+
+- Unit device: pfet w=1.5 l=10. A thermometer unit is four of them in parallel (1.14 uA). Bit 4 is two, bit 3 is one, and bits 2 to 0 are stacks of them (see the note on the binary stacks).
+- Local reference: a vbt copy (w=4 l=1, cascoded by vbcp) gives 10 uA into an 11-finger nfet diode, whose 5-finger mirror draws 4.55 uA through a diode of 16 unit devices. That diode is cascoded like the units, so its devices see the same drain voltage.
+- Cascodes: pfet w=1.5 l=0.5 per source, gate vcd from a pfet diode (w=2.5 l=10) at 1.8 uA, leaving 0.38 V across the unit sources at tt (0.42 V at ss, 0.35 V at ff). A unit source needs 0.30 V (tt) to 0.34 V (ss) to stay within 1 % of its saturated current.
+- Offset: eight cascoded vbt copies (80 uA) and two units that are always on (2.3 uA).
+- Switches: pfet w=1 l=0.15 to idac and to vss, driven by the DAC's own two inverters on each logic input.
+
+The unit is sized for matching. The kit models mismatch as a threshold shift of 5.86 mV um / sqrt(WL) for pfet_01v8, so the current mismatch is set by the length at a given current, not by the overdrive. A unit of four w=1.5 l=10 devices gives sigma near 0.6 %, which is 0.2 LSB at a carry. A length of 4 um gives 1.5 %.
+
+## Bench
+
+benches/dac.py sweeps every code in one DC sweep (the 36 logic lines are bench drivers of the swept code voltage, each through 1 kOhm) with the bias and DAC as transistors. The DNL and INL are taken in LSB of the run's own average step from code 0 to 1023, and the carry spread is the range of the 31 steps into codes 32k. Until scofab_vco is in the bench's cell list, idac is loaded by a diode-connected nfet (w=10 l=0.5, 0.82 V at code 1023), and the bench takes the ring itself (band 0, running) once its cell is listed. A second run forces idac from 0.3 to 1.2 V at codes 0 and 1023, and compliance_pct is the largest change from the current at 0.75 V over 0.4 to 1.1 V.
+
+## Results
+
+Schematic, from `signoff sim signoff/scofab.toml dac` with the stand-in load:
+
+| figure | tt |
+|---|---|
+| idac_code0_ua | 82.36 |
+| idac_code512_ua | 100.39 |
+| idac_code1023_ua | 118.39 |
+| lsb_na | 35.23 |
+| dnl_min_lsb | -0.018 |
+| dnl_max_lsb | 0.101 |
+| inl_max_lsb | 0.087 |
+| carry_spread_lsb | 0.00005 |
+| compliance_pct | 0.20 |
+
+The nominal carry steps are 1.06 LSB, because bits 2 to 0 still weigh about 1.3 % less than their share. A development deck gave idac of 72.9 to 105.0 uA at ss and 92.6 to 133.1 uA at ff (the vbt spread over process), with 31.4 and 39.5 nA an LSB.
+
+## Not yet run
+
+The 10-sample mismatch run at tt (the dac_monotonic row) and the bench runs at ss and ff have not completed, so no figure is given for them here. A mismatch sample takes well over the 2 minutes of a nominal run, because the sweep still needs extra Newton iterations on some samples.
