@@ -1,0 +1,66 @@
+# Bang-bang sampler
+
+## Design
+
+scofab_bbpd compares the same two rising edges as the detector. ref is delayed by te0 and sampled by a StrongARM clocked by fb, and an SR latch holds the decision until the next fb edge. early is asserted when fb's edge comes before ref's edge delayed by te0, which means the ring is fast.
+
+| port | direction | function |
+|---|---|---|
+| ref | in | buffered reference, also drives scofab_pfd |
+| fb | in | divider output, also drives scofab_pfd |
+| early | out | high when fb came before ref delayed by te0, held until the next fb edge |
+| earlyb | out | complement of early |
+| vdd, vss | supply | |
+
+te0 is built from the detector's own reset gates, so that it follows the reset time tr over process, supply and temperature:
+
+- ref and fb each enter through a stage of the detector's latch-stage type (a pfet and two stacked nfets), three times the detector's width for matching. The stacked nfet that sees the arm node in the detector is tied high, and the pfet takes the input so that the stage is static. Both pins therefore carry identical loads.
+- On the ref side the edge then passes a copy of the reset gate (series pfets 3, nfets 0.5, the second input tied to the level it has when the reset fires) and a copy of the arm pull-down (nfet 1.5, pfet 1.5). Both copies keep the detector's sizes and switch in the same direction as in the detector (reset gate rising, arm falling).
+- Two inverters (pfet 2, nfet 1) make the complementary data pair datat and datac, which the StrongARM compares.
+- On the fb side a second copy of the reset gate hangs on the stage output as a balanced dummy, and one inverter (pfet 3, nfet 1.5) drives the StrongARM's clock. The size of this inverter trims te0, because the aperture moves with the clock slope.
+
+The StrongARM has a tail of nfet 10, an input pair of nfet 4/0.3 and cross-coupled nfets and pfets of 4, with precharge pfets on both outputs and both internal nodes so that no decision carries into the next cycle. Its outputs set and reset a NAND2 latch, which holds while the StrongARM precharges with fb low.
+
+The copied sizes must follow the detector. When its reset gate or arm pull-down is resized, the copies are resized with them and te0 is measured again.
+
+## Bench
+
+The sampler bench drives both blocks as in the loop:
+
+- ref and fb come from PWL sources with 80 ps edges, each through 1 kOhm into two inverters (nfet 1 then 2, pfets twice as wide). The second inverter drives scofab_pfd and scofab_bbpd together.
+- up, upb, dn and dnb each drive an inverter of nfet 2 and pfet 4 in place of the pump switches. early and earlyb each drive an inverter of nfet 0.42 and pfet 0.84.
+- A run has two 4 ns cycles (ref at 50% duty, fb a 1.5 ns pulse) and is read in the second. Trap integration is used with a 20 ps maximum step. From the last source edge to 300 ps after the later one the step is held at 1 ps by a dummy PWL source with a corner every picosecond, since ngspice has no local step limit.
+- te_dec is found by bisection of fb minus ref at the sources over -60 to 140 ps in 10 steps, which leaves a bracket of 0.2 ps. It is reported at the block inputs (fb minus ref at vdd/2), at the middle of the bracket.
+- te_step is found by bisection over the same range and placed where DN pulses stop as fb moves late. A cycle counts as DN when the integral of dn exceeds 0.1 ps times vdd and exceeds that of up. The reason is in the note on the detector step.
+- A delay visited by both bisections is simulated once.
+- The resolve time is taken 5 ps either side of the decision point, each after one cycle 100 ps on the other side, so that the latch must change state. It runs from fb crossing vdd/2 at the input to both early and earlyb within 10% of the rails, and the slower direction is reported.
+
+Each run is its own ngspice process with the same seed and the same netlist, so every run of a mismatch sample draws the same mismatch. We checked this by reading the threshold of two devices in two runs of one sample, which agreed, and in a run of another sample, which differed.
+
+| figure | meaning | limit |
+|---|---|---|
+| spe_ps | abs(te_dec), the static phase error at which the integral path parks the loop | at most 60 over 10 samples at tt (spe_mismatch) |
+| te0_ps | te_dec minus te_step | 20 to 55 at every corner and sample (te0_window, te0_mismatch) |
+| te_step_ps | the detector's step | |
+| resolve_ps | fb edge to early settled, 5 ps from the decision point | |
+
+## Results
+
+All figures are from the schematic. tt and the mismatch samples come from one run of `signoff sim signoff/scofab.toml sampler --corner tt --samples 10`, and ss and ff from `--corner ss` and `--corner ff` without samples.
+
+| corner | spe_ps | te0_ps | te_step_ps | resolve_ps |
+|---|---|---|---|---|
+| tt | 40.0 | 30.9 | 9.1 | 462 |
+| ss | 49.2 | 37.0 | 12.2 | 618 |
+| ff | 35.5 | 28.4 | 7.1 | 326 |
+| tt, 10 samples, range | 39.9 to 45.0 | 31.1 to 36.7 | 7.7 to 8.9 | 447 to 475 |
+| tt, 10 samples, sigma | 1.56 | 1.64 | 0.39 | 9.4 |
+
+spe_mismatch, te0_window and te0_mismatch are met. The sampler's offset (the spread of te_dec) is 4.7 ps at 3 sigma about the mean of the samples, within the ±5 ps target, but that rests on 10 samples. The mean of the samples sits 1.5 ps above the nominal te_dec, and the largest sample is 5.0 ps above it.
+
+Some points remain open:
+
+- The detector's step moves from 7.1 ps at ff to 12.2 ps at ss. At tt it rose from 7.9 ps to 9.1 ps when the bbpd's input stages were widened, which loads ref and fb more. The step adds directly to the static phase error of the loop, which is te_dec and not te0.
+- The detector gives no pulse just above its step (see the note on the detector step). te0 is measured to the DN edge, so the margin to the UP edge is larger than te0_ps.
+- The resolve time at 5 ps input is 0.3 to 0.6 ns, long for a StrongARM, because at the decision point the data pair changes sides during evaluation. It is far below the half reference period before the logic takes early, and it is the input delay to give early in the SDC.
+- The reset gate and arm copies follow the detector's current sizes, and must be checked again when the detector changes.
