@@ -9,16 +9,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from scofab import dac, spice
 from scofab.measure import MeasureError, figure_lines
 
-# Stand-in for the ring's idac input until scofab_vco is in the bench's cell list
+# Stand-in for the ring's idac input when scofab_vco is not in the bench's cell list
 STAND_IN = "xload idac_load idac_load 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58"
-VCO = "xvco idac_load vcm vcm 0 0 0 en vbn vbp out outb vdd 0 scofab_vco"
+# The ring is stopped (en low) because it would oscillate inside the staircase's long steps. The idac pin
+# is the ring's own input diode and offset sinks whether the ring runs or not.
+VCO = "xvco idac_load vcm vcm 0 0 0 0 vbn vbp out outb vdd 0 scofab_vco"
 COMPLIANCE = (0.4, 1.1)
 
 
 def next_stage():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     if ".subckt scofab_vco " in netlist.lower():
-        return VCO, "scofab_vco, band 0, running"
+        return VCO, "scofab_vco, band 0, ring stopped"
     return STAND_IN, "diode-connected nfet stand-in"
 
 
@@ -46,7 +48,8 @@ def main():
     drift = []
     for code in ends:
         table = spice.read_table(folder / "compliance" / f"compliance_{code}.txt")
-        drift.append(dac.compliance(table["v-sweep"], table[f"idac_{code}"], *COMPLIANCE))
+        voltage, forced_current = dac.read_compliance(table, code, dac.compliance_steps())
+        drift.append(dac.compliance(voltage, forced_current, *COMPLIANCE))
 
     print(figure_lines({"dnl_min_lsb": result["dnl_min_lsb"], "dnl_max_lsb": result["dnl_max_lsb"],
                         "inl_max_lsb": result["inl_max_lsb"], "carry_spread_lsb": result["carry_spread_lsb"],

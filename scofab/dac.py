@@ -4,6 +4,7 @@ CODES = 1024
 UNITS = 31
 BITS = 5
 LINE_RESISTANCE = 1e3  # logic driver impedance, ohms
+HOLD = 1e-3  # staircase time for each code, s
 
 
 class LinearityError(ValueError):
@@ -30,10 +31,15 @@ def line_source(index, vdd):
     return f"v = {vdd} * (floor(v(code) / {2 ** bit} + 0.25 / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.25 / {2 ** (bit + 1)}))"
 
 
-def sweep_deck(includes, vdd, load, table="codes.txt"):
-    """A deck that steps the DAC through every code in one DC sweep and writes idac against code."""
+def code_clock(hold=HOLD):
+    """Bench source for v(code): each code is held for one hold time, starting a quarter hold early."""
+    return f"v = floor(time / {hold:g} + 0.25)"
+
+
+def sweep_deck(includes, vdd, load, table="codes.txt", hold=HOLD):
+    """A deck that steps the DAC through every code in one slow transient staircase and writes idac and the code."""
     names = line_names()
-    lines = ["* dac code sweep", includes, f"vsup vdd 0 {vdd}", "vcode code 0 0"]
+    lines = ["* dac code staircase", includes, f"vsup vdd 0 {vdd}", f"bcode code 0 {code_clock(hold)}"]
 
     # BIAS AND DAC
     lines += ["ven en_drive 0 {vdd}", f"ren en_drive en {LINE_RESISTANCE:g}",
@@ -45,21 +51,57 @@ def sweep_deck(includes, vdd, load, table="codes.txt"):
     for index, name in enumerate(names):
         lines += [f"b{name} {name}_drive 0 {line_source(index, vdd)}", f"r{name} {name}_drive {name} {LINE_RESISTANCE:g}"]
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {CODES - 1} 1",
-               "let idac = i(vidac)", f"wrdata {table} idac", ".endc"]
+    # Each time step starts Newton from the last solution, which a .dc sweep does not do, and the
+    # steps are far longer than any time constant, so the settled point is the DC point. Gear is used
+    # because trap keeps an undamped alternating error at such steps, and trtol is opened so that the
+    # steps stay at half a hold.
+    lines += [".option method=gear trtol=1e7 bypass=1"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {hold / 2:g} {(CODES - 0.5) * hold:g} 0 {hold / 2:g}",
+               "let idac = i(vidac)", f"wrdata {table} idac v(code)", ".endc"]
     return "\n".join(lines + control + [".end"]) + "\n"
 
 
-def read_sweep(columns, codes=CODES):
-    """idac in amps for codes 0..codes-1 from the sweep table's columns; every code exactly once."""
-    if "idac" not in columns or "v-sweep" not in columns:
-        raise LinearityError(f"the sweep table holds {sorted(columns)}, not v-sweep and idac")
-    code, current = numpy.asarray(columns["v-sweep"], float), numpy.asarray(columns["idac"], float)
-    if code.size != codes:
-        raise LinearityError(f"the sweep table has {code.size} rows for {codes} codes")
-    if not numpy.allclose(code, numpy.arange(codes), atol=1e-3):
-        wrong = int(numpy.argmax(~numpy.isclose(code, numpy.arange(codes), atol=1e-3)))
-        raise LinearityError(f"row {wrong} holds code {code[wrong]:g}, not {wrong}")
+def settled_rows(time, step, count, hold=HOLD):
+    """Row of the last time point of each step 0..count-1 of a staircase, checked to lie in its settled half."""
+    time, step = numpy.asarray(time, float), numpy.asarray(step, float)
+    if time.shape != step.shape or time.size < 2:
+        raise LinearityError("time and step need the same length of at least two points")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise LinearityError("the staircase's time does not rise on every row")
+    whole = numpy.isclose(step, numpy.round(step), atol=1e-6)
+    if not whole.all():
+        raise LinearityError(f"row {int(numpy.argmin(whole))} holds a step that is not whole")
+    step = numpy.round(step).astype(int)
+    if step[0] != 0:
+        raise LinearityError(f"row 0 holds step {step[0]}, not 0")
+    jumps = numpy.nonzero((numpy.diff(step) < 0) | (numpy.diff(step) > 1))[0]
+    if jumps.size:
+        raise LinearityError(f"row {jumps[0] + 1} holds step {step[jumps[0] + 1]} after step {step[jumps[0]]}")
+    if step[-1] != count - 1:
+        raise LinearityError(f"the staircase ends at step {step[-1]}, not {count - 1}")
+    last = numpy.searchsorted(step, numpy.arange(count), side="right") - 1
+
+    # SETTLING
+    # Step 0 is the operating point itself. Every later step needs the time point where it switched and
+    # at least one more, half a hold or more after it was applied.
+    applied = (numpy.arange(count) - 0.25) * hold
+    applied[0] = time[0] - hold
+    rows = numpy.diff(numpy.concatenate(([-1], last)))
+    early = numpy.nonzero((time[last] - applied < hold / 2 * (1 - 1e-6)) | ((rows < 2) & (numpy.arange(count) > 0)))[0]
+    if early.size:
+        late = (time[last[early[0]]] - applied[early[0]]) / hold
+        raise LinearityError(f"step {early[0]} was last sampled {late:.2f} of a hold after it was applied, "
+                             f"in {rows[early[0]]} time points, before it settled")
+    return last
+
+
+def read_sweep(columns, codes=CODES, hold=HOLD):
+    """idac in amps for codes 0..codes-1 from the staircase table, each taken at the last time point of its code."""
+    if not {"time", "idac", "v(code)"} <= set(columns):
+        raise LinearityError(f"the sweep table holds {sorted(columns)}, not time, idac and v(code)")
+    rows = settled_rows(columns["time"], columns["v(code)"], codes, hold)
+    current = numpy.asarray(columns["idac"], float)[rows]
     if not numpy.all(numpy.isfinite(current)):
         raise LinearityError(f"code {int(numpy.argmin(numpy.isfinite(current)))} has no finite current")
     return current
@@ -91,24 +133,41 @@ def linearity(current, segment=32):
             "carry_spread_lsb": float(carries.max() - carries.min())}
 
 
-def compliance_deck(includes, vdd, codes, low=0.3, high=1.2):
-    """idac against a forced output voltage, one DC sweep for each code."""
+def compliance_steps(low=0.3, high=1.2, step=0.01):
+    return int(round((high - low) / step)) + 1
+
+
+def compliance_deck(includes, vdd, codes, low=0.3, high=1.2, step=0.01, hold=HOLD):
+    """idac against a forced output voltage, one staircase of the voltage for each code."""
     names = line_names()
+    count = compliance_steps(low, high, step)
     lines = ["* dac compliance", includes, f"vsup vdd 0 {vdd}",
              "ven en_drive 0 {vdd}", f"ren en_drive en {LINE_RESISTANCE:g}",
              "xbias vdd 0 en vbn vbp vbcn vbcp vbt vcm scofab_bias",
-             f"xdac {' '.join(names)} vbt vbcp idac vdd 0 scofab_dac", "vout idac 0 0.75"]
+             f"xdac {' '.join(names)} vbt vbcp idac vdd 0 scofab_dac",
+             "vout idac forced 0", f"bstep level 0 {code_clock(hold)}", f"bforce forced 0 v = {low:g} + {step:g} * v(level)"]
     levels = code_lines(codes[0])
     for name, level in zip(names, levels):
         lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} {LINE_RESISTANCE:g}"]
+    lines += [".option method=gear trtol=1e7 bypass=1"]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         new = code_lines(code)
         control += [f"alter v{name} dc={level * vdd}" for name, level, old in zip(names, new, levels) if level != old]
-        control += [f"dc vout {low} {high} 0.01", f"let idac_{code} = i(vout)", f"wrdata compliance_{code}.txt idac_{code}"]
+        control += [f"tran {hold / 2:g} {(count - 0.5) * hold:g} 0 {hold / 2:g}", f"let idac_{code} = i(vout)",
+                    f"wrdata compliance_{code}.txt idac_{code} v(forced) v(level)"]
         levels = new
     control += [".endc"]
     return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def read_compliance(columns, code, count, hold=HOLD):
+    """Forced voltage and idac at the settled point of each voltage step of one compliance table."""
+    names = {"time", f"idac_{code}", "v(forced)", "v(level)"}
+    if not names <= set(columns):
+        raise LinearityError(f"the compliance table holds {sorted(columns)}, not {sorted(names)}")
+    rows = settled_rows(columns["time"], columns["v(level)"], count, hold)
+    return numpy.asarray(columns["v(forced)"], float)[rows], numpy.asarray(columns[f"idac_{code}"], float)[rows]
 
 
 def compliance(voltage, current, low, high, centre=0.75):

@@ -95,21 +95,60 @@ def test_short_or_flat_or_broken_input_fails():
         dac.linearity(broken)
 
 
-def test_sweep_table_must_hold_every_code():
-    codes = numpy.arange(dac.CODES)
-    assert dac.read_sweep(table(codes, staircase()))[5] == pytest.approx(OFFSET + 5 * LSB)
+def staircase_table(current, hold=dac.HOLD, glitch=5e-6):
+    """A staircase as ngspice writes it: two time points a code, the first at the switch and off by the glitch."""
+    time, code, value = [0.0], [0.0], [current[0] + glitch]
+    for index, level in enumerate(current):
+        applied = max(index - 0.25, 0) * hold
+        if index:
+            time.append(applied)
+            code.append(index)
+            value.append(level + glitch)
+        time.append(applied + 0.75 * hold - (0.25 * hold if not index else 0))
+        code.append(index)
+        value.append(level)
+    return {"time": numpy.array(time), "v(code)": numpy.array(code, float), "idac": numpy.array(value)}
 
-    skipped = numpy.concatenate((codes[:3], codes[4:], [dac.CODES]))
-    with pytest.raises(dac.LinearityError, match="row 3 holds code 4"):
-        dac.read_sweep(table(skipped, staircase()))
-    with pytest.raises(dac.LinearityError, match="8 rows for 1024 codes"):
-        dac.read_sweep(spice.read_table(CASES / "sweep_short.txt"))
-    with pytest.raises(dac.LinearityError, match="not v-sweep and idac"):
+
+def test_sweep_takes_the_settled_point_of_every_code():
+    current = staircase({300: 0.0})
+    assert numpy.array_equal(dac.read_sweep(staircase_table(current)), current)
+
+
+def test_sweep_table_must_hold_every_code():
+    columns = staircase_table(staircase())
+    skipped = {name: numpy.delete(values, [8, 9]) for name, values in columns.items()}
+    with pytest.raises(dac.LinearityError, match="row 8 holds step 5 after step 3"):
+        dac.read_sweep(skipped)
+    short = {name: values[:-4] for name, values in columns.items()}
+    with pytest.raises(dac.LinearityError, match="ends at step 1021, not 1023"):
+        dac.read_sweep(short)
+    early = dict(columns, time=columns["time"].copy())
+    early["time"][11] -= 0.6 * dac.HOLD
+    with pytest.raises(dac.LinearityError, match="step 5 was last sampled 0.15 of a hold"):
+        dac.read_sweep(early)
+    unswitched = {name: numpy.delete(values, 10) for name, values in columns.items()}
+    with pytest.raises(dac.LinearityError, match="step 5 was last sampled 0.75 of a hold after it was applied, in 1 time"):
+        dac.read_sweep(unswitched)
+    with pytest.raises(dac.LinearityError, match="not time, idac and v\\(code\\)"):
         dac.read_sweep(spice.read_table(CASES / "sweep_wrong_names.txt"))
+    with pytest.raises(dac.LinearityError, match="ends at step 3"):
+        dac.read_sweep(spice.read_table(CASES / "sweep_short.txt"))
     with pytest.raises(spice.SimulationError, match="not numbers"):
         spice.read_table(CASES / "sweep_garbled.txt")
     with pytest.raises(spice.SimulationError, match="was not written"):
         spice.read_table(CASES / "sweep_absent.txt")
+
+
+def test_code_clock_holds_each_code(tmp_path):
+    deck = ["* code clock", f"bcode code 0 {dac.code_clock(1e-3)}", "rcode code 0 1k", ".option method=gear trtol=1e7",
+            ".control", "set wr_singlescale", "set wr_vecnames", "tran 0.5m 7.5m 0 0.5m",
+            "wrdata clock.txt v(code)", ".endc", ".end"]
+    spice.run("\n".join(deck), tmp_path, "clock")
+    columns = spice.read_table(tmp_path / "clock.txt")
+    rows = dac.settled_rows(columns["time"], columns["v(code)"], 8, 1e-3)
+    assert numpy.array_equal(columns["v(code)"][rows], numpy.arange(8))
+    assert numpy.all(columns["time"][rows][1:] - (numpy.arange(1, 8) - 0.25) * 1e-3 >= 0.5e-3)
 
 
 # CODE LINES
@@ -137,6 +176,19 @@ def test_bench_drivers_follow_the_code(tmp_path):
 
 
 # COMPLIANCE
+def test_compliance_table_takes_settled_points():
+    steps = dac.compliance_steps()
+    voltage = 0.3 + 0.01 * numpy.arange(steps)
+    settled = staircase_table(100e-6 + 1e-6 * voltage)
+    columns = {"time": settled["time"], "v(level)": settled["v(code)"], "idac_1023": settled["idac"],
+               "v(forced)": 0.3 + 0.01 * settled["v(code)"]}
+    forced, current = dac.read_compliance(columns, 1023, steps)
+    assert numpy.allclose(forced, voltage)
+    assert numpy.array_equal(current, 100e-6 + 1e-6 * voltage)
+    with pytest.raises(dac.LinearityError, match="not \\['idac_0'"):
+        dac.read_compliance(columns, 0, steps)
+
+
 def test_compliance_of_a_sloped_source():
     voltage = numpy.linspace(0.3, 1.2, 91)
     current = 100e-6 * (1 - 0.01 * (voltage - 0.75))

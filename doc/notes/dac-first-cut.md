@@ -14,11 +14,11 @@ The unit is sized for matching. The kit models mismatch as a threshold shift of 
 
 ## Bench
 
-benches/dac.py sweeps every code in one DC sweep (the 36 logic lines are bench drivers of the swept code voltage, each through 1 kOhm) with the bias and DAC as transistors. The DNL and INL are taken in LSB of the run's own average step from code 0 to 1023, and the carry spread is the range of the 31 steps into codes 32k. Until scofab_vco is in the bench's cell list, idac is loaded by a diode-connected nfet (w=10 l=0.5, 0.82 V at code 1023), and the bench takes the ring itself (band 0, running) once its cell is listed. A second run forces idac from 0.3 to 1.2 V at codes 0 and 1023, and compliance_pct is the largest change from the current at 0.75 V over 0.4 to 1.1 V.
+benches/dac.py steps through every code in one slow transient staircase, with the bias, the DAC and the ring's input as transistors. The 36 logic lines are bench drivers of the code, each through 1 kOhm, and each code is held for 1 ms in steps of 0.5 ms, so every reading is a DC point (see the note on the code sweep under mismatch). The DNL and INL are taken in LSB of the run's own average step from code 0 to 1023, and the carry spread is the range of the 31 steps into codes 32k. idac is loaded by scofab_vco in band 0 with its ring stopped, and falls back to a diode-connected nfet (w=10 l=0.5) when that cell is not listed. A second run forces idac from 0.3 to 1.2 V in 10 mV steps at codes 0 and 1023, and compliance_pct is the largest change from the current at 0.75 V over 0.4 to 1.1 V.
 
 ## Results
 
-Schematic, from `signoff sim signoff/scofab.toml dac` with the stand-in load:
+Schematic, from `signoff sim signoff/scofab.toml dac` with the earlier `.dc` sweep and the stand-in load. The note on the code sweep under mismatch gives the figures of the staircase with the ring's input as load, at every corner and over mismatch.
 
 | figure | tt |
 |---|---|
@@ -33,7 +33,3 @@ Schematic, from `signoff sim signoff/scofab.toml dac` with the stand-in load:
 | compliance_pct | 0.20 |
 
 The nominal carry steps are 1.06 LSB, because bits 2 to 0 still weigh about 1.3 % less than their share. A development deck gave idac of 72.9 to 105.0 uA at ss and 92.6 to 133.1 uA at ff (the vbt spread over process), with 31.4 and 39.5 nA an LSB.
-
-## Not yet run
-
-The 10-sample mismatch run at tt (the dac_monotonic row) and the bench runs at ss and ff have not completed, so no figure is given for them here. A mismatch sample takes well over the 2 minutes of a nominal run, because the sweep still needs extra Newton iterations on some samples.
