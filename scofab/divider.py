@@ -1,0 +1,233 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+from scofab import spice
+from scofab.measure import MeasureError, charge, crossings
+
+RATIOS = (12, 13, 20)
+RING_NET = "ring"
+FB_LOAD = 10e-15  # detector and sampler inputs
+SOURCE_OHMS = 1000
+RESET_EDGE = 100e-12
+PULSE_EDGE = 50e-12
+
+STEPS_PER_CYCLE = 50
+RELEASE = 10e-9
+PERIODS = 5
+LATE_MARGIN = 1.15  # room for a ring slower than the caller's estimate
+EARLY_MARGIN = 1.1  # and for one faster
+TOLERANCE = 0.25  # ring periods
+
+# REAL RING AT ITS TOP FREQUENCY
+RING_CODE = 1023
+RING_BAND = 0
+RING_OFFSET = 0.35
+SPINE_NEAR = 0.25e-12
+SPINE_OHMS = 100
+SPINE_FAR = 0.25e-12
+
+
+class DividerError(ValueError):
+    pass
+
+
+def settings(ratio):
+    """Program count P and swallow S for N = 2P + S."""
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 12 <= ratio <= 20:
+        raise DividerError(f"ratio {ratio!r} is not an integer from 12 to 20")
+    return ratio // 2, ratio % 2
+
+
+# DECK
+
+def ring_clock(code=RING_CODE, band=RING_BAND, offset=RING_OFFSET, start=""):
+    """Bias, DAC, ring, output buffer and spine, with the ring's out on the prescaler's clock net.
+
+    start holds any lines the ring needs to start, such as an .ic on its own nodes.
+    """
+    if not 0 <= code <= 1023:
+        raise DividerError(f"DAC code {code} is outside 0 to 1023")
+    if not 0 <= band <= 7:
+        raise DividerError(f"band {band} is outside 0 to 7")
+    dac = " ".join(["vdd" if index < code // 32 else "0" for index in range(31)]
+                   + ["vdd" if code >> bit & 1 else "0" for bit in range(5)])
+    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
+    return "\n".join([
+        "venable enable_source 0 {vdd}",
+        f"renable enable_source en {SOURCE_OHMS}",
+        "xbias vdd 0 en vbn vbp vbcn vbcp vbt vcm scofab_bias",
+        f"xdac {dac} vbt vbcp idac vdd 0 scofab_dac",
+        f"vprop vprop vcm {offset:g}",
+        f"xvco idac vprop vcm {bits} en vbn vbp {RING_NET} ring_b vdd 0 scofab_vco",
+        f"xbuf {RING_NET} clk_root vdd 0 scofab_outbuf",
+        f"cspine_near clk_root 0 {SPINE_NEAR:g}",
+        f"rspine clk_root clk_spine {SPINE_OHMS}",
+        f"cspine_far clk_spine 0 {SPINE_FAR:g}",
+        start,
+    ])
+
+
+def pulse_clock(frequency, edge=PULSE_EDGE):
+    """A pulse source with real edges through two inverters onto the clock net, for work without the ring."""
+    period = 1 / frequency
+    return "\n".join([
+        f"vclock clock_source 0 pulse(0 {{vdd}} {period:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
+        "xpclock1 clock_mid clock_source vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xnclock1 clock_mid clock_source 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"xpclock2 {RING_NET} clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        f"xnclock2 {RING_NET} clock_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ])
+
+
+def deck(ratio, includes, clock, step, stop, release):
+    program, swallow = settings(ratio)
+    level = {1: "{vdd}", 0: "0"}
+    controls = [f"vp{bit} p{bit}_source 0 {level[program >> bit & 1]}" for bit in range(4)]
+    controls += [f"rp{bit} p{bit}_source p{bit} {SOURCE_OHMS}" for bit in range(4)]
+    controls += [f"vs s_source 0 {level[swallow]}", f"rs s_source s {SOURCE_OHMS}"]
+    return "\n".join([
+        f"* divider count at N = {ratio} (P = {program}, S = {swallow})",
+        includes,
+        ".option method=trap",
+        "",
+        "* SUPPLIES",
+        "vsupply vdd 0 {vdd}",
+        "vsupply_divider vdd_divider 0 {vdd}",
+        "",
+        "* CLOCK",
+        clock,
+        "",
+        "* RATIO AND RESET",
+        *controls,
+        f"vreset reset_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + RESET_EDGE:.6g} 0)",
+        f"rreset reset_source rst {SOURCE_OHMS}",
+        "",
+        "* DIVIDER",
+        f"xprescaler {RING_NET} mc prescaler_out rst vdd_divider 0 scofab_prescaler",
+        "xcounter prescaler_out p0 p1 p2 p3 s mc fb rst vdd_divider 0 scofab_counter",
+        f"cfb fb 0 {FB_LOAD:g}",
+        "",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata edges.txt v({RING_NET}) v(fb) i(vsupply_divider)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# COUNTING
+
+def fb_periods(ring_edges, fb_edges, release):
+    """Length of each fb period after release, in ring periods.
+
+    Each fb edge is placed on the ring's edge index by interpolation, so a fixed delay from the ring
+    to fb that lands near a ring edge cannot move a period by one.
+    """
+    ring_edges = numpy.asarray(ring_edges, float)
+    fb_edges = numpy.asarray(fb_edges, float)
+    for name, edges in (("ring", ring_edges), ("fb", fb_edges)):
+        if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)):
+            raise DividerError(f"the {name} edges are not a list of finite times")
+        if numpy.any(numpy.diff(edges) <= 0):
+            raise DividerError(f"the {name} edges are not in increasing order")
+    if ring_edges.size < 2:
+        raise DividerError(f"only {ring_edges.size} ring edges; the clock did not run")
+    fb_edges = fb_edges[fb_edges > release]
+    if fb_edges.size and fb_edges[0] < ring_edges[0]:
+        raise DividerError("fb rose after reset but before the first ring edge")
+
+    # An fb edge after the last ring edge can't be placed, and its period is left out
+    fb_edges = fb_edges[fb_edges <= ring_edges[-1]]
+    place = numpy.interp(fb_edges, ring_edges, numpy.arange(ring_edges.size, dtype=float))
+    return numpy.diff(place)
+
+
+def miscount(periods, ratio, least=PERIODS):
+    """Why the fb periods do not show the ratio, or None when every one holds exactly ratio ring periods."""
+    periods = numpy.asarray(periods, float)
+    if periods.size < least:
+        return f"only {periods.size} fb periods after reset, {least} needed"
+    wrong = numpy.nonzero(numpy.abs(periods - ratio) > TOLERANCE)[0]
+    if wrong.size:
+        shown = ", ".join(f"{periods[index]:.2f}" for index in wrong[:5])
+        return f"{wrong.size} of {periods.size} fb periods are not {ratio} ring periods ({shown})"
+    return None
+
+
+# ONE RATIO
+
+def read_counts(path, ratio, vdd, release=RELEASE, periods=PERIODS):
+    """Count one run's edges.txt; returns (reason for a miss or None, fb periods, ring frequency, divider power)."""
+    settings(ratio)
+    wave = spice.read_table(path)
+    for column in ("time", f"v({RING_NET})", "v(fb)", "i(vsupply_divider)"):
+        if column not in wave:
+            raise DividerError(f"{path} has no column {column}")
+    time = wave["time"]
+    try:
+        ring = crossings(time, wave[f"v({RING_NET})"], vdd / 2, "rise")
+        fb = crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    except MeasureError as error:
+        raise DividerError(f"{path}: {error}") from None
+
+    after = ring[ring > release]
+    if after.size < (periods + 1) * ratio + 1:
+        seen = f" at {(after.size - 1) / (after[-1] - after[0]) / 1e6:.0f} MHz" if after.size > 1 else ""
+        raise DividerError(f"{path}: only {after.size} ring edges after reset{seen}, too few for {periods} fb "
+                           f"periods; the clock stopped or ran slower than the run was sized for")
+    hertz = (after.size - 1) / (after[-1] - after[0])
+    lengths = fb_periods(ring, fb, release)
+    watts = -charge(time, wave["i(vsupply_divider)"], after[0], after[-1]) / (after[-1] - after[0]) * vdd
+    return miscount(lengths, ratio, periods), lengths, hertz, watts
+
+
+def count_ratio(ratio, folder, includes, clock, frequency, release=RELEASE, periods=PERIODS, vdd=None):
+    """Run one ratio in its own folder and count it, as read_counts."""
+    settings(ratio)
+    vdd = vdd if vdd is not None else spice.corner()["vdd"]
+    if not frequency > 0:
+        raise DividerError(f"ring frequency estimate {frequency!r} is not positive")
+    step = 1 / (STEPS_PER_CYCLE * frequency * EARLY_MARGIN)
+    stop = release + (periods + 1) * ratio / frequency * LATE_MARGIN
+    name = f"divider_{ratio}"
+    spice.run(deck(ratio, includes, clock, step, stop, release), Path(folder) / name, name)
+    counted = read_counts(Path(folder) / name / "edges.txt", ratio, vdd, release, periods)
+    hertz = counted[2]
+    if 1 / (hertz * step) < STEPS_PER_CYCLE:
+        raise DividerError(f"{name}: the ring ran at {hertz / 1e6:.0f} MHz, more than {EARLY_MARGIN:g} times the "
+                           f"{frequency / 1e6:.0f} MHz estimate, so the time step is too coarse")
+    return counted
+
+
+def divider_misses(folder, includes, clock, ratios=RATIOS, frequency=1.5e9, release=RELEASE, periods=PERIODS,
+                   vdd=None):
+    """Number of ratios that the prescaler and counter miscount on the given clock.
+
+    clock holds the deck lines that drive the prescaler's clock net, named ring, from the nets vdd and 0
+    (ring_clock() gives the real ring at its top frequency). frequency is the expected ring frequency and
+    sets the step and the run length. Reset is released at release, and every fb period after it must hold
+    exactly N ring periods, over at least periods fb periods. One ngspice run a ratio, one after another,
+    each in its own folder under folder. A run that fails or cannot be read raises.
+    """
+    if not ratios:
+        raise DividerError("no ratios to count")
+    folder = Path(folder)
+    misses = 0
+    rows = ["ratio,fb_periods,shortest,longest,ring_mhz,divider_mw,verdict"]
+    for ratio in ratios:
+        reason, lengths, hertz, watts = count_ratio(ratio, folder, includes, clock, frequency, release, periods, vdd)
+        shortest = float(lengths.min()) if lengths.size else math.nan
+        longest = float(lengths.max()) if lengths.size else math.nan
+        print(f"divider N = {ratio}: {lengths.size} fb periods of {shortest:.3f} to {longest:.3f} ring periods at "
+              f"{hertz / 1e6:.1f} MHz, divider {watts * 1e3:.3f} mW: {reason or 'counts right'}", file=sys.stderr)
+        rows.append(f"{ratio},{lengths.size},{shortest:.4f},{longest:.4f},{hertz / 1e6:.2f},{watts * 1e3:.4f},"
+                    f"{'miss' if reason else 'ok'}")
+        misses += reason is not None
+    (folder / "divider.csv").write_text("\n".join(rows) + "\n")
+    return misses
