@@ -1,0 +1,317 @@
+import csv
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from scofab import spice
+from scofab.measure import MeasureError, charge, crossings, frequency
+
+BANDS = tuple(range(8))
+CODES = (0, 256, 512, 768, 1023)
+MIDDLE = (256, 768)
+KVP_POINT = (3, 512)
+KVP_STEP = 0.05
+
+STEPS_PER_CYCLE = 50
+SOURCE_OHMS = 1000
+SETTLE = 20e-9
+CYCLES = 12
+SETTLED = 0.003
+SPEED_MARGIN = 1.3
+
+SPINE_NEAR = 0.25e-12
+SPINE_OHMS = 100
+SPINE_FAR = 0.25e-12
+PRESCALER_OUT_LOAD = 5e-15
+
+SUPPLIES = ("vco", "dac", "buf", "bias", "pre")
+
+# The operating point is the balanced state, which a noiseless run never leaves, so one stage starts unbalanced.
+START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
+
+# Rough tuning curve for the first step and run length only; every run checks its real steps per cycle.
+GUESS_HZ = 1.2e9
+GUESS_BAND_STEP = 0.18
+GUESS_KVP = 0.4
+
+
+class TuningError(ValueError):
+    pass
+
+
+class Unsettled(MeasureError):
+    pass
+
+
+@dataclass
+class Point:
+    band: int
+    code: int
+    offset: float
+    frequency: float
+    duty: float
+    currents: dict = field(default_factory=dict)
+    vdd: float = 0.0
+    settle: float = SETTLE
+
+    def power(self, *supplies):
+        return self.vdd * sum(self.currents[name] for name in supplies)
+
+
+# CODES AND LEVELS
+
+def dac_pins(code):
+    """DAC input levels for a code: 32 per thermometer line high plus the binary remainder."""
+    if not 0 <= code <= 1023 or int(code) != code:
+        raise TuningError(f"{code} is not a DAC code from 0 to 1023")
+    lines = code // 32
+    therm = [index < lines for index in range(31)]
+    binary = [bool(code >> bit & 1) for bit in range(5)]
+    return therm, binary
+
+
+def band_pins(band):
+    if band not in BANDS:
+        raise TuningError(f"band {band} is outside 0 to 7")
+    return [bool(band >> bit & 1) for bit in range(3)]
+
+
+def has_cell(netlist_text, cell):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", netlist_text, re.I | re.M) is not None
+
+
+def gain(minus, plus, step):
+    """Slope from two points taken at -step and +step."""
+    if step <= 0:
+        raise TuningError(f"step {step} must be positive")
+    return (plus - minus) / (2 * step)
+
+
+# DECK
+
+def guess_frequency(band, code, offset):
+    return GUESS_HZ / (1 + GUESS_BAND_STEP * band) * (0.8 + 0.4 * code / 1023) * (1 + GUESS_KVP * offset)
+
+
+def deck(band, code, offset, includes, step, stop, prescaler=True, temperature=None):
+    therm, binary = dac_pins(code)
+    level = {True: "vdd_dac", False: "0"}
+    dac_inputs = " ".join([level[bit] for bit in therm] + [level[bit] for bit in binary])
+    bits = " ".join("vdd_vco" if bit else "0" for bit in band_pins(band))
+    lines = [f"* ring at band {band}, code {code}, vprop - vcm = {offset * 1e3:g} mV",
+             includes]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += [".option method=trap klu bypass=1",
+              "",
+              "* SUPPLIES",
+              *[f"vsupply_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES],
+              "",
+              "* ENABLE",
+              "venable enable_source 0 {vdd}",
+              f"renable enable_source en {SOURCE_OHMS}",
+              "",
+              "* BIAS AND DAC",
+              "xbias vdd_bias 0 vdd_bias vbn vbp vbcn vbcp vbt vcm scofab_bias",
+              f"xdac {dac_inputs} vbt vbcp idac vdd_dac 0 scofab_dac",
+              "",
+              "* RING",
+              f"vprop vprop vcm {offset:g}",
+              f"xvco idac vprop vcm {bits} en vbn vbp out outb vdd_vco 0 scofab_vco",
+              "",
+              "* OUTPUT BUFFER AND SPINE",
+              "xbuf out clk_root vdd_buf 0 scofab_outbuf",
+              f"cspine_near clk_root 0 {SPINE_NEAR:g}",
+              f"rspine clk_root clk_spine {SPINE_OHMS}",
+              f"cspine_far clk_spine 0 {SPINE_FAR:g}"]
+    if prescaler:
+        lines += ["",
+                  "* PRESCALER LOAD",
+                  "xprescaler out 0 prescaler_out 0 vdd_pre 0 scofab_prescaler",
+                  f"cprescaler prescaler_out 0 {PRESCALER_OUT_LOAD:g}"]
+    lines += ["",
+              "* START",
+              START,
+              f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata wave.txt v(clk_spine) " + " ".join(f"i(vsupply_{name})" for name in SUPPLIES),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# WAVEFORMS
+
+def duty(time, signal, level):
+    """Mean high time over whole periods, as a fraction, from the first rising crossing on."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    if rises.size < 3:
+        raise MeasureError(f"only {rises.size} rising edges, too few to take a duty cycle")
+    highs = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges between rising edges at {start:g} and {end:g} s")
+        highs.append((inside[0] - start) / (end - start))
+    return float(numpy.mean(highs))
+
+
+def settled_frequency(time, signal, level, start):
+    """Frequency after start, checked against the drift between the two halves of the window."""
+    keep = time >= start
+    time, signal = time[keep], signal[keep]
+    edges = crossings(time, signal, level, "rise")
+    if edges.size < 9:
+        raise MeasureError(f"only {edges.size} rising edges after {start:g} s; the ring did not run")
+    middle = edges[edges.size // 2]
+    early = frequency(time[time <= middle], signal[time <= middle], level, skip=0)
+    late = frequency(time[time >= middle], signal[time >= middle], level, skip=0)
+    if abs(late / early - 1) > SETTLED:
+        raise Unsettled(f"frequency still moving: {early / 1e6:.2f} then {late / 1e6:.2f} MHz")
+    return frequency(time, signal, level, skip=0), edges
+
+
+# ONE POINT
+
+def run_point(band, code, offset=0.0, folder=None, name=None, includes=None, vdd=None, temperature=None,
+              prescaler=None, settle=SETTLE):
+    """Frequency, duty cycle and supply currents of the ring at one band, DAC code and vprop - vcm.
+
+    The deck uses the real bias, DAC, ring and output buffer, and the prescaler's clock input when the
+    netlist holds it. Currents are positive out of each supply and averaged over whole cycles. The settling
+    time doubles from settle until the frequency holds still, and the one used is returned with the point.
+    """
+    includes = includes or spice.signoff_includes()
+    vdd = vdd if vdd is not None else spice.corner()["vdd"]
+    folder = Path(folder) if folder else spice.work_folder()
+    name = name or f"band{band}_code{code}" + (f"_{offset * 1e3:+.0f}mv" if offset else "")
+    if prescaler is None:
+        prescaler = has_cell(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "scofab_prescaler")
+
+    expected = guess_frequency(band, code, offset)
+    step = 1 / (STEPS_PER_CYCLE * SPEED_MARGIN * expected)
+    for _ in range(4):
+        stop = settle + CYCLES * SPEED_MARGIN / expected
+        spice.run(deck(band, code, offset, includes, step, stop, prescaler, temperature), folder / name, name)
+        wave = spice.read_table(folder / name / "wave.txt")
+        time = wave["time"]
+        try:
+            hertz, edges = settled_frequency(time, wave["v(clk_spine)"], vdd / 2, settle)
+        except Unsettled:
+            settle *= 2
+            continue
+        if 1 / hertz >= STEPS_PER_CYCLE * step * 0.999:
+            break
+        expected = hertz
+        step = 1 / (STEPS_PER_CYCLE * 1.1 * hertz)
+    else:
+        raise TuningError(f"{name}: no settled run with {STEPS_PER_CYCLE} steps a cycle after four tries")
+
+    keep = time >= edges[0]
+    high = duty(time[keep], wave["v(clk_spine)"][keep], vdd / 2)
+    span = edges[-1] - edges[0]
+    currents = {supply: -charge(time, wave[f"i(vsupply_{supply})"], edges[0], edges[-1]) / span
+                for supply in SUPPLIES}
+    return Point(band, code, offset, hertz, high, currents, vdd, settle)
+
+
+# TUNING TABLE
+
+def check_table(table):
+    """A tuning table maps (band, code) to a frequency in Hz; every band and code must be there and positive."""
+    if not isinstance(table, dict):
+        raise TuningError("the tuning table must map (band, code) to a frequency")
+    for band in BANDS:
+        for code in CODES:
+            if (band, code) not in table:
+                raise TuningError(f"the tuning table has no frequency for band {band}, code {code}")
+            value = table[(band, code)]
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise TuningError(f"band {band}, code {code} has frequency {value!r}, not a positive number")
+        values = [table[(band, code)] for code in CODES]
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise TuningError(f"frequency does not rise with code in band {band}")
+    return table
+
+
+def band_range(table, band, codes=CODES):
+    values = [table[(band, code)] for code in codes]
+    return min(values), max(values)
+
+
+def middle_codes():
+    return [code for code in CODES if MIDDLE[0] <= code <= MIDDLE[1]]
+
+
+def overlap_pct(table):
+    """Smallest overlap of neighbouring bands' full ranges, as % of the slower band's code-512 frequency.
+
+    Positive means the ranges overlap, negative means a gap between them.
+    """
+    check_table(table)
+    worst = math.inf
+    for band in BANDS[:-1]:
+        low_a, high_a = band_range(table, band)
+        low_b, high_b = band_range(table, band + 1)
+        slower = min(table[(band, 512)], table[(band + 1, 512)])
+        worst = min(worst, (min(high_a, high_b) - max(low_a, low_b)) / slower * 100)
+    return worst
+
+
+def middle_gap(table):
+    """Largest gap between neighbouring bands' middle halves in Hz; zero or less means they overlap."""
+    check_table(table)
+    worst = -math.inf
+    for band in BANDS[:-1]:
+        low_a, high_a = band_range(table, band, middle_codes())
+        low_b, high_b = band_range(table, band + 1, middle_codes())
+        worst = max(worst, max(low_a, low_b) - min(high_a, high_b))
+    return worst
+
+
+def middle_coverage(table):
+    """Lowest and highest frequency reached by any middle half."""
+    check_table(table)
+    ranges = [band_range(table, band, middle_codes()) for band in BANDS]
+    return min(low for low, _ in ranges), max(high for _, high in ranges)
+
+
+def write_table(table, path):
+    check_table(table)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band"] + [f"code_{code}_mhz" for code in CODES])
+        for band in BANDS:
+            writer.writerow([band] + [f"{table[(band, code)] / 1e6:.3f}" for code in CODES])
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TuningError(f"{path} does not exist")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["band"] + [f"code_{code}_mhz" for code in CODES]:
+        raise TuningError(f"{path} does not start with the tuning table's header")
+    table = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(CODES) + 1:
+            raise TuningError(f"{path} line {number} has {len(row)} fields, not {len(CODES) + 1}")
+        try:
+            band = int(row[0])
+            values = [float(value) * 1e6 for value in row[1:]]
+        except ValueError:
+            raise TuningError(f"{path} line {number} holds a field that is not a number") from None
+        if band not in BANDS or (band, CODES[0]) in table:
+            raise TuningError(f"{path} line {number} names band {band} twice or out of range")
+        for code, value in zip(CODES, values):
+            table[(band, code)] = value
+    return check_table(table)
