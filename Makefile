@@ -2,22 +2,51 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/scofab.toml
 
-.PHONY: all cosim test loop signoff clean
+.PHONY: all cosim setup test check loop tuning signoff clean
 
 all: cosim
 
 # COSIM BEGIN
-cosim:
+COSIM_SOURCES := benches/cosim/scofab_integ_cosim.sv rtl/scofab_integ.sv
+
+cosim: build/cosim/scofab_integ.vvp
+
+build/cosim/scofab_integ.vvp: $(COSIM_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(COSIM_SOURCES)
+
+# ngspice lowers the case of sim_args paths, so the .vvp is linked into the run folder.
+.PHONY: loop-behavioural
+loop-behavioural: build/cosim/scofab_integ.vvp
+	mkdir -p build/loop-behavioural
+	ln -sf ../cosim/scofab_integ.vvp build/loop-behavioural/scofab_integ.vvp
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/loop-behavioural/.spiceinit
+	cd build/loop-behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop_behavioural.log 2>&1
 # COSIM END
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 loop: all
 	signoff sim $(CONFIG) loop --corner tt --out build/loop
+	$(PYTHON) -m scofab.plots lock build/loop/spec/loop/tt build/loop/lock_transient.png \
+		--title "Lock at tt, N = 20 (schematic, loop bench, two-run form)"
+
+# Tuning curves of a vco bench run at tt, for the README
+tuning: all
+	signoff sim $(CONFIG) vco --corner tt --out build/tuning
+	$(PYTHON) -m scofab.plots tuning build/tuning/spec/vco/tt/tuning.csv build/tuning/tuning.png \
+		--title "Ring tuning at tt (schematic, vco bench)"
 
 signoff: all
-	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+
+# README's test command
+check: test signoff
 
 clean:
 	rm -rf build
