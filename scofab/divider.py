@@ -15,9 +15,12 @@ RESET_EDGE = 100e-12
 PULSE_EDGE = 50e-12
 
 STEPS_PER_CYCLE = 50
-RELEASE = 10e-9
+RELEASE = 6e-9
+HOLD = 1.5e-9  # reset window between ratios
+LINE_DELAY = 0.5e-9  # lines move this long after reset rises
 PERIODS = 5
-LATE_MARGIN = 1.15  # room for a ring slower than the caller's estimate
+LEAD = 6  # ring periods from release to the first fb edge, with room
+LATE_MARGIN = 1.1  # room for a ring slower than the caller's estimate
 EARLY_MARGIN = 1.1  # and for one faster
 TOLERANCE = 0.25  # ring periods
 
@@ -82,16 +85,47 @@ def pulse_clock(frequency, edge=PULSE_EDGE):
     ])
 
 
-def deck(ratio, includes, clock, step, stop, release):
-    program, swallow = settings(ratio)
+def schedule(ratios, frequency, release=RELEASE, periods=PERIODS, hold=HOLD):
+    """Windows (ratio, release, end) of one run: each ratio counts from its release to its end, then reset is
+    held for hold while the program and swallow lines move to the next ratio."""
+    if not ratios:
+        raise DividerError("no ratios to count")
+    if not frequency > 0:
+        raise DividerError(f"ring frequency estimate {frequency!r} is not positive")
+    windows = []
+    for ratio in ratios:
+        settings(ratio)
+        end = release + (periods * ratio + LEAD) * LATE_MARGIN / frequency
+        windows.append((ratio, release, end))
+        release = end + hold
+    return windows
+
+
+def line_source(name, levels, windows):
+    """A PWL source for one program or swallow line, moving inside each reset window."""
     level = {1: "{vdd}", 0: "0"}
-    controls = [f"vp{bit} p{bit}_source 0 {level[program >> bit & 1]}" for bit in range(4)]
-    controls += [f"rp{bit} p{bit}_source p{bit} {SOURCE_OHMS}" for bit in range(4)]
-    controls += [f"vs s_source 0 {level[swallow]}", f"rs s_source s {SOURCE_OHMS}"]
+    points = [f"0 {level[levels[0]]}"]
+    for previous, current, (_, _, end) in zip(levels, levels[1:], windows):
+        if previous != current:
+            points += [f"{end + LINE_DELAY:.6g} {level[previous]}", f"{end + LINE_DELAY + PULSE_EDGE:.6g} {level[current]}"]
+    source = f"pwl({' '.join(points)})" if len(points) > 1 else level[levels[0]]
+    return [f"v{name} {name}_source 0 {source}", f"r{name} {name}_source {name} {SOURCE_OHMS}"]
+
+
+def deck(windows, includes, clock, step):
+    settings_list = [settings(ratio) for ratio, _, _ in windows]
+    controls = []
+    for bit in range(4):
+        controls += line_source(f"p{bit}", [program >> bit & 1 for program, _ in settings_list], windows)
+    controls += line_source("s", [swallow for _, swallow in settings_list], windows)
+    reset = ["0 {vdd}"]
+    for _, release, end in windows:
+        reset += [f"{release:.6g} {{vdd}}", f"{release + RESET_EDGE:.6g} 0", f"{end:.6g} 0", f"{end + RESET_EDGE:.6g} {{vdd}}"]
+    ratios = ", ".join(str(ratio) for ratio, _, _ in windows)
     return "\n".join([
-        f"* divider count at N = {ratio} (P = {program}, S = {swallow})",
+        f"* divider count at N = {ratios}",
         includes,
-        ".option method=trap",
+        ".option method=trap bypass=1",
         "",
         "* SUPPLIES",
         "vsupply vdd 0 {vdd}",
@@ -102,7 +136,7 @@ def deck(ratio, includes, clock, step, stop, release):
         "",
         "* RATIO AND RESET",
         *controls,
-        f"vreset reset_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + RESET_EDGE:.6g} 0)",
+        f"vreset reset_source 0 pwl({' '.join(reset)})",
         f"rreset reset_source rst {SOURCE_OHMS}",
         "",
         "* DIVIDER",
@@ -110,9 +144,11 @@ def deck(ratio, includes, clock, step, stop, release):
         "xcounter prescaler_out p0 p1 p2 p3 s mc fb rst vdd_divider 0 scofab_counter",
         f"cfb fb 0 {FB_LOAD:g}",
         "",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f".save v({RING_NET}) v(fb) i(vsupply_divider)",
+        f".tran {step:.4g} {windows[-1][2] + RESET_EDGE:.6g} 0 {step:.4g}",
         ".control",
         "run",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata edges.txt v({RING_NET}) v(fb) i(vsupply_divider)",
@@ -160,11 +196,11 @@ def miscount(periods, ratio, least=PERIODS):
     return None
 
 
-# ONE RATIO
+# ONE RUN
 
-def read_counts(path, ratio, vdd, release=RELEASE, periods=PERIODS):
-    """Count one run's edges.txt; returns (reason for a miss or None, fb periods, ring frequency, divider power)."""
-    settings(ratio)
+def read_counts(path, windows, vdd, periods=PERIODS):
+    """Count each window of one run's edges.txt; a list of (ratio, reason for a miss or None, fb periods,
+    ring frequency, divider power), one a window."""
     wave = spice.read_table(path)
     for column in ("time", f"v({RING_NET})", "v(fb)", "i(vsupply_divider)"):
         if column not in wave:
@@ -176,52 +212,30 @@ def read_counts(path, ratio, vdd, release=RELEASE, periods=PERIODS):
     except MeasureError as error:
         raise DividerError(f"{path}: {error}") from None
 
-    after = ring[ring > release]
-    if after.size < (periods + 1) * ratio + 1:
-        seen = f" at {(after.size - 1) / (after[-1] - after[0]) / 1e6:.0f} MHz" if after.size > 1 else ""
-        raise DividerError(f"{path}: only {after.size} ring edges after reset{seen}, too few for {periods} fb "
-                           f"periods; the clock stopped or ran slower than the run was sized for")
-    hertz = (after.size - 1) / (after[-1] - after[0])
-    lengths = fb_periods(ring, fb, release)
-    watts = -charge(time, wave["i(vsupply_divider)"], after[0], after[-1]) / (after[-1] - after[0]) * vdd
-    return miscount(lengths, ratio, periods), lengths, hertz, watts
+    counts = []
+    for ratio, release, end in windows:
+        settings(ratio)
+        if time[-1] < end:
+            raise DividerError(f"{path} stops at {time[-1]:.4g} s, before the N = {ratio} window ends")
+        inside = ring[(ring > release) & (ring <= end)]
+        if inside.size < periods * ratio + LEAD:
+            seen = f" at {(inside.size - 1) / (inside[-1] - inside[0]) / 1e6:.0f} MHz" if inside.size > 1 else ""
+            raise DividerError(f"{path}: only {inside.size} ring edges in the N = {ratio} window{seen}, too few for "
+                               f"{periods} fb periods; the clock stopped or ran slower than the run was sized for")
+        hertz = (inside.size - 1) / (inside[-1] - inside[0])
+
+        # fb edges in the reset windows are left out
+        lengths = fb_periods(ring, fb[fb <= end], release)
+        watts = -charge(time, wave["i(vsupply_divider)"], inside[0], inside[-1]) / (inside[-1] - inside[0]) * vdd
+        counts.append((ratio, miscount(lengths, ratio, periods), lengths, hertz, watts))
+    return counts
 
 
-def count_ratio(ratio, folder, includes, clock, frequency, release=RELEASE, periods=PERIODS, vdd=None):
-    """Run one ratio in its own folder and count it, as read_counts."""
-    settings(ratio)
-    vdd = vdd if vdd is not None else spice.corner()["vdd"]
-    if not frequency > 0:
-        raise DividerError(f"ring frequency estimate {frequency!r} is not positive")
-    step = 1 / (STEPS_PER_CYCLE * frequency * EARLY_MARGIN)
-    stop = release + (periods + 1) * ratio / frequency * LATE_MARGIN
-    name = f"divider_{ratio}"
-    spice.run(deck(ratio, includes, clock, step, stop, release), Path(folder) / name, name)
-    counted = read_counts(Path(folder) / name / "edges.txt", ratio, vdd, release, periods)
-    hertz = counted[2]
-    if 1 / (hertz * step) < STEPS_PER_CYCLE:
-        raise DividerError(f"{name}: the ring ran at {hertz / 1e6:.0f} MHz, more than {EARLY_MARGIN:g} times the "
-                           f"{frequency / 1e6:.0f} MHz estimate, so the time step is too coarse")
-    return counted
-
-
-def divider_misses(folder, includes, clock, ratios=RATIOS, frequency=1.5e9, release=RELEASE, periods=PERIODS,
-                   vdd=None):
-    """Number of ratios that the prescaler and counter miscount on the given clock.
-
-    clock holds the deck lines that drive the prescaler's clock net, named ring, from the nets vdd and 0
-    (ring_clock() gives the real ring at its top frequency). frequency is the expected ring frequency and
-    sets the step and the run length. Reset is released at release, and every fb period after it must hold
-    exactly N ring periods, over at least periods fb periods. One ngspice run a ratio, one after another,
-    each in its own folder under folder. A run that fails or cannot be read raises.
-    """
-    if not ratios:
-        raise DividerError("no ratios to count")
-    folder = Path(folder)
-    misses = 0
+def tally(counts, folder):
+    """Number of windows miscounted; writes divider.csv in folder and a line a ratio on stderr."""
     rows = ["ratio,fb_periods,shortest,longest,ring_mhz,divider_mw,verdict"]
-    for ratio in ratios:
-        reason, lengths, hertz, watts = count_ratio(ratio, folder, includes, clock, frequency, release, periods, vdd)
+    misses = 0
+    for ratio, reason, lengths, hertz, watts in counts:
         shortest = float(lengths.min()) if lengths.size else math.nan
         longest = float(lengths.max()) if lengths.size else math.nan
         print(f"divider N = {ratio}: {lengths.size} fb periods of {shortest:.3f} to {longest:.3f} ring periods at "
@@ -229,5 +243,31 @@ def divider_misses(folder, includes, clock, ratios=RATIOS, frequency=1.5e9, rele
         rows.append(f"{ratio},{lengths.size},{shortest:.4f},{longest:.4f},{hertz / 1e6:.2f},{watts * 1e3:.4f},"
                     f"{'miss' if reason else 'ok'}")
         misses += reason is not None
-    (folder / "divider.csv").write_text("\n".join(rows) + "\n")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "divider.csv").write_text("\n".join(rows) + "\n")
     return misses
+
+
+def divider_misses(folder, includes, clock, ratios=RATIOS, frequency=1.5e9, release=RELEASE, periods=PERIODS,
+                   vdd=None, hold=HOLD):
+    """Number of ratios that the prescaler and counter miscount on the given clock.
+
+    clock holds the deck lines that drive the prescaler's clock net, named ring, from the nets vdd and 0
+    (ring_clock() gives the real ring at its top frequency). frequency is the expected ring frequency and
+    sets the step and the window lengths. One ngspice run counts every ratio in turn: reset is released at
+    release, every fb period in the window must hold exactly N ring periods over at least periods fb periods,
+    then reset is held for hold while the lines move to the next ratio. A run that fails or cannot be read
+    raises.
+    """
+    vdd = vdd if vdd is not None else spice.corner()["vdd"]
+    windows = schedule(ratios, frequency, release, periods, hold)
+    step = 1 / (STEPS_PER_CYCLE * frequency * EARLY_MARGIN)
+    folder = Path(folder)
+    spice.run(deck(windows, includes, clock, step), folder, "divider")
+    counts = read_counts(folder / "edges.txt", windows, vdd, periods)
+    for ratio, _, _, hertz, _ in counts:
+        if 1 / (hertz * step) < STEPS_PER_CYCLE:
+            raise DividerError(f"the ring ran at {hertz / 1e6:.0f} MHz in the N = {ratio} window, more than "
+                               f"{EARLY_MARGIN:g} times the {frequency / 1e6:.0f} MHz estimate, so the time step "
+                               f"is too coarse")
+    return tally(counts, folder)

@@ -46,18 +46,32 @@ def test_ratio_outside_range_fails(ratio):
         divider.settings(ratio)
 
 
-def test_deck_sets_program_bits_in_order():
-    thirteen = divider.deck(13, "", "", 1e-12, 1e-9, 1e-10)
-    assert "vp0 p0_source 0 0\n" in thirteen
-    assert "vp1 p1_source 0 {vdd}\n" in thirteen
-    assert "vp2 p2_source 0 {vdd}\n" in thirteen
-    assert "vp3 p3_source 0 0\n" in thirteen
-    assert "vs s_source 0 {vdd}\n" in thirteen
-    twenty = divider.deck(20, "", "", 1e-12, 1e-9, 1e-10)
-    assert "vp1 p1_source 0 {vdd}\n" in twenty
-    assert "vp2 p2_source 0 0\n" in twenty
-    assert "vp3 p3_source 0 {vdd}\n" in twenty
-    assert "vs s_source 0 0\n" in twenty
+def source_line(text, name):
+    return next(line for line in text.split("\n") if line.startswith(f"v{name} "))
+
+
+def test_deck_moves_program_bits_inside_reset():
+    windows = divider.schedule((13, 20), 1.4e9)
+    text = divider.deck(windows, "", "", 1e-12)
+    end = windows[0][2]
+    assert source_line(text, "p0") == "vp0 p0_source 0 0"
+    assert source_line(text, "p1") == "vp1 p1_source 0 {vdd}"
+    assert source_line(text, "p2").endswith(f"{end + divider.LINE_DELAY + divider.PULSE_EDGE:.6g} 0)")
+    assert source_line(text, "p3").startswith("vp3 p3_source 0 pwl(0 0 ")
+    assert source_line(text, "s").startswith("vs s_source 0 pwl(0 {vdd} ")
+    assert windows[1][1] - end == pytest.approx(divider.HOLD)
+    assert end < end + divider.LINE_DELAY < windows[1][1]
+
+
+def test_schedule_sizes_windows_by_ratio():
+    windows = divider.schedule((12, 20), 1e9, release=5e-9)
+    assert windows[0][:2] == (12, 5e-9)
+    assert windows[0][2] - 5e-9 == pytest.approx((5 * 12 + divider.LEAD) * divider.LATE_MARGIN * 1e-9)
+    assert windows[1][2] - windows[1][1] == pytest.approx((5 * 20 + divider.LEAD) * divider.LATE_MARGIN * 1e-9)
+    with pytest.raises(divider.DividerError, match="no ratios"):
+        divider.schedule((), 1e9)
+    with pytest.raises(divider.DividerError, match="12 to 20"):
+        divider.schedule((12, 21), 1e9)
 
 
 def test_ring_clock_sets_code_and_band():
@@ -150,35 +164,84 @@ def test_garbled_edges_fail():
         divider.fb_periods([1e-9], fb, 0)
 
 
-def test_waveform_file_counts_right(tmp_path):
-    ring, fb = edges(13, periods=6, delay=0.6)
-    reason, periods, hertz, watts = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), 13, VDD, 0)
-    assert reason is None and len(periods) == 6
-    assert hertz == pytest.approx(1.4e9, rel=1e-3)
-    assert watts == pytest.approx(200e-6 * VDD, rel=1e-3)
+def record(ratios, wrong=None, delay=0.4, frequency=1 / PERIOD, release=4 * PERIOD, reset_edges=True):
+    """Windows and ring and fb edges of a run over several ratios; the window at index wrong counts one more."""
+    windows = divider.schedule(ratios, frequency, release)
+    ring = numpy.arange(int(windows[-1][2] / PERIOD) + 3) * PERIOD
+    fb = []
+    for index, (ratio, start, end) in enumerate(windows):
+        count = ratio + (index == wrong)
+        first = numpy.ceil(start / PERIOD) + 2
+        edges = (first + numpy.arange(0, 200) * count + delay) * PERIOD
+        fb += list(edges[edges <= end])
+        if reset_edges:
+            fb.append(end + 0.5 * PERIOD)
+    return windows, ring, numpy.array(fb)
 
 
-def test_waveform_file_with_wrong_ratio_is_a_miss(tmp_path):
-    ring, fb = edges(12, periods=6)
-    reason, *_ = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), 13, VDD, 0)
-    assert "not 13" in reason
+def test_record_with_one_ratio_miscounted_gives_one(tmp_path):
+    for wrong in (0, 2):
+        windows, ring, fb = record((12, 13, 20), wrong=wrong)
+        counts = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), windows, VDD)
+        assert [count[0] for count in counts] == [12, 13, 20]
+        assert [count[1] is not None for count in counts] == [index == wrong for index in range(3)]
+        assert divider.tally(counts, tmp_path) == 1
+    assert "20,5," in (tmp_path / "divider.csv").read_text()
 
 
-def test_short_run_fails(tmp_path):
-    ring, fb = edges(20, periods=6, count=100)
+def test_record_counting_right_gives_zero(tmp_path):
+    windows, ring, fb = record((12, 13, 20))
+    counts = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), windows, VDD)
+    assert divider.tally(counts, tmp_path) == 0
+    for ratio, _, periods, hertz, watts in counts:
+        assert len(periods) >= 5 and numpy.allclose(periods, ratio, atol=0.05)
+        assert hertz == pytest.approx(1 / PERIOD, rel=1e-3)
+        assert watts == pytest.approx(200e-6 * VDD, rel=1e-3)
+
+
+def test_reset_window_edges_are_not_counted(tmp_path):
+    windows, ring, fb = record((12, 13), reset_edges=True)
+    clean = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), windows, VDD)
+    assert [count[1] for count in clean] == [None, None]
+
+    # the same edge inside the second window is a miss
+    late = windows[0][2] + 0.5 * PERIOD
+    moved = numpy.sort(numpy.append(fb[fb != late], windows[1][1] + 1.5 * PERIOD))
+    counts = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, moved), windows, VDD)
+    assert counts[0][1] is None and counts[1][1] is not None
+
+
+def test_record_with_wrong_ratio_is_a_miss(tmp_path):
+    windows, ring, fb = record((13,))
+    windows = [(12, *windows[0][1:])]
+    counts = divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), windows, VDD)
+    assert "not 12" in counts[0][1]
+
+
+def test_slow_clock_fails(tmp_path):
+    windows, ring, fb = record((20,))
+    windows = divider.schedule((20,), 1.2 / PERIOD, windows[0][1])
     with pytest.raises(divider.DividerError, match="too few"):
-        divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), 20, VDD, 0)
+        divider.read_counts(wave_file(tmp_path / "edges.txt", ring, fb), windows, VDD)
+
+
+def test_short_record_fails(tmp_path):
+    windows, ring, fb = record((12, 13))
+    keep = ring < windows[0][2]
+    with pytest.raises(divider.DividerError, match="before the N = 13 window ends"):
+        divider.read_counts(wave_file(tmp_path / "edges.txt", ring[keep], fb[fb < windows[0][2]]), windows, VDD)
 
 
 def test_missing_or_garbled_file_fails(tmp_path):
+    windows = divider.schedule((12,), 1 / PERIOD)
     with pytest.raises(spice.SimulationError, match="was not written"):
-        divider.read_counts(tmp_path / "edges.txt", 12, VDD)
+        divider.read_counts(tmp_path / "edges.txt", windows, VDD)
     with pytest.raises(spice.SimulationError, match="not numbers"):
-        divider.read_counts(CASES / "garbled.txt", 12, VDD)
+        divider.read_counts(CASES / "garbled.txt", windows, VDD)
     with pytest.raises(divider.DividerError, match="no column v\\(fb\\)"):
-        divider.read_counts(CASES / "no_fb.txt", 12, VDD)
+        divider.read_counts(CASES / "no_fb.txt", windows, VDD)
 
 
 def test_no_ratios_fails(tmp_path):
     with pytest.raises(divider.DividerError, match="no ratios"):
-        divider.divider_misses(tmp_path, "", "", ratios=())
+        divider.divider_misses(tmp_path, "", "", ratios=(), vdd=VDD)

@@ -43,11 +43,18 @@ Reset leaves the count at 1 with fb and mc low. The first falling edge of out af
 
 ## Divider check
 
-scofab.divider.divider_misses(folder, includes, clock, ratios=(12, 13, 20), frequency=1.5e9, release=10e-9, periods=5, vdd=None) returns the number of ratios miscounted. For each ratio it runs one deck in its own folder under folder, one after another. The caller gives the model and cell includes and the clock lines, which must drive the net ring from the nets vdd and 0. scofab.divider.ring_clock() gives the real ring at its top frequency (bias, DAC at code 1023, ring at band 0 with vprop = vcm + 0.35 V, output buffer into the spine load), and the caller adds any start-up lines of the ring. scofab.divider.pulse_clock() gives a pulse source with 50 ps edges through two inverters.
+scofab.divider.divider_misses(folder, includes, clock, ratios=(12, 13, 20), frequency=1.5e9, release=6e-9, periods=5, vdd=None, hold=1.5e-9) returns the number of ratios miscounted. One ngspice run checks every ratio in turn, so the ring, bias and DAC start once. The caller gives the model and cell includes and the clock lines, which must drive the net ring from the nets vdd and 0. scofab.divider.ring_clock() gives the real ring at its top frequency (bias, DAC at code 1023, ring at band 0 with vprop = vcm + 0.35 V, output buffer into the spine load), and the caller adds any start-up lines of the ring. scofab.divider.pulse_clock() gives a pulse source with 50 ps edges through two inverters.
 
-The estimate frequency sets the time step (50 steps per cycle, for a ring up to 10% faster) and the run length (for a ring up to 15% slower). A ring outside that range stops the check with an error, as does a run that fails or a file that can't be read. The divider supply is separate (vsupply_divider), so each run also gives the divider power.
+The run is a sequence of windows, one a ratio:
 
-The rule is that every fb period after reset release must last N ring periods within 0.25 of a period, over at least 5 fb periods. Each fb rising edge is placed on the ring's edge index by interpolation, so a fixed delay from the ring to fb that lands on a ring edge can't move a count by one. Too few fb periods count as a miss. Each run writes divider.csv and a line on stderr with the periods seen.
+- rst is high from the start and falls at release (100 ps edge, 1 kOhm source).
+- The counter counts for (5N + 6) ring periods of the estimate, plus 10% for a slower ring.
+- rst rises again, and 0.5 ns later the p and s lines move to the next ratio (PWL sources with 50 ps edges through 1 kOhm, into the counter's own input inverters).
+- rst falls 1.5 ns after it rose, and the next window starts.
+
+The rule is that every fb period in a window must last N ring periods within 0.25 of a period, over at least 5 fb periods. fb edges in the reset windows are not counted. Each fb rising edge is placed on the ring's edge index by interpolation, so a fixed delay from the ring to fb that lands on a ring edge can't move a count by one. Too few fb periods count as a miss. A window with fewer than 5N + 6 ring edges, a ring more than 10% faster than the estimate (50 steps a cycle would no longer hold), a run that fails or a file that can't be read stops the check with an error. The divider supply is separate (vsupply_divider), so each window also gives the divider power. The run writes divider.csv and a line a ratio on stderr.
+
+The deck uses trap integration with a fixed step of 1/55 of the estimated ring period and saves only v(ring), v(fb) and the divider supply current. ngspice prints its rusage at the end of the log.
 
 ## Results
 
@@ -59,7 +66,7 @@ We ran the check with the real ring (ring_clock(), with the ring's own start-up 
 | ss (1.71 V, 125 °C) | 1356 MHz | 13, 20 | every fb period right | 0.49 to 0.50 mW |
 | ff (1.89 V, −40 °C) | 1853 MHz | 13 | every fb period right | 0.78 mW |
 
-Each ratio takes about 4 minutes of one core at tt with the real ring.
+The check ran one deck a ratio at that time. The run time of the single-run check is in the run-time note.
 
 For the margin we swept the clock frequency in a development deck, which is the check's own deck with pulse_clock() in place of the ring and reset released at 3 ns. Each entry is the highest frequency that counted right in steps of 0.2 GHz, and the next step up failed. At ff, ratios 12 and 13 were not tried above 3.6 GHz. All figures are from the schematic.
 
