@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/scofab.toml
+# Benches run two ngspice processes each, so signoff gets half the cores
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
 .PHONY: all cosim setup test check loop tuning signoff clean
 
@@ -43,7 +45,7 @@ tuning: all
 
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run -j $(JOBS) $$config || exit 1; done
 
 # README's test command
 check: test signoff

@@ -54,7 +54,7 @@ list (signoff/pending).
        1076 MHz at tt lay in no middle half.
      - moderate
      - Bands span +-18%, so middle halves span +-9%.
-     - vco bench prints the largest gap between adjacent middle halves (project row mid_gap).
+     - vco bench prints the largest gap between adjacent middle halves (project row mid_overlap).
    * - 7
      - Started 20% off frequency, the loop slips cycles, the gear halves at every slip, and the code freezes
        near mid-scale while the lock detector sees enough sign changes.

@@ -2,13 +2,14 @@ import csv
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
 from scofab import spice
-from scofab.measure import MeasureError, charge, crossings, frequency
+from scofab.measure import MeasureError, charge, crossings
 
 BANDS = tuple(range(8))
 CODES = (0, 256, 512, 768, 1023)
@@ -17,11 +18,14 @@ KVP_POINT = (3, 512)
 KVP_STEP = 0.05
 
 STEPS_PER_CYCLE = 50
+STEP_MARGIN = 1.1
 SOURCE_OHMS = 1000
-SETTLE = 20e-9
+EDGE = 50e-12
+SETTLE = 20e-9  # from the start of a run
+STEP_SETTLE = 12e-9  # after a code, band or vprop step
 CYCLES = 12
+MIN_CYCLES = 8
 SETTLED = 0.003
-SPEED_MARGIN = 1.3
 
 SPINE_NEAR = 0.25e-12
 SPINE_OHMS = 100
@@ -33,7 +37,7 @@ SUPPLIES = ("vco", "dac", "buf", "bias", "pre")
 # The operating point is the balanced state, which a noiseless run never leaves, so one stage starts unbalanced.
 START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
-# Rough tuning curve for the first step and run length only; every run checks its real steps per cycle.
+# Rough tuning curve for the step and window lengths only; every run checks its real steps per cycle.
 GUESS_HZ = 1.2e9
 GUESS_BAND_STEP = 0.18
 GUESS_KVP = 0.4
@@ -44,7 +48,19 @@ class TuningError(ValueError):
 
 
 class Unsettled(MeasureError):
-    pass
+    def __init__(self, message, index=None):
+        super().__init__(message)
+        self.index = index
+
+
+@dataclass
+class Window:
+    band: int
+    code: int
+    offset: float
+    begin: float  # setting applied
+    start: float  # measuring starts
+    stop: float
 
 
 @dataclass
@@ -57,6 +73,8 @@ class Point:
     currents: dict = field(default_factory=dict)
     vdd: float = 0.0
     settle: float = SETTLE
+    drift: float = 0.0
+    cycles: int = 0
 
     def power(self, *supplies):
         return self.vdd * sum(self.currents[name] for name in supplies)
@@ -97,12 +115,51 @@ def guess_frequency(band, code, offset):
     return GUESS_HZ / (1 + GUESS_BAND_STEP * band) * (0.8 + 0.4 * code / 1023) * (1 + GUESS_KVP * offset)
 
 
-def deck(band, code, offset, includes, step, stop, prescaler=True, temperature=None):
-    therm, binary = dac_pins(code)
-    level = {True: "vdd_dac", False: "0"}
-    dac_inputs = " ".join([level[bit] for bit in therm] + [level[bit] for bit in binary])
-    bits = " ".join("vdd_vco" if bit else "0" for bit in band_pins(band))
-    lines = [f"* ring at band {band}, code {code}, vprop - vcm = {offset * 1e3:g} mV",
+def plan(settings, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES):
+    """Windows for (band, code, offset) settings held one after another, sized from the rough tuning curve."""
+    if not settings:
+        raise TuningError("no settings to run")
+    windows, now = [], 0.0
+    for index, (band, code, offset) in enumerate(settings):
+        dac_pins(code)
+        band_pins(band)
+        wait = settle if index == 0 else step_settle
+        length = cycles / guess_frequency(band, code, offset)
+        windows.append(Window(band, code, offset, now, now + wait, now + wait + length))
+        now += wait + length
+    return windows
+
+
+def stepped(levels, windows):
+    """A source value that takes each window's level at its start, with EDGE-long ramps."""
+    if all(level == levels[0] for level in levels):
+        return str(levels[0])
+    points = [f"0 {levels[0]}"]
+    for previous, level, window in zip(levels, levels[1:], windows[1:]):
+        if level != previous:
+            points.append(f"{window.begin:.6g} {previous} {window.begin + EDGE:.6g} {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def control_lines(windows):
+    logic = {True: "{vdd}", False: "0"}
+    pins = [dac_pins(window.code) for window in windows]
+    lines = {f"therm{index}": [logic[therm[index]] for therm, _ in pins] for index in range(31)}
+    lines.update({f"bin{bit}": [logic[binary[bit]] for _, binary in pins] for bit in range(5)})
+    lines.update({f"band{bit}": [logic[band_pins(window.band)[bit]] for window in windows] for bit in range(3)})
+    text = []
+    for net, levels in lines.items():
+        text += [f"v{net} {net}_source 0 {stepped(levels, windows)}",
+                 f"r{net} {net}_source {net} {SOURCE_OHMS}"]
+    return text
+
+
+def deck(windows, includes, step, prescaler=True, temperature=None):
+    dac_inputs = " ".join([f"therm{index}" for index in range(31)] + [f"bin{bit}" for bit in range(5)])
+    offsets = [f"{window.offset:g}" for window in windows]
+    first = windows[0]
+    lines = [f"* ring from band {first.band}, code {first.code}, vprop - vcm = {first.offset * 1e3:g} mV, "
+             f"{len(windows)} settings",
              includes]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
@@ -115,13 +172,16 @@ def deck(band, code, offset, includes, step, stop, prescaler=True, temperature=N
               "venable enable_source 0 {vdd}",
               f"renable enable_source en {SOURCE_OHMS}",
               "",
+              "* CODE AND BAND LINES",
+              *control_lines(windows),
+              "",
               "* BIAS AND DAC",
               "xbias vdd_bias 0 vdd_bias vbn vbp vbcn vbcp vbt vcm scofab_bias",
               f"xdac {dac_inputs} vbt vbcp idac vdd_dac 0 scofab_dac",
               "",
               "* RING",
-              f"vprop vprop vcm {offset:g}",
-              f"xvco idac vprop vcm {bits} en vbn vbp out outb vdd_vco 0 scofab_vco",
+              f"vprop vprop vcm {stepped(offsets, windows)}",
+              "xvco idac vprop vcm band0 band1 band2 en vbn vbp out outb vdd_vco 0 scofab_vco",
               "",
               "* OUTPUT BUFFER AND SPINE",
               "xbuf out clk_root vdd_buf 0 scofab_outbuf",
@@ -133,6 +193,7 @@ def deck(band, code, offset, includes, step, stop, prescaler=True, temperature=N
                   "* PRESCALER LOAD",
                   "xprescaler out 0 prescaler_out 0 vdd_pre 0 scofab_prescaler",
                   f"cprescaler prescaler_out 0 {PRESCALER_OUT_LOAD:g}"]
+    stop = windows[-1].stop + 4 * step
     lines += ["",
               "* START",
               START,
@@ -164,63 +225,113 @@ def duty(time, signal, level):
     return float(numpy.mean(highs))
 
 
-def settled_frequency(time, signal, level, start):
-    """Frequency after start, checked against the drift between the two halves of the window."""
-    keep = time >= start
-    time, signal = time[keep], signal[keep]
-    edges = crossings(time, signal, level, "rise")
-    if edges.size < 9:
-        raise MeasureError(f"only {edges.size} rising edges after {start:g} s; the ring did not run")
-    middle = edges[edges.size // 2]
-    early = frequency(time[time <= middle], signal[time <= middle], level, skip=0)
-    late = frequency(time[time >= middle], signal[time >= middle], level, skip=0)
-    if abs(late / early - 1) > SETTLED:
+def drift(edges):
+    """Frequency of the late half of the edges over that of the early half, less one."""
+    middle = edges.size // 2
+    early = middle / (edges[middle] - edges[0])
+    late = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    return late / early - 1, early, late
+
+
+def settled_frequency(time, signal, level, start, stop=None):
+    """Frequency from start to stop, checked against the drift between the two halves of the window."""
+    keep = (time >= start) & (time <= (stop if stop is not None else time[-1]))
+    edges = crossings(time[keep], signal[keep], level, "rise")
+    if edges.size < MIN_CYCLES + 1:
+        raise MeasureError(f"only {edges.size} rising edges from {start:g} s; the ring did not run")
+    moved, early, late = drift(edges)
+    if abs(moved) > SETTLED:
         raise Unsettled(f"frequency still moving: {early / 1e6:.2f} then {late / 1e6:.2f} MHz")
-    return frequency(time, signal, level, skip=0), edges
+    return (edges.size - 1) / (edges[-1] - edges[0]), edges
 
 
-# ONE POINT
+def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
+    """One Point for each window of a run's waveform; a window whose frequency still moves raises Unsettled."""
+    for column in ("time", signal, *[f"i(vsupply_{name})" for name in SUPPLIES]):
+        if column not in wave:
+            raise MeasureError(f"the waveform has no column {column}")
+        if not numpy.all(numpy.isfinite(wave[column])):
+            raise MeasureError(f"the waveform's {column} holds a value that is not a finite number")
+    time = wave["time"]
+    if windows[-1].stop > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the last window ends at {windows[-1].stop:g} s")
+
+    points = []
+    for index, window in enumerate(windows):
+        label = f"band {window.band} code {window.code} at {window.offset * 1e3:+.0f} mV"
+        try:
+            hertz, edges = settled_frequency(time, wave[signal], vdd / 2, window.start, window.stop)
+        except Unsettled as failure:
+            raise Unsettled(f"{label}: {failure}", index) from None
+        except MeasureError as failure:
+            raise MeasureError(f"{label}: {failure}") from None
+        keep = (time >= edges[0]) & (time <= edges[-1])
+        high = duty(time[keep], wave[signal][keep], vdd / 2)
+        span = edges[-1] - edges[0]
+        currents = {supply: -charge(time, wave[f"i(vsupply_{supply})"], edges[0], edges[-1]) / span
+                    for supply in SUPPLIES}
+        points.append(Point(window.band, window.code, window.offset, hertz, high, currents, vdd,
+                            window.start - window.begin, drift(edges)[0], edges.size - 1))
+    return points
+
+
+# RUNS
+
+def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, prescaler=True, settle=SETTLE):
+    """Run (band, code, offset) settings one after another in one deck, the ring started once; one Point each.
+
+    Only the start-up window may be lengthened (doubling up to three times), because the bias start-up
+    time varies by corner. A window after a step that is still moving stops the run.
+    """
+    includes = includes or spice.signoff_includes()
+    vdd = vdd if vdd is not None else spice.corner()["vdd"]
+    folder = Path(folder)
+    fastest = max(guess_frequency(*setting) for setting in settings)
+    step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * fastest)
+    for _ in range(4):
+        windows = plan(settings, settle)
+        spice.run(deck(windows, includes, step, prescaler, temperature), folder / name, name)
+        wave = spice.read_table(folder / name / "wave.txt")
+        try:
+            points = read_windows(wave, windows, vdd)
+        except Unsettled as failure:
+            if failure.index != 0:
+                raise Unsettled(f"{name}: {failure}", failure.index) from None
+            print(f"{name}: start-up not settled after {settle * 1e9:g} ns, run again with "
+                  f"{2 * settle * 1e9:g} ns ({failure})", file=sys.stderr, flush=True)
+            settle *= 2
+            continue
+        write_windows(points, windows, folder / name / "windows.csv")
+        fastest = max(point.frequency for point in points)
+        if 1 / fastest >= STEPS_PER_CYCLE * step * 0.999:
+            return points
+        step = 1 / (STEPS_PER_CYCLE * 1.05 * fastest)
+    raise TuningError(f"{name}: no settled run with {STEPS_PER_CYCLE} steps a cycle after four tries")
+
+
+def write_windows(points, windows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "offset_mv", "begin_ns", "start_ns", "stop_ns", "mhz", "drift_pct", "cycles"])
+        for point, window in zip(points, windows):
+            writer.writerow([point.band, point.code, f"{point.offset * 1e3:g}", f"{window.begin * 1e9:.3f}",
+                             f"{window.start * 1e9:.3f}", f"{window.stop * 1e9:.3f}",
+                             f"{point.frequency / 1e6:.3f}", f"{point.drift * 100:+.4f}", point.cycles])
+
 
 def run_point(band, code, offset=0.0, folder=None, name=None, includes=None, vdd=None, temperature=None,
               prescaler=None, settle=SETTLE):
     """Frequency, duty cycle and supply currents of the ring at one band, DAC code and vprop - vcm.
 
     The deck uses the real bias, DAC, ring and output buffer, and the prescaler's clock input when the
-    netlist holds it. Currents are positive out of each supply and averaged over whole cycles. The settling
+    netlist holds it. Currents are positive out of each supply and averaged over whole cycles. The start-up
     time doubles from settle until the frequency holds still, and the one used is returned with the point.
     """
-    includes = includes or spice.signoff_includes()
-    vdd = vdd if vdd is not None else spice.corner()["vdd"]
     folder = Path(folder) if folder else spice.work_folder()
     name = name or f"band{band}_code{code}" + (f"_{offset * 1e3:+.0f}mv" if offset else "")
     if prescaler is None:
         prescaler = has_cell(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "scofab_prescaler")
-
-    expected = guess_frequency(band, code, offset)
-    step = 1 / (STEPS_PER_CYCLE * SPEED_MARGIN * expected)
-    for _ in range(4):
-        stop = settle + CYCLES * SPEED_MARGIN / expected
-        spice.run(deck(band, code, offset, includes, step, stop, prescaler, temperature), folder / name, name)
-        wave = spice.read_table(folder / name / "wave.txt")
-        time = wave["time"]
-        try:
-            hertz, edges = settled_frequency(time, wave["v(clk_spine)"], vdd / 2, settle)
-        except Unsettled:
-            settle *= 2
-            continue
-        if 1 / hertz >= STEPS_PER_CYCLE * step * 0.999:
-            break
-        expected = hertz
-        step = 1 / (STEPS_PER_CYCLE * 1.1 * hertz)
-    else:
-        raise TuningError(f"{name}: no settled run with {STEPS_PER_CYCLE} steps a cycle after four tries")
-
-    keep = time >= edges[0]
-    high = duty(time[keep], wave["v(clk_spine)"][keep], vdd / 2)
-    span = edges[-1] - edges[0]
-    currents = {supply: -charge(time, wave[f"i(vsupply_{supply})"], edges[0], edges[-1]) / span
-                for supply in SUPPLIES}
-    return Point(band, code, offset, hertz, high, currents, vdd, settle)
+    return sweep([(band, code, offset)], folder, name, includes, vdd, temperature, prescaler, settle)[0]
 
 
 # TUNING TABLE
@@ -275,6 +386,11 @@ def middle_gap(table):
         low_b, high_b = band_range(table, band + 1, middle_codes())
         worst = max(worst, max(low_a, low_b) - min(high_a, high_b))
     return worst
+
+
+def middle_overlap(table):
+    """Smallest overlap between neighbouring bands' middle halves in Hz; below zero is a gap."""
+    return -middle_gap(table)
 
 
 def middle_coverage(table):

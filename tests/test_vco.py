@@ -177,3 +177,109 @@ def test_band_pins():
     assert vco.band_pins(5) == [True, False, True]
     with pytest.raises(vco.TuningError):
         vco.band_pins(8)
+
+
+# WINDOWS OF ONE RUN
+
+def stepped_wave(rates, bounds, chirp=0.0, points=40001):
+    """Sine on clk_spine whose frequency is rates[k] from bounds[k] on, plus a chirp (Hz/s) in the last window."""
+    time = numpy.linspace(0, bounds[-1], points)
+    rate = numpy.select([time < bound for bound in bounds[1:-1]], rates[:-1], rates[-1])
+    rate = rate + chirp * numpy.clip(time - bounds[-2], 0, None)
+    phase = numpy.concatenate(([0.0], numpy.cumsum((rate[1:] + rate[:-1]) / 2 * numpy.diff(time))))
+    wave = {"time": time, "v(clk_spine)": 0.9 + 0.9 * numpy.sin(2 * numpy.pi * phase)}
+    for index, name in enumerate(vco.SUPPLIES):
+        wave[f"i(vsupply_{name})"] = numpy.full_like(time, -(index + 1) * 1e-4)
+    return wave
+
+
+def two_windows():
+    return [vco.Window(3, 0, 0.0, 0.0, 10e-9, 30e-9), vco.Window(3, 1023, 0.05, 30e-9, 35e-9, 50e-9)]
+
+
+def test_two_windows_of_known_frequency():
+    points = vco.read_windows(stepped_wave([800e6, 1.1e9], [0, 30e-9, 50e-9]), two_windows(), 1.8)
+    assert [point.frequency for point in points] == [pytest.approx(800e6, rel=1e-4), pytest.approx(1.1e9, rel=1e-4)]
+    assert [(point.band, point.code, point.offset) for point in points] == [(3, 0, 0.0), (3, 1023, 0.05)]
+    assert [point.settle for point in points] == [pytest.approx(10e-9), pytest.approx(5e-9)]
+    assert points[1].cycles == 16
+    assert points[0].duty == pytest.approx(0.5, abs=0.01)
+    assert points[1].currents["vco"] == pytest.approx(1e-4)
+    assert points[1].power("dac", "pre") == pytest.approx(1.8 * 7e-4)
+
+
+def test_window_starts_after_the_step():
+    # The step at 30 ns lies before the second window's measuring starts, so its edges never mix in.
+    points = vco.read_windows(stepped_wave([1.1e9, 800e6], [0, 30e-9, 50e-9]), two_windows(), 1.8)
+    assert [point.frequency for point in points] == [pytest.approx(1.1e9, rel=1e-4), pytest.approx(800e6, rel=1e-4)]
+
+
+def test_moving_window_fails():
+    # 1.1 GHz rising by 10 MHz a ns: the halves of the second window differ by about 0.7 %.
+    wave = stepped_wave([800e6, 1.1e9], [0, 30e-9, 50e-9], chirp=1e16)
+    with pytest.raises(vco.Unsettled, match="band 3 code 1023 at \\+50 mV: frequency still moving") as failure:
+        vco.read_windows(wave, two_windows(), 1.8)
+    assert failure.value.index == 1
+
+
+def test_moving_first_window_is_flagged_as_the_start():
+    wave = stepped_wave([800e6, 1.1e9], [0, 30e-9, 50e-9])
+    windows = two_windows()
+    windows[0].start, windows[0].stop = 25e-9, 35e-9
+    with pytest.raises(vco.Unsettled) as failure:
+        vco.read_windows(wave, windows, 1.8)
+    assert failure.value.index == 0
+
+
+def test_garbled_waveforms_fail():
+    wave = stepped_wave([800e6, 1.1e9], [0, 30e-9, 50e-9])
+    del wave["i(vsupply_dac)"]
+    with pytest.raises(MeasureError, match="no column i\\(vsupply_dac\\)"):
+        vco.read_windows(wave, two_windows(), 1.8)
+
+    wave = stepped_wave([800e6, 1.1e9], [0, 30e-9, 50e-9])
+    wave["v(clk_spine)"][20000] = numpy.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        vco.read_windows(wave, two_windows(), 1.8)
+
+    wave = stepped_wave([800e6, 1.1e9], [0, 30e-9, 45e-9])
+    with pytest.raises(MeasureError, match="before the last window ends"):
+        vco.read_windows(wave, two_windows(), 1.8)
+
+    wave = stepped_wave([800e6, 1.1e9], [0, 30e-9, 50e-9])
+    wave["v(clk_spine)"][(wave["time"] > 36e-9)] = 1.8
+    with pytest.raises(MeasureError, match="band 3 code 1023 at \\+50 mV: only 2 rising edges .* did not run"):
+        vco.read_windows(wave, two_windows(), 1.8)
+
+
+# SETTINGS IN ONE DECK
+
+def test_plan_places_windows_back_to_back():
+    windows = vco.plan([(2, 0, 0.0), (2, 512, 0.0)], settle=20e-9, step_settle=4e-9, cycles=10)
+    assert windows[0].begin == 0 and windows[0].start == pytest.approx(20e-9)
+    assert windows[1].begin == pytest.approx(windows[0].stop)
+    assert windows[1].start - windows[1].begin == pytest.approx(4e-9)
+    assert windows[1].stop - windows[1].start == pytest.approx(10 / vco.guess_frequency(2, 512, 0.0))
+
+
+def test_code_lines_step_at_each_window():
+    windows = vco.plan([(5, 0, 0.0), (5, 33, 0.0), (4, 33, 0.0)])
+    lines = dict(line.split(" ", 1) for line in vco.control_lines(windows) if line.startswith("v"))
+    second, third = windows[1].begin, windows[2].begin
+    assert lines["vtherm0"] == f"therm0_source 0 pwl(0 0 {second:.6g} 0 {second + vco.EDGE:.6g} {{vdd}})"
+    assert lines["vbin0"] == f"bin0_source 0 pwl(0 0 {second:.6g} 0 {second + vco.EDGE:.6g} {{vdd}})"
+    assert lines["vtherm1"] == "therm1_source 0 0"
+    assert lines["vband0"] == f"band0_source 0 pwl(0 {{vdd}} {third:.6g} {{vdd}} {third + vco.EDGE:.6g} 0)"
+    assert lines["vband2"] == "band2_source 0 {vdd}"
+
+
+def test_empty_plan_fails():
+    with pytest.raises(vco.TuningError):
+        vco.plan([])
+
+
+def test_middle_overlap_is_minus_the_gap():
+    assert vco.middle_overlap(gap_table()) == pytest.approx(-110.5 * MHZ, rel=1e-12)
+    table = {(band, code): 1e9 / 1.15 ** band * scale
+             for band in vco.BANDS for code, scale in zip(vco.CODES, (0.8, 0.9, 1.0, 1.1, 1.2))}
+    assert vco.middle_overlap(table) == pytest.approx(0.065 * 1e9 / 1.15 ** 7, rel=1e-9)

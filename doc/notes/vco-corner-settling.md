@@ -10,5 +10,5 @@ At ff (-40 C) the operating point is not the bias's running state. In the first 
 
 ## Fix
 
-- The bench now carries the longest settling time found so far to the points that start after it, so at most the first points pay for the failed runs.
+- Each band is now one run, so the start-up is paid once a band. Only the first window of a run is lengthened when it still moves, doubling from 20 ns up to three times. The windows after a code or vprop step are never lengthened (see the bench cost note).
 - The bias start-up at ff belongs to the bias block and is not changed here. Until the operating point lands on the running state, every deck with the real bias needs about 60 ns of settling at ff.

@@ -38,7 +38,7 @@ scofab_outbuf is four inverters tapered by about 3 (1/2.5, 3/7.5, 8/20 and 20/50
 
 ## Results
 
-All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner <corner>`. The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. The frequency is taken at the far end of the spine after the ring has settled. It then runs the divider at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
+All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner <corner>`. The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values (see the bench cost note). The frequency is taken at the far end of the spine after the ring has settled. The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
 
 Tuning at tt (MHz):
 
@@ -64,6 +64,7 @@ Figures by corner:
 | fmax_mhz | 1462.5 | 1262.3 | not run |
 | overlap_pct | 26.9 | 29.8 | not run |
 | mid_gap_mhz | -54.4 | -63.8 | not run |
+| mid_overlap_mhz | 54.4 | 63.8 | not run |
 | mid_low_mhz | 455.0 | 416.3 | not run |
 | mid_high_mhz | 1347.4 | 1163.9 | not run |
 | kvp_mhz_per_v | 302.9 | 324.8 | not run |
@@ -76,11 +77,11 @@ The figures at about 1 GHz come from band 2, code 768 at tt and band 2, code 102
 
 ## Using the ring from another bench
 
-`scofab.vco.run_point(band, code, offset)` builds and runs the same deck for one point and returns its frequency, duty cycle and the mean current of each supply (vco, dac, buf, bias, pre). Note that a transistor deck must start the ring from an unbalanced state, because the operating point is the balanced one. `scofab.vco.START` holds the `.ic` line for an instance named xvco.
+`scofab.vco.run_point(band, code, offset)` builds and runs the same deck for one point and returns its frequency, duty cycle and the mean current of each supply (vco, dac, buf, bias, pre). `scofab.vco.sweep(settings, folder, name)` runs a list of (band, code, offset) settings in one deck and returns one point for each. Note that a transistor deck must start the ring from an unbalanced state, because the operating point is the balanced one. `scofab.vco.START` holds the `.ic` line for an instance named xvco.
 
 ## Open items
 
 - The frequency at a held code over -40 to 125 C has not been measured. The 30 uA offset comes from the constant-gm bias and will add to that drift.
-- The bench takes about 25 core-minutes a corner, about half of it in the three divider runs.
+- The bench still takes more than the 10 core-minutes a corner that CI has room for (see the bench cost note).
 - No mismatch run has been made.
 - At ff the band 0 span is narrower than at tt and settles slowly. The DAC output at code 1023 and the bias start-up at -40 C should be checked there.

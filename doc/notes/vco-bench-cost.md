@@ -1,0 +1,47 @@
+# Cost of the vco bench
+
+## What failed
+
+The vco bench ran every band and code as its own ngspice run, each starting the bias, DAC and ring from scratch with 20 ns of settling. At tt the tuning table took 11.2 minutes of wall time on two workers and the three divider runs another 12.9 minutes (vco bench, tt, schematic, run in build/sim-vco). CI has room for about 10 core-minutes a corner.
+
+## Fix
+
+Each band is now one run. The ring is started once, and the DAC code lines (and for band 3 the vprop offset, for band 0 the divider's top setting) are stepped by PWL sources with 50 ps edges through 1 kOhm into the DAC's and the ring's own input inverters. Each setting is held for a window:
+
+- 20 ns of settling after the start of the run (doubled up to three times if the first window still moves),
+- 12 ns of settling after every later step,
+- then 12 cycles at the guessed frequency, measured at the far end of the spine.
+
+The frequency of the early and late halves of each window must agree within 0.3 %. A window after a step that fails this stops the bench, and no step window is lengthened to make it pass. The step is 1/50 of the period at the fastest setting of the run, with trap integration, and every window is checked against it afterwards.
+
+Band 0 and the divider go first on one worker, because the divider needs the top frequency from band 0. The other bands follow on both workers.
+
+## Settling after a step
+
+We held each setting for 30 ns in two probe runs at tt (schematic, 30 ns windows, band 3 and band 0) and took the cycle-by-cycle period against the mean of the last ten:
+
+| step | every cycle within 0.3 % after |
+|---|---|
+| start of run, band 3 code 0 | 15.5 ns |
+| start of run, band 0 code 0 | 18.0 ns |
+| band 3, code +256 (three steps) | 7.4 to 9.2 ns |
+| band 3, code 512, vprop -50 mV and +50 mV | 6.7 and 8.4 ns |
+| band 0, code 0 to 1023 | 17.0 ns |
+| band 0 code 1023, vprop +0.35 V | 6.7 ns |
+
+The first cycles after a code step of 256 are about 10 % long and the error falls by about a third a cycle. After that the period wanders by about ±0.1 % over some 25 ns in every window, steps or not, which sets the accuracy of a 12-cycle window. We use 12 ns after a step, which is about 1.3 times the slowest 256-code step.
+
+## Cost
+
+| run | table | divider | wall | core |
+|---|---|---|---|---|
+| tt, one run a point (build/sim-vco) | 11.2 min wall | 12.9 min | 25 min | about 37 min |
+| tt, one run a band (build/sim-vco2-tt) | 19.9 core-min | 15.2 min | 18.8 min | 35.0 min |
+
+Both runs were made on a shared machine, where a time point cost 16 to 19 ms against about 13 ms when idle. The stepped table saves only about a tenth, because the settling after a 256-code step is half the start-up and the time step is set by the fastest code of the band. The bench is still far above 10 core-minutes a corner, and the divider check alone takes 15 minutes.
+
+## Open problems
+
+- kvp_mhz_per_v came out at 336.6 MHz/V in the stepped run at tt, against 302.9 in the run with one deck a point and 310 in the probe run with 30 ns windows. A step of vprop leaves an undershoot of about 0.2 to 0.3 % that lasts some 15 ns, and 0.1 % on each of the two windows moves Kvp by about 5 %. The Kvp windows need a longer hold (about 30 ns of settling and twice the cycles) before this figure can be trusted, and that has not been run yet.
+- The tuning table from the stepped run lies within 0.5 % of the earlier one (largest at band 2, code 0), which is inside the ±0.1 % wander plus any change of the cells between the two runs.
+- ss and ff have not been run with the stepped bench.
