@@ -163,7 +163,9 @@ def deck(windows, includes, step, prescaler=True, temperature=None):
              includes]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
-    lines += [".option method=trap klu bypass=1",
+    # Device bypass stays off: at ff it let the operating point settle on stale device currents,
+    # and the ring then started from a state the bias leaves only after about 40 ns.
+    lines += [".option method=trap klu bypass=0",
               "",
               "* SUPPLIES",
               *[f"vsupply_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES],

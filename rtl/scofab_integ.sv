@@ -1,0 +1,81 @@
+// Integral path of the SCOFAB loop: bang-bang gear, accumulator, sigma-delta and DAC decoder.
+
+`timescale 1ns / 1ps
+
+module scofab_integ (
+    input  logic        clk,      // buffered reference, active on the falling edge
+    input  logic        rst,      // synchronous, loads the preset
+    input  logic        early,    // sampler decision, 1 when fb leads
+    input  logic [9:0]  preset,
+    output logic [30:0] therm,    // DAC MSBs, thermometer coded
+    output logic [4:0]  bin       // DAC LSBs
+);
+
+    localparam int FRACTION = 11;
+    localparam int WIDTH = 10 + FRACTION;
+    localparam int FINEST = FRACTION;
+
+    logic [WIDTH-1:0]    accumulator;
+    logic [3:0]          gear;            // step is 2^-gear LSB a cycle
+    logic                last_early;
+    logic [FRACTION-1:0] residue;
+
+    // GEAR
+    logic       sign_change;
+    logic [3:0] gear_next;
+
+    assign sign_change = early != last_early;
+    assign gear_next = (sign_change && gear != FINEST[3:0]) ? gear + 4'd1 : gear;
+
+    // ACCUMULATOR
+    logic [WIDTH-1:0] step;
+    logic [WIDTH:0]   raised;
+    logic [WIDTH:0]   lowered;
+    logic [WIDTH-1:0] accumulator_next;
+
+    assign step = WIDTH'(1) << (FINEST[3:0] - gear_next);
+    assign raised = {1'b0, accumulator} + {1'b0, step};
+    assign lowered = {1'b0, accumulator} - {1'b0, step};
+
+    logic [WIDTH-1:0] up;
+    logic [WIDTH-1:0] down;
+
+    assign up = raised[WIDTH] ? '1 : raised[WIDTH-1:0];
+    assign down = lowered[WIDTH] ? '0 : lowered[WIDTH-1:0];
+    assign accumulator_next = early ? down : up;
+
+    // SIGMA-DELTA
+    logic [FRACTION:0] dither;
+    logic [10:0]       code_sum;
+    logic [9:0]        code_next;
+
+    assign dither = {1'b0, residue} + {1'b0, accumulator_next[FRACTION-1:0]};
+    assign code_sum = {1'b0, accumulator_next[WIDTH-1:FRACTION]} + {10'd0, dither[FRACTION]};
+    assign code_next = code_sum[10] ? 10'h3ff : code_sum[9:0];
+
+    // DECODER
+    function automatic logic [30:0] thermometer(input logic [4:0] count);
+        for (int i = 0; i < 31; i++)
+            thermometer[i] = i < count;
+    endfunction
+
+    // REGISTERS
+    always_ff @(negedge clk) begin
+        if (rst) begin
+            accumulator <= {preset, FRACTION'(0)};
+            gear <= 4'd0;
+            last_early <= early;
+            residue <= '0;
+            therm <= thermometer(preset[9:5]);
+            bin <= preset[4:0];
+        end else begin
+            accumulator <= accumulator_next;
+            gear <= gear_next;
+            last_early <= early;
+            residue <= dither[FRACTION-1:0];
+            therm <= thermometer(code_next[9:5]);
+            bin <= code_next[4:0];
+        end
+    end
+
+endmodule

@@ -1,0 +1,132 @@
+// Self-checking testbench of scofab_integ: preset, gear, saturation, sigma-delta mean and decoder.
+
+`timescale 1ns / 1ps
+
+module scofab_integ_tb;
+
+    logic        clk = 1'b1;
+    logic        rst = 1'b1;
+    logic        early = 1'b0;
+    logic [9:0]  preset = 10'd512;
+    logic [30:0] therm;
+    logic [4:0]  bin;
+    int          failures = 0;
+
+    scofab_integ dut (.clk, .rst, .early, .preset, .therm, .bin);
+
+    always #10 clk = ~clk;
+
+    // DECODING
+    function automatic int code_of(input logic [30:0] lines, input logic [4:0] low);
+        int count = 0;
+        for (int i = 0; i < 31; i++)
+            count += lines[i];
+        return 32 * count + low;
+    endfunction
+
+    function automatic bit is_thermometer(input logic [30:0] lines);
+        return (lines & (lines + 31'd1)) == 0;
+    endfunction
+
+    task automatic check(input bit good, input string what);
+        if (!good) begin
+            failures++;
+            $display("FAIL %s at %0t: code %0d gear %0d accumulator %0d", what, $time, code_of(therm, bin),
+                     dut.gear, dut.accumulator);
+        end
+    endtask
+
+    // Each step sets the inputs half a cycle ahead and returns just after the falling edge that takes them.
+    task automatic cycle(input logic decision);
+        rst = 1'b0;
+        early = decision;
+        @(negedge clk);
+        #1;
+    endtask
+
+    task automatic load(input logic [9:0] code);
+        rst = 1'b1;
+        preset = code;
+        @(negedge clk);
+        #1;
+    endtask
+
+    always @(negedge clk) begin
+        #2;
+        if (!rst)
+            check(is_thermometer(therm), "thermometer bubble");
+    end
+
+    initial begin : stimulus
+        int previous;
+        int changes;
+        real code_sum;
+        real accumulator_sum;
+
+        // DECODER OVER EVERY PRESET
+        for (int code = 0; code < 1024; code++) begin
+            load(code[9:0]);
+            check(code_of(therm, bin) == code && is_thermometer(therm) && therm == (31'h7fffffff >> (31 - code / 32)),
+                  $sformatf("decoder at preset %0d", code));
+        end
+
+        // FULL GEAR
+        load(10'd512);
+        for (int i = 0; i < 6; i++) begin
+            previous = dut.accumulator;
+            cycle(1'b0);
+            check(dut.accumulator - previous == 2048 && dut.gear == 0, "step of 1 LSB at gear 0");
+        end
+        check(code_of(therm, bin) == 518, "six steps up from 512");
+
+        // GEAR HALVING
+        for (int shift = 1; shift <= 11; shift++) begin
+            previous = dut.accumulator;
+            cycle(shift % 2);
+            check(dut.gear == shift, $sformatf("gear %0d after %0d sign changes", shift, shift));
+            check(previous - dut.accumulator == ((shift % 2) ? 2048 >> shift : -(2048 >> shift)),
+                  $sformatf("step at gear %0d", shift));
+        end
+        cycle(1'b0);
+        check(dut.gear == 11, "gear held at 2^-11");
+        previous = dut.accumulator;
+        cycle(1'b0);
+        check(dut.accumulator - previous == 1, "finest step of one fraction bit");
+
+        // SATURATION
+        load(10'd1022);
+        for (int i = 0; i < 4; i++)
+            cycle(1'b0);
+        check(dut.accumulator == 21'h1fffff && code_of(therm, bin) == 1023, "saturation at the top rail");
+        load(10'd1);
+        for (int i = 0; i < 4; i++)
+            cycle(1'b1);
+        check(dut.accumulator == 0 && code_of(therm, bin) == 0, "saturation at the bottom rail");
+
+        // SIGMA-DELTA MEAN
+        // Eleven sign changes bring the gear to 2^-11, then a slow walk moves the fraction.
+        load(10'd300);
+        for (int i = 0; i < 12; i++)
+            cycle(i % 2);
+        code_sum = 0;
+        accumulator_sum = 0;
+        changes = 0;
+        for (int i = 0; i < 8192; i++) begin
+            previous = code_of(therm, bin);
+            cycle((i % 3) != 0);
+            code_sum += code_of(therm, bin);
+            accumulator_sum += dut.accumulator / 2048.0;
+            changes += code_of(therm, bin) != previous;
+        end
+        check(code_sum / 8192 - accumulator_sum / 8192 < 0.002 && accumulator_sum / 8192 - code_sum / 8192 < 0.002,
+              $sformatf("sigma-delta mean %f against accumulator %f", code_sum / 8192, accumulator_sum / 8192));
+        check(changes > 2000, $sformatf("dither active (%0d code changes)", changes));
+
+        if (failures == 0)
+            $display("PASS");
+        else
+            $display("FAILED %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,191 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from scofab import loop, spice
+from scofab.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "loop"
+PERIOD = loop.PERIOD
+KNOWN = numpy.array([-1000e-12, -400e-12, 120e-12, 35e-12, -20e-12])
+
+
+def lock_edges(errors, first=10e-9):
+    ref = first + PERIOD * numpy.arange(len(errors))
+    return ref, ref + numpy.asarray(errors)
+
+
+# PHASE ERRORS
+
+def test_phase_errors_known_answer():
+    ref, fb = lock_edges(KNOWN)
+    assert numpy.allclose(loop.phase_errors(ref, fb), KNOWN, rtol=0, atol=1e-15)
+
+
+def test_phase_error_sign_follows_fb_minus_ref():
+    ref, fb = lock_edges([300e-12, 300e-12])
+    assert numpy.all(loop.phase_errors(ref, fb) > 0)
+    assert numpy.all(loop.phase_errors(fb, ref) < 0)
+
+
+def test_phase_errors_take_the_nearest_fb_edge():
+    ref = numpy.array([10e-9, 30e-9])
+    fb = numpy.array([9e-9, 12e-9, 29.5e-9, 33e-9])
+    assert numpy.allclose(loop.phase_errors(ref, fb), [-1e-9, -0.5e-9], rtol=0, atol=1e-15)
+
+
+def test_missing_fb_edge_fails():
+    ref = 10e-9 + PERIOD * numpy.arange(4)
+    fb = numpy.array([ref[0], ref[3]])
+    with pytest.raises(MeasureError, match="no fb edge"):
+        loop.phase_errors(ref, fb)
+
+
+def test_no_edges_fail():
+    with pytest.raises(MeasureError):
+        loop.phase_errors([], [1e-9])
+
+
+# HOLD FIGURES
+
+@pytest.mark.parametrize("errors", [[10e-12, -30e-12, 20e-12], [-30e-12, 20e-12, 10e-12], [20e-12, 10e-12, -30e-12]])
+def test_hold_takes_the_worst_in_any_order(errors):
+    hold, mean = loop.hold_figures(errors)
+    assert hold == pytest.approx(30e-12, abs=1e-18)
+    assert mean == pytest.approx(0.0, abs=1e-18)
+
+
+def test_static_error_is_the_magnitude_of_the_mean():
+    hold, mean = loop.hold_figures([-40e-12, -20e-12])
+    assert hold == pytest.approx(40e-12)
+    assert mean == pytest.approx(30e-12)
+
+
+def test_hold_window_is_the_last_cycles_before_the_step():
+    ref = 10e-9 + PERIOD * numpy.arange(30)
+    values = numpy.arange(30.0)
+    window, chosen = loop.last_cycles(ref, values, ref[25] + 1e-9, cycles=20)
+    assert chosen[0] == 6 and chosen[-1] == 25 and window.size == 20
+    with pytest.raises(MeasureError, match="only"):
+        loop.last_cycles(ref, values, ref[5], cycles=20)
+
+
+# LOGIC TIMING
+
+@pytest.mark.parametrize("updates", [[9.9e-9, 30e-9, 49.5e-9], [10.5e-9, 29.5e-9, 50e-9]])
+def test_decision_to_dac_takes_the_shortest(updates):
+    decisions = [0.0, 20e-9, 40e-9]
+    assert loop.decision_to_dac(decisions, updates) == pytest.approx(min(numpy.subtract(updates, decisions)))
+
+
+def test_decision_to_dac_needs_updates():
+    with pytest.raises(MeasureError):
+        loop.decision_to_dac([0.0], [])
+
+
+def test_code_decoding():
+    time = numpy.array([0.0, 1e-9])
+    wave = {"time": time}
+    code = 32 * 12 + 0b10110
+    for index, name in enumerate(loop.THERM):
+        wave[f"v({name})"] = numpy.full(2, 1.8 if index < 12 else 0.0)
+    for bit, name in enumerate(loop.BINARY):
+        wave[f"v({name})"] = numpy.full(2, 1.8 if code >> bit & 1 else 0.0)
+    assert loop.code_at(wave, [0.5e-9], 0.9)[0] == code
+    del wave["v(bin3)"]
+    with pytest.raises(MeasureError, match="bin3"):
+        loop.code_at(wave, [0.5e-9], 0.9)
+
+
+# COUNT AND SIGN
+
+def test_count_misses():
+    ring = numpy.arange(0, 100e-9, 1e-9) + 0.2e-9
+    fb = numpy.array([0.0, 20e-9, 40e-9, 60e-9])
+    assert loop.count_misses(fb, ring) == 0
+    assert loop.count_misses(fb, numpy.delete(ring, 25)) == 1
+    assert loop.count_misses(fb, ring, ratio=10) == 3
+
+
+def test_decay_time():
+    time = numpy.linspace(0, 20e-9, 201)
+    assert loop.decay_time(time, 5e-3 * numpy.exp(-time / 16e-9), 1e-9, 19e-9) == pytest.approx(16e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop.decay_time(time, 5e-3 * numpy.exp(time / 16e-9), 1e-9, 19e-9)
+
+
+def test_wrong_sign_cycles():
+    errors = [35e-12, 40e-12, -200e-12]
+    up, dn = [17e-15, 18e-15, 0.0], [0.0, 0.0, 30e-15]
+    assert loop.wrong_sign_cycles(errors, up, dn) == 0
+    assert loop.wrong_sign_cycles(errors, dn, up) == 3
+
+
+def test_pump_charges_sign_convention():
+    time = numpy.linspace(0, 40e-9, 401)
+    pulse = ((time % 20e-9) < 1e-9).astype(float)
+    wave = {"time": time, "up": 125e-6 * pulse, "dn": 10e-6 * pulse}
+    up, dn = loop.pump_charges(wave, "up", "dn", [0.0, 20e-9, 40e-9])
+    assert numpy.allclose(up, 125e-6 * 1e-9, rtol=0.02)
+    assert numpy.allclose(dn, 10e-6 * 1e-9, rtol=0.02)
+
+
+# WAVEFORMS
+
+def test_made_up_waveform_gives_known_errors():
+    wave = spice.read_table(CASES / "wave_errors.txt")
+    ref, errors = loop.compared(wave, 0.9, start=0.0)
+    assert ref.size == 5
+    assert numpy.allclose(errors, KNOWN, rtol=0, atol=1e-14)
+
+
+def test_missing_vector_fails():
+    wave = spice.read_table(CASES / "wave_errors.txt")
+    del wave["v(fb)"]
+    with pytest.raises(MeasureError, match="v\\(fb\\)"):
+        loop.compared(wave, 0.9, start=0.0)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "wave_garbled.txt")
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="not written"):
+        spice.read_table(tmp_path / "wave.txt")
+
+
+# PRESET AND DECKS
+
+def test_band_guess_and_code():
+    bands = {band: 1.22e9 / 1.16 ** band for band in range(8)}
+    assert loop.band_guess((1, bands[1]), (3, bands[3])) == 1
+    code, slope = loop.code_for([(300, 960e6), (428, 1015e6)])
+    assert slope == pytest.approx(55e6 / 128)
+    assert code == round(300 + 40e6 / slope)
+
+
+def test_ring_fit_matches_the_fitted_point():
+    fit = loop.ring_fit(392, 1.0e9, 0.43e6, 95.7e-6, 35e-9, 1.022e9, 0.05)
+    assert fit.fmid + fit.slope * (95.7e-6 - 100e-6) == pytest.approx(1.0e9)
+    assert fit.kvp == pytest.approx(0.44)
+
+
+def test_pump_switches_found():
+    text = ("xa vprop upb pout vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15\n"
+            "xb vdum up pout vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15\n"
+            "xc vprop dn nout vss sky130_fd_pr__nfet_01v8 w=6 l=0.15\n")
+    assert loop.pump_switches(text) == ("xa", "xc")
+    with pytest.raises(loop.LoopError, match="DN"):
+        loop.pump_switches(text.replace(" dn ", " dnb "))
+
+
+def test_stand_in_top_replaces_blocks():
+    fit = loop.RingFit(1e9, 1e13, 0.4)
+    text = loop.stand_in_top(["vco", "prescaler", "counter", "dac"], ring=fit)
+    assert "scofab_ring_divider_model" in text and "scofab_dac_model" in text
+    assert "scofab_prescaler\n" not in text and "xcounter" not in text
+    with pytest.raises(loop.LoopError):
+        loop.stand_in_top(["ring"])
