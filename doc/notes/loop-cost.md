@@ -25,7 +25,7 @@ hold_error_ps, spe_ps, power_mw, dn_charge_fc and decision_to_dac_ns come from t
 
 The start code needs the ring as it runs in the loop deck. While the settling run goes on, a short run of the transistor loop deck at the preset code, with vprop at vcm, counts the ring's edges up to the divider's first fb edge. At tt it measured 992.9 MHz at code 378, where the oscillator bench gave 1000.0 MHz. A 0.7% slower ring would move the phase by about 140 ps in the first cycle, so the bench moves the start code by the difference (16 LSB at tt). We have not separated the causes. The top level's wire loads on the ring, which the oscillator bench does not have, are the obvious one.
 
-A first version of the bench ran every step in turn, with 45 settling cycles and 15 after the step. It took 25.0 minutes at tt, and at ss and ff it did not finish within 30 minutes while both corners shared two cores. The settling run now has 30 and 8 cycles, which still leaves the 20-cycle hold window well after the loop settles (6 to 7 cycles at tt and ss), and the ring check runs beside it.
+A first version of the bench ran every step in turn, with 45 settling cycles and 15 after the step. It took 25.0 minutes at tt, and at ss and ff it did not finish within 30 minutes while both corners shared two cores. The settling run now has 30 and 8 cycles, which still leaves the 20-cycle hold window well after the loop settles (6 to 10 cycles at tt and ss), and the ring check runs beside it.
 
 ## Cost of the bench at tt
 
@@ -33,29 +33,31 @@ Run `signoff sim signoff/scofab.toml loop --corner tt -j 1` (schematic, 1117 MOS
 
 | step | runs | CPU or wall | time points |
 |---|---|---|---|
-| ring points (band, code, Kvp) | 6, two at a time | 112 s wall | |
+| ring points (band, code, Kvp) | 6, two at a time | 101 s wall | |
 | DAC operating point | 1 | under 5 s | |
-| settling run | 1 | 416 s CPU | 22,954 |
-| ring check and first fb edge | 2 | 149 s CPU | 4,728 |
-| transistor run | 1 | 798 s CPU | 26,071 |
-| whole bench | | 1499 s wall (25.0 min) | |
+| settling run | 1 | 315 s CPU | 15,064 |
+| ring check, beside the settling run | 1 | 91 s CPU | 2,375 |
+| first fb edge at the start code | 1 | 85 s CPU | 2,351 |
+| transistor run | 1 | 853 s CPU | 26,023 |
+| whole bench | | 1377 s wall (22.9 min) | |
 
-This is about 27 core-minutes a corner and 80 for the three corners, which leaves CI within 150 core-minutes with the other benches' 60.
+This is about 24 core-minutes a corner. The slow corner ran about 1.35 times slower than tt in the first version, which puts it near 30 minutes, so ss is the corner to watch.
 
 ## Figures at tt
 
 | figure | value | run |
 |---|---|---|
-| hold_error_ps | 43.4 | transistor run |
-| spe_ps | 22.6 | transistor run |
+| hold_error_ps | 50.5 | transistor run |
+| spe_ps | 29.9 | transistor run |
 | power_mw | 4.64 | transistor run |
-| dn_charge_fc | 2.20 | transistor run |
-| decision_to_dac_ns | 10.31 | transistor run |
+| dn_charge_fc | 3.66 | transistor run |
+| decision_to_dac_ns | 10.30 | transistor run |
 | count_misses | 0 | transistor run |
-| wrong_sign_cycles | 1 | transistor run |
-| settle_start_error_ps | -1191 | settling run (model ring and dividers) |
-| settle_hold_error_ps | 65.2 | settling run (model ring and dividers) |
-| settle_spe_ps | 43.7 | settling run (model ring and dividers) |
-| settle_step_peak_ps | 156.7 | settling run (model ring and dividers) |
+| wrong_sign_cycles | 2 | transistor run |
+| start_error_ps | 38.0 | transistor run |
+| settle_start_error_ps | -1190 | settling run (model ring and dividers) |
+| settle_hold_error_ps | 67.2 | settling run (model ring and dividers) |
+| settle_spe_ps | 38.3 | settling run (model ring and dividers) |
+| settle_step_peak_ps | 133.4 | settling run (model ring and dividers) |
 
-The one cycle of wrong sign has a phase error of +1 ps and a DN pulse of 22 fC, so the detector's own zero lies at least 1 ps late of the mid-supply crossings at its inputs. The DN charge per cycle is that single pulse spread over the ten cycles. The bench does not yet print spur_dbc or step_error_pct, so the spur and model agreement rows stay unmeasured.
+The transistor run's phase errors were 38, 31, 13, 5, 47, 51, 29, 5, 39 and 42 ps. The two cycles counted as wrong sign are the two at +5 ps, where the detector gave DN pulses of 17.9 and 18.7 fC. At +13 ps it gave a reduced UP pulse of 14.5 fC, against about 35 fC above 29 ps. The detector's own zero therefore lies between +5 and +13 ps of the mid-supply crossings at its inputs, and a cycle-by-cycle sign test counts every cycle inside that band. The DN charge per cycle is those two pulses spread over the ten cycles. The bench does not yet print spur_dbc or step_error_pct, so the spur and model agreement rows stay unmeasured.

@@ -10,10 +10,10 @@ Every swap run below is a schematic run at tt with the RTL in d_cosim, N = 20, p
 | swap1_bias_refbuf | bias, refbuf | -1181 | 7 | 38.0 | 35.5 | 162 | 22 |
 | swap2_bbpd | as above, bbpd | -1182 | 15 | 54.8 | 46.6 | 157 | 41 |
 | swap3_pfdcp | as above, pfd and cp | -1186 | 5 | 60.9 | 54.4 | 154 | 122 |
-| bench settling run | as above, dac and outbuf | -1191 | 6 | 65.2 | 43.7 | 157 | 416 |
+| bench settling run | as above, dac and outbuf | -1190 | 10 | 67.2 | 38.3 | 133 | 315 |
 
 The loop stayed locked at every swap. The transistor sampler moves the lock point from the stand-in's 35 ps to about 50 ps.
 
-The last row and the final swap are made by the loop bench itself. Its settling run (with the preset of its own band and code search, band 1 and code 381) adds the DAC and output buffer. Its transistor run adds the ring, prescaler and counter, starts in lock at code 388 and holds ten cycles with a largest error of 43.4 ps and a static error of 22.6 ps. Both runs are described in "Cost of the transistor loop and the form of the loop bench".
+The last row and the final swap are made by the loop bench itself. Its settling run (with the preset of its own band and code search, band 1 and code 378, and 30.5 cycles to the step and 8 after it) adds the DAC and output buffer. Its transistor run adds the ring, prescaler and counter, starts in lock at code 387 and holds ten cycles with a largest error of 50.5 ps and a static error of 29.9 ps. Both runs are described in "Cost of the transistor loop and the form of the loop bench".
 
 The fully behavioural deck `benches/loop_behavioural.sp` (`make loop-behavioural`) keeps its own start with a gap in the reference and a free ring stand-in. At tt its run starts at -1129 ps, stays within 100 ps from 1.11 us, and holds 41.0 ps (static error 39.3 ps) over the 20 cycles before its step at 3.11 us.
