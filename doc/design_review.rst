@@ -92,7 +92,8 @@ list (signoff/pending).
      - The CI budget rested on an unmeasured simulator speed.
      - moderate
      - The loop deck's cost is measured on a short run before the form of the CI run is chosen.
-     - Timed 200 ns loop run at tt, recorded in the notes with the form chosen.
+     - Timed 200 ns loop run at tt, recorded with the form chosen in the note on the loop's cost. CI uses the
+       two-run form.
    * - R2-1
      - Nothing held te0 from below. A sample with its decision point 10 ps from the detector's step passed
        spe_mismatch, and noise would then bring DN pulses back in lock.
@@ -100,6 +101,8 @@ list (signoff/pending).
      - te0 is measured from the detector's own UP/DN step with mismatch in both blocks, and must lie within
        20 to 55 ps. The seeded-noise loop run will use the lowest te0 found.
      - sampler bench (project rows te0_window and te0_mismatch); the seeded-noise run is release two (pending).
+       The ten-cycle transistor run also checks each cycle's correction (project row loop_correction), and at tt
+       it still shows DN pulses in cycles whose error dips to about 5 ps (pending).
    * - R2-2
      - After a band move the old band's trim is kept, so the proportional gain can be 1.3 times its target and
        the bandwidth about 3.3 MHz.

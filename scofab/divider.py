@@ -125,7 +125,9 @@ def deck(windows, includes, clock, step):
     return "\n".join([
         f"* divider count at N = {ratios}",
         includes,
-        ".option method=trap bypass=1",
+        # Device bypass stays off: at ff it let the operating point keep stale device currents, and the
+        # ring then ran at half speed through the first windows.
+        ".option method=trap bypass=0",
         "",
         "* SUPPLIES",
         "vsupply vdd 0 {vdd}",

@@ -31,3 +31,7 @@ The target of about 3 minutes a corner is not met. The cost is now set by the st
 
 - KLU (`.option klu`) cut the time a point by a quarter in a short tt deck. At ff, however, the operating point with KLU falls to gmin stepping and lands on a state that is not a DC solution (the bias enable inverter output at 0.79 V with its input at vdd, idac at 1.59 V). The ring then gives no edge until about 22 ns and runs at 1.3 GHz at 37 ns. With the default solver the same ff deck converges to the running state (vbn 0.78 V, vbp 0.58 V, vcm 0.89 V). The check therefore keeps the default solver. The slow ff settling in the vco bench may have the same cause.
 - The ss and ff corners have not been run with the single-run check.
+
+## Device bypass at ff
+
+The first whole signoff run with the single-run check (clean clone, ff) stopped the vco bench: the N = 12 window held only 36 ring edges, with the ring at 933 MHz instead of about 1850 MHz. With `.option bypass=1` the operating point at ff keeps stale device currents, the bias restarts from a wrong state and the ring runs slowly for the first tens of nanoseconds, as the bias note on the fast-corner start describes for the vco deck. The same deck cut to 12 ns ran at 1896, 1840 and 1850 MHz over 2 to 6, 6 to 9 and 9 to 12 ns with bypass off, and gave no steady ring with it on (development runs of the ff divider deck, schematic). The check now runs with bypass off, which costs time on every corner.
