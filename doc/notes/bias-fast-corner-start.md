@@ -34,3 +34,5 @@ All figures are schematic, from ngspice 45 development decks that are not commit
 The vco bench deck at ff, band 0, code 0, with `bypass=0` (otherwise unchanged) gives 138.0 uA in the bias and 155.3 uA in the DAC at t = 0, with the same values at 50 ns.
 
 At ff the DAC delivers 136.5 uA at code 1023 once the bias is running, against 120.0 uA at tt. The 1218 MHz reading at ff band 0 code 1023 is therefore not caused by a DAC or bias shortfall at -40 C. It is most likely the wrong start described above, but the vco bench has not been rerun at that point.
+
+The vco bench and the divider check now run with bypass off.

@@ -14,7 +14,7 @@ The divider check in the vco bench ran one deck a ratio, and each deck started t
 
 - One run now checks 12, 13 and 20 in turn, with reset held for 1.5 ns between ratios while the p and s lines move (see the divider design note).
 - Each window lasts (5N + 6) ring periods plus 10%, and the first release comes at 6 ns. At tt and ss the ring is then within 10% of its settled frequency.
-- The deck uses `.option bypass=1` and saves only v(ring), v(fb) and the divider supply current. Trap integration and 50 steps a ring period are kept.
+- The deck saved only v(ring), v(fb) and the divider supply current. Trap integration and 50 steps a ring period are kept.
 
 ## Results
 
