@@ -47,7 +47,7 @@ All figures are schematic: every block is a hand-written transistor netlist with
 
 ¹ In that run the vco bench stopped at ff in its divider check, because device bypass left the ff operating point on stale currents and the ring ran at half speed. The tuning table at ff had been measured by then (474.4 to 1736.6 MHz over codes, 1853.0 MHz at the top setting), and its figures are computed here from the bench's log with the bench's own functions. Bypass is now off in that check. A development run of the same ff divider deck with bypass off then held the ring at 1852 to 1853 MHz and counted 12, 13 and 20 right over five fb periods each, which is the ff divider figure given here. The whole vco bench has not been rerun at ff since.
 
-The ring's middle halves cover 454 to 1342 MHz at tt, and every band spans about ±20% over the DAC codes (tuning curves below). The detector's minimum pulse tr is 208 ps at tt (169 to 220 ps over corners), twice the plan's 100 ps. The loop's settling run goes from −1192 ps to within 100 ps in about 7 reference cycles at tt and peaks at 158 ps after the 200 ps step (settling run, ring and divider as a fitted model).
+The ring's middle halves cover 454 to 1342 MHz at tt, and every band spans about ±20% over the DAC codes (tuning curves below). The detector's minimum pulse tr is 208 ps at tt (169 to 220 ps over corners), twice the 100 ps aimed for. The loop's settling run goes from −1192 ps to within 100 ps in about 7 reference cycles at tt and peaks at 158 ps after the 200 ps step (settling run, ring and divider as a fitted model).
 
 Rows of later releases (bandwidth, peaking, calibration, temperature tracking, relock, jitter, spur, model agreement, and the logic and flow rows) have no bench yet and are on the pending list, with every other open item.
 
@@ -66,7 +66,7 @@ Two commands serve a fresh machine, from the project's root:
 | the closed loop at tt, with its lock transient plotted to build/loop/lock_transient.png | `make setup loop` |
 | the tests: pytest, then `signoff run` on each configuration in signoff/ | `make setup check` |
 
-`make setup` installs the Python packages of requirements.txt. The project needs ngspice 45, Icarus Verilog 13 and the `signoff` command on PATH, and the SKY130 PDK under $PDK_ROOT. `signoff` is the project's sign-off tool: it runs the benches at the corners and holds each figure to the specification's limits. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the test command prints.
+`make setup` installs the Python packages of requirements.txt. The project needs ngspice 45, Icarus Verilog 13 and the `signoff` command on PATH, and the SKY130 PDK under $PDK_ROOT. `signoff` is the project's sign-off tool: it runs the benches at the corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the test command prints.
 
 CI (`.ci/run`) installs what it uses and runs `make setup check`.
 
@@ -77,7 +77,7 @@ CI uses the specification's two-run form for the loop bench. A timed 200 ns run 
 - a settling run, with the ring, prescaler and counter as one phase model fitted at that corner to the transistor ring and DAC, and every other block as transistors, from the preset code and a -1 ns error through the 200 ps step (figures named settle_*, partly model);
 - ten reference cycles with every block as transistors, started in lock at the settled code, which give hold_error_ps, spe_ps, power_mw, dn_charge_fc, decision_to_dac_ns, the fb count (count_misses) and the sign of each cycle's correction (wrong_sign_cycles).
 
-The bench takes about 23 minutes at tt on one core for its runs (see the note on the cost of the transistor loop). The whole of CI is over the plan's 150 core-minutes, mostly in the vco and loop benches, and is listed as open (ci-budget).
+The bench takes about 23 minutes at tt on one core for its runs (see the note on the cost of the transistor loop). The whole of CI is over its budget of 150 core-minutes, mostly in the vco and loop benches, and is listed as open (ci-budget).
 
 ## Layout of the repository
 
