@@ -1,4 +1,3 @@
-* Bang-bang sampler: ref skewed by te0, sampled by a StrongARM on fb's rising edge and held in an SR latch.
 .subckt scofab_bbpd ref fb early earlyb vdd vss
 
 * INPUT STAGES

@@ -1,4 +1,3 @@
-* Program and swallow counter for the 2/3 prescaler, N = 2P + S.
 .subckt scofab_counter clk p0 p1 p2 p3 s mc fb rst vdd vss
 
 * INPUT INVERTERS

@@ -1,4 +1,3 @@
-* TSPC 2/3 dual-modulus prescaler, divide by 3 while mc is high.
 .subckt scofab_prescaler clk mc out rst vdd vss
 
 * INPUT INVERTERS
