@@ -27,7 +27,7 @@ All figures are schematic: every block is a hand-written transistor netlist with
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | range_low | lowest frequency, every band (MHz) | ≤ 600 | 393.7 | 356.6 | 474.4 ¹ |
-| range_high | highest frequency, every band (MHz) | ≥ 1000 | 1452.7 | 1258.1 | 1853.0 ¹ |
+| range_high | highest frequency, every band (MHz) | ≥ 1000 | 1452.7 | 1258.1 | 1736.6 ¹ |
 | band_overlap | smallest overlap of adjacent bands (%) | ≥ 5 | 26.9 | 30.0 | 25.9 ¹ |
 | mid_overlap | smallest overlap of adjacent middle halves (MHz) | ≥ 0 | 53.7 | 66.7 | 54.1 ¹ |
 | divider | ratios 12, 13, 20 miscounted at the ring's top | 0 | 0 | 0 | 0 ¹ |
@@ -45,7 +45,7 @@ All figures are schematic: every block is a hand-written transistor netlist with
 | loop_count | transistor cycles with a wrong fb count | 0 | 0 | 0 | 0 |
 | loop_correction | transistor cycles corrected with the wrong sign | 0 | 1 (open) | 0 | 2 (open) |
 
-¹ In that run the vco bench stopped at ff in its divider check, because device bypass left the ff operating point on stale currents and the ring ran at half speed. The tuning table at ff had been measured by then (474.4 to 1736.6 MHz over codes, 1853.0 MHz at the top setting), and its figures are computed here from the bench's log with the bench's own functions. Bypass is now off in that check. A development run of the same ff divider deck with bypass off then held the ring at 1852 to 1853 MHz and counted 12, 13 and 20 right over five fb periods each, which is the ff divider figure given here. The whole vco bench has not been rerun at ff since.
+¹ In that run the vco bench stopped at ff in its divider check, because device bypass left the ff operating point on stale currents and the ring ran at half speed. The tuning table at ff had been measured by then (474.4 to 1736.6 MHz over codes, 1853.0 MHz at the top setting), and its figures are computed here from the bench's log with the bench's own functions. Bypass is now off in that check. A development run of the same ff divider deck with bypass off then held the ring at 1852 to 1853 MHz and counted 12, 13 and 20 right over five fb periods each, which is the ff divider figure given here. A rerun of the whole vco bench at ff after the fix (`signoff sim signoff/scofab.toml vco --corner ff`) gave the same ff figures as this table and met every vco row there.
 
 The ring's middle halves cover 454 to 1342 MHz at tt, and every band spans about ±20% over the DAC codes (tuning curves below). The detector's minimum pulse tr is 208 ps at tt (169 to 220 ps over corners), twice the 100 ps aimed for. The loop's settling run goes from −1192 ps to within 100 ps in about 7 reference cycles at tt and peaks at 158 ps after the 200 ps step (settling run, ring and divider as a fitted model).
 
