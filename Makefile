@@ -4,7 +4,7 @@ CONFIG := signoff/scofab.toml
 # Benches run two ngspice processes each, so signoff gets half the cores
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-.PHONY: all cosim setup test check loop tuning signoff clean
+.PHONY: all cosim setup test check loop tuning crossings signoff clean
 
 all: cosim
 
@@ -42,6 +42,15 @@ tuning: all
 	signoff sim $(CONFIG) vco --corner tt --out build/tuning
 	$(PYTHON) -m scofab.plots tuning build/tuning/spec/vco/tt/tuning.csv build/tuning/tuning.png \
 		--title "Ring tuning at tt (schematic, vco bench)"
+
+# Each block's bench at the crossings of the specification's ranges, outside CI; a bench that fails
+# there does not stop the others, and the target fails at the end
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+crossings: all
+	status=0; for corner in $(CROSSINGS); do for bench in dac sampler pfdcp vco; do \
+		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+			> build/crossings-$$bench-$$corner.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
+	done; done; exit $$status
 
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
