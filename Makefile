@@ -47,9 +47,9 @@ tuning: all
 # there does not stop the others, and the target fails at the end
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 crossings: all
-	status=0; for corner in $(CROSSINGS); do for bench in dac sampler pfdcp vco; do \
+	mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do for bench in dac sampler pfdcp vco; do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
-			> build/crossings-$$bench-$$corner.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
+			> build/crossings/$$bench-$$corner.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
 	done; done; exit $$status
 
 signoff: all
