@@ -73,6 +73,7 @@ cspine_far clk_spine 0 0.25p
 * INTEGRAL PATH
 asense [logic_rst early ref] [drst dearly dclk] scofab_loop_sense
 .model scofab_loop_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+agear preset_zero preset_low
 apreset9 preset9 preset_high
 apreset8 preset8 preset_low
 apreset7 preset7 preset_low
@@ -85,7 +86,10 @@ apreset1 preset1 preset_low
 apreset0 preset0 preset_low
 .model preset_high d_pullup
 .model preset_low d_pulldown
-aintegrator [drst dearly dclk preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0]
+aintegrator [drst dearly dclk preset_zero preset_zero preset_zero preset_zero
++ preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0
++ preset_zero preset_zero preset_zero preset_zero preset_zero preset_zero preset_zero preset_zero preset_zero
++ preset_zero preset_zero]
 + [dtherm30 dtherm29 dtherm28 dtherm27 dtherm26 dtherm25 dtherm24 dtherm23 dtherm22 dtherm21 dtherm20 dtherm19
 + dtherm18 dtherm17 dtherm16 dtherm15 dtherm14 dtherm13 dtherm12 dtherm11 dtherm10 dtherm9 dtherm8 dtherm7
 + dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1 dtherm0 dbin4 dbin3 dbin2 dbin1 dbin0] scofab_integ

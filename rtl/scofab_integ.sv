@@ -6,7 +6,9 @@ module scofab_integ (
     input  logic        clk,      // buffered reference, active on the falling edge
     input  logic        rst,      // synchronous, loads the preset
     input  logic        early,    // sampler decision, 1 when fb leads
-    input  logic [9:0]  preset,
+    input  logic [9:0]  preset,         // code loaded by rst
+    input  logic [10:0] preset_fraction,
+    input  logic [3:0]  preset_gear,
     output logic [30:0] therm,    // DAC MSBs, thermometer coded
     output logic [4:0]  bin       // DAC LSBs
 );
@@ -62,8 +64,8 @@ module scofab_integ (
     // REGISTERS
     always_ff @(negedge clk) begin
         if (rst) begin
-            accumulator <= {preset, FRACTION'(0)};
-            gear <= 4'd0;
+            accumulator <= {preset, preset_fraction};
+            gear <= preset_gear > FINEST[3:0] ? FINEST[3:0] : preset_gear;
             last_early <= early;
             residue <= '0;
             therm <= thermometer(preset[9:5]);

@@ -143,9 +143,16 @@ def stand_in_top(models, ratio=RATIO, ring=None, top=None, parameters=None):
 
 # DECK
 
-def preset_sources(code):
-    bits = code_bits(code)
-    lines = [f"apreset{bit} preset{bit} {'preset_high' if bits[bit] else 'preset_low'}" for bit in range(10)]
+PRESET_LINES = [f"gear{bit}" for bit in range(3, -1, -1)] + [f"preset{bit}" for bit in range(9, -1, -1)] + \
+               [f"fraction{bit}" for bit in range(10, -1, -1)]
+
+
+def preset_sources(code, fraction=0, gear=0):
+    """Digital levels for the integral path's preset: gear, code and fraction, as PRESET_LINES names them."""
+    levels = {**{f"gear{bit}": value for bit, value in enumerate(code_bits(gear, 4))},
+              **{f"preset{bit}": value for bit, value in enumerate(code_bits(code))},
+              **{f"fraction{bit}": value for bit, value in enumerate(code_bits(fraction, 11))}}
+    lines = [f"a{name} {name} {'preset_high' if levels[name] else 'preset_low'}" for name in PRESET_LINES]
     return lines + [".model preset_high d_pullup", ".model preset_low d_pulldown"]
 
 
@@ -193,7 +200,7 @@ def fixed_reference(first_edge):
 
 
 def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, save=(), max_step=None,
-         ring_model=False, stop_at_fb=False, vprop=None, options=".option klu"):
+         ring_model=False, stop_at_fb=False, vprop=None, options=".option klu", fraction=0, gear=0):
     """Loop deck with the logic in d_cosim and the spine load; waveforms go to wave.txt.
 
     reference holds the lines of triggered_reference or fixed_reference. With stop_at_fb set to a level,
@@ -213,7 +220,7 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
     if vprop is not None:
         start.append(f"v(xpll.vprop)={vprop:.6g}")
     lines = [
-        f"* loop at N = {ratio}, band {band}, preset code {code}",
+        f"* loop at N = {ratio}, band {band}, preset code {code}, fraction {fraction}, gear {gear}",
         includes,
         ".option method=trap",
         options,
@@ -251,8 +258,8 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
         "asense [early ref preset_clock logic_rst] [dearly dref dpreset_clock drst] bench_sense",
         "aclock_logic [dref dpreset_clock] dclk bench_or_logic",
         ".model bench_or_logic d_or rise_delay=1p fall_delay=1p",
-        *preset_sources(code),
-        wrap(["[drst", "dearly", "dclk"] + [f"preset{bit}" for bit in range(9, -1, -1)] + ["]"] +
+        *preset_sources(code, fraction, gear),
+        wrap(["[drst", "dearly", "dclk"] + PRESET_LINES + ["]"] +
              ["["] + code_digital + ["]", "scofab_integ"], "aintegrator"),
         f'.model scofab_integ d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay={LOGIC_DELAY:g}',
         wrap(["["] + code_digital + ["]", "["] + code_analog + ["]", "loop_drive"], "adrive"),

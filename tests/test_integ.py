@@ -1,15 +1,11 @@
-import shutil
 import subprocess
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "scofab_integ.sv"
 BENCH = ROOT / "rtl" / "tb" / "scofab_integ_tb.sv"
 WRAPPER = ROOT / "benches" / "cosim" / "scofab_integ_cosim.sv"
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
 def compile_sources(sources, output):
@@ -19,19 +15,16 @@ def compile_sources(sources, output):
     return done
 
 
-@needs_icarus
 def test_rtl_compiles_without_warnings(tmp_path):
     done = compile_sources([RTL], tmp_path / "integ.vvp")
     assert done.stderr.strip() == "", done.stderr
 
 
-@needs_icarus
 def test_cosim_wrapper_compiles_without_warnings(tmp_path):
     done = compile_sources([WRAPPER, RTL], tmp_path / "cosim.vvp")
     assert done.stderr.strip() == "", done.stderr
 
 
-@needs_icarus
 def test_integ_bench_passes(tmp_path):
     compile_sources([BENCH, RTL], tmp_path / "bench.vvp")
     done = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=300)

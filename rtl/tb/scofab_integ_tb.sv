@@ -8,11 +8,13 @@ module scofab_integ_tb;
     logic        rst = 1'b1;
     logic        early = 1'b0;
     logic [9:0]  preset = 10'd512;
+    logic [10:0] preset_fraction = '0;
+    logic [3:0]  preset_gear = '0;
     logic [30:0] therm;
     logic [4:0]  bin;
     int          failures = 0;
 
-    scofab_integ dut (.clk, .rst, .early, .preset, .therm, .bin);
+    scofab_integ dut (.clk, .rst, .early, .preset, .preset_fraction, .preset_gear, .therm, .bin);
 
     always #10 clk = ~clk;
 
@@ -44,9 +46,11 @@ module scofab_integ_tb;
         #1;
     endtask
 
-    task automatic load(input logic [9:0] code);
+    task automatic load(input logic [9:0] code, input logic [10:0] fraction = '0, input logic [3:0] gear = '0);
         rst = 1'b1;
         preset = code;
+        preset_fraction = fraction;
+        preset_gear = gear;
         @(negedge clk);
         #1;
     endtask
@@ -92,6 +96,15 @@ module scofab_integ_tb;
         previous = dut.accumulator;
         cycle(1'b0);
         check(dut.accumulator - previous == 1, "finest step of one fraction bit");
+
+        // GEAR AND FRACTION LOAD
+        load(10'd400, 11'd1536, 4'd9);
+        check(dut.accumulator == {10'd400, 11'd1536} && dut.gear == 9, "accumulator and gear loaded");
+        previous = dut.accumulator;
+        cycle(1'b0);
+        check(dut.accumulator - previous == 4 && dut.gear == 9, "step of 2^-9 LSB after a gear load");
+        load(10'd400, 11'd0, 4'd15);
+        check(dut.gear == 11, "gear load clamped at 2^-11");
 
         // SATURATION
         load(10'd1022);
