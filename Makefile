@@ -32,10 +32,12 @@ test: all
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# The plot is drawn and every row's verdict printed before a missed row or a failed run stops make.
 loop: all
-	signoff sim $(CONFIG) loop --corner tt --out build/loop
+	status=0; signoff sim $(CONFIG) loop --corner tt --out build/loop || status=$$?; \
 	$(PYTHON) -m scofab.plots lock build/loop/spec/loop/tt build/loop/lock_transient.png \
-		--title "Lock at tt, N = 20 (schematic, loop bench, two-run form)"
+		--title "Lock at tt, N = 20 (schematic, loop bench, two-run form)" || status=1; \
+	exit $$status
 
 # Tuning curves of a vco bench run at tt, for the README
 tuning: all

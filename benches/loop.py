@@ -19,14 +19,25 @@ CODE_SPREAD = 128
 BAND_SPAN_PER_CODE = 0.36 / 1023
 
 # RUN LENGTHS
-# The settling run gives the loop SETTLE_CYCLES from the first compared edge to the step, and the
-# transistor run holds TRANSISTOR_CYCLES compared edges; both leave room for the divider's latency.
-SETTLE_CYCLES = 30
+# The settling run gives the loop SETTLE_CYCLES from the first compared edge to the step, and is run again
+# with twice as many, up to SETTLE_RUNS runs, while its last 20 cycles before the step do not hold within the
+# lock row's 100 ps. Two transistor runs start side by side from the settled state: one holds HELD_CYCLES
+# compared edges in lock, the other takes the 200 ps step after its first cycle and follows it for STEP_CYCLES.
+# Every run leaves room for the divider's latency.
+LOCK_LIMIT = 100e-12
 AFTER_STEP_CYCLES = 8
-TRANSISTOR_CYCLES = 10
+HELD_CYCLES = 6
+STEP_CYCLES = 6
 LATENCY_ROOM = 2 * loop.PERIOD
 TIMING_STEP = loop.PERIOD / 200
 RING_SETTLED = 10e-9
+
+# DETECTOR STEP
+# The detector's charge near zero error moves with the time step, so the transistor run takes a time point
+# every GRID_STEP from GRID_BEFORE ahead of each reference source edge to GRID_AFTER past it.
+GRID_STEP = 5e-12
+GRID_BEFORE = 0.3e-9
+GRID_AFTER = 0.8e-9
 
 
 def log(text):
@@ -94,21 +105,38 @@ def preset(cell_includes, vdd, folder, costs):
 # SETTLING RUN
 
 def settle(band, code, ring, folder, costs, vdd):
-    """Acquisition from -1 ns and the 200 ps step, with the ring and dividers as the fitted stand-in."""
+    """Acquisition from -1 ns and the 200 ps step, with the ring and dividers as the fitted stand-in.
+
+    The run is made again with twice the cycles before the step, up to SETTLE_RUNS runs, until its last 20
+    cycles before the step hold within the lock limit; the last run's figures are returned either way.
+    """
+    cycles = SETTLE_CYCLES
+    for attempt in range(1, SETTLE_RUNS + 1):
+        settled = settle_once(band, code, ring, folder / f"run{attempt}", costs, vdd, cycles)
+        settled["cycles"] = cycles
+        if settled["hold"] <= LOCK_LIMIT:
+            break
+        log(f"settling run of {cycles} cycles holds only within {settled['hold'] * 1e12:.1f} ps")
+        cycles *= 2
+    return settled
+
+
+def settle_once(band, code, ring, folder, costs, vdd, cycles):
     top = folder / "scofab_pll_mixed.spice"
     top.parent.mkdir(parents=True, exist_ok=True)
     top.write_text(loop.stand_in_top(["vco", "prescaler", "counter"], ring=ring))
-    step_request = loop.DIVIDER_RELEASE + LATENCY_ROOM + (SETTLE_CYCLES + 0.5) * loop.PERIOD
+    step_request = loop.DIVIDER_RELEASE + LATENCY_ROOM + (cycles + 0.5) * loop.PERIOD
     stop = step_request + AFTER_STEP_CYCLES * loop.PERIOD
     deck = loop.deck(includes(top), band, code, stop, loop.triggered_reference(loop.START_LEAD, step_request),
                      top="scofab_pll_mixed", save=[f"v({name})" for name in loop.THERM] + ["v(xpll.vcm)"],
                      max_step=TIMING_STEP, ring_model=True)
-    wave = timed(deck, folder, "settle", costs)
+    wave = timed(deck, folder, f"settle_{cycles}", costs)
 
     level = vdd / 2
     ref_edges, errors = loop.compared(wave, level)
     window, held = loop.last_cycles(ref_edges, errors, step_request)
     hold, mean = loop.hold_figures(held)
+    accumulator, gear = loop.held_state(loop.read_trace(folder / "integ_trace.txt"), window[0], step_request)
     begin, end = window[0], window[-1] + loop.PERIOD
     source_edges = loop.edges(wave, "ref_in", level)
     buffer_delay = loop.phase_errors(window, source_edges[source_edges > loop.DIVIDER_RELEASE])
@@ -118,7 +146,10 @@ def settle(band, code, ring, folder, costs, vdd):
     decay = loop.decay_time(wave["time"], offset, window[-2] + 2e-9, window[-1] - 1e-9)
     log("settling run errors (ps): " + " ".join(f"{value * 1e12:.0f}" for value in errors))
     log(f"vprop - vcm before the UP pulse {numpy.mean(lowest) * 1e3:.2f} mV, decay {decay * 1e9:.1f} ns")
+    log(f"integral path over the hold window: {accumulator:.4f} LSB, gear {gear}")
     return {
+        "accumulator": accumulator,
+        "gear": gear,
         "vcm": loop.mean_value(wave, "v(xpll.vcm)", begin, end),
         "lowest_offset": float(numpy.mean(lowest)),
         "decay": decay,
@@ -127,7 +158,6 @@ def settle(band, code, ring, folder, costs, vdd):
         "mean_error": float(numpy.mean(held)),
         "spe": mean,
         "buffer_delay": -float(numpy.mean(buffer_delay)),
-        "code": float(numpy.mean(loop.code_at(wave, window + loop.PERIOD / 4, level))),
         "vprop": loop.mean_value(wave, "v(xpll.vprop)", begin, end),
         "step_peak": float(numpy.max(numpy.abs(errors[after]))) if numpy.any(after) else float("nan"),
     }
@@ -155,26 +185,28 @@ def ring_check(band, code, folder, costs, vdd):
 
 
 def transistors(band, settled, preset_fit, checked, folder, costs, vdd):
-    """Ten reference cycles on transistors alone, started at the settled code, vprop and phase.
+    """Reference cycles on transistors alone, started at the settled state: a held run and a step run.
 
-    The start code is the settled code moved by the difference between the ring in the loop deck and its
-    stand-in. A run to the divider's first fb edge at that code times the start, and the last run is the
-    same deck with the reference placed so that its first edge leads that fb edge by the settled error.
+    The start code is the settled accumulator moved by the difference between the ring in the loop deck and
+    its stand-in, and the gear is the settled gear. A run to the divider's first fb edge at that state times
+    the start. Both runs are then the same deck with the reference placed so that its first edge leads that fb
+    edge by the settled error; in the step run the reference is 200 ps late from its second edge on.
     """
     cp_text = (ROOT / "spice" / "scofab_cp.spice").read_text()
-    up_vector, dn_vector = loop.switch_vectors(cp_text)
+    switches = loop.switch_vectors(cp_text)
     level = vdd / 2
     limit = loop.DIVIDER_RELEASE + LATENCY_ROOM
-    save = ["v(clk_out)", up_vector, dn_vector]
     first_guess = loop.DIVIDER_RELEASE + 2e-9
     vprop = settled["vcm"] + settled["lowest_offset"] * numpy.exp(first_guess / settled["decay"])
 
     difference = checked - preset_fit["hertz"]
-    code = min(max(int(round(settled["code"] - difference / preset_fit["hertz_per_code"])), 0), 1023)
+    code, fraction = loop.split_code(settled["accumulator"] - difference / preset_fit["hertz_per_code"])
+    state = {"band": band, "code": code, "fraction": fraction, "gear": settled["gear"], "vprop": vprop}
     log(f"ring in the loop deck at code {preset_fit['code']}: {checked / 1e6:.3f} MHz against "
-        f"{preset_fit['hertz'] / 1e6:.3f} MHz on the oscillator bench, start code {code}")
-    probe = loop.deck(includes(), band, code, limit, loop.fixed_reference(1.0), save=save, stop_at_fb=level,
-                      vprop=vprop)
+        f"{preset_fit['hertz'] / 1e6:.3f} MHz on the oscillator bench, start code {code} + {fraction}/2048, "
+        f"gear {settled['gear']}")
+    probe = loop.deck(includes(), band, code, limit, loop.fixed_reference(1.0), save=["v(clk_out)"],
+                      stop_at_fb=level, vprop=vprop, fraction=fraction, gear=settled["gear"])
     found = loop.edges(timed(probe, folder / "first_fb", "first_fb", costs), "fb", level)
     if found.size == 0:
         raise MeasureError(f"no fb edge by {limit * 1e9:.0f} ns")
@@ -182,36 +214,72 @@ def transistors(band, settled, preset_fit, checked, folder, costs, vdd):
     first_edge = fb_time - settled["mean_error"] - settled["buffer_delay"] - loop.REFERENCE_EDGE / 2
     log(f"first fb edge at {fb_time * 1e9:.4f} ns, reference starts at {first_edge * 1e9:.4f} ns")
 
-    stop = first_edge + (TRANSISTOR_CYCLES + 0.75) * loop.PERIOD
-    deck = loop.deck(includes(), band, code, stop, loop.fixed_reference(first_edge), save=save, vprop=vprop)
-    wave = timed(deck, folder / "run", "transistors", costs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        held_run = pool.submit(transistor_run, "held", state, first_edge, HELD_CYCLES, None, switches, folder,
+                               costs, vdd)
+        step_run = pool.submit(transistor_run, "step", state, first_edge, STEP_CYCLES + 1, 1, switches, folder,
+                               costs, vdd)
+        held, stepped = held_run.result(), step_run.result()
 
-    ref_edges, errors = loop.compared(wave, level)
-    window, held = loop.first_cycles(ref_edges, errors, TRANSISTOR_CYCLES)
-    hold, mean = loop.hold_figures(held)
-    boundaries = numpy.append(window, window[-1] + loop.PERIOD) - loop.PERIOD / 2
-    begin, end = boundaries[0], boundaries[-1]
-    if end > wave["time"][-1]:
-        raise MeasureError("the transistor run stops inside its ten cycles")
-    up, dn = loop.pump_charges(wave, up_vector, dn_vector, boundaries)
-    fb_edges = loop.edges(wave, "fb", level)
-    ring_edges = crossings(wave["time"], wave["v(clk_out)"], level, "rise")
-    updates = loop.code_updates(wave["time"], [wave[f"v({name})"] for name in loop.BINARY], level)
-    decided = fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2]
-    counted = fb_edges[fb_edges > begin][:TRANSISTOR_CYCLES + 1]
-    log("transistor run errors (ps): " + " ".join(f"{value * 1e12:.0f}" for value in held))
-    log("UP charge (fC): " + " ".join(f"{value * 1e15:.1f}" for value in up))
-    log("DN charge (fC): " + " ".join(f"{value * 1e15:.2f}" for value in dn))
+    hold, mean = loop.hold_figures(held["errors"])
+    log("held run errors (ps): " + " ".join(f"{value * 1e12:.0f}" for value in held["errors"]))
+    log("step run errors (ps): " + " ".join(f"{value * 1e12:.0f}" for value in stepped["errors"]))
+    for run in (held, stepped):
+        log(f"{run['name']} run UP charge (fC): " + " ".join(f"{value * 1e15:.1f}" for value in run["up"]))
+        log(f"{run['name']} run DN charge (fC): " + " ".join(f"{value * 1e15:.2f}" for value in run["dn"]))
     return {
         "hold_error_ps": hold * 1e12,
         "spe_ps": mean * 1e12,
-        "power_mw": loop.mean_power(wave, vdd, begin, end) * 1e3,
-        "dn_charge_fc": float(numpy.sum(dn)) / TRANSISTOR_CYCLES * 1e15,
-        "decision_to_dac_ns": loop.decision_to_dac(decided, updates[updates > decided[0]]) * 1e9,
+        "power_mw": held["power"] * 1e3,
+        "dn_charge_fc": float(numpy.mean(held["dn"])) * 1e15,
+        "decision_to_dac_ns": min(held["decision_to_dac"], stepped["decision_to_dac"]) * 1e9,
+        "count_misses": held["count_misses"] + stepped["count_misses"],
+        "wrong_sign_cycles": held["wrong_sign"] + stepped["wrong_sign"],
+        "transistor_cycles": held["errors"].size + stepped["errors"].size,
+        "start_error_ps": float(held["errors"][0]) * 1e12,
+        "step_peak_ps": float(numpy.max(numpy.abs(stepped["errors"][1:]))) * 1e12,
+        "spur_dbc": loop.spur_dbc(held["ring_edges"]),
+        "step_errors": stepped["errors"][1:],
+        "state": state,
+    }
+
+
+def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder, costs, vdd):
+    """One transistor run of the given compared cycles, with a time point every GRID_STEP near each edge."""
+    up_vector, dn_vector = switches
+    level = vdd / 2
+    source_edges = [first_edge + cycle * loop.PERIOD + (loop.STEP if step_cycle and cycle >= step_cycle else 0.0)
+                    for cycle in range(cycles + 1)]
+    stop = first_edge + (cycles + 0.75) * loop.PERIOD
+    reference = loop.stepped_reference(first_edge, cycles + 1, step_cycle) + \
+        loop.edge_grid(source_edges, GRID_BEFORE, GRID_AFTER, GRID_STEP)
+    deck = loop.deck(includes(), state["band"], state["code"], stop, reference,
+                     save=["v(clk_out)", up_vector, dn_vector], vprop=state["vprop"], fraction=state["fraction"],
+                     gear=state["gear"])
+    wave = timed(deck, folder / name, name, costs)
+
+    ref_edges, errors = loop.compared(wave, level)
+    window, errors = loop.first_cycles(ref_edges, errors, cycles)
+    boundaries = numpy.append(window, window[-1] + loop.PERIOD) - loop.PERIOD / 2
+    begin, end = boundaries[0], boundaries[-1]
+    if end > wave["time"][-1]:
+        raise MeasureError(f"the {name} run stops inside its {cycles} cycles")
+    up, dn = loop.pump_charges(wave, up_vector, dn_vector, boundaries)
+    fb_edges = loop.edges(wave, "fb", level)
+    ring_edges = crossings(wave["time"], wave["v(clk_out)"], level, "rise")
+    updates = loop.code_updates(wave["time"], [wave[f"v({line})"] for line in loop.BINARY], level)
+    decided = fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2]
+    counted = fb_edges[fb_edges > begin][:cycles + 1]
+    return {
+        "name": name,
+        "errors": errors,
+        "up": up,
+        "dn": dn,
+        "power": loop.mean_power(wave, vdd, begin, end),
+        "decision_to_dac": loop.decision_to_dac(decided, updates[updates > decided[0]]),
         "count_misses": loop.count_misses(counted, ring_edges),
-        "wrong_sign_cycles": loop.wrong_sign_cycles(held, up, dn),
-        "start_error_ps": float(held[0]) * 1e12,
-        "start_code": code,
+        "wrong_sign": loop.wrong_sign_cycles(errors, up, dn),
+        "ring_edges": ring_edges[(ring_edges >= counted[0]) & (ring_edges < counted[-1])],
     }
 
 
@@ -233,21 +301,29 @@ def main():
         settling = pool.submit(settle, band, preset_fit["code"], preset_fit["ring"], folder / "settle", costs, vdd)
         checking = pool.submit(ring_check, band, preset_fit["code"], folder / "ring_check", costs, vdd)
         settled, checked = settling.result(), checking.result()
-    log(f"settled at code {settled['code']:.2f}, vprop {settled['vprop']:.4f} V, "
+    log(f"settled at {settled['accumulator']:.3f} LSB, gear {settled['gear']}, vprop {settled['vprop']:.4f} V, "
         f"mean error {settled['mean_error'] * 1e12:.1f} ps, buffer {settled['buffer_delay'] * 1e12:.1f} ps")
     measured = transistors(band, settled, preset_fit, checked, folder / "transistors", costs, vdd)
 
     costs["total_wall_s"] = round(time.time() - began, 1)
     (folder / "loop_costs.json").write_text(json.dumps(costs, indent=2))
+    # The lock and spe rows take the worse of the settling run and the transistor cycles; both are printed.
     figures = {
-        "hold_error_ps": measured["hold_error_ps"],
-        "spe_ps": measured["spe_ps"],
+        "hold_error_ps": max(measured["hold_error_ps"], settled["hold"] * 1e12),
+        "spe_ps": max(measured["spe_ps"], settled["spe"] * 1e12),
+        "transistor_hold_error_ps": measured["hold_error_ps"],
+        "transistor_spe_ps": measured["spe_ps"],
         "power_mw": measured["power_mw"],
         "dn_charge_fc": measured["dn_charge_fc"],
         "decision_to_dac_ns": measured["decision_to_dac_ns"],
         "count_misses": measured["count_misses"],
         "wrong_sign_cycles": measured["wrong_sign_cycles"],
         "start_error_ps": measured["start_error_ps"],
+        "transistor_cycles": measured["transistor_cycles"],
+        "step_peak_ps": measured["step_peak_ps"],
+        "spur_dbc": measured["spur_dbc"],
+        "settle_cycles": settled["cycles"],
+        "settle_gear": settled["gear"],
         "settle_start_error_ps": settled["start_error"] * 1e12,
         "settle_hold_error_ps": settled["hold"] * 1e12,
         "settle_spe_ps": settled["spe"] * 1e12,

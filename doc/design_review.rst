@@ -109,3 +109,89 @@ list (signoff/pending).
      - moderate
      - After every band move the logic repeats the slope count and the trim before it acquires.
      - Logic bench wrong-band case checks the trim code (release two, pending).
+
+Review of release one
+---------------------
+
+Release one was reviewed as built: its netlists, benches and notes were read, a whole signoff run was made on a
+clean clone, the transistor waveforms were examined, and the project's own benches were run on cases they do not
+run. These rows keep its findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - The detector's minimum pulse tr is 208 ps at tt (169 to 220 ps over corners), twice the plan's, so te0
+       lies below 0.2 tr and the charge per cycle in lock is about 35 fC instead of 13.5 fC.
+     - serious
+     - A faster exclusion latch, with tr toward 100 ps and te0 kept within 20 to 55 ps.
+     - pfdcp bench prints tr_ps and te_step_ps at every corner; sampler rows; loop_correction.
+   * - 14
+     - The detector bench drove ref and fb through two equal buffers, while in the loop fb comes from the
+       counter's retiming stage. In the transistor cycles the detector's step sat 7 to 12 ps late, and gave DN
+       pulses at +5 ps and no charge at +8 and +12 ps.
+     - serious
+     - The bench feeds fb through the counter's own output stage and ref through scofab_refbuf, each with the
+       loop's loads.
+     - pfdcp bench (rows detector_sign and detector_monotonic); loop_correction.
+   * - 14a
+     - The detector's charge near zero error moved with the time step: 23 fC at +3 ps with a 50 ps step against
+       2.1 fC with a 5 ps step, and up to 2 fC between two equal cycles, more than growth_min at tt.
+     - moderate
+     - Steps of 5 ps or less around each compared edge, in the bench and in the transistor cycles, shown to move
+       no detector figure by more than 0.5 fC when halved.
+     - pfdcp bench; the loop bench's transistor cycles take a time point every 5 ps from 0.3 ns before to
+       0.8 ns after each reference edge.
+   * - 15
+     - The transistor cycles loaded the code but not the gear, so they restarted the integral path at 2^0
+       and swung by about 23 ps, giving wrong-sign cycles.
+     - moderate
+     - The transistor cycles start at the accumulator (code and fraction) and gear that the settling run reached,
+       read from the integral path's own state trace.
+     - loop_correction at every corner.
+   * - 16
+     - Kvp read 303, 310 and 337 MHz/V at tt from three windows, because a vprop step leaves an undershoot for
+       about 15 ns, and the bandwidth rows scale with Kvp.
+     - moderate
+     - Kvp measured with settled windows and its accuracy stated.
+     - vco bench (kvp_mhz_per_v); model bench and the bandwidth rows.
+   * - 17
+     - The reference spur from the transistor cycles' edge times is about -41 dBc at tt, -40 dBc at ss and
+       -43 dBc at ff on the schematic, against -45 dBc planned, because of finding 13.
+     - moderate
+     - Repair tr (finding 13); the loop bench prints spur_dbc from its own transistor cycles.
+     - Row spur at ss, on the schematic now and on the extracted detector and pump in release three.
+   * - 18
+     - The CI cost on the pending list came from a loaded machine (55 minutes, 250 core-minutes), while a clean
+       clone took about 110 core-minutes, and 83 minutes pinned to two cores against CI's 120.
+     - minor
+     - The whole run is kept within 150 core-minutes and 100 minutes on two cores, with a cost table by bench
+       and corner taken on an idle machine.
+     - Cost table in the note on the cost of CI.
+   * - 19
+     - When slow and cold (ss, 1.71 V, -40 C) the ring's frequency still moved 0.8 to 1.5% long after each DAC
+       step, so the vco bench stopped, and 1000 MHz lay only 55 MHz inside the fastest band's middle half.
+     - serious
+     - The slow pole between code and frequency is found and moved, the step response is measured, and the bench
+       waits until each window has settled, bounded by a count.
+     - vco bench at the crossings (the note on the corner crossings); the integral path's latency in the model.
+   * - 20
+     - When fast, hot and at low supply (ff, 1.71 V, 125 C) the lowest middle half started at 651 MHz, so N = 12
+       could not be left in a middle half.
+     - serious
+     - The band plan is widened at both ends, as the plan changes for release two describe.
+     - vco bench prints mid_low_mhz and mid_high_mhz (project rows mid_low and mid_high); calibration row;
+       the note on the corner crossings.
+   * - 21
+     - The settling run had a fixed 30 cycles, and at ff its error was still 165 ps within its last 20 cycles
+       before the step, while the lock row, taken from the transistor cycles, read 75 ps.
+     - serious
+     - The settling run is made again with twice the cycles, up to two runs, until its last 20 cycles hold within
+       100 ps, and lock and spe take the worse of the settling run and the transistor cycles.
+     - Rows lock and spe at every corner; settle_hold_error_ps and settle_cycles printed.

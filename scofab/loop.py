@@ -199,6 +199,41 @@ def fixed_reference(first_edge):
     ]
 
 
+def stepped_reference(first_edge, cycles, step_cycle=None):
+    """Reference of cycles rising edges from first_edge, each edge from step_cycle on taken STEP late."""
+    points = ["0 0"]
+    for cycle in range(cycles):
+        rise = first_edge + cycle * PERIOD + (STEP if step_cycle is not None and cycle >= step_cycle else 0.0)
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
+                   f"{fall + REFERENCE_EDGE:.6e} 0"]
+    return [pwl_source("vref ref_source 0", points), f"rref ref_source ref_in {SOURCE_OHMS}"]
+
+
+def pwl_source(head, points):
+    return wrap([f"pwl({points[0]}"] + points[1:-1] + [f"{points[-1]})"], head)
+
+
+def edge_grid(centres, before, after, step):
+    """A source whose corners force a time point every step from before ahead of each centre to after past it.
+
+    ngspice puts a breakpoint at every corner of a PWL source, so the detector is simulated with fine steps
+    around each compared edge while the rest of the cycle keeps the run's own step. The source drives only
+    a resistor, so it loads nothing.
+    """
+    if step <= 0 or before < 0 or after <= 0:
+        raise LoopError("the grid needs a positive step and a window around each centre")
+    times = []
+    for centre in sorted(centres):
+        start = max(centre - before, step)
+        if times and start <= times[-1]:
+            start = times[-1] + step
+        count = int(math.ceil((centre + after - start) / step))
+        times += [start + index * step for index in range(count + 1)]
+    points = ["0 0"] + [f"{time:.7e} {index % 2 * 1e-3:g}" for index, time in enumerate(times)]
+    return [pwl_source("vgrid grid 0", points), "rgrid grid 0 1k"]
+
+
 def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, save=(), max_step=None,
          ring_model=False, stop_at_fb=False, vprop=None, options=".option klu", fraction=0, gear=0):
     """Loop deck with the logic in d_cosim and the spine load; waveforms go to wave.txt.
@@ -512,6 +547,69 @@ def device_count(texts, top):
     if top.lower() not in cells:
         raise LoopError(f"no subcircuit {top}")
     return count(top.lower())
+
+
+# INTEGRAL PATH STATE
+
+def read_trace(path):
+    """Time (s), sampler decision, gear and accumulator at every update, from the cosim wrapper's trace file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 4 or not all(word.isdigit() for word in words):
+            raise MeasureError(f"{path.name} line {number} is not four whole numbers: {line!r}")
+        rows.append([int(word) for word in words])
+    if not rows:
+        raise MeasureError(f"{path.name} holds no update")
+    table = numpy.array(rows)
+    if numpy.any(table[:, 2] > 11) or numpy.any(table[:, 3] >= 1 << 21) or numpy.any(table[:, 1] > 1):
+        raise MeasureError(f"{path.name} holds a gear, accumulator or decision out of range")
+    return {"time": table[:, 0] * 1e-12, "early": table[:, 1], "gear": table[:, 2], "accumulator": table[:, 3]}
+
+
+def held_state(trace, begin, end):
+    """Mean accumulator in LSB over the updates between begin and end, and the gear at the last of them."""
+    inside = (trace["time"] > begin) & (trace["time"] < end)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two updates of the integral path between {begin * 1e9:.1f} and "
+                           f"{end * 1e9:.1f} ns")
+    return float(numpy.mean(trace["accumulator"][inside])) / 2048, int(trace["gear"][inside][-1])
+
+
+def split_code(lsb):
+    """Code and 11-bit fraction for an accumulator value in LSB, held inside 0 to 1023 + 2047/2048."""
+    total = int(round(min(max(lsb, 0.0), 1024 - 1 / 2048) * 2048))
+    return total >> 11, total & 2047
+
+
+# SPUR
+
+def spur_dbc(ring_edges, reference_period=PERIOD):
+    """Reference spur from the output's edge times over whole reference periods.
+
+    The edge times less a straight line give the output's timing error. Its component at the reference
+    frequency, A seconds, is a phase modulation of index 2 pi A / T, whose first sidebands lie 20 log10 of half
+    the index below the carrier.
+    """
+    edges = numpy.asarray(ring_edges, float)
+    if edges.size < 8 or numpy.any(numpy.diff(edges) <= 0):
+        raise MeasureError(f"{edges.size} output edges, or edges out of order; a spur needs a clean record")
+    span = edges[-1] - edges[0]
+    if span < 2 * reference_period * 0.99:
+        raise MeasureError(f"the edges span {span * 1e9:.1f} ns, less than two reference periods")
+    index = numpy.arange(edges.size)
+    slope, offset = numpy.polyfit(index, edges, 1)
+    error = edges - (offset + slope * index)
+    angle = 2 * numpy.pi * (edges - edges[0]) / reference_period
+    amplitude = 2 * math.hypot(numpy.mean(error * numpy.cos(angle)), numpy.mean(error * numpy.sin(angle)))
+    if amplitude < 1e-21:
+        raise MeasureError("the output edges carry no component at the reference frequency")
+    return 20 * math.log10(numpy.pi * amplitude / slope)
 
 
 # PRESET

@@ -27,15 +27,24 @@ def tuning(table_path, png, title):
 
 def lock(run_folder, png, title):
     run_folder = Path(run_folder)
+    settling_runs = sorted((run_folder / "settle").glob("run*/wave.txt"))
+    if not settling_runs:
+        raise spice.SimulationError(f"{run_folder / 'settle'} holds no settling run")
     figure, (settling, held) = pyplot.subplots(1, 2, figsize=(7, 3), dpi=100, gridspec_kw={"width_ratios": [3, 1]})
-    for axes, wave_path, label in ((settling, run_folder / "settle" / "wave.txt", "settling run"),
-                                   (held, run_folder / "transistors" / "run" / "wave.txt", "transistor run")):
+    panels = ((settling, settling_runs[-1], "settling run"),
+              (held, run_folder / "transistors" / "held" / "wave.txt", "held"),
+              (held, run_folder / "transistors" / "step" / "wave.txt", "200 ps step"))
+    for axes, wave_path, label in panels:
         wave = spice.read_table(wave_path)
         level = max(wave["v(ref)"]) / 2
         ref_edges, errors = loop.compared(wave, level)
-        axes.plot(ref_edges * 1e6, errors * 1e12, marker=".", markersize=4)
+        axes.plot((ref_edges - ref_edges[0]) * 1e6 if axes is held else ref_edges * 1e6, errors * 1e12,
+                  marker=".", markersize=4, label=label)
         axes.axhline(0, color="0.6", linewidth=0.5)
-        axes.set(xlabel="time (us)", title=label)
+        axes.set(xlabel="time (us)")
+    settling.set_title("settling run", fontsize=9)
+    held.set_title("transistor runs", fontsize=9)
+    held.legend(fontsize=6)
     settling.set_ylabel("fb - ref (ps)")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()

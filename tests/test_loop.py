@@ -189,3 +189,85 @@ def test_stand_in_top_replaces_blocks():
     assert "scofab_prescaler\n" not in text and "xcounter" not in text
     with pytest.raises(loop.LoopError):
         loop.stand_in_top(["ring"])
+
+
+# INTEGRAL PATH STATE
+
+def test_trace_gives_mean_accumulator_and_last_gear():
+    trace = loop.read_trace(CASES / "trace_settled.txt")
+    assert trace["time"][1] == pytest.approx(24.999e-9)
+    accumulator, gear = loop.held_state(trace, 20e-9, 70e-9)
+    assert accumulator == pytest.approx((1050624 + 1049600 + 1050112) / 3 / 2048)
+    assert gear == 5
+    assert loop.held_state(trace, 20e-9, 50e-9)[1] == 4
+
+
+def test_trace_window_without_updates_fails():
+    trace = loop.read_trace(CASES / "trace_settled.txt")
+    with pytest.raises(MeasureError, match="fewer than two"):
+        loop.held_state(trace, 60e-9, 90e-9)
+
+
+def test_garbled_or_missing_trace_fails(tmp_path):
+    with pytest.raises(MeasureError, match="line 2"):
+        loop.read_trace(CASES / "trace_garbled.txt")
+    with pytest.raises(MeasureError, match="not written"):
+        loop.read_trace(tmp_path / "integ_trace.txt")
+    (tmp_path / "integ_trace.txt").write_text("10 0 12 5\n")
+    with pytest.raises(MeasureError, match="out of range"):
+        loop.read_trace(tmp_path / "integ_trace.txt")
+
+
+def test_code_split_and_rails():
+    assert loop.split_code(512.75) == (512, 1536)
+    assert loop.split_code(3 + 1 / 2048) == (3, 1)
+    assert loop.split_code(-2.0) == (0, 0)
+    assert loop.split_code(1500.0) == (1023, 2047)
+
+
+# SPUR
+
+def modulated_edges(amplitude, count=200, drift=0.0):
+    index = numpy.arange(count)
+    return 5e-9 + index * 1e-9 * (1 + drift) + amplitude * numpy.sin(2 * numpy.pi * index * 1e-9 / PERIOD + 0.7)
+
+
+def test_spur_of_a_known_modulation():
+    # 1 ps at 50 MHz on a 1 GHz output is an index of 2 pi 1e-3, so the sidebands sit at -50.06 dBc.
+    assert loop.spur_dbc(modulated_edges(1e-12)) == pytest.approx(-50.06, abs=0.1)
+    assert loop.spur_dbc(modulated_edges(2e-12)) - loop.spur_dbc(modulated_edges(1e-12)) == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_ignores_a_frequency_offset():
+    assert loop.spur_dbc(modulated_edges(1e-12, drift=5e-4)) == pytest.approx(
+        loop.spur_dbc(modulated_edges(1e-12)), abs=0.2)
+
+
+def test_spur_needs_two_reference_periods_of_clean_edges():
+    with pytest.raises(MeasureError, match="two reference periods"):
+        loop.spur_dbc(modulated_edges(1e-12, count=30))
+    with pytest.raises(MeasureError, match="out of order"):
+        loop.spur_dbc(modulated_edges(1e-12)[::-1])
+    with pytest.raises(MeasureError, match="no component"):
+        loop.spur_dbc(5e-9 + numpy.arange(200) * 1e-9)
+
+
+# STEPPED REFERENCE AND GRID
+
+def test_stepped_reference_moves_the_edges_from_the_step_on():
+    line = loop.stepped_reference(10e-9, 3, step_cycle=2)[0].replace("\n+", "")
+    values = line[line.index("pwl(") + 4:-1].split()
+    rises = [float(values[index]) for index in range(2, len(values), 8)]
+    assert numpy.allclose(rises, [10e-9, 30e-9, 50.2e-9], rtol=0, atol=1e-15)
+
+
+def test_edge_grid_steps_through_each_window():
+    line = loop.edge_grid([10e-9, 30e-9], 0.1e-9, 0.2e-9, 5e-12)[0].replace("\n+", "")
+    values = line[line.index("pwl(") + 4:-1].split()
+    times = numpy.array([float(value) for value in values[2::2]])
+    first = times[times < 20e-9]
+    assert first[0] == pytest.approx(9.9e-9) and first[-1] >= 10.2e-9 - 1e-15
+    assert numpy.allclose(numpy.diff(first), 5e-12, rtol=1e-6)
+    assert abs(numpy.count_nonzero(times > 20e-9) - first.size) <= 1
+    with pytest.raises(loop.LoopError):
+        loop.edge_grid([10e-9], 0.1e-9, 0.2e-9, 0.0)

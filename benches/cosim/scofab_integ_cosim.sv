@@ -19,4 +19,17 @@ module scofab_integ_cosim (
         .bin(bin)
     );
 
+    // STATE TRACE
+    // The loop bench starts its transistor cycles at the gear and accumulator where the settling run stopped,
+    // so every update is written to the run folder and flushed at once.
+    integer trace;
+
+    initial trace = $fopen("integ_trace.txt", "w");
+
+    always @(negedge in[25]) begin
+        #1;
+        $fwrite(trace, "%0d %0d %0d %0d\n", $time, in[26], integ.gear, integ.accumulator);
+        $fflush(trace);
+    end
+
 endmodule
