@@ -8,6 +8,8 @@ module scofab_integ_cosim (
     output logic [4:0]  bin
 );
 
+    // The transistor loop runs the integral path alone, so the counter's controls are tied to counts
+    // matched and the sampler drives it as plain bang-bang.
     scofab_integ integ (
         .clk(in[25]),
         .rst(in[27]),
@@ -15,8 +17,16 @@ module scofab_integ_cosim (
         .preset(in[20:11]),
         .preset_fraction(in[10:0]),
         .preset_gear(in[24:21]),
+        .hold(1'b0),
+        .restart(1'b0),
+        .aid(1'b0),
+        .aid_raise(1'b0),
+        .aid_coarse(1'b0),
+        .finest(4'd11),
         .therm(therm),
-        .bin(bin)
+        .bin(bin),
+        .code(),
+        .gear()
     );
 
 endmodule

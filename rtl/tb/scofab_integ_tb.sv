@@ -1,4 +1,4 @@
-// Self-checking testbench of scofab_integ: preset, gear, saturation, sigma-delta mean and decoder.
+// Self-checking testbench of scofab_integ.
 
 `timescale 1ns / 1ps
 
@@ -10,11 +10,20 @@ module scofab_integ_tb;
     logic [9:0]  preset = 10'd512;
     logic [10:0] preset_fraction = '0;
     logic [3:0]  preset_gear = '0;
+    logic        hold = 1'b0;
+    logic        restart = 1'b0;
+    logic        aid = 1'b0;
+    logic        aid_raise = 1'b0;
+    logic        aid_coarse = 1'b0;
+    logic [3:0]  finest = 4'd11;
     logic [30:0] therm;
     logic [4:0]  bin;
+    logic [9:0]  code;
+    logic [3:0]  gear;
     int          failures = 0;
 
-    scofab_integ dut (.clk, .rst, .early, .preset, .preset_fraction, .preset_gear, .therm, .bin);
+    scofab_integ dut (.clk, .rst, .early, .preset, .preset_fraction, .preset_gear, .hold, .restart, .aid,
+                      .aid_raise, .aid_coarse, .finest, .therm, .bin, .code, .gear);
 
     always #10 clk = ~clk;
 
@@ -134,6 +143,61 @@ module scofab_integ_tb;
         check(code_sum / 8192 - accumulator_sum / 8192 < 0.002 && accumulator_sum / 8192 - code_sum / 8192 < 0.002,
               $sformatf("sigma-delta mean %f against accumulator %f", code_sum / 8192, accumulator_sum / 8192));
         check(changes > 2000, $sformatf("dither active (%0d code changes)", changes));
+
+        // FREQUENCY AID
+        // The aided step follows the counter and ignores the sampler, whose toggling must not move the gear.
+        load(10'd512, 11'd0, 4'd6);
+        aid = 1'b1;
+        aid_raise = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            previous = dut.accumulator;
+            cycle(i % 2);
+            check(dut.accumulator - previous == 2048 && gear == 0, "aided step of +1 LSB at gear 2^0");
+        end
+        aid_raise = 1'b0;
+        for (int i = 0; i < 4; i++) begin
+            previous = dut.accumulator;
+            cycle(i % 2);
+            check(previous - dut.accumulator == 2048 && gear == 0, "aided step of -1 LSB at gear 2^0");
+        end
+        aid_coarse = 1'b1;
+        previous = dut.accumulator;
+        cycle(1'b1);
+        check(previous - dut.accumulator == 8192 && gear == 0, "coarse aided step of -4 LSB");
+        aid_raise = 1'b1;
+        previous = dut.accumulator;
+        cycle(1'b0);
+        check(dut.accumulator - previous == 8192 && code == 516, "coarse aided step of +4 LSB");
+        aid = 1'b0;
+        aid_coarse = 1'b0;
+        cycle(1'b0);
+        check(gear == 0, "no halving on the first bang-bang decision after the aid");
+        cycle(1'b1);
+        check(gear == 1, "halving resumes once the aid is released");
+
+        // HOLD AND RESTART
+        load(10'd700, 11'd1000, 4'd9);
+        hold = 1'b1;
+        previous = dut.accumulator;
+        for (int i = 0; i < 20; i++) begin
+            cycle(i % 2);
+            check(dut.accumulator == previous && gear == 9 && code_of(therm, bin) == 700, "everything held");
+        end
+        restart = 1'b1;
+        cycle(1'b0);
+        check(dut.accumulator == previous && gear == 0, "restart clears the gear and keeps the code");
+        hold = 1'b0;
+        cycle(1'b0);
+        restart = 1'b0;
+        check(dut.accumulator == previous && gear == 0, "restart alone takes no step");
+
+        // FINEST GEAR
+        finest = 4'd6;
+        load(10'd512);
+        for (int i = 0; i < 10; i++)
+            cycle(i % 2);
+        check(gear == 6, "halving stops at the programmed finest gear");
+        finest = 4'd11;
 
         if (failures == 0)
             $display("PASS");
