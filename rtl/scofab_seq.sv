@@ -1,0 +1,203 @@
+// Start-up, standby and wake sequencer of the SCOFAB loop.
+
+`timescale 1ns / 1ps
+
+module scofab_seq #(
+    parameter int BIAS_CYCLES = 64,       // reference cycles for the bias to settle
+    parameter int TIMEOUT = 64,           // counter windows allowed for acquisition
+    parameter int MOVES = 2               // band moves allowed after a search
+) (
+    input  logic       clk,               // buffered reference, active on the falling edge
+    input  logic       rst,
+    input  logic       enable,
+    input  logic       standby,           // request, held for as long as standby lasts
+    input  logic       recalibrate,       // new N accepted
+    input  logic       search_done,
+    input  logic [2:0] search_band,
+    input  logic       slope_done,
+    input  logic       trim_done,
+    input  logic       window_done,
+    input  logic       counted,
+    input  logic       matched,
+    input  logic       slow,
+    input  logic       far,
+    input  logic       settled,
+    input  logic       lost,
+    input  logic       rail,
+    input  logic [9:0] code,
+    output logic [3:0] state,
+    output logic [2:0] band,
+    output logic       pump_off,
+    output logic       ring_enable,
+    output logic       divider_reset,
+    output logic       search_start,
+    output logic       slope_start,
+    output logic       trim_start,
+    output logic       counter_restart,
+    output logic       lock_clear,
+    output logic       integ_load,        // code 512 at gear 2^0
+    output logic       integ_hold,
+    output logic       integ_restart,     // gear 2^0, code kept
+    output logic       integ_aid,
+    output logic       integ_coarse,
+    output logic       lock,
+    output logic       calibration_failed,
+    output logic [1:0] moves
+);
+
+    // STATES
+    localparam logic [3:0] RESET = 4'd0;
+    localparam logic [3:0] BIAS_WAIT = 4'd1;
+    localparam logic [3:0] SEARCH = 4'd2;
+    localparam logic [3:0] SLOPE = 4'd3;
+    localparam logic [3:0] TRIM = 4'd4;
+    localparam logic [3:0] ACQUIRE = 4'd5;
+    localparam logic [3:0] LOCKED = 4'd6;
+    localparam logic [3:0] MOVE = 4'd7;
+    localparam logic [3:0] FAILED = 4'd8;
+    localparam logic [3:0] STANDBY = 4'd9;
+    localparam logic [3:0] WAKE = 4'd10;
+
+    localparam int TIMER = $clog2(BIAS_CYCLES + 1) > $clog2(TIMEOUT + 1) ? $clog2(BIAS_CYCLES + 1) :
+                           $clog2(TIMEOUT + 1);
+
+    logic [3:0]       previous;
+    logic             first;              // first cycle in this state
+    logic [TIMER-1:0] timer;              // bias cycles, then acquisition windows
+    logic             move_faster;
+    logic [3:0]       state_next;
+    logic             middle_half;
+    logic             leaving_to_move;
+    logic             faster_next;
+
+    assign first = state != previous;
+    assign middle_half = code >= 10'd256 && code <= 10'd767;
+
+    // NEXT STATE
+    always_comb begin
+        state_next = state;
+        leaving_to_move = 1'b0;
+        faster_next = move_faster;
+        case (state)
+            RESET:
+                state_next = BIAS_WAIT;
+            BIAS_WAIT:
+                if (timer == TIMER'(BIAS_CYCLES - 1))
+                    state_next = SEARCH;
+            SEARCH:
+                if (search_done)
+                    state_next = SLOPE;
+            SLOPE:
+                if (slope_done)
+                    state_next = TRIM;
+            TRIM:
+                if (trim_done)
+                    state_next = ACQUIRE;
+            ACQUIRE, WAKE: begin
+                if (rail || (state == ACQUIRE && settled && !middle_half)) begin
+                    leaving_to_move = 1'b1;
+                    faster_next = code >= 10'd512;
+                end else if (state == ACQUIRE && settled) begin
+                    state_next = LOCKED;
+                end else if (state == WAKE && counted && matched && !first) begin
+                    state_next = ACQUIRE;
+                end else if (window_done && timer == TIMER'(TIMEOUT - 1)) begin
+                    leaving_to_move = 1'b1;
+                    faster_next = slow;
+                end
+                if (leaving_to_move)
+                    state_next = MOVE;
+            end
+            LOCKED:
+                if (standby)
+                    state_next = STANDBY;
+                else if (lost)
+                    state_next = ACQUIRE;
+            MOVE:
+                if (moves == 2'(MOVES) || (move_faster && band == 3'd0) || (!move_faster && band == 3'd7))
+                    state_next = FAILED;
+                else
+                    state_next = SLOPE;
+            FAILED: ;
+            STANDBY:
+                if (!standby)
+                    state_next = WAKE;
+            default:
+                state_next = RESET;
+        endcase
+        if (!enable || recalibrate)
+            state_next = RESET;
+    end
+
+    // STATE AND PINS
+    // The pins are registered from the next state, so the ring and the divider are released on one edge.
+    always_ff @(negedge clk) begin
+        if (rst) begin
+            state <= RESET;
+            previous <= RESET;
+            pump_off <= 1'b1;
+            ring_enable <= 1'b1;
+            divider_reset <= 1'b1;
+        end else begin
+            state <= state_next;
+            previous <= state;
+            pump_off <= !(state_next == ACQUIRE || state_next == LOCKED || state_next == WAKE);
+            ring_enable <= state_next != STANDBY;
+            divider_reset <= state_next == RESET || state_next == STANDBY;
+        end
+    end
+
+    // TIMER, BAND AND MOVES
+    always_ff @(negedge clk) begin
+        if (rst) begin
+            timer <= '0;
+            band <= '0;
+            moves <= '0;
+            move_faster <= 1'b0;
+        end else begin
+            if (state_next != state)
+                timer <= '0;
+            else if (state == BIAS_WAIT || ((state == ACQUIRE || state == WAKE) && window_done))
+                timer <= timer + 1'b1;
+
+            move_faster <= faster_next;
+
+            if (state == RESET)
+                band <= '0;
+            else if (state == SEARCH)
+                band <= search_band;
+            else if (state == MOVE && state_next == SLOPE)
+                band <= move_faster ? band - 1'b1 : band + 1'b1;
+
+            if (state == SEARCH)
+                moves <= '0;
+            else if (state == MOVE && state_next == SLOPE)
+                moves <= moves + 1'b1;
+        end
+    end
+
+    // STEPS AND INTEGRAL PATH
+    always_comb begin
+        search_start = state == SEARCH && first;
+        slope_start = state == SLOPE && first;
+        trim_start = state == TRIM && first;
+        counter_restart = first && ((state == ACQUIRE && previous == TRIM) || state == WAKE);
+        lock_clear = first && state == ACQUIRE;
+        integ_load = state == RESET || (first && (state == TRIM || state == MOVE));
+        integ_restart = first && state == WAKE;
+        integ_aid = 1'b0;
+        integ_coarse = 1'b0;
+        integ_hold = 1'b1;
+        if (state == ACQUIRE || state == WAKE) begin
+            integ_hold = !counted || counter_restart;
+            integ_aid = counted && !matched && !counter_restart;
+            integ_coarse = state == WAKE && far;
+        end else if (state == LOCKED) begin
+            integ_hold = 1'b0;
+        end
+    end
+
+    assign lock = state == LOCKED;
+    assign calibration_failed = state == FAILED;
+
+endmodule

@@ -1,0 +1,56 @@
+// Proportional-current trim from the slope count of the SCOFAB calibration.
+
+`timescale 1ns / 1ps
+
+module scofab_trim #(
+    parameter int KTRIM = 2048,           // pump units times slope counts at the target crossover
+    parameter int FIXED = 16,             // pump units that are always on
+    parameter int WIDTH = 12
+) (
+    input  logic             clk,         // buffered reference, active on the falling edge
+    input  logic             rst,
+    input  logic             start,
+    input  logic [WIDTH-1:0] slope,       // fb edges gained from code 256 to 768
+    output logic [4:0]       trim,
+    output logic             done
+);
+
+    // The pump runs FIXED + trim units, so the rule round(KTRIM / slope) sets the whole current and the
+    // fixed part is taken off. Each bit is decided from the top by (2 * units - 1) * slope <= 2 * KTRIM,
+    // which gives round half up, clamped to 0 and 31 without a divider. N never enters, because the slope
+    // is counted in fb edges and is already divided by N.
+    localparam int PRODUCT = WIDTH + 8;
+
+    logic [4:0]         trial;
+    logic [2:0]         bit_index;
+    logic               busy;
+    logic [6:0]         units;
+    logic [PRODUCT-1:0] product;
+
+    assign trial = trim | (5'd1 << bit_index);
+    assign units = 7'(FIXED) + {2'b00, trial};
+    assign product = PRODUCT'({units, 1'b0} - 8'd1) * PRODUCT'(slope);
+
+    always_ff @(negedge clk) begin
+        done <= 1'b0;
+        if (rst) begin
+            trim <= 5'(FIXED);
+            bit_index <= '0;
+            busy <= 1'b0;
+        end else if (start) begin
+            trim <= '0;
+            bit_index <= 3'd4;
+            busy <= 1'b1;
+        end else if (busy) begin
+            if (product <= PRODUCT'(2 * KTRIM))
+                trim <= trial;
+            if (bit_index == 3'd0) begin
+                busy <= 1'b0;
+                done <= 1'b1;
+            end else begin
+                bit_index <= bit_index - 1'b1;
+            end
+        end
+    end
+
+endmodule
