@@ -63,6 +63,7 @@ module scofab_ctrl #(
     logic        matched;
     logic        slow;
     logic        far;
+    logic [11:0] distance;
     logic [2:0]  search_band;
     logic [9:0]  search_code;
     logic        search_load;
@@ -90,15 +91,15 @@ module scofab_ctrl #(
     // The search and the slope count end on one done pulse, and the sequencer tells them apart by state.
     scofab_seq seq (
         .clk(reference), .rst, .enable, .standby, .recalibrate, .search_done, .search_band,
-        .slope_done(search_done), .trim_done, .window_done, .counted, .matched, .slow, .far, .settled, .lost,
-        .rail, .code, .state, .band(sequencer_band), .pump_off, .ring_enable, .divider_reset, .search_start,
-        .slope_start, .trim_start, .counter_restart, .lock_clear, .integ_load, .integ_hold, .integ_restart,
+        .slope_done(search_done), .trim_done, .window_done, .counted, .matched, .slow, .far, .distance,
+        .settled, .lost, .rail, .code, .state, .band(sequencer_band), .pump_off, .ring_enable, .divider_reset,
+        .search_start, .slope_start, .trim_start, .counter_restart, .lock_clear, .integ_load, .integ_hold, .integ_restart,
         .integ_aid, .integ_coarse, .lock, .calibration_failed, .moves
     );
 
     scofab_search #(.SLOPE_WINDOWS(SLOPE_WINDOWS)) search (
         .clk(reference), .rst, .fb, .restart(counter_restart), .search(search_start), .slope(slope_start),
-        .count, .window_done, .counted, .matched, .slow, .far, .band(search_band), .code(search_code),
+        .count, .window_done, .counted, .matched, .slow, .far, .distance, .band(search_band), .code(search_code),
         .load(search_load), .done(search_done), .slope_count
     );
 

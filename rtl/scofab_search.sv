@@ -20,6 +20,7 @@ module scofab_search #(
     output logic             matched,     // last window read exactly WINDOW edges
     output logic             slow,        // last window read fewer
     output logic             far,         // last window off by more than 5%
+    output logic [WIDTH-1:0] distance,    // last window's miss in counts, either way
     output logic [2:0]       band,        // band under count, then the band found
     output logic [9:0]       code,        // code under count
     output logic             load,        // code to be loaded into the integral path
@@ -111,8 +112,6 @@ module scofab_search #(
 
     localparam logic [WIDTH-1:0] TARGET = WIDTH'(WINDOW);
     localparam logic [WIDTH-1:0] MARGIN = WIDTH'((WINDOW * 5 + 99) / 100 - 1);
-
-    logic [WIDTH-1:0] distance;
 
     assign distance = count > TARGET ? count - TARGET : TARGET - count;
     assign matched = count == TARGET;

@@ -5,7 +5,8 @@
 module scofab_seq #(
     parameter int BIAS_CYCLES = 64,       // reference cycles for the bias to settle
     parameter int TIMEOUT = 64,           // counter windows allowed for acquisition
-    parameter int MOVES = 2               // band moves allowed after a search
+    parameter int MOVES = 2,              // band moves allowed after a search
+    parameter int AID_CYCLES = 32         // aided cycles a count of error at 2^0, 1 LSB being 1/32 count
 ) (
     input  logic       clk,               // buffered reference, active on the falling edge
     input  logic       rst,
@@ -21,6 +22,7 @@ module scofab_seq #(
     input  logic       matched,
     input  logic       slow,
     input  logic       far,
+    input  logic [11:0] distance,
     input  logic       settled,
     input  logic       lost,
     input  logic       rail,
@@ -69,6 +71,11 @@ module scofab_seq #(
     logic             middle_half;
     logic             leaving_to_move;
     logic             faster_next;
+    logic [11:0]      aid_left;           // aided cycles still to run
+    logic             aiding;
+    logic             entry_restart;
+    logic             ramp_start;
+    logic [16:0]      ramp;
 
     assign first = state != previous;
     assign middle_half = code >= 10'd256 && code <= 10'd767;
@@ -176,25 +183,37 @@ module scofab_seq #(
         end
     end
 
+    // FREQUENCY AID
+    // A missed window starts an aided run as long as its error asks for, 32 cycles a count at 2^0 or 8 at
+    // 2^2, and the next window opens only when the run is over. Stepping for the whole of the next window
+    // instead would move the code by 64 LSB at 2^0 and 256 LSB at 2^2 on one reading, and the second is
+    // about 12%, past what the proportional path pulls in.
+    assign aiding = (state == ACQUIRE || state == WAKE) && !first;
+    assign entry_restart = first && ((state == ACQUIRE && previous == TRIM) || state == WAKE);
+    assign ramp_start = aiding && aid_left == '0 && counted && !matched;
+    assign ramp = integ_coarse ? 17'(distance) * 17'(AID_CYCLES / 4) : 17'(distance) * 17'(AID_CYCLES);
+
+    always_ff @(negedge clk) begin
+        if (rst || !aiding)
+            aid_left <= '0;
+        else if (ramp_start)
+            aid_left <= ramp > 17'd4095 ? 12'd4095 : ramp[11:0];
+        else if (aid_left != '0)
+            aid_left <= aid_left - 1'b1;
+    end
+
     // STEPS AND INTEGRAL PATH
     always_comb begin
         search_start = state == SEARCH && first;
         slope_start = state == SLOPE && first;
         trim_start = state == TRIM && first;
-        counter_restart = first && ((state == ACQUIRE && previous == TRIM) || state == WAKE);
+        counter_restart = entry_restart || ramp_start || aid_left != '0;
         lock_clear = first && state == ACQUIRE;
         integ_load = state == RESET || (first && (state == TRIM || state == MOVE));
         integ_restart = first && state == WAKE;
-        integ_aid = 1'b0;
-        integ_coarse = 1'b0;
-        integ_hold = 1'b1;
-        if (state == ACQUIRE || state == WAKE) begin
-            integ_hold = !counted || counter_restart;
-            integ_aid = counted && !matched && !counter_restart;
-            integ_coarse = state == WAKE && far;
-        end else if (state == LOCKED) begin
-            integ_hold = 1'b0;
-        end
+        integ_coarse = state == WAKE && far;
+        integ_aid = aiding && aid_left != '0;
+        integ_hold = !(state == LOCKED || integ_aid || (aiding && counted && matched));
     end
 
     assign lock = state == LOCKED;

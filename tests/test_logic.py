@@ -15,6 +15,7 @@ BENCHES = {
     "scofab_trim_tb": [RTL / "scofab_trim.sv"],
     "scofab_lockdet_tb": [RTL / "scofab_lockdet.sv"],
     "scofab_regs_tb": [RTL / "scofab_regs.sv"],
+    "scofab_ctrl_tb": SOURCES,
 }
 
 

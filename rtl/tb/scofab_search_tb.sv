@@ -75,7 +75,7 @@ module scofab_search_tb;
     task automatic check(input bit good, input string what);
         if (!good) begin
             failures++;
-            $display("FAIL %s at %0t", what, $time);
+            $display("FAIL %s at %0t", what, $realtime);
         end
     endtask
 
@@ -168,6 +168,7 @@ module scofab_search_tb;
         int         value;
         real        exact;
 
+        $timeformat(-9, 1, " ns", 0);
         for (int b = 0; b < 8; b++)
             band_ratio[b] = 36.0 / (1.2 ** b);
 
