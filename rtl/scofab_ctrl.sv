@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module scofab_ctrl #(
-    parameter int KTRIM = 2048,
-    parameter int SLOPE_WINDOWS = 4
+    parameter int KTRIM = 4096,
+    parameter int SLOPE_WINDOWS = 8
 ) (
     input  logic        reference,        // buffered reference, every flop on its falling edge
     input  logic        rst,
@@ -93,8 +93,8 @@ module scofab_ctrl #(
         .clk(reference), .rst, .enable, .standby, .recalibrate, .search_done, .search_band,
         .slope_done(search_done), .trim_done, .window_done, .counted, .matched, .slow, .far, .distance,
         .settled, .lost, .rail, .code, .state, .band(sequencer_band), .pump_off, .ring_enable, .divider_reset,
-        .search_start, .slope_start, .trim_start, .counter_restart, .lock_clear, .integ_load, .integ_hold, .integ_restart,
-        .integ_aid, .integ_coarse, .lock, .calibration_failed, .moves
+        .search_start, .slope_start, .trim_start, .counter_restart, .lock_clear, .integ_load, .integ_hold,
+        .integ_restart, .integ_aid, .integ_coarse, .lock, .calibration_failed, .moves
     );
 
     scofab_search #(.SLOPE_WINDOWS(SLOPE_WINDOWS)) search (

@@ -5,7 +5,7 @@
 module scofab_search #(
     parameter int WINDOW = 64,            // reference cycles a count
     parameter int SETTLE = 4,             // reference cycles after a band or code change
-    parameter int SLOPE_WINDOWS = 4,      // windows summed at each end of the slope, at most 16
+    parameter int SLOPE_WINDOWS = 8,      // windows summed at each end of the slope, at most 16
     parameter int WIDTH = 12              // counter bits, above any count of one window
 ) (
     input  logic             clk,         // buffered reference, active on the falling edge
@@ -128,17 +128,39 @@ module scofab_search #(
     localparam logic [9:0] QUARTER = 10'd256;
     localparam logic [9:0] THREE_QUARTERS = 10'd768;
 
-    logic [1:0]       step;
-    logic [2:0]       best;
-    logic [WIDTH-1:0] best_distance;
-    logic [3:0]       windows;
-    logic [WIDTH-1:0] sum;
-    logic [WIDTH-1:0] low_sum;
-    logic [WIDTH-1:0] new_distance;
-    logic [WIDTH-1:0] window_sum;
+    logic [1:0]         step;
+    logic [2:0]         best;
+    logic [WIDTH-1:0]   best_count;
+    logic               first_band;
+    logic [3:0]         windows;
+    logic [WIDTH-1:0]   sum;
+    logic [WIDTH-1:0]   low_sum;
+    logic [WIDTH-1:0]   window_sum;
+    logic [2*WIDTH-1:0] product;
+    logic               nearer;
 
-    // The distance of the window just closed is taken from difference, as count updates on the same edge.
-    assign new_distance = difference > TARGET ? difference - TARGET : TARGET - difference;
+    // NEAREST BAND
+    // Bands are compared by ratio to the target, not by difference, because a difference favours the
+    // slower band and can pick one whose middle half misses the target. Across the target the new count
+    // is nearer when the product of the two counts lies on its side of the target squared. The count of
+    // the window just closed is taken from difference, as count updates on the same edge.
+    localparam logic [2*WIDTH-1:0] SQUARE = (2 * WIDTH)'(WINDOW * WINDOW);
+
+    assign product = difference * best_count;
+
+    always_comb begin
+        if (first_band)
+            nearer = 1'b1;
+        else if (difference >= TARGET && best_count >= TARGET)
+            nearer = difference < best_count;
+        else if (difference <= TARGET && best_count <= TARGET)
+            nearer = difference > best_count;
+        else if (difference < TARGET)
+            nearer = product > SQUARE;
+        else
+            nearer = product < SQUARE;
+    end
+
     assign window_sum = sum + difference;
     assign reopen = restart || load;
 
@@ -150,7 +172,8 @@ module scofab_search #(
             band <= '0;
             code <= MIDDLE;
             best <= '0;
-            best_distance <= '1;
+            best_count <= '0;
+            first_band <= 1'b1;
             windows <= '0;
             sum <= '0;
             low_sum <= '0;
@@ -160,8 +183,7 @@ module scofab_search #(
             band <= '0;
             code <= MIDDLE;
             load <= 1'b1;
-            best <= '0;
-            best_distance <= '1;
+            first_band <= 1'b1;
         end else if (slope) begin
             step <= LOW;
             code <= QUARTER;
@@ -172,13 +194,14 @@ module scofab_search #(
             case (step)
                 BANDS: begin
                     // Ties keep the faster band, the first counted.
-                    if (new_distance < best_distance) begin
+                    first_band <= 1'b0;
+                    if (nearer) begin
                         best <= band;
-                        best_distance <= new_distance;
+                        best_count <= difference;
                     end
                     if (band == 3'd7) begin
                         step <= IDLE;
-                        band <= new_distance < best_distance ? band : best;
+                        band <= nearer ? band : best;
                         done <= 1'b1;
                     end else begin
                         band <= band + 1'b1;

@@ -6,7 +6,8 @@ module scofab_seq #(
     parameter int BIAS_CYCLES = 64,       // reference cycles for the bias to settle
     parameter int TIMEOUT = 64,           // counter windows allowed for acquisition
     parameter int MOVES = 2,              // band moves allowed after a search
-    parameter int AID_CYCLES = 32         // aided cycles a count of error at 2^0, 1 LSB being 1/32 count
+    parameter int AID_CYCLES = 32,        // aided cycles a count of error at 2^0, 1 LSB being 1/32 count
+    parameter int PUMP_DELAY = 2          // reference cycles from the wake release to the pump
 ) (
     input  logic       clk,               // buffered reference, active on the falling edge
     input  logic       rst,
@@ -76,6 +77,8 @@ module scofab_seq #(
     logic             entry_restart;
     logic             ramp_start;
     logic [16:0]      ramp;
+    logic             recalibrated;       // N accepted in the last cycle
+    logic [1:0]       woken;              // cycles since the wake release, saturating
 
     assign first = state != previous;
     assign middle_half = code >= 10'd256 && code <= 10'd767;
@@ -132,12 +135,20 @@ module scofab_seq #(
             default:
                 state_next = RESET;
         endcase
-        if (!enable || recalibrate)
+        if (recalibrate && state != RESET && state != BIAS_WAIT && state != FAILED)
+            state_next = SEARCH;
+        if (!enable)
             state_next = RESET;
     end
 
     // STATE AND PINS
     // The pins are registered from the next state, so the ring and the divider are released on one edge.
+    // The pump waits PUMP_DELAY cycles after that edge, because the detector's reference latch has been
+    // set through standby and would otherwise give a pulse of a whole reference period.
+    logic pump_ready;
+
+    assign pump_ready = state == WAKE && woken >= 2'(PUMP_DELAY - 1);
+
     always_ff @(negedge clk) begin
         if (rst) begin
             state <= RESET;
@@ -145,12 +156,16 @@ module scofab_seq #(
             pump_off <= 1'b1;
             ring_enable <= 1'b1;
             divider_reset <= 1'b1;
+            recalibrated <= 1'b0;
+            woken <= '0;
         end else begin
             state <= state_next;
             previous <= state;
-            pump_off <= !(state_next == ACQUIRE || state_next == LOCKED || state_next == WAKE);
+            pump_off <= !(state_next == ACQUIRE || state_next == LOCKED || (state_next == WAKE && pump_ready));
             ring_enable <= state_next != STANDBY;
             divider_reset <= state_next == RESET || state_next == STANDBY;
+            recalibrated <= recalibrate && state_next == SEARCH;
+            woken <= state != WAKE ? 2'd0 : woken == 2'd3 ? woken : woken + 1'b1;
         end
     end
 
@@ -204,7 +219,7 @@ module scofab_seq #(
 
     // STEPS AND INTEGRAL PATH
     always_comb begin
-        search_start = state == SEARCH && first;
+        search_start = state == SEARCH && (first || recalibrated);
         slope_start = state == SLOPE && first;
         trim_start = state == TRIM && first;
         counter_restart = entry_restart || ramp_start || aid_left != '0;

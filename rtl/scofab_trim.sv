@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module scofab_trim #(
-    parameter int KTRIM = 2048,           // pump units times slope counts at the target crossover
+    parameter int KTRIM = 4096,           // pump units times slope counts at the target crossover
     parameter int FIXED = 16,             // pump units that are always on
     parameter int WIDTH = 12
 ) (

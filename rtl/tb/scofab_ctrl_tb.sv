@@ -58,6 +58,7 @@ module scofab_ctrl_tb;
     // pull of the reference, the proportional path is taken to hold the phase, so fb follows the reference
     // and the sampler leans to the frequency error, or dithers once that error is below about 4 LSB.
     real band_ratio [8];
+    bit  plan_version = 1'b0;             // toggled whenever band_ratio is rewritten
     real drift = 1.0;
     real pull = 0.02;
     int  dither_period = 1;              // reference cycles between sampler sign changes in lock
@@ -73,7 +74,7 @@ module scofab_ctrl_tb;
         return 32 * count + low;
     endfunction
 
-    always @* begin
+    always @(therm, bin, p, s, band, drift, pump_off, ring_enable, divider_reset, plan_version) begin
         pins_code = code_of(therm, bin);
         ratio_n = 2 * p + s;
         error = band_ratio[band] * (1.0 + 0.5 * (pins_code - 512) / 1024.0) * drift / (ratio_n > 0 ? ratio_n : 1)
@@ -130,9 +131,11 @@ module scofab_ctrl_tb;
     logic       last_hold = 1'b0;
     logic       last_load = 1'b0;
     bit         watching = 1'b0;
+    int         wake_age = 0;                // samples since the wake release, counting the release
 
     always @(negedge reference) begin
         #2;
+        wake_age = dut.state == WAKE ? wake_age + 1 : 0;
         if (watching) begin
             visited[dut.state] = 1'b1;
             lock_cycles += lock;
@@ -160,8 +163,8 @@ module scofab_ctrl_tb;
 
             check(lock === (dut.state == LOCKED), "lock pin follows the locked state");
             check(calibration_failed === (dut.state == FAILED), "failure pin follows the failed state");
-            check(pump_off === !(dut.state == ACQUIRE || dut.state == LOCKED || dut.state == WAKE),
-                  "pump off outside acquisition");
+            check(pump_off === !(dut.state == ACQUIRE || dut.state == LOCKED || (dut.state == WAKE && wake_age > 2)),
+                  "pump off outside acquisition and for two cycles after the wake release");
             check(ring_enable === (dut.state != STANDBY), "ring stopped in standby alone");
         end
         last_gear = dut.gear;
@@ -192,6 +195,8 @@ module scofab_ctrl_tb;
         bus_write = 1'b1;
         @(posedge reference);
         bus_write = 1'b0;
+        @(negedge reference);
+        #1;
     endtask
 
     task automatic read_register(input logic [2:0] where, output logic [15:0] value);
@@ -220,6 +225,7 @@ module scofab_ctrl_tb;
     task automatic plan_centred(input int n);
         for (int b = 0; b < 8; b++)
             band_ratio[b] = n * (1.2 ** (3 - b));
+        plan_version = !plan_version;
     endtask
 
     // The target lies at code 900 of band 3 and at code 100 of band 2, so neither settles in the middle half.
@@ -228,6 +234,7 @@ module scofab_ctrl_tb;
             band_ratio[b] = n * 0.84 * (1.2 ** (3 - b));
         band_ratio[3] = n / (1.0 + 0.5 * 388 / 1024.0);
         band_ratio[2] = n / (1.0 - 0.5 * 412 / 1024.0);
+        plan_version = !plan_version;
     endtask
 
     // SCENARIOS
@@ -364,6 +371,26 @@ module scofab_ctrl_tb;
               $sformatf("wake at a rail moved to band %0d and relocked without a search", band));
         drift = 1.0;
 
+        // N CHANGED WHILE LOCKED
+        // A new N goes straight to a search with the move count cleared, in both directions.
+        forget();
+        plan_centred(20);
+        for (int b = 0; b < 8; b++)
+            band_ratio[b] = 36.0 / (1.2 ** b);
+        plan_version = !plan_version;
+        write_register(3'd1, 16'd12);
+        wait_state(LOCKED, 8000, waited);
+        check(dut.state == LOCKED && band == 3'd6 && !visited[MOVE] && !visited[BIAS_WAIT],
+              $sformatf("N = 20 to 12 while locked relocked in band %0d without a move", band));
+        forget();
+        write_register(3'd1, 16'd20);
+        wait_state(LOCKED, 8000, waited);
+        check(dut.state == LOCKED && band == 3'd3 && !visited[MOVE] && !visited[FAILED],
+              $sformatf("N = 12 to 20 while locked relocked in band %0d without a move", band));
+        write_register(3'd1, 16'd20);
+        wait_state(SEARCH, 10, waited);
+        check(dut.state == SEARCH, "rewriting the same N starts a search");
+
         // ONE TRIM CODE OVER N
         // Every N gets bands of one relative slope, so the fb slope count and the trim code must not change.
         for (int n = 12; n <= 20; n++) begin
@@ -392,10 +419,14 @@ module scofab_ctrl_tb;
 
         // ACQUIRE TIME-OUT
         // A sampler that changes sign 8 times a window never meets the lock rule, so acquisition times out.
+        write_register(3'd1, 16'd20);
+        cycles(10);
+        check(dut.state == FAILED, "a new N does not leave the failed state");
         forget();
         plan_centred(20);
         dither_period = 8;
-        write_register(3'd1, 16'd20);
+        write_register(3'd0, 16'h0000);
+        write_register(3'd0, 16'h0001);
         wait_state(ACQUIRE, 3000, waited);
         wait_state(MOVE, 5000, waited);
         check(dut.state == MOVE && waited >= 64 * 64 && waited <= 66 * 64 && lock_cycles == 0,

@@ -79,7 +79,16 @@ module scofab_lockdet_tb;
         window(20, 0, 1'b0);
         @(negedge clk);
         #3;
-        check(losses == 1 && settles == 0, "a count miss is a loss of lock");
+        check(losses == 0 && settles == 0, "one count miss is no loss of lock");
+        window(20, 0, 1'b1);
+        window(20, 0, 1'b0);
+        @(negedge clk);
+        #3;
+        check(losses == 0, "misses apart are no loss of lock");
+        window(20, 0, 1'b0);
+        @(negedge clk);
+        #3;
+        check(losses == 1, "two misses running are a loss of lock");
         settles = 0;
         losses = 0;
 

@@ -248,18 +248,29 @@ module scofab_search_tb;
         run_search(12, found, cycles);
         check(found == 3'd1, $sformatf("N = 12 with the bands reversed found band %0d", found));
 
+        // NEAREST BY RATIO
+        // Counts of 78 and 52 lie 14 and 12 from the target, but 78 is the nearer by ratio (1.22 against 1.23).
+        for (int b = 0; b < 8; b++)
+            band_ratio[b] = b <= 2 ? 20.0 * 78.0 / 64.0 * (1.5 ** (2 - b)) : 20.0 * 52.0 / 64.0 / (1.5 ** (b - 3));
+        run_search(20, found, cycles);
+        check(found == 3'd2, $sformatf("counts 78 and 52 found band %0d, expected 2", found));
+        for (int b = 0; b < 8; b++)
+            band_ratio[b] = b >= 5 ? 20.0 * 78.0 / 64.0 * (1.5 ** (b - 5)) : 20.0 * 52.0 / 64.0 / (1.5 ** (4 - b));
+        run_search(20, found, cycles);
+        check(found == 3'd5, $sformatf("counts 52 and 78 in the other order found band %0d, expected 5", found));
+
         // SLOPE
         for (int b = 0; b < 8; b++)
             band_ratio[b] = 36.0 / (1.2 ** b);
         run_search(20, found, cycles);
         run_slope(value);
-        exact = 256.0 * 0.25 * band_ratio[3] / 20.0;
+        exact = 512.0 * 0.25 * band_ratio[3] / 20.0;
         check(value >= exact - 2.0 && value <= exact + 2.0,
               $sformatf("slope count %0d in band 3 at N = 20, expected %f", value, exact));
         check(loaded_code == 10'd768, "slope ends at code 768");
         run_search(12, found, cycles);
         run_slope(value);
-        exact = 256.0 * 0.25 * band_ratio[6] / 12.0;
+        exact = 512.0 * 0.25 * band_ratio[6] / 12.0;
         check(value >= exact - 2.0 && value <= exact + 2.0,
               $sformatf("slope count %0d in band 6 at N = 12, expected %f", value, exact));
 

@@ -4,7 +4,7 @@
 
 module scofab_trim_tb;
 
-    localparam int KTRIM = 2048;
+    localparam int KTRIM = 4096;
     localparam int FIXED = 16;
 
     logic        clk = 1'b1;
@@ -65,19 +65,19 @@ module scofab_trim_tb;
         rst = 1'b0;
 
         // KNOWN ANSWERS
-        run(64, code, cycles);
-        check(code == 16, $sformatf("slope 64 gave %0d, expected 16 (32 units)", code));
-        check(cycles == 6, $sformatf("trim took %0d cycles", cycles));
         run(128, code, cycles);
-        check(code == 0, $sformatf("slope 128 gave %0d, expected 0 (16 units)", code));
+        check(code == 16, $sformatf("slope 128 gave %0d, expected 16 (32 units)", code));
+        check(cycles == 6, $sformatf("trim took %0d cycles", cycles));
+        run(256, code, cycles);
+        check(code == 0, $sformatf("slope 256 gave %0d, expected 0 (16 units)", code));
+        run(160, code, cycles);
+        check(code == 10, $sformatf("slope 160 gave %0d, expected 10 (25.6 units)", code));
+        run(90, code, cycles);
+        check(code == 30, $sformatf("slope 90 gave %0d, expected 30 (45.5 units, rounded up)", code));
         run(80, code, cycles);
-        check(code == 10, $sformatf("slope 80 gave %0d, expected 10 (25.6 units)", code));
-        run(45, code, cycles);
-        check(code == 30, $sformatf("slope 45 gave %0d, expected 30 (45.5 units, rounded up)", code));
-        run(40, code, cycles);
-        check(code == 31, $sformatf("slope 40 gave %0d, expected 31 (51.2 units, clamped)", code));
-        run(300, code, cycles);
-        check(code == 0, $sformatf("slope 300 gave %0d, expected 0 (6.8 units, clamped)", code));
+        check(code == 31, $sformatf("slope 80 gave %0d, expected 31 (51.2 units, clamped)", code));
+        run(600, code, cycles);
+        check(code == 0, $sformatf("slope 600 gave %0d, expected 0 (6.8 units, clamped)", code));
         run(0, code, cycles);
         check(code == 31, $sformatf("slope 0 gave %0d, expected 31", code));
 
@@ -89,16 +89,16 @@ module scofab_trim_tb;
 
         // SCALING
         // A slope twice as steep must ask for half the pump units, so a doubled or halved rule shows here.
-        run(50, first, cycles);
-        run(100, code, cycles);
-        check(FIXED + first == 41 && FIXED + code == 20, $sformatf("units %0d and %0d for slopes 50 and 100",
+        run(100, first, cycles);
+        run(200, code, cycles);
+        check(FIXED + first == 41 && FIXED + code == 20, $sformatf("units %0d and %0d for slopes 100 and 200",
               FIXED + first, FIXED + code));
 
         // HELD
         slope = 12'd90;
         repeat (10) @(negedge clk);
         #1;
-        check(trim == expected(100), "code held without a start");
+        check(trim == expected(200), "code held without a start");
 
         if (failures == 0)
             $display("PASS");
