@@ -107,9 +107,10 @@ module scofab_ctrl #(
         .clk(reference), .rst, .start(trim_start), .slope(slope_count), .trim(trim_code), .done(trim_done)
     );
 
+    // The preset is forced to 512 under reset, because the search's load is still unknown on the first edge.
     scofab_integ integ (
         .clk(reference), .rst(rst || integ_load || search_load), .early,
-        .preset(search_load ? search_code : 10'd512), .preset_fraction(11'd0), .preset_gear(4'd0),
+        .preset(search_load && !rst ? search_code : 10'd512), .preset_fraction(11'd0), .preset_gear(4'd0),
         .hold(integ_hold), .restart(integ_restart), .aid(integ_aid), .aid_raise(slow), .aid_coarse(integ_coarse),
         .finest, .therm(integ_therm), .bin(integ_bin), .code, .gear
     );
