@@ -68,3 +68,21 @@ def test_logic_synthesises_without_latches(tmp_path):
     assert not re.search(r"\$_DLATCH|\$dlatch|Latch inferred", log, re.IGNORECASE), "latch in the logic"
     cells = re.findall(r"^\s+(\d+)\s+cells$", log, re.MULTILINE)
     assert cells and int(cells[-1]) > 0, "no cell count in the Yosys log"
+
+
+# PLANTED FAULT
+
+def test_planted_trim_fault_is_caught(tmp_path):
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "copy"
+    (copy / "rtl" / "tb").mkdir(parents=True)
+    for source in [*SOURCES, RTL / "tb" / "scofab_ctrl_tb.sv"]:
+        (copy / source.relative_to(ROOT)).write_text(source.read_text())
+    fault = ROOT / "tests" / "faults" / "logic-trim-ratio.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    sources = [copy / source.relative_to(ROOT) for source in SOURCES]
+    compile_sources([copy / "rtl" / "tb" / "scofab_ctrl_tb.sv", *sources], tmp_path / "fault.vvp")
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "fault.vvp")], capture_output=True, text=True, timeout=600)
+    misses = [line for line in run.stdout.splitlines() if line.startswith("FAIL")]
+    assert any("for one relative slope" in line for line in misses), run.stdout[-2000:]
