@@ -1,0 +1,145 @@
+# Control logic
+
+The logic calibrates the loop, runs its integral path, detects lock and holds the loop through standby. It is one clock domain on the buffered 50 MHz reference, and every flop takes the reference's falling edge, half a period from the rising edges that the detector and sampler compare. The only other clock is fb, which drives the frequency counter's Gray register and nothing else. `scofab_ctrl` is the top that the OpenROAD flow will take, and it contains one instance of each module below.
+
+| module | function |
+|---|---|
+| scofab_search | frequency counter, band search, slope count |
+| scofab_trim | proportional-current trim from the slope count |
+| scofab_integ | gear, 21-bit accumulator, first-order sigma-delta, thermometer decoder, frequency aid |
+| scofab_lockdet | lock and loss of lock |
+| scofab_seq | state machine, band register and move count |
+| scofab_regs | eight 16-bit registers on a synchronous bus |
+| scofab_ctrl | the top, with the overrides and the divider's program pins |
+
+## Pins
+
+| port | direction | width | scofab_pll pin | in lock | in standby |
+|---|---|---|---|---|---|
+| reference | in | 1 | ref | clock | clock |
+| rst | in | 1 | | low | low |
+| fb | in | 1 | fb | 50 MHz | low |
+| early | in | 1 | early | dithers | ignored |
+| bus_address, bus_write_data, bus_write | in | 3, 16, 1 | | | |
+| bus_read_data | out | 16 | | | |
+| band | out | 3 | band2 to band0 | held | held |
+| therm | out | 31 | therm30 to therm0 | dithered by the sigma-delta | held |
+| bin | out | 5 | bin4 to bin0 | dithered by the sigma-delta | held |
+| trim | out | 5 | trim4 to trim0 | held | held |
+| pump_off | out | 1 | off | low | high |
+| ring_enable | out | 1 | en | high | low |
+| divider_reset | out | 1 | rst | low | high |
+| p | out | 4 | p3 to p0 | N / 2 | N / 2 |
+| s | out | 1 | s | N mod 2 | N mod 2 |
+| lock | out | 1 | | high | low |
+| calibration_failed | out | 1 | | low | low |
+
+Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring's stop switch, so ring_enable low would also stop the bias. Standby needs the bias enable tied high or given its own pin before release four.
+
+## Frequency counter
+
+- A 12-bit Gray register counts fb edges. Two flops on the reference's falling edge take it into the reference domain, where it is turned back to binary and differenced every 64 reference cycles. Only one bit changes at each fb edge, so a sample caught mid-change reads the old or the new count.
+- In lock the fb edges sit near the reference's rising edge, 10 ns from the sampling edge, so a locked loop reads exactly 64 in every window.
+- fb is already divided by N, so the target is 64 fb edges at every N, which is 64·N ring periods.
+- The count is matched at exactly 64. It is far when it is off by 4 or more, that is more than 5%.
+- A window reopens 4 cycles after every band or code change, and the two synchroniser flops add 2 more cycles of settling.
+
+## Band search and slope
+
+- Each band is counted once at code 512, from band 0 (fastest) to band 7, and the band nearest the target by ratio is kept. Across the target the new count is nearer when the product of the two counts lies on its side of 64². A difference would favour the slower band and can pick one whose middle half misses the target. Ties keep the faster band.
+- The slope is counted over 8 windows (512 cycles) at code 256 and again at code 768. Each count is uncertain by one edge, so the slope of about 128 counts is known to ±2 counts (±1.6%). With one window at each end it would be 16 ± 2 counts, which alone exceeds the trim's ±10% allowance.
+
+## Trim
+
+- The pump runs 16 fixed units plus the trim code, 3.9 µA each. The rule sets the whole current, units = round(Ktrim / slope), and the trim code is units − 16, clamped to 0 to 31.
+- N never enters the rule, because the slope is counted in fb edges and is already divided by N.
+- Ktrim defaults to 4096, which gives 32 units (trim 16, 125 µA) for a slope of 128 counts, that is a band whose codes 256 to 768 span 25% of its frequency. The model bench fits the value.
+- The code is found bit by bit from the top by (2·units − 1)·slope ≤ 2·Ktrim, in 5 cycles, with no divider.
+
+## Integral path and frequency aid
+
+- The integral path is the release-one gear, 21-bit accumulator, sigma-delta and decoder. The sequencer adds a hold, a gear restart, the aid and the finest gear (register 5).
+- The gear halves at each sampler sign change only while the last window matched. In every other cycle of acquisition the integral path is held or aided.
+- A missed window starts an aided run at gear 2⁰ in the counter's direction, 32 cycles for each count of error (1 LSB is about 1/32 of a count), with the gear held at 2⁰. The next window opens only after the run. The wake uses 2² while the count is more than 5% off, for 8 cycles a count.
+- Stepping for the whole of the next window would move the code by 64 LSB at 2⁰ and 256 LSB (about 12%) at 2² on one reading, past what the proportional path pulls in.
+- The proportional path holds any error below about 10% without a slip, so after a normal 20 °C standby the count matches from the first window and the wake is bang-bang from gear 2⁰. The aid and its 2² step act only when the loop slips.
+
+## Lock detector
+
+- Lock is a whole count window that matched, with at least 16 sampler sign changes and the code within ±8 LSB of the window's first code. The sequencer takes the same test as "settled" in acquisition.
+- Loss of lock is two missed windows running, or the code at 0 or 1023. One miss alone is not taken, so that a single unlucky count cannot send a locked loop back to the aid.
+
+## States
+
+| code | state | pump | ring and divider | integral path | leaves for |
+|---|---|---|---|---|---|
+| 0 | reset | off | running, divider in reset | loaded with 512 at gear 2⁰ | bias wait one cycle after rst falls, if enabled |
+| 1 | bias wait | off | running | held | search after 64 cycles |
+| 2 | search | off | running | 512 in each band | slope when every band is counted |
+| 3 | slope | off | running | 256, then 768 | trim when both counts are in |
+| 4 | trim | off | running | 512 | acquire when the trim code is set (6 cycles) |
+| 5 | acquire | on | running | aided after a miss, bang-bang while matched | locked when settled in codes 256 to 767, move when settled outside them, at a rail, or after 64 windows |
+| 6 | locked | on | running | bang-bang at the gear reached | standby on request, acquire on loss of lock |
+| 7 | move | off | running | 512 | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
+| 8 | failed | off | running | held | reset (rst or the enable bit) only |
+| 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
+| 10 | wake | on two cycles after the release | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
+
+- A code above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last count.
+- Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.
+- An accepted write of N sends the sequencer to search from any state but reset, bias wait and failed, and the search clears the move count. Rewriting the same N searches again.
+- The pump stays off for two cycles after the wake release, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
+- A cold start takes 64 cycles of bias wait, 8 band counts of about 70 cycles and two slope counts of about 520 cycles, about 1650 cycles (33 µs) before acquisition.
+
+## Registers
+
+The bus is synchronous on the same falling edge. A write takes effect on the edge where bus_write is high, and bus_read_data follows bus_address one cycle later.
+
+| address | name | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0 | control | 0 enable, 1 standby, 2 band override, 3 code override, 4 trim override | 0x0001 | read, write | enable low holds the sequencer in reset, standby high asks for standby from locked |
+| 1 | ratio | 4:0 N | 0x0014 | read, write | a value outside 12 to 20 is refused, the error flag is set and the last good N kept; an accepted write starts a search and clears the flag |
+| 2 | band override | 2:0 band | 0x0000 | read, write | drives the band pins while control bit 2 is set |
+| 3 | code override | 9:0 code | 0x0200 | read, write | drives the DAC lines while control bit 3 is set |
+| 4 | trim override | 4:0 trim | 0x0010 | read, write | drives the trim pins while control bit 4 is set |
+| 5 | gears | 3:0 finest gear | 0x000b | read, write | last gear of the halving (2⁻ⁿ LSB); values above 11 are stored as 11 |
+| 6 | status | 3:0 state, 4 lock, 5 calibration failure, 6 N refused, 9:7 band, 14:10 trim, 15 count matched | 0x4000 | read | state codes as in the state table |
+| 7 | code read-back | 9:0 code, 13:10 gear, 15:14 moves since the search | 0x0200 | read | code is the accumulator's integer part |
+
+The overrides replace the pins only. The sequencer runs on underneath, and the read-back shows its own code.
+
+## Programming
+
+N = 2P + S, with the program count P on p3 to p0 and the swallow bit S on s.
+
+| N | output (MHz) | P | p3 p2 p1 p0 | S |
+|---|---|---|---|---|
+| 12 | 600 | 6 | 0 1 1 0 | 0 |
+| 13 | 650 | 6 | 0 1 1 0 | 1 |
+| 14 | 700 | 7 | 0 1 1 1 | 0 |
+| 15 | 750 | 7 | 0 1 1 1 | 1 |
+| 16 | 800 | 8 | 1 0 0 0 | 0 |
+| 17 | 850 | 8 | 1 0 0 0 | 1 |
+| 18 | 900 | 9 | 1 0 0 1 | 0 |
+| 19 | 950 | 9 | 1 0 0 1 | 1 |
+| 20 | 1000 | 10 | 1 0 1 0 | 0 |
+
+## Verification
+
+The unit testbenches run from `python3 -m pytest -q tests/test_logic.py tests/test_integ.py` in Icarus Verilog 13. Their stimulus is a simple ring, divider and sampler written in the testbench, not the real-number model, so their times are no figure of the loop.
+
+| testbench | covers |
+|---|---|
+| scofab_search_tb | counts at fb = ref from four phases, at ±1 count, sliding across the sampling edge both ways and at 160 MHz; a ring at 12 and 20 times the reference through a divide-by-N; the flags at 3 and 4 counts either way; the search at four ratios, with the nearest band last, with the bands in the other order, and where difference and ratio disagree; the slope count |
+| scofab_trim_tb | every slope from 0 to 4095 against the rule in real arithmetic, rounding, both clamps, and halving units for a doubled slope |
+| scofab_integ_tb | the release-one checks, plus aided steps of ±1 and ±4 LSB with the gear held, hold, gear restart and the finest gear |
+| scofab_lockdet_tb | 15 and 16 sign changes, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
+| scofab_regs_tb | reset values, every N from 12 to 20, six refused values, read-only registers, overrides and the finest gear |
+| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, and the acquisition time-out |
+
+Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is off outside acquisition.
+
+- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The run took 1.7 s wall and 2.2 s CPU.
+- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3237 generic cells with 339 flops. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C) it gives 3189 cells and 24,351 µm². These are Yosys figures, not the flow's.
+- The integral path with its new inputs tied off behaves as before. `make loop-behavioural` wrote the same waveform, sample for sample, with the release-one RTL and with this one (behavioural blocks at tt, 3 min 45 s wall and 2 min 22 s CPU).
+- The planted fault tests/faults/logic-trim-ratio.patch takes N into the trim rule again, with Ktrim fitted at N = 20. scofab_ctrl_tb then gives trim codes 3 to 14 for N = 12 to 19 against 16, and tests/test_logic.py checks that it stays caught.
