@@ -224,7 +224,7 @@ module scofab_seq #(
         trim_start = state == TRIM && first;
         counter_restart = entry_restart || ramp_start || aid_left != '0;
         lock_clear = first && state == ACQUIRE;
-        integ_load = state == RESET || (first && (state == TRIM || state == MOVE));
+        integ_load = state == RESET || (first && state == TRIM) || (state == MOVE && state_next == SLOPE);
         integ_restart = first && state == WAKE;
         integ_coarse = state == WAKE && far;
         integ_aid = aiding && aid_left != '0;

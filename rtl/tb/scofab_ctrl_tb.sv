@@ -433,6 +433,25 @@ module scofab_ctrl_tb;
               $sformatf("acquisition timed out after %0d cycles", waited));
         dither_period = 1;
 
+        // NO BAND FAST OR SLOW ENOUGH
+        // A move past band 0 or band 7 enters failed at once, with the end band read back.
+        for (int side = 0; side < 2; side++) begin
+            forget();
+            for (int b = 0; b < 8; b++)
+                band_ratio[b] = side == 0 ? 20.0 * 0.6 / (1.2 ** b) : 20.0 * 1.5 * (1.2 ** (7 - b));
+            plan_version = !plan_version;
+            write_register(3'd0, 16'h0000);
+            write_register(3'd0, 16'h0001);
+            wait_state(FAILED, 8000, waited);
+            read_register(3'd6, value);
+            check(dut.state == FAILED && dut.moves == 2'd0 && value[9:7] == (side == 0 ? 3'd0 : 3'd7) &&
+                  value[5] && lock_cycles == 0,
+                  $sformatf("a ring too %s failed at once in band %0d after %0d moves", side == 0 ? "slow" : "fast",
+                            value[9:7], dut.moves));
+            read_register(3'd7, value);
+            check(value[9:0] == (side == 0 ? 10'd1023 : 10'd0), $sformatf("code %0d at the rail", value[9:0]));
+        end
+
         if (failures == 0)
             $display("PASS");
         else

@@ -80,8 +80,8 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 | 4 | trim | off | running | 512 | acquire when the trim code is set (6 cycles) |
 | 5 | acquire | on | running | aided after a miss, bang-bang while matched | locked when settled in codes 256 to 767, move when settled outside them, at a rail, or after 64 windows |
 | 6 | locked | on | running | bang-bang at the gear reached | standby on request, acquire on loss of lock |
-| 7 | move | off | running | 512 | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
-| 8 | failed | off | running | held | reset (rst or the enable bit) only |
+| 7 | move | off | running | 512, or held if the move fails | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
+| 8 | failed | off | running | held at the code that failed | reset (rst or the enable bit) only |
 | 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
 | 10 | wake | on two cycles after the release | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
 
@@ -135,7 +135,7 @@ The unit testbenches run from `python3 -m pytest -q tests/test_logic.py tests/te
 | scofab_integ_tb | the release-one checks, plus aided steps of ±1 and ±4 LSB with the gear held, hold, gear restart and the finest gear |
 | scofab_lockdet_tb | 15 and 16 sign changes, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
 | scofab_regs_tb | reset values, every N from 12 to 20, six refused values, read-only registers, overrides and the finest gear |
-| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, and the acquisition time-out |
+| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, a ring too slow or too fast for every band failing at once in band 0 or 7, and the acquisition time-out |
 
 Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is off outside acquisition.
 
