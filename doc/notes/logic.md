@@ -139,7 +139,7 @@ The unit testbenches run from `python3 -m pytest -q tests/test_logic.py tests/te
 
 Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is off outside acquisition.
 
-- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The run took 1.7 s wall and 2.2 s CPU.
-- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3237 generic cells with 339 flops. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C) it gives 3189 cells and 24,351 µm². These are Yosys figures, not the flow's.
+- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The run took 2.0 s wall and 2.4 s CPU. The same command exits non-zero while the row logic_bench has no bench, as that row is still pending.
+- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3291 generic cells with 339 flops. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C) it gives 3216 cells and 24,076 µm². These are Yosys figures, not the flow's.
 - The integral path with its new inputs tied off behaves as before. `make loop-behavioural` wrote the same waveform, sample for sample, with the release-one RTL and with this one (behavioural blocks at tt, 3 min 45 s wall and 2 min 22 s CPU).
 - The planted fault tests/faults/logic-trim-ratio.patch takes N into the trim rule again, with Ktrim fitted at N = 20. scofab_ctrl_tb then gives trim codes 3 to 14 for N = 12 to 19 against 16, and tests/test_logic.py checks that it stays caught.
