@@ -29,7 +29,7 @@ module scofab_search #(
 );
 
     // FB DOMAIN
-    // The divider is held in reset whenever rst is, so fb is quiet when the asynchronous reset is released.
+    // The divider stays in reset for a cycle after rst falls, so fb is quiet when this reset is released.
     logic [WIDTH-1:0] fb_binary;
     logic [WIDTH-1:0] fb_gray;
 

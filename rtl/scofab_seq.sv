@@ -104,10 +104,11 @@ module scofab_seq #(
                 if (trim_done)
                     state_next = ACQUIRE;
             ACQUIRE, WAKE: begin
-                if (rail || (state == ACQUIRE && settled && !middle_half)) begin
+                // A settled pulse in the first cycle belongs to the state before, so it is not taken.
+                if (rail || (state == ACQUIRE && settled && !first && !middle_half)) begin
                     leaving_to_move = 1'b1;
                     faster_next = code >= 10'd512;
-                end else if (state == ACQUIRE && settled) begin
+                end else if (state == ACQUIRE && settled && !first) begin
                     state_next = LOCKED;
                 end else if (state == WAKE && counted && matched && !first) begin
                     state_next = ACQUIRE;

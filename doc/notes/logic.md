@@ -91,6 +91,16 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 - The pump stays off for two cycles after the wake release, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
 - A cold start takes 64 cycles of bias wait, 8 band counts of about 70 cycles and two slope counts of about 520 cycles, about 1650 cycles (33 µs) before acquisition.
 
+## Timing
+
+These are the constraints that the flow's SDC must carry.
+
+- The reference clock has a 20 ns period, and every flop of the reference domain takes its falling edge.
+- fb clocks the 12 Gray and binary counter flops alone. It runs at up to 2.45 GHz / 12, about 205 MHz (4.9 ns), at the ring's top frequency at the fast corner with N = 12.
+- The Gray register into the first synchroniser flop is an asynchronous crossing. It gets a maximum delay of one fb period and no hold check, so that the bits of one count arrive together.
+- early gets an input delay equal to the sampler's resolve time, against the reference's rising edge.
+- rst resets the fb domain asynchronously and the reference domain on its next falling edge. It must be released away from a falling edge.
+
 ## Registers
 
 The bus is synchronous on the same falling edge. A write takes effect on the edge where bus_write is high, and bus_read_data follows bus_address one cycle later.
