@@ -28,7 +28,8 @@ list (signoff/pending).
        1.67 times from N = 12 to 20, with 2.2 dB of peaking at N = 12.
      - serious
      - Icp code = round(Ktrim / slope).
-     - Logic bench case with one ring slope over N = 12 to 20; model bandwidth sweep (release two, pending).
+     - Unit testbench scofab_ctrl_tb gives trim 16 at every N from 12 to 20 for one ring slope, and catches the
+       planted fault logic-trim-ratio; model bandwidth sweep.
    * - 3
      - With 0.3 um unit sources each of the 31 carries of the integral DAC was negative about 40% of the time.
      - serious
@@ -195,3 +196,64 @@ run. These rows keep its findings in the same form.
      - The settling run is made again with twice the cycles, up to two runs, until its last 20 cycles hold within
        100 ps, and lock and spe take the worse of the settling run and the transistor cycles.
      - Rows lock and spe at every corner; settle_hold_error_ps and settle_cycles printed.
+
+Review of the plan changes for release two
+------------------------------------------
+
+The changes to the plan for release two (the band plan, the detector's exclusion latch and the sequencer's
+states) were reviewed before they were designed, by a reviewer who had only the specification, the plan and
+the changes. The reviewer worked the cases by hand and with small cycle models, and simulated none of the
+project's circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-9
+     - The counter compared fb edges with 64·N, so every cold start picked the slowest band and failed.
+     - serious
+     - fb counts are compared with 64, which is 64·N ring periods.
+     - scofab_search_tb (ring at 12 and 20 times the reference through a divide-by-N); scofab_ctrl_tb cold
+       starts.
+   * - R3-10
+     - A 64-cycle slope count is 16 +- 2 edges, so the trim alone was off by up to 14%.
+     - serious
+     - The slope is counted over 512 cycles at each code (about 128 +- 2 counts).
+     - scofab_search_tb slope counts; model bandwidth rows.
+   * - R3-11
+     - A locked loop could read 63 or 65 fb edges in a window and leave lock.
+     - serious
+     - The whole logic samples on the falling edge, 10 ns from the fb edges in lock, and loss of lock takes two
+       misses running.
+     - scofab_lockdet_tb.
+   * - R3-12
+     - The detector's reference latch stays set through standby and gives a whole-period pulse at wake.
+     - moderate
+     - The pump turns on two reference cycles after the release.
+     - scofab_ctrl_tb; model wake case (release four, pending).
+   * - R3-13
+     - The 2^2 wake branch acts only when the loop slips cycles.
+     - minor
+     - Wake is bang-bang from gear 2^0; the aid and its 2^2 step act only on a missed count, in runs bounded
+       by the error.
+     - scofab_ctrl_tb 8% wake; model relock row (release four, pending).
+   * - R3-14
+     - A new N written while locked could end in the failed state.
+     - moderate
+     - An accepted N sends the sequencer to search and clears the move count.
+     - scofab_ctrl_tb, N changed while locked both ways.
+   * - R3-15
+     - A move past band 0 or band 7 wrapped round.
+     - minor
+     - A move past an end band fails at once; settled is the lock detector's test.
+     - scofab_ctrl_tb, rings too slow and too fast for every band.
+   * - R3-16
+     - Choosing the band nearest by difference favours the slower band.
+     - minor
+     - Bands are compared by ratio to the target.
+     - scofab_search_tb, counts 78 and 52 in both orders.
