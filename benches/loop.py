@@ -24,10 +24,12 @@ BAND_SPAN_PER_CODE = 0.36 / 1023
 # lock row's 100 ps. Two transistor runs start side by side from the settled state: one holds HELD_CYCLES
 # compared edges in lock, the other takes the 200 ps step after its first cycle and follows it for STEP_CYCLES.
 # Every run leaves room for the divider's latency.
+SETTLE_CYCLES = 40
+SETTLE_RUNS = 2
 LOCK_LIMIT = 100e-12
 AFTER_STEP_CYCLES = 8
-HELD_CYCLES = 6
-STEP_CYCLES = 6
+HELD_CYCLES = 5
+STEP_CYCLES = 5
 LATENCY_ROOM = 2 * loop.PERIOD
 TIMING_STEP = loop.PERIOD / 200
 RING_SETTLED = 10e-9
