@@ -4,7 +4,7 @@ CONFIG := signoff/scofab.toml
 # Benches run two ngspice processes each, so signoff gets half the cores
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-.PHONY: all cosim setup test check loop tuning crossings signoff clean
+.PHONY: all cosim models setup test check loop tuning crossings signoff clean
 
 all: cosim
 
@@ -25,6 +25,20 @@ loop-behavioural: build/cosim/scofab_integ.vvp
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/loop-behavioural/.spiceinit
 	cd build/loop-behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop_behavioural.log 2>&1
 # COSIM END
+
+# MODELS BEGIN
+# The real-number loop with a fit from tests/cases/model; the model bench builds its own in each run folder.
+MODEL_SOURCES := models/scofab_phase_pkg.sv models/scofab_bias_model.sv models/scofab_pfdcp_model.sv \
+	models/scofab_bbpd_model.sv models/scofab_dac_model.sv models/scofab_vco_model.sv \
+	models/scofab_divider_model.sv models/scofab_loop_model_tb.sv rtl/scofab_integ.sv
+
+models: build/models/loop_model.vvp
+
+build/models/loop_model.vvp: $(MODEL_SOURCES) tests/cases/model/fit_tt.json scofab/model.py
+	mkdir -p $(@D)
+	$(PYTHON) -c "import json, pathlib; from scofab import model; \
+		fit = model.Fit(**json.loads(pathlib.Path('tests/cases/model/fit_tt.json').read_text())); model.build('$(@D)', fit)"
+# MODELS END
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,79 @@
+// Real-number model of the prescaler and counters: fb rises once every N = 2P + S ring cycles.
+
+`timescale 1ns / 1fs
+
+module scofab_divider_model
+    import scofab_phase_pkg::*;
+#(
+    parameter real RETIME = 0.2     // counter retiming delay, ns
+) (
+    input  real        phase,
+    input  real        hertz,
+    input  real        gain,
+    input  real        start,
+    input  real        aim,
+    input  real        tau,
+    input  int         updates,
+    input  logic [3:0] p,
+    input  logic       s,
+    input  logic       rst,
+    output logic       fb
+);
+
+    int   ratio;
+    real  target = 0.0;     // ring phase of the next fb rising edge
+    real  last = 0.0;       // time of the ring's last event
+    real  due = -1.0;       // time of the next fb rising edge
+    int   counted = 0;      // ring events seen
+    int   alarm = 0;
+    int   alarms = 0;       // alarms set, so that each one lands as a change
+    logic held = 1'b1;
+    logic was_rst = 1'b1;
+
+    assign ratio = 2 * p + s;
+
+    initial fb = 1'b0;
+
+    function automatic real phase_now();
+        return phase + advance(hertz, gain, start, aim, tau, $realtime - last);
+    endfunction
+
+    // COUNT
+    // After reset the count starts at the next ring rising edge (a whole cycle of phase), and the N-th
+    // edge raises fb. fb falls about N/2 ring cycles later, since only its rising edge is compared.
+    // Each wake-up sets an alarm at the next edge. An alarm left behind by an earlier schedule lands
+    // with an old number and is passed over. Alarms are rounded to the 1 fs step.
+    always @(updates, rst, alarm) begin
+        real wait_time;
+        if (updates != counted || rst !== was_rst || alarm == alarms) begin
+            was_rst = rst;
+            if (updates != counted) begin
+                counted = updates;
+                last = $realtime;
+            end
+            if (rst === 1'b1) begin
+                held = 1'b1;
+                due = -1.0;
+                fb <= #(RETIME) 1'b0;
+            end else if (hertz > 0.0) begin
+                if (held) begin
+                    held = 1'b0;
+                    target = $ceil(phase_now()) + ratio - 1;
+                end else if (due >= 0.0 && $realtime >= due - 1e-6) begin
+                    fb <= #(RETIME) 1'b1;
+                    fb <= #(RETIME + 0.5e9 * ratio / hertz) 1'b0;
+                    target = target + ratio;
+                end
+                wait_time = time_to(hertz, gain, offset_at(start, aim, tau, $realtime - last), aim, tau,
+                                    target - phase_now());
+                if ($realtime + wait_time > due + 1e-7 || $realtime + wait_time < due - 1e-7) begin
+                    due = $realtime + wait_time;
+                    alarms = alarms + 1;
+                    alarm <= #(wait_time) alarms;
+                end
+            end else
+                due = -1.0;
+        end
+    end
+
+endmodule
