@@ -1,0 +1,773 @@
+"""Fits of the real-number loop model to block simulations, and runs of the model loop in Icarus."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy
+
+from scofab import equations, loop, vco
+from scofab.measure import MeasureError, charge
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = ROOT / "models"
+SOURCES = ["scofab_phase_pkg.sv", "scofab_bias_model.sv", "scofab_pfdcp_model.sv", "scofab_bbpd_model.sv", "scofab_dac_model.sv",
+           "scofab_vco_model.sv", "scofab_divider_model.sv", "scofab_loop_model_tb.sv"]
+RTL = ROOT / "rtl" / "scofab_integ.sv"
+
+BANDS = 8
+CODE_BITS = 10
+TRIM_BITS = 5
+RATIOS = tuple(range(12, 21))
+MIDDLE = (256, 767)
+
+# FIT POINTS
+# Two bands carry the fit and a third is held out. The vprop steps of the first band set the
+# transconductance, and the one of the second band checks the Kvp law.
+FIT_BANDS = (1, 6)
+HELD_BAND = 3
+RING_OFFSET = 0.1
+RING_SETTINGS = {
+    "ring_a": [(FIT_BANDS[0], 256, 0.0), (FIT_BANDS[0], 512, 0.0), (FIT_BANDS[0], 512, -RING_OFFSET),
+               (FIT_BANDS[0], 512, RING_OFFSET), (FIT_BANDS[0], 768, 0.0)],
+    "ring_b": [(FIT_BANDS[1], 256, 0.0), (FIT_BANDS[1], 256, RING_OFFSET), (FIT_BANDS[1], 768, 0.0)],
+    "ring_c": [(HELD_BAND, 512, 0.0)],
+}
+FITTED = {(FIT_BANDS[0], 256, 0.0), (FIT_BANDS[0], 768, 0.0), (FIT_BANDS[1], 256, 0.0), (FIT_BANDS[1], 768, 0.0),
+          (FIT_BANDS[0], 512, -RING_OFFSET), (FIT_BANDS[0], 512, RING_OFFSET)}
+RING_STEP_SETTLE = 13e-9
+RING_CYCLES = 14
+
+# ngspice spends about 2 s expanding each DAC instance, so the operating point holds few of them.
+DAC_FITTED = (0, 512, 1023)
+DAC_HELD = (256,)
+TRIM_FITTED = (0, 31)
+TRIM_HELD = (16,)
+TRIM_DETECTOR = 16
+
+# DETECTOR RUN
+DETECTOR_PERIOD = 20e-9
+DETECTOR_EDGE = 100e-12
+DETECTOR_SMALL = 10e-12
+DETECTOR_ERRORS = [DETECTOR_SMALL, DETECTOR_SMALL, -DETECTOR_SMALL, -DETECTOR_SMALL, 500e-12, 1000e-12]
+DETECTOR_STEP = 20e-12
+
+# PARTS NOT FITTED
+TE0 = 35e-12  # the plan's decision point; the sampler bench measures the transistor one
+RETIME = 200e-12  # counter retiming, moves the phase only
+
+
+class ModelError(ValueError):
+    pass
+
+
+# FIT
+
+@dataclass
+class Fit:
+    vcm: float
+    ibt: float
+    ibn: float
+    dac_codes: list
+    dac_amps: list
+    icp_zero: float
+    icp_step: float
+    rp: float
+    c2: float
+    tr: float
+    ring_hz: float
+    ring_amps: float
+    ring_exponent: float
+    band_step: float
+    gm: float
+    te0: float = TE0
+    retime: float = RETIME
+    checks: dict = field(default_factory=dict)
+
+    def icp(self, trim):
+        return self.icp_zero + trim * self.icp_step
+
+    def dac(self, code):
+        return float(numpy.interp(code, self.dac_codes, self.dac_amps))
+
+    def frequency(self, band, amps, offset=0.0):
+        return ring_frequency(band, amps, offset, self.ring_hz, self.ring_amps, self.ring_exponent, self.band_step,
+                              self.gm)
+
+    def kvp(self, band, code):
+        """Proportional gain in Hz/V at vprop = vcm."""
+        amps = self.dac(code)
+        return self.frequency(band, amps) * self.ring_exponent * self.gm / amps
+
+
+def ring_frequency(band, amps, offset, hertz, reference, exponent, band_step, gm):
+    """f = K*(I/Iref)^a/(1 + c*band), with the transconductor adding gm*(vprop - vcm) to I."""
+    current = numpy.asarray(amps, float) + gm * numpy.asarray(offset, float)
+    if numpy.any(current <= 0):
+        raise ModelError("the ring current is not positive")
+    return hertz * (current / reference) ** exponent / (1 + band_step * numpy.asarray(band, float))
+
+
+def fit_ring(points, dac):
+    """Ring parameters from (band, code, offset, Hz) points; dac maps code to amperes.
+
+    Points at zero offset set K, a and c by least squares in log frequency (c by a search, K and a
+    linear for each c). Points in pairs at -offset and +offset of one code set gm in closed form.
+    """
+    still = [(band, dac(code), hertz) for band, code, offset, hertz in points if offset == 0]
+    if len({band for band, _, _ in still}) < 2 or len(still) < 3:
+        raise ModelError("a ring fit needs points at zero offset in two bands, three at least")
+    bands = numpy.array([band for band, _, _ in still], float)
+    amps = numpy.array([value for _, value, _ in still])
+    logs = numpy.log([hertz for _, _, hertz in still])
+    reference = float(numpy.exp(numpy.mean(numpy.log(amps))))
+    if numpy.unique(amps).size < 2:
+        raise ModelError("a ring fit needs two DAC currents")
+
+    def solve(step):
+        matrix = numpy.column_stack([numpy.ones_like(amps), numpy.log(amps / reference)])
+        target = logs + numpy.log(1 + step * bands)
+        coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+        residual = matrix @ coefficients - target
+        return float(residual @ residual), coefficients
+
+    steps = numpy.linspace(-0.05, 2.0, 206)
+    best = steps[int(numpy.argmin([solve(step)[0] for step in steps]))]
+    low, high = best - 0.01, best + 0.01
+    for _ in range(60):
+        one, two = low + (high - low) / 3, high - (high - low) / 3
+        if solve(one)[0] < solve(two)[0]:
+            high = two
+        else:
+            low = one
+    step = (low + high) / 2
+    (log_hertz, exponent) = solve(step)[1]
+    if exponent <= 0:
+        raise ModelError(f"the ring's frequency does not rise with current (exponent {exponent:.3f})")
+
+    pairs = {}
+    for band, code, offset, hertz in points:
+        if offset:
+            pairs.setdefault((band, code, abs(offset)), {})[math.copysign(1, offset)] = hertz
+    both = [(key, sides) for key, sides in pairs.items() if len(sides) == 2]
+    if not both:
+        raise ModelError("a ring fit needs one code measured at -offset and +offset")
+    (band, code, offset), sides = both[0]
+    ratio = (sides[1] / sides[-1]) ** (1 / exponent)
+    gm = dac(code) * (ratio - 1) / (offset * (ratio + 1))
+    if gm <= 0:
+        raise ModelError("the ring's frequency does not rise with vprop")
+    return {"ring_hz": float(math.exp(log_hertz)), "ring_amps": reference, "ring_exponent": float(exponent),
+            "band_step": float(step), "gm": float(gm)}
+
+
+def ring_errors(points, fit):
+    """Relative error of the fitted ring at each point, keyed by (band, code, offset)."""
+    return {(band, code, offset): float(fit.frequency(band, fit.dac(code), offset) / hertz - 1)
+            for band, code, offset, hertz in points}
+
+
+def line_fit(xs, ys):
+    xs, ys = numpy.asarray(xs, float), numpy.asarray(ys, float)
+    if numpy.unique(xs).size < 2:
+        raise ModelError("a line needs two different points")
+    slope, offset = numpy.polyfit(xs, ys, 1)
+    return float(offset), float(slope)
+
+
+# DECKS
+
+def bits(value, width):
+    return [value >> bit & 1 for bit in range(width)]
+
+
+def operating_deck(includes, dac_codes, trims):
+    """Operating point of the bias, its probe devices, a DAC for each code and a pump for each trim.
+
+    Each pump's vprop and vcm are held at copies of the bias's vcm, so that the pumps load neither
+    vcm nor each other, and the last pump drives DN at the detector's trim.
+    """
+    rail = {1: "vdd", 0: "0"}
+    lines = [f"* bias, DAC at codes {', '.join(map(str, dac_codes))}, pump at trims {', '.join(map(str, trims))}",
+             includes, ".option klu", "",
+             "* SUPPLY AND BIAS",
+             "vsupply vdd 0 {vdd}",
+             "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias",
+             "",
+             "* PROBES",
+             "* A copy of the bias's own vbt reference device, cascoded, and a vbn unit measure the bias currents.",
+             "xprobe_t probe_tc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "xprobe_tc probe_t vbcp probe_tc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "vprobe_t probe_t 0 0.9",
+             "xprobe_n probe_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "vprobe_n vdd probe_n 0.9",
+             "",
+             "* DACS"]
+    for index, code in enumerate(dac_codes):
+        therm = [rail[int(line < code // 32)] for line in range(31)]
+        binary = [rail[bit] for bit in bits(code, 5)]
+        lines.append(loop.wrap(therm + binary + ["vbt", "vbcp", f"idac{index}", "vdd", "0", "scofab_dac"],
+                               f"xdac{index}"))
+        lines.append(f"vdac{index} idac{index} 0 0.75")
+    lines += ["", "* PUMPS"]
+    for index, trim in enumerate(list(trims) + [TRIM_DETECTOR]):
+        down = index == len(trims)
+        pins = ["0", "vdd", "vdd", "0"] if down else ["vdd", "0", "0", "vdd"]
+        lines.append(loop.wrap(pins + [rail[bit] for bit in bits(trim, 5)] +
+                               ["0", "vbt", "vbcn", "vbcp", f"cm{index}", f"prop{index}", "vdd", "0", "scofab_cp"],
+                               f"xcp{index}"))
+        lines += [f"ecm{index} cm{index} 0 vcm 0 1",
+                  f"ehold{index} hold{index} 0 vcm 0 1",
+                  f"vpump{index} prop{index} hold{index} 0"]
+    lines += ["", ".control", "op", "print v(vcm) i(vprobe_t) i(vprobe_n)",
+              *[f"print i(vdac{index})" for index in range(len(dac_codes))],
+              *[f"print i(vpump{index})" for index in range(len(trims) + 1)],
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+FILTER_HERTZ = (1e3, 3e6, 10e6, 30e6)
+
+
+def filter_deck(includes):
+    """Small-signal impedance of the pump's output, off, between vprop and vcm, with the ring's input on it."""
+    return "\n".join([
+        "* pump output impedance, off, between vprop and vcm",
+        includes, "",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias",
+        "xcp 0 vdd 0 vdd vdd 0 0 0 0 vdd vbt vbcn vbcp vcm vprop vdd 0 scofab_cp",
+        "* The ring is stopped; only its transconductor input loads vprop.",
+        "idac vdd idac 100u",
+        "xvco idac vprop vcm 0 0 0 0 vbn vbp vco_out vco_outb vdd 0 scofab_vco",
+        "cvco_out vco_out 0 20f",
+        "cvco_outb vco_outb 0 20f",
+        "iprobe 0 vprop dc 0 ac 1",
+        "",
+        ".control",
+        "ac lin 1 1e3 1e3",
+        "let z = v(vprop) - v(vcm)",
+        "print real(z) imag(z)",
+        *[line for hertz in FILTER_HERTZ[1:] for line in
+          (f"ac lin 1 {hertz:g} {hertz:g}", "let z = v(vprop) - v(vcm)", "print real(z) imag(z)")],
+        ".endc", ".end"]) + "\n"
+
+
+def read_filter(text):
+    """Impedance at each FILTER_HERTZ from the filter deck's output, in the order run."""
+    reals = re.findall(r"^\s*real\(z\)\s*=\s*(\S+)", text, re.M)
+    imaginaries = re.findall(r"^\s*imag\(z\)\s*=\s*(\S+)", text, re.M)
+    if len(reals) != len(FILTER_HERTZ) or len(imaginaries) != len(FILTER_HERTZ):
+        raise ModelError(f"the filter run printed {len(reals)} impedances, {len(FILTER_HERTZ)} expected")
+    try:
+        return [complex(float(a), float(b)) for a, b in zip(reals, imaginaries)]
+    except ValueError:
+        raise ModelError("the filter run printed an impedance that is not a number") from None
+
+
+def filter_values(impedances, hertz=FILTER_HERTZ):
+    """Rp from the lowest frequency, C2 from the admittance at the second, and the model's error at the others."""
+    if len(impedances) != len(hertz) or len(hertz) < 3:
+        raise ModelError("the filter needs an impedance at each of three frequencies or more")
+    rp = 1 / (1 / impedances[0]).real
+    c2 = (1 / impedances[1]).imag / (2 * math.pi * hertz[1])
+    if rp <= 0 or c2 <= 0:
+        raise ModelError(f"the filter reads Rp = {rp:g} and C2 = {c2:g}, not both positive")
+    errors = [abs(equations.filter_impedance(f, rp, c2)) / abs(z) - 1 for f, z in zip(hertz[2:], impedances[2:])]
+    return rp, c2, float(max(errors, key=abs))
+
+
+def detector_schedule(errors=DETECTOR_ERRORS, period=DETECTOR_PERIOD, first=4e-9):
+    """Source edge times (ref, fb) for one cycle at each error, fb minus ref."""
+    ref, fb = [], []
+    for cycle, error in enumerate(errors):
+        base = first + cycle * period + 1e-9
+        ref.append(base - max(0.0, error))
+        fb.append(base - max(0.0, -error))
+    return ref, fb
+
+
+def clock_source(name, edges, vdd, period=DETECTOR_PERIOD, edge=DETECTOR_EDGE):
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + edge:.6e} 0"]
+    return f"v{name} {name}_source 0 pwl(" + " ".join(points) + ")"
+
+
+def detector_deck(includes, vdd, switch_vectors, errors=DETECTOR_ERRORS):
+    ref, fb = detector_schedule(errors)
+    stop = 4e-9 + len(errors) * DETECTOR_PERIOD + 1e-9
+    trims = " ".join("vdd" if bit else "0" for bit in bits(TRIM_DETECTOR, 5))
+    return "\n".join([
+        "* detector and pump, charge at small and large phase errors",
+        includes, ".option method=trap klu", "",
+        "* SUPPLY AND BIAS",
+        f"vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias", "",
+        "* CLOCKS",
+        clock_source("ref", ref, vdd), clock_source("fb", fb, vdd),
+        "rref ref_source ref_in 50", "rfb fb_source fb_in 50",
+        "xrefbuf ref_in ref refb vdd 0 scofab_refbuf",
+        "xfbbuf fb_in fb fbb vdd 0 scofab_refbuf",
+        "cref_load ref 0 40f", "cfb_load fb 0 40f", "",
+        "* DETECTOR AND PUMP",
+        "xpfd ref fb up upb dn dnb vdd 0 scofab_pfd",
+        f"xcp up upb dn dnb {trims} 0 vbt vbcn vbcp vcm vprop vdd 0 scofab_cp", "",
+        "* RING INPUT ON VPROP",
+        "idac vdd idac 100u",
+        "xvco idac vprop vcm 0 0 0 0 vbn vbp vco_out vco_outb vdd 0 scofab_vco",
+        "cvco_out vco_out 0 20f", "cvco_outb vco_outb 0 20f", "",
+        ".control",
+        f"save {switch_vectors[0]} {switch_vectors[1]}",
+        f"tran 1p {stop:.6e} 0 {DETECTOR_STEP:.3e}",
+        "rusage traniter tranpoints time",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata wave.txt {switch_vectors[0]} {switch_vectors[1]}",
+        ".endc", ".end"]) + "\n"
+
+
+def detector_charges(wave, switch_vectors, errors=DETECTOR_ERRORS, period=DETECTOR_PERIOD, first=4e-9):
+    """Net charge into vprop in each cycle of the detector run."""
+    for name in switch_vectors:
+        if name not in wave:
+            raise MeasureError(f"the detector run's waveform has no {name}")
+    time = wave["time"]
+    current = wave[switch_vectors[0]] - wave[switch_vectors[1]]
+    return [charge(time, current, first + cycle * period, first + (cycle + 1) * period) for cycle in range(len(errors))]
+
+
+def detector_values(errors, charges):
+    """Pump current in the pulse and tr, from the last cycle at each error."""
+    last = dict(zip(errors, charges))
+    for needed in (DETECTOR_SMALL, -DETECTOR_SMALL, 500e-12, 1000e-12):
+        if needed not in last:
+            raise MeasureError(f"the detector run has no cycle at {needed * 1e12:g} ps")
+    from scofab import pfdcp
+    current = (last[1000e-12] - last[500e-12]) / 500e-12
+    if current <= 0:
+        raise MeasureError(f"the UP charge does not grow from 500 ps to 1 ns ({current * 1e6:.1f} uA)")
+    return current, pfdcp.pulse_width(last[DETECTOR_SMALL], last[-DETECTOR_SMALL], DETECTOR_SMALL, current)
+
+
+def ring_run(settings, folder, name, includes, vdd):
+    """vco.sweep with longer waits and windows after each step, because Kvp comes from a 0.1 V step."""
+    fastest = max(vco.guess_frequency(*setting) for setting in settings)
+    step = 1 / (vco.STEPS_PER_CYCLE * vco.STEP_MARGIN * fastest)
+    settle = vco.SETTLE
+    for _ in range(4):
+        windows = vco.plan(settings, settle, RING_STEP_SETTLE, RING_CYCLES)
+        vco.spice.run(vco.deck(windows, includes, step, True), Path(folder) / name, name)
+        wave = vco.spice.read_table(Path(folder) / name / "wave.txt")
+        try:
+            points = vco.read_windows(wave, windows, vdd)
+        except vco.Unsettled as failure:
+            if failure.index != 0:
+                raise
+            settle *= 2
+            continue
+        fastest = max(point.frequency for point in points)
+        if 1 / fastest >= vco.STEPS_PER_CYCLE * step * 0.999:
+            return points
+        step = 1 / (vco.STEPS_PER_CYCLE * 1.05 * fastest)
+    raise ModelError(f"{name}: no settled run with {vco.STEPS_PER_CYCLE} steps a cycle after four tries")
+
+
+# PARAMETER FILE
+
+def header(fit):
+    """The fit as SystemVerilog defines for the Icarus build."""
+    if list(fit.dac_codes) != list(DAC_FITTED):
+        raise ModelError(f"the DAC model takes codes {DAC_FITTED}, not {fit.dac_codes}")
+    values = {"FIT_VCM": fit.vcm, "FIT_IBT": fit.ibt, "FIT_IBN": fit.ibn, "FIT_ICP_ZERO": fit.icp_zero,
+              "FIT_ICP_STEP": fit.icp_step, "FIT_RP": fit.rp, "FIT_C2": fit.c2, "FIT_TR": fit.tr,
+              "FIT_RING_HZ": fit.ring_hz, "FIT_RING_AMPS": fit.ring_amps, "FIT_RING_EXPONENT": fit.ring_exponent,
+              "FIT_BAND_STEP": fit.band_step, "FIT_GM": fit.gm, "FIT_TE0": fit.te0, "FIT_RETIME": fit.retime}
+    values.update({f"FIT_DAC_{code}": value for code, value in zip(fit.dac_codes, fit.dac_amps)})
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is {value}, not a number")
+    return "".join(f"`define {name} {value:.12e}\n" for name, value in values.items())
+
+
+# ICARUS
+
+def build(folder, fit):
+    """Compile the models, the RTL and the harness in folder with the fit's defines."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fit.svh").write_text(header(fit))
+    target = folder / "loop_model.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(target),
+               *[str(MODELS / name) for name in SOURCES], str(RTL)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise ModelError(f"iverilog failed on the models: {(done.stdout + done.stderr).strip()[:400]}")
+    return target
+
+
+def simulate(program, folder, arguments, name, minutes=10):
+    """Run the harness with plusargs in folder; returns what it printed. An $error or $fatal fails the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(program), *[f"+{key}={value}" for key, value in arguments.items()]]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name} had not finished after {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    failed = re.search(r"^(ERROR|FATAL|Error|Fatal)\b.*$", text, re.M)
+    if failed:
+        raise ModelError(f"{name}: {failed.group(0).strip()} (see {folder / (name + '.log')})")
+    if done.returncode != 0 or not re.search(r"^DONE$", text, re.M):
+        raise ModelError(f"{name}: the harness stopped before its end (exit {done.returncode}, see {name}.log)")
+    return text
+
+
+# MEASUREMENT OF THE MODEL LOOP
+
+def tone(times, values, hertz):
+    """Complex amplitude of a sine at hertz in values sampled at times, over whole periods (one DFT bin)."""
+    times, values = numpy.asarray(times, float), numpy.asarray(values, float)
+    if times.shape != values.shape or times.size < 8:
+        raise MeasureError("a tone needs times and values of the same length, eight at least")
+    if not numpy.all(numpy.isfinite(values)) or not numpy.all(numpy.isfinite(times)):
+        raise MeasureError("a time or value is not a finite number")
+    span = times[-1] - times[0] + (times[1] - times[0])
+    periods = span * hertz
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-3 * max(1.0, periods):
+        raise MeasureError(f"the record holds {periods:.3f} periods of {hertz:g} Hz, not a whole number")
+    centred = values - numpy.mean(values)
+    return complex(2 * numpy.mean(centred * numpy.exp(-2j * math.pi * hertz * times)))
+
+
+def segments(text):
+    """The harness's records: for each RECORD line, its trim, hertz, and ref and fb edges (s)."""
+    found, current = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "RECORD":
+                current = {"trim": int(words[1]), "hertz": float(words[2]), "cycles": int(words[3]),
+                           "nominal": [], "ref": [], "fb": []}
+                found.append(current)
+            elif words[0] in ("LOCKED", "DONE", "SLOPE"):
+                current = None
+            elif words[0] == "R" and current is not None:
+                current["nominal"].append(float(words[2]) * 1e-9)
+                current["ref"].append(float(words[3]) * 1e-9)
+            elif words[0] == "F" and current is not None:
+                current["fb"].append(float(words[1]) * 1e-9)
+        except (ValueError, IndexError):
+            raise ModelError(f"the harness printed a line that cannot be read: {line}") from None
+    return found
+
+
+def transfer(record):
+    """Closed-loop phase transfer fb/ref at the record's modulation frequency, from its edges."""
+    nominal, ref, fb = (numpy.array(record[key]) for key in ("nominal", "ref", "fb"))
+    if nominal.size != record["cycles"]:
+        raise MeasureError(f"a record at {record['hertz']:g} Hz holds {nominal.size} of {record['cycles']} cycles")
+    errors = loop.phase_errors(ref, fb)
+    reference = tone(nominal, ref - nominal, record["hertz"])
+    if abs(reference) == 0:
+        raise MeasureError(f"the reference carries no modulation at {record['hertz']:g} Hz")
+    return tone(nominal, ref + errors - nominal, record["hertz"]) / reference
+
+
+def response_figures(frequencies, gains_db):
+    """-3 dB point and peaking (dB, never below zero) of a measured closed-loop response."""
+    order = numpy.argsort(frequencies)
+    frequencies, gains_db = numpy.asarray(frequencies, float)[order], numpy.asarray(gains_db, float)[order]
+    return equations.corner_frequency(frequencies, gains_db), float(max(numpy.max(gains_db), 0.0))
+
+
+MIN_RECORD = 800
+MODULATION = 10e-12
+RATIOS_OF_CORNER = (0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5)
+
+
+def modulation_plan(predicted, ratios=RATIOS_OF_CORNER, shortest=MIN_RECORD):
+    """(Hz, cycles) of each modulation around the predicted -3 dB point.
+
+    Each frequency is moved so that a whole number of its periods fills a record of whole reference
+    cycles, at least shortest cycles long.
+    """
+    if predicted <= 0 or predicted >= equations.REFERENCE_HZ / 2:
+        raise ModelError(f"a predicted -3 dB point of {predicted:g} Hz cannot be swept")
+    plan = []
+    for ratio in ratios:
+        cycles_per_period = equations.REFERENCE_HZ / (predicted * ratio)
+        periods = max(1, math.ceil(shortest / cycles_per_period))
+        cycles = int(round(periods * cycles_per_period))
+        plan.append((periods * equations.REFERENCE_HZ / cycles, cycles))
+    return plan
+
+
+# FITTING RUNS
+
+def fit_corner(folder, includes, vdd, workers=2, log=print):
+    """Every block simulation of the fit at the corner, run in folder; returns the Fit and each run's cost."""
+    import concurrent.futures
+    import time
+
+    from scofab import spice
+
+    folder = Path(folder)
+    costs = {}
+
+    def timed(name, work):
+        began = time.time()
+        result = work()
+        costs[name] = round(time.time() - began, 1)
+        log(f"{name}: {costs[name]} s")
+        return result
+
+    def rings(names):
+        return [point for name in names for point in
+                timed(name, lambda name=name: ring_run(RING_SETTINGS[name], folder / "ring", name, includes, vdd))]
+
+    def others():
+        codes = list(DAC_FITTED + DAC_HELD)
+        trims = list(TRIM_FITTED + TRIM_HELD)
+        text = timed("operating", lambda: spice.run(operating_deck(includes, codes, trims), folder / "operating",
+                                                    "operating"))
+        names = ["v(vcm)", "i(vprobe_t)", "i(vprobe_n)"] + [f"i(vdac{index})" for index in range(len(codes))] + \
+                [f"i(vpump{index})" for index in range(len(trims) + 1)]
+        found = spice.measures(text, names)
+        impedances = read_filter(timed("filter", lambda: spice.run(filter_deck(includes), folder / "filter", "filter")))
+        cp_text = (ROOT / "spice" / "scofab_cp.spice").read_text()
+        vectors = loop.switch_vectors(cp_text, path="xcp")
+        timed("detector", lambda: spice.run(detector_deck(includes, vdd, vectors), folder / "detector", "detector"))
+        wave = spice.read_table(folder / "detector" / "wave.txt")
+        charges = detector_charges(wave, vectors)
+        return found, impedances, charges
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        first = pool.submit(rings, ["ring_a"])
+        second = pool.submit(lambda: (others(), rings(["ring_b", "ring_c"])))
+        points = first.result()
+        (found, impedances, charges), more = second.result()
+        points += more
+    return assemble(found, impedances, charges, points, log), costs
+
+
+def assemble(found, impedances, charges, points, log=print):
+    """The Fit from the fitting runs' results, with its errors at the points held out."""
+    codes = list(DAC_FITTED + DAC_HELD)
+    trims = list(TRIM_FITTED + TRIM_HELD)
+    # ngspice gives a source's current flowing into its positive node, so currents out of the DAC read negative.
+    amps = {code: found[f"i(vdac{index})"] for index, code in enumerate(codes)}
+    amps = {code: value if value > 0 else -value for code, value in amps.items()}
+    pumps = {trim: found[f"i(vpump{index})"] for index, trim in enumerate(trims)}
+    down = found[f"i(vpump{len(trims)})"]
+    dac_codes = sorted(DAC_FITTED)
+    dac_amps = [amps[code] for code in dac_codes]
+    if any(later <= earlier for earlier, later in zip(dac_amps, dac_amps[1:])):
+        raise ModelError("the DAC current does not rise with code: " +
+                         ", ".join(f"{code}: {amps[code] * 1e6:.2f} uA" for code in dac_codes))
+    dac_error = max((float(numpy.interp(code, dac_codes, dac_amps)) / amps[code] - 1 for code in DAC_HELD), key=abs)
+
+    icp_zero, icp_step = line_fit(TRIM_FITTED, [pumps[trim] for trim in TRIM_FITTED])
+    if icp_step <= 0 or icp_zero + icp_step * 31 <= 0:
+        raise ModelError(f"the pump current does not rise with trim ({icp_step * 1e6:.2f} uA a step)")
+    trim_error = max(((icp_zero + icp_step * trim) / pumps[trim] - 1 for trim in TRIM_HELD), key=abs)
+
+    rp, c2, filter_error = filter_values(impedances)
+    pulse_current, tr = detector_values(DETECTOR_ERRORS, charges)
+    if not 0 < tr < DETECTOR_PERIOD / 4:
+        raise ModelError(f"the detector's tr reads {tr * 1e12:.1f} ps")
+
+    table = dict(zip(dac_codes, dac_amps))
+    ring_points = [(point.band, point.code, point.offset, point.frequency) for point in points]
+    fitted = [point for point in ring_points if point[:3] in FITTED]
+    parameters = fit_ring(fitted, lambda code: float(numpy.interp(code, list(table), list(table.values()))))
+    fit = Fit(vcm=found["v(vcm)"], ibt=abs(found["i(vprobe_t)"]), ibn=abs(found["i(vprobe_n)"]), dac_codes=dac_codes,
+              dac_amps=dac_amps, icp_zero=icp_zero, icp_step=icp_step, rp=rp, c2=c2, tr=tr, **parameters)
+    errors = ring_errors(ring_points, fit)
+    held = {key: value for key, value in errors.items() if key not in FITTED}
+    kvp_points = {(band, code): hertz for band, code, offset, hertz in ring_points}
+    kvp_checks = {}
+    for band, code, offset, hertz in ring_points:
+        if offset and (band, code, -offset) not in {point[:3] for point in ring_points}:
+            measured = (hertz / kvp_points[(band, code)] - 1) / offset
+            modelled = fit.frequency(band, fit.dac(code), offset) / fit.frequency(band, fit.dac(code)) - 1
+            kvp_checks[(band, code)] = modelled / offset / measured - 1
+    fit.checks = {
+        "dac_held_error": dac_error,
+        "trim_held_error": trim_error,
+        "filter_error": filter_error,
+        "pulse_current_ratio": pulse_current / (icp_zero + icp_step * TRIM_DETECTOR),
+        "dn_up_ratio": -down / pumps[TRIM_DETECTOR] if TRIM_DETECTOR in pumps else float("nan"),
+        "ring_fit_error": max((value for key, value in errors.items() if key in FITTED), key=abs),
+        "ring_held_error": max(held.values(), key=abs),
+        "kvp_held_error": max(kvp_checks.values(), key=abs) if kvp_checks else float("nan"),
+    }
+    for (band, code, offset), value in sorted(errors.items()):
+        tag = "fitted" if (band, code, offset) in FITTED else "held out"
+        log(f"ring band {band} code {code} {offset * 1e3:+.0f} mV: {dict((p[:3], p[3]) for p in ring_points)[(band, code, offset)] / 1e6:.2f} MHz, "
+            f"model {value * 100:+.2f} % ({tag})")
+    return fit
+
+
+# BANDWIDTH SWEEP
+
+WINDOW = 64  # count window of the slope, reference cycles
+LOCK_CYCLES = 600
+SETTLE_CYCLES = 150
+TARGET_CROSSOVER = 2 * math.pi * 1.6e6
+
+# Ktrim is a constant of the logic, chosen once at tt; the bench prints the value that its own corner's
+# equations would give (ktrim_fit) beside it.
+KTRIM = 221.0
+
+
+def reached(fit, band, ratio):
+    """True when the band's middle half, by the fitted ring at vprop = vcm, reaches N times the reference."""
+    target = ratio * equations.REFERENCE_HZ
+    return fit.frequency(band, fit.dac(MIDDLE[0])) <= target <= fit.frequency(band, fit.dac(MIDDLE[1]))
+
+
+def cases(fit):
+    """(N, band) for every N and every band whose middle half reaches 50 N MHz."""
+    found = [(ratio, band) for ratio in RATIOS for band in range(BANDS) if reached(fit, band, ratio)]
+    missing = [ratio for ratio in RATIOS if not any(case[0] == ratio for case in found)]
+    if missing:
+        raise ModelError(f"no band's middle half reaches N = {', '.join(map(str, missing))} at this corner")
+    return found
+
+
+def lock_code(fit, band, ratio):
+    """Code at which the fitted ring runs at N times the reference, by bisection over the DAC."""
+    target = ratio * equations.REFERENCE_HZ
+    low, high = 0.0, 1023.0
+    for _ in range(40):
+        middle = (low + high) / 2
+        if fit.frequency(band, fit.dac(middle)) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def expected(fit, band, ratio, ktrim=KTRIM):
+    """What the equations expect for a case: slope count, trim code, Kvp, crossover and -3 dB point."""
+    slope = WINDOW * (fit.frequency(band, fit.dac(768)) - fit.frequency(band, fit.dac(256))) / (
+        ratio * equations.REFERENCE_HZ)
+    trim = equations.trim_code(ktrim, slope)
+    kvp = fit.kvp(band, lock_code(fit, band, ratio))
+    wc = equations.crossover(kvp, fit.icp(trim), fit.rp, ratio)
+    corner, peaking = equations.predicted_bandwidth(equations.cycle_gain(wc), fit.rp, fit.c2)
+    return {"slope": slope, "trim": trim, "kvp": kvp, "crossover": wc, "corner": corner, "peaking": peaking}
+
+
+def ktrim_fit(fit):
+    """Ktrim that puts the crossover at 2 pi 1.6 MHz, the median over the cases of slope x ideal trim."""
+    values = []
+    for ratio, band in cases(fit):
+        case = expected(fit, band, ratio)
+        icp = TARGET_CROSSOVER * ratio / (case["kvp"] * fit.rp)
+        values.append(case["slope"] * (icp - fit.icp_zero) / fit.icp_step)
+    return float(numpy.median(values))
+
+
+def bandwidth_case(program, folder, fit, ratio, band, ktrim=KTRIM):
+    """Slope count, trim and the measured -3 dB point and peaking at the trim and its neighbours."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    guess = expected(fit, band, ratio, ktrim)
+    plan = modulation_plan(guess["corner"])
+    (folder / "plan.txt").write_text("".join(f"{hertz:.9e} {cycles}\n" for hertz, cycles in plan))
+    text = simulate(program, folder, {"mode": "bandwidth", "ratio": ratio, "band": band, "ktrim": f"{ktrim:.6g}",
+                                      "lock": LOCK_CYCLES, "settle": SETTLE_CYCLES, "plan": "plan.txt",
+                                      "depth": f"{MODULATION * 1e9:g}"}, "bandwidth")
+    slope = records(text, "SLOPE")
+    if len(slope) != 1:
+        raise ModelError(f"N = {ratio}, band {band}: the harness printed {len(slope)} slope lines")
+    low, high, trim, code = (int(value) for value in slope[0])
+    results = {}
+    for record in segments(text):
+        errors = loop.phase_errors(record["ref"], record["fb"])
+        if numpy.max(numpy.abs(errors)) > 1e-9:
+            raise ModelError(f"N = {ratio}, band {band}, trim {record['trim']}: phase error of "
+                             f"{numpy.max(numpy.abs(errors)) * 1e12:.0f} ps while modulated, not locked")
+        results.setdefault(record["trim"], []).append((record["hertz"], abs(transfer(record))))
+    if len(results) < 2:
+        raise ModelError(f"N = {ratio}, band {band}: records at {len(results)} trim codes")
+    measured = {}
+    for value, points in results.items():
+        hertz = [point[0] for point in points]
+        gains = [20 * math.log10(point[1]) for point in points]
+        measured[value] = response_figures(hertz, gains)
+    return {"ratio": ratio, "band": band, "counts": (low, high), "trim": trim, "code": code, "guess": guess,
+            "measured": measured}
+
+
+def records(text, kind):
+    """Numbers of the harness's lines that start with kind, one row a line."""
+    rows = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] == kind:
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise ModelError(f"the harness printed a {kind} line that is not numbers: {line}") from None
+    return rows
+
+
+# STEP RESPONSE
+
+def model_step(parameters, band, code, fraction, gear, vprop, phase_error, cycles, ratio=20, trim=16,
+               step_cycle=1, folder=None):
+    """Phase error (s, fb minus ref) of every reference cycle of the model loop through a 200 ps reference step.
+
+    parameters  a Fit, as fit_corner returns it for the corner
+    band        ring band, 0 to 7
+    code        integer DAC code the integral path starts at, 0 to 1023
+    fraction    the accumulator's 11 fraction bits, 0 to 2047
+    gear        the integral path's gear, 0 (2^0 LSB a cycle) to 11 (2^-11)
+    vprop       vprop - vcm at the start, V
+    phase_error fb minus ref of the first compared pair of edges, s
+    cycles      reference cycles returned, counted from that first pair
+    ratio       N, 12 to 20
+    trim        Icp trim code, 0 to 31
+    step_cycle  the reference moves 200 ps later after this many cycles
+    folder      run folder for the build and logs; a temporary one when not given
+
+    A first run finds the time of the first fb edge; the second places the first reference edge
+    phase_error before it and records every edge.
+    """
+    import tempfile
+
+    if not 0 <= code <= 1023 or not 0 <= fraction < 2048 or not 0 <= gear <= 11 or not 0 <= trim <= 31:
+        raise ModelError(f"code {code}, fraction {fraction}, gear {gear} or trim {trim} is out of range")
+    if not 0 < step_cycle < cycles:
+        raise ModelError(f"the step after {step_cycle} cycles falls outside the {cycles} cycles run")
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(folder) if folder else Path(scratch)
+        program = build(folder, parameters)
+        settings = {"mode": "step", "ratio": ratio, "band": band, "code": int(code), "fraction": int(fraction),
+                    "gear": int(gear), "offset": f"{vprop:.9g}", "trim": int(trim), "cycles": int(cycles) + 1,
+                    "step_cycle": int(step_cycle)}
+        first = records(simulate(program, folder, settings, "step_probe"), "FIRST")
+        if len(first) != 1:
+            raise ModelError("the probe run gave no first fb edge")
+        settings["first"] = f"{first[0][0] - phase_error * 1e9:.9f}"
+        text = simulate(program, folder, settings, "step")
+    ref = numpy.array([row[2] for row in records(text, "R")]) * 1e-9
+    fb = numpy.array([row[0] for row in records(text, "F")]) * 1e-9
+    if ref.size < cycles:
+        raise ModelError(f"the step run gave {ref.size} reference edges of {cycles}")
+    return loop.phase_errors(ref[:cycles], fb)

@@ -1,0 +1,283 @@
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from scofab import model
+from scofab.measure import MeasureError
+from scofab.model import ModelError
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+RING = {"ring_hz": 1.2e9, "ring_amps": 100e-6, "ring_exponent": 1.2, "band_step": 0.2, "gm": 30e-6}
+
+
+def tt_fit():
+    return model.Fit(**json.loads((CASES / "fit_tt.json").read_text()))
+
+
+def dac(code):
+    return 82e-6 + 36e-9 * code
+
+
+def ring_points(parameters=RING):
+    points = []
+    for band, code, offset in [(1, 256, 0.0), (1, 768, 0.0), (6, 256, 0.0), (6, 768, 0.0), (1, 512, -0.1),
+                               (1, 512, 0.1), (3, 512, 0.0)]:
+        hertz = model.ring_frequency(band, dac(code), offset, parameters["ring_hz"], parameters["ring_amps"],
+                                     parameters["ring_exponent"], parameters["band_step"], parameters["gm"])
+        points.append((band, code, offset, float(hertz)))
+    return points
+
+
+# RING FIT
+
+def test_ring_fit_recovers_known_parameters():
+    found = model.fit_ring(ring_points(), dac)
+    ring = {**RING, "ring_amps": found["ring_amps"]}
+    ring["ring_hz"] = RING["ring_hz"] * (found["ring_amps"] / RING["ring_amps"]) ** RING["ring_exponent"]
+    for name in ("ring_hz", "ring_exponent", "band_step", "gm"):
+        assert found[name] == pytest.approx(ring[name], rel=1e-4), name
+
+
+def test_ring_fit_in_any_order():
+    forward = model.fit_ring(ring_points(), dac)
+    backward = model.fit_ring(list(reversed(ring_points())), dac)
+    assert forward["gm"] == pytest.approx(backward["gm"], rel=1e-9)
+    assert forward["band_step"] == pytest.approx(backward["band_step"], rel=1e-6)
+
+
+def test_ring_fit_needs_two_bands():
+    with pytest.raises(ModelError, match="two bands"):
+        model.fit_ring([point for point in ring_points() if point[0] == 1], dac)
+
+
+def test_ring_fit_refuses_a_ring_slowed_by_vprop():
+    points = [(band, code, -offset, hertz) for band, code, offset, hertz in ring_points()]
+    with pytest.raises(ModelError, match="vprop"):
+        model.fit_ring(points, dac)
+
+
+def test_ring_errors_are_zero_on_the_fit_and_signed():
+    points = ring_points()
+    fit = tt_fit()
+    for name, value in model.fit_ring(points, dac).items():
+        setattr(fit, name, value)
+    fit.dac_codes, fit.dac_amps = [0, 512, 1023], [dac(0), dac(512), dac(1023)]
+    errors = model.ring_errors(points, fit)
+    assert max(abs(value) for value in errors.values()) < 1e-6
+    slower = [(band, code, offset, hertz * 1.02) for band, code, offset, hertz in points]
+    assert all(value == pytest.approx(1 / 1.02 - 1, rel=1e-4) for value in model.ring_errors(slower, fit).values())
+
+
+def test_kvp_follows_the_ring_law():
+    fit = tt_fit()
+    amps = fit.dac(512)
+    expected = fit.frequency(3, amps) * fit.ring_exponent * fit.gm / amps
+    assert fit.kvp(3, 512) == pytest.approx(expected)
+    step = (fit.frequency(3, amps, 1e-4) - fit.frequency(3, amps, -1e-4)) / 2e-4
+    assert fit.kvp(3, 512) == pytest.approx(step, rel=1e-4)
+
+
+# FILTER, PUMP AND DETECTOR
+
+def impedances(rp, c2):
+    return [rp / (1 + 2j * math.pi * hertz * rp * c2) for hertz in model.FILTER_HERTZ]
+
+
+def test_filter_values_of_a_known_network():
+    rp, c2, error = model.filter_values(impedances(4e3, 4e-12))
+    assert rp == pytest.approx(4e3, rel=1e-9)
+    assert c2 == pytest.approx(4e-12, rel=1e-9)
+    assert abs(error) < 1e-9
+
+
+def test_filter_error_shows_a_second_pole():
+    values = [z / (1 + 2j * math.pi * hertz / 100e6) for z, hertz in zip(impedances(4e3, 4e-12), model.FILTER_HERTZ)]
+    assert abs(model.filter_values(values)[2]) > 0.01
+
+
+def test_filter_reading_fails_on_a_short_output():
+    with pytest.raises(ModelError, match="impedances"):
+        model.read_filter("real(z) = 4.0e3\nimag(z) = -1\n")
+    with pytest.raises(ModelError):
+        model.filter_values([-1 + 0j, 1 + 0j, 1 + 0j, 1 + 0j])
+
+
+def test_filter_reading_of_ngspice_print_lines():
+    text = "".join(f"real(z) = {z.real:.6e}\nimag(z) = {z.imag:.6e}\n" for z in impedances(4e3, 4e-12))
+    assert model.filter_values(model.read_filter(text))[0] == pytest.approx(4e3, rel=1e-5)
+
+
+def test_detector_values_of_a_known_pump():
+    icp, tr = 125e-6, 150e-12
+    errors = model.DETECTOR_ERRORS
+    charges = [icp * math.copysign(abs(error) + tr, error) for error in errors]
+    current, width = model.detector_values(errors, charges)
+    assert current == pytest.approx(icp, rel=1e-9)
+    assert width == pytest.approx(tr, rel=1e-9)
+
+
+def test_detector_values_fail_when_up_does_not_grow():
+    errors = model.DETECTOR_ERRORS
+    charges = [125e-6 * (150e-12 if error > 0 else -150e-12) for error in errors]
+    with pytest.raises(MeasureError, match="does not grow"):
+        model.detector_values(errors, charges)
+
+
+def test_detector_values_fail_without_the_small_errors():
+    with pytest.raises(MeasureError, match="no cycle"):
+        model.detector_values([500e-12, 1000e-12], [1e-15, 2e-15])
+
+
+def test_line_fit_of_the_trim():
+    offset, slope = model.line_fit([0, 31], [65e-6, 65e-6 + 31 * 4e-6])
+    assert (offset, slope) == (pytest.approx(65e-6), pytest.approx(4e-6))
+    with pytest.raises(ModelError):
+        model.line_fit([16, 16], [1e-4, 1e-4])
+
+
+# TONE AND TRANSFER
+
+def test_tone_of_a_known_sine():
+    times = numpy.arange(400) * 20e-9
+    values = 10e-12 * numpy.sin(2 * math.pi * 1e6 * times + 0.3) + 35e-12
+    found = model.tone(times, values, 1e6)
+    assert abs(found) == pytest.approx(10e-12, rel=1e-9)
+    assert numpy.angle(found) == pytest.approx(0.3 - math.pi / 2, abs=1e-9)
+
+
+def test_tone_needs_whole_periods():
+    times = numpy.arange(410) * 20e-9
+    with pytest.raises(MeasureError, match="whole number"):
+        model.tone(times, numpy.sin(2 * math.pi * 1e6 * times), 1e6)
+
+
+def record(gain, delay_cycles=0.0, hertz=1e6, cycles=400):
+    nominal = 1e-6 + numpy.arange(cycles) * 20e-9
+    modulation = 10e-12 * numpy.sin(2 * math.pi * hertz * nominal)
+    ref = nominal + modulation
+    fb = nominal + 35e-12 + gain * 10e-12 * numpy.sin(2 * math.pi * hertz * (nominal - delay_cycles * 20e-9))
+    return {"trim": 16, "hertz": hertz, "cycles": cycles, "nominal": list(nominal), "ref": list(ref), "fb": list(fb)}
+
+
+@pytest.mark.parametrize("gain", [0.5, 1.2])
+def test_transfer_of_a_known_loop(gain):
+    found = model.transfer(record(gain, delay_cycles=2))
+    assert abs(found) == pytest.approx(gain, rel=1e-6)
+    assert numpy.angle(found) == pytest.approx(-2 * math.pi * 1e6 * 40e-9, abs=1e-6)
+
+
+def test_transfer_fails_on_a_short_record():
+    short = record(0.5)
+    short["nominal"] = short["nominal"][:-1]
+    with pytest.raises(MeasureError, match="cycles"):
+        model.transfer(short)
+
+
+def test_segments_read_the_harness_lines():
+    text = "SLOPE 60 74 17 402\nLOCKED 17 397\nR 0 1.0 1.0 397 0 0.001\nRECORD 17 1.0e6 2\n" \
+           "R 1 20.0 20.01 397 0 0.001\nF 20.05\nR 2 40.0 40.0 397 1 0.001\nF 40.03\nDONE\n"
+    found = model.segments(text)
+    assert len(found) == 1
+    assert found[0]["ref"] == [pytest.approx(20.01e-9), pytest.approx(40e-9)]
+    assert found[0]["fb"] == [pytest.approx(20.05e-9), pytest.approx(40.03e-9)]
+
+
+def test_segments_fail_on_a_garbled_line():
+    with pytest.raises(ModelError, match="cannot be read"):
+        model.segments("RECORD 17 1.0e6 2\nR 1 20.0 twenty\n")
+
+
+@pytest.mark.parametrize("gains", [[0.3, -0.2, -2.0, -4.0], [-4.0, -2.0, -0.2, 0.3]])
+def test_response_figures_sort_and_take_the_largest_gain(gains):
+    frequencies = [0.5e6, 1e6, 2e6, 4e6] if gains[0] > 0 else [4e6, 2e6, 1e6, 0.5e6]
+    corner, peaking = model.response_figures(frequencies, gains)
+    assert peaking == pytest.approx(0.3)
+    assert 2e6 < corner < 4e6
+
+
+def test_modulation_plan_gives_whole_periods():
+    for hertz, cycles in model.modulation_plan(2e6):
+        assert cycles >= model.MIN_RECORD
+        periods = cycles * hertz / 50e6
+        assert periods == pytest.approx(round(periods), abs=1e-9)
+
+
+def test_modulation_plan_refuses_an_impossible_corner():
+    with pytest.raises(ModelError):
+        model.modulation_plan(30e6)
+
+
+# CASES AND TRIM
+
+def test_cases_cover_every_ratio_at_tt():
+    found = model.cases(tt_fit())
+    assert {ratio for ratio, _ in found} == set(model.RATIOS)
+    for ratio, band in found:
+        assert model.reached(tt_fit(), band, ratio)
+
+
+def test_cases_fail_when_a_ratio_is_missed():
+    fit = tt_fit()
+    fit.band_step = 0.6
+    with pytest.raises(ModelError, match="no band"):
+        model.cases(fit)
+
+
+def test_lock_code_hits_the_target():
+    fit = tt_fit()
+    code = model.lock_code(fit, 1, 20)
+    assert fit.frequency(1, fit.dac(code)) == pytest.approx(1e9, rel=1e-9)
+
+
+def test_header_refuses_a_bad_fit():
+    fit = tt_fit()
+    fit.gm = float("nan")
+    with pytest.raises(ModelError, match="FIT_GM"):
+        model.header(fit)
+    fit = tt_fit()
+    fit.dac_codes = [0, 1023]
+    with pytest.raises(ModelError, match="codes"):
+        model.header(fit)
+
+
+# MODEL LOOP IN ICARUS
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+
+
+@needs_icarus
+def test_model_step_moves_the_error_by_the_step(tmp_path):
+    fit = tt_fit()
+    code = int(model.lock_code(fit, 1, 20))
+    errors = model.model_step(fit, 1, code, 0, 11, 0.0, 40e-12, 12, step_cycle=4, folder=tmp_path)
+    assert len(errors) == 12
+    assert errors[0] == pytest.approx(40e-12, abs=2e-12)
+    assert errors[4] - errors[3] == pytest.approx(-200e-12, abs=60e-12)
+    assert abs(errors[-1] - 35e-12) < abs(errors[4] - 35e-12)
+
+
+@needs_icarus
+def test_model_step_refuses_a_step_outside_the_run(tmp_path):
+    with pytest.raises(ModelError, match="outside"):
+        model.model_step(tt_fit(), 1, 400, 0, 11, 0.0, 40e-12, 5, step_cycle=5, folder=tmp_path)
+
+
+@needs_icarus
+def test_short_model_loop_tracks_slow_modulation(tmp_path):
+    fit = tt_fit()
+    program = model.build(tmp_path, fit)
+    (tmp_path / "plan.txt").write_text("2.5e5 400\n1.0e7 400\n")
+    text = model.simulate(program, tmp_path, {"mode": "bandwidth", "ratio": 20, "band": 1, "trim": 16, "lock": 300,
+                                              "settle": 100, "plan": "plan.txt"}, "short")
+    gains = {}
+    for found in model.segments(text):
+        gains.setdefault(found["hertz"], []).append(abs(model.transfer(found)))
+    assert all(gain == pytest.approx(1.0, abs=0.1) for gain in gains[2.5e5])
+    assert all(gain < 0.3 for gain in gains[1e7])
