@@ -45,8 +45,8 @@ def main():
         began_case = time.time()
         result = model.bandwidth_case(program, folder / "icarus" / f"n{ratio}_band{band}", fit, ratio, band)
         log(f"N = {ratio}, band {band}: counts {result['counts']}, trim {result['trim']}, code {result['code']}, "
-            + ", ".join(f"trim {trim}: {corner / 1e6:.3f} MHz, {peak:.2f} dB"
-                        for trim, (corner, peak) in sorted(result["measured"].items()))
+            + ", ".join(f"trim {trim}: {corner / 1e6:.3f} MHz (+-{spread * 100:.1f} %), {peak:.2f} dB"
+                        for trim, (corner, peak, spread) in sorted(result["measured"].items()))
             + f" ({time.time() - began_case:.0f} s)")
         return result
 
@@ -55,8 +55,9 @@ def main():
     log(f"model loop: {time.time() - fitted:.0f} s wall")
 
     # FIGURES
-    corners = [corner for result in results for corner, _ in result["measured"].values()]
-    peaks = [peak for result in results for _, peak in result["measured"].values()]
+    corners = [corner for result in results for corner, _, _ in result["measured"].values()]
+    peaks = [peak for result in results for _, peak, _ in result["measured"].values()]
+    spreads = [spread for result in results for _, _, spread in result["measured"].values()]
     trims = [result["trim"] for result in results]
     crossovers = [equations.crossover(fit.kvp(result["band"], result["code"]), fit.icp(result["trim"]), fit.rp,
                                       result["ratio"]) / (2 * math.pi) for result in results]
@@ -65,6 +66,7 @@ def main():
         "bw_min_mhz": min(corners) / 1e6,
         "bw_max_mhz": max(corners) / 1e6,
         "peaking_db": max(peaks),
+        "bw_uncertainty_pct": max(spreads) * 100,
         "crossover_min_mhz": min(crossovers) / 1e6,
         "crossover_max_mhz": max(crossovers) / 1e6,
         "trim_min": min(trims),
@@ -72,7 +74,7 @@ def main():
         "ktrim": model.KTRIM,
         "ktrim_fit": model.ktrim_fit(fit),
         "kvp_mhz_per_v": fit.kvp(reference["band"], reference["code"]) / 1e6,
-        "icp_ua": fit.icp(reference["trim"]) / 1e6 * 1e12,
+        "icp_ua": fit.icp(reference["trim"]) * 1e6,
         "rp_kohm": fit.rp / 1e3,
         "c2_pf": fit.c2 * 1e12,
         "fp_mhz": equations.filter_pole(fit.rp, fit.c2) / 1e6,

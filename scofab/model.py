@@ -401,13 +401,14 @@ def build(folder, fit):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not on PATH")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fit.svh").write_text(header(fit))
     target = folder / "loop_model.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(target),
                *[str(MODELS / name) for name in SOURCES], str(RTL)]
-    done = subprocess.run(command, capture_output=True, text=True)
+    # iverilog looks for an include in its working folder first, so it runs in the fit's own folder.
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not target.is_file():
         raise ModelError(f"iverilog failed on the models: {(done.stdout + done.stderr).strip()[:400]}")
@@ -486,16 +487,42 @@ def transfer(record):
     return tone(nominal, ref + errors - nominal, record["hertz"]) / reference
 
 
-def response_figures(frequencies, gains_db):
-    """-3 dB point and peaking (dB, never below zero) of a measured closed-loop response."""
+def response_figures(frequencies, gains_db, span=1.6):
+    """-3 dB point, its relative uncertainty and the peaking (dB, never below zero) of a measured response.
+
+    The -3 dB point comes from a quadratic in log frequency through the points within a factor span of
+    the first crossing, which averages out the dither of the integral path. One point that lies more
+    than OUTLIER_DB off the quadratic is left out, because a tone of the sigma-delta can fall on a
+    modulation frequency. The uncertainty is the fit's residual carried through its slope.
+    """
     order = numpy.argsort(frequencies)
     frequencies, gains_db = numpy.asarray(frequencies, float)[order], numpy.asarray(gains_db, float)[order]
-    return equations.corner_frequency(frequencies, gains_db), float(max(numpy.max(gains_db), 0.0))
+    crossing = equations.corner_frequency(frequencies, gains_db)
+    offsets = numpy.log(frequencies / crossing)
+    near = numpy.abs(offsets) <= math.log(span)
+    if numpy.count_nonzero(near) < 4:
+        raise MeasureError(f"only {numpy.count_nonzero(near)} points lie within a factor {span} of "
+                           f"{crossing / 1e6:.3f} MHz, four are needed")
+    curve = numpy.polyfit(offsets[near], gains_db[near], 2)
+    misses = numpy.abs(numpy.polyval(curve, offsets) - gains_db) * near
+    if misses.max() > OUTLIER_DB and numpy.count_nonzero(near) > 5:
+        near[int(numpy.argmax(misses))] = False
+    curve, residual, *_ = numpy.polyfit(offsets[near], gains_db[near], 2, full=True)
+    roots = [root.real for root in numpy.roots(curve - [0, 0, -3.0]) if abs(root.imag) < 1e-12]
+    if not roots:
+        raise MeasureError(f"the response near {crossing / 1e6:.3f} MHz does not cross -3 dB")
+    offset = min(roots, key=abs)
+    slope = 2 * curve[0] * offset + curve[1]
+    count = numpy.count_nonzero(near)
+    spread = math.sqrt(float(residual[0]) / (count - 3)) if count > 3 and residual.size else 0.0
+    uncertainty = spread * math.sqrt(3 / count) / abs(slope)
+    return crossing * math.exp(offset), uncertainty, float(max(numpy.max(gains_db), 0.0))
 
 
-MIN_RECORD = 800
-MODULATION = 10e-12
-RATIOS_OF_CORNER = (0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5)
+MIN_RECORD = 1000
+MODULATION = 15e-12
+OUTLIER_DB = 0.4
+RATIOS_OF_CORNER = (0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0)
 
 
 def modulation_plan(predicted, ratios=RATIOS_OF_CORNER, shortest=MIN_RECORD):
@@ -597,11 +624,11 @@ def assemble(found, impedances, charges, points, log=print):
               dac_amps=dac_amps, icp_zero=icp_zero, icp_step=icp_step, rp=rp, c2=c2, tr=tr, **parameters)
     errors = ring_errors(ring_points, fit)
     held = {key: value for key, value in errors.items() if key not in FITTED}
-    kvp_points = {(band, code): hertz for band, code, offset, hertz in ring_points}
+    still = {(band, code): hertz for band, code, offset, hertz in ring_points if offset == 0}
     kvp_checks = {}
     for band, code, offset, hertz in ring_points:
-        if offset and (band, code, -offset) not in {point[:3] for point in ring_points}:
-            measured = (hertz / kvp_points[(band, code)] - 1) / offset
+        if offset and (band, code, -offset) not in {point[:3] for point in ring_points} and (band, code) in still:
+            measured = (hertz / still[(band, code)] - 1) / offset
             modelled = fit.frequency(band, fit.dac(code), offset) / fit.frequency(band, fit.dac(code)) - 1
             kvp_checks[(band, code)] = modelled / offset / measured - 1
     fit.checks = {
@@ -630,7 +657,7 @@ TARGET_CROSSOVER = 2 * math.pi * 1.6e6
 
 # Ktrim is a constant of the logic, chosen once at tt; the bench prints the value that its own corner's
 # equations would give (ktrim_fit) beside it.
-KTRIM = 221.0
+KTRIM = 238.0
 
 
 def reached(fit, band, ratio):
@@ -709,7 +736,8 @@ def bandwidth_case(program, folder, fit, ratio, band, ktrim=KTRIM):
     for value, points in results.items():
         hertz = [point[0] for point in points]
         gains = [20 * math.log10(point[1]) for point in points]
-        measured[value] = response_figures(hertz, gains)
+        corner, uncertainty, peaking = response_figures(hertz, gains)
+        measured[value] = (corner, peaking, uncertainty)
     return {"ratio": ratio, "band": band, "counts": (low, high), "trim": trim, "code": code, "guess": guess,
             "measured": measured}
 

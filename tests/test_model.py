@@ -194,12 +194,46 @@ def test_segments_fail_on_a_garbled_line():
         model.segments("RECORD 17 1.0e6 2\nR 1 20.0 twenty\n")
 
 
-@pytest.mark.parametrize("gains", [[0.3, -0.2, -2.0, -4.0], [-4.0, -2.0, -0.2, 0.3]])
-def test_response_figures_sort_and_take_the_largest_gain(gains):
-    frequencies = [0.5e6, 1e6, 2e6, 4e6] if gains[0] > 0 else [4e6, 2e6, 1e6, 0.5e6]
-    corner, peaking = model.response_figures(frequencies, gains)
+def first_order(frequencies, corner=2e6, peak=0.0):
+    return [peak - 10 * math.log10(1 + (hertz / corner) ** 2) for hertz in frequencies]
+
+
+PLAN = [2e6 * ratio for ratio in model.RATIOS_OF_CORNER]
+
+
+def test_response_figures_of_a_first_order_loop():
+    corner, uncertainty, peaking = model.response_figures(PLAN, first_order(PLAN))
+    assert corner == pytest.approx(2e6, rel=0.01)
+    assert uncertainty < 0.01
+    assert peaking == 0.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_response_figures_sort_and_take_the_largest_gain(reverse):
+    gains = first_order(PLAN)
+    gains[1] = 0.3
+    frequencies, gains = (PLAN[::-1], gains[::-1]) if reverse else (PLAN, gains)
+    corner, _, peaking = model.response_figures(frequencies, gains)
     assert peaking == pytest.approx(0.3)
-    assert 2e6 < corner < 4e6
+    assert corner == pytest.approx(2e6, rel=0.02)
+
+
+def test_response_uncertainty_grows_with_noise():
+    noisy = [gain + 0.3 * (-1) ** index for index, gain in enumerate(first_order(PLAN))]
+    assert model.response_figures(PLAN, noisy)[1] > model.response_figures(PLAN, first_order(PLAN))[1] + 0.005
+
+
+def test_response_figures_leave_out_one_stray_point():
+    gains = first_order(PLAN)
+    gains[PLAN.index(2e6)] += 2.0
+    corner, uncertainty, _ = model.response_figures(PLAN, gains)
+    assert corner == pytest.approx(2e6, rel=0.01)
+    assert uncertainty < 0.01
+
+
+def test_response_figures_need_points_near_the_corner():
+    with pytest.raises(MeasureError, match="four are needed"):
+        model.response_figures([0.1e6, 0.2e6, 10e6, 20e6], [0.0, -0.1, -14.0, -20.0])
 
 
 def test_modulation_plan_gives_whole_periods():
