@@ -175,11 +175,20 @@ module scofab_loop_model_tb;
                 trims.push_back(value);
 
         // LOCK
+        // The gear is held at 2^0, 2^-3 and 2^-6 in turn before it is let go, as the logic's frequency-aided
+        // acquisition holds it, so that the integral path settles before it reaches its finest gear.
         trim = trims[0];
         load_preset(lock_code);
         off = 1'b0;
         logging = $test$plusargs("trace");
-        repeat (lock_cycles) @(posedge ref_clk);
+        force integ.gear = 4'd0;
+        repeat (lock_cycles / 4) @(posedge ref_clk);
+        force integ.gear = 4'd3;
+        repeat (lock_cycles / 4) @(posedge ref_clk);
+        force integ.gear = 4'd6;
+        repeat (lock_cycles / 4) @(posedge ref_clk);
+        release integ.gear;
+        repeat (lock_cycles / 2) @(posedge ref_clk);
         logging = 1'b0;
         checking = 1'b1;
 
