@@ -44,7 +44,7 @@ def main():
         ratio, band = case
         began_case = time.time()
         result = model.bandwidth_case(program, folder / "icarus" / f"n{ratio}_band{band}", fit, ratio, band)
-        log(f"N = {ratio}, band {band}: counts {result['counts']}, trim {result['trim']}, code {result['code']}, "
+        log(f"ratio {ratio}, band {band}: counts {result['counts']}, trim {result['trim']}, code {result['code']}, "
             + ", ".join(f"trim {trim}: {corner / 1e6:.3f} MHz (+-{spread * 100:.1f} %), {peak:.2f} dB"
                         for trim, (corner, peak, spread) in sorted(result["measured"].items()))
             + f" ({time.time() - began_case:.0f} s)")

@@ -1,27 +1,27 @@
 """Fits of the real-number loop model to block simulations, and runs of the model loop in Icarus."""
 
+import concurrent.futures
 import math
-import os
 import re
+import tempfile
+import time
 import shutil
 import subprocess
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-from scofab import equations, loop, vco
+from scofab import equations, loop, pfdcp, spice, vco
 from scofab.measure import MeasureError, charge
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
-SOURCES = ["scofab_phase_pkg.sv", "scofab_bias_model.sv", "scofab_pfdcp_model.sv", "scofab_bbpd_model.sv", "scofab_dac_model.sv",
-           "scofab_vco_model.sv", "scofab_divider_model.sv", "scofab_loop_model_tb.sv"]
+SOURCES = ["scofab_phase_pkg.sv", "scofab_bias_model.sv", "scofab_pfdcp_model.sv", "scofab_bbpd_model.sv",
+           "scofab_dac_model.sv", "scofab_vco_model.sv", "scofab_divider_model.sv", "scofab_loop_model_tb.sv"]
 RTL = ROOT / "rtl" / "scofab_integ.sv"
 
 BANDS = 8
-CODE_BITS = 10
-TRIM_BITS = 5
 RATIOS = tuple(range(12, 21))
 MIDDLE = (256, 767)
 
@@ -347,7 +347,6 @@ def detector_values(errors, charges):
     for needed in (DETECTOR_SMALL, -DETECTOR_SMALL, 500e-12, 1000e-12):
         if needed not in last:
             raise MeasureError(f"the detector run has no cycle at {needed * 1e12:g} ps")
-    from scofab import pfdcp
     current = (last[1000e-12] - last[500e-12]) / 500e-12
     if current <= 0:
         raise MeasureError(f"the UP charge does not grow from 500 ps to 1 ns ({current * 1e6:.1f} uA)")
@@ -361,8 +360,8 @@ def ring_run(settings, folder, name, includes, vdd):
     settle = vco.SETTLE
     for _ in range(4):
         windows = vco.plan(settings, settle, RING_STEP_SETTLE, RING_CYCLES)
-        vco.spice.run(vco.deck(windows, includes, step, True), Path(folder) / name, name)
-        wave = vco.spice.read_table(Path(folder) / name / "wave.txt")
+        spice.run(vco.deck(windows, includes, step, True), Path(folder) / name, name)
+        wave = spice.read_table(Path(folder) / name / "wave.txt")
         try:
             points = vco.read_windows(wave, windows, vdd)
         except vco.Unsettled as failure:
@@ -503,10 +502,18 @@ def response_figures(frequencies, gains_db, span=1.6):
     if numpy.count_nonzero(near) < 4:
         raise MeasureError(f"only {numpy.count_nonzero(near)} points lie within a factor {span} of "
                            f"{crossing / 1e6:.3f} MHz, four are needed")
-    curve = numpy.polyfit(offsets[near], gains_db[near], 2)
-    misses = numpy.abs(numpy.polyval(curve, offsets) - gains_db) * near
-    if misses.max() > OUTLIER_DB and numpy.count_nonzero(near) > 5:
-        near[int(numpy.argmax(misses))] = False
+    if numpy.count_nonzero(near) > 5:
+        # Each point is left out in turn, and the one whose absence best fits the rest goes if it lies
+        # more than OUTLIER_DB off that fit.
+        def without(index):
+            keep = near.copy()
+            keep[index] = False
+            curve = numpy.polyfit(offsets[keep], gains_db[keep], 2)
+            return float(numpy.sum((numpy.polyval(curve, offsets[keep]) - gains_db[keep]) ** 2)), curve
+
+        index = min(numpy.nonzero(near)[0], key=lambda index: without(index)[0])
+        if abs(numpy.polyval(without(index)[1], offsets[index]) - gains_db[index]) > OUTLIER_DB:
+            near[index] = False
     curve, residual, *_ = numpy.polyfit(offsets[near], gains_db[near], 2, full=True)
     roots = [root.real for root in numpy.roots(curve - [0, 0, -3.0]) if abs(root.imag) < 1e-12]
     if not roots:
@@ -546,11 +553,6 @@ def modulation_plan(predicted, ratios=RATIOS_OF_CORNER, shortest=MIN_RECORD):
 
 def fit_corner(folder, includes, vdd, workers=2, log=print):
     """Every block simulation of the fit at the corner, run in folder; returns the Fit and each run's cost."""
-    import concurrent.futures
-    import time
-
-    from scofab import spice
-
     folder = Path(folder)
     costs = {}
 
@@ -597,13 +599,13 @@ def assemble(found, impedances, charges, points, log=print):
     # ngspice gives a source's current flowing into its positive node, so currents out of the DAC read negative.
     amps = {code: found[f"i(vdac{index})"] for index, code in enumerate(codes)}
     amps = {code: value if value > 0 else -value for code, value in amps.items()}
-    pumps = {trim: found[f"i(vpump{index})"] for index, trim in enumerate(trims)}
-    down = found[f"i(vpump{len(trims)})"]
     dac_codes = sorted(DAC_FITTED)
     dac_amps = [amps[code] for code in dac_codes]
     if any(later <= earlier for earlier, later in zip(dac_amps, dac_amps[1:])):
         raise ModelError("the DAC current does not rise with code: " +
                          ", ".join(f"{code}: {amps[code] * 1e6:.2f} uA" for code in dac_codes))
+    pumps = {trim: found[f"i(vpump{index})"] for index, trim in enumerate(trims)}
+    down = found[f"i(vpump{len(trims)})"]
     dac_error = max((float(numpy.interp(code, dac_codes, dac_amps)) / amps[code] - 1 for code in DAC_HELD), key=abs)
 
     icp_zero, icp_step = line_fit(TRIM_FITTED, [pumps[trim] for trim in TRIM_FITTED])
@@ -628,9 +630,9 @@ def assemble(found, impedances, charges, points, log=print):
     kvp_checks = {}
     for band, code, offset, hertz in ring_points:
         if offset and (band, code, -offset) not in {point[:3] for point in ring_points} and (band, code) in still:
-            measured = (hertz / still[(band, code)] - 1) / offset
-            modelled = fit.frequency(band, fit.dac(code), offset) / fit.frequency(band, fit.dac(code)) - 1
-            kvp_checks[(band, code)] = modelled / offset / measured - 1
+            found_gain = (hertz / still[(band, code)] - 1) / offset
+            model_gain = (fit.frequency(band, fit.dac(code), offset) / fit.frequency(band, fit.dac(code)) - 1) / offset
+            kvp_checks[(band, code)] = model_gain / found_gain - 1
     fit.checks = {
         "dac_held_error": dac_error,
         "trim_held_error": trim_error,
@@ -641,10 +643,11 @@ def assemble(found, impedances, charges, points, log=print):
         "ring_held_error": max(held.values(), key=abs),
         "kvp_held_error": max(kvp_checks.values(), key=abs) if kvp_checks else float("nan"),
     }
-    for (band, code, offset), value in sorted(errors.items()):
-        tag = "fitted" if (band, code, offset) in FITTED else "held out"
-        log(f"ring band {band} code {code} {offset * 1e3:+.0f} mV: {dict((p[:3], p[3]) for p in ring_points)[(band, code, offset)] / 1e6:.2f} MHz, "
-            f"model {value * 100:+.2f} % ({tag})")
+    measured = {point[:3]: point[3] for point in ring_points}
+    for key, value in sorted(errors.items()):
+        band, code, offset = key
+        log(f"ring band {band} code {code} {offset * 1e3:+.0f} mV: {measured[key] / 1e6:.2f} MHz, "
+            f"model {value * 100:+.2f} % ({'fitted' if key in FITTED else 'held out'})")
     return fit
 
 
@@ -777,8 +780,6 @@ def model_step(parameters, band, code, fraction, gear, vprop, phase_error, cycle
     A first run finds the time of the first fb edge; the second places the first reference edge
     phase_error before it and records every edge.
     """
-    import tempfile
-
     if not 0 <= code <= 1023 or not 0 <= fraction < 2048 or not 0 <= gear <= 11 or not 0 <= trim <= 31:
         raise ModelError(f"code {code}, fraction {fraction}, gear {gear} or trim {trim} is out of range")
     if not 0 < step_cycle < cycles:

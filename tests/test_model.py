@@ -315,3 +315,33 @@ def test_short_model_loop_tracks_slow_modulation(tmp_path):
         gains.setdefault(found["hertz"], []).append(abs(model.transfer(found)))
     assert all(gain == pytest.approx(1.0, abs=0.1) for gain in gains[2.5e5])
     assert all(gain < 0.3 for gain in gains[1e7])
+
+
+# ASSEMBLY OF THE FIT
+
+def test_assemble_reads_signs_and_holds_points_out():
+    from scofab import vco
+
+    codes = list(model.DAC_FITTED + model.DAC_HELD)
+    trims = list(model.TRIM_FITTED + model.TRIM_HELD)
+    found = {"v(vcm)": 0.85, "i(vprobe_t)": -10e-6, "i(vprobe_n)": 10e-6}
+    found.update({f"i(vdac{index})": -dac(code) for index, code in enumerate(codes)})
+    found.update({f"i(vpump{index})": 65e-6 + 4e-6 * trim for index, trim in enumerate(trims)})
+    found[f"i(vpump{len(trims)})"] = -(65e-6 + 4e-6 * model.TRIM_DETECTOR)
+    charges = [125e-6 * math.copysign(abs(error) + 150e-12, error) for error in model.DETECTOR_ERRORS]
+    points = [vco.Point(band, code, offset, hertz, 0.5) for band, code, offset, hertz in ring_points()]
+    fit = model.assemble(found, impedances(4e3, 4e-12), charges, points, log=lambda text: None)
+    assert fit.ibt == pytest.approx(10e-6)
+    assert fit.dac(256) == pytest.approx(dac(256))
+    assert (fit.icp_zero, fit.icp_step) == (pytest.approx(65e-6), pytest.approx(4e-6))
+    assert (fit.rp, fit.c2, fit.tr) == (pytest.approx(4e3), pytest.approx(4e-12), pytest.approx(150e-12))
+    assert fit.gm == pytest.approx(RING["gm"], rel=1e-4)
+    assert abs(fit.checks["ring_held_error"]) < 1e-6
+    assert fit.checks["dn_up_ratio"] == pytest.approx(1.0)
+
+
+def test_assemble_refuses_a_dac_that_falls():
+    codes = list(model.DAC_FITTED + model.DAC_HELD)
+    found = {f"i(vdac{index})": -dac(1023 - code) for index, code in enumerate(codes)}
+    with pytest.raises(ModelError, match="does not rise"):
+        model.assemble(found, [], [], [], log=lambda text: None)
