@@ -1,4 +1,4 @@
-// Model loop around the integral path RTL: slope count, trim, lock, phase modulation and phase step.
+// Model loop around the integral path RTL: slope count, phase modulation in lock, and phase step.
 
 `timescale 1ns / 1fs
 
@@ -13,7 +13,7 @@ module scofab_loop_model_tb;
 
     // SETTINGS
     string  mode;
-    int     ratio, band, ktrim_given, trim_given, lock_cycles, settle_cycles, cycles, step_cycle;
+    int     ratio, band, trim_given, lock_cycles, settle_cycles, cycles, step_cycle;
     int     start_code, start_fraction, start_gear;
     real    ktrim, start_offset, first_reference, temperature, modulation;
     string  plan_file;
@@ -149,9 +149,8 @@ module scofab_loop_model_tb;
     endtask
 
     // RUNS
-    task automatic bandwidth();
-        int low, high, slope, rule, lock_code, file, found, record, trims[$];
-        real tone;
+    task automatic slope_count();
+        int low, high, slope, rule, lock_code;
         off = 1'b1;
         running = 1'b1;
         repeat (4) @(posedge ref_clk);
@@ -165,38 +164,44 @@ module scofab_loop_model_tb;
         slope = high - low;
         if (slope <= 0)
             $fatal(1, "slope count %0d at codes 256 and 768", slope);
-        rule = trim_given >= 0 ? trim_given : int'(ktrim / slope);
+        rule = int'(ktrim / slope);
         rule = rule < 0 ? 0 : rule > 31 ? 31 : rule;
         lock_code = 256 + int'(512.0 * (WINDOW - low) / slope);
         lock_code = lock_code < 0 ? 0 : lock_code > 1023 ? 1023 : lock_code;
         $display("SLOPE %0d %0d %0d %0d", low, high, rule, lock_code);
-        for (int value = rule - 1; value <= rule + 1; value++)
+    endtask
+
+    // Each trim code starts from its own equilibrium accumulator (+start0, +start1, ...), with the gear at
+    // its finest, so that the loop sits at te0 before the reference is modulated.
+    task automatic bandwidth();
+        int  file, record, start, trims[$];
+        real tone;
+        string name;
+        for (int value = trim_given - 1; value <= trim_given + 1; value++)
             if (value >= 0 && value <= 31)
                 trims.push_back(value);
 
-        // LOCK
-        // The gear is held at 2^0, 2^-3 and 2^-6 in turn before it is let go, as the logic's frequency-aided
-        // acquisition holds it, so that the integral path settles before it reaches its finest gear.
-        trim = trims[0];
-        load_preset(lock_code);
-        off = 1'b0;
-        logging = $test$plusargs("trace");
-        force integ.gear = 4'd0;
-        repeat (lock_cycles / 4) @(posedge ref_clk);
-        force integ.gear = 4'd3;
-        repeat (lock_cycles / 4) @(posedge ref_clk);
-        force integ.gear = 4'd6;
-        repeat (lock_cycles / 4) @(posedge ref_clk);
-        release integ.gear;
-        repeat (lock_cycles / 2) @(posedge ref_clk);
-        logging = 1'b0;
-        checking = 1'b1;
-
-        // MODULATION
+        off = 1'b1;
+        running = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        divider_rst = 1'b0;
         foreach (trims[i]) begin
+            name = $sformatf("start%0d=%%d", i);
+            if (!$value$plusargs(name, start))
+                $fatal(1, "no +start%0d for trim %0d", i, trims[i]);
             trim = trims[i];
-            repeat (RELOCK) @(posedge ref_clk);
+            if (i == 0)
+                load_preset(start >> 11);
+            integ.accumulator = start[20:0];
+            integ.gear = 4'd11;
+            off = 1'b0;
+            logging = $test$plusargs("trace");
+            repeat (i == 0 ? lock_cycles : RELOCK) @(posedge ref_clk);
+            logging = 1'b0;
+            checking = 1'b1;
             $display("LOCKED %0d %0d", trim, code);
+
+            // MODULATION
             file = $fopen(plan_file, "r");
             if (file == 0)
                 $fatal(1, "no plan file %s", plan_file);
@@ -278,7 +283,9 @@ module scofab_loop_model_tb;
         en = 1'b1;
         #1;
         pfdcp.preset(vcm);
-        if (mode == "bandwidth")
+        if (mode == "slope")
+            slope_count();
+        else if (mode == "bandwidth")
             bandwidth();
         else if (mode == "step")
             step();

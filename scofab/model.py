@@ -654,7 +654,7 @@ def assemble(found, impedances, charges, points, log=print):
 # BANDWIDTH SWEEP
 
 WINDOW = 64  # count window of the slope, reference cycles
-LOCK_CYCLES = 600
+LOCK_CYCLES = 400
 SETTLE_CYCLES = 150
 TARGET_CROSSOVER = 2 * math.pi * 1.6e6
 
@@ -712,29 +712,59 @@ def ktrim_fit(fit):
     return float(numpy.median(values))
 
 
+def equilibrium(fit, band, ratio, trim):
+    """Accumulator (code x 2^11) at which the loop holds te0 with one UP pulse of te0 + tr a cycle.
+
+    The pulse leaves vprop - vcm = Icp (te0 + tr) Rp / Tref on average, and the ring model is linear in
+    vprop, so the code is where f(code) (1 + Kvp/f v) is N times the reference.
+    """
+    offset = fit.icp(trim) * (fit.te0 + fit.tr) * fit.rp / equations.TREF
+    target = ratio * equations.REFERENCE_HZ
+    low, high = 0.0, 1023.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        amps = fit.dac(middle)
+        if fit.frequency(band, amps) * (1 + fit.ring_exponent * fit.gm / amps * offset) < target:
+            low = middle
+        else:
+            high = middle
+    if not 0 < low < 1023:
+        raise ModelError(f"band {band} cannot hold N = {ratio} with trim {trim} inside the DAC's codes")
+    return int(round((low + high) / 2 * 2 ** 11))
+
+
+def neighbours(trim):
+    return [value for value in (trim - 1, trim, trim + 1) if 0 <= value < 2 ** 5]
+
+
 def bandwidth_case(program, folder, fit, ratio, band, ktrim=KTRIM):
-    """Slope count, trim and the measured -3 dB point and peaking at the trim and its neighbours."""
+    """Slope count and trim, then the -3 dB point, its uncertainty and the peaking at the trim and its neighbours."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    guess = expected(fit, band, ratio, ktrim)
-    plan = modulation_plan(guess["corner"])
-    (folder / "plan.txt").write_text("".join(f"{hertz:.9e} {cycles}\n" for hertz, cycles in plan))
-    text = simulate(program, folder, {"mode": "bandwidth", "ratio": ratio, "band": band, "ktrim": f"{ktrim:.6g}",
-                                      "lock": LOCK_CYCLES, "settle": SETTLE_CYCLES, "plan": "plan.txt",
-                                      "depth": f"{MODULATION * 1e9:g}"}, "bandwidth")
+    text = simulate(program, folder, {"mode": "slope", "ratio": ratio, "band": band, "ktrim": f"{ktrim:.6g}"}, "slope")
     slope = records(text, "SLOPE")
     if len(slope) != 1:
         raise ModelError(f"N = {ratio}, band {band}: the harness printed {len(slope)} slope lines")
     low, high, trim, code = (int(value) for value in slope[0])
+
+    guess = expected(fit, band, ratio, ktrim)
+    plan = modulation_plan(guess["corner"])
+    (folder / "plan.txt").write_text("".join(f"{hertz:.9e} {cycles}\n" for hertz, cycles in plan))
+    settings = {"mode": "bandwidth", "ratio": ratio, "band": band, "trim": trim, "lock": LOCK_CYCLES,
+                "settle": SETTLE_CYCLES, "plan": "plan.txt", "depth": f"{MODULATION * 1e9:g}"}
+    settings.update({f"start{index}": equilibrium(fit, band, ratio, value)
+                     for index, value in enumerate(neighbours(trim))})
+    text = simulate(program, folder, settings, "bandwidth")
     results = {}
     for record in segments(text):
         errors = loop.phase_errors(record["ref"], record["fb"])
-        if numpy.max(numpy.abs(errors)) > 1e-9:
-            raise ModelError(f"N = {ratio}, band {band}, trim {record['trim']}: phase error of "
-                             f"{numpy.max(numpy.abs(errors)) * 1e12:.0f} ps while modulated, not locked")
+        if numpy.min(errors) <= 0:
+            raise ModelError(f"N = {ratio}, band {band}, trim {record['trim']}: the phase error reached "
+                             f"{numpy.min(errors) * 1e12:.1f} ps at {record['hertz'] / 1e6:.3f} MHz, on the DN side "
+                             f"of the detector")
         results.setdefault(record["trim"], []).append((record["hertz"], abs(transfer(record))))
-    if len(results) < 2:
-        raise ModelError(f"N = {ratio}, band {band}: records at {len(results)} trim codes")
+    if sorted(results) != neighbours(trim):
+        raise ModelError(f"N = {ratio}, band {band}: records at trims {sorted(results)}, not {neighbours(trim)}")
     measured = {}
     for value, points in results.items():
         hertz = [point[0] for point in points]

@@ -270,6 +270,27 @@ def test_lock_code_hits_the_target():
     assert fit.frequency(1, fit.dac(code)) == pytest.approx(1e9, rel=1e-9)
 
 
+def test_equilibrium_holds_te0():
+    fit = tt_fit()
+    start = model.equilibrium(fit, 1, 20, 16)
+    amps = fit.dac(start / 2 ** 11)
+    offset = fit.icp(16) * (fit.te0 + fit.tr) * fit.rp / 20e-9
+    held = fit.frequency(1, amps) * (1 + fit.ring_exponent * fit.gm / amps * offset)
+    assert held == pytest.approx(1e9, rel=1e-6)
+    assert model.equilibrium(fit, 1, 20, 31) < start
+
+
+def test_equilibrium_outside_the_codes_fails():
+    with pytest.raises(ModelError, match="cannot hold"):
+        model.equilibrium(tt_fit(), 7, 20, 16)
+
+
+def test_neighbours_stay_inside_the_trim():
+    assert model.neighbours(0) == [0, 1]
+    assert model.neighbours(31) == [30, 31]
+    assert model.neighbours(16) == [15, 16, 17]
+
+
 def test_header_refuses_a_bad_fit():
     fit = tt_fit()
     fit.gm = float("nan")
@@ -308,8 +329,9 @@ def test_short_model_loop_tracks_slow_modulation(tmp_path):
     fit = tt_fit()
     program = model.build(tmp_path, fit)
     (tmp_path / "plan.txt").write_text("2.5e5 400\n1.0e7 400\n")
+    starts = {f"start{index}": model.equilibrium(fit, 1, 20, trim) for index, trim in enumerate((15, 16, 17))}
     text = model.simulate(program, tmp_path, {"mode": "bandwidth", "ratio": 20, "band": 1, "trim": 16, "lock": 300,
-                                              "settle": 100, "plan": "plan.txt"}, "short")
+                                              "settle": 100, "plan": "plan.txt", **starts}, "short")
     gains = {}
     for found in model.segments(text):
         gains.setdefault(found["hertz"], []).append(abs(model.transfer(found)))
