@@ -1,0 +1,104 @@
+# Real-number loop model
+
+The loop model is one SystemVerilog file for each analog block under `models/`, closed around the integral path RTL (`rtl/scofab_integ.sv`) in Icarus Verilog 13. Every model is event driven. Between events the state of each block has a closed form, so no model takes a fixed time step. The parameters of every model come from short ngspice runs of the transistor blocks at the corner being judged, made by the model bench itself in its own run folder and never kept between runs.
+
+## Models
+
+| file | block | inputs | outputs |
+|---|---|---|---|
+| scofab_bias_model.sv | scofab_bias | en, temperature | vcm, ibt, ibn |
+| scofab_pfdcp_model.sv | scofab_pfdcp | ref_clk, fb, trim[4:0], off, ibt, vcm | up, dn, vprop, vprop_aim, vprop_tau |
+| scofab_bbpd_model.sv | scofab_bbpd | ref_clk, fb | early, earlyb |
+| scofab_dac_model.sv | scofab_dac | therm[30:0], bin[4:0], ibt | idac, code |
+| scofab_vco_model.sv | scofab_vco | idac, vprop, vprop_aim, vprop_tau, vcm, band[2:0], en, ibn, temperature | phase, hertz, gain, start, aim, tau, updates |
+| scofab_divider_model.sv | scofab_prescaler and scofab_counter | the ring's phase state, p[3:0], s, rst | fb |
+| scofab_phase_pkg.sv | | | the ring's phase in closed form, shared by the ring and the divider |
+| scofab_loop_model_tb.sv | testbench | plusargs and fit.svh | printed records |
+
+The reference input is named `ref_clk`, because `ref` is a keyword of SystemVerilog. Logic levels are `logic` and analog quantities are `real` (volts, amperes, hertz). Time inside the models is in nanoseconds with a 1 fs step.
+
+### Bias
+
+vcm, the temperature-compensated current ibt and the constant-gm current ibn are constants of the fit, scaled by `1 + TC (T - T_FIT)`. All three fall to zero with en low. The other models take their currents as a ratio to the bias current they were fitted at, so a bias that moves moves them together.
+
+### Detector and pump
+
+The first rising edge of ref_clk or fb raises its own output, and the second edge ends that pulse tr later. The pulse is therefore |te| + tr on the leading side, and the lagging side never rises. The pump sources or sinks
+
+    Icp = (I0 + trim Istep) ibt / IBT
+
+while its output is high and off is low. vprop sits on Rp parallel C2 to vcm, so between events
+
+    vprop(t) = aim + (vprop(t0) - aim) exp(-(t - t0) / (Rp C2)),  aim = vcm + i Rp
+
+and the model passes the value at the last event, the aim and the time constant to the ring. The model and the testbench both fail the run if UP and DN are high together.
+
+### Sampler
+
+fb samples ref_clk delayed by te0 plus an offset (a transport delay), so early = 1 when fb rises before ref + te0. The decision reaches the output 0.1 ns after the fb edge and is held until the next one.
+
+### DAC
+
+The code is 32 times the number of thermometer lines high plus the binary bits. The current is interpolated linearly through the fitted points at codes 0, 512 and 1023, scaled by ibt. A line pattern that is not a thermometer code, or a code outside 0 to 1023, is an error.
+
+### Ring
+
+    f = K (idac / Iref)^a / (1 + c band) (1 + g (vprop - vcm)) (1 + TC (T - T_FIT)),  g = a gm (ibn / IBN) / idac
+
+The transconductor adds gm (vprop - vcm) to the DAC current, so Kvp/f = g follows from the same law in every band. With f linear in vprop and vprop exponential between events, the phase advanced in a span s from the last event is
+
+    phase = f0 [s + g (aim s + (start - aim) tau (1 - exp(-s / tau)))]
+
+with start and aim taken from vcm. The ring updates its phase at every input event. en low, a zero current or an unknown band stops it. Its output is this phase state and not gigahertz edges, because edges cost Icarus about 40 events a reference cycle and made the sweep ten times slower.
+
+### Divider
+
+N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb rises RETIME after the ring's phase has advanced N cycles, and the divider finds that time from the closed form above by Newton's method, again at every ring event. fb falls about N/2 ring cycles later, since only its rising edge is compared. The testbench reads the ring's phase at every fb edge and fails the run when a period in lock does not hold N ring cycles.
+
+## Fits at the corner
+
+| quantity | run | model parameter |
+|---|---|---|
+| vcm, ibt, ibn | operating point of scofab_bias with a copy of its vbt device and a vbn unit as probes | VCM, IBT, IBN |
+| DAC current | same operating point, scofab_dac at codes 0, 256, 512 and 1023 into 0.75 V | I0, I512, I1023 (256 held out) |
+| pump current | same operating point, scofab_cp with UP on at trims 0, 16 and 31 and DN on at 16, vprop held at vcm | ICP_ZERO, ICP_STEP (16 held out) |
+| Rp, C2 | AC impedance of scofab_cp, off, between vprop and vcm, with the stopped ring's input on vprop, at 1 kHz and 3 MHz | RP, C2 (10 and 30 MHz held out) |
+| tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
+| ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
+
+The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512. K, a and c come from a least-squares fit in log frequency, and gm from the ratio of the two vprop points. Band 1 at code 512, band 3 at code 512 and band 6 at code 256 with vprop at vcm + 0.1 V are held out. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
+
+te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neither is fitted, since the sampler bench's bisection is too long for this bench, and a constant retiming delay moves the phase only.
+
+## Trim and Ktrim
+
+The harness counts fb edges over 64 reference cycles at codes 256 and 768, with the pump off and vprop at vcm, and sets the Icp code to round(Ktrim / slope), clamped to 0 to 31. This rule stands in the harness until the logic's own trim module replaces it.
+
+Ktrim is a constant of the logic. For every case at tt we take the slope count that the fitted ring gives and the Icp that puts
+
+    wc = Kvp Icp Rp / N
+
+at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal trim code, (Icp - I0) / Istep, and came to 237.8 at tt, so Ktrim = 238. The bench prints the value that its own corner would give as ktrim_fit.
+
+The pump keeps a fixed current I0 of about 16 trim steps below its trimmed part, so Icp does not scale as 1/slope and the rule removes only about half of a change in the slope. The slope count itself is 12 to 17 counts, so one count moves the trim by one or two codes.
+
+## The bandwidth sweep
+
+For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each for at least 1000 reference cycles after 150 cycles of settling.
+
+The transfer is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. The peaking is the largest gain measured. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
+
+15 ps leaves the error above zero (te0 is 35 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
+
+## Results
+
+TABLE
+
+## What the model leaves out
+
+- Noise of every kind, so the jitter row and the DN pulses that noise brings back are not judged here.
+- The detector's charge curve near zero error (its step lies 7 to 12 ps late of the crossings on transistors) and any UP/DN mismatch. The measured DN/UP current ratio is printed as a check and not used.
+- The settling of the DAC and bias after a code or trim change, and the glitch on vbcp when the pump is enabled.
+- The ring's dependence on temperature at a held current (TC = 0) until the vco bench measures held-code drift, and its second-order dependence on vprop.
+- The reference buffer's delay and the sampler's resolve time beyond a fixed 0.1 ns.
+- The logic's search, trim, lock detector and sequencer, which the harness stands in for.
