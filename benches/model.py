@@ -32,8 +32,8 @@ def main():
     log(f"fits: {fitted - began:.0f} s wall")
     log(f"Rp {fit.rp / 1e3:.3f} kOhm, C2 {fit.c2 * 1e12:.3f} pF, tr {fit.tr * 1e12:.1f} ps, "
         f"Icp {fit.icp_zero * 1e6:.2f} uA + {fit.icp_step * 1e6:.3f} uA a trim step")
-    log(f"ring {fit.ring_hz / 1e6:.1f} MHz x (I / {fit.ring_amps * 1e6:.2f} uA)^{fit.ring_exponent:.3f} / "
-        f"(1 + {fit.band_step:.4f} band), gm {fit.gm * 1e6:.2f} uA/V")
+    log(f"ring {fit.ring_hz / 1e6:.1f} MHz x ((I - {fit.ring_shunt * 1e6:.2f} uA) / {fit.ring_amps * 1e6:.2f} uA)"
+        f"^{fit.ring_exponent:.3f} / (1 + {fit.band_step:.4f} band), gm {fit.gm * 1e6:.2f} uA/V")
 
     # LOOP
     program = model.build(folder / "icarus", fit)

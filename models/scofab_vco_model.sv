@@ -10,6 +10,7 @@ module scofab_vco_model
     parameter real EXPONENT = 0.7,      // f grows as the ring current to this power
     parameter real BAND_STEP = 0.2,     // capacitance added a band, of the bare ring's
     parameter real GM = 5e-6,           // transconductor at IBN, A/V
+    parameter real SHUNT = 0.0,         // DAC current that does not reach the ring, at IBN, A
     parameter real IBN = 10e-6,         // A
     parameter real TC = 0.0,            // 1/degC at a held current
     parameter real T_FIT = 27.0         // degC
@@ -36,6 +37,7 @@ module scofab_vco_model
     // cycle, so the divider solves for its own edges from this state.
     real last = 0.0;
     real seen = 0.0;
+    real current = 0.0;
     int  count = 0;
 
     initial begin
@@ -55,12 +57,13 @@ module scofab_vco_model
         last = $realtime;
         aim = vprop_aim - vcm;
         tau = vprop_tau > 0.0 ? vprop_tau : 1.0;
-        if (en !== 1'b1 || idac <= 0.0 || $isunknown(band)) begin
+        current = idac - SHUNT * ibn / IBN;
+        if (en !== 1'b1 || current <= 0.0 || $isunknown(band)) begin
             hertz = 0.0;
             gain = 0.0;
         end else begin
-            hertz = HZ * (idac / IREF) ** EXPONENT / (1.0 + BAND_STEP * band) * (1.0 + TC * (temperature - T_FIT));
-            gain = EXPONENT * GM * ibn / IBN / idac;
+            hertz = HZ * (current / IREF) ** EXPONENT / (1.0 + BAND_STEP * band) * (1.0 + TC * (temperature - T_FIT));
+            gain = EXPONENT * GM * ibn / IBN / current;
             if (1.0 + gain * start <= 0.0 || 1.0 + gain * aim <= 0.0)
                 $error("VCO: vprop - vcm of %g V stops the ring", start < aim ? start : aim);
         end

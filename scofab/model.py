@@ -26,8 +26,8 @@ RATIOS = tuple(range(12, 21))
 MIDDLE = (256, 767)
 
 # FIT POINTS
-# Two bands carry the fit and a third is held out. The vprop steps of the first band set the
-# transconductance, and the one of the second band checks the Kvp law.
+# Two bands carry the fit and a third is held out. The vprop steps at the middle of the first band and
+# the bottom of the second set the transconductance and the shunt, and the third band's checks Kvp.
 FIT_BANDS = (1, 6)
 HELD_BAND = 3
 RING_OFFSET = 0.1
@@ -35,10 +35,10 @@ RING_SETTINGS = {
     "ring_a": [(FIT_BANDS[0], 256, 0.0), (FIT_BANDS[0], 512, 0.0), (FIT_BANDS[0], 512, -RING_OFFSET),
                (FIT_BANDS[0], 512, RING_OFFSET), (FIT_BANDS[0], 768, 0.0)],
     "ring_b": [(FIT_BANDS[1], 256, 0.0), (FIT_BANDS[1], 256, RING_OFFSET), (FIT_BANDS[1], 768, 0.0)],
-    "ring_c": [(HELD_BAND, 512, 0.0)],
+    "ring_c": [(HELD_BAND, 512, 0.0), (HELD_BAND, 512, RING_OFFSET)],
 }
 FITTED = {(FIT_BANDS[0], 256, 0.0), (FIT_BANDS[0], 768, 0.0), (FIT_BANDS[1], 256, 0.0), (FIT_BANDS[1], 768, 0.0),
-          (FIT_BANDS[0], 512, -RING_OFFSET), (FIT_BANDS[0], 512, RING_OFFSET)}
+          (FIT_BANDS[0], 512, -RING_OFFSET), (FIT_BANDS[0], 512, RING_OFFSET), (FIT_BANDS[1], 256, RING_OFFSET)}
 RING_STEP_SETTLE = 13e-9
 RING_CYCLES = 14
 
@@ -84,6 +84,7 @@ class Fit:
     ring_exponent: float
     band_step: float
     gm: float
+    ring_shunt: float = 0.0
     te0: float = TE0
     retime: float = RETIME
     checks: dict = field(default_factory=dict)
@@ -96,27 +97,37 @@ class Fit:
 
     def frequency(self, band, amps, offset=0.0):
         return ring_frequency(band, amps, offset, self.ring_hz, self.ring_amps, self.ring_exponent, self.band_step,
-                              self.gm)
+                              self.gm, self.ring_shunt)
+
+    def gain(self, amps):
+        """Kvp/f in 1/V at vprop = vcm."""
+        return self.ring_exponent * self.gm / (amps - self.ring_shunt)
 
     def kvp(self, band, code):
         """Proportional gain in Hz/V at vprop = vcm."""
         amps = self.dac(code)
-        return self.frequency(band, amps) * self.ring_exponent * self.gm / amps
+        return self.frequency(band, amps) * self.gain(amps)
 
 
-def ring_frequency(band, amps, offset, hertz, reference, exponent, band_step, gm):
-    """f = K*(I/Iref)^a/(1 + c*band), with the transconductor adding gm*(vprop - vcm) to I."""
-    current = numpy.asarray(amps, float) + gm * numpy.asarray(offset, float)
+def ring_frequency(band, amps, offset, hertz, reference, exponent, band_step, gm, shunt=0.0):
+    """f = K (I/Iref)^a / (1 + c band) (1 + a gm (vprop - vcm) / I), I the DAC current less a shunt.
+
+    The transconductor adds gm (vprop - vcm) to I, taken to first order as the SystemVerilog ring takes it.
+    """
+    current = numpy.asarray(amps, float) - shunt
     if numpy.any(current <= 0):
         raise ModelError("the ring current is not positive")
-    return hertz * (current / reference) ** exponent / (1 + band_step * numpy.asarray(band, float))
+    still = hertz * (current / reference) ** exponent / (1 + band_step * numpy.asarray(band, float))
+    return still * (1 + exponent * gm * numpy.asarray(offset, float) / current)
 
 
-def fit_ring(points, dac):
+def fit_ring(points, dac, rounds=20):
     """Ring parameters from (band, code, offset, Hz) points; dac maps code to amperes.
 
     Points at zero offset set K, a and c by least squares in log frequency (c by a search, K and a
-    linear for each c). Points in pairs at -offset and +offset of one code set gm in closed form.
+    linear for each c). Each vprop step gives Kvp/f at its code, a gm / (I - shunt), and two steps at
+    different currents set gm and the shunt. The two fits depend on each other through a and the
+    shunt, so they take turns until both hold still.
     """
     still = [(band, dac(code), hertz) for band, code, offset, hertz in points if offset == 0]
     if len({band for band, _, _ in still}) < 2 or len(still) < 3:
@@ -124,12 +135,52 @@ def fit_ring(points, dac):
     bands = numpy.array([band for band, _, _ in still], float)
     amps = numpy.array([value for _, value, _ in still])
     logs = numpy.log([hertz for _, _, hertz in still])
-    reference = float(numpy.exp(numpy.mean(numpy.log(amps))))
     if numpy.unique(amps).size < 2:
         raise ModelError("a ring fit needs two DAC currents")
+    gains = ring_gains(points, dac)
+    if len(gains) < 2 or len({amps for amps, _ in gains}) < 2:
+        raise ModelError("a ring fit needs vprop steps at two DAC currents")
 
+    shunt = 0.0
+    for _ in range(rounds):
+        reference = float(numpy.exp(numpy.mean(numpy.log(amps - shunt))))
+        log_hertz, exponent, step = fit_frequency(bands, (amps - shunt) / reference, logs)
+        # Kvp/f = a gm / (I - shunt) is linear in I: (1 / (Kvp/f)) = (I - shunt) / (a gm)
+        inverse = numpy.polyfit([value for value, _ in gains], [1 / gain for _, gain in gains], 1)
+        if inverse[0] <= 0:
+            raise ModelError("the ring's frequency does not rise with vprop")
+        new_shunt = -inverse[1] / inverse[0]
+        gm = 1 / (inverse[0] * exponent)
+        if abs(new_shunt - shunt) < 1e-12:
+            break
+        shunt = new_shunt
+    if not 0 <= shunt < amps.min():
+        raise ModelError(f"the ring fit puts {shunt * 1e6:.1f} uA of the DAC current outside the ring")
+    return {"ring_hz": float(math.exp(log_hertz)), "ring_amps": reference, "ring_exponent": float(exponent),
+            "band_step": float(step), "gm": float(gm), "ring_shunt": float(shunt)}
+
+
+def ring_gains(points, dac):
+    """(DAC current, Kvp/f) at every code with a vprop step: from a pair at -offset and +offset, or from
+    one step and the same code at zero offset."""
+    found = {}
+    for band, code, offset, hertz in points:
+        found.setdefault((band, code), {})[offset] = hertz
+    gains = []
+    for (band, code), sides in found.items():
+        steps = sorted(offset for offset in sides if offset)
+        if len(steps) >= 2 and steps[0] < 0 < steps[-1]:
+            low, high = steps[0], steps[-1]
+            gains.append((dac(code), 2 * (sides[high] - sides[low]) / ((sides[high] + sides[low]) * (high - low))))
+        elif steps and 0.0 in sides:
+            gains.append((dac(code), (sides[steps[-1]] / sides[0.0] - 1) / steps[-1]))
+    return gains
+
+
+def fit_frequency(bands, currents, logs):
+    """log K, a and c of log f = log K + a log(current) - log(1 + c band), c by a search."""
     def solve(step):
-        matrix = numpy.column_stack([numpy.ones_like(amps), numpy.log(amps / reference)])
+        matrix = numpy.column_stack([numpy.ones_like(currents), numpy.log(currents)])
         target = logs + numpy.log(1 + step * bands)
         coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
         residual = matrix @ coefficients - target
@@ -145,24 +196,10 @@ def fit_ring(points, dac):
         else:
             low = one
     step = (low + high) / 2
-    (log_hertz, exponent) = solve(step)[1]
+    log_hertz, exponent = solve(step)[1]
     if exponent <= 0:
         raise ModelError(f"the ring's frequency does not rise with current (exponent {exponent:.3f})")
-
-    pairs = {}
-    for band, code, offset, hertz in points:
-        if offset:
-            pairs.setdefault((band, code, abs(offset)), {})[math.copysign(1, offset)] = hertz
-    both = [(key, sides) for key, sides in pairs.items() if len(sides) == 2]
-    if not both:
-        raise ModelError("a ring fit needs one code measured at -offset and +offset")
-    (band, code, offset), sides = both[0]
-    ratio = (sides[1] / sides[-1]) ** (1 / exponent)
-    gm = dac(code) * (ratio - 1) / (offset * (ratio + 1))
-    if gm <= 0:
-        raise ModelError("the ring's frequency does not rise with vprop")
-    return {"ring_hz": float(math.exp(log_hertz)), "ring_amps": reference, "ring_exponent": float(exponent),
-            "band_step": float(step), "gm": float(gm)}
+    return float(log_hertz), float(exponent), float(step)
 
 
 def ring_errors(points, fit):
@@ -385,7 +422,8 @@ def header(fit):
     values = {"FIT_VCM": fit.vcm, "FIT_IBT": fit.ibt, "FIT_IBN": fit.ibn, "FIT_ICP_ZERO": fit.icp_zero,
               "FIT_ICP_STEP": fit.icp_step, "FIT_RP": fit.rp, "FIT_C2": fit.c2, "FIT_TR": fit.tr,
               "FIT_RING_HZ": fit.ring_hz, "FIT_RING_AMPS": fit.ring_amps, "FIT_RING_EXPONENT": fit.ring_exponent,
-              "FIT_BAND_STEP": fit.band_step, "FIT_GM": fit.gm, "FIT_TE0": fit.te0, "FIT_RETIME": fit.retime}
+              "FIT_BAND_STEP": fit.band_step, "FIT_GM": fit.gm, "FIT_RING_SHUNT": fit.ring_shunt, "FIT_TE0": fit.te0,
+              "FIT_RETIME": fit.retime}
     values.update({f"FIT_DAC_{code}": value for code, value in zip(fit.dac_codes, fit.dac_amps)})
     for name, value in values.items():
         if not math.isfinite(value):
@@ -629,7 +667,7 @@ def assemble(found, impedances, charges, points, log=print):
     still = {(band, code): hertz for band, code, offset, hertz in ring_points if offset == 0}
     kvp_checks = {}
     for band, code, offset, hertz in ring_points:
-        if offset and (band, code, -offset) not in {point[:3] for point in ring_points} and (band, code) in still:
+        if offset and (band, code, offset) not in FITTED and (band, code) in still:
             found_gain = (hertz / still[(band, code)] - 1) / offset
             model_gain = (fit.frequency(band, fit.dac(code), offset) / fit.frequency(band, fit.dac(code)) - 1) / offset
             kvp_checks[(band, code)] = model_gain / found_gain - 1
@@ -724,7 +762,7 @@ def equilibrium(fit, band, ratio, trim):
     for _ in range(60):
         middle = (low + high) / 2
         amps = fit.dac(middle)
-        if fit.frequency(band, amps) * (1 + fit.ring_exponent * fit.gm / amps * offset) < target:
+        if fit.frequency(band, amps) * (1 + fit.gain(amps) * offset) < target:
             low = middle
         else:
             high = middle

@@ -14,7 +14,7 @@ from scofab.measure import MeasureError
 from scofab.model import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
-RING = {"ring_hz": 1.2e9, "ring_amps": 100e-6, "ring_exponent": 1.2, "band_step": 0.2, "gm": 30e-6}
+RING = {"ring_hz": 1.2e9, "ring_amps": 100e-6, "ring_exponent": 1.1, "band_step": 0.2, "gm": 30e-6, "ring_shunt": 12e-6}
 
 
 def tt_fit():
@@ -28,9 +28,10 @@ def dac(code):
 def ring_points(parameters=RING):
     points = []
     for band, code, offset in [(1, 256, 0.0), (1, 768, 0.0), (6, 256, 0.0), (6, 768, 0.0), (1, 512, -0.1),
-                               (1, 512, 0.1), (3, 512, 0.0)]:
+                               (1, 512, 0.1), (6, 256, 0.1), (3, 512, 0.0)]:
         hertz = model.ring_frequency(band, dac(code), offset, parameters["ring_hz"], parameters["ring_amps"],
-                                     parameters["ring_exponent"], parameters["band_step"], parameters["gm"])
+                                     parameters["ring_exponent"], parameters["band_step"], parameters["gm"],
+                                     parameters["ring_shunt"])
         points.append((band, code, offset, float(hertz)))
     return points
 
@@ -41,8 +42,21 @@ def test_ring_fit_recovers_known_parameters():
     found = model.fit_ring(ring_points(), dac)
     ring = {**RING, "ring_amps": found["ring_amps"]}
     ring["ring_hz"] = RING["ring_hz"] * (found["ring_amps"] / RING["ring_amps"]) ** RING["ring_exponent"]
-    for name in ("ring_hz", "ring_exponent", "band_step", "gm"):
+    for name in ("ring_hz", "ring_exponent", "band_step", "gm", "ring_shunt"):
         assert found[name] == pytest.approx(ring[name], rel=1e-4), name
+
+
+def test_ring_gains_from_a_pair_and_from_one_step():
+    gains = dict(model.ring_gains(ring_points(), dac))
+    expected = RING["ring_exponent"] * RING["gm"] / (dac(256) - RING["ring_shunt"])
+    assert gains[dac(256)] == pytest.approx(expected, rel=1e-9)
+    assert gains[dac(512)] == pytest.approx(RING["ring_exponent"] * RING["gm"] / (dac(512) - RING["ring_shunt"]),
+                                            rel=1e-9)
+
+
+def test_ring_fit_needs_steps_at_two_currents():
+    with pytest.raises(ModelError, match="two DAC currents"):
+        model.fit_ring([point for point in ring_points() if point[:3] != (6, 256, 0.1)], dac)
 
 
 def test_ring_fit_in_any_order():
@@ -59,7 +73,7 @@ def test_ring_fit_needs_two_bands():
 
 def test_ring_fit_refuses_a_ring_slowed_by_vprop():
     points = [(band, code, -offset, hertz) for band, code, offset, hertz in ring_points()]
-    with pytest.raises(ModelError, match="vprop"):
+    with pytest.raises(ModelError, match="vprop|outside the ring"):
         model.fit_ring(points, dac)
 
 
@@ -77,8 +91,9 @@ def test_ring_errors_are_zero_on_the_fit_and_signed():
 
 def test_kvp_follows_the_ring_law():
     fit = tt_fit()
+    fit.ring_shunt = 10e-6
     amps = fit.dac(512)
-    expected = fit.frequency(3, amps) * fit.ring_exponent * fit.gm / amps
+    expected = fit.frequency(3, amps) * fit.ring_exponent * fit.gm / (amps - 10e-6)
     assert fit.kvp(3, 512) == pytest.approx(expected)
     step = (fit.frequency(3, amps, 1e-4) - fit.frequency(3, amps, -1e-4)) / 2e-4
     assert fit.kvp(3, 512) == pytest.approx(step, rel=1e-4)
@@ -358,6 +373,7 @@ def test_assemble_reads_signs_and_holds_points_out():
     assert (fit.icp_zero, fit.icp_step) == (pytest.approx(65e-6), pytest.approx(4e-6))
     assert (fit.rp, fit.c2, fit.tr) == (pytest.approx(4e3), pytest.approx(4e-12), pytest.approx(150e-12))
     assert fit.gm == pytest.approx(RING["gm"], rel=1e-4)
+    assert fit.ring_shunt == pytest.approx(RING["ring_shunt"], rel=1e-4)
     assert abs(fit.checks["ring_held_error"]) < 1e-6
     assert fit.checks["dn_up_ratio"] == pytest.approx(1.0)
 
