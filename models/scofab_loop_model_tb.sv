@@ -95,7 +95,7 @@ module scofab_loop_model_tb;
     end
 
     // CHECKS
-    // Each fb period must hold N ring cycles; the ring's phase is read at every fb edge.
+    // Each fb period must hold N ring cycles. The ring's phase is read at every fb edge.
     real ring_time = 0.0, counted_phase = 0.0;
     int  ring_seen = 0;
 

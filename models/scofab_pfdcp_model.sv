@@ -30,7 +30,7 @@ module scofab_pfdcp_model #(
     real last;          // time of the last event, ns
 
     // DETECTOR
-    // The first rising edge raises its own output and holds the other side off; the second edge
+    // The first rising edge raises its own output and holds the other side off. The second edge
     // ends the pulse tr later, so the pulse is |te| + tr on the leading side only.
     initial begin
         up = 1'b0;

@@ -67,7 +67,7 @@ module scofab_vco_model
             if (1.0 + gain * start <= 0.0 || 1.0 + gain * aim <= 0.0)
                 $error("VCO: vprop - vcm of %g V stops the ring", start < aim ? start : aim);
         end
-        // The pump moves vprop and vprop_aim in one time step; the divider is woken once for both.
+        // The pump moves vprop and vprop_aim in one time step, and the divider is woken once for both.
         count = count + 1;
         updates <= count;
     end

@@ -94,7 +94,7 @@ def spur_dbc(kvp, icp, te0, tr, rp, c2, fref=REFERENCE_HZ):
 # TRIM
 
 def trim_code(ktrim, slope, bits=5):
-    """Icp code = round(Ktrim/slope), clamped to the trim's range; slope in fb counts."""
+    """Icp code = round(Ktrim/slope) with the slope in fb counts, clamped to the trim's range."""
     positive(ktrim=ktrim, slope=slope)
     return int(min(max(round(ktrim / slope), 0), (1 << bits) - 1))
 

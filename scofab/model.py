@@ -57,7 +57,7 @@ DETECTOR_ERRORS = [DETECTOR_SMALL, DETECTOR_SMALL, -DETECTOR_SMALL, -DETECTOR_SM
 DETECTOR_STEP = 20e-12
 
 # PARTS NOT FITTED
-TE0 = 35e-12  # the plan's decision point; the sampler bench measures the transistor one
+TE0 = 35e-12  # the plan's decision point, as the sampler bench measures the transistor one
 RETIME = 200e-12  # counter retiming, moves the phase only
 
 
@@ -122,7 +122,7 @@ def ring_frequency(band, amps, offset, hertz, reference, exponent, band_step, gm
 
 
 def fit_ring(points, dac, rounds=20):
-    """Ring parameters from (band, code, offset, Hz) points; dac maps code to amperes.
+    """Ring parameters from (band, code, offset, Hz) points, with dac mapping a code to amperes.
 
     Points at zero offset set K, a and c by least squares in log frequency (c by a search, K and a
     linear for each c). Each vprop step gives Kvp/f at its code, a gm / (I - shunt), and two steps at
@@ -453,7 +453,7 @@ def build(folder, fit):
 
 
 def simulate(program, folder, arguments, name, minutes=10):
-    """Run the harness with plusargs in folder; returns what it printed. An $error or $fatal fails the run."""
+    """Run the harness with plusargs in folder and return what it printed. An $error or $fatal fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = ["vvp", "-n", str(program), *[f"+{key}={value}" for key, value in arguments.items()]]
@@ -590,7 +590,7 @@ def modulation_plan(predicted, ratios=RATIOS_OF_CORNER, shortest=MIN_RECORD):
 # FITTING RUNS
 
 def fit_corner(folder, includes, vdd, workers=2, log=print):
-    """Every block simulation of the fit at the corner, run in folder; returns the Fit and each run's cost."""
+    """Every block simulation of the fit at the corner, run in folder. Returns the Fit and each run's cost."""
     folder = Path(folder)
     costs = {}
 
@@ -696,7 +696,7 @@ LOCK_CYCLES = 400
 SETTLE_CYCLES = 150
 TARGET_CROSSOVER = 2 * math.pi * 1.6e6
 
-# Ktrim is a constant of the logic, chosen once at tt; the bench prints the value that its own corner's
+# Ktrim is a constant of the logic, chosen once at tt. The bench prints the value that its own corner's
 # equations would give (ktrim_fit) beside it.
 KTRIM = 238.0
 

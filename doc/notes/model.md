@@ -43,9 +43,10 @@ The code is 32 times the number of thermometer lines high plus the binary bits. 
 
 ### Ring
 
-    f = K (idac / Iref)^a / (1 + c band) (1 + g (vprop - vcm)) (1 + TC (T - T_FIT)),  g = a gm (ibn / IBN) / idac
+    f = K (I / Iref)^a / (1 + c band) (1 + g (vprop - vcm)) (1 + TC (T - T_FIT))
+    I = idac - shunt (ibn / IBN),  g = a gm (ibn / IBN) / I
 
-The transconductor adds gm (vprop - vcm) to the DAC current, so Kvp/f = g follows from the same law in every band. With f linear in vprop and vprop exponential between events, the phase advanced in a span s from the last event is
+The shunt is the part of the DAC current that does not reach the ring's mirror (the ring takes three constant-gm units off it). The transconductor adds gm (vprop - vcm) to I, taken to first order, so Kvp/f = g follows from the same law in every band. With f linear in vprop and vprop exponential between events, the phase advanced in a span s from the last event is
 
     phase = f0 [s + g (aim s + (start - aim) tau (1 - exp(-s / tau)))]
 
@@ -66,7 +67,9 @@ N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb ri
 | tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
 | ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
 
-The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512. K, a and c come from a least-squares fit in log frequency, and gm from the ratio of the two vprop points. Band 1 at code 512, band 3 at code 512 and band 6 at code 256 with vprop at vcm + 0.1 V are held out. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
+The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512, and at vcm + 0.1 V at band 6, code 256. K, a and c come from a least-squares fit in log frequency. The two vprop steps give Kvp/f at two DAC currents, and since 1 / g is linear in I they set gm and the shunt. The two fits take turns until the shunt holds still. Band 1 and band 3 at code 512 are held out, and so is band 3 at code 512 with vprop at vcm + 0.1 V, which checks the Kvp law. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
+
+A first version had no shunt, so its Kvp/f fell as 1 / idac. It missed the held-out Kvp at band 6, code 256 by -4.4% at tt and -11% at ss, where the bandwidth then stood at 2.92 MHz against the 3 MHz limit, so the shunt was added.
 
 te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neither is fitted, since the sampler bench's bisection is too long for this bench, and a constant retiming delay moves the phase only.
 
