@@ -81,7 +81,7 @@ Ktrim is a constant of the logic. For every case at tt we take the slope count t
 
     wc = Kvp Icp Rp / N
 
-at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal trim code, (Icp - I0) / Istep, and came to 237.8 at tt, so Ktrim = 238. The bench prints the value that its own corner would give as ktrim_fit.
+at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal trim code, (Icp - I0) / Istep. It came to 237.8 at tt with the first ring law, which had no shunt, so Ktrim = 238. With the final law the tt run gives 230.4. The bench prints the value that its own corner would give as ktrim_fit.
 
 The pump keeps a fixed current I0 of about 16 trim steps below its trimmed part, so Icp does not scale as 1/slope and the rule removes only about half of a change in the slope. The slope count itself is 12 to 17 counts, so one count moves the trim by one or two codes.
 
@@ -95,7 +95,36 @@ The transfer is the ratio of the fb tone to the reference tone in one DFT bin ov
 
 ## Results
 
-TABLE
+All figures are from the model loop, fitted at each corner to the schematic blocks (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cases (N, band) | 16 | 14 | 17 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.727 | 2.157 | 1.310 (missed) |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.263 | 3.284 (missed) | 1.782 |
+| peaking_db (row peaking, at most 1.5) | 0.18 | 0.32 | 0.40 |
+| bw_uncertainty_pct, largest | 4.6 | 1.5 | 4.2 |
+| crossover from the equations (MHz) | 1.49 to 1.73 | 1.70 to 2.24 | 1.18 to 1.45 |
+| trim codes set | 14 to 20 | 16 to 18 | 15 to 20 |
+| ktrim_fit | 230.4 | 156.8 | 321.6 |
+| Kvp at N = 20 (MHz/V) | 394.7 | 508.0 | 352.8 |
+| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.022, 9.86 | 4.738, 4.502, 7.46 | 3.393, 3.567, 13.15 |
+| Icp at trim 0 and a step (uA) | 65.58 + 4.092 | 58.60 + 3.652 | 73.36 + 4.584 |
+| tr (ps) | 195.6 | 203.8 | 184.7 |
+| ring shunt (uA), exponent, band step c | 32.8, 0.814, 0.208 | 47.5, 0.571, 0.187 | 50.2, 0.660, 0.209 |
+| ring error at fitted points (%) | 0.62 | 0.66 | 0.56 |
+| ring error held out, largest (%) | -2.10 (band 3) | -2.06 (band 3) | -1.63 (band 3) |
+| Kvp error held out, band 3 code 512 (%) | +4.4 | +0.4 | -1.1 |
+| DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
+| wall, CPU (min) | 8.4, 14.0 | 6.3, 10.6 | 15.6, 27.6 |
+
+The fits took 5.5 minutes of wall time at tt, 4.2 at ss and 12 at ff, and the Icarus sweep 2.9, 2.1 and 3.5 minutes, on two workers. The ring runs dominate the cost, and at ff they ran 2.7 times longer than at tt. The runs shared the machine with other simulations (load about 7 on 8 cores), so the CPU figures are high for a quiet machine, and the bench is over its aim of 12 core-minutes a corner at ff.
+
+The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.28 MHz) and at ff (bandwidth_low, 1.31 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause. The largest uncertainty of a -3 dB point is above the 2% aimed for in one or two cases a corner, always a single trim code whose neighbours lie in order, so longer records at that code would settle it. The trim rule and Ktrim are as described above, and the ring's Kvp law is checked to within 4.4% at a held-out band.
+
+## Step response for the loop bench
+
+`scofab.model.model_step` runs the model loop from the state at which the transistor cycles start (band, code, the accumulator's 11 fraction bits, gear, vprop - vcm and the first phase error) through a 200 ps reference step, and returns the phase error of every reference cycle. A first Icarus run times the first fb edge, and the second places the first reference edge the given error ahead of it, as the transistor run does. The testbench loads the fraction and the gear into the RTL's registers by hierarchical assignment, because the integral path has no preset port for them yet. The fit comes from `fit_corner`, so the loop bench can make its own at its corner.
 
 ## What the model leaves out
 
@@ -104,4 +133,4 @@ TABLE
 - The settling of the DAC and bias after a code or trim change, and the glitch on vbcp when the pump is enabled.
 - The ring's dependence on temperature at a held current (TC = 0) until the vco bench measures held-code drift, and its second-order dependence on vprop.
 - The reference buffer's delay and the sampler's resolve time beyond a fixed 0.1 ns.
-- The logic's search, trim, lock detector and sequencer, which the harness stands in for.
+- The logic's search, trim, lock detector and sequencer, which the harness stands in for, and acquisition, since each trim code starts at its equilibrium.
