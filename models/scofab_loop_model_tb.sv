@@ -263,9 +263,9 @@ module scofab_loop_model_tb;
         if (!$value$plusargs("mode=%s", mode)) mode = "bandwidth";
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
         if (!$value$plusargs("band=%d", band)) band = 3;
-        if (!$value$plusargs("ktrim=%f", ktrim)) ktrim = 300.0;
+        if (!$value$plusargs("ktrim=%f", ktrim)) ktrim = -1.0;
         if (!$value$plusargs("trim=%d", trim_given)) trim_given = -1;
-        if (!$value$plusargs("lock=%d", lock_cycles)) lock_cycles = 1500;
+        if (!$value$plusargs("lock=%d", lock_cycles)) lock_cycles = 400;
         if (!$value$plusargs("settle=%d", settle_cycles)) settle_cycles = 150;
         if (!$value$plusargs("plan=%s", plan_file)) plan_file = "plan.txt";
         if (!$value$plusargs("depth=%f", modulation)) modulation = 0.01;
@@ -279,6 +279,10 @@ module scofab_loop_model_tb;
         if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle = 1;
         if (ratio < 12 || ratio > 20 || band < 0 || band > 7)
             $fatal(1, "N = %0d and band %0d are outside 12 to 20 and 0 to 7", ratio, band);
+        if (mode == "slope" && ktrim <= 0.0)
+            $fatal(1, "the slope count needs +ktrim");
+        if (mode == "bandwidth" && (trim_given < 0 || trim_given > 31))
+            $fatal(1, "the bandwidth sweep needs +trim from 0 to 31");
 
         en = 1'b1;
         #1;

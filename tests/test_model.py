@@ -383,3 +383,10 @@ def test_assemble_refuses_a_dac_that_falls():
     found = {f"i(vdac{index})": -dac(1023 - code) for index, code in enumerate(codes)}
     with pytest.raises(ModelError, match="does not rise"):
         model.assemble(found, [], [], [], log=lambda text: None)
+
+
+@needs_icarus
+def test_harness_refuses_a_sweep_without_a_trim(tmp_path):
+    program = model.build(tmp_path, tt_fit())
+    with pytest.raises(ModelError, match="needs \\+trim"):
+        model.simulate(program, tmp_path, {"mode": "bandwidth", "ratio": 20, "band": 1}, "no_trim")
