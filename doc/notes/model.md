@@ -120,7 +120,7 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 
 The fits took 5.5 minutes of wall time at tt, 4.2 at ss and 12 at ff, and the Icarus sweep 2.9, 2.1 and 3.5 minutes, on two workers. The ring runs dominate the cost, and at ff they ran 2.7 times longer than at tt. The runs shared the machine with other simulations (load about 7 on 8 cores), so the CPU figures are high for a quiet machine, and the bench is over its aim of 12 core-minutes a corner at ff.
 
-The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.28 MHz) and at ff (bandwidth_low, 1.31 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause. The largest uncertainty of a -3 dB point is above the 2% aimed for in one or two cases a corner, always a single trim code whose neighbours lie in order, so longer records at that code would settle it. The trim rule and Ktrim are as described above, and the ring's Kvp law is checked to within 4.4% at a held-out band.
+The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.28 MHz) and at ff (bandwidth_low, 1.31 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause. The -3 dB point is placed within 2% in all but one or two trim codes a corner, and the worst is 4.6% (tt, N = 17, band 3, trim 18, at 1.73 MHz between 1.77 and 1.89 MHz at its neighbours). There the integral path sits at a fraction near 0.95, so the sigma-delta drops one LSB every 12 to 31 cycles and its tone wanders through 1.6 to 4 MHz. The same trim code swept alone with records three times as long, from the same tt fit, gave 1.70 MHz with 2.9%, so longer records do not remove it, and the row figures carry that spread. The trim rule and Ktrim are as described above, and the ring's Kvp law is checked to within 4.4% at a held-out band.
 
 ## Step response for the loop bench
 
