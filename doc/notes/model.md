@@ -118,7 +118,7 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 | DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
 | wall, CPU (min) | 8.4, 14.0 | 6.3, 10.6 | 15.6, 27.6 |
 
-The fits took 5.5 minutes of wall time at tt, 4.2 at ss and 12 at ff, and the Icarus sweep 2.9, 2.1 and 3.5 minutes, on two workers. The ring runs dominate the cost, and at ff they ran 2.7 times longer than at tt. The runs shared the machine with other simulations (load about 7 on 8 cores), so the CPU figures are high for a quiet machine, and the bench is over its aim of 12 core-minutes a corner at ff.
+A rerun at tt after the last change to the testbench (`--out build/model-tt-final`) gave the same figures in 8.5 minutes of wall time and 12.3 of CPU. The fits took 5.5 minutes of wall time at tt, 4.2 at ss and 12 at ff, and the Icarus sweep 2.9, 2.1 and 3.5 minutes, on two workers. The ring runs dominate the cost, and at ff they ran 2.7 times longer than at tt. The runs shared the machine with other simulations (load about 7 on 8 cores), so the CPU figures are high for a quiet machine, and the bench is over its aim of 12 core-minutes a corner at ff.
 
 The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.28 MHz) and at ff (bandwidth_low, 1.31 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause. The -3 dB point is placed within 2% in all but one or two trim codes a corner, and the worst is 4.6% (tt, N = 17, band 3, trim 18, at 1.73 MHz between 1.77 and 1.89 MHz at its neighbours). There the integral path sits at a fraction near 0.95, so the sigma-delta drops one LSB every 12 to 31 cycles and its tone wanders through 1.6 to 4 MHz. The same trim code swept alone with records three times as long, from the same tt fit, gave 1.70 MHz with 2.9%, so longer records do not remove it, and the row figures carry that spread. The trim rule and Ktrim are as described above, and the ring's Kvp law is checked to within 4.4% at a held-out band.
 
