@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import loop, spice, vco
+from scofab import loop, model, spice, vco
 from scofab.measure import MeasureError, crossings, figure_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,16 +80,20 @@ def preset(cell_includes, vdd, folder, costs):
         return found
 
     first = points([(band, 512, 0.0) for band in FIRST_BANDS])
+    measured = list(first)
     band = loop.band_guess(*[(point.band, point.frequency) for point in first])
     known = [(point.code, point.frequency) for point in first if point.band == band]
     guess = 512 if not known else round(512 + (loop.TARGET_HZ / known[0][1] - 1) / BAND_SPAN_PER_CODE)
     low = min(max(guess - CODE_SPREAD // 2, 0), 1023 - CODE_SPREAD)
     batch = [(band, low, 0.0), (band, low + CODE_SPREAD, 0.0)]
-    tuning = known + [(point.code, point.frequency) for point in points(batch)]
+    spread = points(batch)
+    measured += spread
+    tuning = known + [(point.code, point.frequency) for point in spread]
     code, hertz_per_code = loop.code_for(tuning)
     if not 256 <= code <= 767:
         log(f"band {band} reaches the target at code {code}, outside the middle half")
     centre, raised = points([(band, code, 0.0), (band, code, vco.KVP_STEP)])
+    measured += [centre, raised]
 
     dac_folder = folder / "dac"
     text = spice.run(loop.dac_deck(cell_includes, [code, min(code + 64, 1023), max(code - 64, 0)]), dac_folder, "dac")
@@ -101,7 +105,8 @@ def preset(cell_includes, vdd, folder, costs):
                          raised.frequency, vco.KVP_STEP)
     log(f"preset band {band} code {code}: {centre.frequency / 1e6:.2f} MHz, "
         f"{hertz_per_code / 1e6:.3f} MHz per LSB, Kvp/f {ring.kvp:.3f} per V")
-    return {"band": band, "code": code, "ring": ring, "hertz": centre.frequency, "hertz_per_code": hertz_per_code}
+    return {"band": band, "code": code, "ring": ring, "hertz": centre.frequency, "hertz_per_code": hertz_per_code,
+            "points": [(point.code, point.offset, point.frequency) for point in measured if point.band == band]}
 
 
 # SETTLING RUN
@@ -242,6 +247,7 @@ def transistors(band, settled, preset_fit, checked, folder, costs, vdd):
         "step_peak_ps": float(numpy.max(numpy.abs(stepped["errors"][1:]))) * 1e12,
         "spur_dbc": loop.spur_dbc(held["ring_edges"]),
         "step_errors": stepped["errors"][1:],
+        "step_start_error": stepped["errors"][0],
         "state": state,
     }
 
@@ -285,6 +291,36 @@ def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder
     }
 
 
+# MODEL
+
+def model_blocks(cell_includes, vdd, folder, costs):
+    """The model's block runs at the corner (operating point, filter, detector), timed like the loop's runs."""
+    def timed_part(name, work):
+        began = time.time()
+        result = work()
+        costs[f"model_{name}_s"] = round(time.time() - began, 1)
+        return result
+
+    return model.block_runs(folder, cell_includes, vdd, timed_part)
+
+
+def model_agreement(blocks, preset_fit, settled, measured, folder):
+    """The model loop from the step run's start, and its largest distance from the transistors after the step.
+
+    The model ring is fitted to the oscillator bench's ring, so the model starts at the settled accumulator
+    before the correction that the transistor run takes for the ring in the loop deck.
+    """
+    fit = model.band_fit(*blocks, preset_fit["band"], preset_fit["points"], log=log)
+    code, fraction = loop.split_code(settled["accumulator"])
+    found = model.model_step(fit, preset_fit["band"], code, fraction, settled["gear"], settled["lowest_offset"],
+                             float(measured["step_start_error"]), STEP_CYCLES + 1, trim=loop.TRIM, step_cycle=1,
+                             folder=folder)
+    transistors = numpy.asarray(measured["step_errors"], float)
+    modelled = numpy.asarray(found[1:], float)
+    log("model step errors (ps): " + " ".join(f"{value * 1e12:.0f}" for value in found))
+    return float(numpy.max(numpy.abs(transistors - modelled))) / loop.STEP * 100
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -298,14 +334,16 @@ def main():
 
     preset_fit = preset(cell_includes, vdd, folder, costs)
     band = preset_fit["band"]
-    # The settling run and the ring check need nothing from each other, so they run side by side.
+    # The settling run needs nothing from the ring check or the model's block runs, so they run beside it.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         settling = pool.submit(settle, band, preset_fit["code"], preset_fit["ring"], folder / "settle", costs, vdd)
-        checking = pool.submit(ring_check, band, preset_fit["code"], folder / "ring_check", costs, vdd)
-        settled, checked = settling.result(), checking.result()
+        checking = pool.submit(lambda: (ring_check(band, preset_fit["code"], folder / "ring_check", costs, vdd),
+                                        model_blocks(cell_includes, vdd, folder / "model", costs)))
+        settled, (checked, blocks) = settling.result(), checking.result()
     log(f"settled at {settled['accumulator']:.3f} LSB, gear {settled['gear']}, vprop {settled['vprop']:.4f} V, "
         f"mean error {settled['mean_error'] * 1e12:.1f} ps, buffer {settled['buffer_delay'] * 1e12:.1f} ps")
     measured = transistors(band, settled, preset_fit, checked, folder / "transistors", costs, vdd)
+    step_error = model_agreement(blocks, preset_fit, settled, measured, folder / "model" / "step")
 
     costs["total_wall_s"] = round(time.time() - began, 1)
     (folder / "loop_costs.json").write_text(json.dumps(costs, indent=2))
@@ -323,6 +361,7 @@ def main():
         "start_error_ps": measured["start_error_ps"],
         "transistor_cycles": measured["transistor_cycles"],
         "step_peak_ps": measured["step_peak_ps"],
+        "step_error_pct": step_error,
         "spur_dbc": measured["spur_dbc"],
         "settle_cycles": settled["cycles"],
         "settle_gear": settled["gear"],
@@ -337,6 +376,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, loop.LoopError, vco.TuningError) as failure:
+    except (spice.SimulationError, MeasureError, loop.LoopError, vco.TuningError, model.ModelError) as failure:
         log(f"loop bench stopped: {failure}")
         sys.exit(1)

@@ -37,6 +37,7 @@ SPINE_OHMS = 100
 SPINE_FAR = 0.25e-12
 
 # RUN
+TRIM = 16
 STEP = 200e-12
 HOLD_CYCLES = 20
 STEPS_PER_CYCLE = 50
@@ -276,7 +277,7 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
         *[f"rp{bit} {high[program[bit]]} p{bit} {PIN_OHMS}" for bit in range(4)],
         f"rs {high[swallow]} s {PIN_OHMS}",
         *[f"rband{bit} {high[band_bits[bit]]} band{bit} {PIN_OHMS}" for bit in range(3)],
-        *[f"rtrim{bit} {high[int(bit == 4)]} trim{bit} {PIN_OHMS}" for bit in range(5)],
+        *[f"rtrim{bit} {high[TRIM >> bit & 1]} trim{bit} {PIN_OHMS}" for bit in range(5)],
         "",
         "* PLL",
         wrap(ports + [top], "xpll"),

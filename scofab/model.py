@@ -605,33 +605,68 @@ def fit_corner(folder, includes, vdd, workers=2, log=print):
         return [point for name in names for point in
                 timed(name, lambda name=name: ring_run(RING_SETTINGS[name], folder / "ring", name, includes, vdd))]
 
-    def others():
-        codes = list(DAC_FITTED + DAC_HELD)
-        trims = list(TRIM_FITTED + TRIM_HELD)
-        text = timed("operating", lambda: spice.run(operating_deck(includes, codes, trims), folder / "operating",
-                                                    "operating"))
-        names = ["v(vcm)", "i(vprobe_t)", "i(vprobe_n)"] + [f"i(vdac{index})" for index in range(len(codes))] + \
-                [f"i(vpump{index})" for index in range(len(trims) + 1)]
-        found = spice.measures(text, names)
-        impedances = read_filter(timed("filter", lambda: spice.run(filter_deck(includes), folder / "filter", "filter")))
-        cp_text = (ROOT / "spice" / "scofab_cp.spice").read_text()
-        vectors = loop.switch_vectors(cp_text, path="xcp")
-        timed("detector", lambda: spice.run(detector_deck(includes, vdd, vectors), folder / "detector", "detector"))
-        wave = spice.read_table(folder / "detector" / "wave.txt")
-        charges = detector_charges(wave, vectors)
-        return found, impedances, charges
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         first = pool.submit(rings, ["ring_a"])
-        second = pool.submit(lambda: (others(), rings(["ring_b", "ring_c"])))
+        second = pool.submit(lambda: (block_runs(folder, includes, vdd, timed), rings(["ring_b", "ring_c"])))
         points = first.result()
         (found, impedances, charges), more = second.result()
         points += more
     return assemble(found, impedances, charges, points, log), costs
 
 
-def assemble(found, impedances, charges, points, log=print):
-    """The Fit from the fitting runs' results, with its errors at the points held out."""
+def block_runs(folder, includes, vdd, timed):
+    """The operating point, filter and detector runs of the fit: everything but the ring."""
+    folder = Path(folder)
+    codes = list(DAC_FITTED + DAC_HELD)
+    trims = list(TRIM_FITTED + TRIM_HELD)
+    text = timed("operating", lambda: spice.run(operating_deck(includes, codes, trims), folder / "operating",
+                                                "operating"))
+    names = ["v(vcm)", "i(vprobe_t)", "i(vprobe_n)"] + [f"i(vdac{index})" for index in range(len(codes))] + \
+            [f"i(vpump{index})" for index in range(len(trims) + 1)]
+    found = spice.measures(text, names)
+    impedances = read_filter(timed("filter", lambda: spice.run(filter_deck(includes), folder / "filter", "filter")))
+    cp_text = (ROOT / "spice" / "scofab_cp.spice").read_text()
+    vectors = loop.switch_vectors(cp_text, path="xcp")
+    timed("detector", lambda: spice.run(detector_deck(includes, vdd, vectors), folder / "detector", "detector"))
+    wave = spice.read_table(folder / "detector" / "wave.txt")
+    charges = detector_charges(wave, vectors)
+    return found, impedances, charges
+
+
+def band_fit(found, impedances, charges, band, points, log=print):
+    """A Fit that holds for one band only, from that band's own ring points (code, offset, Hz).
+
+    The loop bench compares the model with the transistors at one band, so it measures only that band: the
+    points at zero offset set K and a, and one vprop step sets gm with no shunt. The band term is then folded
+    into K.
+    """
+    still = [(code, hertz) for code, offset, hertz in points if offset == 0]
+    steps = [(code, offset, hertz) for code, offset, hertz in points if offset]
+    if len({code for code, _ in still}) < 2 or not steps:
+        raise ModelError("a band fit needs two codes at zero offset and one vprop step")
+    blocks = assemble_blocks(found, impedances, charges)
+    amps = numpy.array([float(numpy.interp(code, blocks["dac_codes"], blocks["dac_amps"])) for code, _ in still])
+    exponent, log_hertz = numpy.polyfit(numpy.log(amps / amps.mean()), numpy.log([hertz for _, hertz in still]), 1)
+    if exponent <= 0:
+        raise ModelError(f"the ring's frequency does not rise with current (exponent {exponent:.3f})")
+    code, offset, hertz = steps[0]
+    centre = dict(still).get(code)
+    if centre is None:
+        raise ModelError(f"the vprop step at code {code} has no point at zero offset beside it")
+    current = float(numpy.interp(code, blocks["dac_codes"], blocks["dac_amps"]))
+    gm = (hertz / centre - 1) / offset * current / exponent
+    fit = Fit(ring_hz=float(math.exp(log_hertz)), ring_amps=float(amps.mean()), ring_exponent=float(exponent),
+              band_step=0.0, gm=float(gm), **{key: value for key, value in blocks.items() if key != "checks"})
+    fit.checks = blocks["checks"]
+    fit.checks["ring_fit_error"] = max((fit.frequency(band, fit.dac(code)) / hertz - 1 for code, hertz in still),
+                                       key=abs)
+    log(f"band {band} fit: {fit.ring_hz / 1e6:.2f} MHz at {fit.ring_amps * 1e6:.2f} uA, exponent {exponent:.3f}, "
+        f"gm {gm * 1e6:.2f} uA/V, worst point {fit.checks['ring_fit_error'] * 100:+.2f} %")
+    return fit
+
+
+def assemble_blocks(found, impedances, charges):
+    """Bias, DAC, pump, filter and detector parameters, with their errors at the points held out."""
     codes = list(DAC_FITTED + DAC_HELD)
     trims = list(TRIM_FITTED + TRIM_HELD)
     # ngspice gives a source's current flowing into its positive node, so currents out of the DAC read negative.
@@ -655,13 +690,27 @@ def assemble(found, impedances, charges, points, log=print):
     pulse_current, tr = detector_values(DETECTOR_ERRORS, charges)
     if not 0 < tr < DETECTOR_PERIOD / 4:
         raise ModelError(f"the detector's tr reads {tr * 1e12:.1f} ps")
+    checks = {
+        "dac_held_error": dac_error,
+        "trim_held_error": trim_error,
+        "filter_error": filter_error,
+        "pulse_current_ratio": pulse_current / (icp_zero + icp_step * TRIM_DETECTOR),
+        "dn_up_ratio": -down / pumps[TRIM_DETECTOR] if TRIM_DETECTOR in pumps else float("nan"),
+    }
+    return {"vcm": found["v(vcm)"], "ibt": abs(found["i(vprobe_t)"]), "ibn": abs(found["i(vprobe_n)"]),
+            "dac_codes": dac_codes, "dac_amps": dac_amps, "icp_zero": icp_zero, "icp_step": icp_step, "rp": rp,
+            "c2": c2, "tr": tr, "checks": checks}
 
+
+def assemble(found, impedances, charges, points, log=print):
+    """The Fit from the fitting runs' results, with its errors at the points held out."""
+    blocks = assemble_blocks(found, impedances, charges)
+    dac_codes, dac_amps = blocks["dac_codes"], blocks["dac_amps"]
     table = dict(zip(dac_codes, dac_amps))
     ring_points = [(point.band, point.code, point.offset, point.frequency) for point in points]
     fitted = [point for point in ring_points if point[:3] in FITTED]
     parameters = fit_ring(fitted, lambda code: float(numpy.interp(code, list(table), list(table.values()))))
-    fit = Fit(vcm=found["v(vcm)"], ibt=abs(found["i(vprobe_t)"]), ibn=abs(found["i(vprobe_n)"]), dac_codes=dac_codes,
-              dac_amps=dac_amps, icp_zero=icp_zero, icp_step=icp_step, rp=rp, c2=c2, tr=tr, **parameters)
+    fit = Fit(**{key: value for key, value in blocks.items() if key != "checks"}, **parameters)
     errors = ring_errors(ring_points, fit)
     held = {key: value for key, value in errors.items() if key not in FITTED}
     still = {(band, code): hertz for band, code, offset, hertz in ring_points if offset == 0}
@@ -672,11 +721,7 @@ def assemble(found, impedances, charges, points, log=print):
             model_gain = (fit.frequency(band, fit.dac(code), offset) / fit.frequency(band, fit.dac(code)) - 1) / offset
             kvp_checks[(band, code)] = model_gain / found_gain - 1
     fit.checks = {
-        "dac_held_error": dac_error,
-        "trim_held_error": trim_error,
-        "filter_error": filter_error,
-        "pulse_current_ratio": pulse_current / (icp_zero + icp_step * TRIM_DETECTOR),
-        "dn_up_ratio": -down / pumps[TRIM_DETECTOR] if TRIM_DETECTOR in pumps else float("nan"),
+        **blocks["checks"],
         "ring_fit_error": max((value for key, value in errors.items() if key in FITTED), key=abs),
         "ring_held_error": max(held.values(), key=abs),
         "kvp_held_error": max(kvp_checks.values(), key=abs) if kvp_checks else float("nan"),

@@ -1,6 +1,5 @@
 import json
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -319,10 +318,8 @@ def test_header_refuses_a_bad_fit():
 
 # MODEL LOOP IN ICARUS
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 
 
-@needs_icarus
 def test_model_step_moves_the_error_by_the_step(tmp_path):
     fit = tt_fit()
     code = int(model.lock_code(fit, 1, 20))
@@ -333,13 +330,11 @@ def test_model_step_moves_the_error_by_the_step(tmp_path):
     assert abs(errors[-1] - 35e-12) < abs(errors[4] - 35e-12)
 
 
-@needs_icarus
 def test_model_step_refuses_a_step_outside_the_run(tmp_path):
     with pytest.raises(ModelError, match="outside"):
         model.model_step(tt_fit(), 1, 400, 0, 11, 0.0, 40e-12, 5, step_cycle=5, folder=tmp_path)
 
 
-@needs_icarus
 def test_short_model_loop_tracks_slow_modulation(tmp_path):
     fit = tt_fit()
     program = model.build(tmp_path, fit)
@@ -378,6 +373,39 @@ def test_assemble_reads_signs_and_holds_points_out():
     assert fit.checks["dn_up_ratio"] == pytest.approx(1.0)
 
 
+def block_results():
+    codes = list(model.DAC_FITTED + model.DAC_HELD)
+    trims = list(model.TRIM_FITTED + model.TRIM_HELD)
+    found = {"v(vcm)": 0.85, "i(vprobe_t)": -10e-6, "i(vprobe_n)": 10e-6}
+    found.update({f"i(vdac{index})": -dac(code) for index, code in enumerate(codes)})
+    found.update({f"i(vpump{index})": 65e-6 + 4e-6 * trim for index, trim in enumerate(trims)})
+    found[f"i(vpump{len(trims)})"] = -(65e-6 + 4e-6 * model.TRIM_DETECTOR)
+    charges = [125e-6 * math.copysign(abs(error) + 150e-12, error) for error in model.DETECTOR_ERRORS]
+    return found, impedances(4e3, 4e-12), charges
+
+
+def test_band_fit_matches_its_band_and_its_kvp():
+    parameters = dict(RING, ring_shunt=0.0)
+    points = [(code, offset, float(model.ring_frequency(2, dac(code), offset, parameters["ring_hz"],
+                                                        parameters["ring_amps"], parameters["ring_exponent"],
+                                                        parameters["band_step"], parameters["gm"])))
+              for code, offset in [(300, 0.0), (428, 0.0), (364, 0.0), (364, 0.05)]]
+    fit = model.band_fit(*block_results(), 2, points, log=lambda text: None)
+    for code, offset, hertz in points:
+        assert fit.frequency(2, fit.dac(code), offset) == pytest.approx(hertz, rel=1e-4)
+    assert fit.ring_exponent == pytest.approx(RING["ring_exponent"], rel=1e-3)
+    assert fit.kvp(2, 364) == pytest.approx(points[2][2] * (points[3][2] / points[2][2] - 1) / 0.05, rel=1e-3)
+    assert (fit.rp, fit.tr) == (pytest.approx(4e3), pytest.approx(150e-12))
+
+
+def test_band_fit_needs_two_codes_and_a_step():
+    with pytest.raises(ModelError, match="two codes"):
+        model.band_fit(*block_results(), 2, [(300, 0.0, 1e9), (300, 0.05, 1.02e9)], log=lambda text: None)
+    with pytest.raises(ModelError, match="no point at zero offset"):
+        model.band_fit(*block_results(), 2, [(300, 0.0, 1e9), (400, 0.0, 1.05e9), (350, 0.05, 1.04e9)],
+                       log=lambda text: None)
+
+
 def test_assemble_refuses_a_dac_that_falls():
     codes = list(model.DAC_FITTED + model.DAC_HELD)
     found = {f"i(vdac{index})": -dac(1023 - code) for index, code in enumerate(codes)}
@@ -385,7 +413,6 @@ def test_assemble_refuses_a_dac_that_falls():
         model.assemble(found, [], [], [], log=lambda text: None)
 
 
-@needs_icarus
 def test_harness_refuses_a_sweep_without_a_trim(tmp_path):
     program = model.build(tmp_path, tt_fit())
     with pytest.raises(ModelError, match="needs \\+trim"):
