@@ -239,7 +239,7 @@ def transistors(band, settled, preset_fit, checked, folder, costs, vdd):
         "spe_ps": mean * 1e12,
         "power_mw": held["power"] * 1e3,
         "dn_charge_fc": float(numpy.mean(held["dn"])) * 1e15,
-        "decision_to_dac_ns": min(held["decision_to_dac"], stepped["decision_to_dac"]) * 1e9,
+        "decision_to_dac_ns": decision_to_dac(held, stepped) * 1e9,
         "count_misses": held["count_misses"] + stepped["count_misses"],
         "wrong_sign_cycles": held["wrong_sign"] + stepped["wrong_sign"],
         "transistor_cycles": held["errors"].size + stepped["errors"].size,
@@ -250,6 +250,17 @@ def transistors(band, settled, preset_fit, checked, folder, costs, vdd):
         "step_start_error": stepped["errors"][0],
         "state": state,
     }
+
+
+def decision_to_dac(*runs):
+    """Shortest time from a sampler decision to a DAC update, over the runs whose code moved at all.
+
+    A short run at a fine gear can hold its code, so only the runs together must show an update.
+    """
+    found = [loop.decision_to_dac(run["decided"], run["updates"]) for run in runs if run["updates"].size]
+    if not found:
+        raise MeasureError("the DAC code did not move in any transistor run, so no decision-to-update time")
+    return min(found)
 
 
 def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder, costs, vdd):
@@ -284,7 +295,8 @@ def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder
         "up": up,
         "dn": dn,
         "power": loop.mean_power(wave, vdd, begin, end),
-        "decision_to_dac": loop.decision_to_dac(decided, updates[updates > decided[0]]),
+        "decided": decided,
+        "updates": updates[updates > decided[0]] if decided.size else updates[:0],
         "count_misses": loop.count_misses(counted, ring_edges),
         "wrong_sign": loop.wrong_sign_cycles(errors, up, dn),
         "ring_edges": ring_edges[(ring_edges >= counted[0]) & (ring_edges < counted[-1])],
