@@ -238,6 +238,7 @@ module scofab_loop_model_tb;
         integ.gear = start_gear[3:0];
         integ.last_early = early;
         pfdcp.preset(vcm + start_offset);
+        $display("PRESET %.6f", $realtime);
         #5 divider_rst = 1'b0;
         if (first_reference <= 0.0) begin
             @(posedge fb);

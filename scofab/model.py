@@ -882,7 +882,7 @@ def model_step(parameters, band, code, fraction, gear, vprop, phase_error, cycle
     code        integer DAC code the integral path starts at, 0 to 1023
     fraction    the accumulator's 11 fraction bits, 0 to 2047
     gear        the integral path's gear, 0 (2^0 LSB a cycle) to 11 (2^-11)
-    vprop       vprop - vcm at the start, V
+    vprop       vprop - vcm just before the first compared edge, V
     phase_error fb minus ref of the first compared pair of edges, s
     cycles      reference cycles returned, counted from that first pair
     ratio       N, 12 to 20
@@ -890,8 +890,9 @@ def model_step(parameters, band, code, fraction, gear, vprop, phase_error, cycle
     step_cycle  the reference moves 200 ps later after this many cycles
     folder      run folder for the build and logs; a temporary one when not given
 
-    A first run finds the time of the first fb edge; the second places the first reference edge
-    phase_error before it and records every edge.
+    vprop decays on Rp C2 from the preset to the first fb edge, so a first run finds that time and a second
+    starts vprop high enough to reach the given value there. The last run places the first reference edge
+    phase_error before the first fb edge and records every edge.
     """
     if not 0 <= code <= 1023 or not 0 <= fraction < 2048 or not 0 <= gear <= 11 or not 0 <= trim <= 31:
         raise ModelError(f"code {code}, fraction {fraction}, gear {gear} or trim {trim} is out of range")
@@ -903,10 +904,17 @@ def model_step(parameters, band, code, fraction, gear, vprop, phase_error, cycle
         settings = {"mode": "step", "ratio": ratio, "band": band, "code": int(code), "fraction": int(fraction),
                     "gear": int(gear), "offset": f"{vprop:.9g}", "trim": int(trim), "cycles": int(cycles) + 1,
                     "step_cycle": int(step_cycle)}
-        first = records(simulate(program, folder, settings, "step_probe"), "FIRST")
-        if len(first) != 1:
-            raise ModelError("the probe run gave no first fb edge")
-        settings["first"] = f"{first[0][0] - phase_error * 1e9:.9f}"
+        def first_edge(name):
+            text = simulate(program, folder, settings, name)
+            first, preset = records(text, "FIRST"), records(text, "PRESET")
+            if len(first) != 1 or len(preset) != 1:
+                raise ModelError(f"the {name} run gave no first fb edge")
+            return first[0][0], first[0][0] - preset[0][0]
+
+        _, wait = first_edge("step_probe")
+        settings["offset"] = f"{vprop * math.exp(wait * 1e-9 / (parameters.rp * parameters.c2)):.9g}"
+        first, _ = first_edge("step_start")
+        settings["first"] = f"{first - phase_error * 1e9:.9f}"
         text = simulate(program, folder, settings, "step")
     ref = numpy.array([row[2] for row in records(text, "R")]) * 1e-9
     fb = numpy.array([row[0] for row in records(text, "F")]) * 1e-9
