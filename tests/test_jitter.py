@@ -1,0 +1,230 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from scofab import jitter, model
+from scofab.jitter import JitterError
+from scofab.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1e-9
+
+
+def tt_loop():
+    fit = model.Fit(**json.loads((CASES / "model" / "fit_tt.json").read_text()))
+    return jitter.loop_point(fit)
+
+
+# SYNTHETIC KICKED RING
+
+def kicked_edges(sensitivity, schedule, cycles=90, classes=4, compression=1.0):
+    """Edges of several node classes of an ideal ring whose phase jumps by sensitivity(x)*q at each kick.
+
+    The kicks larger than the first are scaled by compression, as a ring out of its linear range would be.
+    """
+    shifts, shift = [], 0.0
+    for kick, charge in schedule:
+        phase = ((kick - shift) / PERIOD) % 1.0
+        scale = compression if charge > schedule[0][1] else 1.0
+        shift -= scale * sensitivity(phase) * charge * PERIOD / (2 * math.pi)
+        shifts.append((kick, shift))
+    edges = {}
+    for index in range(classes):
+        times = []
+        for cycle in range(cycles):
+            moment = cycle * PERIOD + index * PERIOD / classes
+            earlier = [value for kick, value in shifts if kick < moment + value]
+            times.append(moment + (earlier[-1] if earlier else 0.0))
+        edges[f"class{index}"] = numpy.array(times)
+    return edges
+
+
+def sine_sensitivity(phase):
+    return 2e13 * math.sin(2 * math.pi * phase) + 5e12
+
+
+def test_sensitivity_recovers_a_known_function():
+    schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
+    edges = kicked_edges(sine_sensitivity, schedule)
+    found = jitter.sensitivity(schedule, edges, edges["class0"], PERIOD)
+    expected = [sine_sensitivity(phase) for phase in found.phases]
+    assert numpy.allclose(found.values, expected, rtol=0, atol=2e11)
+    assert found.rms() == pytest.approx(math.sqrt(5e12 ** 2 + 2e13 ** 2 / 2), rel=0.03)
+    assert found.dc() == pytest.approx(5e12, rel=0.1)
+    assert found.linearity < 0.02
+
+
+def test_a_delaying_kick_gives_a_negative_sensitivity():
+    schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
+    edges = kicked_edges(lambda phase: -1e13, schedule)
+    found = jitter.sensitivity(schedule, edges, edges["class0"], PERIOD)
+    assert found.dc() == pytest.approx(-1e13, rel=0.02)
+
+
+def test_a_nonlinear_double_kick_is_reported():
+    schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
+    edges = kicked_edges(lambda phase: 1e13, schedule, compression=0.75)
+    found = jitter.sensitivity(schedule, edges, edges["class0"], PERIOD)
+    assert found.linearity == pytest.approx(0.25, abs=0.01)
+
+
+def test_kick_phases_spread_over_the_cycle():
+    schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
+    phases = jitter.kick_phases(schedule, numpy.arange(100) * PERIOD, PERIOD)
+    gaps = numpy.diff(numpy.sort(phases[:-1]))
+    assert len(schedule) == jitter.KICKS + 1
+    assert schedule[-1][1] == pytest.approx(2 * schedule[0][1])
+    assert gaps.max() < 0.1
+
+
+def test_too_few_edges_around_a_kick_fail():
+    schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
+    edges = {"class0": numpy.arange(5) * PERIOD}
+    with pytest.raises(MeasureError):
+        jitter.sensitivity(schedule, edges, edges["class0"], PERIOD)
+
+
+# PHASE NOISE INTEGRATION
+
+def test_integral_of_a_power_law():
+    frequencies = numpy.geomspace(1e3, 1e8, 50)
+    density = 1e-2 / frequencies ** 2
+    assert jitter.integrate(frequencies, density) == pytest.approx(1e-2 * (1 / 10e3 - 1 / 25e6), rel=1e-9)
+
+
+def test_integral_of_flicker_and_flat_spectra():
+    frequencies = numpy.geomspace(1e3, 1e8, 30)
+    assert jitter.integrate(frequencies, 1 / frequencies) == pytest.approx(math.log(2500), rel=1e-9)
+    assert jitter.integrate(frequencies, 0 * frequencies + 2e-12) == pytest.approx(2e-12 * (25e6 - 10e3), rel=1e-9)
+
+
+def test_jitter_of_a_known_spectrum():
+    # L(f) = -100 dBc/Hz flat over the band at 1 GHz: Sphi = 2e-10 rad^2/Hz
+    frequencies = numpy.geomspace(1e3, 1e8, 20)
+    density = numpy.full_like(frequencies, 2e-10)
+    expected = math.sqrt(2e-10 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
+    assert jitter.jitter(frequencies, density, 1e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(11.24e-12, rel=1e-3)
+
+
+def test_integration_outside_the_grid_fails():
+    frequencies = numpy.geomspace(1e5, 1e8, 20)
+    with pytest.raises(JitterError):
+        jitter.integrate(frequencies, 1 / frequencies)
+
+
+def test_a_negative_or_missing_density_fails():
+    frequencies = numpy.geomspace(1e3, 1e8, 20)
+    with pytest.raises(JitterError):
+        jitter.integrate(frequencies, -1 / frequencies)
+    with pytest.raises(JitterError):
+        jitter.integrate(frequencies, numpy.full_like(frequencies, numpy.nan))
+
+
+def test_quantisation_is_first_order_shaped():
+    low, high = jitter.quantisation_density(numpy.array([1e4, 2e4]), 0.5e6)
+    assert low / high == pytest.approx(1.0, rel=1e-3)
+    assert jitter.quantisation_density(numpy.array([1e4]), 1e6)[0] == pytest.approx(
+        4 * jitter.quantisation_density(numpy.array([1e4]), 0.5e6)[0])
+
+
+# LOOP SHAPING
+
+def test_loop_shaping_far_below_and_far_above_the_bandwidth():
+    loop = tt_loop()
+    low, high = numpy.array([1e3]), numpy.array([24e6])
+    assert jitter.ring_transfer(low, loop, 2e-12)[0] < 1e-4
+    assert jitter.reference_transfer(low, loop, 2e-12)[0] == pytest.approx(1.0, abs=0.01)
+    assert jitter.ring_transfer(high, loop, 2e-12)[0] == pytest.approx(1.0, abs=0.3)
+    assert jitter.reference_transfer(high, loop, 2e-12)[0] < 0.05
+
+
+def test_loop_shaping_crosses_near_the_bandwidth():
+    loop = tt_loop()
+    frequencies = numpy.geomspace(1e5, 20e6, 400)
+    reference = jitter.reference_transfer(frequencies, loop, 2e-12)
+    corner = frequencies[numpy.nonzero(reference < 0.5)[0][0]]
+    assert 1.2e6 < corner < 4e6
+
+
+def test_loop_point_at_1_ghz():
+    loop = tt_loop()
+    assert loop.hertz == pytest.approx(1e9, rel=1e-6)
+    assert loop.kvp > 0 and loop.kdac > 0
+    assert loop.lsb_hz == pytest.approx(0.44e6, rel=0.1)
+    assert loop.quantisation_lsb_hz >= loop.lsb_hz
+
+
+def test_loop_above_half_the_reference_fails():
+    with pytest.raises(JitterError):
+        jitter.open_loop(numpy.array([30e6]), tt_loop(), 2e-12)
+
+
+# NOISE OUTPUT
+
+def test_raw_noise_output_is_read():
+    vectors = jitter.read_raw(CASES / "jitter" / "nfet_noise.raw")
+    total, flicker = jitter.device_noise(vectors)
+    assert list(total) == ["x1.xn"]
+    assert vectors["frequency"][0] == pytest.approx(1e3)
+    assert numpy.all(flicker["x1.xn"] < total["x1.xn"])
+    assert flicker["x1.xn"][0] / flicker["x1.xn"][1] == pytest.approx(2.63, rel=0.05)
+
+
+def test_missing_noise_output_fails():
+    with pytest.raises(JitterError, match="not written"):
+        jitter.read_raw(CASES / "jitter" / "absent.raw")
+
+
+def test_truncated_noise_output_fails():
+    with pytest.raises(JitterError, match="bytes"):
+        jitter.read_raw(CASES / "jitter" / "nfet_noise_truncated.raw")
+
+
+def test_text_in_place_of_noise_output_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: noise\nno values here\n")
+    with pytest.raises(JitterError, match="not a binary raw"):
+        jitter.read_raw(garbled)
+
+
+def test_output_without_device_noise_fails():
+    with pytest.raises(JitterError, match="no device"):
+        jitter.device_noise({"frequency": numpy.array([1.0]), "onoise_spectrum": numpy.array([1.0])})
+
+
+def test_printed_value_must_be_there_once(tmp_path):
+    path = tmp_path / "current.txt"
+    path.write_text("i(vedge) = -4.2e-04\n")
+    assert jitter.printed(path, "i(vedge)") == pytest.approx(-4.2e-4)
+    path.write_text("i(vedge) = nonsense\n")
+    with pytest.raises(JitterError):
+        jitter.printed(path, "i(vedge)")
+    path.write_text("")
+    with pytest.raises(JitterError):
+        jitter.printed(path, "i(vedge)")
+
+
+# RING DEVICES
+
+def test_ring_devices_reach_one_two_or_six_nodes():
+    text = (Path(__file__).resolve().parents[1] / "spice" / "scofab_vco.spice").read_text()
+    reached = jitter.reach(jitter.ring_devices(text))
+    assert reached["xna1"] == 1 and reached["xpkeepb2"] == 1 and reached["xnswitcha1_0"] == 1
+    assert reached["xnsink1"] == 2 and reached["xpsource3"] == 2
+    assert reached["xnleg"] == 6 and reached["xpdiode"] == 6
+    assert "xndiode" not in reached and "xnpaira" not in reached
+
+
+def test_detector_edges_name_real_nets():
+    text = "".join((Path(__file__).resolve().parents[1] / "spice" / f"scofab_{cell}.spice").read_text()
+                   for cell in ("refbuf", "pfd"))
+    jitter.check_edges(text)
+    with pytest.raises(JitterError, match="no net"):
+        jitter.check_edges(text, {"missing": ("xpfd.nowhere", {})})
