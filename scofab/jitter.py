@@ -627,6 +627,7 @@ class Budget:
     sigma_ps: float
     reference_cycle_ps: float
     ring_cycle_ps: float
+    ring_flicker_hz2: float = 0.0  # frequency noise at 10 kHz, Hz^2/Hz, falling as 1/f
     costs: dict = field(default_factory=dict)
     edges_ps: dict = field(default_factory=dict)
 
@@ -751,12 +752,11 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     charge_swing = capacitance * (numpy.max(swing[time_axis > SETTLE]) - numpy.min(swing[time_axis > SETTLE]))
 
     # SPECTRA
-    frequencies = frequency_grid()
-    free = ring_spectra(frequencies, isf, records, reached, isf.hertz)
-
     control = read_raw(folder / "control" / "control.raw")
-    grid, output = spectrum(control)
-    gain = output / numpy.maximum(control.get("inoise_spectrum", output * 0), 1e-300)
+    control_grid, output = spectrum(control)
+    if "inoise_spectrum" not in control:
+        raise JitterError("the control noise has no inoise_spectrum to refer it to idac")
+    gain = output / numpy.maximum(control["inoise_spectrum"], 1e-300)
     total, _ = device_noise(control)
     in_ring = {f"xvco.{name}" for name in reached}
     groups = {"dac_bias": 0.0, "ring_mirrors": 0.0}
@@ -768,9 +768,17 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     for group, current in groups.items():
         if isinstance(current, float):
             raise JitterError(f"the control noise holds no device of the {group} group")
-        phase = loop.kdac ** 2 * log_interpolate(frequencies, grid, current) / frequencies ** 2
-        free[group] = free.get(group, 0) + phase
-    free["quantisation"] = quantisation_density(frequencies, loop.quantisation_lsb_hz)
+
+    def ring_referred(grid):
+        """Free-running phase density of every source at the ring and its control."""
+        free = ring_spectra(grid, isf, records, reached, isf.hertz)
+        for group, current in groups.items():
+            free[group] = free.get(group, 0) + loop.kdac ** 2 * log_interpolate(grid, control_grid, current) / grid ** 2
+        free["quantisation"] = quantisation_density(grid, loop.quantisation_lsb_hz)
+        return free
+
+    frequencies = frequency_grid()
+    free = ring_referred(frequencies)
 
     pump = read_raw(folder / "pump" / "pump.raw")
     grid, _ = spectrum(pump)
@@ -819,11 +827,12 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     total_ps = math.sqrt(sum(value ** 2 for value in sources.values()))
 
     # PER-CYCLE AMPLITUDES FOR THE SEEDED RUN
-    wide = numpy.geomspace(1e3, 5 * carrier, 600)
-    free_wide = ring_spectra(wide, isf, records, reached, isf.hertz)
-    ring_free = free_wide["ring_inverters"] + free_wide["ring_mirrors"]
-    ring_cycle = math.sqrt(integrate(wide, ring_free * 4 * numpy.sin(math.pi * wide * equations.TREF) ** 2,
-                                     wide[0], wide[-1])) / (2 * math.pi * carrier)
+    # The ring's noise splits into white frequency noise, a random walk of phase from cycle to cycle, and
+    # flicker frequency noise, which the seeded run must shape as 1/f itself.
+    ring_free = sum(density for name, density in free.items() if name != "quantisation")
+    white_fm = float(ring_free[-1] * frequencies[-1] ** 2)
+    ring_cycle = math.sqrt(2 * math.pi ** 2 * white_fm * equations.TREF) / (2 * math.pi * carrier)
+    ring_flicker = max(float(log_interpolate([LOW_HZ], frequencies, ring_free * frequencies ** 2)[0]) - white_fm, 0.0)
     reference_white = sum(log_interpolate([1e6], frequencies, density)[0] for density in timing.values())
     reference_cycle = math.sqrt(reference_white * equations.REFERENCE_HZ / 2)
 
@@ -833,6 +842,7 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
                          "gamma_rms": isf.rms() * charge_swing, "gamma_dc": isf.dc() * charge_swing,
                          "qmax_fc": charge_swing * 1e15, "linearity": isf.linearity, "drift": isf.drift},
                     sigma_ps=sigma * 1e12, reference_cycle_ps=reference_cycle * 1e12, ring_cycle_ps=ring_cycle * 1e12,
+                    ring_flicker_hz2=ring_flicker,
                     costs=costs, edges_ps=edges_ps)
     numpy.savetxt(folder / "phase_noise.txt",
                   numpy.column_stack([frequencies] + [shaped[name] for name in SOURCES]),
@@ -842,12 +852,15 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
 
 
 def seeded_noise(result):
-    """rms per-cycle timing noise (s) for the seeded-noise run of the model: reference path and ring.
+    """Noise amplitudes for the seeded-noise run of the model.
 
-    The reference figure is white timing noise at the detector's input for each reference edge; the ring
-    figure is the free-running ring's rms phase step over one reference period, as output time.
+    reference_s   rms white timing noise at the detector's input, one value a reference edge (s)
+    ring_s        rms phase step of the free-running ring over one reference period from its white
+                  frequency noise, as output time (s)
+    ring_flicker  the ring's flicker frequency noise at 10 kHz (Hz^2/Hz), to be shaped as 1/f
     """
-    return {"reference_s": result.reference_cycle_ps * 1e-12, "ring_s": result.ring_cycle_ps * 1e-12}
+    return {"reference_s": result.reference_cycle_ps * 1e-12, "ring_s": result.ring_cycle_ps * 1e-12,
+            "ring_flicker_hz2_per_hz_at_10khz": result.ring_flicker_hz2}
 
 
 def figures(result):

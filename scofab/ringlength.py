@@ -53,6 +53,8 @@ def main(arguments=None):
     parser.add_argument("--folder", default="build/ring-length")
     parser.add_argument("--lengths", type=float, nargs="+", default=[0.15, 0.30])
     parser.add_argument("--fit", help="fit.json of a model bench run at the same corner, in place of a new fit")
+    parser.add_argument("--budget", help="budget.json of that run, which stands for the drawn length")
+    parser.add_argument("--drawn", type=float, default=0.15, help="length (um) in the netlist as given")
     options = parser.parse_args(arguments)
     folder = Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,9 +77,18 @@ def main(arguments=None):
         netlist.write_text(with_length(text, length))
         includes = f'.include "{Path(options.header).resolve()}"\n.include "{netlist}"'
         started = time.time()
-        fit, ranges = ring_fit(run, includes, options.vdd, base)
-        fitted = time.time()
-        result = jitter.budget(run / "jitter", Path(options.header).resolve(), netlist, options.vdd, fit)
+        if options.budget and length == options.drawn:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = {name: pool.submit(model.ring_run, value, run / "ring", name, includes, options.vdd)
+                        for name, value in RANGE_SETTINGS.items()}
+                ranges = {f"band{point.band}_code{point.code}_mhz": point.frequency / 1e6
+                          for job in jobs.values() for point in job.result()}
+            fit, fitted = base, time.time()
+            result = jitter.Budget(**json.loads(Path(options.budget).read_text()))
+        else:
+            fit, ranges = ring_fit(run, includes, options.vdd, base)
+            fitted = time.time()
+            result = jitter.budget(run / "jitter", Path(options.header).resolve(), netlist, options.vdd, fit)
         summary[f"{length:g}"] = {"ranges_mhz": ranges, "fit": {key: value for key, value in asdict(fit).items()
                                                               if key.startswith("ring") or key in ("band_step", "gm")},
                                   "budget": asdict(result), "fit_s": round(fitted - started),
