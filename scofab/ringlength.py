@@ -55,6 +55,7 @@ def main(arguments=None):
     parser.add_argument("--fit", help="fit.json of a model bench run at the same corner, in place of a new fit")
     parser.add_argument("--budget", help="budget.json of that run, which stands for the drawn length")
     parser.add_argument("--drawn", type=float, default=0.15, help="length (um) in the netlist as given")
+    parser.add_argument("--ratio", type=int, default=jitter.RATIO, help="N, which sets the budget's frequency")
     options = parser.parse_args(arguments)
     folder = Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -70,6 +71,7 @@ def main(arguments=None):
         print(f"base fit: {time.time() - began:.0f} s")
 
     summary = {}
+    guess = vco.GUESS_HZ
     for length in options.lengths:
         run = folder / f"l{length:g}"
         run.mkdir(parents=True, exist_ok=True)
@@ -77,18 +79,26 @@ def main(arguments=None):
         netlist.write_text(with_length(text, length))
         includes = f'.include "{Path(options.header).resolve()}"\n.include "{netlist}"'
         started = time.time()
-        if options.budget and length == options.drawn:
+        # The run windows are sized from a guessed frequency, which falls about as the inverters lengthen.
+        vco.GUESS_HZ = guess * options.drawn / length
+        if length == options.drawn:
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 jobs = {name: pool.submit(model.ring_run, value, run / "ring", name, includes, options.vdd)
                         for name, value in RANGE_SETTINGS.items()}
                 ranges = {f"band{point.band}_code{point.code}_mhz": point.frequency / 1e6
                           for job in jobs.values() for point in job.result()}
-            fit, fitted = base, time.time()
-            result = jitter.Budget(**json.loads(Path(options.budget).read_text()))
+            fit = base
         else:
             fit, ranges = ring_fit(run, includes, options.vdd, base)
-            fitted = time.time()
-            result = jitter.budget(run / "jitter", Path(options.header).resolve(), netlist, options.vdd, fit)
+        fitted = time.time()
+        print(f"L = {length:g} um: " + json.dumps(ranges) + f", ring fit {fit.ring_hz / 1e6:.1f} MHz "
+              f"x (I / {fit.ring_amps * 1e6:.2f} uA)^{fit.ring_exponent:.3f} / (1 + {fit.band_step:.4f} band), "
+              f"{fitted - started:.0f} s", flush=True)
+        if options.budget and length == options.drawn:
+            result = jitter.Budget(**json.loads(Path(options.budget).read_text()))
+        else:
+            result = jitter.budget(run / "jitter", Path(options.header).resolve(), netlist, options.vdd, fit,
+                                   ratio=options.ratio)
         summary[f"{length:g}"] = {"ranges_mhz": ranges, "fit": {key: value for key, value in asdict(fit).items()
                                                               if key.startswith("ring") or key in ("band_step", "gm")},
                                   "budget": asdict(result), "fit_s": round(fitted - started),

@@ -228,3 +228,17 @@ def test_detector_edges_name_real_nets():
     jitter.check_edges(text)
     with pytest.raises(JitterError, match="no net"):
         jitter.check_edges(text, {"missing": ("xpfd.nowhere", {})})
+
+
+# RING LENGTH COPIES
+
+def test_ring_copy_changes_the_twelve_inverters_only():
+    from scofab import ringlength
+
+    text = (Path(__file__).resolve().parents[1] / "spice" / "scofab_vco.spice").read_text()
+    longer = ringlength.with_length(text, 0.3)
+    changed = [(old, new) for old, new in zip(text.split("\n"), longer.split("\n")) if old != new]
+    assert len(changed) == 12
+    assert all(" l=0.3 " in new and new.split()[0][:3] in ("xna", "xnb", "xpa", "xpb") for _, new in changed)
+    with pytest.raises(JitterError, match="twelve"):
+        ringlength.with_length(text.replace("xna1 ", "xinv1 "), 0.3)
