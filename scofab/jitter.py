@@ -13,12 +13,9 @@ import numpy
 from scofab import equations, model, spice, vco
 from scofab.measure import MeasureError, crossings
 
-BOLTZMANN = 1.380649e-23
-
 # BAND OF THE ROW
 LOW_HZ = 10e3
 HIGH_HZ = 25e6
-TARGET_HZ = 1e9
 RATIO = 20
 LATENCY = 1.5  # integral path, reference cycles from comparison to frequency
 
@@ -661,9 +658,9 @@ def cycle_states(wave, rises, period, count=STATES):
 def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers=2, log=print):
     """Jitter of each source and the total, 10 kHz to 25 MHz, at the corner (an estimate).
 
-    corner_parameters is the model's Fit at the corner. Two ngspice runs go first in parallel (the kicked
-    ring, and the noise of the control, pump and detector), then the ring's noise at the states of the
-    cycle that the first run recorded.
+    corner_parameters is the model's Fit at the corner. The kicked ring runs on one worker while the noise
+    runs of the control, pump and detector edges follow one another on the other, and then the ring's noise
+    runs at the states of the cycle that the kicked run recorded.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -166,6 +166,15 @@ def test_loop_above_half_the_reference_fails():
         jitter.open_loop(numpy.array([30e6]), tt_loop(), 2e-12)
 
 
+def test_seeded_noise_amplitudes_are_in_seconds():
+    result = jitter.Budget(loop={}, sources_ps={}, total_ps=0.0, isf={}, sigma_ps=1.0, reference_cycle_ps=5.0,
+                           ring_cycle_ps=40.0, ring_flicker_hz2=7e6)
+    amplitudes = jitter.seeded_noise(result)
+    assert amplitudes["reference_s"] == pytest.approx(5e-12)
+    assert amplitudes["ring_s"] == pytest.approx(40e-12)
+    assert amplitudes["ring_flicker_hz2_per_hz_at_10khz"] == pytest.approx(7e6)
+
+
 # NOISE OUTPUT
 
 def test_raw_noise_output_is_read():
