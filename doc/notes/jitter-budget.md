@@ -30,23 +30,23 @@ The kicks are 20 ps triangles, 2.38 cycles apart, so their phases spread evenly 
 
 Noise at the ring and its control is high-passed by 1/(1 + G), and timing noise at the detector is low-passed by G/(1 + G). G is the proportional path of the loop equations, recovered from their sampled-data closed-loop response as H/(1 − H), plus the integral path Ki·Tref²·z^(1 − 1.5)/(z − 1)². Ki uses the linearised sampler gain at the rms phase error at the sampler, which the budget finds by iteration from the same spectra. Each source is integrated from 10 kHz to 25 MHz.
 
-## Results at tt
+## Results
 
-From `signoff sim signoff/scofab.toml model --corner tt --out build/model-tt` (schematic, estimate). The ring ran at 1004.6 MHz in band 1, code 402.
+From `signoff sim signoff/scofab.toml model --corner tt --out build/model-tt` and the same at ff (`--out build/model-ff`), on the schematic. The ring ran at 1004.6 MHz in band 1, code 402 at tt, and at 1010.3 MHz in band 2, code 368 at ff.
 
-| source | jitter (ps rms, estimate) |
-|---|---|
-| ring inverters, keepers and band switches | 3.19 |
-| ring mirrors and transconductor | 49.7 |
-| DAC and bias currents | 139.5 |
-| pump and Rp | 1.67 |
-| reference buffer and detector | 0.08 |
-| DAC quantisation after the sigma-delta | 2.11 |
-| root sum of squares, against 12 (stretch 10) | 148.2 |
+| source | tt (ps rms, estimate) | ff (ps rms, estimate) |
+|---|---|---|
+| ring inverters, keepers and band switches | 3.19 | 4.29 |
+| ring mirrors and transconductor | 49.7 | 64.3 |
+| DAC and bias currents | 139.5 | 156.5 |
+| pump and Rp | 1.67 | 1.24 |
+| reference buffer and detector | 0.08 | 0.07 |
+| DAC quantisation after the sigma-delta | 2.11 | 2.08 |
+| root sum of squares, against 12 (stretch 10) | 148.2 | 169.3 |
 
 The estimate is more than ten times the specification's 12 ps, and the cause is the flicker noise of the bias current that the DAC and the pump copy (see the bias flicker note). The phase noise by source is in doc/plots/phase_noise_tt.png, made from the same run with `python3 -m scofab.jitter build/model-tt/spec/model/tt/jitter doc/plots/phase_noise_tt.png`.
 
-The kicked run gave these sensitivity figures:
+The kicked run at tt gave these sensitivity figures (ff gave 0.0120 rad/fC rms, 0.0009 rad/fC dc and 2.0 % for the double kick):
 
 | figure | value |
 |---|---|
@@ -97,17 +97,18 @@ We keep the inverters at 0.15 um. Twice the minimum length does not fit the rang
 
 ## Cost
 
-| run (tt, schematic) | kicked ring | ring noise | other noise runs | budget wall |
+| run (schematic) | kicked ring | ring noise | other noise runs | budget wall |
 |---|---|---|---|---|
-| model bench, 1 GHz | 256 s | 90 s | 23 s | 347 s |
+| model bench, tt, 1 GHz | 256 s | 90 s | 23 s | 347 s |
+| model bench, ff, 1 GHz | 283 s | 210 s | 28 s | 493 s |
 | ring length, 0.15 um at 600 MHz | 250 s | 93 s | 16 s | 343 s |
 | ring length, 0.30 um at 600 MHz | 277 s | 98 s | 20 s | 376 s |
 
-A budget takes about 6 core-minutes a corner, against the 4 core-minutes planned, and the kicked ring is two thirds of it. The machine was shared with other simulations during these runs, and an idle machine gave about 13 ms a time point against 16 to 21 ms here. The whole model bench at tt took 13.4 minutes of wall time and 18.6 core-minutes (`/usr/bin/time`).
+A budget takes 6 to 9 core-minutes a corner, against the 4 core-minutes planned, and the kicked ring is two thirds of it. The machine was shared with other simulations during these runs, and an idle machine gave about 13 ms a time point against 16 to 21 ms here. The whole model bench at tt took 13.4 minutes of wall time and 18.6 core-minutes (`/usr/bin/time`).
 
 ## Not covered
 
 - The divider and the sampler have no line. The sampler acts only through the integral path, and the divider's edges reach the detector like the reference's.
-- ss and ff have not been run yet.
+- ss has not been run yet.
 - The reset path is counted as a copy of the reference path, not simulated.
 - The flicker of a device is assumed to reach a node with the same sign over the cycle.
