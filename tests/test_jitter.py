@@ -1,5 +1,8 @@
 import json
 import math
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -177,8 +180,21 @@ def test_seeded_noise_amplitudes_are_in_seconds():
 
 # NOISE OUTPUT
 
-def test_raw_noise_output_is_read():
-    vectors = jitter.read_raw(CASES / "jitter" / "nfet_noise.raw")
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    """The binary raw file that ngspice writes for the nfet noise deck, made afresh with the PDK's tt models."""
+    folder = tmp_path_factory.mktemp("noise")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), f"{library} is missing"
+    (folder / "header.spice").write_text(f'.lib "{library}" tt\n')
+    shutil.copy(CASES / "jitter" / "nfet_noise.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "nfet_noise.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "nfet_noise.raw"
+
+
+def test_raw_noise_output_is_read(noise_raw):
+    vectors = jitter.read_raw(noise_raw)
     total, flicker = jitter.device_noise(vectors)
     assert list(total) == ["x1.xn"]
     assert vectors["frequency"][0] == pytest.approx(1e3)
@@ -191,9 +207,11 @@ def test_missing_noise_output_fails():
         jitter.read_raw(CASES / "jitter" / "absent.raw")
 
 
-def test_truncated_noise_output_fails():
+def test_truncated_noise_output_fails(noise_raw, tmp_path):
+    truncated = tmp_path / "truncated.raw"
+    truncated.write_bytes(noise_raw.read_bytes()[:-12])
     with pytest.raises(JitterError, match="bytes"):
-        jitter.read_raw(CASES / "jitter" / "nfet_noise_truncated.raw")
+        jitter.read_raw(truncated)
 
 
 def test_text_in_place_of_noise_output_fails(tmp_path):

@@ -1,4 +1,4 @@
-* nfet noise current into a held drain, tt
+* nfet noise current into a held drain, tt (run by the jitter tests, which write header.spice beside it)
 .include header.spice
 .subckt cell a b
 xn a b b b sky130_fd_pr__nfet_01v8 w=1 l=1
