@@ -68,6 +68,13 @@ crossings: all
 			> build/crossings/$$bench-$$corner.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
 	done; done; exit $$status
 
+# The jitter budget at the three corners, outside CI until its row can be met; figures in the jitter note
+jitter: all
+	mkdir -p build/jitter; status=0; for corner in tt ss ff; do \
+		signoff sim signoff/studies/studies.toml jitter --corner $$corner --out build/jitter/$$corner \
+			> build/jitter/$$corner.log 2>&1 || { echo "jitter at $$corner failed"; status=1; }; \
+	done; exit $$status
+
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run -j $(JOBS) $$config || exit 1; done

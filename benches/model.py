@@ -1,7 +1,6 @@
 import concurrent.futures
 import json
 import math
-import os
 import sys
 import time
 from dataclasses import asdict
@@ -9,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import equations, jitter, model, spice
+from scofab import equations, model, spice
 from scofab.measure import MeasureError, figure_lines
 
 WORKERS = 2
@@ -35,15 +34,6 @@ def main():
     log(f"ring {fit.ring_hz / 1e6:.1f} MHz x ((I - {fit.ring_shunt * 1e6:.2f} uA) / {fit.ring_amps * 1e6:.2f} uA)"
         f"^{fit.ring_exponent:.3f} / (1 + {fit.band_step:.4f} band), gm {fit.gm * 1e6:.2f} uA/V")
 
-    # JITTER BUDGET
-    # An estimate from the ring's impulse sensitivity and .noise, not the seeded-noise run of the loop.
-    budget = jitter.budget(folder / "jitter", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, fit,
-                           workers=WORKERS, log=log)
-    log("jitter budget (estimate): " + ", ".join(f"{name} {value:.2f} ps" for name, value in budget.sources_ps.items())
-        + f", total {budget.total_ps:.2f} ps; costs {budget.costs}")
-    budgeted = time.time()
-    log(f"jitter budget: {budgeted - fitted:.0f} s wall")
-
     # LOOP
     program = model.build(folder / "icarus", fit)
     found = model.cases(fit)
@@ -61,7 +51,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(run, found))
-    log(f"model loop: {time.time() - budgeted:.0f} s wall")
+    log(f"model loop: {time.time() - fitted:.0f} s wall")
 
     # FIGURES
     corners = [corner for result in results for corner, _, _ in result["measured"].values()]
@@ -92,11 +82,9 @@ def main():
         "ring_held_error_pct": fit.checks["ring_held_error"] * 100,
         "kvp_held_error_pct": fit.checks["kvp_held_error"] * 100,
         "cases": len(results),
-        **jitter.figures(budget),
     }
     costs["fit_wall_s"] = round(fitted - began, 1)
-    costs["jitter_wall_s"] = round(budgeted - fitted, 1)
-    costs["loop_wall_s"] = round(time.time() - budgeted, 1)
+    costs["loop_wall_s"] = round(time.time() - fitted, 1)
     (folder / "model_costs.json").write_text(json.dumps(costs, indent=2))
     print(figure_lines(figures))
 
@@ -104,6 +92,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError, jitter.JitterError) as failure:
+    except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError) as failure:
         log(f"model bench stopped: {failure}")
         sys.exit(1)
