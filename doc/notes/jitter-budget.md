@@ -1,6 +1,6 @@
 # Jitter budget
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is an estimate. We build it from the ring's impulse sensitivity, measured with charge kicks, and from `.noise` of every block at its bias points. Every figure below is an estimate on the schematic, not a measured or extracted jitter. The budget is `scofab.jitter.budget`, and the model bench runs it at each corner after the block fits and prints `jitter_budget_ps` and one figure for each source. It does not print `jitter_ps`, which waits for the seeded-noise run of the model loop.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is an estimate. We build it from the ring's impulse sensitivity, measured with charge kicks, and from `.noise` of every block at its bias points. Every figure below is an estimate on the schematic, not a measured or extracted jitter. The budget is `scofab.jitter.budget`. The figures below were made when the model bench ran it after its block fits. While the budget stays far above the row, it runs outside CI as the jitter study (`make jitter`, bench jitter of signoff/studies/studies.toml), which makes the same fits and prints `jitter_budget_ps` and one figure for each source. Neither prints `jitter_ps`, which waits for the seeded-noise run of the model loop.
 
 | figure | meaning |
 |---|---|
