@@ -49,7 +49,9 @@ module scofab_loop_model_tb;
         .ref_clk(ref_clk), .fb(fb), .early(early), .earlyb(earlyb));
 
     scofab_integ integ (
-        .clk(logic_clock), .rst(integ_rst), .early(early), .preset(preset), .therm(therm), .bin(bin));
+        .clk(logic_clock), .rst(integ_rst), .early(early), .preset(preset), .preset_fraction(11'd0),
+        .preset_gear(4'd0), .hold(1'b0), .restart(1'b0), .aid(1'b0), .aid_raise(1'b0), .aid_coarse(1'b0),
+        .finest(4'd11), .therm(therm), .bin(bin), .code(), .gear());
 
     scofab_dac_model #(.IBT(`FIT_IBT), .I0(`FIT_DAC_0), .I512(`FIT_DAC_512), .I1023(`FIT_DAC_1023)) dac (
         .therm(therm), .bin(bin), .ibt(ibt), .idac(idac), .code(code));
