@@ -3,14 +3,39 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from scofab import calibration  # noqa: E402
+
 RTL = ROOT / "rtl"
 MODULES = ["scofab_integ", "scofab_search", "scofab_trim", "scofab_lockdet", "scofab_seq", "scofab_regs",
            "scofab_ctrl"]
 RESET_BENCH = RTL / "tb" / "scofab_ctrl_reset_tb.sv"
 OUTPUT_BITS = 70
+
+# CLOSED-LOOP CASES
+# The model takes the plan's nominal figures. Each case is its own run of one build, and every FAIL line
+# and every model assertion counts as one failure.
+CASES = [
+    ("cold", {"ratio": 12}),
+    ("cold", {"ratio": 16}),
+    ("cold", {"ratio": 20}),
+    ("slip", {"offset": -0.2}),
+    ("slip", {"offset": 0.2}),
+    ("slip", {"offset": -0.15}),
+    ("wrong_band", {}),
+    ("too_slow", {}),
+    ("too_fast", {}),
+    ("refused", {}),
+    ("relock", {"offset": 0.3}),
+    ("relock", {"offset": -0.3}),
+    ("one_slope", {}),
+    ("standby", {}),
+]
 
 
 class LogicError(Exception):
@@ -49,6 +74,30 @@ def simulate(folder):
     return run.stdout
 
 
+def closed_loop(folder, cases=None, log=None):
+    """Failed checks of the closed-loop testbench over the cases; a case that cannot run raises."""
+    log = log or (lambda text: print(text, file=sys.stderr, flush=True))
+    try:
+        program = calibration.build(folder, calibration.NOMINAL)
+    except calibration.CalibrationError as failure:
+        raise LogicError(str(failure)) from None
+    failures = 0
+    for case, settings in CASES if cases is None else cases:
+        began = time.time()
+        try:
+            text = calibration.run(program, folder, case, **settings)
+            failed, errors = calibration.outcome(text, case)
+        except calibration.CalibrationError as failure:
+            raise LogicError(str(failure)) from None
+        failures += len(failed) + len(errors)
+        shown = [line for line in text.splitlines() if line and not line.startswith("T ") and "$finish" not in line]
+        for line in shown[:40]:
+            log(line)
+        log(f"{case} {settings}: {len(failed)} failed checks, {len(errors)} model errors, "
+            f"{time.time() - began:.1f} s")
+    return failures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -60,6 +109,7 @@ def main():
         if line.startswith("UNKNOWN"):
             print(line, file=sys.stderr)
     print(f"reset_unknowns = {reset_unknowns(log)}")
+    print(f"failures = {closed_loop(folder / 'loop')}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+from scofab import calibration  # noqa: E402
 
 
 def case(name):
@@ -48,13 +49,73 @@ def test_log_with_no_checks_fails():
         logic.reset_unknowns("checks 0\nunknown_bits 0\n")
 
 
+# READING THE CLOSED-LOOP LOGS
+
+def test_passing_case_reads_no_failure():
+    assert calibration.outcome(case("loop_pass.log"), "cold") == ([], [])
+
+
+def test_failing_case_reads_each_fail_line():
+    failed, errors = calibration.outcome(case("loop_wrong_band.log"), "wrong_band")
+    assert len(failed) == 3 and not errors
+    assert all(line.startswith("FAIL wrong_band") for line in failed)
+
+
+def test_model_error_counts_beside_a_pass():
+    failed, errors = calibration.outcome(case("loop_model_error.log"), "cold")
+    assert not failed and len(errors) == 1 and "UP and DN" in errors[0]
+
+
+def test_time_out_fails():
+    with pytest.raises(calibration.CalibrationError, match="did not close"):
+        calibration.outcome(case("loop_time_out.log"), "cold")
+
+
+def test_pass_beside_a_fail_line_fails():
+    with pytest.raises(calibration.CalibrationError, match="beside"):
+        calibration.outcome(case("loop_pass_beside_fail.log"), "cold")
+
+
+def test_count_that_disagrees_with_the_fail_lines_fails():
+    text = case("loop_wrong_band.log").replace("FAILED wrong_band, 3 of", "FAILED wrong_band, 2 of")
+    with pytest.raises(calibration.CalibrationError, match="3 FAIL lines"):
+        calibration.outcome(text, "wrong_band")
+
+
+def test_empty_loop_log_fails():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.outcome("", "cold")
+
+
 # THE BENCH
 
-def test_bench_prints_zero_unknowns(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, cwd=ROOT, timeout=600)
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.strip() == "reset_unknowns = 0"
+def test_bench_prints_both_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "CASES", [("cold", {"ratio": 20}), ("refused", {})])
+    logic.main()
+    assert capsys.readouterr().out.split("\n")[:2] == ["reset_unknowns = 0", "failures = 0"]
+
+
+def test_bench_counts_the_failed_checks_of_a_case(tmp_path):
+    assert logic.closed_loop(tmp_path, [("one_slope", {}), ("cold", {"ratio": 12})], log=lambda text: None) == 0
+
+
+# The acquisition leaves the sampler on the wrong side of its range when the proportional path holds more
+# than half a period, so these cases do not lock yet; see the note on the acquisition limit cycle.
+@pytest.mark.xfail(strict=True, reason="acquisition limit cycle of the frequency aid")
+@pytest.mark.parametrize("name, settings", [("wrong_band", {}), ("slip", {"offset": -0.15}),
+                                            ("relock", {"offset": -0.3})])
+def test_listed_miss(name, settings, tmp_path):
+    assert logic.closed_loop(tmp_path, [(name, settings)], log=lambda text: None) == 0
+
+
+def test_bench_fails_when_a_case_times_out(tmp_path):
+    with pytest.raises(logic.LogicError, match="did not close"):
+        logic.closed_loop(tmp_path, [("cold", {"ratio": 20, "limit_us": 20})], log=lambda text: None)
+
+
+def test_bench_fails_on_an_unknown_case(tmp_path):
+    assert logic.closed_loop(tmp_path, [("no_such_case", {})], log=lambda text: None) == 1
 
 
 def test_bench_without_its_folder_fails():
