@@ -400,8 +400,8 @@ module scofab_ctrl_loop_tb;
         check(dut.state == LOCKED && dut.code >= 10'd256 && dut.code <= 10'd767,
               $sformatf("%s: state %0d at code %0d after %0d cycles", what, dut.state, dut.code, waited));
         check(slips >= 2, $sformatf("%s: %0d acquisition windows slipped", what, slips));
-        $display("%s: lock in band %0d at code %0d after %0d moves, %0d slipped windows, %0d cycles", what, band,
-                 dut.code, dut.moves, slips, waited);
+        $display("%s: state %0d in band %0d at code %0d after %0d moves, %0d slipped windows, %0d cycles", what,
+                 dut.state, band, dut.code, dut.moves, slips, waited);
         hold_lock(300, what);
     endtask
 
@@ -425,8 +425,8 @@ module scofab_ctrl_loop_tb;
         check(visited[MOVE] && visited[SLOPE] && visited[TRIM] && !visited[SEARCH] && dut.moves == 2'd1,
               $sformatf("%s: one move with slope and trim, no search", what));
         check_trim(20, what);
-        $display("%s: moved from band %0d to %0d, trim %0d, code %0d, %0d cycles", what, first_band, band, trim,
-                 dut.code, waited);
+        $display("%s: state %0d, band %0d to %0d, trim %0d, code %0d, %0d cycles", what, dut.state, first_band,
+                 band, trim, dut.code, waited);
         hold_lock(300, what);
     endtask
 
@@ -513,8 +513,8 @@ module scofab_ctrl_loop_tb;
         wait_state(LOCKED, 20000, waited);
         check(dut.state == LOCKED && !visited[SEARCH] && dut.code >= 10'd256 && dut.code <= 10'd767,
               $sformatf("%s: relock at code %0d, state %0d, search %0d", what, dut.code, dut.state, visited[SEARCH]));
-        $display("%s: relock in band %0d at code %0d after %0d moves, %0d cycles", what, band, dut.code, dut.moves,
-                 waited);
+        $display("%s: state %0d in band %0d at code %0d after %0d moves, %0d cycles", what, dut.state, band,
+                 dut.code, dut.moves, waited);
         hold_lock(300, what);
     endtask
 
