@@ -287,6 +287,22 @@ module scofab_ctrl_loop_tb;
         if (up === 1'b1 && dn === 1'b1)
             check(1'b0, "UP and DN high together");
 
+    // Sampler sign changes in each of the logic's count windows, for the trace
+    int   sign_changes = 0;
+    logic last_early = 1'b0;
+
+    always @(negedge ref_clk) begin
+        sign_changes += early !== last_early;
+        last_early = early;
+        #2;
+        if (dut.window_done) begin
+            if (tracing)
+                $display("W %.1f state %0d code %0d gear %0d count %0d changes %0d", $realtime, dut.state, dut.code,
+                         dut.gear, dut.count, sign_changes);
+            sign_changes = 0;
+        end
+    end
+
     task automatic forget();
         foreach (visited[i])
             visited[i] = 1'b0;
