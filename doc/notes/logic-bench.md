@@ -1,0 +1,92 @@
+# Closed-loop logic bench
+
+The logic bench closes the loops of scofab_ctrl around the real-number models of the analog blocks, so that the search, slope count, trim, acquisition, lock detection and standby act on a ring, divider, detector and pump rather than on a stimulus. The testbench is rtl/tb/scofab_ctrl_loop_tb.sv. It holds scofab_ctrl with its bus, and the bias, detector and pump (with Rp ∥ C2 on vprop), sampler, DAC, ring and divider models wired as scofab_pll wires the blocks. The logic runs on the reference, which also feeds the detector and sampler, and the logic's pins drive the blocks directly.
+
+The model's parameters come from a header of defines that scofab/calibration.py writes from a fit, the same object that the model bench's fitting returns. The logic bench uses the plan's nominal figures (calibration.NOMINAL, below). Each case is one run of one build, chosen by plusargs, and the cases run one after another on one core.
+
+| parameter | nominal |
+|---|---|
+| DAC | 80, 100 and 120 µA at codes 0, 512 and 1023 |
+| ring | 1.3 GHz in band 0 at 100 µA, f ∝ I^1.2, 22% more capacitance a band |
+| transconductor | 33.6 µA/V, so Kvp is 425 MHz/V at 1 GHz (band 1, code 377) |
+| pump | 62.4 µA at trim 0 and 3.9 µA a trim step |
+| filter | Rp 4 kΩ, C2 4 pF |
+| detector and sampler | tr 100 ps, te0 35 ps, counter retiming 200 ps |
+| Ktrim | 4096, the logic's own value |
+
+With these figures the middle halves of the bands run from 451 to 1458 MHz, and 600 and 1000 MHz each lie inside two of them.
+
+## Stimulus
+
+- The reference rises every 20 ns with 2 ps rms of seeded white jitter on each edge. A phase jump moves every later edge.
+- A ring current error (a scale on the DAC current into the ring) stands for a process, supply or temperature shift that the calibration did not see. The cases give it as the change of the ring's frequency.
+- The bias enable is tied high, because scofab_pll shares `en` between the bias and the ring's stop switch, and the bias must stay up in standby.
+
+## Checks in every case
+
+Each failed check prints one line that starts with FAIL, and every `$error` of a model counts as one failure as well.
+
+| check | how |
+|---|---|
+| fb period | N ring cycles between fb edges, read at the ring edge that raised fb |
+| detector | UP and DN never high together (testbench and pump model) |
+| DAC | code within 0 to 1023 (testbench and DAC model) |
+| pins | lock only in the locked state, the failure flag only in the failed state, the pump off outside acquire, locked and wake |
+| false lock | lock declared only within 1 ns of phase error, and while it is held, every phase error within 1 ns and every 64-cycle window of the testbench's own count reading 64 fb edges |
+| hold | after each lock, 300 cycles within 100 ps of the reference |
+
+The false-lock checks pause for 400 cycles after a disturbance that the testbench itself makes, because a loss of lock takes two count windows to be seen.
+
+## Cases
+
+| case | stimulus | expected |
+|---|---|---|
+| cold start | reset at N = 12, 16 and 20 | lock with the code in 256 to 767, one search, no move, slope count within 3 of the ring model's and trim within 1 of the rule's |
+| slipping start | ring moved 20% slow, 20% fast and 15% slow as acquisition starts (N = 16) | fb slips in at least two windows, lock in a middle half within 20,000 cycles, no false lock |
+| wrong preset band | locked at N = 20, standby, ring 25% slow, wake | one move to the next faster band with a new slope count and trim, no search, lock in a middle half |
+| failed calibration | ring 0.6 times slower at N = 20, and 1.6 times faster at N = 12 | the failed state in band 0 and in band 7, the status flag set, the pump off, lock never claimed |
+| refused N | locked at N = 20, writes of 11 and 21, then 16 | error flag, N still reads 20, p and s unchanged, lock held without a search, then the flag cleared and a lock at N = 16 |
+| loss of lock | locked at N = 20, a reference phase jump of half a period, then ring steps of 30% fast and 30% slow | the jump costs no search or move and the phase returns within 100 ps in 200 cycles, the steps lose lock and relock in a middle half without a search |
+| one ring slope | for N = 12 to 20, the ring scaled so that band 3 sits on 50·N MHz at code 512 | band 3 chosen every time and one trim code over N (within one code) |
+| standby | locked at N = 20, standby for 500 cycles with the ring 2% fast, wake | ring stopped, divider held, pump off, band, code, gear, trim and bias held through standby, lock after the wake with no search, slope or move |
+
+## Results
+
+`signoff sim signoff/scofab.toml logic --corner tt --out build/logic` (RTL in Icarus 13 around the models at the nominal figures, one core) printed `reset_unknowns = 0` and `failures = 7`. The run took 83.4 s wall and 81.9 s CPU, of which about 80 s is the closed loop, and the longest case 13.5 s.
+
+| case | result |
+|---|---|
+| cold start, N = 12 | lock in band 5 at code 443, trim 17, slope 126, 1926 cycles |
+| cold start, N = 16 | lock in band 3 at code 554, trim 18, slope 120, 1862 cycles |
+| cold start, N = 20 | lock in band 1 at code 377, trim 15, slope 131, 1992 cycles |
+| start 20% slow | lock in band 2 at code 735 after a time-out and one move, 7665 cycles |
+| start 20% fast | lock in band 4 at code 432 after a time-out and one move, 7441 cycles |
+| start 15% slow | **fails**: no lock in 20,000 cycles, moves to bands 4 and 5 |
+| wrong preset band | **fails**: no lock in 20,000 cycles after the wake, no move |
+| ring too slow | failed in band 0 after 17,531 cycles (by time-out, not at the rail) |
+| ring too fast | failed in band 7 at code 0 after 2244 cycles |
+| refused N | flag, N kept and lock held, then lock at N = 16 |
+| phase jump | lock held, phase within 100 ps after 15 cycles |
+| ring step 30% fast | loss of lock after 132 cycles, lock in band 3 after two moves, 9066 cycles |
+| ring step 30% slow | **fails**: loss of lock, then the failed state after two moves |
+| one ring slope | band 3, slope 123 or 124 and trim 17 at every N |
+| standby | every code held, lock 263 cycles after the wake, code 377 to 337 |
+
+The three failures share one cause, the limit cycle described in "Acquisition limit cycle after the frequency aid". They stay in the bench as listed misses, and the row logic_bench stays unmet until the logic is changed.
+
+## Planted fault
+
+tests/faults/logic-trim-ratio.patch takes N into the trim rule again. On a copy of the tree with the patch applied, the same command printed `failures = 19` (82.3 s wall, 80.7 s CPU). The one-slope case gave trim codes 4 to 14 for N = 12 to 18 against 17, and the cold starts at N = 12 and 16 gave trims 4 and 11 against 16 and 18. With its lower trim the start 20% slow also fell into the limit cycle. The signoff fault check needs the row to pass on the clean tree first, so it cannot pass until the limit cycle is fixed.
+
+## Cold-start figure of the model bench
+
+calibration.search_misses runs the nine cold starts from reset, N = 12 to 20, with the models at a corner's fit, and counts those that do not lock with the code in 256 to 767. The model bench prints the count as search_misses (row calibration).
+
+`signoff sim signoff/scofab.toml model --corner tt --out build/model` (block fits on the schematic, model loop in Icarus) printed `search_misses = 1`. The whole model bench took 502 s wall and 850 s CPU, and the nine cold starts about 14 s of one core. Every N chose a band whose middle half holds the target, and eight locked (bands 5 to 1, codes 388 to 651). At N = 16 the loop settled in band 3 at code 566, within 70 ps of the reference, but lock was never declared in 12,000 cycles. The sampler changed sign 10 to 15 times a count window at gear 2⁻¹¹, against the lock rule's 16, and 12 to 15 times with 6 ps rms of reference jitter. In the other cold starts it changed 18 to 32 times. With the older tt fit in tests/cases/model/fit_tt.json, which differs in the fourth digit, the same start found a window with 16 changes and locked, so the lock rule has little margin in this loop. The miss is a finding for the lock rule, not for the search.
+
+## Other findings
+
+- The divider model takes its reset and the ring's start from one logic edge in either order. When it takes the reset first it counts from the time of the last ring update it has seen, which holds fb off for as long as the ring was stopped. The testbench releases the divider's reset 1 ps after the logic's edge. The divider model should advance its own phase before it reads a released reset.
+- Without reference jitter (`+jitter_fs=0`) the wake of the standby case held the phase within 40 ps at code 337 but did not declare lock. At gear 2⁻¹¹ the noiseless loop gave about 10 sampler sign changes a window against the lock rule's 16, so acquisition timed out, moved a band and locked at code 690 after 5601 cycles. With 1, 2 and 3 ps rms the wake locked in 199, 263 and 199 cycles. The lock rule should be checked again on the seeded-noise run of the model.
+- A ring step that the proportional path can hold (below about 20%) does not lose lock, because loss of lock is judged by the count alone. A 15% step left lock claimed with 6.0 ns of static phase error, which the finest gear would take milliseconds to remove. Service drifts are far slower, so the bench does not check this, but it bears on the relock row.
+- A phase jump of half a period never loses lock, because loss of lock needs two missed windows. The loss-of-lock case therefore uses ring steps large enough to slip.
