@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import equations, model, spice
+from scofab import calibration, equations, model, spice
 from scofab.measure import MeasureError, figure_lines
 
 WORKERS = 2
@@ -34,6 +34,11 @@ def main():
         f"Icp {fit.icp_zero * 1e6:.2f} uA + {fit.icp_step * 1e6:.3f} uA a trim step")
     log(f"ring {fit.ring_hz / 1e6:.1f} MHz x (I / {fit.ring_amps * 1e6:.2f} uA)^{fit.ring_exponent:.3f} / "
         f"(1 + {fit.band_step:.4f} band), gm {fit.gm * 1e6:.2f} uA/V")
+
+    # COLD STARTS
+    misses, details = calibration.search_misses(fit, folder / "calibration")
+    for line in details:
+        log(f"cold start, {line}")
 
     # LOOP
     program = model.build(folder / "icarus", fit)
@@ -83,6 +88,7 @@ def main():
         "ring_held_error_pct": fit.checks["ring_held_error"] * 100,
         "kvp_held_error_pct": fit.checks["kvp_held_error"] * 100,
         "cases": len(results),
+        "search_misses": misses,
     }
     costs["fit_wall_s"] = round(fitted - began, 1)
     costs["loop_wall_s"] = round(time.time() - fitted, 1)
@@ -93,6 +99,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError) as failure:
+    except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError,
+            calibration.CalibrationError) as failure:
         log(f"model bench stopped: {failure}")
         sys.exit(1)
