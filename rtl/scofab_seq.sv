@@ -7,7 +7,8 @@ module scofab_seq #(
     parameter int TIMEOUT = 64,           // counter windows allowed for acquisition
     parameter int MOVES = 2,              // band moves allowed after a search
     parameter int AID_CYCLES = 32,        // aided cycles a count of error at 2^0, 1 LSB being 1/32 count
-    parameter int PUMP_DELAY = 2          // reference cycles from the wake release to the pump
+    parameter int PUMP_DELAY = 2,         // reference cycles from the wake release to the pump
+    parameter int PULL_IN = 32            // reference cycles for the phase to pull in once the pump is back
 ) (
     input  logic       clk,               // buffered reference, active on the falling edge
     input  logic       rst,
@@ -79,9 +80,22 @@ module scofab_seq #(
     logic [16:0]      ramp;
     logic             recalibrated;       // N accepted in the last cycle
     logic [1:0]       woken;              // cycles since the wake release, saturating
+    logic             acquiring;
+    logic             missed_window;
+    logic             matched_window;
+    logic             open_loop;          // pump held off, so that the counter reads the open ring
+    logic             open_next;
+    logic             pull_in_start;
+    logic [5:0]       pull_left;          // cycles still to run before the first window with the pump on
+    logic             pulling;
+    logic             miss_seen;          // a window has missed in this acquisition
+    logic             miss_slow;          // and the last one read fb slow
 
     assign first = state != previous;
     assign middle_half = code >= 10'd256 && code <= 10'd767;
+    assign acquiring = state == ACQUIRE || state == WAKE;
+    assign missed_window = acquiring && !first && window_done && !matched;
+    assign matched_window = acquiring && !first && window_done && matched;
 
     // NEXT STATE
     always_comb begin
@@ -113,8 +127,9 @@ module scofab_seq #(
                 end else if (state == WAKE && counted && matched && !first) begin
                     state_next = ACQUIRE;
                 end else if (window_done && timer == TIMER'(TIMEOUT - 1)) begin
+                    // A time-out moves the way of the last count error, and by the code when no window missed.
                     leaving_to_move = 1'b1;
-                    faster_next = slow;
+                    faster_next = missed_window ? slow : miss_seen ? miss_slow : code >= 10'd512;
                 end
                 if (leaving_to_move)
                     state_next = MOVE;
@@ -142,6 +157,53 @@ module scofab_seq #(
             state_next = RESET;
     end
 
+    // OPEN RING
+    // Acquisition from a search starts with the pump off, and a missed window turns it off until a window
+    // matches. The counts that drive the aid are then those of the open ring, for which one DAC LSB is
+    // about 1/32 count. With the pump on, the proportional path would hide most of the error and could
+    // hold fb more than half a period late, where the sampler reads the wrong side.
+    always_comb begin
+        if (state_next != ACQUIRE && state_next != WAKE)
+            open_next = 1'b0;
+        else if (!acquiring)
+            open_next = state == TRIM || (state == LOCKED && !matched);
+        else if (missed_window)
+            open_next = 1'b1;
+        else if (matched_window)
+            open_next = 1'b0;
+        else
+            open_next = open_loop;
+    end
+
+    // When the pump returns, fb may sit anywhere in the period. The counter stays closed and the integral
+    // path held for PULL_IN cycles, so that the detector pulls the phase in before a window is counted
+    // with the pump on and before the sampler drives the code.
+    assign pull_in_start = matched_window && open_loop;
+    assign pulling = pull_left != '0;
+
+    always_ff @(negedge clk) begin
+        open_loop <= !rst && open_next;
+        if (rst || !acquiring)
+            pull_left <= '0;
+        else if (pull_in_start)
+            pull_left <= 6'(PULL_IN);
+        else if (pulling)
+            pull_left <= pull_left - 1'b1;
+    end
+
+    always_ff @(negedge clk) begin
+        if (rst) begin
+            miss_seen <= 1'b0;
+            miss_slow <= 1'b0;
+        end else if (!acquiring) begin
+            miss_seen <= state == LOCKED && counted && !matched;
+            miss_slow <= slow;
+        end else if (missed_window) begin
+            miss_seen <= 1'b1;
+            miss_slow <= slow;
+        end
+    end
+
     // STATE AND PINS
     // The pins are registered from the next state, so the ring and the divider are released on one edge.
     // The pump waits PUMP_DELAY cycles after that edge, because the detector's reference latch has been
@@ -162,7 +224,8 @@ module scofab_seq #(
         end else begin
             state <= state_next;
             previous <= state;
-            pump_off <= !(state_next == ACQUIRE || state_next == LOCKED || (state_next == WAKE && pump_ready));
+            pump_off <= !(state_next == LOCKED || (!open_next && (state_next == ACQUIRE ||
+                                                                  (state_next == WAKE && pump_ready))));
             ring_enable <= state_next != STANDBY;
             divider_reset <= state_next == RESET || state_next == STANDBY;
             recalibrated <= recalibrate && state_next == SEARCH;
@@ -223,13 +286,13 @@ module scofab_seq #(
         search_start = state == SEARCH && (first || recalibrated);
         slope_start = state == SLOPE && first;
         trim_start = state == TRIM && first;
-        counter_restart = entry_restart || ramp_start || aid_left != '0;
-        lock_clear = first && state == ACQUIRE;
+        counter_restart = entry_restart || ramp_start || aid_left != '0 || pull_in_start || pulling;
+        lock_clear = (first && state == ACQUIRE) || (acquiring && (open_loop || pulling));
         integ_load = state == RESET || (first && state == TRIM) || (state == MOVE && state_next == SLOPE);
         integ_restart = first && state == WAKE;
         integ_coarse = state == WAKE && far;
         integ_aid = aiding && aid_left != '0;
-        integ_hold = !(state == LOCKED || integ_aid || (aiding && counted && matched));
+        integ_hold = !(state == LOCKED || integ_aid || (aiding && counted && matched && !open_loop && !pulling));
     end
 
     assign lock = state == LOCKED;

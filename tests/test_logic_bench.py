@@ -100,12 +100,10 @@ def test_bench_counts_the_failed_checks_of_a_case(tmp_path):
     assert logic.closed_loop(tmp_path, [("one_slope", {}), ("cold", {"ratio": 12})], log=lambda text: None) == 0
 
 
-# The acquisition leaves the sampler on the wrong side of its range when the proportional path holds more
-# than half a period, so these cases do not lock yet; see the note on the acquisition limit cycle.
-@pytest.mark.xfail(strict=True, reason="acquisition limit cycle of the frequency aid")
+# Each of these fell into the acquisition limit cycle while the aid counted with the pump on.
 @pytest.mark.parametrize("name, settings", [("wrong_band", {}), ("slip", {"offset": -0.15}),
                                             ("relock", {"offset": -0.3})])
-def test_listed_miss(name, settings, tmp_path):
+def test_start_far_off_locks(name, settings, tmp_path):
     assert logic.closed_loop(tmp_path, [(name, settings)], log=lambda text: None) == 0
 
 

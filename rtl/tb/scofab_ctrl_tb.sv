@@ -132,10 +132,30 @@ module scofab_ctrl_tb;
     logic       last_load = 1'b0;
     bit         watching = 1'b0;
     int         wake_age = 0;                // samples since the wake release, counting the release
+    bit         open_ring = 1'b0;            // pump expected off until a window matches
+    logic [3:0] last_state = RESET;
+    logic [3:0] state_before = RESET;
+    logic       last_window = 1'b0;
+    int         open_windows = 0;            // windows counted with the pump off in acquisition
+
+    function automatic bit acquiring(input logic [3:0] state);
+        return state == ACQUIRE || state == WAKE;
+    endfunction
 
     always @(negedge reference) begin
         #2;
         wake_age = dut.state == WAKE ? wake_age + 1 : 0;
+
+        // The pump is off from the start of acquisition after a search, and from any missed window, until
+        // a window matches. A window that closes in the first cycle of a state is not taken.
+        if (!acquiring(dut.state))
+            open_ring = 1'b0;
+        else if (!acquiring(last_state))
+            open_ring = last_state == TRIM || (last_state == LOCKED && !last_matched);
+        else if (last_window && last_state == state_before)
+            open_ring = !last_matched;
+        open_windows += acquiring(dut.state) && open_ring && dut.window_done;
+
         if (watching) begin
             visited[dut.state] = 1'b1;
             lock_cycles += lock;
@@ -163,8 +183,9 @@ module scofab_ctrl_tb;
 
             check(lock === (dut.state == LOCKED), "lock pin follows the locked state");
             check(calibration_failed === (dut.state == FAILED), "failure pin follows the failed state");
-            check(pump_off === !(dut.state == ACQUIRE || dut.state == LOCKED || (dut.state == WAKE && wake_age > 2)),
-                  "pump off outside acquisition and for two cycles after the wake release");
+            check(pump_off === !(dut.state == LOCKED ||
+                                 (!open_ring && (dut.state == ACQUIRE || (dut.state == WAKE && wake_age > 2)))),
+                  $sformatf("pump off outside acquisition, for two cycles after the wake release and while the ring is open, state %0d", dut.state));
             check(ring_enable === (dut.state != STANDBY), "ring stopped in standby alone");
         end
         last_gear = dut.gear;
@@ -175,6 +196,9 @@ module scofab_ctrl_tb;
         last_matched = dut.matched;
         last_hold = dut.integ_hold;
         last_load = dut.integ_load || dut.search_load;
+        state_before = last_state;
+        last_state = dut.state;
+        last_window = dut.window_done;
     end
 
     task automatic forget();
@@ -185,6 +209,7 @@ module scofab_ctrl_tb;
         coarse_steps = 0;
         halvings = 0;
         lock_cycles = 0;
+        open_windows = 0;
     endtask
 
     // BUS AND WAITS
@@ -276,6 +301,7 @@ module scofab_ctrl_tb;
         check(band == 3'd3 && trim == 5'd16, $sformatf("cold start chose band %0d and trim %0d", band, trim));
         check(dut.code >= 10'd500 && dut.code <= 10'd524, $sformatf("locked at code %0d", dut.code));
         check(halvings >= 11 && dut.gear == 4'd11, $sformatf("%0d halvings down to gear %0d", halvings, dut.gear));
+        check(open_windows >= 1, $sformatf("%0d windows counted with the pump off", open_windows));
         $display("cold start to lock at N = 20 in %0d reference cycles", waited + 3);
 
         // REFUSED N
@@ -346,8 +372,9 @@ module scofab_ctrl_tb;
         wait_state(LOCKED, 6000, waited);
         check(dut.state == LOCKED && !visited[SEARCH] && !visited[SLOPE] && band == held_band,
               "relock after an 8% drift without a search");
-        check(aided_up > 0 && coarse_steps > 0, $sformatf("%0d aided steps up, %0d of them coarse", aided_up,
-              coarse_steps));
+        check(aided_up > 0 && coarse_steps > 0 && open_windows >= 1,
+              $sformatf("%0d aided steps up, %0d of them coarse, %0d windows with the pump off", aided_up,
+                        coarse_steps, open_windows));
         $display("wake to lock after an 8%% drift in %0d reference cycles", waited);
 
         // LOSS OF LOCK
