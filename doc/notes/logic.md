@@ -62,6 +62,8 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 - The gear halves at each sampler sign change only while the last window matched. In every other cycle of acquisition the integral path is held or aided.
 - A missed window starts an aided run at gear 2⁰ in the counter's direction, 32 cycles for each count of error (1 LSB is about 1/32 of a count), with the gear held at 2⁰. The next window opens only after the run. The wake uses 2² while the count is more than 5% off, for 8 cycles a count.
 - Stepping for the whole of the next window would move the code by 64 LSB at 2⁰ and 256 LSB (about 12%) at 2² on one reading, past what the proportional path pulls in.
+- The aid works on counts of the open ring. Acquisition after a search starts with the pump off, and a missed window in acquire or wake turns the pump off, until a window matches. A count taken with the pump on would hide most of the error, and the loop could then hold fb more than half a period late, where the sampler reads the wrong side (see "Acquisition limit cycle after the frequency aid").
+- A window that matches with the pump off leaves at most one count (1.6%) of error. When the pump comes back, the counter stays closed and the integral path held for 32 cycles while the detector pulls the phase in, and the next window is counted with the pump on. The sampler drives the code from gear 2⁰ once that window has matched.
 - The proportional path holds any error below about 10% without a slip, so after a normal 20 °C standby the count matches from the first window and the wake is bang-bang from gear 2⁰. The aid and its 2² step act only when the loop slips.
 
 ## Lock detector
@@ -78,14 +80,14 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 | 2 | search | off | running | 512 in each band | slope when every band is counted |
 | 3 | slope | off | running | 256, then 768 | trim when both counts are in |
 | 4 | trim | off | running | 512 | acquire when the trim code is set (6 cycles) |
-| 5 | acquire | on | running | aided after a miss, bang-bang while matched | locked when settled in codes 256 to 767, move when settled outside them, at a rail, or after 64 windows |
+| 5 | acquire | off until a window matches, and from a missed window until one matches | running | aided after a miss, held for 32 cycles when the pump returns, bang-bang while matched | locked when settled in codes 256 to 767, move when settled outside them, at a rail, or after 64 windows |
 | 6 | locked | on | running | bang-bang at the gear reached | standby on request, acquire on loss of lock |
 | 7 | move | off | running | 512, or held if the move fails | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
 | 8 | failed | off | running | held at the code that failed | reset (rst or the enable bit) only |
 | 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
-| 10 | wake | on two cycles after the release | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
+| 10 | wake | on two cycles after the release, off from a missed window until one matches | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
 
-- A code above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last count.
+- A code settled above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last missed window of that acquisition (fb slow moves to the faster band), or the code when no window missed.
 - Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.
 - An accepted write of N sends the sequencer to search from any state but reset, bias wait and failed, and the search clears the move count. Rewriting the same N searches again.
 - The pump stays off for two cycles after the wake release, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
@@ -145,9 +147,9 @@ The unit testbenches run from `python3 -m pytest -q tests/test_logic.py tests/te
 | scofab_integ_tb | the release-one checks, plus aided steps of ±1 and ±4 LSB with the gear held, hold, gear restart and the finest gear |
 | scofab_lockdet_tb | 15 and 16 sign changes, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
 | scofab_regs_tb | reset values, every N from 12 to 20, six refused values, read-only registers, overrides and the finest gear |
-| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, a ring too slow or too fast for every band failing at once in band 0 or 7, and the acquisition time-out |
+| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, a ring too slow or too fast for every band failing at once in band 0 or 7, and the acquisition time-out; a cold start and the 8% wake each count at least one window with the pump off |
 
-Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is off outside acquisition.
+Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is on only in the locked state, in acquire and wake once a window has matched since the last miss (or since the search), and not in the first two cycles of a wake.
 
 - Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The run took 2.0 s wall and 2.4 s CPU. The same command exits non-zero while the row logic_bench has no bench, as that row is still pending.
 - Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3291 generic cells with 339 flops. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C) it gives 3216 cells and 24,076 µm². These are Yosys figures, not the flow's.
