@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module scofab_lockdet #(
-    parameter int CHANGES = 16,           // sampler sign changes a window
+    parameter int CHANGES = 8,            // sampler sign changes a window
     parameter int SPREAD = 8              // code LSB either side of the window's first code
 ) (
     input  logic       clk,               // buffered reference, active on the falling edge

@@ -445,13 +445,13 @@ module scofab_ctrl_tb;
         check(value[5] && !value[4], "status shows the calibration failure");
 
         // ACQUIRE TIME-OUT
-        // A sampler that changes sign 8 times a window never meets the lock rule, so acquisition times out.
+        // A sampler that changes sign about once a window never meets the lock rule, so acquisition times out.
         write_register(3'd1, 16'd20);
         cycles(10);
         check(dut.state == FAILED, "a new N does not leave the failed state");
         forget();
         plan_centred(20);
-        dither_period = 8;
+        dither_period = 64;
         write_register(3'd0, 16'h0000);
         write_register(3'd0, 16'h0001);
         wait_state(ACQUIRE, 3000, waited);

@@ -64,12 +64,16 @@ module scofab_lockdet_tb;
         rst = 1'b0;
 
         // LOCK
-        window(16, 0, 1'b1);
+        window(dut.CHANGES, 0, 1'b1);
         expect_settles(0, "first window after reset, not whole");
-        window(16, 0, 1'b1);
-        expect_settles(1, "16 sign changes, code steady, counts matched");
-        window(15, 0, 1'b1);
-        expect_settles(0, "15 sign changes");
+        window(dut.CHANGES, 0, 1'b1);
+        expect_settles(1, $sformatf("%0d sign changes, code steady, counts matched", dut.CHANGES));
+        window(dut.CHANGES - 1, 0, 1'b1);
+        expect_settles(0, $sformatf("%0d sign changes", dut.CHANGES - 1));
+        window(0, 0, 1'b1);
+        expect_settles(0, "no sign change");
+        window(20, 0, 1'b1);
+        expect_settles(1, "20 sign changes");
         window(20, 8, 1'b1);
         expect_settles(1, "code 8 LSB off");
         window(20, 9, 1'b1);
