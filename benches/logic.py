@@ -18,8 +18,8 @@ RESET_BENCH = RTL / "tb" / "scofab_ctrl_reset_tb.sv"
 OUTPUT_BITS = 70
 
 # CLOSED-LOOP CASES
-# The model takes the plan's nominal figures. Each case is its own run of one build, and every FAIL line
-# and every model assertion counts as one failure.
+# The model takes the plan's nominal figures, with seeded noise on the reference and in the ring. Each
+# case is its own run of one build, and every FAIL line and every model assertion counts as one failure.
 CASES = [
     ("cold", {"ratio": 12}),
     ("cold", {"ratio": 16}),
@@ -35,6 +35,11 @@ CASES = [
     ("relock", {"offset": -0.3}),
     ("one_slope", {}),
     ("standby", {}),
+    ("wake", {"offset": 0.12}),
+    ("wake", {"offset": -0.12}),
+    ("quiet", {"ratio": 12}),
+    ("quiet", {"ratio": 16}),
+    ("quiet", {"ratio": 20}),
 ]
 
 

@@ -107,6 +107,19 @@ def test_start_far_off_locks(name, settings, tmp_path):
     assert logic.closed_loop(tmp_path, [(name, settings)], log=lambda text: None) == 0
 
 
+def test_wake_that_slips_locks_without_a_false_lock(tmp_path):
+    assert logic.closed_loop(tmp_path, [("wake", {"offset": 0.12})], log=lambda text: None) == 0
+
+
+def test_quiet_lock_meets_the_lock_rule(tmp_path):
+    assert logic.closed_loop(tmp_path, [("quiet", {"ratio": 20, "windows": 50})], log=lambda text: None) == 0
+
+
+def test_quiet_lock_without_noise_is_checked_as_well(tmp_path):
+    settings = {"ratio": 16, "windows": 50, "jitter_fs": 0, "ring_jitter_fs": 0}
+    assert logic.closed_loop(tmp_path, [("quiet", settings)], log=lambda text: None) == 0
+
+
 def test_bench_fails_when_a_case_times_out(tmp_path):
     with pytest.raises(logic.LogicError, match="did not close"):
         logic.closed_loop(tmp_path, [("cold", {"ratio": 20, "limit_us": 20})], log=lambda text: None)

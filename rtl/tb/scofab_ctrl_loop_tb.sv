@@ -65,7 +65,9 @@ module scofab_ctrl_loop_tb;
     scofab_dac_model #(.IBT(`FIT_IBT), .I0(`FIT_DAC_0), .I512(`FIT_DAC_512), .I1023(`FIT_DAC_1023)) dac (
         .therm(therm), .bin(bin), .ibt(ibt), .idac(idac), .code(code));
 
-    always @* ring_current = idac * current_scale;
+    real         ring_noise = 1.0;       // white current noise a reference cycle, so the ring's phase walks
+
+    always @* ring_current = idac * current_scale * ring_noise;
 
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
                        .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .IBN(`FIT_IBN)) vco (
@@ -100,7 +102,9 @@ module scofab_ctrl_loop_tb;
     longint edge_index = 0;
     real    last_rise = -1.0;
     int     jitter_fs = 2000;              // rms
+    int     ring_jitter_fs = 3000;         // rms step of the ring's phase walk a reference cycle
     int     seed = 1;
+    int     ring_seed;
 
     function automatic real edge_time(input longint index);
         return FIRST + index * PERIOD + jump;
@@ -115,6 +119,16 @@ module scofab_ctrl_loop_tb;
             ref_clk = 1'b0;
             edge_index = edge_index + 1;
         end
+    end
+
+    // RING NOISE
+    // The ring's own noise is a random walk of its phase, which the loop removes at about g a cycle. A step
+    // of 3 ps rms a reference cycle leaves 5 ps rms of phase error at g = 0.2, the ring's share of the
+    // jitter budget. The current changes once a cycle, just after the reference's rising edge.
+    always @(posedge ref_clk) begin
+        #0.5;
+        if (ring_jitter_fs > 0)
+            ring_noise = 1.0 + $dist_normal(ring_seed, 0, ring_jitter_fs) * 1e-6 / (`FIT_RING_EXPONENT * PERIOD);
     end
 
     // CHECKS
@@ -180,6 +194,10 @@ module scofab_ctrl_loop_tb;
     int  ratio_before;                     // N before the last change of the divider's pins
     real ratio_changed = -1.0;
     int  ratio_counted;                    // N that the divider took at the last fb edge
+    real window_worst = 0.0;               // largest phase error in the logic's count window, ns
+    bit  gathering = 1'b0;                 // phase statistics of a quiet lock
+    int  gathered = 0;
+    real phase_sum = 0.0, phase_square = 0.0;
 
     assign ratio_now = 2 * program_count + swallow;
 
@@ -232,6 +250,13 @@ module scofab_ctrl_loop_tb;
         fb_edges++;
         error = $realtime - last_rise;
         phase_error = error > PERIOD / 2 ? error - PERIOD : error;
+        window_worst = phase_error > window_worst ? phase_error : -phase_error > window_worst ? -phase_error :
+                       window_worst;
+        if (gathering) begin
+            gathered++;
+            phase_sum += phase_error;
+            phase_square += phase_error * phase_error;
+        end
     end
 
     // LOCK, PUMP AND CODE
@@ -287,21 +312,59 @@ module scofab_ctrl_loop_tb;
         if (up === 1'b1 && dn === 1'b1)
             check(1'b0, "UP and DN high together");
 
-    // Sampler sign changes in each of the logic's count windows, for the trace
+    // LOCK RULE
+    // Sampler sign changes in each of the logic's count windows. A window counted with the pump on that
+    // matches and meets the rule's count while fb strays more than 1 ns is a window that the lock rule
+    // would take for lock. The fewest changes of a window wholly locked at the finest gear and the most
+    // of a window off lock show the rule's margin on both sides.
     int   sign_changes = 0;
     logic last_early = 1'b0;
+    bit   window_pumped = 1'b1;           // pump on for the whole window
+    bit   window_locked = 1'b1;           // locked at the finest gear for the whole window, and quiet
+    int   fewest_locked = 1000;
+    int   most_off_lock = -1;
+    int   locked_windows = 0;
+    int   short_windows = 0;              // locked windows below the rule's count
+    int   short_run = 0;
+    int   longest_short = 0;              // most locked windows running below the rule's count
+    int   window_changes;
+    event window_counted;
 
     always @(negedge ref_clk) begin
         sign_changes += early !== last_early;
         last_early = early;
+        window_pumped &= pump_off === 1'b0;
+        window_locked &= dut.state == LOCKED && dut.gear == dut.finest && quiet > GRACE;
         #2;
         if (dut.window_done) begin
             if (tracing)
-                $display("W %.1f state %0d code %0d gear %0d count %0d changes %0d", $realtime, dut.state, dut.code,
-                         dut.gear, dut.count, sign_changes);
+                $display("W %.1f state %0d code %0d gear %0d count %0d changes %0d worst %.3f", $realtime, dut.state,
+                         dut.code, dut.gear, dut.count, sign_changes, window_worst);
+            if (window_locked) begin
+                locked_windows++;
+                short_windows += sign_changes < dut.lockdet.CHANGES;
+                short_run = sign_changes < dut.lockdet.CHANGES ? short_run + 1 : 0;
+                longest_short = short_run > longest_short ? short_run : longest_short;
+                fewest_locked = sign_changes < fewest_locked ? sign_changes : fewest_locked;
+            end
+            if ((dut.state == ACQUIRE || dut.state == WAKE) && window_pumped && window_worst > 1.0) begin
+                most_off_lock = sign_changes > most_off_lock ? sign_changes : most_off_lock;
+                check(!(dut.matched && sign_changes >= dut.lockdet.CHANGES),
+                      $sformatf("a window %.3f ns off lock matched with %0d sign changes", window_worst,
+                                sign_changes));
+            end
+            window_changes = sign_changes;
+            -> window_counted;
             sign_changes = 0;
+            window_worst = 0.0;
+            window_pumped = 1'b1;
+            window_locked = 1'b1;
         end
     end
+
+    final
+        $display("RULE %0d changes: fewest %0d in %0d windows locked at the finest gear (%0d below), most %0d off lock",
+                 dut.lockdet.CHANGES, fewest_locked, locked_windows, short_windows, most_off_lock);
 
     task automatic forget();
         foreach (visited[i])
@@ -593,6 +656,59 @@ module scofab_ctrl_loop_tb;
         hold_lock(300, what);
     endtask
 
+    // Noise leaves some windows of a locked loop below the lock rule's count. Acquisition needs one window
+    // that meets it, so at least 90% of the windows at the finest gear must meet it and never three running
+    // fall short.
+    task automatic quiet_lock(input int ratio, input int windows);
+        int  waited;
+        real mean, spread;
+        string what = $sformatf("quiet lock at N = %0d", ratio);
+        lock_from_reset(ratio, 12000, what, waited);
+        for (int i = 0; i < 4000 && dut.gear != dut.finest; i++)
+            cycles(1);
+        check(dut.gear == dut.finest, $sformatf("%s: gear %0d after lock", what, dut.gear));
+        disturbed();
+        cycles(GRACE + 1);
+        locked_windows = 0;
+        short_windows = 0;
+        short_run = 0;
+        longest_short = 0;
+        fewest_locked = 1000;
+        gathering = 1'b1;
+        repeat (windows + 1)
+            @(window_counted);
+        gathering = 1'b0;
+        mean = phase_sum / gathered;
+        spread = $sqrt(phase_square / gathered - mean * mean);
+        check(locked_windows == windows && short_windows * 10 <= windows && longest_short <= 2,
+              $sformatf("%s: %0d of %0d windows below %0d sign changes, %0d of them running", what, short_windows,
+                        locked_windows, dut.lockdet.CHANGES, longest_short));
+        $display("%s: sign changes %0d at fewest over %0d windows, %0d below %0d, at most %0d running, phase error %.1f ps mean, %.2f ps rms",
+                 what, fewest_locked, locked_windows, short_windows, dut.lockdet.CHANGES, longest_short, mean * 1e3,
+                 spread * 1e3);
+    endtask
+
+    // A wake with the ring off by more than the proportional path holds slips with the pump on.
+    task automatic wake_off(input real offset);
+        int waited;
+        string what = $sformatf("wake %0.0f%% off", offset * 100.0);
+        lock_from_reset(20, 12000, what, waited);
+        forget();
+        write_register(3'd0, 16'h0003);
+        wait_state(STANDBY, 10, waited);
+        current_scale = (1.0 + offset) ** (1.0 / `FIT_RING_EXPONENT);
+        cycles(50);
+        write_register(3'd0, 16'h0001);
+        disturbed();
+        wait_state(LOCKED, 20000, waited);
+        check(dut.state == LOCKED && dut.code >= 10'd256 && dut.code <= 10'd767 && !visited[SEARCH],
+              $sformatf("%s: state %0d in band %0d at code %0d", what, dut.state, band, dut.code));
+        check(slips >= 1, $sformatf("%s: %0d acquisition windows slipped", what, slips));
+        $display("%s: state %0d in band %0d at code %0d after %0d moves, %0d slipped windows, %0d cycles", what,
+                 dut.state, band, dut.code, dut.moves, slips, waited);
+        hold_lock(300, what);
+    endtask
+
     // RUN
     initial begin : watchdog
         int limit;
@@ -605,6 +721,7 @@ module scofab_ctrl_loop_tb;
 
     initial begin
         int  ratio;
+        int  windows;
         real offset;
         if (!$value$plusargs("case=%s", test_case))
             test_case = "cold";
@@ -612,9 +729,13 @@ module scofab_ctrl_loop_tb;
             offset = test_case == "relock" ? 0.3 : -0.2;
         if (!$value$plusargs("ratio=%d", ratio))
             ratio = 20;
+        if (!$value$plusargs("windows=%d", windows))
+            windows = 200;
         tracing = $test$plusargs("trace");
         void'($value$plusargs("jitter_fs=%d", jitter_fs));
+        void'($value$plusargs("ring_jitter_fs=%d", ring_jitter_fs));
         void'($value$plusargs("seed=%d", seed));
+        ring_seed = seed + 7919;
         $timeformat(-9, 1, " ns", 0);
         #1;
         pfdcp.preset(vcm);
@@ -636,6 +757,10 @@ module scofab_ctrl_loop_tb;
             one_slope();
         else if (test_case == "standby")
             standby();
+        else if (test_case == "quiet")
+            quiet_lock(ratio, windows);
+        else if (test_case == "wake")
+            wake_off(offset);
         else
             check(1'b0, "no such case");
         if (failures == 0)
