@@ -68,7 +68,9 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 
 ## Lock detector
 
-- Lock is a whole count window that matched, with at least 16 sampler sign changes and the code within ±8 LSB of the window's first code. The sequencer takes the same test as "settled" in acquisition.
+- Lock is a whole count window that matched, with at least 8 sampler sign changes and the code within ±8 LSB of the window's first code. The sequencer takes the same test as "settled" in acquisition.
+- With the jitter budget's noise a locked loop at the finest gear gives about 16 sign changes a window on average, and about 2% of its windows fall below 8. A window counted with the pump on and fb more than 1 ns off lock gives at most a few (see "Lock rule margin").
+- The statistics are cleared while the pump is off and while the phase pulls in after it returns.
 - Loss of lock is two missed windows running, or the code at 0 or 1023. One miss alone is not taken, so that a single unlucky count cannot send a locked loop back to the aid.
 
 ## States
@@ -145,13 +147,13 @@ The unit testbenches run from `python3 -m pytest -q tests/test_logic.py tests/te
 | scofab_search_tb | counts at fb = ref from four phases, at ±1 count, sliding across the sampling edge both ways and at 160 MHz; a ring at 12 and 20 times the reference through a divide-by-N; the flags at 3 and 4 counts either way; the search at four ratios, with the nearest band last, with the bands in the other order, and where difference and ratio disagree; the slope count |
 | scofab_trim_tb | every slope from 0 to 4095 against the rule in real arithmetic, rounding, both clamps, and halving units for a doubled slope |
 | scofab_integ_tb | the release-one checks, plus aided steps of ±1 and ±4 LSB with the gear held, hold, gear restart and the finest gear |
-| scofab_lockdet_tb | 15 and 16 sign changes, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
+| scofab_lockdet_tb | the rule's count of sign changes and one fewer, none and 20, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
 | scofab_regs_tb | reset values, every N from 12 to 20, six refused values, read-only registers, overrides and the finest gear |
 | scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, a ring too slow or too fast for every band failing at once in band 0 or 7, and the acquisition time-out; a cold start and the 8% wake each count at least one window with the pump off |
 
 Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is on only in the locked state, in acquire and wake once a window has matched since the last miss (or since the search), and not in the first two cycles of a wake.
 
-- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The run took 2.0 s wall and 2.4 s CPU. The same command exits non-zero while the row logic_bench has no bench, as that row is still pending.
-- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3291 generic cells with 339 flops. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C) it gives 3216 cells and 24,076 µm². These are Yosys figures, not the flow's.
+- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The reset test alone took 2.0 s wall and 2.4 s CPU. The same command runs the closed-loop logic bench, whose figures are in "Closed-loop logic bench".
+- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3298 generic cells with 347 flops on commit 82e1b70. The open-ring flag, the pull-in count and the time-out direction add 9 flops, and the shorter sign-change count saves one. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C), the RTL before these changes gave 3216 cells and 24,076 µm². These are Yosys figures, not the flow's.
 - The integral path with its new inputs tied off behaves as before. `make loop-behavioural` wrote the same waveform, sample for sample, with the release-one RTL and with this one (behavioural blocks at tt, 3 min 45 s wall and 2 min 22 s CPU).
 - The planted fault tests/faults/logic-trim-ratio.patch takes N into the trim rule again, with Ktrim fitted at N = 20. scofab_ctrl_tb then gives trim codes 3 to 14 for N = 12 to 19 against 16, and tests/test_logic.py checks that it stays caught.
