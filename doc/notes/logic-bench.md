@@ -19,6 +19,7 @@ With these figures the middle halves of the bands run from 451 to 1458 MHz, and 
 ## Stimulus
 
 - The reference rises every 20 ns with 2 ps rms of seeded white jitter on each edge. A phase jump moves every later edge.
+- The ring's phase walks by 3 ps rms a reference cycle, from a seeded white error of the ring current drawn once a cycle. At g = 0.2 this leaves 5 ps rms of phase error, the ring's share of the jitter budget. The plusargs jitter_fs, ring_jitter_fs and seed set both noises.
 - A ring current error (a scale on the DAC current into the ring) stands for a process, supply or temperature shift that the calibration did not see. The cases give it as the change of the ring's frequency.
 - The bias enable is tied high, because scofab_pll shares `en` between the bias and the ring's stop switch, and the bias must stay up in standby.
 
@@ -34,6 +35,7 @@ Each failed check prints one line that starts with FAIL, and every `$error` of a
 | pins | lock only in the locked state, the failure flag only in the failed state, the pump off outside acquire, locked and wake |
 | false lock | lock declared only within 1 ns of phase error, and while it is held, every phase error within 1 ns and every 64-cycle window of the testbench's own count reading 64 fb edges |
 | hold | after each lock, 300 cycles within 100 ps of the reference |
+| lock rule | no window counted with the pump on and fb more than 1 ns off lock both matches and meets the rule's count of sign changes |
 
 The false-lock checks pause for 400 cycles after a disturbance that the testbench itself makes, because a loss of lock takes two count windows to be seen.
 
@@ -49,44 +51,51 @@ The false-lock checks pause for 400 cycles after a disturbance that the testbenc
 | loss of lock | locked at N = 20, a reference phase jump of half a period, then ring steps of 30% fast and 30% slow | the jump costs no search or move and the phase returns within 100 ps in 200 cycles, the steps lose lock and relock in a middle half without a search |
 | one ring slope | for N = 12 to 20, the ring scaled so that band 3 sits on 50·N MHz at code 512 | band 3 chosen every time and one trim code over N (within one code) |
 | standby | locked at N = 20, standby for 500 cycles with the ring 2% fast, wake | ring stopped, divider held, pump off, band, code, gear, trim and bias held through standby, lock after the wake with no search, slope or move |
+| slipping wake | locked at N = 20, standby, ring 12% fast or 12% slow, wake with the pump on | at least one slipped window, lock in a middle half without a search, no false lock |
+| quiet lock | cold start at N = 12, 16 and 20, then 200 windows at the finest gear | at least 90% of the windows meet the lock rule, never three running fall short |
 
 ## Results
 
-`signoff sim signoff/scofab.toml logic --corner tt --out build/logic` (RTL in Icarus 13 around the models at the nominal figures, one core) printed `reset_unknowns = 0` and `failures = 7`. The run took 83.4 s wall and 81.9 s CPU, of which about 80 s is the closed loop, and the longest case 13.5 s.
+`signoff sim signoff/scofab.toml logic --corner tt --out build/logic` on commit 869a225 (RTL in Icarus 13 around the models at the nominal figures with both noises, one core) printed `reset_unknowns = 0` and `failures = 0`. The run took 63.3 s wall and 59.5 s CPU, and the longest case (quiet lock at N = 16) about 11 s.
 
 | case | result |
 |---|---|
-| cold start, N = 12 | lock in band 5 at code 443, trim 17, slope 126, 1926 cycles |
-| cold start, N = 16 | lock in band 3 at code 554, trim 18, slope 120, 1862 cycles |
-| cold start, N = 20 | lock in band 1 at code 377, trim 15, slope 131, 1992 cycles |
-| start 20% slow | lock in band 2 at code 735 after a time-out and one move, 7665 cycles |
-| start 20% fast | lock in band 4 at code 432 after a time-out and one move, 7441 cycles |
-| start 15% slow | **fails**: no lock in 20,000 cycles, moves to bands 4 and 5 |
-| wrong preset band | **fails**: no lock in 20,000 cycles after the wake, no move |
-| ring too slow | failed in band 0 after 17,531 cycles (by time-out, not at the rail) |
+| cold start, N = 12 | lock in band 5 at code 443, trim 17, slope 126, 2032 cycles |
+| cold start, N = 16 | lock in band 3 at code 554, trim 18, slope 120, 2064 cycles |
+| cold start, N = 20 | lock in band 1 at code 377, trim 15, slope 131, 2231 cycles |
+| start 20% slow | lock in band 2 at code 735 after one move, 2256 cycles |
+| start 20% fast | lock in band 4 at code 432 after one move, 2267 cycles |
+| start 15% slow | lock in band 2 at code 598 after one move, 2464 cycles |
+| wrong preset band | lock in band 0 at code 562 after one move, trim 18, 2171 cycles |
+| ring too slow | failed in band 0 at code 1023 after 2245 cycles |
 | ring too fast | failed in band 7 at code 0 after 2244 cycles |
 | refused N | flag, N kept and lock held, then lock at N = 16 |
 | phase jump | lock held, phase within 100 ps after 15 cycles |
-| ring step 30% fast | loss of lock after 132 cycles, lock in band 3 after two moves, 9066 cycles |
-| ring step 30% slow | **fails**: loss of lock, then the failed state after two moves |
+| ring step 30% fast | loss of lock after 132 cycles, lock in band 3 at code 471 after two moves, 3893 cycles |
+| ring step 30% slow | loss of lock after 132 cycles, lock in band 0 at code 716 after one move, 2392 cycles |
 | one ring slope | band 3, slope 123 or 124 and trim 17 at every N |
-| standby | every code held, lock 263 cycles after the wake, code 377 to 337 |
+| standby | every code held, lock 199 cycles after the wake, code 377 to 337 |
+| wake 12% fast | lock in band 2 at code 485 after one move, 2072 cycles |
+| wake 12% slow | lock in band 1 at code 649 with no move, 1381 cycles |
+| quiet lock, N = 12, 16, 20 | at fewest 8, 6 and 7 sign changes, 0, 1 and 1 of 200 windows below 8, none running |
 
-The three failures share one cause, the limit cycle described in "Acquisition limit cycle after the frequency aid". They stay in the bench as listed misses, and the row logic_bench stays unmet until the logic is changed.
+The largest phase error over the 300 cycles after each lock was 43 to 53 ps. Before the fix of the acquisition limit cycle the start 15% slow, the wrong preset band and the 30% slow step failed (`failures = 7`, see "Acquisition limit cycle after the frequency aid").
 
 ## Planted fault
 
-tests/faults/logic-trim-ratio.patch takes N into the trim rule again. On a copy of the tree with the patch applied, the same command printed `failures = 19` (82.3 s wall, 80.7 s CPU). The one-slope case gave trim codes 4 to 14 for N = 12 to 18 against 17, and the cold starts at N = 12 and 16 gave trims 4 and 11 against 16 and 18. With its lower trim the start 20% slow also fell into the limit cycle. The signoff fault check needs the row to pass on the clean tree first, so it cannot pass until the limit cycle is fixed.
+tests/faults/logic-trim-ratio.patch takes N into the trim rule again. On a copy of commit 869a225 with the patch applied (`git archive`, `patch -p1`), the same command printed `failures = 10` (64.2 s wall, 63.4 s CPU). The one-slope case gave trim codes 4 to 14 for N = 12 to 18 against 17, and the cold starts at N = 12 and 16 gave trims 4 and 11 against 16 and 18. Every other case still locked.
 
 ## Cold-start figure of the model bench
 
 calibration.search_misses runs the nine cold starts from reset, N = 12 to 20, with the models at a corner's fit, and counts those that do not lock with the code in 256 to 767. The model bench prints the count as search_misses (row calibration).
 
-`signoff sim signoff/scofab.toml model --corner tt --out build/model` (block fits on the schematic, model loop in Icarus) printed `search_misses = 1`. The whole model bench took 502 s wall and 850 s CPU, and the nine cold starts about 14 s of one core. Every N chose a band whose middle half holds the target, and eight locked (bands 5 to 1, codes 388 to 651). At N = 16 the loop settled in band 3 at code 566, within 70 ps of the reference, but lock was never declared in 12,000 cycles. The sampler changed sign 10 to 15 times a count window at gear 2⁻¹¹, against the lock rule's 16, and 12 to 15 times with 6 ps rms of reference jitter. In the other cold starts it changed 18 to 32 times. With the older tt fit in tests/cases/model/fit_tt.json, which differs in the fourth digit, the same start found a window with 16 changes and locked, so the lock rule has little margin in this loop. The miss is a finding for the lock rule, not for the search.
+`signoff sim signoff/scofab.toml model --corner tt --out build/model` on commit 869a225 (block fits on the schematic, model loop in Icarus, pinned to one core) printed `search_misses = 0`. Every N locked in a middle half, in bands 5 to 1 at codes 388 to 652, in 1963 to 2485 cycles. The whole model bench took 12 min 40 s wall and 12 min 7 s CPU.
+
+With the rule of 16 sign changes and the reference's noise alone, the same bench had printed `search_misses = 1`. At N = 16 the loop settled in band 3 at code 566 within 70 ps of the reference, but the sampler changed sign only 10 to 15 times a window, and lock was never declared in 12,000 cycles (see "Lock rule margin").
 
 ## Other findings
 
 - The divider model takes its reset and the ring's start from one logic edge in either order. When it takes the reset first it counts from the time of the last ring update it has seen, which holds fb off for as long as the ring was stopped. The testbench releases the divider's reset 1 ps after the logic's edge. The divider model should advance its own phase before it reads a released reset.
-- Without reference jitter (`+jitter_fs=0`) the wake of the standby case held the phase within 40 ps at code 337 but did not declare lock. At gear 2⁻¹¹ the noiseless loop gave about 10 sampler sign changes a window against the lock rule's 16, so acquisition timed out, moved a band and locked at code 690 after 5601 cycles. With 1, 2 and 3 ps rms the wake locked in 199, 263 and 199 cycles. The lock rule should be checked again on the seeded-noise run of the model.
+- Under the rule of 16 sign changes and without reference jitter (`+jitter_fs=0`), the wake of the standby case held the phase within 40 ps at code 337 but did not declare lock. At gear 2⁻¹¹ the noiseless loop gave about 10 sampler sign changes a window against the lock rule's 16, so acquisition timed out, moved a band and locked at code 690 after 5601 cycles. With 1, 2 and 3 ps rms the wake locked in 199, 263 and 199 cycles. The rule is now 8 sign changes, and the ring's noise is carried as well (see "Lock rule margin").
 - A ring step that the proportional path can hold (below about 20%) does not lose lock, because loss of lock is judged by the count alone. A 15% step left lock claimed with 6.0 ns of static phase error, which the finest gear would take milliseconds to remove. Service drifts are far slower, so the bench does not check this, but it bears on the relock row.
 - A phase jump of half a period never loses lock, because loss of lock needs two missed windows. The loss-of-lock case therefore uses ring steps large enough to slip.

@@ -37,7 +37,7 @@ With the pump on and the count matched, a phase error of more than 1 ns is far b
 
 ## Results
 
-`signoff sim signoff/scofab.toml logic --corner tt --out build/logic` on commit 82e1b70 (RTL in Icarus around the models at the nominal figures, with both noises) printed `failures = 0` in 71.1 s wall and 69.6 s CPU.
+`signoff sim signoff/scofab.toml logic --corner tt --out build/logic` on commit 869a225 (RTL in Icarus around the models at the nominal figures, with both noises) printed `failures = 0` in 63.3 s wall and 59.5 s CPU.
 
 | case | fewest sign changes locked at the finest gear | windows below 8 | phase error |
 |---|---|---|---|
@@ -48,3 +48,5 @@ With the pump on and the count matched, a phase error of more than 1 ns is far b
 The most sign changes of a window counted with the pump on more than 1 ns off lock were 5 (start 20% slow), 3 (standby wake) and 2 (wake 12% slow). The wakes 12% fast and 12% slow locked after 2072 and 1381 cycles.
 
 With the tt fit of the earlier model bench (tr = 196 ps, same testbench, both noises, 200 windows) the quiet lock gave at fewest 14 sign changes at N = 12, where the loop limit-cycles across the detector's step with 21 ps rms of phase error, and 8 at N = 16. At N = 20 it failed the quiet-lock check, with 28 of 200 windows below 8 and 22 of them running. There the limit cycle grew over about 100 windows, with the largest phase error rising from 60 to 86 ps and the sign changes falling from 16 to 2. When it stopped, the phase settled 10 to 15 ps early of te0, because the detector's mean charge differs with and without pulses across its step, and the finest gear took about 10 windows at 1.5 ps a window to bring it back, with no sign change meanwhile. The loop stayed within 100 ps of the reference throughout. This is again the detector's fault, and a lower rule would not cure it.
+
+`signoff sim signoff/scofab.toml model --corner tt --out build/model` on the same commit (block fits on the schematic, model loop in Icarus) printed `search_misses = 0`, against 1 with the rule of 16. It took 12 min 40 s wall and 12 min 7 s CPU on one core.
