@@ -64,6 +64,7 @@ module scofab_seq #(
 
     localparam int TIMER = $clog2(BIAS_CYCLES + 1) > $clog2(TIMEOUT + 1) ? $clog2(BIAS_CYCLES + 1) :
                            $clog2(TIMEOUT + 1);
+    localparam int PULL = $clog2(PULL_IN + 1);
 
     logic [3:0]       previous;
     logic             first;              // first cycle in this state
@@ -86,7 +87,7 @@ module scofab_seq #(
     logic             open_loop;          // pump held off, so that the counter reads the open ring
     logic             open_next;
     logic             pull_in_start;
-    logic [5:0]       pull_left;          // cycles still to run before the first window with the pump on
+    logic [PULL-1:0]  pull_left;          // cycles still to run before the first window with the pump on
     logic             pulling;
     logic             miss_seen;          // a window has missed in this acquisition
     logic             miss_slow;          // and the last one read fb slow
@@ -186,7 +187,7 @@ module scofab_seq #(
         if (rst || !acquiring)
             pull_left <= '0;
         else if (pull_in_start)
-            pull_left <= 6'(PULL_IN);
+            pull_left <= PULL'(PULL_IN);
         else if (pulling)
             pull_left <= pull_left - 1'b1;
     end
