@@ -327,7 +327,6 @@ module scofab_ctrl_loop_tb;
     int   short_windows = 0;              // locked windows below the rule's count
     int   short_run = 0;
     int   longest_short = 0;              // most locked windows running below the rule's count
-    int   window_changes;
     event window_counted;
 
     always @(negedge ref_clk) begin
@@ -353,7 +352,6 @@ module scofab_ctrl_loop_tb;
                       $sformatf("a window %.3f ns off lock matched with %0d sign changes", window_worst,
                                 sign_changes));
             end
-            window_changes = sign_changes;
             -> window_counted;
             sign_changes = 0;
             window_worst = 0.0;
