@@ -93,6 +93,8 @@ calibration.search_misses runs the nine cold starts from reset, N = 12 to 20, wi
 
 `signoff sim signoff/scofab.toml model --corner ss --out build/model-ss` on commit 7c760c0 (same kind of run, one core) stopped after the cold starts, in the bandwidth sweep of the model loop, with "the gains do not fall through -3 dB inside the frequencies given", so it printed no figure. The nine cold starts had all locked in a middle half before that, in bands 4 to 1 at codes 369 to 698, in 1899 to 2527 cycles, with every check of the testbench passed. The run took 8 min 30 s wall and 8 min 23 s CPU. The bandwidth sweep does not use the sequencer or the lock detector.
 
+`signoff sim signoff/scofab.toml model --corner ff --out build/model-ff` on the same commit printed `search_misses = 0`. Every N locked in a middle half, in bands 7 to 2 at codes 364 to 592, in 2000 to 3172 cycles. It took 22 min 0 s wall and 21 min 38 s CPU on one core shared by two ngspice processes, of which the fits took 1051 s.
+
 With the rule of 16 sign changes and the reference's noise alone, the tt bench had printed `search_misses = 1`. At N = 16 the loop settled in band 3 at code 566 within 70 ps of the reference, but the sampler changed sign only 10 to 15 times a window, and lock was never declared in 12,000 cycles (see "Lock rule margin").
 
 ## Other findings

@@ -49,4 +49,4 @@ The most sign changes of a window counted with the pump on more than 1 ns off lo
 
 With the tt fit of the earlier model bench (tr = 196 ps, same testbench, both noises, 200 windows) the quiet lock gave at fewest 14 sign changes at N = 12, where the loop limit-cycles across the detector's step with 21 ps rms of phase error, and 8 at N = 16. At N = 20 it failed the quiet-lock check, with 28 of 200 windows below 8 and 22 of them running. There the limit cycle grew over about 100 windows, with the largest phase error rising from 60 to 86 ps and the sign changes falling from 16 to 2. When it stopped, the phase settled 10 to 15 ps early of te0, because the detector's mean charge differs with and without pulses across its step, and the finest gear took about 10 windows at 1.5 ps a window to bring it back, with no sign change meanwhile. The loop stayed within 100 ps of the reference throughout. This is again the detector's fault, and a lower rule would not cure it.
 
-`signoff sim signoff/scofab.toml model --corner tt --out build/model` on the same commit (block fits on the schematic, model loop in Icarus) printed `search_misses = 0`, against 1 with the rule of 16. It took 12 min 40 s wall and 12 min 7 s CPU on one core.
+`signoff sim signoff/scofab.toml model --corner tt --out build/model` on the same commit (block fits on the schematic, model loop in Icarus) printed `search_misses = 0`, against 1 with the rule of 16. It took 12 min 40 s wall and 12 min 7 s CPU on one core. At ff (commit 7c760c0) it printed `search_misses = 0` as well. At ss the nine cold starts all locked in a middle half, but the bench stopped afterwards in its bandwidth sweep and printed no figure (see "Closed-loop logic bench").
