@@ -62,11 +62,15 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 - The gear halves at each sampler sign change only while the last window matched. In every other cycle of acquisition the integral path is held or aided.
 - A missed window starts an aided run at gear 2⁰ in the counter's direction, 32 cycles for each count of error (1 LSB is about 1/32 of a count), with the gear held at 2⁰. The next window opens only after the run. The wake uses 2² while the count is more than 5% off, for 8 cycles a count.
 - Stepping for the whole of the next window would move the code by 64 LSB at 2⁰ and 256 LSB (about 12%) at 2² on one reading, past what the proportional path pulls in.
+- The aid works on counts of the open ring. Acquisition after a search starts with the pump off, and a missed window in acquire or wake turns the pump off, until a window matches. A count taken with the pump on would hide most of the error, and the loop could then hold fb more than half a period late, where the sampler reads the wrong side (see "Acquisition limit cycle after the frequency aid").
+- A window that matches with the pump off leaves at most one count (1.6%) of error. When the pump comes back, the counter stays closed and the integral path held for 32 cycles while the detector pulls the phase in, and the next window is counted with the pump on. The sampler drives the code from gear 2⁰ once that window has matched.
 - The proportional path holds any error below about 10% without a slip, so after a normal 20 °C standby the count matches from the first window and the wake is bang-bang from gear 2⁰. The aid and its 2² step act only when the loop slips.
 
 ## Lock detector
 
-- Lock is a whole count window that matched, with at least 16 sampler sign changes and the code within ±8 LSB of the window's first code. The sequencer takes the same test as "settled" in acquisition.
+- Lock is a whole count window that matched, with at least 8 sampler sign changes and the code within ±8 LSB of the window's first code. The sequencer takes the same test as "settled" in acquisition.
+- With the jitter budget's noise a locked loop at the finest gear gives about 16 sign changes a window on average, and about 2% of its windows fall below 8. A window counted with the pump on and fb more than 1 ns off lock gives at most a few (see "Lock rule margin").
+- The statistics are cleared while the pump is off and while the phase pulls in after it returns.
 - Loss of lock is two missed windows running, or the code at 0 or 1023. One miss alone is not taken, so that a single unlucky count cannot send a locked loop back to the aid.
 
 ## States
@@ -78,14 +82,14 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 | 2 | search | off | running | 512 in each band | slope when every band is counted |
 | 3 | slope | off | running | 256, then 768 | trim when both counts are in |
 | 4 | trim | off | running | 512 | acquire when the trim code is set (6 cycles) |
-| 5 | acquire | on | running | aided after a miss, bang-bang while matched | locked when settled in codes 256 to 767, move when settled outside them, at a rail, or after 64 windows |
+| 5 | acquire | off until a window matches, and from a missed window until one matches | running | aided after a miss, held for 32 cycles when the pump returns, bang-bang while matched | locked when settled in codes 256 to 767, move when settled outside them, at a rail, or after 64 windows |
 | 6 | locked | on | running | bang-bang at the gear reached | standby on request, acquire on loss of lock |
 | 7 | move | off | running | 512, or held if the move fails | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
 | 8 | failed | off | running | held at the code that failed | reset (rst or the enable bit) only |
 | 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
-| 10 | wake | on two cycles after the release | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
+| 10 | wake | on two cycles after the release, off from a missed window until one matches | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
 
-- A code above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last count.
+- A code settled above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last missed window of that acquisition (fb slow moves to the faster band), or the code when no window missed.
 - Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.
 - An accepted write of N sends the sequencer to search from any state but reset, bias wait and failed, and the search clears the move count. Rewriting the same N searches again.
 - The pump stays off for two cycles after the wake release, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
@@ -143,13 +147,13 @@ The unit testbenches run from `python3 -m pytest -q tests/test_logic.py tests/te
 | scofab_search_tb | counts at fb = ref from four phases, at ±1 count, sliding across the sampling edge both ways and at 160 MHz; a ring at 12 and 20 times the reference through a divide-by-N; the flags at 3 and 4 counts either way; the search at four ratios, with the nearest band last, with the bands in the other order, and where difference and ratio disagree; the slope count |
 | scofab_trim_tb | every slope from 0 to 4095 against the rule in real arithmetic, rounding, both clamps, and halving units for a doubled slope |
 | scofab_integ_tb | the release-one checks, plus aided steps of ±1 and ±4 LSB with the gear held, hold, gear restart and the finest gear |
-| scofab_lockdet_tb | 15 and 16 sign changes, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
+| scofab_lockdet_tb | the rule's count of sign changes and one fewer, none and 20, codes 8 and 9 LSB off, one and two misses, clear, and both rails |
 | scofab_regs_tb | reset values, every N from 12 to 20, six refused values, read-only registers, overrides and the finest gear |
-| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, a ring too slow or too fast for every band failing at once in band 0 or 7, and the acquisition time-out |
+| scofab_ctrl_tb | cold start, refused N, overrides, standby holding every code, wake after 3% and 8% drifts without a search, loss of lock, wake at a rail, N changed while locked both ways, one trim code for one relative slope at N = 12 to 20, two moves into failed, a ring too slow or too fast for every band failing at once in band 0 or 7, and the acquisition time-out; a cold start and the 8% wake each count at least one window with the pump off |
 
-Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is off outside acquisition.
+Through every scenario the control testbench also checks that the gear halves only after a matched window, that every aided step goes the counter's way, that lock and the failure flag follow their states, and that the pump is on only in the locked state, in acquire and wake once a window has matched since the last miss (or since the search), and not in the first two cycles of a wake.
 
-- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The run took 2.0 s wall and 2.4 s CPU. The same command exits non-zero while the row logic_bench has no bench, as that row is still pending.
-- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3291 generic cells with 339 flops. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C) it gives 3216 cells and 24,076 µm². These are Yosys figures, not the flow's.
+- Reset test: `signoff sim signoff/scofab.toml logic --corner tt --out build/logic` gave `reset_unknowns = 0` (RTL in Icarus, 70 output bits read one reference cycle after reset, again after its release and on 200 cycles after that). The reset test alone took 2.0 s wall and 2.4 s CPU. The same command runs the closed-loop logic bench, whose figures are in "Closed-loop logic bench".
+- Synthesis: `yosys -p "read_slang rtl/scofab_*.sv; synth -top scofab_ctrl; check -assert; stat"` reads the RTL with no error or warning, infers no latch and passes its check, and gives 3298 generic cells with 347 flops on commit 82e1b70. The open-ring flag, the pull-in count and the time-out direction add 9 flops, and the shorter sign-change count saves one. Mapped with `dfflibmap` and `abc` to sky130_fd_sc_hd (tt, 1.80 V, 25 °C), the RTL before these changes gave 3216 cells and 24,076 µm². These are Yosys figures, not the flow's.
 - The integral path with its new inputs tied off behaves as before. `make loop-behavioural` wrote the same waveform, sample for sample, with the release-one RTL and with this one (behavioural blocks at tt, 3 min 45 s wall and 2 min 22 s CPU).
 - The planted fault tests/faults/logic-trim-ratio.patch takes N into the trim rule again, with Ktrim fitted at N = 20. scofab_ctrl_tb then gives trim codes 3 to 14 for N = 12 to 19 against 16, and tests/test_logic.py checks that it stays caught.
