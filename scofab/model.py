@@ -568,6 +568,7 @@ MIN_RECORD = 1000
 MODULATION = 15e-12
 OUTLIER_DB = 0.4
 RATIOS_OF_CORNER = (0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0)
+EXTRA_RATIOS = (2.4, 3.0, 3.6, 4.5)
 
 
 def modulation_plan(predicted, ratios=RATIOS_OF_CORNER, shortest=MIN_RECORD):
@@ -831,29 +832,42 @@ def bandwidth_case(program, folder, fit, ratio, band, ktrim=KTRIM):
     low, high, trim, code = (int(value) for value in slope[0])
 
     guess = expected(fit, band, ratio, ktrim)
-    plan = modulation_plan(guess["corner"])
-    (folder / "plan.txt").write_text("".join(f"{hertz:.9e} {cycles}\n" for hertz, cycles in plan))
     settings = {"mode": "bandwidth", "ratio": ratio, "band": band, "trim": trim, "lock": LOCK_CYCLES,
                 "settle": SETTLE_CYCLES, "plan": "plan.txt", "depth": f"{MODULATION * 1e9:g}"}
     settings.update({f"start{index}": equilibrium(fit, band, ratio, value)
                      for index, value in enumerate(neighbours(trim))})
-    text = simulate(program, folder, settings, "bandwidth")
-    results = {}
-    for record in segments(text):
-        errors = loop.phase_errors(record["ref"], record["fb"])
-        if numpy.min(errors) <= 0:
-            raise ModelError(f"N = {ratio}, band {band}, trim {record['trim']}: the phase error reached "
-                             f"{numpy.min(errors) * 1e12:.1f} ps at {record['hertz'] / 1e6:.3f} MHz, on the DN side "
-                             f"of the detector")
-        results.setdefault(record["trim"], []).append((record["hertz"], abs(transfer(record))))
-    if sorted(results) != neighbours(trim):
-        raise ModelError(f"N = {ratio}, band {band}: records at trims {sorted(results)}, not {neighbours(trim)}")
-    measured = {}
-    for value, points in results.items():
-        hertz = [point[0] for point in points]
-        gains = [20 * math.log10(point[1]) for point in points]
-        corner, uncertainty, peaking = response_figures(hertz, gains)
-        measured[value] = (corner, peaking, uncertainty)
+
+    def sweep(plan, name):
+        (folder / "plan.txt").write_text("".join(f"{hertz:.9e} {cycles}\n" for hertz, cycles in plan))
+        found = {}
+        for record in segments(simulate(program, folder, settings, name)):
+            errors = loop.phase_errors(record["ref"], record["fb"])
+            if numpy.min(errors) <= 0:
+                raise ModelError(f"N = {ratio}, band {band}, trim {record['trim']}: the phase error reached "
+                                 f"{numpy.min(errors) * 1e12:.1f} ps at {record['hertz'] / 1e6:.3f} MHz, on the DN "
+                                 f"side of the detector")
+            found.setdefault(record["trim"], []).append((record["hertz"], abs(transfer(record))))
+        if sorted(found) != neighbours(trim):
+            raise ModelError(f"N = {ratio}, band {band}: records at trims {sorted(found)}, not {neighbours(trim)}")
+        return found
+
+    def figures(results):
+        measured = {}
+        for value, points in results.items():
+            hertz = [point[0] for point in points]
+            gains = [20 * math.log10(point[1]) for point in points]
+            corner, uncertainty, peaking = response_figures(hertz, gains)
+            measured[value] = (corner, peaking, uncertainty)
+        return measured
+
+    # A corner that lies past the plan's highest frequency gets one more sweep above it, and no more.
+    results = sweep(modulation_plan(guess["corner"]), "bandwidth")
+    try:
+        measured = figures(results)
+    except equations.EquationError:
+        extra = sweep(modulation_plan(guess["corner"], ratios=EXTRA_RATIOS), "bandwidth_extra")
+        results = {value: results[value] + extra[value] for value in results}
+        measured = figures(results)
     return {"ratio": ratio, "band": band, "counts": (low, high), "trim": trim, "code": code, "guess": guess,
             "measured": measured}
 
