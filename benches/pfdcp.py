@@ -1,21 +1,57 @@
+import os
 import sys
 from pathlib import Path
+
+import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scofab import pfdcp, spice
-from scofab.measure import MeasureError, figure_lines
+from scofab.measure import MeasureError, crossings, figure_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# REFERENCE
 PERIOD = 20e-9
-EDGE = 100e-12
-SOURCE_OHMS = 50
-FIRST_EDGE = 4e-9
-WARMUP = 2
-REPEAT = 2               # cycles at each error; the last one is measured
-MAX_STEP = 50e-12       # 400 points a cycle at least; the step shrinks further at every edge
+REFERENCE_EDGE = 100e-12
+REFERENCE_OHMS = 50
+
+# DIVIDER CLOCK
+# The counter runs at N = 12 (P = 6, S = 0) on a 300 MHz prescaler output, as in the loop at 600 MHz. Its
+# retiming flop and fb driver are the same at every ratio, and the lowest P keeps the run short.
+PROGRAM = 6
+CLOCK_PERIOD = PERIOD / PROGRAM
+CLOCK_EDGE = 50e-12
+CLOCK_OHMS = 1000
+PIN_OHMS = 1000
+RELEASE = 3e-9
+
+# RUN
+WARMUP = 1
+COARSE_STEP = 100e-12    # 200 points a reference cycle
+CALIBRATION_CYCLES = 2
+STOP_MARGIN = 1e-9
+ERROR_TOLERANCE = 2e-12   # the detector's input load moves with its state, so targets are met to this
+
+# STEP NEAR THE EDGES
+# The step is held to FINE_STEP from FINE_BEFORE ahead of each compared edge (ref and fb at the detector) to
+# FINE_AFTER behind it, and to twice that from the edges that launch them: the counter's clock edge ahead of
+# fb and the reference source edge ahead of ref. SCOFAB_PFDCP_FINE_STEP_PS overrides the step for a check run.
+FINE_STEP = float(os.environ.get("SCOFAB_PFDCP_FINE_STEP_PS", "5")) * 1e-12
+FINE_BEFORE = 30e-12
+FINE_AFTER = 150e-12
+FB_LAUNCH = 500e-12
+REF_LAUNCH = 150e-12
+MARKS_A_SOURCE = 400
 TRIM = 16
+
+# SLIP CHECK
+# A check run with SCOFAB_PFDCP_SLIP set sweeps an edge across the reset that ends a pulse nearly a period
+# long, in both orders, as when the loop slips cycles during acquisition.
+SLIP_OFFSETS = [step * 10e-12 for step in range(27)]
+SLIP_PENDING = 3e-9
+SLIP_LEAD = 200e-12
+SLIP_WIDTH = 2e-9
 
 MAIN_ERRORS = [10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12]
 SMALL_ERRORS = [0.0, 1e-12, -1e-12, 2e-12, -2e-12, 5e-12, -5e-12]
@@ -27,49 +63,84 @@ DN_SWITCH = "@m.xdut.xcp.xndnm.msky130_fd_pr__nfet_01v8[id]"
 
 def schedule():
     """Error of every reference cycle, warm-up first."""
-    errors = [ERRORS[-1]] * WARMUP
-    for error in ERRORS:
-        errors += [error] * REPEAT
-    return errors
+    return [ERRORS[-1]] * WARMUP + ERRORS
 
 
-def clock(name, edges, vdd):
-    """PWL clock with a rising edge at each time and a 50% duty cycle."""
+def step_windows(ref_edges, fb_edges):
+    """(start, stop, step) windows of fine steps around the compared edges and their launching edges."""
+    windows = []
+    for edge in ref_edges:
+        windows += [(edge - REF_LAUNCH, edge - FINE_BEFORE, 2 * FINE_STEP),
+                    (edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP)]
+    for edge in fb_edges:
+        windows += [(edge - FB_LAUNCH, edge - FINE_BEFORE, 2 * FINE_STEP),
+                    (edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP)]
+    return windows
+
+
+def inverter(name, output, node_in, wn):
+    wp = 2 * wn
+    return (f"xp{name} {output} {node_in} vdd vdd sky130_fd_pr__pfet_01v8 w={wp:g} l=0.15 ad={0.29 * wp:.4g} "
+            f"as={0.29 * wp:.4g} pd={2 * (wp + 0.29):.4g} ps={2 * (wp + 0.29):.4g}\n"
+            f"xn{name} {output} {node_in} 0 0 sky130_fd_pr__nfet_01v8 w={wn:g} l=0.15 ad={0.29 * wn:.4g} "
+            f"as={0.29 * wn:.4g} pd={2 * (wn + 0.29):.4g} ps={2 * (wn + 0.29):.4g}\n")
+
+
+def reference(rises, vdd, width=PERIOD / 2):
+    """PWL reference with a rising edge at each time, high for width."""
     points = ["0 0"]
-    for rise in edges:
-        fall = rise + PERIOD / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
-    return f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")"
+    for rise in rises:
+        fall = rise + width
+        points += [f"{rise - REFERENCE_EDGE / 2:.6e} 0", f"{rise + REFERENCE_EDGE / 2:.6e} {vdd}",
+                   f"{fall - REFERENCE_EDGE / 2:.6e} {vdd}", f"{fall + REFERENCE_EDGE / 2:.6e} 0"]
+    return f"vref ref_source 0 pwl({' '.join(points)})"
 
 
-def deck(includes, vdd, errors):
-    ref_edges, fb_edges = [], []
-    for cycle, error in enumerate(errors):
-        base = FIRST_EDGE + cycle * PERIOD + 1e-9
-        ref_edges.append(base - max(0.0, error))
-        fb_edges.append(base - max(0.0, -error))
-    stop = FIRST_EDGE + len(errors) * PERIOD
+def deck(includes, vdd, rises, stop, windows, width=PERIOD / 2):
+    """The bench deck. The step marks are PWL sources on their own nodes, because every corner of a source is
+    a breakpoint that ngspice must land on."""
     trims = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in range(5))
-    return f"""* detector and pump, charge per cycle against phase error
+    program = "\n".join(f"rp{bit} {'vdd' if PROGRAM >> bit & 1 else '0'} p{bit} {PIN_OHMS}" for bit in range(4))
+    times = pfdcp.mark_times(windows) if windows else []
+    chunks = [times[index:index + MARKS_A_SOURCE] for index in range(0, len(times), MARKS_A_SOURCE)]
+    marks = "\n".join(f"vmarks{index} marks{index} 0 pwl({pfdcp.step_marks(chunk)})\nrmarks{index} marks{index} 0 1k"
+                      for index, chunk in enumerate(chunks) if len(chunk) > 1)
+    return f"""* detector and pump with the loop's edges, charge per cycle against phase error
 {includes}
 .include "{ROOT / 'spice' / 'scofab_pfdcp.spice'}"
 .option method=trap
+.option klu
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias
 
-* CLOCK SOURCES
-{clock('ref', ref_edges, vdd)}
-{clock('fb', fb_edges, vdd)}
-rref ref_src ref_in {SOURCE_OHMS}
-rfb fb_src fb_in {SOURCE_OHMS}
+* REFERENCE
+{reference(rises, vdd, width)}
+rref ref_source ref_in {REFERENCE_OHMS}
 xrefbuf ref_in ref refb vdd 0 scofab_refbuf
-xfbbuf fb_in fb fbb vdd 0 scofab_refbuf
+cw_refb refb 0 5f
 
-* NEXT STAGES ON THE CLOCKS
-cref_load ref 0 40f
-cfb_load fb 0 40f
+* FEEDBACK FROM THE COUNTER
+vclock clock_source 0 pulse(0 {vdd} {CLOCK_PERIOD / 4:.6g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} \
+{CLOCK_PERIOD / 2 - CLOCK_EDGE:.6g} {CLOCK_PERIOD:.6g})
+rclock clock_source clock_in {CLOCK_OHMS}
+{inverter('clock1', 'clock_mid', 'clock_in', 1)}{inverter('clock2', 'prescaled', 'clock_mid', 2)}\
+cw_prescaled prescaled 0 5f
+vrst rst_source 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + REFERENCE_EDGE:.6g} 0)
+rrst rst_source rst {PIN_OHMS}
+{program}
+rs 0 s {PIN_OHMS}
+xcounter prescaled p0 p1 p2 p3 s mc fb rst vdd 0 scofab_counter
+{inverter('mcload', 'mc_load', 'mc', 0.42)}cw_mc mc 0 5f
+
+* LOADS ON REF AND FB
+* As in the loop, ref and fb also drive the sampler and a logic input, over the top level's wires.
+xbbpd ref fb early earlyb vdd 0 scofab_bbpd
+{inverter('early', 'early_load', 'early', 0.42)}{inverter('earlyb', 'earlyb_load', 'earlyb', 0.42)}\
+{inverter('reflogic', 'ref_logic', 'ref', 0.42)}{inverter('fblogic', 'fb_logic', 'fb', 0.42)}\
+cw_ref ref 0 40f
+cw_fb fb 0 25f
 
 * DETECTOR AND PUMP
 xdut ref fb {trims} 0 vbt vbcn vbcp vcm vprop vdd 0 scofab_pfdcp
@@ -81,66 +152,148 @@ xvco idac vprop vcm 0 0 0 0 vbn vbp vco_out vco_outb vdd 0 scofab_vco
 cvco_out vco_out 0 20f
 cvco_outb vco_outb 0 20f
 
+* STEP MARKS
+{marks}
+
 .control
 save v(ref) v(fb) v(xdut.up) v(xdut.dn) v(vprop) v(vcm) {UP_SWITCH} {DN_SWITCH}
-tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+tran 1p {stop:.6e} 0 {COARSE_STEP:.3e}
+rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(xdut.up) v(xdut.dn) {UP_SWITCH} {DN_SWITCH} v(vprop) v(vcm)
+wrdata waves.txt v(ref) v(fb) v(xdut.up) v(xdut.dn) {UP_SWITCH} {DN_SWITCH} v(vprop) v(vcm)
 .endc
 .end
 """
+
+
+def simulate(includes, vdd, folder, name, rises, stop, windows, width=PERIOD / 2):
+    """One run with reference source edges at rises and fine steps in the windows given."""
+    spice.run(deck(includes, vdd, rises, stop, windows, width), folder / name, name)
+    table = spice.read_table(folder / name / "waves.txt")
+    return [table[key] for key in list(table)[:9]]
+
+
+def calibrate(includes, vdd, folder):
+    """fb's first rising edge at the detector and the delay from the reference source to ref.
+
+    A short run with the reference well clear of fb gives both. The step windows are placed from the clock
+    edges that load the counter after its release and from the reference source edges.
+    """
+    rises = [RELEASE + PERIOD / 2 + cycle * PERIOD for cycle in range(CALIBRATION_CYCLES)]
+    stop = rises[-1] + 2e-9
+    falls = [CLOCK_PERIOD * (index + 0.75) for index in range(int(stop / CLOCK_PERIOD) + 1)]
+    load = min(fall for fall in falls if fall > RELEASE + REFERENCE_EDGE)
+    windows = []
+    for cycle in range(CALIBRATION_CYCLES):
+        launch = load + cycle * PERIOD
+        windows += [(launch - CLOCK_EDGE, launch + FB_LAUNCH + FINE_AFTER, 2 * FINE_STEP),
+                    (rises[cycle] - REFERENCE_EDGE, rises[cycle] + REF_LAUNCH + FINE_AFTER, 2 * FINE_STEP)]
+    time, ref, fb = simulate(includes, vdd, folder, "calibration", rises, stop, windows)[:3]
+    fb_edges = crossings(time, fb, vdd / 2)
+    ref_edges = crossings(time, ref, vdd / 2)
+    if fb_edges.size != CALIBRATION_CYCLES or ref_edges.size != CALIBRATION_CYCLES:
+        raise MeasureError(f"the calibration run shows {fb_edges.size} fb and {ref_edges.size} ref edges, "
+                           f"{CALIBRATION_CYCLES} of each expected")
+    period = fb_edges[1] - fb_edges[0]
+    if abs(period - PERIOD) > 2e-12:
+        raise MeasureError(f"fb's period is {period * 1e9:.4f} ns, not {PERIOD * 1e9:g} ns")
+    return fb_edges[0], float(numpy.mean(ref_edges - numpy.asarray(rises)))
+
+
+def slip_schedule(first_fb, ref_delay):
+    """Reference source edges for the slip check, and the fb edges they are compared with.
+
+    For each offset an input's edge arrives that offset after the other input has ended a pulse nearly a
+    period long, so it lands inside the reset. With ref pending, fb resets it and ref comes again after the
+    offset. With fb pending, ref resets it and fb comes again after the offset. A normal cycle separates the
+    tests.
+    """
+    fb = lambda index: first_fb + index * PERIOD
+    rises, index = [fb(1) - SLIP_LEAD], 1
+    for offset in SLIP_OFFSETS:
+        rises += [fb(index) + SLIP_PENDING, fb(index + 1) + offset, fb(index + 2) - SLIP_LEAD]
+        rises += [fb(index + 4) - offset, fb(index + 5) - SLIP_LEAD]
+        index += 5
+    return [rise - ref_delay for rise in rises], [fb(number) for number in range(1, index + 1)]
+
+
+def slip_check(includes, vdd, folder, first_fb, ref_delay):
+    """Longest time UP and DN are both above vdd/2 over the slip check."""
+    rises, fb_rises = slip_schedule(first_fb, ref_delay)
+    stop = fb_rises[-1] + PERIOD / 2 + STOP_MARGIN
+    windows = step_windows([rise + ref_delay for rise in rises], fb_rises)
+    time, ref, fb, up, dn = simulate(includes, vdd, folder, "slip", rises, stop, windows, SLIP_WIDTH)[:5]
+    inside = time >= fb_rises[0] + PERIOD / 2
+    return pfdcp.longest_overlap(time[inside], up[inside], dn[inside], vdd / 2)
 
 
 def main():
     includes = spice.signoff_includes()
     vdd = spice.corner()["vdd"]
     folder = spice.work_folder() / "pfdcp"
+
+    # EDGE PLACEMENT
+    first_fb, ref_delay = calibrate(includes, vdd, folder)
+    if os.environ.get("SCOFAB_PFDCP_SLIP"):
+        print(figure_lines({"slip_overlap_ps": slip_check(includes, vdd, folder, first_fb, ref_delay) * 1e12}))
+        return
     errors = schedule()
+    fb_rises = [first_fb + (cycle + 1) * PERIOD for cycle in range(len(errors))]
+    rises = [fb - error - ref_delay for fb, error in zip(fb_rises, errors)]
+    stop = fb_rises[-1] + PERIOD / 2 + STOP_MARGIN
 
-    spice.run(deck(includes, vdd, errors), folder, "pfdcp")
-    table = spice.read_table(folder / "waves.txt")
-    names = list(table)
-    time = table[names[0]]
-    up, dn, up_current, dn_current, vprop, vcm = (table[name] for name in names[1:7])
+    measured = list(range(WARMUP, len(errors)))
+    windows = step_windows([fb - error for fb, error in zip(fb_rises, errors)], fb_rises)
+    time, ref, fb, up, dn, up_current, dn_current, vprop, vcm = simulate(
+        includes, vdd, folder, "pfdcp", rises, stop, windows)
 
-    # CHARGE PER CYCLE
+    # ERRORS AND CHARGES
     # The pfet's drain current leaves its drain into vprop; the nfet's enters its drain from vprop.
-    current = up_current - dn_current
-    starts = [FIRST_EDGE + (WARMUP + REPEAT * k + REPEAT - 1) * PERIOD for k in range(len(ERRORS))]
-    charges = pfdcp.cycle_charges(time, current, starts, PERIOD)
-    by_error = dict(zip(ERRORS, charges))
+    starts = [fb - PERIOD / 2 for fb in fb_rises]
+    actual = pfdcp.input_errors(time, ref, fb, vdd / 2, starts, PERIOD)
+    charges = pfdcp.cycle_charges(time, up_current - dn_current, starts, PERIOD)
+    with open(folder / "charges.txt", "w") as report:
+        report.write(f"fb first edge {first_fb * 1e9:.4f} ns, reference source to ref {ref_delay * 1e12:.2f} ps\n")
+        report.write(f"vprop - vcm at the end: {(vprop[-1] - vcm[-1]) * 1e3:.1f} mV\n")
+        report.write("target_ps error_ps charge_fc\n")
+        for target, found, charge in zip(errors, actual, charges):
+            report.write(f"{target * 1e12:8.1f} {found * 1e12:9.3f} {charge * 1e15:10.3f}\n")
+    for target, found in list(zip(errors, actual))[WARMUP:]:
+        if abs(found - target) > ERROR_TOLERANCE:
+            raise MeasureError(f"an error of {target * 1e12:g} ps came out as {found * 1e12:.2f} ps at the detector")
+    by_error = {target: (actual[cycle], charges[cycle]) for target, cycle in zip(ERRORS, measured)}
 
     # OVERLAP
     overlap = 0.0
-    for k in range(len(ERRORS)):
-        start = FIRST_EDGE + (WARMUP + REPEAT * k) * PERIOD
-        inside = (time >= start) & (time <= start + REPEAT * PERIOD)
+    for cycle in measured:
+        start = starts[cycle]
+        inside = (time >= start) & (time <= start + PERIOD)
         overlap = max(overlap, pfdcp.longest_overlap(time[inside], up[inside], dn[inside], vdd / 2))
 
     # FIGURES
     main_errors = [e for e in ERRORS if abs(e) >= MAIN_ERRORS[0]]
-    sign_min, growth_min = pfdcp.detector_figures(main_errors, [by_error[e] for e in main_errors])
-    icp = (by_error[1000e-12] - by_error[500e-12]) / 500e-12
+    sign_min, growth_min = pfdcp.detector_figures([by_error[e][0] for e in main_errors],
+                                                  [by_error[e][1] for e in main_errors])
+    (long_error, long_charge), (half_error, half_charge) = by_error[1000e-12], by_error[500e-12]
+    icp = (long_charge - half_charge) / (long_error - half_error)
+    near = [e for e in ERRORS if abs(e) <= MAIN_ERRORS[1]]
+    step = pfdcp.charge_step([by_error[e][0] for e in near], [by_error[e][1] for e in near])
     figures = {
         "sign_charge_min_fc": sign_min * 1e15,
         "growth_min_fc": growth_min * 1e15,
         "overlap_ps": overlap * 1e12,
-        "q_up_min_fc": by_error[10e-12] * 1e15,
+        "q_up_min_fc": by_error[10e-12][1] * 1e15,
         "icp_ua": icp * 1e6,
+        "te_step_ps": step * 1e12,
     }
 
     # A pump whose UP charge does not grow has no pulse width to speak of, so tr is left out
     if icp > 0:
-        figures["tr_ps"] = pfdcp.pulse_width(by_error[10e-12], by_error[-10e-12], 10e-12, icp) * 1e12
+        (late_error, late_charge), (early_error, early_charge) = by_error[10e-12], by_error[-10e-12]
+        figures["tr_ps"] = pfdcp.pulse_width(late_charge, early_charge, (late_error - early_error) / 2, icp) * 1e12
     else:
         print(f"tr_ps not given: UP charge fell from 500 ps to 1 ns ({icp * 1e6:.1f} uA)", file=sys.stderr)
-
-    with open(folder / "charges.txt", "w") as report:
-        report.write("te_ps charge_fc\n")
-        for error in ERRORS:
-            report.write(f"{error * 1e12:8.1f} {by_error[error] * 1e15:10.3f}\n")
-        report.write(f"vprop - vcm at the end: {(vprop[-1] - vcm[-1]) * 1e3:.1f} mV\n")
 
     print(figure_lines(figures))
 

@@ -2,7 +2,7 @@
 
 import numpy
 
-from scofab.measure import MeasureError, charge
+from scofab.measure import MeasureError, charge, crossings
 
 
 def cycle_charges(time, current, starts, period):
@@ -75,3 +75,65 @@ def pulse_width(charge_late, charge_early, error, current):
     if error < 0:
         raise MeasureError(f"error must be given as a magnitude, not {error}")
     return (charge_late - charge_early) / (2 * current) - error
+
+
+def step_marks(times):
+    """PWL points with a corner at each time. ngspice lands on every corner, so the time step can't be longer
+    than the spacing of the times."""
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("step marks need at least two times in rising order")
+    return " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(times))
+
+
+def mark_times(windows):
+    """Sorted times with a corner every step inside each (start, stop, step) window. Where windows overlap, a
+    time closer than half its own step to the last one kept is dropped, so that no step gets shorter."""
+    times = []
+    for start, stop, step in windows:
+        if not step > 0 or not stop > start:
+            raise MeasureError(f"a window needs a positive step and length, not {step:g} over {start:g} to {stop:g}")
+        count = int(numpy.ceil((stop - start) / step))
+        times += [(start + index * step, step) for index in range(count + 1)]
+    kept = []
+    for time, step in sorted(times):
+        if not kept or time - kept[-1] >= step / 2:
+            kept.append(time)
+    return kept
+
+
+def input_errors(time, ref, fb, level, starts, period):
+    """fb minus ref at level, from the single rising edge of each in every cycle [start, start + period)."""
+    ref_edges, fb_edges = crossings(time, ref, level), crossings(time, fb, level)
+    errors = []
+    for start in starts:
+        ref_in = ref_edges[(ref_edges >= start) & (ref_edges < start + period)]
+        fb_in = fb_edges[(fb_edges >= start) & (fb_edges < start + period)]
+        if ref_in.size != 1 or fb_in.size != 1:
+            raise MeasureError(f"the cycle from {start * 1e9:.3f} ns holds {ref_in.size} ref and {fb_in.size} fb "
+                               f"rising edges, one of each expected")
+        errors.append(float(fb_in[0] - ref_in[0]))
+    return errors
+
+
+def charge_step(errors, charges, floor=0.05e-15):
+    """Error at which the net charge turns from DN (negative) to UP (positive), by linear interpolation
+    between the last DN point and the first UP point. Charges within floor of zero count as neither.
+
+    The curve must change sign exactly once, from DN at the most negative error to UP at the most positive.
+    """
+    errors, charges = numpy.asarray(errors, float), numpy.asarray(charges, float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size < 2:
+        raise MeasureError("errors and charges must be lists of the same length, at least two")
+    if not numpy.all(numpy.isfinite(errors)) or not numpy.all(numpy.isfinite(charges)):
+        raise MeasureError("an error or a charge is not a finite number")
+    order = numpy.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    signs = numpy.where(charges > floor, 1, numpy.where(charges < -floor, -1, 0))
+    pulsed = signs[signs != 0]
+    if pulsed.size < 2 or pulsed[0] != -1 or pulsed[-1] != 1:
+        raise MeasureError("the charge does not run from DN at the most negative error to UP at the most positive")
+    if numpy.count_nonzero(numpy.diff(pulsed)) != 1:
+        raise MeasureError("the charge changes sign more than once near zero error")
+    low = numpy.nonzero(signs == -1)[0][-1]
+    high = numpy.nonzero(signs == 1)[0][0]
+    return float(errors[low] - charges[low] * (errors[high] - errors[low]) / (charges[high] - charges[low]))

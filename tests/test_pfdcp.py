@@ -169,3 +169,95 @@ def test_pulse_width_from_step():
 def test_pulse_width_rejects_bad_current():
     with pytest.raises(MeasureError, match="positive"):
         pfdcp.pulse_width(1e-15, -1e-15, 10e-12, 0.0)
+
+
+# STEP MARKS
+
+def test_mark_times_hold_each_step():
+    times = pfdcp.mark_times([(0.0, 100e-12, 10e-12), (100e-12, 150e-12, 5e-12)])
+    steps = numpy.diff(times)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(150e-12)
+    assert steps[:10] == pytest.approx([10e-12] * 10)
+    assert steps[10:] == pytest.approx([5e-12] * 10)
+
+
+def test_mark_times_merge_overlapping_windows():
+    # The fine window inside the coarse one keeps its own step and adds no shorter step at either end
+    times = pfdcp.mark_times([(0.0, 200e-12, 10e-12), (52e-12, 101e-12, 5e-12)])
+    steps = numpy.diff(times)
+    assert steps.min() >= 5e-12 * 0.999
+    assert steps.max() <= 10e-12 * 1.5
+    assert numpy.count_nonzero(numpy.isclose(steps, 5e-12, rtol=1e-3)) >= 9
+
+
+def test_mark_times_reject_bad_window():
+    with pytest.raises(MeasureError, match="positive step"):
+        pfdcp.mark_times([(0.0, 100e-12, 0.0)])
+    with pytest.raises(MeasureError, match="positive step"):
+        pfdcp.mark_times([(100e-12, 50e-12, 5e-12)])
+
+
+def test_step_marks_alternate_levels():
+    text = pfdcp.step_marks([0.0, 5e-12, 10e-12])
+    assert text.split() == ["0.000000e+00", "0m", "5.000000e-12", "1m", "1.000000e-11", "0m"]
+    with pytest.raises(MeasureError, match="rising order"):
+        pfdcp.step_marks([0.0, 5e-12, 5e-12])
+
+
+# ERRORS AT THE INPUTS
+
+def edges_wave(rises, stop=60e-9, step=1e-12, edge=40e-12, high=5e-9):
+    time = numpy.arange(0, stop, step)
+    wave = numpy.zeros_like(time)
+    for rise in rises:
+        wave += 1.8 * (numpy.clip((time - rise + edge / 2) / edge, 0, 1)
+                       - numpy.clip((time - rise - high + edge / 2) / edge, 0, 1))
+    return time, wave
+
+
+def test_input_errors_sign_and_size():
+    # fb 30 ps after ref in the first cycle (ref first, positive), 50 ps ahead of it in the second
+    time, ref = edges_wave([10e-9, 30e-9])
+    _, fb = edges_wave([10.03e-9, 29.95e-9])
+    errors = pfdcp.input_errors(time, ref, fb, 0.9, [0.0, 20e-9], 20e-9)
+    assert errors == pytest.approx([30e-12, -50e-12], abs=0.1e-12)
+
+
+def test_input_errors_need_one_edge_of_each():
+    time, ref = edges_wave([10e-9])
+    _, fb = edges_wave([10.03e-9, 12e-9], high=1e-9)
+    with pytest.raises(MeasureError, match="1 ref and 2 fb"):
+        pfdcp.input_errors(time, ref, fb, 0.9, [0.0], 20e-9)
+
+
+# CHARGE STEP
+
+def test_charge_step_between_neighbours():
+    errors = [-10e-12, -5e-12, 0.0, 5e-12, 10e-12]
+    charges = [-3e-15, -1e-15, 1e-15, 2e-15, 3e-15]
+    assert pfdcp.charge_step(errors, charges) == pytest.approx(-2.5e-12)
+    assert pfdcp.charge_step(errors[::-1], charges[::-1]) == pytest.approx(-2.5e-12)
+
+
+def test_charge_step_across_dead_zone():
+    # No pulse at -2 to +2 ps; the step lies between the last DN and the first UP point
+    errors = [-10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12]
+    charges = [-15e-15, -6e-15, 0.01e-15, 0.0, -0.01e-15, 6e-15, 15e-15]
+    assert pfdcp.charge_step(errors, charges) == pytest.approx(0.0, abs=1e-15)
+    shifted = [-15e-15, -6e-15, 0.0, 0.0, 0.0, 2e-15, 15e-15]
+    assert pfdcp.charge_step(errors, shifted) == pytest.approx(2.5e-12)
+
+
+def test_charge_step_catches_swapped_sign():
+    errors = [-10e-12, -5e-12, 5e-12, 10e-12]
+    with pytest.raises(MeasureError, match="from DN"):
+        pfdcp.charge_step(errors, [3e-15, 1e-15, -1e-15, -3e-15])
+    with pytest.raises(MeasureError, match="more than once"):
+        pfdcp.charge_step(errors, [-3e-15, 1e-15, -1e-15, 3e-15])
+
+
+def test_charge_step_rejects_garbled_lists():
+    with pytest.raises(MeasureError, match="same length"):
+        pfdcp.charge_step([0.0, 1e-12], [1e-15])
+    with pytest.raises(MeasureError, match="finite"):
+        pfdcp.charge_step([0.0, 1e-12], [float("nan"), 1e-15])
