@@ -20,6 +20,7 @@ SEARCH_HIGH = 140e-12
 SEARCH_STEPS = 10
 RESOLVE_INPUT = 5e-12
 RESOLVE_LEAD = 100e-12
+PULSE_DELAY = 100e-12
 
 # READING
 LEVEL_HIGH = 0.8
@@ -141,6 +142,18 @@ class Search:
                                f"{(delay + lead) * 1e12:.2f} ps")
         return max(values["early_settled"], values["earlyb_settled"]) - values["tfb"]
 
+    def pulse_tr(self, delay=PULSE_DELAY):
+        """The detector's minimum pulse: the mean of the UP width at +delay and the DN width at -delay, each
+        less its error at the inputs. Widths are pulse areas over vdd."""
+        widths = []
+        for side, area in ((1, "up_area"), (-1, "dn_area")):
+            values = self.values(side * delay)
+            error = abs(values["tfb"] - values["tref"])
+            if not math.isfinite(values[area]) or values[area] / self.vdd < error:
+                raise SamplerError(f"the detector gave no full {area[:2].upper()} pulse at {side * delay * 1e12:+g} ps")
+            widths.append(values[area] / self.vdd - error)
+        return sum(widths) / 2
+
     def figures(self):
         """The bench's figures in ps. The resolve time is the slower of the two directions."""
         bracket, te_dec = self.decision_point()
@@ -148,8 +161,10 @@ class Search:
         resolve = max(self.resolve(middle + RESOLVE_INPUT, -RESOLVE_LEAD),
                       self.resolve(middle - RESOLVE_INPUT, RESOLVE_LEAD))
         _, te_step = self.detector_step()
-        return {"spe_ps": abs(te_dec) * 1e12, "te0_ps": (te_dec - te_step) * 1e12, "te_step_ps": te_step * 1e12,
-                "resolve_ps": resolve * 1e12}
+        tr = self.pulse_tr()
+        te0 = te_dec - te_step
+        return {"spe_ps": abs(te_dec) * 1e12, "te0_ps": te0 * 1e12, "te_step_ps": te_step * 1e12,
+                "resolve_ps": resolve * 1e12, "pulse_tr_ps": tr * 1e12, "te0_margin_ps": (te0 - 0.2 * tr) * 1e12}
 
 
 # DECK

@@ -13,8 +13,9 @@ def read(name):
     return spice.measures((CASES / name).read_text(), sampler.MEASURES)
 
 
-def fake_simulator(te_dec, te_step, skew, settle_rise, settle_fall, calls):
-    """ngspice-like output for a sampler that flips at te_dec and a detector that steps at te_step (inputs)."""
+def fake_simulator(te_dec, te_step, skew, settle_rise, settle_fall, calls, width=100e-12):
+    """ngspice-like output for a sampler that flips at te_dec and a detector that steps at te_step (inputs),
+    whose pulses are width longer than the error from the step."""
     def simulate(delays):
         calls.append(list(delays))
         tref = 5.07e-9
@@ -23,8 +24,8 @@ def fake_simulator(te_dec, te_step, skew, settle_rise, settle_fall, calls):
         net = (tfb - tref - te_step) * VDD
         lines = [f"tref = {tref:.9e}", f"tfb = {tfb:.9e}",
                  f"early_level = {VDD if early else 0.0:g}", f"earlyb_level = {0.0 if early else VDD:g}",
-                 f"up_area = {max(net, 0) + 100e-12 * VDD * (net > 0):.6e}",
-                 f"dn_area = {max(-net, 0) + 100e-12 * VDD * (net <= 0):.6e}"]
+                 f"up_area = {max(net, 0) + width * VDD * (net > 0):.6e}",
+                 f"dn_area = {max(-net, 0) + width * VDD * (net <= 0):.6e}"]
         if delays[-1] != delays[0]:
             settle = settle_rise if early else settle_fall
             lines += [f"early_settled = {tfb + settle:.9e}", f"earlyb_settled = {tfb + settle / 2:.9e}"]
@@ -136,7 +137,25 @@ def test_search_gives_the_figures_at_the_inputs(skew):
     assert figures["te_step_ps"] == pytest.approx(4.5, abs=0.1)
     assert figures["te0_ps"] == pytest.approx(30.75, abs=0.2)
     assert figures["resolve_ps"] == pytest.approx(80, abs=0.01)
+    assert figures["pulse_tr_ps"] == pytest.approx(100, abs=0.1)
+    assert figures["te0_margin_ps"] == pytest.approx(30.75 - 20, abs=0.2)
     assert len(calls) == len({tuple(delays) for delays in calls})
+
+
+@pytest.mark.parametrize("width", [100e-12, 200e-12])
+def test_pulse_width_follows_the_detector(width):
+    simulate = fake_simulator(35e-12, 4.5e-12, 2e-12, 50e-12, 50e-12, [], width=width)
+    assert sampler.Search(simulate, VDD).pulse_tr() == pytest.approx(width, abs=0.1e-12)
+
+
+def test_missing_pulse_fails():
+    normal = fake_simulator(35e-12, 4.5e-12, 0.0, 50e-12, 50e-12, [])
+
+    def no_up(delays):
+        text = normal(delays)
+        return "\n".join(line.split("=")[0] + "= 0" if line.startswith("up_area") else line for line in text.split("\n"))
+    with pytest.raises(sampler.SamplerError, match="no full UP pulse"):
+        sampler.Search(no_up, VDD).pulse_tr()
 
 
 def test_search_reports_a_negative_decision_point_as_a_distance():
