@@ -292,6 +292,10 @@ def main():
     if icp > 0:
         (late_error, late_charge), (early_error, early_charge) = by_error[10e-12], by_error[-10e-12]
         figures["tr_ps"] = pfdcp.pulse_width(late_charge, early_charge, (late_error - early_error) / 2, icp) * 1e12
+        # The same from the 100 ps points, which stay full where the latch leaves 10 ps partly undecided
+        (late_error, late_charge), (early_error, early_charge) = by_error[100e-12], by_error[-100e-12]
+        figures["tr_wide_ps"] = pfdcp.pulse_width(late_charge, early_charge, (late_error - early_error) / 2,
+                                                  icp) * 1e12
     else:
         print(f"tr_ps not given: UP charge fell from 500 ps to 1 ns ({icp * 1e6:.1f} uA)", file=sys.stderr)
 
