@@ -278,15 +278,21 @@ def main():
     (long_error, long_charge), (half_error, half_charge) = by_error[1000e-12], by_error[500e-12]
     icp = (long_charge - half_charge) / (long_error - half_error)
     near = [e for e in ERRORS if abs(e) <= MAIN_ERRORS[1]]
-    step = pfdcp.charge_step([by_error[e][0] for e in near], [by_error[e][1] for e in near])
     figures = {
         "sign_charge_min_fc": sign_min * 1e15,
         "growth_min_fc": growth_min * 1e15,
         "overlap_ps": overlap * 1e12,
         "q_up_min_fc": by_error[10e-12][1] * 1e15,
         "icp_ua": icp * 1e6,
-        "te_step_ps": step * 1e12,
     }
+
+    # A detector or pump that never turns from DN to UP near zero has no step, so te_step is left out and the
+    # sign row shows why
+    try:
+        step = pfdcp.charge_step([by_error[e][0] for e in near], [by_error[e][1] for e in near])
+        figures["te_step_ps"] = step * 1e12
+    except MeasureError as failure:
+        print(f"te_step_ps not given: {failure}", file=sys.stderr)
 
     # A pump whose UP charge does not grow has no pulse width to speak of, so tr is left out
     if icp > 0:
