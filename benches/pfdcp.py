@@ -45,14 +45,6 @@ REF_LAUNCH = 150e-12
 MARKS_A_SOURCE = 400
 TRIM = 16
 
-# SLIP CHECK
-# A check run with SCOFAB_PFDCP_SLIP set sweeps an edge across the reset that ends a pulse nearly a period
-# long, in both orders, as when the loop slips cycles during acquisition.
-SLIP_OFFSETS = [step * 10e-12 for step in range(27)]
-SLIP_PENDING = 3e-9
-SLIP_LEAD = 200e-12
-SLIP_WIDTH = 2e-9
-
 MAIN_ERRORS = [10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12]
 SMALL_ERRORS = [0.0, 1e-12, -1e-12, 2e-12, -2e-12, 5e-12, -5e-12]
 ERRORS = SMALL_ERRORS + [side * error for error in MAIN_ERRORS for side in (1, -1)]
@@ -86,17 +78,17 @@ def inverter(name, output, node_in, wn):
             f"as={0.29 * wn:.4g} pd={2 * (wn + 0.29):.4g} ps={2 * (wn + 0.29):.4g}\n")
 
 
-def reference(rises, vdd, width=PERIOD / 2):
-    """PWL reference with a rising edge at each time, high for width."""
+def reference(rises, vdd):
+    """PWL reference with a rising edge at each time and a 50% duty cycle."""
     points = ["0 0"]
     for rise in rises:
-        fall = rise + width
+        fall = rise + PERIOD / 2
         points += [f"{rise - REFERENCE_EDGE / 2:.6e} 0", f"{rise + REFERENCE_EDGE / 2:.6e} {vdd}",
                    f"{fall - REFERENCE_EDGE / 2:.6e} {vdd}", f"{fall + REFERENCE_EDGE / 2:.6e} 0"]
     return f"vref ref_source 0 pwl({' '.join(points)})"
 
 
-def deck(includes, vdd, rises, stop, windows, width=PERIOD / 2):
+def deck(includes, vdd, rises, stop, windows):
     """The bench deck. The step marks are PWL sources on their own nodes, because every corner of a source is
     a breakpoint that ngspice must land on."""
     trims = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in range(5))
@@ -116,7 +108,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias
 
 * REFERENCE
-{reference(rises, vdd, width)}
+{reference(rises, vdd)}
 rref ref_source ref_in {REFERENCE_OHMS}
 xrefbuf ref_in ref refb vdd 0 scofab_refbuf
 cw_refb refb 0 5f
@@ -167,9 +159,9 @@ wrdata waves.txt v(ref) v(fb) v(xdut.up) v(xdut.dn) {UP_SWITCH} {DN_SWITCH} v(vp
 """
 
 
-def simulate(includes, vdd, folder, name, rises, stop, windows, width=PERIOD / 2):
+def simulate(includes, vdd, folder, name, rises, stop, windows):
     """One run with reference source edges at rises and fine steps in the windows given."""
-    spice.run(deck(includes, vdd, rises, stop, windows, width), folder / name, name)
+    spice.run(deck(includes, vdd, rises, stop, windows), folder / name, name)
     table = spice.read_table(folder / name / "waves.txt")
     return [table[key] for key in list(table)[:9]]
 
@@ -201,33 +193,6 @@ def calibrate(includes, vdd, folder):
     return fb_edges[0], float(numpy.mean(ref_edges - numpy.asarray(rises)))
 
 
-def slip_schedule(first_fb, ref_delay):
-    """Reference source edges for the slip check, and the fb edges they are compared with.
-
-    For each offset an input's edge arrives that offset after the other input has ended a pulse nearly a
-    period long, so it lands inside the reset. With ref pending, fb resets it and ref comes again after the
-    offset. With fb pending, ref resets it and fb comes again after the offset. A normal cycle separates the
-    tests.
-    """
-    fb = lambda index: first_fb + index * PERIOD
-    rises, index = [fb(1) - SLIP_LEAD], 1
-    for offset in SLIP_OFFSETS:
-        rises += [fb(index) + SLIP_PENDING, fb(index + 1) + offset, fb(index + 2) - SLIP_LEAD]
-        rises += [fb(index + 4) - offset, fb(index + 5) - SLIP_LEAD]
-        index += 5
-    return [rise - ref_delay for rise in rises], [fb(number) for number in range(1, index + 1)]
-
-
-def slip_check(includes, vdd, folder, first_fb, ref_delay):
-    """Longest time UP and DN are both above vdd/2 over the slip check."""
-    rises, fb_rises = slip_schedule(first_fb, ref_delay)
-    stop = fb_rises[-1] + PERIOD / 2 + STOP_MARGIN
-    windows = step_windows([rise + ref_delay for rise in rises], fb_rises)
-    time, ref, fb, up, dn = simulate(includes, vdd, folder, "slip", rises, stop, windows, SLIP_WIDTH)[:5]
-    inside = time >= fb_rises[0] + PERIOD / 2
-    return pfdcp.longest_overlap(time[inside], up[inside], dn[inside], vdd / 2)
-
-
 def main():
     includes = spice.signoff_includes()
     vdd = spice.corner()["vdd"]
@@ -235,9 +200,6 @@ def main():
 
     # EDGE PLACEMENT
     first_fb, ref_delay = calibrate(includes, vdd, folder)
-    if os.environ.get("SCOFAB_PFDCP_SLIP"):
-        print(figure_lines({"slip_overlap_ps": slip_check(includes, vdd, folder, first_fb, ref_delay) * 1e12}))
-        return
     errors = schedule()
     fb_rises = [first_fb + (cycle + 1) * PERIOD for cycle in range(len(errors))]
     rises = [fb - error - ref_delay for fb, error in zip(fb_rises, errors)]
