@@ -35,11 +35,14 @@ ERROR_TOLERANCE = 2e-12   # the detector's input load moves with its state, so t
 
 # STEP NEAR THE EDGES
 # The step is held to FINE_STEP from FINE_BEFORE ahead of each compared edge (ref and fb at the detector) to
-# FINE_AFTER behind it, and to twice that from the edges that launch them: the counter's clock edge ahead of
-# fb and the reference source edge ahead of ref. SCOFAB_PFDCP_FINE_STEP_PS overrides the step for a check run.
+# FINE_AFTER behind it, and to twice that over the edges that launch them (the counter's clock edge ahead of
+# fb, the reference source edge ahead of ref) and on to PUMP_AFTER, which covers the pump's current edges
+# about 250 ps after the earlier and 390 ps after the later compared edge. SCOFAB_PFDCP_FINE_STEP_PS
+# overrides the step for a check run.
 FINE_STEP = float(os.environ.get("SCOFAB_PFDCP_FINE_STEP_PS", "5")) * 1e-12
 FINE_BEFORE = 30e-12
 FINE_AFTER = 150e-12
+PUMP_AFTER = 450e-12
 FB_LAUNCH = 500e-12
 REF_LAUNCH = 150e-12
 MARKS_A_SOURCE = 400
@@ -61,12 +64,11 @@ def schedule():
 def step_windows(ref_edges, fb_edges):
     """(start, stop, step) windows of fine steps around the compared edges and their launching edges."""
     windows = []
-    for edge in ref_edges:
-        windows += [(edge - REF_LAUNCH, edge - FINE_BEFORE, 2 * FINE_STEP),
-                    (edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP)]
-    for edge in fb_edges:
-        windows += [(edge - FB_LAUNCH, edge - FINE_BEFORE, 2 * FINE_STEP),
-                    (edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP)]
+    for edges, launch in ((ref_edges, REF_LAUNCH), (fb_edges, FB_LAUNCH)):
+        for edge in edges:
+            windows += [(edge - launch, edge - FINE_BEFORE, 2 * FINE_STEP),
+                        (edge - FINE_BEFORE, edge + FINE_AFTER, FINE_STEP),
+                        (edge + FINE_AFTER, edge + PUMP_AFTER, 2 * FINE_STEP)]
     return windows
 
 
