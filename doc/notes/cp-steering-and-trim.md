@@ -27,3 +27,8 @@ We met three problems on the way to the first working cell.
 - **Units 12% high.** With a 1.56 um finger, the scaled copy of the 4 um bias device gave 140 uA at trim 16 instead of 125 uA, from the narrow-width shift of the threshold. The finger width was set by simulation to 1.31 um (PMOS) and 0.655 um (NMOS). These runs used a DC sweep of the pump alone with an ideal 10 uA bias stand-in (schematic, tt, 1.71 V).
 
 After the changes the same DC sweep gives 124.8 uA on both sides at vprop = 0.8 V, and 123.1 to 124.9 uA from 0.4 to 1.2 V at 1.71 V. The bench figure icp_ua comes from the growth of UP charge between 500 ps and 1 ns of error in the pfdcp bench (schematic, real bias), and is given in the detector note.
+
+## Bench
+
+The pump is measured in the pfdcp bench behind the detector, with ref from the reference buffer and fb from the counter's own retiming stage, as in the loop. Its steering switches are driven by the detector's output drivers (pfet 8, nfet 4), which replaced drivers of pfet 6 and nfet 3 when the detector's exclusion latch was made faster. The pump cell itself is unchanged. icp_ua and the charge figures at tt, ss and ff, with their runs, are tabulated in the detector note, and the time step the bench holds near each edge is given in the note on the detector bench's time step.
+
