@@ -53,7 +53,7 @@ Figures from `signoff sim signoff/crossings/crossings.toml pfdcp --corner C` and
 | crossing | tr_ps | tr_wide_ps | te_step_ps | icp_ua | sign_charge_min_fc | growth_min_fc | overlap_ps | te0_ps | spe_ps |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_cold | 93.8 | 187.5 | -12.43 | 115.9 | 0.00 | 0.73 | 0 | 54.1 | 53.0 |
-| ff_hot_low | not run | | | | | | | 32.6 | 32.6 |
+| ff_hot_low | 80.5 | 107.4 | -1.95 | 145.5 | 11.01 | 3.46 | 0 | 32.6 | 32.6 |
 | ss_passives_low | 63.1 | 146.2 | -0.65 | 163.3 | 0.00 | 3.30 | 0 | 46.1 | 44.9 |
 | ff_passives_high | 95.4 | 102.2 | -0.10 | 107.5 | 10.31 | 1.42 | 0 | 34.6 | 34.0 |
 
