@@ -67,6 +67,6 @@ The detector's step now sits within 1.3 ps of zero with equal drivers, against 7
 
 Some points remain open:
 
-- te_dec and the detector's step are measured with equal drivers on both inputs. With the reference buffer and the counter driving them, as in the loop, the detector's step moves by -3.4 ps at tt, -4.2 ps at ss and -12.4 ps at ss, 1.71 V and -40 C (pfdcp bench), and te_dec may move too. The loop's transistor cycles are where te0 with the loop's own edges is seen.
+- te_dec and the detector's step are measured with equal drivers on both inputs. With the reference buffer and the counter driving them, as in the loop, the detector's step moves to -3.4 ps at tt and -12.4 ps at ss, 1.71 V and -40 C, and at ss no charge flows from -9.7 to -1.6 ps (pfdcp bench). te_dec may move too. The loop's transistor cycles are where te0 with the loop's own edges is seen.
 - The resolve time at 5 ps input is 0.3 to 0.6 ns, long for a StrongARM, because at the decision point the data pair changes sides during evaluation. It is far below the half reference period before the logic takes early, and it is the input delay to give early in the SDC.
 - The reset gate and arm copies follow the detector's current sizes, and must be checked again when the detector changes.

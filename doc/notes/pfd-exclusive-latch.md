@@ -33,18 +33,18 @@ Figures from `signoff sim signoff/scofab.toml pfdcp --corner C` and `signoff sim
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| tr_ps | 107.9 | 66.1 | 96.9 |
-| tr_wide_ps | 127.6 | 153.6 | 111.1 |
-| te_step_ps | -3.41 | -4.18 | -0.39 |
-| icp_ua | 130.7 | 117.0 | 142.0 |
-| sign_charge_min_fc | 12.41 | 0.00 | 13.83 |
-| growth_min_fc | 1.93 | 1.20 | 1.66 |
+| tr_ps | 107.9 | 65.1 | 95.6 |
+| tr_wide_ps | 127.6 | 150.4 | 101.8 |
+| te_step_ps | -3.41 | -0.63 | 0.04 |
+| icp_ua | 130.7 | 116.6 | 146.2 |
+| sign_charge_min_fc | 12.41 | 0.00 | 13.93 |
+| growth_min_fc | 1.93 | 2.38 | 1.94 |
 | overlap_ps | 0 | 0 | 0 |
 | te0_ps | 38.7 | 46.1 | 34.6 |
 
-The ss and ff columns come from the same bench before its fine step was extended over the pump's current edges, which moved the tt figures by up to 1.2 fC. Release one gave tr_ps of 207.7, 219.9 and 168.8 ps on the old bench. The overlap is taken at vdd/2 on up and dn, which is below the real switch thresholds, so it counts more overlap than the pump would see.
+Release one gave tr_ps of 207.7, 219.9 and 168.8 ps on the old bench. The overlap is taken at vdd/2 on up and dn, which is below the real switch thresholds, so it counts more overlap than the pump would see.
 
-The charge near zero shows what the rows do not. At tt and ff a 10 ps error gives a pulse of the right sign either way, but the DN pulse at -10 ps is shorter than full (12.4 fC at tt, against 18.4 fC of UP at +10 ps), because the step sits 3 to 4 ps on the DN side with these edges. At ss the step sits further over, and -9.7 ps gives no charge at all (DN resumes by -19.7 ps), so sign_charge_min_fc is zero there and tr_ps, taken from the 10 ps points, reads short. With equal drivers on both inputs (sampler bench) the step sits at -0.9, -1.3 and -0.6 ps at tt, ss and ff, so most of the offset comes from the different edges of the reference buffer and the counter.
+The charge near zero shows what the rows do not. At tt and ff a 10 ps error gives a pulse of the right sign either way. At tt the DN pulse at -10 ps is shorter than full (12.4 fC, against 18.4 fC of UP at +10 ps), because the step sits about 3 ps on the DN side with these edges, while at ff it sits at zero. At ss no charge flows from -9.7 to -1.6 ps (DN resumes by -19.7 ps), so sign_charge_min_fc is zero there, te_step_ps falls inside that gap and tr_ps, taken from the 10 ps points, reads short. With equal drivers on both inputs (sampler bench) the step sits at -0.9, -1.3 and -0.6 ps at tt, ss and ff, so most of the offset comes from the different edges of the reference buffer and the counter.
 
 ## Crossings
 
@@ -82,7 +82,7 @@ The input buffers were added after the new bench showed the step moved by the ed
 
 ## Open items
 
-- From the 100 ps points tr is 127.6 ps at tt and 153.6 ps at ss, against at most 130 ps at every corner, at most 87 ps at tt (review finding R3-1) and 100 ps aimed for. It is 187 ps at the slow, cold crossing. The tt and ff figures from the 10 ps points are lower partly because the DN side of the step is not fully resolved there.
-- At ss, and at both slow crossings, a fb-first error of 10 ps gives no charge, so the detector does not yet give a full pulse of the right sign at every error from 10 ps. The offset comes from the input buffers' compensation of the two edge rates, which is right at ff and 3 to 8 ps short at tt and ss. Both points need a latch that resolves a few picoseconds within a reset of about 100 ps at ss, or an input stage whose delay does not depend on the edge rate.
+- From the 100 ps points tr is 127.6 ps at tt and 150.4 ps at ss, against at most 130 ps at every corner, at most 87 ps at tt (review finding R3-1) and 100 ps aimed for. It is 187 ps at the slow, cold crossing. The figures from the 10 ps points are lower because a 10 ps error is not yet fully resolved.
+- At ss, and at both slow crossings, a fb-first error of 10 ps gives no charge, so the detector does not yet give a full pulse of the right sign at every error from 10 ps. The offset comes from the input buffers' compensation of the two edge rates, which is right at ff and falls short at tt, at ss and most of all at ss, 1.71 V and -40 C. Both points need a latch that resolves a few picoseconds within a reset of about 100 ps at ss, or an input stage whose delay does not depend on the edge rate.
 - The sweep of an edge across the reset that ends a pulse nearly a period long (review finding R3-3) has not been run. It needs about 2.7 us of transistor time a corner at 10 ps steps.
 - The detector has no reset input, so its latches stay set through standby (review finding R3-12). The sequencer must turn the pump on one reference cycle after wake.
