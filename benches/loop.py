@@ -38,7 +38,7 @@ RING_SETTLED = 10e-9
 # The detector's charge near zero error moves with the time step, so the transistor run takes a time point
 # every GRID_STEP from GRID_BEFORE ahead of each reference source edge to GRID_AFTER past it.
 GRID_STEP = 5e-12
-GRID_BEFORE = 0.3e-9
+GRID_BEFORE = 0.6e-9
 GRID_AFTER = 0.8e-9
 
 

@@ -147,7 +147,7 @@ run. These rows keep its findings in the same form.
      - moderate
      - Steps of 5 ps or less around each compared edge, in the bench and in the transistor cycles, shown to move
        no detector figure by more than 0.5 fC when halved.
-     - pfdcp bench; the loop bench's transistor cycles take a time point every 5 ps from 0.3 ns before to
+     - pfdcp bench; the loop bench's transistor cycles take a time point every 5 ps from 0.6 ns before to
        0.8 ns after each reference edge.
    * - 15
      - The transistor cycles loaded the code but not the gear, so they restarted the integral path at 2^0
