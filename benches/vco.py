@@ -12,6 +12,7 @@ from scofab.measure import MeasureError, figure_lines
 WORKERS = int(os.environ.get("SCOFAB_VCO_WORKERS", "2"))
 RATIOS = (12, 13, 20)
 NEAR_HZ = 1e9
+EDGES_HZ = (600e6, 1000e6)
 TOP = (divider.RING_BAND, vco.CODES[-1], divider.RING_OFFSET)
 
 
@@ -31,7 +32,8 @@ def band_settings(band):
 
 def main():
     includes = spice.signoff_includes()
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
+    vdd = corner["vdd"]
     folder = spice.work_folder()
     began = time.time()
     costs = {}
@@ -48,37 +50,51 @@ def main():
         for point in points:
             log(f"band {point.band} code {point.code} offset {point.offset * 1e3:+.0f} mV: "
                 f"{point.frequency / 1e6:.2f} MHz over {point.cycles} cycles (halves {point.drift * 100:+.3f} %), "
-                f"duty {point.duty * 100:.2f} %, ring and DAC {point.power('vco', 'dac') * 1e3:.3f} mW, "
-                f"buffer {point.power('buf') * 1e3:.3f} mW")
+                f"settled {point.settled_after * 1e9:.1f} ns after the step, duty {point.duty * 100:.2f} %, "
+                f"ring and DAC {point.power('vco', 'dac') * 1e3:.3f} mW, buffer {point.power('buf') * 1e3:.3f} mW")
         return points
 
-    # The divider waits for the top frequency from band 0, so band 0 and the divider go first on one worker.
-    def first_band_and_divider():
-        points = band_run(TOP[0])
-        top = next(point for point in points if (point.band, point.code, point.offset) == TOP)
+    def divider_run(top):
         clock = divider.ring_clock(TOP[1], TOP[0], TOP[2], vco.START)
-        misses = timed("divider", lambda: divider.divider_misses(folder / "divider", includes, clock, RATIOS,
-                                                                  top.frequency, vdd=vdd))
-        return points, misses
+        return timed("divider", lambda: divider.divider_misses(folder / "divider", includes, clock, RATIOS,
+                                                                top.frequency, vdd=vdd))
 
-    # TUNING TABLE AND DIVIDER
+    def held_run(band, temperature):
+        name = f"held_{temperature:+.0f}c"
+        point = timed(name, lambda: vco.sweep([(band, 512, 0.0)], folder, name, includes, vdd,
+                                              temperature=temperature)[0])
+        log(f"held band {band} code 512 at {temperature:g} C: {point.frequency / 1e6:.2f} MHz")
+        return point
+
+    # TUNING TABLE
+    # The divider waits for the top frequency of band 0, and the held-code runs for the table.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        first = pool.submit(first_band_and_divider)
-        others = [pool.submit(band_run, band) for band in vco.BANDS if band != TOP[0]]
-        points, misses = first.result()
-        for job in others:
-            points += job.result()
+        bands = {band: pool.submit(band_run, band) for band in vco.BANDS}
+        first = bands[TOP[0]].result()
+        top = next(point for point in first if (point.band, point.code, point.offset) == TOP)
+        misses = pool.submit(divider_run, top)
+        points = [point for band in vco.BANDS for point in bands[band].result()]
 
-    table = {(point.band, point.code): point.frequency for point in points if point.offset == 0}
-    vco.write_table(table, folder / "tuning.csv")
+        table = {(point.band, point.code): point.frequency for point in points if point.offset == 0}
+        vco.write_table(table, folder / "tuning.csv")
+
+        # HELD CODE OVER TEMPERATURE
+        held_band = vco.nearest_band(table, NEAR_HZ)
+        near, far = vco.drift_temperatures(corner["temp"])
+        held = {temperature: pool.submit(held_run, held_band, temperature) for temperature in near + far}
+        held = {temperature: job.result().frequency for temperature, job in held.items()}
+        misses = misses.result()
     log(f"wall {time.time() - began:.0f} s, runs {sum(costs.values()):.0f} s of one core")
 
     # FIGURES
     low, high = vco.middle_coverage(table)
-    minus, plus = [next(point.frequency for point in points if (point.band, point.code, point.offset) == setting)
+    minus, plus = [next(point for point in points if (point.band, point.code, point.offset) == setting)
                    for setting in ((*vco.KVP_POINT, -vco.KVP_STEP), (*vco.KVP_POINT, vco.KVP_STEP))]
-    near = min((point for point in points if point.offset == 0), key=lambda point: abs(point.frequency - NEAR_HZ))
-    log(f"figures at about 1 GHz from band {near.band} code {near.code} ({near.frequency / 1e6:.1f} MHz)")
+    kvp, spread = vco.kvp(minus, plus)
+    near_point = min((point for point in points if point.offset == 0), key=lambda point: abs(point.frequency - NEAR_HZ))
+    log(f"figures at about 1 GHz from band {near_point.band} code {near_point.code} "
+        f"({near_point.frequency / 1e6:.1f} MHz); held code in band {held_band}")
+    vprop_steps = [point for point in points if point.offset != 0]
     figures = {
         "fmin_mhz": min(table.values()) / 1e6,
         "fmax_mhz": max(table.values()) / 1e6,
@@ -87,11 +103,20 @@ def main():
         "mid_overlap_mhz": vco.middle_overlap(table) / 1e6,
         "mid_low_mhz": low / 1e6,
         "mid_high_mhz": high / 1e6,
-        "kvp_mhz_per_v": vco.gain(minus, plus, vco.KVP_STEP) / 1e6,
-        "ring_power_mw": near.power("vco", "dac") * 1e3,
-        "buffer_power_mw": near.power("buf") * 1e3,
-        "duty_pct": near.duty * 100,
+        "margin_600_pct": vco.margin_inside(table, EDGES_HZ[0]),
+        "margin_1000_pct": vco.margin_inside(table, EDGES_HZ[1]),
+        "span_per_code_ppm": vco.span_per_code(table) * 1e6,
+        "kvp_mhz_per_v": kvp / 1e6,
+        "kvp_spread_pct": spread * 100,
+        "settle_ns": vco.worst_settling(points) * 1e9,
+        "vprop_settle_ns": max(point.settled_after for point in vprop_steps) * 1e9,
+        "top_mhz": top.frequency / 1e6,
+        "ring_power_mw": near_point.power("vco", "dac") * 1e3,
+        "buffer_power_mw": near_point.power("buf") * 1e3,
+        "duty_pct": near_point.duty * 100,
         "divider_misses": misses,
+        "held_band": held_band,
+        **vco.drift_figures(corner["temp"], table[(held_band, 512)], held),
     }
     print(figure_lines(figures))
 

@@ -22,10 +22,17 @@ STEP_MARGIN = 1.1
 SOURCE_OHMS = 1000
 EDGE = 50e-12
 SETTLE = 20e-9  # from the start of a run
-STEP_SETTLE = 12e-9  # after a code, band or vprop step
-CYCLES = 12
+STEP_SETTLE = 10e-9  # after a code or band step
+CYCLES = 10
+KVP_SETTLE = 20e-9  # after a vprop step
+KVP_CYCLES = 24
+EXTRA_WAITS = 3  # for a window after a step that has not settled
 MIN_CYCLES = 8
 SETTLED = 0.003
+
+# HELD CODE OVER TEMPERATURE
+TEMPERATURES = (-40.0, 125.0)
+INWARD = 20.0
 
 SPINE_NEAR = 0.25e-12
 SPINE_OHMS = 100
@@ -62,6 +69,10 @@ class Window:
     start: float  # measuring starts
     stop: float
 
+    @property
+    def kvp(self):
+        return (self.band, self.code) == KVP_POINT and self.offset != 0
+
 
 @dataclass
 class Point:
@@ -75,6 +86,8 @@ class Point:
     settle: float = SETTLE
     drift: float = 0.0
     cycles: int = 0
+    settled_after: float = 0.0  # from the setting to the last cycle outside SETTLED
+    halves: tuple = (0.0, 0.0)  # frequency of the early and late half of the window
 
     def power(self, *supplies):
         return self.vdd * sum(self.currents[name] for name in supplies)
@@ -115,16 +128,23 @@ def guess_frequency(band, code, offset):
     return GUESS_HZ / (1 + GUESS_BAND_STEP * band) * (0.8 + 0.4 * code / 1023) * (1 + GUESS_KVP * offset)
 
 
-def plan(settings, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES):
-    """Windows for (band, code, offset) settings held one after another, sized from the rough tuning curve."""
+def plan(settings, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES, extra=None):
+    """Windows for (band, code, offset) settings held one after another, sized from the rough tuning curve.
+
+    A vprop step gets KVP_SETTLE and KVP_CYCLES. extra maps a window's index to a count of extra waits,
+    each one more step_settle (or KVP_SETTLE) before that window's measuring starts.
+    """
     if not settings:
         raise TuningError("no settings to run")
+    extra = extra or {}
     windows, now = [], 0.0
     for index, (band, code, offset) in enumerate(settings):
         dac_pins(code)
         band_pins(band)
-        wait = settle if index == 0 else step_settle
-        length = cycles / guess_frequency(band, code, offset)
+        moved = index > 0 and offset != settings[index - 1][2]
+        step_wait, count = (KVP_SETTLE, KVP_CYCLES) if moved else (step_settle, cycles)
+        wait = settle if index == 0 else step_wait * (1 + extra.get(index, 0))
+        length = count / guess_frequency(band, code, offset)
         windows.append(Window(band, code, offset, now, now + wait, now + wait + length))
         now += wait + length
     return windows
@@ -244,7 +264,26 @@ def settled_frequency(time, signal, level, start, stop=None):
     moved, early, late = drift(edges)
     if abs(moved) > SETTLED:
         raise Unsettled(f"frequency still moving: {early / 1e6:.2f} then {late / 1e6:.2f} MHz")
-    return (edges.size - 1) / (edges[-1] - edges[0]), edges
+    hertz = (edges.size - 1) / (edges[-1] - edges[0])
+    worst = numpy.abs(numpy.diff(edges) * hertz - 1).max()
+    if worst > SETTLED:
+        raise Unsettled(f"frequency still moving: one cycle is {worst * 100:.2f} % off the window's mean")
+    return hertz, edges
+
+
+def settling_time(time, signal, level, begin, hertz, stop=None):
+    """Time from begin to the end of the last cycle whose period lies more than SETTLED off 1 / hertz.
+
+    The cycle that holds begin counts, so a step never reads as settled before the first whole cycle after it.
+    """
+    if not hertz > 0:
+        raise MeasureError(f"settled frequency {hertz!r} is not positive")
+    keep = (time >= begin) & (time <= (stop if stop is not None else time[-1]))
+    edges = crossings(time[keep], signal[keep], level, "rise")
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} rising edges after {begin:g} s; the ring did not run")
+    off = numpy.nonzero(numpy.abs(numpy.diff(edges) * hertz - 1) > SETTLED)[0]
+    return float(edges[off[-1] + 1] - begin) if off.size else float(edges[0] - begin)
 
 
 def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
@@ -272,8 +311,10 @@ def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
         span = edges[-1] - edges[0]
         currents = {supply: -charge(time, wave[f"i(vsupply_{supply})"], edges[0], edges[-1]) / span
                     for supply in SUPPLIES}
+        moved, early, late = drift(edges)
+        after = settling_time(time, wave[signal], vdd / 2, window.begin, hertz, window.stop)
         points.append(Point(window.band, window.code, window.offset, hertz, high, currents, vdd,
-                            window.start - window.begin, drift(edges)[0], edges.size - 1))
+                            window.start - window.begin, moved, edges.size - 1, after, (early, late)))
     return points
 
 
@@ -282,43 +323,67 @@ def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
 def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, prescaler=True, settle=SETTLE):
     """Run (band, code, offset) settings one after another in one deck, the ring started once; one Point each.
 
-    Only the start-up window may be lengthened (doubling up to three times), because the bias start-up
-    time varies by corner. A window after a step that is still moving stops the run.
+    A window that has not settled is run again with more wait before it: the start-up window doubles its
+    settle up to three times (the bias start-up varies by corner), and a window after a step gets up to
+    EXTRA_WAITS extra waits. Past those bounds the run stops with Unsettled.
     """
     includes = includes or spice.signoff_includes()
     vdd = vdd if vdd is not None else spice.corner()["vdd"]
     folder = Path(folder)
     fastest = max(guess_frequency(*setting) for setting in settings)
     step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * fastest)
-    for _ in range(4):
-        windows = plan(settings, settle)
-        spice.run(deck(windows, includes, step, prescaler, temperature), folder / name, name)
+    extra, starts = {}, 0
+    for _ in range(4 + EXTRA_WAITS * len(settings)):
+        windows = plan(settings, settle, extra=extra)
+        text = spice.run(deck(windows, includes, step, prescaler, temperature), folder / name, name)
+        if temperature is not None:
+            check_temperature(text, temperature, name)
         wave = spice.read_table(folder / name / "wave.txt")
         try:
             points = read_windows(wave, windows, vdd)
         except Unsettled as failure:
-            if failure.index != 0:
-                raise Unsettled(f"{name}: {failure}", failure.index) from None
-            print(f"{name}: start-up not settled after {settle * 1e9:g} ns, run again with "
-                  f"{2 * settle * 1e9:g} ns ({failure})", file=sys.stderr, flush=True)
-            settle *= 2
+            if failure.index == 0:
+                starts += 1
+                if starts > 3:
+                    raise Unsettled(f"{name}: start-up not settled after {settle * 1e9:g} ns ({failure})", 0) from None
+                print(f"{name}: start-up not settled after {settle * 1e9:g} ns, run again with "
+                      f"{2 * settle * 1e9:g} ns ({failure})", file=sys.stderr, flush=True)
+                settle *= 2
+                continue
+            extra[failure.index] = extra.get(failure.index, 0) + 1
+            if extra[failure.index] > EXTRA_WAITS:
+                raise Unsettled(f"{name}: not settled after {EXTRA_WAITS} extra waits ({failure})",
+                                failure.index) from None
+            print(f"{name}: run again with {extra[failure.index]} extra waits before window {failure.index} "
+                  f"({failure})", file=sys.stderr, flush=True)
             continue
         write_windows(points, windows, folder / name / "windows.csv")
         fastest = max(point.frequency for point in points)
         if 1 / fastest >= STEPS_PER_CYCLE * step * 0.999:
             return points
         step = 1 / (STEPS_PER_CYCLE * 1.05 * fastest)
-    raise TuningError(f"{name}: no settled run with {STEPS_PER_CYCLE} steps a cycle after four tries")
+    raise TuningError(f"{name}: no settled run with {STEPS_PER_CYCLE} steps a cycle")
+
+
+def check_temperature(text, temperature, name):
+    """The ngspice log must show the analysis at the requested temperature, not the corner's own."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", text)]
+    if not found:
+        raise spice.SimulationError(f"{name}: the log does not state the analysis temperature")
+    if any(abs(value - temperature) > 1e-6 for value in found):
+        raise spice.SimulationError(f"{name}: the analysis ran at {found} C, not {temperature:g} C")
 
 
 def write_windows(points, windows, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "code", "offset_mv", "begin_ns", "start_ns", "stop_ns", "mhz", "drift_pct", "cycles"])
+        writer.writerow(["band", "code", "offset_mv", "begin_ns", "start_ns", "stop_ns", "mhz", "drift_pct", "cycles",
+                         "settled_ns"])
         for point, window in zip(points, windows):
             writer.writerow([point.band, point.code, f"{point.offset * 1e3:g}", f"{window.begin * 1e9:.3f}",
                              f"{window.start * 1e9:.3f}", f"{window.stop * 1e9:.3f}",
-                             f"{point.frequency / 1e6:.3f}", f"{point.drift * 100:+.4f}", point.cycles])
+                             f"{point.frequency / 1e6:.3f}", f"{point.drift * 100:+.4f}", point.cycles,
+                             f"{point.settled_after * 1e9:.2f}"])
 
 
 def run_point(band, code, offset=0.0, folder=None, name=None, includes=None, vdd=None, temperature=None,
@@ -433,3 +498,98 @@ def read_table(path):
         for code, value in zip(CODES, values):
             table[(band, code)] = value
     return check_table(table)
+
+
+# STEP RESPONSE AND GAIN
+
+def code_steps(points):
+    """Points reached by a DAC code step alone (same band and vprop as the point before, another code)."""
+    return [point for before, point in zip(points, points[1:])
+            if (before.band, before.offset) == (point.band, point.offset) and before.code != point.code]
+
+
+def worst_settling(points):
+    """Longest time from a DAC code step to the end of the last cycle outside SETTLED, over the points given."""
+    steps = code_steps(points)
+    if not steps:
+        raise TuningError("no DAC code step among the points")
+    return max(point.settled_after for point in steps)
+
+
+def kvp(minus, plus, step=KVP_STEP):
+    """Gain in Hz/V from the windows at -step and +step, and its spread between the early and late halves.
+
+    The spread is the difference of the gains taken from the two halves alone, as a fraction of the gain,
+    and bounds how far an unsettled window could move the figure.
+    """
+    whole = gain(minus.frequency, plus.frequency, step)
+    early = gain(minus.halves[0], plus.halves[0], step)
+    late = gain(minus.halves[1], plus.halves[1], step)
+    if not whole > 0:
+        raise TuningError(f"frequency does not rise with vprop ({minus.frequency:g} to {plus.frequency:g} Hz)")
+    return whole, abs(late - early) / whole
+
+
+# HELD CODE
+
+def nearest_band(table, hertz=1e9, code=512):
+    """Band whose frequency at code lies nearest hertz."""
+    check_table(table)
+    return min(BANDS, key=lambda band: abs(table[(band, code)] - hertz))
+
+
+def drift_temperatures(temperature, ends=TEMPERATURES, inward=INWARD):
+    """Temperatures of the held-code runs: INWARD either way of the corner's temperature where that lies
+    inside the range, then the ends of the range that are not the corner's temperature."""
+    low, high = ends
+    if not low <= temperature <= high:
+        raise TuningError(f"corner temperature {temperature:g} C lies outside {low:g} to {high:g} C")
+    near = [value for value in (temperature - inward, temperature + inward) if low <= value <= high]
+    far = [value for value in ends if value != temperature]
+    return near, far
+
+
+def drift_figures(temperature, reference, held):
+    """Held-code drift in % of the frequency at the corner's temperature.
+
+    held maps temperature to frequency for the runs of drift_temperatures(). The inward figure is the
+    larger in size of the inward points, down and up are the ends of the range (zero at the corner's own),
+    and the span is the highest less the lowest frequency over every point, the corner's included.
+    """
+    if not reference > 0:
+        raise TuningError(f"reference frequency {reference!r} is not positive")
+    near, far = drift_temperatures(temperature)
+    missing = [value for value in near + far if value not in held]
+    if missing:
+        raise TuningError(f"no held-code frequency at {', '.join(f'{value:g}' for value in missing)} C")
+    for value in held.values():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TuningError(f"held-code frequency {value!r} is not a positive number")
+    relative = {value: (held[value] / reference - 1) * 100 for value in near + far}
+    inward = max((relative[value] for value in near), key=abs)
+    low, high = TEMPERATURES
+    every = [reference] + [held[value] for value in near + far]
+    return {"drift_inward_pct": inward,
+            "drift_down_pct": relative.get(low, 0.0),
+            "drift_up_pct": relative.get(high, 0.0),
+            "drift_span_pct": (max(every) - min(every)) / reference * 100}
+
+
+# MIDDLE HALVES
+
+def margin_inside(table, hertz):
+    """How far hertz lies inside the middle half that holds it best, in % of the nearer end; negative when
+    no middle half holds it."""
+    check_table(table)
+    best = -math.inf
+    for band in BANDS:
+        low, high = band_range(table, band, middle_codes())
+        best = max(best, min(hertz / low - 1, high / hertz - 1) * 100)
+    return best
+
+
+def span_per_code(table):
+    """Mean over the bands of (f at code 1023 - f at code 0) / f at code 512, per code."""
+    check_table(table)
+    spans = [(table[(band, CODES[-1])] - table[(band, CODES[0])]) / table[(band, 512)] for band in BANDS]
+    return sum(spans) / len(spans) / (CODES[-1] - CODES[0])

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import vco
+from scofab import spice, vco
 from scofab.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "vco"
@@ -283,3 +284,157 @@ def test_middle_overlap_is_minus_the_gap():
     table = {(band, code): 1e9 / 1.15 ** band * scale
              for band in vco.BANDS for code, scale in zip(vco.CODES, (0.8, 0.9, 1.0, 1.1, 1.2))}
     assert vco.middle_overlap(table) == pytest.approx(0.065 * 1e9 / 1.15 ** 7, rel=1e-9)
+
+
+# STEP RESPONSE
+
+def settling_wave(before, after, begin, tau, stop, points=200001):
+    """Sine whose frequency moves from before to after at begin, closing the gap as exp(-t / tau)."""
+    time = numpy.linspace(0, stop, points)
+    rate = numpy.where(time < begin, before, after + (before - after) * numpy.exp(-(time - begin) / tau))
+    phase = numpy.concatenate(([0.0], numpy.cumsum((rate[1:] + rate[:-1]) / 2 * numpy.diff(time))))
+    return time, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * phase)
+
+
+@pytest.mark.parametrize("before, after", [(800e6, 1.1e9), (1.1e9, 800e6)])
+def test_settling_time_of_a_known_step(before, after):
+    # The error falls from |before / after - 1| to 0.3 % after tau * ln(error / 0.003), within a cycle or so.
+    tau = 2e-9
+    time, signal = settling_wave(before, after, 30e-9, tau, 80e-9)
+    expected = tau * math.log(abs(before / after - 1) / vco.SETTLED)
+    found = vco.settling_time(time, signal, 0.9, 30e-9, after)
+    assert found == pytest.approx(expected, abs=1.5e-9)
+    slower = vco.settling_time(*settling_wave(before, after, 30e-9, 2 * tau, 80e-9), 0.9, 30e-9, after)
+    assert slower == pytest.approx(2 * expected, abs=2e-9)
+
+
+def test_settling_time_of_a_still_ring_is_its_first_edge():
+    time, signal = settling_wave(1e9, 1e9, 30e-9, 2e-9, 60e-9)
+    assert vco.settling_time(time, signal, 0.9, 30e-9, 1e9) <= 1e-9
+
+
+def test_settling_time_needs_edges():
+    time = numpy.linspace(0, 40e-9, 4001)
+    with pytest.raises(MeasureError, match="did not run"):
+        vco.settling_time(time, numpy.zeros_like(time), 0.9, 10e-9, 1e9)
+    with pytest.raises(MeasureError, match="not positive"):
+        vco.settling_time(*settling_wave(1e9, 1e9, 30e-9, 2e-9, 60e-9), 0.9, 30e-9, 0.0)
+
+
+def test_one_long_cycle_is_not_settled():
+    # Ten 1 ns cycles, the sixth 1 % long: the halves differ by 0.2 %, but that cycle lies 0.9 % off the mean.
+    edges = numpy.arange(11) * 1e-9
+    edges[6:] += 0.01e-9
+    time = numpy.linspace(0, 10.5e-9, 105001)
+    signal = numpy.zeros_like(time)
+    for start in edges:
+        signal[(time >= start) & (time < start + 0.5e-9)] = 1.8
+    with pytest.raises(vco.Unsettled, match="one cycle is 0.89 % off"):
+        vco.settled_frequency(time, signal, 0.9, 0.0)
+
+
+def point(band, code, offset, settled_after, frequency=1e9, halves=(1e9, 1e9)):
+    return vco.Point(band, code, offset, frequency, 0.5, settled_after=settled_after, halves=halves)
+
+
+def test_worst_settling_takes_code_steps_only():
+    points = [point(2, 0, 0.0, 20e-9), point(2, 256, 0.0, 4e-9), point(2, 512, 0.0, 7e-9),
+              point(2, 512, 0.05, 30e-9), point(1, 512, 0.05, 25e-9), point(1, 768, 0.05, 5e-9)]
+    assert vco.worst_settling(points) == pytest.approx(7e-9)
+    points[1].settled_after, points[2].settled_after = 7e-9, 4e-9
+    assert vco.worst_settling(points) == pytest.approx(7e-9)
+    with pytest.raises(vco.TuningError, match="no DAC code step"):
+        vco.worst_settling(points[2:5])
+
+
+def test_kvp_and_its_spread():
+    minus = point(3, 512, -0.05, 0, 790e6, (789.8e6, 790.2e6))
+    plus = point(3, 512, 0.05, 0, 830e6, (830.0e6, 830.0e6))
+    gain, spread = vco.kvp(minus, plus)
+    assert gain == pytest.approx(400e6)
+    # Early halves give 402 MHz/V, late halves 398 MHz/V.
+    assert spread == pytest.approx(4e6 / 400e6)
+    with pytest.raises(vco.TuningError, match="does not rise"):
+        vco.kvp(plus, minus)
+
+
+# HELD CODE
+
+@pytest.mark.parametrize("temperature, near, far", [(27, [7, 47], [-40, 125]), (125, [105], [-40]),
+                                                    (-40, [-20], [125]), (110, [90], [-40, 125])])
+def test_drift_temperatures(temperature, near, far):
+    assert vco.drift_temperatures(temperature) == (near, far)
+
+
+def test_drift_temperatures_outside_the_range_fail():
+    with pytest.raises(vco.TuningError, match="outside"):
+        vco.drift_temperatures(150)
+
+
+def test_drift_figures_of_known_points():
+    held = {7: 1.01e9, 47: 0.98e9, -40: 1.05e9, 125: 0.96e9}
+    figures = vco.drift_figures(27, 1e9, held)
+    assert figures["drift_inward_pct"] == pytest.approx(-2.0)
+    assert figures["drift_down_pct"] == pytest.approx(5.0)
+    assert figures["drift_up_pct"] == pytest.approx(-4.0)
+    assert figures["drift_span_pct"] == pytest.approx(9.0)
+    held[7], held[47] = 0.98e9, 1.01e9
+    assert vco.drift_figures(27, 1e9, held)["drift_inward_pct"] == pytest.approx(-2.0)
+
+
+def test_drift_figures_at_a_hot_corner():
+    figures = vco.drift_figures(125, 1e9, {105: 1.02e9, -40: 1.06e9})
+    assert figures == {"drift_inward_pct": pytest.approx(2.0), "drift_down_pct": pytest.approx(6.0),
+                       "drift_up_pct": 0.0, "drift_span_pct": pytest.approx(6.0)}
+
+
+def test_drift_figures_need_every_point():
+    with pytest.raises(vco.TuningError, match="no held-code frequency at 47, 125 C"):
+        vco.drift_figures(27, 1e9, {7: 1e9, -40: 1e9})
+    with pytest.raises(vco.TuningError, match="not a positive number"):
+        vco.drift_figures(-40, 1e9, {-20: float("nan"), 125: 1e9})
+
+
+def test_check_temperature():
+    vco.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000", 125, "held")
+    with pytest.raises(spice.SimulationError, match="not -40 C"):
+        vco.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000", -40, "held")
+    with pytest.raises(spice.SimulationError, match="does not state"):
+        vco.check_temperature("no such line", -40, "held")
+
+
+# MIDDLE HALVES
+
+def test_margin_inside():
+    # 1000 MHz: band 0's middle half 900 to 1100, 10 % below its top. 600 MHz: band 3's, 549 to 671.
+    assert vco.margin_inside(gap_table(), 1000e6) == pytest.approx(10.0)
+    assert vco.margin_inside(gap_table(), 600e6) == pytest.approx((600 / 549 - 1) * 100)
+    # 400 MHz lies between band 5 (to 357.5) and band 4 (from 468).
+    assert vco.margin_inside(gap_table(), 400e6) == pytest.approx((357.5 / 400 - 1) * 100)
+    assert vco.margin_inside(renumbered(gap_table()), 600e6) == pytest.approx((600 / 549 - 1) * 100)
+
+
+def test_span_per_code():
+    assert vco.span_per_code(gap_table()) == pytest.approx(0.4 / 1023)
+    table = gap_table()
+    table[(0, 1023)] = 1300e6
+    assert vco.span_per_code(table) == pytest.approx((0.4 * 7 + 0.5) / 8 / 1023)
+
+
+def test_wide_table_from_a_case_file():
+    table = vco.read_table(CASES / "tuning_wide.csv")
+    assert vco.middle_coverage(table) == (pytest.approx(375.7703e6), pytest.approx(1450e6))
+    assert vco.margin_inside(table, 600e6) > 3 and vco.margin_inside(table, 1000e6) > 3
+    assert vco.middle_overlap(table) > 0
+
+
+# WAITS
+
+def test_plan_waits_longer_after_a_vprop_step_and_on_extra_waits():
+    settings = [(3, 512, 0.0), (3, 512, -0.05), (3, 768, 0.0), (3, 1023, 0.0)]
+    windows = vco.plan(settings, settle=20e-9, step_settle=10e-9, cycles=10, extra={3: 2})
+    waits = [window.start - window.begin for window in windows]
+    assert waits == [pytest.approx(20e-9), pytest.approx(vco.KVP_SETTLE), pytest.approx(vco.KVP_SETTLE),
+                     pytest.approx(30e-9)]
+    assert windows[1].stop - windows[1].start == pytest.approx(vco.KVP_CYCLES / vco.guess_frequency(3, 512, -0.05))
+    assert windows[3].stop - windows[3].start == pytest.approx(10 / vco.guess_frequency(3, 1023, 0.0))
