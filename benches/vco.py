@@ -14,6 +14,8 @@ RATIOS = (12, 13, 20)
 NEAR_HZ = 1e9
 EDGES_HZ = (600e6, 1000e6)
 TOP = (divider.RING_BAND, vco.CODES[-1], divider.RING_OFFSET)
+FIRST_SCALE = 1.3  # guess headroom until a run of this corner has been measured
+ORDER = (0, 7, 1, 2, 3, 4, 5, 6)
 
 
 def log(text):
@@ -37,6 +39,7 @@ def main():
     folder = spice.work_folder()
     began = time.time()
     costs = {}
+    scales = []
 
     def timed(name, work):
         start = time.time()
@@ -45,8 +48,15 @@ def main():
         log(f"{name}: {costs[name]:.0f} s")
         return result
 
+    # A time step too coarse for the corner's real frequency costs a whole second run, so the runs take the
+    # guess from the runs of this corner that have finished.
+    def scale():
+        return max(scales) if scales else FIRST_SCALE
+
     def band_run(band):
-        points = timed(f"band{band}", lambda: vco.sweep(band_settings(band), folder, f"band{band}", includes, vdd))
+        points = timed(f"band{band}", lambda: vco.sweep(band_settings(band), folder, f"band{band}", includes, vdd,
+                                                         scale=scale()))
+        scales.append(vco.guess_scale(points))
         for point in points:
             log(f"band {point.band} code {point.code} offset {point.offset * 1e3:+.0f} mV: "
                 f"{point.frequency / 1e6:.2f} MHz over {point.cycles} cycles (halves {point.drift * 100:+.3f} %), "
@@ -62,14 +72,14 @@ def main():
     def held_run(band, temperature):
         name = f"held_{temperature:+.0f}c"
         point = timed(name, lambda: vco.sweep([(band, 512, 0.0)], folder, name, includes, vdd,
-                                              temperature=temperature)[0])
+                                              temperature=temperature, scale=scale())[0])
         log(f"held band {band} code 512 at {temperature:g} C: {point.frequency / 1e6:.2f} MHz")
         return point
 
     # TUNING TABLE
     # The divider waits for the top frequency of band 0, and the held-code runs for the table.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        bands = {band: pool.submit(band_run, band) for band in vco.BANDS}
+        bands = {band: pool.submit(band_run, band) for band in ORDER}
         first = bands[TOP[0]].result()
         top = next(point for point in first if (point.band, point.code, point.offset) == TOP)
         misses = pool.submit(divider_run, top)

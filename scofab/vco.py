@@ -45,8 +45,9 @@ SUPPLIES = ("vco", "dac", "buf", "bias", "pre")
 START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
 # Rough tuning curve for the step and window lengths only; every run checks its real steps per cycle.
-GUESS_HZ = 1.2e9
-GUESS_BAND_STEP = 0.18
+GUESS_HZ = 1.32e9  # band 0, code 512
+GUESS_BAND_STEP = 0.167
+GUESS_SPAN = 0.46  # over the codes, of the code-512 frequency
 GUESS_KVP = 0.4
 
 
@@ -124,11 +125,19 @@ def gain(minus, plus, step):
 
 # DECK
 
-def guess_frequency(band, code, offset):
-    return GUESS_HZ / (1 + GUESS_BAND_STEP * band) * (0.8 + 0.4 * code / 1023) * (1 + GUESS_KVP * offset)
+def guess_frequency(band, code, offset, scale=1.0):
+    return (scale * GUESS_HZ / (1 + GUESS_BAND_STEP) ** band * (1 + GUESS_SPAN * (code / 1023 - 0.5))
+            * (1 + GUESS_KVP * offset))
 
 
-def plan(settings, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES, extra=None):
+def guess_scale(points):
+    """Largest ratio of measured to guessed frequency over the points, to size later runs of the same corner."""
+    if not points:
+        raise TuningError("no points to scale the guess from")
+    return max(point.frequency / guess_frequency(point.band, point.code, point.offset) for point in points)
+
+
+def plan(settings, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES, extra=None, scale=1.0):
     """Windows for (band, code, offset) settings held one after another, sized from the rough tuning curve.
 
     A vprop step gets KVP_SETTLE and KVP_CYCLES. extra maps a window's index to a count of extra waits,
@@ -144,7 +153,7 @@ def plan(settings, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES, extra=
         moved = index > 0 and offset != settings[index - 1][2]
         step_wait, count = (KVP_SETTLE, KVP_CYCLES) if moved else (step_settle, cycles)
         wait = settle if index == 0 else step_wait * (1 + extra.get(index, 0))
-        length = count / guess_frequency(band, code, offset)
+        length = count / guess_frequency(band, code, offset, scale)
         windows.append(Window(band, code, offset, now, now + wait, now + wait + length))
         now += wait + length
     return windows
@@ -320,21 +329,23 @@ def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
 
 # RUNS
 
-def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, prescaler=True, settle=SETTLE):
+def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, prescaler=True, settle=SETTLE,
+          scale=1.0):
     """Run (band, code, offset) settings one after another in one deck, the ring started once; one Point each.
 
     A window that has not settled is run again with more wait before it: the start-up window doubles its
     settle up to three times (the bias start-up varies by corner), and a window after a step gets up to
-    EXTRA_WAITS extra waits. Past those bounds the run stops with Unsettled.
+    EXTRA_WAITS extra waits. Past those bounds the run stops with Unsettled. scale multiplies the guessed
+    frequencies that size the time step and the windows.
     """
     includes = includes or spice.signoff_includes()
     vdd = vdd if vdd is not None else spice.corner()["vdd"]
     folder = Path(folder)
-    fastest = max(guess_frequency(*setting) for setting in settings)
+    fastest = max(guess_frequency(*setting, scale) for setting in settings)
     step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * fastest)
     extra, starts = {}, 0
     for _ in range(4 + EXTRA_WAITS * len(settings)):
-        windows = plan(settings, settle, extra=extra)
+        windows = plan(settings, settle, extra=extra, scale=scale)
         text = spice.run(deck(windows, includes, step, prescaler, temperature), folder / name, name)
         if temperature is not None:
             check_temperature(text, temperature, name)

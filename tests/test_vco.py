@@ -438,3 +438,13 @@ def test_plan_waits_longer_after_a_vprop_step_and_on_extra_waits():
                      pytest.approx(30e-9)]
     assert windows[1].stop - windows[1].start == pytest.approx(vco.KVP_CYCLES / vco.guess_frequency(3, 512, -0.05))
     assert windows[3].stop - windows[3].start == pytest.approx(10 / vco.guess_frequency(3, 1023, 0.0))
+
+
+def test_guess_scale_takes_the_largest_ratio():
+    points = [point(2, 512, 0.0, 0, 1.2 * vco.guess_frequency(2, 512, 0.0)),
+              point(5, 0, 0.0, 0, 0.9 * vco.guess_frequency(5, 0, 0.0))]
+    assert vco.guess_scale(points) == pytest.approx(1.2)
+    assert vco.guess_scale(points[::-1]) == pytest.approx(1.2)
+    assert vco.guess_frequency(2, 512, 0.0, 1.2) == pytest.approx(1.2 * vco.guess_frequency(2, 512, 0.0))
+    with pytest.raises(vco.TuningError):
+        vco.guess_scale([])
