@@ -14,8 +14,11 @@ RATIOS = (12, 13, 20)
 NEAR_HZ = 1e9
 EDGES_HZ = (600e6, 1000e6)
 TOP = (divider.RING_BAND, vco.CODES[-1], divider.RING_OFFSET)
-FIRST_SCALE = 1.3  # guess headroom until a run of this corner has been measured
-ORDER = (0, 7, 1, 2, 3, 4, 5, 6)
+# Until a run of this corner has been measured, windows are sized for a ring 15 % slower than the guess
+# and the time step for one 35 % faster.
+FIRST_SCALE = 0.85
+FIRST_MARGIN = 1.35 / FIRST_SCALE
+ORDER = (7, 6, 0, 1, 2, 3, 4, 5)
 
 
 def log(text):
@@ -50,12 +53,13 @@ def main():
 
     # A time step too coarse for the corner's real frequency costs a whole second run, so the runs take the
     # guess from the runs of this corner that have finished.
-    def scale():
-        return max(scales) if scales else FIRST_SCALE
+    def sizing():
+        return {"scale": max(scales), "margin": vco.STEP_MARGIN} if scales else {"scale": FIRST_SCALE,
+                                                                                  "margin": FIRST_MARGIN}
 
     def band_run(band):
         points = timed(f"band{band}", lambda: vco.sweep(band_settings(band), folder, f"band{band}", includes, vdd,
-                                                         scale=scale()))
+                                                         **sizing()))
         scales.append(vco.guess_scale(points))
         for point in points:
             log(f"band {point.band} code {point.code} offset {point.offset * 1e3:+.0f} mV: "
@@ -72,7 +76,7 @@ def main():
     def held_run(band, temperature):
         name = f"held_{temperature:+.0f}c"
         point = timed(name, lambda: vco.sweep([(band, 512, 0.0)], folder, name, includes, vdd,
-                                              temperature=temperature, scale=scale())[0])
+                                              temperature=temperature, **sizing())[0])
         log(f"held band {band} code 512 at {temperature:g} C: {point.frequency / 1e6:.2f} MHz")
         return point
 

@@ -48,7 +48,7 @@ START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 GUESS_HZ = 1.32e9  # band 0, code 512
 GUESS_BAND_STEP = 0.167
 GUESS_SPAN = 0.46  # over the codes, of the code-512 frequency
-GUESS_KVP = 0.4
+GUESS_KVP = 0.8  # the gain rises towards the top of vprop's range
 
 
 class TuningError(ValueError):
@@ -330,19 +330,19 @@ def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
 # RUNS
 
 def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, prescaler=True, settle=SETTLE,
-          scale=1.0):
+          scale=1.0, margin=STEP_MARGIN):
     """Run (band, code, offset) settings one after another in one deck, the ring started once; one Point each.
 
     A window that has not settled is run again with more wait before it: the start-up window doubles its
     settle up to three times (the bias start-up varies by corner), and a window after a step gets up to
     EXTRA_WAITS extra waits. Past those bounds the run stops with Unsettled. scale multiplies the guessed
-    frequencies that size the time step and the windows.
+    frequencies that size the windows and the time step, and margin is the time step's headroom above them.
     """
     includes = includes or spice.signoff_includes()
     vdd = vdd if vdd is not None else spice.corner()["vdd"]
     folder = Path(folder)
     fastest = max(guess_frequency(*setting, scale) for setting in settings)
-    step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * fastest)
+    step = 1 / (STEPS_PER_CYCLE * margin * fastest)
     extra, starts = {}, 0
     for _ in range(4 + EXTRA_WAITS * len(settings)):
         windows = plan(settings, settle, extra=extra, scale=scale)
