@@ -53,14 +53,17 @@ def main():
 
     # A time step too coarse for the corner's real frequency costs a whole second run, so the runs take the
     # guess from the runs of this corner that have finished.
+    # Windows are sized from the slowest ratio of measured to guessed frequency so far, and the time step
+    # from the fastest.
     def sizing():
-        return {"scale": max(scales), "margin": vco.STEP_MARGIN} if scales else {"scale": FIRST_SCALE,
-                                                                                  "margin": FIRST_MARGIN}
+        if not scales:
+            return {"scale": FIRST_SCALE, "margin": FIRST_MARGIN}
+        return {"scale": min(scales), "margin": vco.STEP_MARGIN * max(scales) / min(scales)}
 
     def band_run(band):
         points = timed(f"band{band}", lambda: vco.sweep(band_settings(band), folder, f"band{band}", includes, vdd,
                                                          **sizing()))
-        scales.append(vco.guess_scale(points))
+        scales.extend(vco.guess_scale([point]) for point in points)
         for point in points:
             log(f"band {point.band} code {point.code} offset {point.offset * 1e3:+.0f} mV: "
                 f"{point.frequency / 1e6:.2f} MHz over {point.cycles} cycles (halves {point.drift * 100:+.3f} %), "
