@@ -25,7 +25,7 @@ xsteer in src vcd idac vdd vss scofab_dac_steer
 * REFERENCE
 xpr rs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA from vbt
 xprc nref vbcp rs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 11 in, 5 out to vgd
+xnd0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 11 in, 6 out to vgd
 xnd1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,8 +41,9 @@ xnm1 vgd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xnm2 vgd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm3 vgd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm4 vgd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm5 vgd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The diode is cascoded like the units, so its sources sit at the units' drain voltage.
-xgd0 gdc vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 4 units, so a unit passes 1.14 uA
+xgd0 gdc vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 4 units, so a unit passes 1.36 uA
 xgd1 gdc vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xgd2 gdc vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xgd3 gdc vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -87,7 +88,7 @@ xoc5 idac vbcp os vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xoc6 idac vbcp os vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoc7 idac vbcp os vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoc8 idac vbcp os vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfix0 vdd vgd vcd idac vdd vss scofab_dac_unit   $ with the nine vbt copies, 92 uA at code 0
+xfix0 vdd vgd vcd idac vdd vss scofab_dac_unit   $ with the nine vbt copies, 93 uA at code 0
 xfix1 vdd vgd vcd idac vdd vss scofab_dac_unit
 
 * THERMOMETER UNITS

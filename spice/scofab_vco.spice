@@ -28,7 +28,7 @@ xnoffset4 idac vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 xnpass idac en_i vn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ opens the mirror in standby, wide to keep vn fast at ss and -40 C
 xnclamp vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ 15:20, the pfet diode carries 4/3 of the input current
-xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ same density as the ring sources
+xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   $ same density as the ring sources, 0.35 um so that vp settles in about 1 ns when hot
 xpclamp vp en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRANSCONDUCTOR
@@ -42,7 +42,7 @@ xpcopy idac ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 p
 
 * RING
 xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49   $ 2.3 x the input current a stage, 0.5 um for flicker noise
-xpsource1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=103.5 l=0.5 nf=12 ad=15.0075 as=17.5087 pd=106.98 ps=124.81
+xpsource1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna1 a1 a3 ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ minimum length for the 1.45 GHz top band
 xpa1 a1 a3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepa1 a1 b1 ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ keeper at 1/8 of the inverter holds the halves opposite
@@ -52,7 +52,7 @@ xpb1 b1 b3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 xnkeepb1 b1 a1 ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpkeepb1 b1 a1 ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsink2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49
-xpsource2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=103.5 l=0.5 nf=12 ad=15.0075 as=17.5087 pd=106.98 ps=124.81
+xpsource2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna2 a2 a1 ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 a2 a1 ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepa2 a2 b2 ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -62,7 +62,7 @@ xpb2 b2 b1 ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 xnkeepb2 b2 a2 ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpkeepb2 b2 a2 ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsink3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49
-xpsource3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=103.5 l=0.5 nf=12 ad=15.0075 as=17.5087 pd=106.98 ps=124.81
+xpsource3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna3 a3 a2 ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa3 a3 a2 ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepa3 a3 b3 ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

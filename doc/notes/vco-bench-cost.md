@@ -45,3 +45,17 @@ Both runs were made on a shared machine, where a time point cost 16 to 19 ms aga
 - kvp_mhz_per_v came out at 336.6 MHz/V in the stepped run at tt, against 302.9 in the run with one deck a point and 310 in the probe run with 30 ns windows. A step of vprop leaves an undershoot of about 0.2 to 0.3 % that lasts some 15 ns, and 0.1 % on each of the two windows moves Kvp by about 5 %. The Kvp windows need a longer hold (about 30 ns of settling and twice the cycles) before this figure can be trusted, and that has not been run yet.
 - The tuning table from the stepped run lies within 0.5 % of the earlier one (largest at band 2, code 0), which is inside the ±0.1 % wander plus any change of the cells between the two runs.
 - ss and ff have not been run with the stepped bench.
+
+## Release two
+
+The bench now runs each band as one deck, then the divider at the top setting and the held-code runs at other temperatures, on two workers:
+
+- Every window after a code or band step waits 10 ns and measures 10 cycles, and every window after a vprop step waits 20 ns and measures 24 cycles.
+- A window is settled when its two halves agree within 0.3 % and every cycle in it lies within 0.3 % of its mean. A window that is not settled is run again with one more wait before it, at most three times, and the bench stops past that.
+- The first two runs of a corner (bands 7 and 6) size their windows for a ring 15 % slower than the guessed tuning curve and their time step for one 35 % faster. Later runs take both from the ratios of measured to guessed frequency so far. A run whose time step proves too coarse for 50 steps a cycle is run again, which cost a whole run in each of bands 0, 1 and 2 before the guess was fitted to the new band plan.
+
+| run (schematic) | bands | divider | held code | wall | CPU |
+|---|---|---|---|---|---|
+| tt, first cut of release two (build/v-vco-tt, intermediate design) | 1910 s | 1007 s | 263 s | 34.3 min | 53.6 min |
+
+That run shared the machine with up to six other simulations, and a time point cost about 40 ms against 25 ms in short decks on a quieter machine. The divider check alone took 17 minutes of one core, and a band about 3.5 minutes (band 3, with the two Kvp windows, 7.4 minutes). About 80 % of the time a point goes into the DAC's 450 transistors: the same short deck with the DAC replaced by a current source took 5.3 ms a point against 25 ms. The bench is therefore still far above 12 core-minutes a corner.
