@@ -66,4 +66,4 @@ A 20 uA load step on vcm (10 ns edges) moves it by 33 mV at tt, and it settles t
 The bias circuit is unchanged. Two things were checked against it:
 
 - The bias is not the slow pole after a DAC step at ss, 1.71 V and -40 C. In a development deck at that crossing (band 3, code steps of 256 and 512, schematic) vbt, vbn and vbcp moved by less than 0.3 mV after each step, while the ring's mirror gate took about 10 ns. The pole was the ring's standby pass switch (see the note on the slow pole).
-- The ring now takes five vbn units (50 uA) off its input. The vbn current rises with temperature, and so it cancels most of the ring's own rise at a fixed current. At band 2, code 512 (tt, development decks, schematic) the frequency moved by -1.6 % at -40 C and -2.2 % at 125 C from 27 C, against -6.0 % and +4.5 % with three units (vco bench, tt, build/v-vco-tt, an intermediate cut of the ring). The vco design note gives the held-code figures of the final bench runs.
+- The ring now takes five vbn units (50 uA) off its input. The vbn current rises with temperature, and so it cancels most of the ring's own rise at a fixed current. At band 2, code 512 the frequency moved by -4.0 % at -40 C and +0.1 % at 125 C from 27 C (vco bench, `signoff sim signoff/scofab.toml vco --corner tt`, build/f-vco-tt, schematic), against -6.0 % and +4.5 % with three units (the same bench on an intermediate cut of the ring, build/v-vco-tt).

@@ -2,13 +2,15 @@
 
 ## Design
 
-The DAC sources idac = 72 uA + code x 35 nA into the ring's idac input, with code = 32 x (thermometer lines high) + bin[4:0]. Every source is a pfet from vdd with its own cascode, and every switched source steers its current either to idac or to vss, so the sources never stop.
+The DAC sources idac = 93 uA + code x 42 nA into the ring's idac input, with code = 32 x (thermometer lines high) + bin[4:0]. Every source is a pfet from vdd with its own cascode, and every switched source steers its current either to idac or to vss, so the sources never stop.
 
-- Unit device: pfet w=1.5 l=10. A thermometer unit is four of them in parallel (1.14 uA). Bit 4 is two, bit 3 is one, and bits 2 to 0 are stacks of them (see the note on the binary stacks).
-- Local reference: a vbt copy (w=4 l=1, cascoded by vbcp) gives 10 uA into an 11-finger nfet diode, whose 5-finger mirror draws 4.55 uA through a diode of 16 unit devices. That diode is cascoded like the units, so its devices see the same drain voltage.
+- Unit device: pfet w=1.5 l=10. A thermometer unit is four of them in parallel (1.36 uA). Bit 4 is two, bit 3 is one, and bits 2 to 0 are stacks of them (see the note on the binary stacks).
+- Local reference: a vbt copy (w=4 l=1, cascoded by vbcp) gives 10 uA into an 11-finger nfet diode, whose 6-finger mirror draws 5.45 uA through a diode of 16 unit devices. That diode is cascoded like the units, so its devices see the same drain voltage.
 - Cascodes: pfet w=1.5 l=0.5 per source, gate vcd from a pfet diode (w=2.5 l=10) at 1.8 uA, leaving 0.38 V across the unit sources at tt (0.42 V at ss, 0.35 V at ff). A unit source needs 0.30 V (tt) to 0.34 V (ss) to stay within 1 % of its saturated current.
-- Offset: seven cascoded vbt copies (70 uA) and two units that are always on (2.3 uA). Release one had eight copies (82 uA at code 0). One was taken out so that the code moves the ring current by ±26 % (see the note on the ring band plan).
+- Offset: nine cascoded vbt copies (90 uA) and two units that are always on (2.7 uA).
 - Switches: pfet w=1 l=0.15 to idac and to vss, driven by the DAC's own two inverters on each logic input.
+
+Release one had eight vbt copies and a 5-finger reference mirror, so idac was 82 uA + code x 35 nA. Release two raises the unit current by 6/5 and adds one vbt copy, so that the code moves the ring current by ±29 % and the ring can take 50 uA of vbn current off its input (see the note on the ring band plan). The unit devices and their matching are unchanged, and the higher current lowers a unit's relative mismatch slightly, because the overdrive grows.
 
 The unit is sized for matching. The kit models mismatch as a threshold shift of 5.86 mV um / sqrt(WL) for pfet_01v8, so the current mismatch is set by the length at a given current, not by the overdrive. A unit of four w=1.5 l=10 devices gives sigma near 0.6 %, which is 0.2 LSB at a carry. A length of 4 um gives 1.5 %.
 

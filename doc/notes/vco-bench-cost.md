@@ -57,5 +57,8 @@ The bench now runs each band as one deck, then the divider at the top setting an
 | run (schematic) | bands | divider | held code | wall | CPU |
 |---|---|---|---|---|---|
 | tt, first cut of release two (build/v-vco-tt, intermediate design) | 1910 s | 1007 s | 263 s | 34.3 min | 53.6 min |
+| tt, release two (build/f-vco-tt) | 2052 s | 885 s | 222 s | 31.8 min | 49.4 min |
 
-That run shared the machine with up to six other simulations, and a time point cost about 40 ms against 25 ms in short decks on a quieter machine. The divider check alone took 17 minutes of one core, and a band about 3.5 minutes (band 3, with the two Kvp windows, 7.4 minutes). About 80 % of the time a point goes into the DAC's 450 transistors: the same short deck with the DAC replaced by a current source took 5.3 ms a point against 25 ms. The bench is therefore still far above 12 core-minutes a corner.
+That run shared the machine with up to six other simulations, and a time point cost about 40 ms against 25 ms in short decks on a quieter machine. The divider check alone took 17 minutes of one core, and a band about 3.5 minutes (band 3, with the two Kvp windows, 7.4 minutes). About 80 % of the time a point goes into the DAC's 450 transistors: the same short deck with the DAC replaced by a current source took 5.3 ms a point against 25 ms. The bench is therefore still far above 12 core-minutes a corner. Release one's bench took 35.0 core-minutes and 18.8 minutes at tt (table above), and ss and ff were not timed then. The release-two bench measures more (held-code runs, longer Kvp windows) and its windows all settle, but on this loaded machine it cost about 40 % more. Both ss and ff remain to be timed.
+
+The Kvp windows now wait 20 ns and measure 24 cycles each, which answers the first open problem above (see the vco design note).
