@@ -36,15 +36,15 @@ The review of the changed plan proposed two ways around the binary bank's top st
 
 ## Band overlap
 
-band_overlap (at least 5 %) is measured over whole bands, codes 0 to 1023, and the overlap of the middle halves is the separate project row mid_overlap. At 16.6 % a step and ±12 to ±13 % middle halves, adjacent middle halves overlap by about 8 % of their frequency at tt.
+band_overlap (at least 5 %) is measured over whole bands, codes 0 to 1023, and the overlap of the middle halves is the separate project row mid_overlap. Adjacent middle halves overlap by at least 66 MHz at tt (vco bench) and by 6.9 % between bands 0 and 1 at ff (development deck), but not at ff, 1.89 V, -40 C with high passives (see the open items of the vco design note).
 
 ## Results
 
-Band centres at code 512, development decks at tt (schematic, bands stepped in one deck, 12 ns after each step):
+Band centres at code 512 from the vco bench at tt (`signoff sim signoff/scofab.toml vco --corner tt`, build/f-vco-tt, schematic):
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| MHz | 1315.9 | 1130.5 | 968.4 | 830.1 | 711.1 | 609.9 | 522.9 | 449.5 |
-| step to the next | 16.4 % | 16.7 % | 16.7 % | 16.7 % | 16.6 % | 16.6 % | 16.3 % | |
+| MHz | 1297.3 | 1094.5 | 926.4 | 789.2 | 675.2 | 579.6 | 498.7 | 430.6 |
+| step to the next | 18.5 % | 18.1 % | 17.4 % | 16.9 % | 16.5 % | 16.2 % | 15.8 % | |
 
-The vco design note gives the tuning tables of the vco bench at tt, ss and ff, and the corner crossings note the figures at the crossings.
+The capacitors were sized on the ring before its pfet mirror was shortened to 0.35 um and the DAC unit raised, when the steps lay between 16.3 and 16.7 % (development decks at tt). Those two changes moved the code-512 frequencies down by 1.5 % (band 0) to 4 % (band 7) and raised the top steps. The middle halves reach from 367 to 1451 MHz at tt, and the vco design note gives the whole tuning table.
