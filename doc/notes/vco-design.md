@@ -82,7 +82,7 @@ The middle halves cover 367 to 1451 MHz. The band centres step by 18.5 % at the 
 | drift_up_pct (125 C) | +0.11 |
 | drift_span_pct | 4.40 |
 
-The ss and ff corners have not been run with the release-two ring, because one vco bench run took 32 minutes on the shared machine. Development decks with the bench's own deck and the corner's models (band 0 and band 1, codes 256 and 768, schematic) gave 1432.7 to 1812.1 MHz for band 0's middle half at ff and 1193.6 to 1531.4 MHz for band 1's, so their middle halves overlap by 6.9 % there. The corner crossings note gives the development figures at the crossings.
+The ss and ff corners have not been run with the release-two ring, because one vco bench run took 32 minutes on the shared machine. Development decks with the bench's own deck and the corner's models (band 0 and band 1, codes 256 and 768, schematic) gave 1432.7 to 1812.1 MHz for band 0's middle half at ff and 1193.6 to 1531.4 MHz for band 1's, so their middle halves overlap by 6.9 % there. At ss band 0's middle half runs from 910.0 to 1196.1 MHz and band 1's from 776.3 to 1035.7 MHz, so 1000 MHz lies 9.9 % inside band 0's (runs g_ff_b0 and g_ss_b0 under build/dev). The corner crossings note gives the development figures at the crossings.
 
 ## Kvp
 
