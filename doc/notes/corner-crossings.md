@@ -24,7 +24,7 @@ The vco bench itself has not been run at the crossings with the release-two ring
 | band 0 and 1 middle halves | overlap 3.4 % | | | gap of 0.4 % |
 | longest settling after a code step | 5.8 ns | 7.6 ns | 6.5 ns | 6.6 ns |
 
-At ff_passives_high bands 3 and 4 give 537.1 to 706.5 and 445.6 to 587.8 MHz, so 600 MHz lies 11.7 % inside band 3's middle half there (run g_fph_b3). At ff_hot_low bands 2 and 3 give 939.8 to 1270.1 and 828.7 to 1127.6 MHz, so 1000 MHz lies 12.8 % inside band 3's (run g_ffh_b2).
+At ff_passives_high bands 3 and 4 give 537.1 to 706.5 and 445.6 to 587.8 MHz, so 600 MHz lies 11.7 % inside band 3's middle half there (run g_fph_b3). At ff_hot_low bands 2 and 3 give 939.8 to 1270.1 and 828.7 to 1127.6 MHz, so 1000 MHz lies 12.8 % inside band 3's (run g_ffh_b2). At ss_cold band 3 gives 527.0 to 672.5 MHz and band 4 445.9 to 571.7 MHz, so 600 MHz lies 12.1 % inside band 3's (runs g_ssc_b3 and g_ssc_b4).
 
 At ss_cold release one had 1000 MHz only 55 MHz inside band 0's middle half, and at ff_hot_low its lowest middle half started at 651 MHz. Both ends now hold with the 3 % margin. ff_passives_high leaves a gap between the middle halves of bands 0 and 1, because line 1's capacitor shifts band 1 by about 30 % there against 19 % at tt (vco design note, open items). This is not mended yet.
 
