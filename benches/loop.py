@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 WORKERS = 2
 FIRST_BANDS = (1, 3)
 CODE_SPREAD = 128
-BAND_SPAN_PER_CODE = 0.36 / 1023
+BAND_SPAN_PER_CODE = 0.55 / 1023
 
 # RUN LENGTHS
 # The settling run gives the loop SETTLE_CYCLES from the first compared edge to the step, and is run again

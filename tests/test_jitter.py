@@ -243,7 +243,7 @@ def test_printed_value_must_be_there_once(tmp_path):
 def test_ring_devices_reach_one_two_or_six_nodes():
     text = (Path(__file__).resolve().parents[1] / "spice" / "scofab_vco.spice").read_text()
     reached = jitter.reach(jitter.ring_devices(text))
-    assert reached["xna1"] == 1 and reached["xpkeepb2"] == 1 and reached["xnswitcha1_0"] == 1
+    assert reached["xna1"] == 1 and reached["xpkeepb2"] == 1 and reached["xnswitcha1_1"] == 1
     assert reached["xnsink1"] == 2 and reached["xpsource3"] == 2
     assert reached["xnleg"] == 6 and reached["xpdiode"] == 6
     assert "xndiode" not in reached and "xnpaira" not in reached
