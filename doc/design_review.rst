@@ -131,22 +131,28 @@ run. These rows keep its findings in the same form.
      - The detector's minimum pulse tr is 208 ps at tt (169 to 220 ps over corners), twice the plan's, so te0
        lies below 0.2 tr and the charge per cycle in lock is about 35 fC instead of 13.5 fC.
      - serious
-     - A faster exclusion latch, with tr toward 100 ps and te0 kept within 20 to 55 ps.
-     - pfdcp bench prints tr_ps and te_step_ps at every corner; sampler rows; loop_correction.
+     - The grant stacks were reordered so that their top devices form a cross-coupled nfet pair that
+       regenerates before the pfet latch acts, and rst-gated followers release the grant nodes a stage early.
+       tr from the 100 ps points is now 128, 150 and 102 ps at tt, ss and ff, and 187 ps when slow and cold,
+       so the fix is not closed at ss (pending, detector-tr).
+     - pfdcp bench prints tr_ps, tr_wide_ps and te_step_ps at every corner; sampler rows; loop_correction.
    * - 14
      - The detector bench drove ref and fb through two equal buffers, while in the loop fb comes from the
        counter's retiming stage. In the transistor cycles the detector's step sat 7 to 12 ps late, and gave DN
        pulses at +5 ps and no charge at +8 and +12 ps.
      - serious
-     - The bench feeds fb through the counter's own output stage and ref through scofab_refbuf, each with the
-       loop's loads.
+     - The bench feeds ref through scofab_refbuf and fb through the whole scofab_counter, each with the
+       loop's loads. Two input inverters of low trip point in the detector cancel most of the step offset
+       from the two edge rates: te_step_ps is -3.4, -0.6 and 0.0 ps at tt, ss and ff, and -12.4 ps when slow
+       and cold.
      - pfdcp bench (rows detector_sign and detector_monotonic); loop_correction.
    * - 14a
      - The detector's charge near zero error moved with the time step: 23 fC at +3 ps with a 50 ps step against
        2.1 fC with a 5 ps step, and up to 2 fC between two equal cycles, more than growth_min at tt.
      - moderate
-     - Steps of 5 ps or less around each compared edge, in the bench and in the transistor cycles, shown to move
-       no detector figure by more than 0.5 fC when halved.
+     - Steps of 5 ps from 30 ps before to 150 ps after each compared crossing, and of 10 ps over the counter's
+       launching edge and the pump's current edges, held by PWL breakpoints. Halving them at tt moved
+       sign_charge_min by 0.03 fC and no charge point by more than 0.17 fC.
      - pfdcp bench; the loop bench's transistor cycles take a time point every 5 ps from 0.6 ns before to
        0.8 ns after each reference edge.
    * - 15
@@ -214,6 +220,29 @@ project's circuits.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R3-1
+     - Once the wait for a pfet threshold is gone, tr spreads like a gate delay, so 100 ps at tt becomes about
+       149 ps when slow and cold, above the 130 ps limit.
+     - moderate
+     - Aim at 87 ps at tt and hold 130 ps at the slow crossings too. Not reached: tr from the 100 ps points is
+       128 ps at tt and 187 ps when slow and cold (pending, detector-tr).
+     - pfdcp bench tr_ps and tr_wide_ps at every corner and crossing.
+   * - R3-2
+     - A te0 that tracks tr gate for gate spreads by 1.97 over the corners, which leaves no room inside 20 to
+       55 ps with the sampler's offset.
+     - serious
+     - te0 is trimmed to about 0.3 tr, and the sampler bench prints te0 - 0.2 tr from the same run. The 20 ps
+       floor is a project row and stays. te0 is 34.6 to 46.1 ps over tt, ss and ff and 54.1 ps when slow and
+       cold.
+     - sampler bench at every corner, crossing and 10 mismatch samples (te0_margin_ps, rows te0_window and
+       te0_mismatch).
+   * - R3-3
+     - Slipping acquisition and wake bring edges into the detector's reset, a case the exclusion rule did not
+       cover.
+     - minor
+     - Sweep the second edge across the reset at ss and ff. Not run yet, because it needs about 2.7 us of
+       transistor time a corner (pending, detector-slip-check).
+     - none yet.
    * - R3-9
      - The counter compared fb edges with 64·N, so every cold start picked the slowest band and failed.
      - serious
