@@ -40,4 +40,4 @@ The nominal carry steps are 1.06 LSB, because bits 2 to 0 still weigh about 1.3 
 
 All figures are schematic. Nominal devices, `signoff sim signoff/scofab.toml dac --corner tt --samples 0` (build/f-dac-tt): dnl_min_lsb -0.020, dnl_max_lsb 0.124, inl_max_lsb 0.106, idac 92.84 uA at code 0, 114.44 uA at code 512 and 135.99 uA at code 1023, lsb_na 42.18, compliance_pct 0.20. The corner crossings note gives the same figures at the four crossings.
 
-Mismatch, `signoff sim -j 1 signoff/scofab.toml dac --corner tt` (build/f-dac-mm, the dac_monotonic row): the first nine samples gave dnl_min_lsb from -0.51 to -0.08, dnl_max_lsb from 0.27 to 0.76, inl_max_lsb from 0.50 to 1.14 and carry_spread_lsb from 0.57 to 0.85 LSB. The worst dnl_min_lsb keeps 0.49 LSB from the row's -1 LSB, against 0.28 LSB in release one. Each sample took about 2 minutes of one core.
+Mismatch, `signoff sim -j 1 signoff/scofab.toml dac --corner tt` (build/f-dac-mm, the dac_monotonic row, met): over ten samples dnl_min_lsb lay from -0.51 to -0.08, dnl_max_lsb from 0.24 to 0.76, inl_max_lsb from 0.50 to 1.14 and carry_spread_lsb from 0.57 to 0.85 LSB. The worst dnl_min_lsb (sample 4) keeps 0.49 LSB from the row's -1 LSB, against 0.28 LSB in release one. The run took 24 minutes of wall time and 23.7 minutes of one core.
