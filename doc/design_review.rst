@@ -166,8 +166,9 @@ run. These rows keep its findings in the same form.
      - Kvp read 303, 310 and 337 MHz/V at tt from three windows, because a vprop step leaves an undershoot for
        about 15 ns, and the bandwidth rows scale with Kvp.
      - moderate
-     - Kvp measured with settled windows and its accuracy stated.
-     - vco bench (kvp_mhz_per_v); model bench and the bandwidth rows.
+     - Kvp is taken after 20 ns waits over 24 cycles: 306.7 MHz/V within about 1% at tt. Most of the window
+       dependence came from the pass-switch pole of finding 19.
+     - vco bench (kvp_mhz_per_v, kvp_spread_pct); the model bench's fits and the bandwidth rows.
    * - 17
      - The reference spur from the transistor cycles' edge times is about -41 dBc at tt, -40 dBc at ss and
        -43 dBc at ff on the schematic, against -45 dBc planned, because of finding 13.
@@ -185,14 +186,19 @@ run. These rows keep its findings in the same form.
      - When slow and cold (ss, 1.71 V, -40 C) the ring's frequency still moved 0.8 to 1.5% long after each DAC
        step, so the vco bench stopped, and 1000 MHz lay only 55 MHz inside the fastest band's middle half.
      - serious
-     - The slow pole between code and frequency is found and moved, the step response is measured, and the bench
-       waits until each window has settled, bounded by a count.
+     - The pole was the ring's standby pass switch, almost off when slow and cold in front of 0.5 pF of mirror
+       gate. It is now 8 um wide, and the pfet mirror is 0.35 um long against a second pole when fast and hot.
+       The vco bench prints settle_ns (5.8 ns at tt) and waits until every window has settled, up to three
+       extra waits.
      - vco bench at the crossings (the note on the corner crossings); the integral path's latency in the model.
    * - 20
      - When fast, hot and at low supply (ff, 1.71 V, 125 C) the lowest middle half started at 651 MHz, so N = 12
        could not be left in a middle half.
      - serious
-     - The band plan is widened at both ends, as the plan changes for release two describe.
+     - A graded thermometer bank behind the 3-bit band code, a wider DAC span and 50 uA of constant-gm current
+       taken off the ring's input. The middle halves reach 367 to 1451 MHz at tt; development decks at the
+       crossings leave a 0.4% gap between the two fastest middle halves at ff with high passives (pending,
+       corner-crossings).
      - vco bench prints mid_low_mhz and mid_high_mhz (project rows mid_low and mid_high); calibration row;
        the note on the corner crossings.
    * - 21
@@ -243,6 +249,38 @@ project's circuits.
      - Sweep the second edge across the reset at ss and ff. Not run yet, because it needs about 2.7 us of
        transistor time a corner (pending, detector-slip-check).
      - none yet.
+   * - R3-4
+     - A binary MIM bank cannot step the band centres by at most 22% and still reach 400 to 1450 MHz, because
+       its steps are not geometric.
+     - serious
+     - The 3-bit band code is decoded inside the ring into seven thermometer lines with graded capacitors,
+       about 17% a step at every corner.
+     - vco bench (band_overlap, mid_overlap, mid_low, mid_high).
+   * - R3-5
+     - A 2% floor on middle-half overlap sits below the specification's 5% band overlap if that row reads
+       middle halves.
+     - moderate
+     - band_overlap is measured over whole bands, as the oscillator bench has always done, and the middle
+       halves have their own row (mid_overlap); the band plan note says so.
+     - vco bench.
+   * - R3-6
+     - With 1 GHz at the bottom of a middle half, fLSB and Ki grow, and the plan's damping figures hold only at
+       band centre.
+     - minor
+     - The model's bandwidth sweep starts each case at its own lock code, so the middle halves' ends are swept
+       wherever N puts them.
+     - model bench, every N and band whose middle half reaches 50·N MHz.
+   * - R3-7
+     - The jitter budget scaled only its quantisation line with the wider bands.
+     - minor
+     - The budget takes the DAC and bias line from .noise at the corner, not from a scaled plan figure.
+     - the jitter study (estimate), pending while the row is far from met.
+   * - R3-8
+     - The wider bands raise the divider's highest input frequency to about 2.45 GHz at the fast corners.
+     - minor
+     - The divider check runs at the ring's top setting of the corner. It counts right at 1695.6 MHz at tt;
+       the fast corners are covered by the CI run of the vco bench.
+     - vco bench divider row at every corner.
    * - R3-9
      - The counter compared fb edges with 64·N, so every cold start picked the slowest band and failed.
      - serious
