@@ -22,14 +22,16 @@ list (signoff/pending).
      - serious
      - Crossover lowered to 1.6 MHz and the lock gear to 2^-11 LSB. The bandwidth is taken from the
        sampled-data loop, not from the crossover.
-     - Model bench over every N, band and trim code +-1 (release two, pending).
+     - Model bench over every N, band whose middle half reaches 50·N MHz, and trim code +-1, at tt, ss and ff
+       (rows bandwidth_low, bandwidth_high, peaking). Met at tt; open at ss and ff, because the slope-count trim
+       does not follow Kvp and Rp over corners (pending).
    * - 2
      - The trim counted N twice, because the slope is already counted in fb edges. The crossover then grew
        1.67 times from N = 12 to 20, with 2.2 dB of peaking at N = 12.
      - serious
      - Icp code = round(Ktrim / slope).
-     - Unit testbench scofab_ctrl_tb gives trim 16 at every N from 12 to 20 for one ring slope, and catches the
-       planted fault logic-trim-ratio; model bandwidth sweep.
+     - Logic bench one-slope case: one trim code at every N from 12 to 20 around the models; the planted
+       fault logic-trim-ratio (a [[fault]] on row logic_bench) raises the failures from 0 to 10.
    * - 3
      - With 0.3 um unit sources each of the 31 carries of the integral DAC was negative about 40% of the time.
      - serious
@@ -48,8 +50,10 @@ list (signoff/pending).
      - serious
      - te0 = 35 ps from copies of the detector's reset gates, held within 20 to 55 ps; sampler offset within
        +-5 ps (3 sigma); the jitter row also takes a seeded-noise run of the loop model.
-     - sampler bench over corners and 10 mismatch samples (project rows te0_window and te0_mismatch); the
-       seeded-noise run counting DN pulses is release two (pending).
+     - sampler bench over corners and 10 mismatch samples (project rows te0_window and te0_mismatch). The
+       closed-loop logic bench carries 2 ps of reference jitter and a 3 ps a cycle walk of the ring's phase, and
+       its lock rule needs 8 sign changes a window. The seeded-noise run of the model that counts DN pulses is
+       not built yet (pending).
    * - 6
      - A binary MIM bank needs a top step of 17.7%, while +-15% bands have +-7.5% middle halves, so 1062 to
        1076 MHz at tt lay in no middle half.
@@ -62,19 +66,23 @@ list (signoff/pending).
      - serious
      - Frequency-aided acquisition until the counter matches, gear halving and lock only with the counts
        matched, an acquire time-out and a nearest-band search.
-     - Logic bench cases for a slipping start, a wrong band and a failed calibration (release two, pending).
+     - Logic bench cases for starts 20% slow, 20% fast and 15% slow, a wrong band, wakes 12% either way, 30%
+       ring steps and failed calibrations at both end bands (row logic_bench). The aid counts the open ring,
+       because with the pump on the proportional path hid the error and the loop limit-cycled.
    * - 8
      - At 2% per 20 C, a code calibrated at 27 C reaches its rail near 104 C.
      - serious
      - The DAC and pump take a temperature-compensated current; the held-code drift is kept within 8% over
        -40 to 125 C.
-     - Row temperature_tracking, model ramps after calibration at each corner (release two, pending).
+     - Row temperature_tracking, model ramps after calibration at each corner (release two, pending). The vco
+       bench measures the held-code drift: 4.4% over -40 to 125 C at tt.
    * - 9
      - With the pump live during search and slope counts, the proportional path pulls the ring into lock, the
        slope reads 0 and the trim clamps at full scale.
      - serious
      - The pump is off and vprop rests at vcm during search and slope (the pump has an off input).
-     - Logic bench with the detector model live (release two, pending).
+     - Logic bench with the detector model live: slope counts within 3 of the ring model and trims within 1 of
+       the rule, with the pump off in search, slope, trim and move (row logic_bench).
    * - 10
      - The relock row rested on an unmeasured drift, and loss of lock was declared before the wake slew could
        finish.
@@ -109,7 +117,7 @@ list (signoff/pending).
        the bandwidth about 3.3 MHz.
      - moderate
      - After every band move the logic repeats the slope count and the trim before it acquires.
-     - Logic bench wrong-band case checks the trim code (release two, pending).
+     - Logic bench wrong-band case, which moves the band and trims again before it locks (row logic_bench).
 
 Review of release one
 ---------------------

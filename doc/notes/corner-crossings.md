@@ -1,4 +1,4 @@
-# Ring and DAC at the corner crossings
+# Blocks at the corner crossings
 
 The three corners of the specification pair slow transistors with a high supply margin and hot silicon, and fast transistors with cold silicon. The crossings below take the other pairings of the same ranges, and they set the ends of the ring's band plan. They are run outside CI, from the crossings configuration, with the benches and cells of the project's own configuration.
 
@@ -50,3 +50,26 @@ Each figure comes from the dac bench, `signoff sim signoff/crossings/crossings.t
 | wall, CPU (min) | 3.6, 3.4 | 2.1, 2.0 | 1.5, 1.5 | 1.7, 1.6 | 5.8, 5.8 |
 
 The DAC stays monotonic with nominal devices at every crossing. Its current follows the vbt reference, which takes 0.8 of its current from Vgs over a res_high_po resistor, so the passives move it most: low passives raise the code-512 current by 30 % and high passives lower it.
+
+## Detector, pump and sampler
+
+Each figure comes from `signoff sim -j 1 --samples 0 signoff/crossings/crossings.toml pfdcp` or `sampler` at the crossing, and the corner columns from the same benches of signoff/scofab.toml (schematic). tr_wide_ps is tr taken from the ±100 ps points, where a 10 ps error is not yet fully resolved.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| tr_wide_ps | 127.6 | 150.4 | 101.8 | 187.5 | 107.4 | 146.2 | 102.2 |
+| te_step_ps | -3.41 | -0.63 | 0.04 | -12.43 | -1.95 | -0.65 | -0.10 |
+| icp_ua | 130.7 | 116.6 | 146.2 | 115.9 | 145.5 | 163.3 | 107.5 |
+| sign_charge_min_fc | 12.41 | 0.00 | 13.93 | 0.00 | 11.01 | 0.00 | 10.31 |
+| growth_min_fc | 1.93 | 2.38 | 1.94 | 0.73 | 3.46 | 3.30 | 1.42 |
+| overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| te0_ps | 38.7 | 46.1 | 34.6 | 54.1 | 32.6 | 46.1 | 34.6 |
+| spe_ps | 37.8 | 44.9 | 34.0 | 53.0 | 32.6 | 44.9 | 34.0 |
+
+What misses there is listed on the pending list (detector-tr) and not yet mended:
+
+- At ss and at the slow crossings a -10 ps error (fb first) gives no charge, so sign_charge_min_fc reads 0.00 fC. The charge is zero from -9.7 to -1.6 ps at ss, and DN returns by -19.7 ps.
+- At ss_cold the detector's step sits at -12.4 ps, and fb-first errors of 1 to 5 ps give UP, the wrong sign.
+- tr exceeds 130 ps at ss and at ss_cold.
+- te0 at ss_cold is 54.1 ps, 0.9 ps inside its 55 ps limit.
+
