@@ -28,6 +28,8 @@ KVP_SETTLE = 20e-9  # after a vprop step
 KVP_CYCLES = 24
 EXTRA_WAITS = 3  # for a window after a step that has not settled
 MIN_CYCLES = 8
+SHORT_RUNS = 3
+SHORT_SCALE = 0.6
 SETTLED = 0.003
 
 # HELD CODE OVER TEMPERATURE
@@ -53,6 +55,10 @@ GUESS_KVP = 0.8  # the gain rises towards the top of vprop's range
 
 class TuningError(ValueError):
     pass
+
+
+class ShortWindow(MeasureError):
+    """A window sized from a guess that was too fast holds too few cycles of a ring that runs."""
 
 
 class Unsettled(MeasureError):
@@ -268,8 +274,10 @@ def settled_frequency(time, signal, level, start, stop=None):
     """Frequency from start to stop, checked against the drift between the two halves of the window."""
     keep = (time >= start) & (time <= (stop if stop is not None else time[-1]))
     edges = crossings(time[keep], signal[keep], level, "rise")
-    if edges.size < MIN_CYCLES + 1:
+    if edges.size < 3:
         raise MeasureError(f"only {edges.size} rising edges from {start:g} s; the ring did not run")
+    if edges.size < MIN_CYCLES + 1:
+        raise ShortWindow(f"only {edges.size} rising edges from {start:g} s, {MIN_CYCLES + 1} needed")
     moved, early, late = drift(edges)
     if abs(moved) > SETTLED:
         raise Unsettled(f"frequency still moving: {early / 1e6:.2f} then {late / 1e6:.2f} MHz")
@@ -313,6 +321,8 @@ def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
             hertz, edges = settled_frequency(time, wave[signal], vdd / 2, window.start, window.stop)
         except Unsettled as failure:
             raise Unsettled(f"{label}: {failure}", index) from None
+        except ShortWindow as failure:
+            raise ShortWindow(f"{label}: {failure}") from None
         except MeasureError as failure:
             raise MeasureError(f"{label}: {failure}") from None
         keep = (time >= edges[0]) & (time <= edges[-1])
@@ -343,8 +353,8 @@ def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, pre
     folder = Path(folder)
     fastest = max(guess_frequency(*setting, scale) for setting in settings)
     step = 1 / (STEPS_PER_CYCLE * margin * fastest)
-    extra, starts = {}, 0
-    for _ in range(4 + EXTRA_WAITS * len(settings)):
+    extra, starts, shorts = {}, 0, 0
+    for _ in range(4 + SHORT_RUNS + EXTRA_WAITS * len(settings)):
         windows = plan(settings, settle, extra=extra, scale=scale)
         text = spice.run(deck(windows, includes, step, prescaler, temperature), folder / name, name)
         if temperature is not None:
@@ -352,6 +362,15 @@ def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, pre
         wave = spice.read_table(folder / name / "wave.txt")
         try:
             points = read_windows(wave, windows, vdd)
+        except ShortWindow as failure:
+            # The ring runs slower than its guess, so every window of the run is sized again for fewer hertz.
+            shorts += 1
+            if shorts > SHORT_RUNS:
+                raise MeasureError(f"{name}: {failure}, after {SHORT_RUNS} longer runs") from None
+            scale *= SHORT_SCALE
+            print(f"{name}: run again with windows for {scale:.2f} of the guessed frequencies ({failure})",
+                  file=sys.stderr, flush=True)
+            continue
         except Unsettled as failure:
             if failure.index == 0:
                 starts += 1

@@ -146,6 +146,13 @@ def test_settled_frequency_of_a_sine():
     assert hertz == pytest.approx(1.25e9, rel=1e-4)
 
 
+def test_slow_ring_gives_a_short_window_and_not_a_stopped_one():
+    time = numpy.linspace(0, 40e-9, 40001)
+    signal = 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 0.2e9 * time)
+    with pytest.raises(vco.ShortWindow, match="only 6 rising edges"):
+        vco.settled_frequency(time, signal, 0.9, 10e-9)
+
+
 def test_drifting_frequency_fails():
     time = numpy.linspace(0, 40e-9, 40001)
     signal = 0.9 + 0.9 * numpy.sin(2 * numpy.pi * (1e9 * time + 0.5 * 2e16 * time ** 2))
