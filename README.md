@@ -70,40 +70,43 @@ Programming of N (N = 2P + S):
 
 ## Results
 
-All figures are schematic: every block is a hand-written transistor netlist with junction areas and estimated wire loads, simulated in ngspice 45 with the PDK's models at the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high res and cap) and ff (1.89 V, −40 °C, low res and cap). They come from one whole `signoff run signoff/scofab.toml` on a clean clone (`bash .ci/run`), except where a row says otherwise. Nothing here is from the model or an extracted layout yet.
+Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure is schematic: hand-written netlists with junction areas and estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13, fitted at the corner by the bench itself to the schematic blocks. Nothing is from an extracted layout yet. Unless a row says otherwise, a figure comes from one `.ci/run` on a clean clone (commit 0d519db, `signoff run -j 4 signoff/scofab.toml`); the vco figures at ss come from `signoff sim signoff/scofab.toml vco --corner ss` at commit 8bac285, after the fix of the bench's window sizing that stopped the CI run's vco bench at ss.
 
-| row | figure | limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| range_low | lowest frequency, every band (MHz) | ≤ 600 | 393.7 | 356.6 | 474.4 ¹ |
-| range_high | highest frequency, every band (MHz) | ≥ 1000 | 1452.7 | 1258.1 | 1736.6 ¹ |
-| band_overlap | smallest overlap of adjacent bands (%) | ≥ 5 | 26.9 | 30.0 | 25.9 ¹ |
-| mid_overlap | smallest overlap of adjacent middle halves (MHz) | ≥ 0 | 53.7 | 66.7 | 54.1 ¹ |
-| divider | ratios 12, 13, 20 miscounted at the ring's top | 0 | 0 | 0 | 0 ¹ |
-| detector_sign | smallest charge of the right sign, 10 ps to 1 ns (fC) | ≥ 0 | 25.4 | 24.1 | 23.5 |
-| detector_monotonic | smallest growth between neighbouring errors (fC) | ≥ 0 | 1.25 | 2.77 | 3.37 |
-| pfd_exclusive | longest UP and DN overlap, 0 to 1 ns (ps) | 0 | 0 | 0 | 0 |
-| te0_window | decision point from the detector's step (ps) | 20 to 55 | 30.9 | 37.0 | 28.4 |
-| te0_mismatch | the same, 10 mismatch samples at tt (ps) | 20 to 55 | 31.1 to 36.7 | | |
-| spe_mismatch | sampler's static phase error, 10 samples at tt (ps) | ≤ 60 | 45.0 worst | | |
-| dac_monotonic | smallest DNL, 10 mismatch samples at tt (LSB) | ≥ −1 | −0.72 worst | | |
-| lock_typical, lock | largest phase error, ten transistor cycles (ps) | ≤ 100 | 40.2 | 49.1 | 75.4 |
-| spe | static phase error, ten transistor cycles (ps) | ≤ 60 | 23.4 | 31.1 | 33.3 |
-| power | supply power at 1 GHz (mW) | ≤ 14 | 4.64 | | |
-| decision_to_dac | sampler decision to DAC update (ns) | ≥ 9 | 10.30 | 10.30 | 10.27 |
-| loop_count | transistor cycles with a wrong fb count | 0 | 0 | 0 | 0 |
-| loop_correction | transistor cycles corrected with the wrong sign | 0 | 1 (open) | 0 | 2 (open) |
+| row | figure | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency, every band (MHz) | ≤ 600 | 302.3 | 242.0 | 396.8 | schematic |
+| range_high | highest frequency, every band (MHz) | ≥ 1000 | 1593.0 | 1320.2 | 1990.0 | schematic |
+| band_overlap | smallest overlap of adjacent bands (%) | ≥ 5 | 36.9 | 44.0 | 33.7 | schematic |
+| mid_overlap | smallest overlap of adjacent middle halves (MHz) | ≥ 0 | 66.0 | 67.0 | 77.3 | schematic |
+| mid_low | lowest frequency inside a middle half (MHz) | ≤ 600 | 367.3 | 306.5 | 472.5 | schematic |
+| mid_high | highest frequency inside a middle half (MHz) | ≥ 1000 | 1450.9 | 1196.3 | 1813.5 | schematic |
+| divider | ratios 12, 13, 20 miscounted at the ring's top (MHz) | 0 | 0 at 1696 | 0 at 1417 | 0 at 2110 | schematic |
+| detector_sign | smallest charge of the right sign, 10 ps to 1 ns (fC) | ≥ 0 | 12.41 | 0.00 ¹ | 13.93 | schematic |
+| detector_monotonic | smallest growth between neighbouring errors (fC) | ≥ 0 | 1.93 | 2.38 | 1.94 | schematic |
+| pfd_exclusive | longest UP and DN overlap, 0 to 1 ns (ps) | 0 | 0 | 0 | 0 | schematic |
+| te0_window | decision point from the detector's step (ps) | 20 to 55 | 38.7 | 46.1 | 34.6 | schematic |
+| te0_mismatch | the same, 10 mismatch samples at tt (ps) | 20 to 55 | 37.3 to 41.6 | | | schematic |
+| spe_mismatch | sampler's static phase error, 10 samples at tt (ps) | ≤ 60 | 40.3 worst | | | schematic |
+| dac_monotonic | smallest DNL, 10 mismatch samples at tt (LSB) | ≥ −1 | −0.51 worst | | | schematic |
+LOOP_ROWS| bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.49 to 2.03 (open) | 1.90 to 3.10 (open) | 1.14 to 1.57 (open) | model |
+| peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.83 | 0.19 | 0.53 | model |
+| calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 2 (open) | 2 (open) | 5 (open) | model |
+| logic_bench | failed checks of the closed-loop logic bench | 0 | 0 | | | model and RTL |
+| logic_reset | logic outputs unknown one cycle after reset | 0 | 0 | | | RTL |
 
-¹ In that run the vco bench stopped at ff in its divider check, because device bypass left the ff operating point on stale currents and the ring ran at half speed. The tuning table at ff had been measured by then (474.4 to 1736.6 MHz over codes, 1853.0 MHz at the top setting), and its figures are computed here from the bench's log with the bench's own functions. Bypass is now off in that check. A development run of the same ff divider deck with bypass off then held the ring at 1852 to 1853 MHz and counted 12, 13 and 20 right over five fb periods each, which is the ff divider figure given here. A rerun of the whole vco bench at ff after the fix (`signoff sim signoff/scofab.toml vco --corner ff`) gave the same ff figures as this table and met every vco row there.
+¹ At ss a −10 ps error (fb first) gives no charge, which the locked row's bar of zero lets pass; the detector's tr is still 150 ps at ss (see the pending list).
 
-The ring's middle halves cover 454 to 1342 MHz at tt, and every band spans about ±20% over the DAC codes (tuning curves below). The detector's minimum pulse tr is 208 ps at tt (169 to 220 ps over corners), twice the 100 ps aimed for. The loop's settling run goes from −1192 ps to within 100 ps in about 7 reference cycles at tt and peaks at 158 ps after the 200 ps step (settling run, ring and divider as a fitted model).
+The ring's middle halves cover 367 to 1451 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 4.4% over −40 to 125 °C at tt (vco bench). The detector's minimum pulse tr is 128 ps at tt and 150 ps at ss from the pfdcp bench's 100 ps points, against 208 ps in release one. The jitter budget, an estimate from the ring's impulse sensitivity and .noise, gives 148 ps rms at tt and 169 ps at ff from 10 kHz to 25 MHz (model bench at an earlier commit; now `make jitter`), almost all from the bias current's flicker noise copied into the DAC and the pump; it is far from the 12 ps row and is the first task of the next release step.
 
-Rows of later releases (bandwidth, peaking, calibration, temperature tracking, relock, jitter, spur, model agreement, and the logic and flow rows) have no bench yet and are on the pending list, with every other open item.
+Rows still open (temperature tracking, relock, jitter, spur on the extracted layout, model agreement, the flow rows, and the bandwidth and calibration rows above) are on the pending list with their best figures and reasons, with every other open item.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The two plots are made by scofab/plots.py from the same run's tuning table and loop waveforms (`make tuning` and `make loop` make them afresh under build/).
+![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
+
+The tuning and lock plots are made by scofab/plots.py from the CI run's tuning table and loop waveforms (`make tuning` and `make loop` make them afresh under build/). The phase-noise plot is an estimate from the ring's impulse sensitivity and .noise, made by scofab/jitter.py from the model bench's run at tt before the budget moved to `make jitter`.
 
 ## Running it
 

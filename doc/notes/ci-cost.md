@@ -1,0 +1,23 @@
+# Cost of CI
+
+CI runs pytest and then `signoff run -j 4 signoff/scofab.toml` on the 8-core machine (half the cores, because every bench runs two ngspice processes). The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 0d519db), started with no other simulation on the machine. For about 25 minutes of it, one more vco bench run (two ngspice processes) ran beside it to check a fix, so its wall times are somewhat long. Wall time a bench and corner is taken from the run folder's first and last file; CPU time from ngspice's own rusage where the bench prints it.
+
+| bench | corner | wall (min) | ngspice analysis (min) | note |
+|---|---|---|---|---|
+| vco | tt | 26.6 | 12.3 | settled windows, held-code points, divider check |
+| vco | ss | 31.5 | 12.2 | rerun after the window fix, beside CI |
+| vco | ff | 31.4 | 15.0 | |
+| pfdcp | tt | 7.8 | 7.7 | 5 ps steps around the compared edges |
+| pfdcp | ss | 6.2 | 6.1 | |
+| pfdcp | ff | 6.5 | 6.4 | |
+| sampler | 10 samples at tt | 1.5 to 2.4 each | 0.9 to 1.9 each | |
+| dac | 10 samples at tt | 1.6 to 3.1 each | | |
+| model | tt | 8.1 | | fits, bandwidth sweep, nine cold starts |
+| model | ss | 7.5 | | |
+| model | ff | about 15 | | |
+| logic | once | 1.0 | | reset test and fourteen closed-loop runs in Icarus |
+| loop | tt | LOOP_TT | | settling run made again with 80 cycles |
+| loop | ss | LOOP_SS | | |
+| loop | ff | LOOP_FF | | |
+
+The whole run is far above the 150 core-minutes and the 100 minutes on two cores that CI is allowed. The vco bench takes about 30 minutes of wall time a corner, because about 80 % of each time point goes to the DAC's roughly 450 transistors and every window must now settle. The loop bench takes 40 to 55 minutes a corner, because its settling run is made again with 80 cycles at every corner and its two transistor runs take ten to fifteen minutes side by side. On this 8-core machine the run fits CI's 120 minutes only with the longest benches started first, which the configuration now does. On a two-core machine it would not fit, and the item stays on the pending list (ci-budget) until the vco and loop benches are made cheaper.
