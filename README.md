@@ -88,11 +88,23 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | te0_mismatch | the same, 10 mismatch samples at tt (ps) | 20 to 55 | 37.3 to 41.6 | | | schematic |
 | spe_mismatch | sampler's static phase error, 10 samples at tt (ps) | ≤ 60 | 40.3 worst | | | schematic |
 | dac_monotonic | smallest DNL, 10 mismatch samples at tt (LSB) | ≥ −1 | −0.51 worst | | | schematic |
-LOOP_ROWS| bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.49 to 2.03 (open) | 1.90 to 3.10 (open) | 1.14 to 1.57 (open) | model |
+| lock_typical, lock | largest phase error, settling run's last 20 cycles or held transistor run (ps) | ≤ 100 | 53.3 | LSS_LOCK | LFF_LOCK | schematic ² |
+| spe | static phase error, the worse of the two runs (ps) | ≤ 60 | 41.1 | LSS_SPE | LFF_SPE | schematic ² |
+| power | supply power at 1 GHz (mW) | ≤ 14 | 4.93 | | | schematic |
+| decision_to_dac | sampler decision to DAC update (ns) | ≥ 9 | 10.30 | LSS_D2D | LFF_D2D | schematic |
+| loop_count | transistor cycles with a wrong fb count, of 11 | 0 | 0 | LSS_COUNT | LFF_COUNT | schematic |
+| loop_correction | transistor cycles corrected with the wrong sign, of 11 | 0 | 0 | LSS_SIGN | LFF_SIGN | schematic |
+| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −48.2 | LSS_SPUR | LFF_SPUR | schematic ³ |
+| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 27.3 (open) | LSS_MODEL | LFF_MODEL | model and schematic |
+| bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.49 to 2.03 (open) | 1.90 to 3.10 (open) | 1.14 to 1.57 (open) | model |
 | peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.83 | 0.19 | 0.53 | model |
 | calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 2 (open) | 2 (open) | 5 (open) | model |
 | logic_bench | failed checks of the closed-loop logic bench | 0 | 0 | | | model and RTL |
 | logic_reset | logic outputs unknown one cycle after reset | 0 | 0 | | | RTL |
+
+² The settling run has the ring and dividers as a model fitted at the corner and every other block as transistors; the held run is all transistors. At tt the settling run needed its second form of 80 cycles and ended at gear 2⁻¹⁰.
+
+³ The specification judges the spur at ss on the extracted detector and pump, which release three draws; this is the schematic's figure.
 
 ¹ At ss a −10 ps error (fb first) gives no charge, which the locked row's bar of zero lets pass; the detector's tr is still 150 ps at ss (see the pending list).
 
