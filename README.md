@@ -88,25 +88,27 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | te0_mismatch | the same, 10 mismatch samples at tt (ps) | 20 to 55 | 37.3 to 41.6 | | | schematic |
 | spe_mismatch | sampler's static phase error, 10 samples at tt (ps) | ≤ 60 | 40.3 worst | | | schematic |
 | dac_monotonic | smallest DNL, 10 mismatch samples at tt (LSB) | ≥ −1 | −0.51 worst | | | schematic |
-| lock_typical, lock | largest phase error, settling run's last 20 cycles or held transistor run (ps) | ≤ 100 | 53.3 | LSS_LOCK | LFF_LOCK | schematic ² |
-| spe | static phase error, the worse of the two runs (ps) | ≤ 60 | 41.1 | LSS_SPE | LFF_SPE | schematic ² |
+| lock_typical, lock | largest phase error, settling run's last 20 cycles or held transistor run (ps) | ≤ 100 | 53.3 | 104.6 (missed) | 53.7 | schematic ² |
+| spe | static phase error, the worse of the two runs (ps) | ≤ 60 | 41.1 | 86.8 (missed) | 32.6 | schematic ² |
 | power | supply power at 1 GHz (mW) | ≤ 14 | 4.93 | | | schematic |
-| decision_to_dac | sampler decision to DAC update (ns) | ≥ 9 | 10.30 | LSS_D2D | LFF_D2D | schematic |
-| loop_count | transistor cycles with a wrong fb count, of 11 | 0 | 0 | LSS_COUNT | LFF_COUNT | schematic |
-| loop_correction | transistor cycles corrected with the wrong sign, of 11 | 0 | 0 | LSS_SIGN | LFF_SIGN | schematic |
-| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −48.2 | LSS_SPUR | LFF_SPUR | schematic ³ |
-| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 27.3 (open) | LSS_MODEL | LFF_MODEL | model and schematic |
+| decision_to_dac | sampler decision to DAC update (ns) | ≥ 9 | 10.30 | 10.22 | 10.31 | schematic |
+| loop_count | transistor cycles with a wrong fb count, of 11 | 0 | 0 | 0 | 0 | schematic |
+| loop_correction | transistor cycles corrected with the wrong sign, of 11 | 0 | 0 | 0 | 0 | schematic |
+| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −48.2 | −44.4 | −49.7 | schematic ³ |
+| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 27.3 (open) | 38.0 (open) | 3.2 | model and schematic |
 | bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.49 to 2.03 (open) | 1.90 to 3.10 (open) | 1.14 to 1.57 (open) | model |
 | peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.83 | 0.19 | 0.53 | model |
 | calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 2 (open) | 2 (open) | 5 (open) | model |
 | logic_bench | failed checks of the closed-loop logic bench | 0 | 0 | | | model and RTL |
 | logic_reset | logic outputs unknown one cycle after reset | 0 | 0 | | | RTL |
 
+The loop's figures at ss come from `signoff sim signoff/scofab.toml loop --corner ss` at commit fcb562e, because the CI run's loop bench stopped at ss in its preset with the same short window as the vco bench. At ss the loop misses lock and spe, which release one met: the settling run ends with a mean error of 58 ps at gear 2⁻⁵, and the held transistor cycles drift from 56 to 105 ps. This regression is open and comes first in the next step of release two.
+
+¹ At ss a −10 ps error (fb first) gives no charge, which the locked row's bar of zero lets pass; the detector's tr is still 150 ps at ss (see the pending list).
+
 ² The settling run has the ring and dividers as a model fitted at the corner and every other block as transistors; the held run is all transistors. At tt the settling run needed its second form of 80 cycles and ended at gear 2⁻¹⁰.
 
 ³ The specification judges the spur at ss on the extracted detector and pump, which release three draws; this is the schematic's figure.
-
-¹ At ss a −10 ps error (fb first) gives no charge, which the locked row's bar of zero lets pass; the detector's tr is still 150 ps at ss (see the pending list).
 
 The ring's middle halves cover 367 to 1451 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 4.4% over −40 to 125 °C at tt (vco bench). The detector's minimum pulse tr is 128 ps at tt and 150 ps at ss from the pfdcp bench's 100 ps points, against 208 ps in release one. The jitter budget, an estimate from the ring's impulse sensitivity and .noise, gives 148 ps rms at tt and 169 ps at ff from 10 kHz to 25 MHz (model bench at an earlier commit; now `make jitter`), almost all from the bias current's flicker noise copied into the DAC and the pump; it is far from the 12 ps row and is the first task of the next release step.
 

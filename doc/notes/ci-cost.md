@@ -16,8 +16,8 @@ CI runs pytest and then `signoff run -j 4 signoff/scofab.toml` on the 8-core mac
 | model | ss | 7.5 | | |
 | model | ff | about 15 | | |
 | logic | once | 1.0 | | reset test and fourteen closed-loop runs in Icarus |
-| loop | tt | LOOP_TT | | settling run made again with 80 cycles |
-| loop | ss | LOOP_SS | | |
-| loop | ff | LOOP_FF | | |
+| loop | tt | 39.7 | 51.9 | settling run made again with 80 cycles |
+| loop | ss | 25.4 | 31.0 | `signoff sim` at fcb562e beside the CI run; the CI run's loop stopped at ss in its preset |
+| loop | ff | 46.6 | 55.7 | settling run made again with 80 cycles |
 
-The whole run is far above the 150 core-minutes and the 100 minutes on two cores that CI is allowed. The vco bench takes about 30 minutes of wall time a corner, because about 80 % of each time point goes to the DAC's roughly 450 transistors and every window must now settle. The loop bench takes 40 to 55 minutes a corner, because its settling run is made again with 80 cycles at every corner and its two transistor runs take ten to fifteen minutes side by side. On this 8-core machine the run fits CI's 120 minutes only with the longest benches started first, which the configuration now does. On a two-core machine it would not fit, and the item stays on the pending list (ci-budget) until the vco and loop benches are made cheaper.
+The whole run is far above the 150 core-minutes and the 100 minutes on two cores that CI is allowed. The vco bench takes about 30 minutes of wall time a corner, because about 80 % of each time point goes to the DAC's roughly 450 transistors and every window must now settle. The loop bench takes 25 to 47 minutes a corner, because its settling run is made again with 80 cycles where 40 do not hold (tt and ff) and its two transistor runs take ten to fifteen minutes side by side. On this 8-core machine the run fits CI's 120 minutes only with the longest benches started first, which the configuration now does. On a two-core machine it would not fit, and the item stays on the pending list (ci-budget) until the vco and loop benches are made cheaper.

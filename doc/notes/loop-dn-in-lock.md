@@ -22,5 +22,8 @@ Two things meet.
 |---|---|---|---|
 | 1 | none (gear restarted at 2^0 in the transistor run) | whole signoff run on a clean clone, schematic | 1 at tt, 0 at ss, 2 at ff |
 | 2 | transistor cycles start at the settled accumulator and gear, read from the integral path's trace | `signoff sim signoff/scofab.toml loop --corner tt`, schematic | 2 at tt |
+| 3 | the detector's faster exclusion latch and input inverters, steps of 5 ps at the compared edges, held and step runs | CI run on a clean clone at 0d519db (tt, ff) and `signoff sim signoff/scofab.toml loop --corner ss` at fcb562e, schematic | 0 of 11 at tt, ss and ff |
 
 In attempt 2 the settling run ended at gear 4, because the loop approached its lock point from one side after the acquisition's overshoot and the sampler changed sign only four times. The ten transistor cycles then read 44, 35, 16, 2 and 40 ps before the 200 ps step and -152, -84, 2, 78 and 90 ps after it. Both cycles at +2 ps gave DN pulses of about 20 fC. The wander is no longer set by the gear. It comes from the sigma-delta, whose one-LSB toggles move the phase by about 9 ps a cycle, and the proportional path lets that build to about ±20 ps around the lock point. The detector's step, 7 to 12 ps late of the input crossings, is therefore still inside the wander. The row stays on the pending list until the detector's step is moved, which is the third attempt.
+
+With the third attempt the row is met at every corner. At ss the same runs miss lock and spe, which is a separate regression on the pending list.
