@@ -354,15 +354,8 @@ def test_short_model_loop_tracks_slow_modulation(tmp_path):
 def test_assemble_reads_signs_and_holds_points_out():
     from scofab import vco
 
-    codes = list(model.DAC_FITTED + model.DAC_HELD)
-    trims = list(model.TRIM_FITTED + model.TRIM_HELD)
-    found = {"v(vcm)": 0.85, "i(vprobe_t)": -10e-6, "i(vprobe_n)": 10e-6}
-    found.update({f"i(vdac{index})": -dac(code) for index, code in enumerate(codes)})
-    found.update({f"i(vpump{index})": 65e-6 + 4e-6 * trim for index, trim in enumerate(trims)})
-    found[f"i(vpump{len(trims)})"] = -(65e-6 + 4e-6 * model.TRIM_DETECTOR)
-    charges = [125e-6 * math.copysign(abs(error) + 150e-12, error) for error in model.DETECTOR_ERRORS]
     points = [vco.Point(band, code, offset, hertz, 0.5) for band, code, offset, hertz in ring_points()]
-    fit = model.assemble(found, impedances(4e3, 4e-12), charges, points, log=lambda text: None)
+    fit = model.assemble(*block_results(), points, log=lambda text: None)
     assert fit.ibt == pytest.approx(10e-6)
     assert fit.dac(256) == pytest.approx(dac(256))
     assert (fit.icp_zero, fit.icp_step) == (pytest.approx(65e-6), pytest.approx(4e-6))
