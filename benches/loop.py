@@ -21,18 +21,30 @@ BAND_SPAN_PER_CODE = 0.55 / 1023
 # RUN LENGTHS
 # The settling run gives the loop SETTLE_CYCLES from the first compared edge to the step, and is run again
 # with twice as many, up to SETTLE_RUNS runs, while its last 20 cycles before the step do not hold within the
-# lock row's 100 ps. Two transistor runs start side by side from the settled state: one holds HELD_CYCLES
+# lock row's 100 ps or its gear has not come down to SETTLED_GEAR. Two transistor runs start side by side from the settled state: one holds HELD_CYCLES
 # compared edges in lock, the other takes the 200 ps step after its first cycle and follows it for STEP_CYCLES.
 # Every run leaves room for the divider's latency.
 SETTLE_CYCLES = 40
 SETTLE_RUNS = 2
 LOCK_LIMIT = 100e-12
+
+# A run also counts as unsettled while its gear at the step is coarser than SETTLED_GEAR. At gear 6 the
+# sampler's sign period of about nine cycles moves the code by about 0.14 LSB, and the phase wander that this
+# leaves is a few ps, below that of the sigma-delta.
+SETTLED_GEAR = 6
 AFTER_STEP_CYCLES = 8
 HELD_CYCLES = 5
 STEP_CYCLES = 5
 LATENCY_ROOM = 2 * loop.PERIOD
+
+# TRANSISTOR START
+# The transistor decks release the divider earlier than the settling run, so that their first compared edge
+# comes about 18 ns after the start. The start then falls just after a pump pulse of the settled loop, and no
+# pulse is missing from the charge that the start state carries.
+TRANSISTOR_RELEASE = 16e-9
 TIMING_STEP = loop.PERIOD / 200
-RING_SETTLED = 10e-9
+CHECK_ROOM = 4e-9
+CHECK_WINDOW = 50e-9
 
 # DETECTOR STEP
 # The detector's charge near zero error moves with the time step, so the transistor run takes a time point
@@ -115,15 +127,16 @@ def settle(band, code, ring, folder, costs, vdd):
     """Acquisition from -1 ns and the 200 ps step, with the ring and dividers as the fitted stand-in.
 
     The run is made again with twice the cycles before the step, up to SETTLE_RUNS runs, until its last 20
-    cycles before the step hold within the lock limit; the last run's figures are returned either way.
+    cycles before the step hold within the lock limit at SETTLED_GEAR or finer; the last run's figures are
+    returned either way.
     """
     cycles = SETTLE_CYCLES
     for attempt in range(1, SETTLE_RUNS + 1):
         settled = settle_once(band, code, ring, folder / f"run{attempt}", costs, vdd, cycles)
         settled["cycles"] = cycles
-        if settled["hold"] <= LOCK_LIMIT:
+        if settled["hold"] <= LOCK_LIMIT and settled["gear"] >= SETTLED_GEAR:
             break
-        log(f"settling run of {cycles} cycles holds only within {settled['hold'] * 1e12:.1f} ps")
+        log(f"settling run of {cycles} cycles holds within {settled['hold'] * 1e12:.1f} ps at gear {settled['gear']}")
         cycles *= 2
     return settled
 
@@ -135,7 +148,8 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
     step_request = loop.DIVIDER_RELEASE + LATENCY_ROOM + (cycles + 0.5) * loop.PERIOD
     stop = step_request + AFTER_STEP_CYCLES * loop.PERIOD
     deck = loop.deck(includes(top), band, code, stop, loop.triggered_reference(loop.START_LEAD, step_request),
-                     top="scofab_pll_mixed", save=[f"v({name})" for name in loop.THERM] + ["v(xpll.vcm)"],
+                     top="scofab_pll_mixed", save=[f"v({name})" for name in loop.THERM + list(loop.STATE_NODES)
+                                                   if name != "xpll.vprop"],
                      max_step=TIMING_STEP, ring_model=True)
     wave = timed(deck, folder, f"settle_{cycles}", costs)
 
@@ -167,53 +181,59 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
         "buffer_delay": -float(numpy.mean(buffer_delay)),
         "vprop": loop.mean_value(wave, "v(xpll.vprop)", begin, end),
         "step_peak": float(numpy.max(numpy.abs(errors[after]))) if numpy.any(after) else float("nan"),
+        "window": window,
+        "record": {name: wave[name] for name in ["time"] + [f"v({node})" for node in loop.STATE_NODES]},
     }
 
 
 # TRANSISTOR RUN
 
-def ring_check(band, code, folder, costs, vdd):
-    """Frequency of the transistor ring inside the loop deck at vprop = vcm, before the first fb edge.
+def ring_check(band, code, kvp, folder, costs, vdd):
+    """Frequency of the transistor ring inside the loop deck at vprop = vcm, and the time of the first fb edge.
 
-    The top level loads the ring differently from the oscillator bench, so the stand-in's frequency is
-    checked in the loop deck itself. The run stops at the divider's first fb edge, before the pump acts.
+    The top level loads the ring differently from the oscillator bench, and the running divider loads it
+    more than one held in reset, so the stand-in's frequency is checked in the loop deck itself with the
+    divider running. The pump is held off from the operating point, so that fb edges with no reference give
+    no charge, and the small offset of vprop from vcm that is left is taken out with the stand-in's Kvp.
     """
-    limit = loop.DIVIDER_RELEASE + LATENCY_ROOM
-    probe = loop.deck(includes(), band, code, limit, loop.fixed_reference(1.0), save=["v(clk_out)"],
-                      stop_at_fb=vdd / 2)
+    stop = TRANSISTOR_RELEASE + CHECK_WINDOW + CHECK_ROOM
+    probe = loop.deck(includes(), band, code, stop, loop.fixed_reference(1.0), save=["v(clk_out)", "v(xpll.vcm)"],
+                      release=TRANSISTOR_RELEASE, pump_off=True)
     wave = timed(probe, folder, "ring_check", costs)
-    ring_edges = loop.edges(wave, "clk_out", vdd / 2)
     fb_edges = loop.edges(wave, "fb", vdd / 2)
-    end = fb_edges[0] if fb_edges.size else limit
-    ring_edges = ring_edges[(ring_edges > RING_SETTLED) & (ring_edges < end)]
-    if ring_edges.size < 5:
-        raise MeasureError(f"only {ring_edges.size} ring edges between {RING_SETTLED * 1e9:.0f} ns and the first fb")
-    return (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    if not fb_edges.size:
+        raise MeasureError(f"no fb edge by {stop * 1e9:.0f} ns")
+    begin = TRANSISTOR_RELEASE + CHECK_ROOM
+    return loop.ring_in_deck(wave, begin, begin + CHECK_WINDOW, kvp, vdd / 2), float(fb_edges[0])
 
 
-def transistors(band, settled, preset_fit, checked, folder, costs, vdd):
+def transistors(band, settled, preset_fit, check, folder, costs, vdd):
     """Reference cycles on transistors alone, started at the settled state: a held run and a step run.
 
     The start code is the settled accumulator moved by the difference between the ring in the loop deck and
-    its stand-in, and the gear is the settled gear. A run to the divider's first fb edge at that state times
-    the start. Both runs are then the same deck with the reference placed so that its first edge leads that fb
-    edge by the settled error; in the step run the reference is 200 ps late from its second edge on.
+    its stand-in, and the gear is the settled gear. The slow nodes start at the settling run's voltages at the
+    same time before a compared edge, taken from the ring check's first fb edge. A run to the divider's first
+    fb edge at that state times the start. Both runs are then the same deck with the reference placed so that
+    its first edge leads that fb edge by the settled error; in the step run the reference is 200 ps late from
+    its second edge on.
     """
     cp_text = (ROOT / "spice" / "scofab_cp.spice").read_text()
     switches = loop.switch_vectors(cp_text)
     level = vdd / 2
-    limit = loop.DIVIDER_RELEASE + LATENCY_ROOM
-    first_guess = loop.DIVIDER_RELEASE + 2e-9
-    vprop = settled["vcm"] + settled["lowest_offset"] * numpy.exp(first_guess / settled["decay"])
+    limit = TRANSISTOR_RELEASE + LATENCY_ROOM
+    checked, fb_guess = check
+    nodes = loop.lock_state(settled["record"], settled["window"], fb_guess - settled["mean_error"])
+    log("start state: " + ", ".join(f"{name} {value:.5f} V" for name, value in nodes.items()))
 
     difference = checked - preset_fit["hertz"]
     code, fraction = loop.split_code(settled["accumulator"] - difference / preset_fit["hertz_per_code"])
-    state = {"band": band, "code": code, "fraction": fraction, "gear": settled["gear"], "vprop": vprop}
+    state = {"band": band, "code": code, "fraction": fraction, "gear": settled["gear"], "nodes": nodes}
     log(f"ring in the loop deck at code {preset_fit['code']}: {checked / 1e6:.3f} MHz against "
         f"{preset_fit['hertz'] / 1e6:.3f} MHz on the oscillator bench, start code {code} + {fraction}/2048, "
         f"gear {settled['gear']}")
     probe = loop.deck(includes(), band, code, limit, loop.fixed_reference(1.0), save=["v(clk_out)"],
-                      stop_at_fb=level, vprop=vprop, fraction=fraction, gear=settled["gear"])
+                      stop_at_fb=level, nodes=nodes, fraction=fraction, gear=settled["gear"],
+                      release=TRANSISTOR_RELEASE)
     found = loop.edges(timed(probe, folder / "first_fb", "first_fb", costs), "fb", level)
     if found.size == 0:
         raise MeasureError(f"no fb edge by {limit * 1e9:.0f} ns")
@@ -273,11 +293,11 @@ def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder
     reference = loop.stepped_reference(first_edge, cycles + 1, step_cycle) + \
         loop.edge_grid(source_edges, GRID_BEFORE, GRID_AFTER, GRID_STEP)
     deck = loop.deck(includes(), state["band"], state["code"], stop, reference,
-                     save=["v(clk_out)", up_vector, dn_vector], vprop=state["vprop"], fraction=state["fraction"],
-                     gear=state["gear"])
+                     save=["v(clk_out)", up_vector, dn_vector], nodes=state["nodes"], fraction=state["fraction"],
+                     gear=state["gear"], release=TRANSISTOR_RELEASE)
     wave = timed(deck, folder / name, name, costs)
 
-    ref_edges, errors = loop.compared(wave, level)
+    ref_edges, errors = loop.compared(wave, level, start=TRANSISTOR_RELEASE)
     window, errors = loop.first_cycles(ref_edges, errors, cycles)
     boundaries = numpy.append(window, window[-1] + loop.PERIOD) - loop.PERIOD / 2
     begin, end = boundaries[0], boundaries[-1]
@@ -349,12 +369,13 @@ def main():
     # The settling run needs nothing from the ring check or the model's block runs, so they run beside it.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         settling = pool.submit(settle, band, preset_fit["code"], preset_fit["ring"], folder / "settle", costs, vdd)
-        checking = pool.submit(lambda: (ring_check(band, preset_fit["code"], folder / "ring_check", costs, vdd),
+        checking = pool.submit(lambda: (ring_check(band, preset_fit["code"], preset_fit["ring"].kvp,
+                                                   folder / "ring_check", costs, vdd),
                                         model_blocks(cell_includes, vdd, folder / "model", costs)))
-        settled, (checked, blocks) = settling.result(), checking.result()
+        settled, (check, blocks) = settling.result(), checking.result()
     log(f"settled at {settled['accumulator']:.3f} LSB, gear {settled['gear']}, vprop {settled['vprop']:.4f} V, "
         f"mean error {settled['mean_error'] * 1e12:.1f} ps, buffer {settled['buffer_delay'] * 1e12:.1f} ps")
-    measured = transistors(band, settled, preset_fit, checked, folder / "transistors", costs, vdd)
+    measured = transistors(band, settled, preset_fit, check, folder / "transistors", costs, vdd)
     step_error = model_agreement(blocks, preset_fit, settled, measured, folder / "model" / "step")
 
     costs["total_wall_s"] = round(time.time() - began, 1)

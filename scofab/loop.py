@@ -26,6 +26,12 @@ LOGIC_RELEASE = 5e-9
 DIVIDER_RELEASE = 20e-9
 START_LEAD = 1e-9
 
+# LOCK STATE
+# A transistor run starts from the settling run's node voltages at the same point of the reference cycle on
+# every slow node that the two decks share. The vcm buffer corrects a lasting current error only slowly, so
+# an .ic on vprop alone pulls vcm a few mV low for tens of ns, and the ring's frequency moves with it.
+STATE_NODES = ("xpll.vprop", "xpll.vcm", "xpll.xbias.ota1", "xpll.xbias.zero", "xpll.xpfdcp.xcp.vdum")
+
 # STIMULUS
 SOURCE_OHMS = 50
 PIN_OHMS = 1000
@@ -236,11 +242,12 @@ def edge_grid(centres, before, after, step):
 
 
 def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, save=(), max_step=None,
-         ring_model=False, stop_at_fb=False, vprop=None, options=".option klu", fraction=0, gear=0):
+         ring_model=False, stop_at_fb=False, nodes=None, options=".option klu", fraction=0, gear=0,
+         release=DIVIDER_RELEASE, pump_off=False):
     """Loop deck with the logic in d_cosim and the spine load; waveforms go to wave.txt.
 
     reference holds the lines of triggered_reference or fixed_reference. With stop_at_fb set to a level,
-    the run ends where fb first rises through it.
+    the run ends where fb first rises through it. nodes maps node names to their starting voltages.
     """
     program, swallow = ratio_pins(ratio)
     band_bits = code_bits(band, 3)
@@ -253,8 +260,7 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
     vectors = ["v(ref)", "v(fb)", "v(early)", "v(ref_in)", "v(xpll.vprop)", "i(vsupply)"]
     vectors += [f"v({name})" for name in BINARY] + list(save)
     start = [f"v(xpll.xvco.phase)={-ratio / 4:g}"] if ring_model else ["v(xpll.xvco.a1)=0", "v(xpll.xvco.b1)={vdd}"]
-    if vprop is not None:
-        start.append(f"v(xpll.vprop)={vprop:.6g}")
+    start += [f"v({name})={value:.6g}" for name, value in (nodes or {}).items()]
     lines = [
         f"* loop at N = {ratio}, band {band}, preset code {code}, fraction {fraction}, gear {gear}",
         includes,
@@ -271,8 +277,8 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
         "",
         "* CONTROLS",
         f"ren logic en {PIN_OHMS}",
-        f"roff 0 off {PIN_OHMS}",
-        f"vrst rst_source 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:g} {{vdd}} {DIVIDER_RELEASE + REFERENCE_EDGE:g} 0)",
+        f"roff {'logic' if pump_off else '0'} off {PIN_OHMS}",
+        f"vrst rst_source 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + REFERENCE_EDGE:g} 0)",
         f"rrst rst_source rst {PIN_OHMS}",
         *[f"rp{bit} {high[program[bit]]} p{bit} {PIN_OHMS}" for bit in range(4)],
         f"rs {high[swallow]} s {PIN_OHMS}",
@@ -571,6 +577,37 @@ def read_trace(path):
     if numpy.any(table[:, 2] > 11) or numpy.any(table[:, 3] >= 1 << 21) or numpy.any(table[:, 1] > 1):
         raise MeasureError(f"{path.name} holds a gear, accumulator or decision out of range")
     return {"time": table[:, 0] * 1e-12, "early": table[:, 1], "gear": table[:, 2], "accumulator": table[:, 3]}
+
+
+def ring_in_deck(wave, begin, end, kvp, level):
+    """Ring frequency from clk_out's rising edges between begin and end, taken back to vprop = vcm with kvp."""
+    missing = [name for name in ("v(clk_out)", "v(xpll.vprop)", "v(xpll.vcm)") if name not in wave]
+    if missing:
+        raise MeasureError(f"the ring check did not record {', '.join(missing)}")
+    ring_edges = crossings(wave["time"], wave["v(clk_out)"], level, "rise")
+    ring_edges = ring_edges[(ring_edges >= begin) & (ring_edges <= end)]
+    if ring_edges.size < 5:
+        raise MeasureError(f"only {ring_edges.size} ring edges between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    hertz = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    inside = (wave["time"] >= ring_edges[0]) & (wave["time"] <= ring_edges[-1])
+    offset = float(numpy.mean(wave["v(xpll.vprop)"][inside] - wave["v(xpll.vcm)"][inside]))
+    return hertz / (1 + kvp * offset)
+
+
+def lock_state(wave, window, lead, names=STATE_NODES):
+    """Mean voltage of each node at lead before every compared edge of window, skipping instants before the wave."""
+    window = numpy.asarray(window, float)
+    instants = window - lead
+    instants = instants[instants >= wave["time"][0]]
+    if instants.size == 0:
+        raise LoopError(f"no compared edge lies {lead * 1e9:.1f} ns after the start of the record")
+    state = {}
+    for name in names:
+        vector = f"v({name})"
+        if vector not in wave:
+            raise LoopError(f"the settling run did not record {vector}")
+        state[name] = float(numpy.mean(numpy.interp(instants, wave["time"], wave[vector])))
+    return state
 
 
 def held_state(trace, begin, end):

@@ -271,3 +271,55 @@ def test_edge_grid_steps_through_each_window():
     assert abs(numpy.count_nonzero(times > 20e-9) - first.size) <= 1
     with pytest.raises(loop.LoopError):
         loop.edge_grid([10e-9], 0.1e-9, 0.2e-9, 0.0)
+
+
+def test_lock_state_averages_the_same_point_of_each_cycle():
+    time = numpy.linspace(0, 100e-9, 10001)
+    sawtooth = 0.8 + 1e-3 * ((time % 20e-9) / 20e-9)
+    wave = {"time": time, "v(a)": sawtooth, "v(b)": numpy.full_like(time, 0.5)}
+    window = numpy.array([40e-9, 60e-9, 80e-9])
+    state = loop.lock_state(wave, window, 15e-9, names=("a", "b"))
+    assert state["a"] == pytest.approx(0.8 + 0.25e-3, abs=1e-6)
+    assert state["b"] == pytest.approx(0.5)
+    later = loop.lock_state(wave, window, 5e-9, names=("a",))
+    assert later["a"] == pytest.approx(0.8 + 0.75e-3, abs=1e-6)
+
+
+def test_lock_state_needs_the_node_and_the_time():
+    time = numpy.linspace(0, 100e-9, 101)
+    wave = {"time": time, "v(a)": numpy.zeros_like(time)}
+    with pytest.raises(loop.LoopError, match="did not record"):
+        loop.lock_state(wave, [40e-9], 5e-9, names=("c",))
+    with pytest.raises(loop.LoopError, match="no compared edge"):
+        loop.lock_state(wave, [40e-9], 50e-9, names=("a",))
+
+
+def square_wave(time, hertz, level=1.8):
+    return numpy.where((time * hertz) % 1 < 0.5, level, 0.0)
+
+
+def test_ring_in_deck_takes_out_the_vprop_offset():
+    time = numpy.linspace(0, 60e-9, 600001)
+    wave = {"time": time, "v(clk_out)": square_wave(time, 1.002e9), "v(xpll.vprop)": numpy.full_like(time, 0.805),
+            "v(xpll.vcm)": numpy.full_like(time, 0.800)}
+    assert loop.ring_in_deck(wave, 10e-9, 50e-9, 0.4, 0.9) == pytest.approx(1.002e9 / 1.002, rel=2e-5)
+    wave["v(xpll.vprop)"] = numpy.full_like(time, 0.795)
+    assert loop.ring_in_deck(wave, 10e-9, 50e-9, 0.4, 0.9) == pytest.approx(1.002e9 / 0.998, rel=2e-5)
+
+
+def test_ring_in_deck_needs_edges_and_vectors():
+    time = numpy.linspace(0, 60e-9, 60001)
+    wave = {"time": time, "v(clk_out)": square_wave(time, 1e9), "v(xpll.vprop)": numpy.zeros_like(time),
+            "v(xpll.vcm)": numpy.zeros_like(time)}
+    with pytest.raises(MeasureError, match="only"):
+        loop.ring_in_deck(wave, 10e-9, 12e-9, 0.4, 0.9)
+    del wave["v(xpll.vcm)"]
+    with pytest.raises(MeasureError, match="v\\(xpll.vcm\\)"):
+        loop.ring_in_deck(wave, 10e-9, 50e-9, 0.4, 0.9)
+
+
+def test_pump_off_deck_ties_off_high():
+    lines = loop.deck("", 0, 512, 1e-7, loop.fixed_reference(1.0), pump_off=True, release=16e-9).split("\n")
+    assert "roff logic off 1000" in lines
+    assert any(line.startswith("vrst rst_source 0 pwl(0 {vdd} 1.6e-08") for line in lines)
+    assert "roff 0 off 1000" in loop.deck("", 0, 512, 1e-7, loop.fixed_reference(1.0)).split("\n")

@@ -1,0 +1,27 @@
+# Start state of the transistor cycles
+
+The two transistor runs of the loop bench start from the settling run's accumulator and gear, and until now from one initial condition on vprop, set so that vprop decays to its settled value just before the first UP pulse. At ss this start was not in lock.
+
+## What failed
+
+At ss (band 0, code 402, `signoff sim` at fcb562e) the held run's phase error went 56, 85, 99, 105 and 89 ps, and the rows lock (104.6 ps) and spe (86.8 ps) missed. The settling run itself ended at a mean of 58 ps. The ring's period over the held run showed about 998.5 MHz between 15 and 40 ns, 1.5 MHz below the reference's 1 GHz, and the proportional path then took the phase error up to about 100 ps to make up the difference.
+
+Shorter runs of the same deck to 30 ns gave three causes:
+
+- The .ic on vprop alone makes the operating point push 2.4 uA through Rp into vcm. The vcm buffer corrects a lasting current error only slowly, so once the initial condition is released, vcm falls by 4 mV over the first 20 ns (0.8075 V to 0.8034 V) and recovers over tens of ns. With vcm also set, but the buffer's internal nodes left to the operating point, vcm rose by 1.4 mV instead.
+- The ring's frequency moves with vcm itself and not only with vprop - vcm, by roughly 150 to 250 MHz/V in these runs, through the transconductor's tails and the pump's return current. The vcm error is therefore worth 0.5 to 1 MHz.
+- A ring check with the pump held off showed the ring about 0.3 MHz slower with the divider running than with it held in reset, which is how the old ring check measured it.
+
+The small-signal Kvp near vprop = vcm is 490 MHz/V at ss, against the 467 MHz/V of the 50 mV point that the stand-in ring uses, so Kvp's curvature is not the cause (it works the other way, by about 0.1 MHz).
+
+## Fix in the bench
+
+- The settling run records vprop, vcm, the vcm buffer's output and compensation nodes (ota1, zero) and the pump's dummy node. The transistor runs start with each of them at its mean over the hold window at the same time before a compared edge.
+- The transistor decks release the divider at 16 ns instead of 20 ns, so that their first compared edge comes about 18 ns after the start. The start then falls just after a pump pulse, and the state does not miss a pulse's charge.
+- The ring check runs the transistor deck with the pump held off from the operating point and the divider running, and reads the ring's frequency from 20 to 70 ns, taken back to vprop = vcm with the stand-in's Kvp.
+
+With the first two changes alone the held run at ss went 56, 68, 74, 79 and 82 ps (lock 82.1 ps, spe 72.0 ps). The settling run's own mean was still 58.4 ps at gear 2⁻⁵, where the bang-bang wander of about ±20 ps is not yet small. The settling run is therefore made again with 80 cycles while its gear at the step is coarser than 2⁻⁶.
+
+## Open point
+
+The ring's sensitivity to vcm's own level is a property of the circuit and not only of the bench. It turns any slow movement of vcm, for example from the pump's return current on a trim change or on wake from standby, into frequency. A stiffer vcm or a transconductor with better common-mode rejection would remove it.
