@@ -30,7 +30,8 @@ loop-behavioural: build/cosim/scofab_integ.vvp
 # The real-number loop with a fit from tests/cases/model; the model bench builds its own in each run folder.
 MODEL_SOURCES := models/scofab_phase_pkg.sv models/scofab_bias_model.sv models/scofab_pfdcp_model.sv \
 	models/scofab_bbpd_model.sv models/scofab_dac_model.sv models/scofab_vco_model.sv \
-	models/scofab_divider_model.sv models/scofab_loop_model_tb.sv rtl/scofab_integ.sv
+	models/scofab_divider_model.sv models/scofab_loop_model_tb.sv rtl/scofab_integ.sv rtl/scofab_search.sv \
+	rtl/scofab_trim.sv
 
 models: build/models/loop_model.vvp
 

@@ -40,7 +40,9 @@ module scofab_divider_model
 
     // COUNT
     // After reset the count starts at the next ring rising edge (a whole cycle of phase), and the N-th
-    // edge raises fb. fb falls about N/2 ring cycles later, since only its rising edge is compared.
+    // edge raises fb. fb falls two ring cycles later, since only its rising edge is compared. A fall half a
+    // period later, timed at the rate of the rise, lands after the next rise when the ring more than doubles
+    // its speed in between (band 7 to band 1 at the end of a search), and that rise is lost.
     // Each wake-up sets an alarm at the next edge. An alarm left behind by an earlier schedule lands
     // with an old number and is passed over. Alarms are rounded to the 1 fs step.
     always @(updates, rst, alarm) begin
@@ -61,7 +63,7 @@ module scofab_divider_model
                     target = $ceil(phase_now()) + ratio - 1;
                 end else if (due >= 0.0 && $realtime >= due - 1e-6) begin
                     fb <= #(RETIME) 1'b1;
-                    fb <= #(RETIME + 0.5e9 * ratio / hertz) 1'b0;
+                    fb <= #(RETIME + 2e9 / hertz) 1'b0;
                     target = target + ratio;
                 end
                 wait_time = time_to(hertz, gain, offset_at(start, aim, tau, $realtime - last), aim, tau,

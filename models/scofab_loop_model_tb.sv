@@ -1,4 +1,4 @@
-// Model loop around the integral path RTL: slope count, phase modulation in lock, and phase step.
+// Model loop around the logic's integral path, slope count and trim.
 
 `timescale 1ns / 1fs
 
@@ -8,14 +8,13 @@ module scofab_loop_model_tb;
 
     localparam real PERIOD = 20.0;      // reference, ns
     localparam int  WINDOW = 64;        // count window, reference cycles
-    localparam int  WAIT = 4;           // cycles after a code change before counting
     localparam int  RELOCK = 300;       // cycles after a trim change
 
     // SETTINGS
     string  mode;
     int     ratio, band, trim_given, lock_cycles, settle_cycles, cycles, step_cycle;
     int     start_code, start_fraction, start_gear;
-    real    ktrim, start_offset, first_reference, temperature, modulation;
+    real    start_offset, first_reference, temperature, modulation;
     string  plan_file;
 
     // NETS
@@ -33,6 +32,7 @@ module scofab_loop_model_tb;
     int          updates;
     int          code;
     logic        logging = 1'b0, checking = 1'b0;
+    logic        calibrating = 1'b0;
 
     assign logic_clock = ref_clk | bench_clock;
 
@@ -48,10 +48,25 @@ module scofab_loop_model_tb;
     scofab_bbpd_model #(.TE0(`FIT_TE0 * 1e9)) bbpd (
         .ref_clk(ref_clk), .fb(fb), .early(early), .earlyb(earlyb));
 
+    // SLOPE COUNT AND TRIM
+    logic        logic_reset = 1'b0, slope_start = 1'b0, trim_start = 1'b0;
+    logic [9:0]  search_code;
+    logic [11:0] slope;
+    logic [4:0]  trim_code;
+    logic        search_done, trim_done;
+
+    scofab_search search (
+        .clk(logic_clock), .rst(logic_reset), .fb(fb), .restart(1'b0), .search(1'b0), .slope(slope_start),
+        .count(), .window_done(), .counted(), .matched(), .slow(), .far(), .distance(), .band(),
+        .code(search_code), .load(), .done(search_done), .slope_count(slope));
+
+    scofab_trim trimming (
+        .clk(logic_clock), .rst(logic_reset), .start(trim_start), .slope(slope), .trim(trim_code), .done(trim_done));
+
     scofab_integ integ (
-        .clk(logic_clock), .rst(integ_rst), .early(early), .preset(preset), .preset_fraction(11'd0),
-        .preset_gear(4'd0), .hold(1'b0), .restart(1'b0), .aid(1'b0), .aid_raise(1'b0), .aid_coarse(1'b0),
-        .finest(4'd11), .therm(therm), .bin(bin), .code(), .gear());
+        .clk(logic_clock), .rst(integ_rst), .early(early), .preset(calibrating ? search_code : preset),
+        .preset_fraction(11'd0), .preset_gear(4'd0), .hold(1'b0), .restart(1'b0), .aid(1'b0), .aid_raise(1'b0),
+        .aid_coarse(1'b0), .finest(4'd11), .therm(therm), .bin(bin), .code(), .gear());
 
     scofab_dac_model #(.IBT(`FIT_IBT), .I0(`FIT_DAC_0), .I512(`FIT_DAC_512), .I1023(`FIT_DAC_1023)) dac (
         .therm(therm), .bin(bin), .ibt(ibt), .idac(idac), .code(code));
@@ -128,20 +143,6 @@ module scofab_loop_model_tb;
         if (up === 1'b1 && dn === 1'b1)
             $error("UP and DN high together at %0t", $realtime);
 
-    // COUNTER
-    int fb_edges = 0;
-    always @(posedge fb)
-        fb_edges = fb_edges + 1;
-
-    task automatic count_at(input int value, output int counted);
-        int begin_count;
-        preset = value[9:0];
-        repeat (WAIT) @(posedge ref_clk);
-        begin_count = fb_edges;
-        repeat (WINDOW) @(posedge ref_clk);
-        counted = fb_edges - begin_count;
-    endtask
-
     // The logic loads the preset on falling edges while rst is high, so rst falls between edges.
     task automatic load_preset(input int value);
         preset = value[9:0];
@@ -151,26 +152,40 @@ module scofab_loop_model_tb;
     endtask
 
     // RUNS
+    // The logic's own slope count and trim, with the band held by the harness. The integral path follows
+    // the search's code as the sequencer makes it do, and every step starts just after a falling edge.
     task automatic slope_count();
-        int low, high, slope, rule, lock_code;
+        int low, high, span, lock_code;
+        logic_reset = 1'b1;
         off = 1'b1;
         running = 1'b1;
         repeat (4) @(posedge ref_clk);
         divider_rst = 1'b0;
         integ_rst = 1'b1;
+        calibrating = 1'b1;
+        @(negedge logic_clock);
+        #1 logic_reset = 1'b0;
+        @(negedge logic_clock);
+        #1 slope_start = 1'b1;
+        @(negedge logic_clock);
+        #1 slope_start = 1'b0;
+        @(posedge search_done);
+        @(negedge logic_clock);
+        #1 trim_start = 1'b1;
+        @(negedge logic_clock);
+        #1 trim_start = 1'b0;
+        @(posedge trim_done);
+        #1;
 
-        // SLOPE AND TRIM
-        // The trim rule stands in the harness until the logic's trim module takes it over.
-        count_at(256, low);
-        count_at(768, high);
-        slope = high - low;
-        if (slope <= 0)
-            $fatal(1, "slope count %0d at codes 256 and 768", slope);
-        rule = int'(ktrim / slope);
-        rule = rule < 0 ? 0 : rule > 31 ? 31 : rule;
-        lock_code = 256 + int'(512.0 * (WINDOW - low) / slope);
+        low = search.low_sum;
+        high = low + slope;
+        span = WINDOW * search.SLOPE_WINDOWS;
+        if ($isunknown(slope) || $isunknown(trim_code) || slope == 0)
+            $fatal(1, "slope count %0d and trim %0d from %0d fb edges at code 256", slope, trim_code, low);
+        lock_code = 256 + int'(512.0 * (span - low) / slope);
         lock_code = lock_code < 0 ? 0 : lock_code > 1023 ? 1023 : lock_code;
-        $display("SLOPE %0d %0d %0d %0d", low, high, rule, lock_code);
+        $display("SLOPE %0d %0d %0d %0d", low, high, trim_code, lock_code);
+        calibrating = 1'b0;
     endtask
 
     // Each trim code starts from its own equilibrium accumulator (+start0, +start1, ...), with the gear at
@@ -266,7 +281,6 @@ module scofab_loop_model_tb;
         if (!$value$plusargs("mode=%s", mode)) mode = "bandwidth";
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
         if (!$value$plusargs("band=%d", band)) band = 3;
-        if (!$value$plusargs("ktrim=%f", ktrim)) ktrim = -1.0;
         if (!$value$plusargs("trim=%d", trim_given)) trim_given = -1;
         if (!$value$plusargs("lock=%d", lock_cycles)) lock_cycles = 400;
         if (!$value$plusargs("settle=%d", settle_cycles)) settle_cycles = 150;
@@ -282,8 +296,6 @@ module scofab_loop_model_tb;
         if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle = 1;
         if (ratio < 12 || ratio > 20 || band < 0 || band > 7)
             $fatal(1, "N = %0d and band %0d are outside 12 to 20 and 0 to 7", ratio, band);
-        if (mode == "slope" && ktrim <= 0.0)
-            $fatal(1, "the slope count needs +ktrim");
         if (mode == "bandwidth" && (trim_given < 0 || trim_given > 31))
             $fatal(1, "the bandwidth sweep needs +trim from 0 to 31");
 

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module scofab_ctrl #(
-    parameter int KTRIM = 4096,
+    parameter int KTRIM = scofab_trim_pkg::KTRIM,
     parameter int SLOPE_WINDOWS = 8
 ) (
     input  logic        reference,        // buffered reference, every flop on its falling edge

@@ -2,8 +2,16 @@
 
 `timescale 1ns / 1ps
 
+package scofab_trim_pkg;
+
+    // Median over the tt cases of the slope count times the pump units that put the crossover at
+    // 2 pi 1.6 MHz, with the release-two ring fitted to the schematic blocks.
+    localparam int KTRIM = 4672;
+
+endpackage
+
 module scofab_trim #(
-    parameter int KTRIM = 4096,           // pump units times slope counts at the target crossover
+    parameter int KTRIM = scofab_trim_pkg::KTRIM, // pump units times slope counts at the target crossover
     parameter int FIXED = 16,             // pump units that are always on
     parameter int WIDTH = 12
 ) (

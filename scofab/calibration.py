@@ -32,7 +32,7 @@ def sources():
     return [*(ROOT / "models" / f"{name}.sv" for name in MODELS), *(RTL / f"{name}.sv" for name in LOGIC), TESTBENCH]
 
 
-def build(folder, fit, ktrim=None, files=None):
+def build(folder, fit, files=None):
     """Compile the closed-loop testbench in folder with the fit's parameters; returns the program."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -41,8 +41,7 @@ def build(folder, fit, ktrim=None, files=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fit.svh").write_text(model.header(fit))
     target = folder / "ctrl_loop.vvp"
-    defines = [f"-DLOOP_KTRIM={int(ktrim)}"] if ktrim is not None else []
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), *defines, "-o", str(target),
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(target),
                *map(str, files or sources())]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)

@@ -93,10 +93,14 @@ def spur_dbc(kvp, icp, te0, tr, rp, c2, fref=REFERENCE_HZ):
 
 # TRIM
 
-def trim_code(ktrim, slope, bits=5):
-    """Icp code = round(Ktrim/slope) with the slope in fb counts, clamped to the trim's range."""
+def trim_code(ktrim, slope, fixed, bits=5):
+    """Trim code for round(Ktrim/slope) pump units, the slope in fb counts, less the fixed units and clamped.
+
+    Halves round up, as the logic's bit-by-bit compare does.
+    """
     positive(ktrim=ktrim, slope=slope)
-    return int(min(max(round(ktrim / slope), 0), (1 << bits) - 1))
+    units = math.floor(ktrim / slope + 0.5)
+    return int(min(max(units - fixed, 0), (1 << bits) - 1))
 
 
 # SAMPLED-DATA RESPONSE

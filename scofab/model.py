@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
 SOURCES = ["scofab_phase_pkg.sv", "scofab_bias_model.sv", "scofab_pfdcp_model.sv", "scofab_bbpd_model.sv",
            "scofab_dac_model.sv", "scofab_vco_model.sv", "scofab_divider_model.sv", "scofab_loop_model_tb.sv"]
-RTL = ROOT / "rtl" / "scofab_integ.sv"
+RTL = ROOT / "rtl"
+LOGIC = ["scofab_integ.sv", "scofab_search.sv", "scofab_trim.sv"]
 
 BANDS = 8
 RATIOS = tuple(range(12, 21))
@@ -443,7 +444,7 @@ def build(folder, fit):
     (folder / "fit.svh").write_text(header(fit))
     target = folder / "loop_model.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(target),
-               *[str(MODELS / name) for name in SOURCES], str(RTL)]
+               *[str(MODELS / name) for name in SOURCES], *[str(RTL / name) for name in LOGIC]]
     # iverilog looks for an include in its working folder first, so it runs in the fit's own folder.
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
@@ -737,14 +738,28 @@ def assemble(found, impedances, charges, points, log=print):
 
 # BANDWIDTH SWEEP
 
-WINDOW = 64  # count window of the slope, reference cycles
+SLOPE_CYCLES = 512  # reference cycles counted at each end of the slope, as scofab_search counts them
+FIXED_UNITS = 16  # pump units below trim 0
 LOCK_CYCLES = 400
 SETTLE_CYCLES = 150
 TARGET_CROSSOVER = 2 * math.pi * 1.6e6
 
-# Ktrim is a constant of the logic, chosen once at tt. The bench prints the value that its own corner's
+
+def logic_ktrim(path=RTL / "scofab_trim.sv"):
+    """Ktrim as the logic holds it, from the one localparam of scofab_trim_pkg."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise ModelError(f"Ktrim cannot be read: {failure}") from None
+    found = re.findall(r"^\s*localparam\s+int\s+KTRIM\s*=\s*(\d+)\s*;", text, re.M)
+    if len(found) != 1 or int(found[0]) <= 0:
+        raise ModelError(f"{path} holds {len(found)} KTRIM values where one positive value is needed")
+    return int(found[0])
+
+
+# Ktrim is a constant of the logic, fitted once at tt. The bench prints the value that its own corner's
 # equations would give (ktrim_fit) beside it.
-KTRIM = 238.0
+KTRIM = logic_ktrim()
 
 
 def reached(fit, band, ratio):
@@ -777,9 +792,9 @@ def lock_code(fit, band, ratio):
 
 def expected(fit, band, ratio, ktrim=KTRIM):
     """What the equations expect for a case: slope count, trim code, Kvp, crossover and -3 dB point."""
-    slope = WINDOW * (fit.frequency(band, fit.dac(768)) - fit.frequency(band, fit.dac(256))) / (
+    slope = SLOPE_CYCLES * (fit.frequency(band, fit.dac(768)) - fit.frequency(band, fit.dac(256))) / (
         ratio * equations.REFERENCE_HZ)
-    trim = equations.trim_code(ktrim, slope)
+    trim = equations.trim_code(ktrim, slope, FIXED_UNITS)
     kvp = fit.kvp(band, lock_code(fit, band, ratio))
     wc = equations.crossover(kvp, fit.icp(trim), fit.rp, ratio)
     corner, peaking = equations.predicted_bandwidth(equations.cycle_gain(wc), fit.rp, fit.c2)
@@ -787,12 +802,12 @@ def expected(fit, band, ratio, ktrim=KTRIM):
 
 
 def ktrim_fit(fit):
-    """Ktrim that puts the crossover at 2 pi 1.6 MHz, the median over the cases of slope x ideal trim."""
+    """Ktrim that puts the crossover at 2 pi 1.6 MHz, the median over the cases of slope x ideal pump units."""
     values = []
     for ratio, band in cases(fit):
         case = expected(fit, band, ratio)
         icp = TARGET_CROSSOVER * ratio / (case["kvp"] * fit.rp)
-        values.append(case["slope"] * (icp - fit.icp_zero) / fit.icp_step)
+        values.append(case["slope"] * (FIXED_UNITS + (icp - fit.icp_zero) / fit.icp_step))
     return float(numpy.median(values))
 
 
@@ -822,10 +837,11 @@ def neighbours(trim):
 
 
 def bandwidth_case(program, folder, fit, ratio, band, ktrim=KTRIM):
-    """Slope count and trim, then the -3 dB point, its uncertainty and the peaking at the trim and its neighbours."""
+    """The logic's slope count and trim, then the -3 dB point, its uncertainty and the peaking at the trim and
+    its neighbours. ktrim must be the logic's own, since it only sets the sweep's frequencies."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = simulate(program, folder, {"mode": "slope", "ratio": ratio, "band": band, "ktrim": f"{ktrim:.6g}"}, "slope")
+    text = simulate(program, folder, {"mode": "slope", "ratio": ratio, "band": band}, "slope")
     slope = records(text, "SLOPE")
     if len(slope) != 1:
         raise ModelError(f"N = {ratio}, band {band}: the harness printed {len(slope)} slope lines")

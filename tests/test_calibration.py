@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 import sys
 from pathlib import Path
@@ -9,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scofab import calibration, model  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases" / "logic"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "logic"
 
 
 # COLD STARTS
@@ -19,6 +21,15 @@ def test_nominal_loop_misses_no_ratio(tmp_path):
     assert count == 0, details
     assert len(details) == 9
     assert all("miss" not in line and "code" in line for line in details)
+
+
+def test_release_two_ring_with_its_shunt_misses_no_ratio(tmp_path):
+    # Without the shunt the testbench ring runs 1.6 times fast, and band 7 cannot reach N = 12.
+    fit = model.Fit(**json.loads((ROOT / "tests" / "cases" / "model" / "fit_tt_release_two.json").read_text()))
+    count, details = calibration.search_misses(fit, tmp_path, ratios=(12, 20))
+    assert count == 0, details
+    assert details[0].startswith("N = 12: band 4,") and details[1].startswith("N = 20: band 1,")
+    assert all("failed" not in line for line in details), details
 
 
 def test_ring_too_fast_for_every_band_is_a_miss(tmp_path):

@@ -86,15 +86,21 @@ def test_spur_grows_6_db_with_twice_the_charge():
 # TRIM
 
 def test_trim_rule_rounds_and_clamps():
-    assert equations.trim_code(238, 14) == 17
-    assert equations.trim_code(238, 28) == 8
-    assert equations.trim_code(238, 2) == 31
-    assert equations.trim_code(1, 100) == 0
+    assert equations.trim_code(4096, 128, 16) == 16
+    assert equations.trim_code(4096, 64, 16) == 31
+    assert equations.trim_code(4096, 256, 16) == 0
+    assert equations.trim_code(4676, 150, 16) == 15
+    assert equations.trim_code(4676, 300, 0) == 16
+
+
+def test_trim_rule_rounds_halves_up_as_the_logic_does():
+    assert equations.trim_code(100, 8, 0) == 13
+    assert equations.trim_code(99, 8, 0) == 12
 
 
 def test_trim_rule_rejects_a_zero_slope():
     with pytest.raises(EquationError):
-        equations.trim_code(238, 0)
+        equations.trim_code(4676, 0, 16)
 
 
 # SAMPLED-DATA RESPONSE

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import model
+from scofab import equations, model
 from scofab.measure import MeasureError
 from scofab.model import ModelError
 
@@ -18,6 +18,10 @@ RING = {"ring_hz": 1.2e9, "ring_amps": 100e-6, "ring_exponent": 1.1, "band_step"
 
 def tt_fit():
     return model.Fit(**json.loads((CASES / "fit_tt.json").read_text()))
+
+
+def release_two_fit():
+    return model.Fit(**json.loads((CASES / "fit_tt_release_two.json").read_text()))
 
 
 def dac(code):
@@ -305,6 +309,75 @@ def test_neighbours_stay_inside_the_trim():
     assert model.neighbours(16) == [15, 16, 17]
 
 
+def linear_ring():
+    """A band whose fb count over the slope's 512 cycles gains 128 from code 256 to 768 at N = 20."""
+    fit = tt_fit()
+    fit.dac_codes, fit.dac_amps = [0, 512, 1023], [75e-6, 100e-6, 124.951171875e-6]
+    fit.ring_hz, fit.ring_amps, fit.ring_exponent, fit.band_step, fit.ring_shunt = 1e9, 100e-6, 1.0, 0.2, 0.0
+    fit.gm = 60e-6
+    return fit
+
+
+def test_expected_slope_is_counted_over_512_cycles():
+    assert model.expected(linear_ring(), 0, 20, ktrim=4096)["slope"] == pytest.approx(128.0, rel=1e-9)
+    assert model.expected(linear_ring(), 0, 16, ktrim=4096)["slope"] == pytest.approx(160.0, rel=1e-9)
+    assert model.expected(linear_ring(), 1, 20, ktrim=4096)["slope"] == pytest.approx(128.0 / 1.2, rel=1e-9)
+
+
+def test_expected_trim_takes_the_fixed_units_off():
+    assert model.expected(linear_ring(), 0, 20, ktrim=4096)["trim"] == 16
+    assert model.expected(linear_ring(), 0, 16, ktrim=4096)["trim"] == 10
+    assert model.expected(linear_ring(), 0, 20, ktrim=4160)["trim"] == 17
+    assert model.expected(linear_ring(), 0, 20, ktrim=4159)["trim"] == 16
+    assert model.expected(linear_ring(), 0, 20, ktrim=8192)["trim"] == 31
+    assert model.expected(linear_ring(), 0, 20, ktrim=1000)["trim"] == 0
+
+
+def test_ktrim_fit_puts_the_crossover_on_target():
+    fit = release_two_fit()
+    fit.icp_zero = model.FIXED_UNITS * fit.icp_step
+    ktrim = model.ktrim_fit(fit)
+    crossovers = []
+    for ratio, band in model.cases(fit):
+        case = model.expected(fit, band, ratio, ktrim)
+        icp = fit.icp_step * ktrim / case["slope"]
+        crossovers.append(equations.crossover(case["kvp"], icp, fit.rp, ratio))
+    assert numpy.median(crossovers) == pytest.approx(model.TARGET_CROSSOVER, rel=1e-6)
+
+
+def test_ktrim_fit_falls_as_rp_rises():
+    fit = release_two_fit()
+    fit.icp_zero = model.FIXED_UNITS * fit.icp_step
+    first = model.ktrim_fit(fit)
+    fit.rp *= 2
+    assert model.ktrim_fit(fit) == pytest.approx(first / 2, rel=1e-9)
+
+
+def test_logic_ktrim_is_the_rtl_value():
+    assert model.KTRIM == model.logic_ktrim()
+    assert 1000 < model.KTRIM < 10000
+
+
+def test_logic_ktrim_reads_one_value(tmp_path):
+    source = tmp_path / "trim.sv"
+    source.write_text("package p;\n    localparam int KTRIM = 4672;\nendpackage\n")
+    assert model.logic_ktrim(source) == 4672
+
+
+@pytest.mark.parametrize("text", ["", "    localparam int KTRIM = 4672;\n    localparam int KTRIM = 4096;\n",
+                                  "    localparam int KTRIM = 0;\n", "    localparam int KTRIM = 46x2;\n"])
+def test_logic_ktrim_fails_on_a_garbled_file(tmp_path, text):
+    source = tmp_path / "trim.sv"
+    source.write_text(text)
+    with pytest.raises(ModelError, match="KTRIM"):
+        model.logic_ktrim(source)
+
+
+def test_logic_ktrim_fails_without_its_file(tmp_path):
+    with pytest.raises(ModelError, match="cannot be read"):
+        model.logic_ktrim(tmp_path / "none.sv")
+
+
 def test_header_refuses_a_bad_fit():
     fit = tt_fit()
     fit.gm = float("nan")
@@ -404,6 +477,23 @@ def test_assemble_refuses_a_dac_that_falls():
     found = {f"i(vdac{index})": -dac(1023 - code) for index, code in enumerate(codes)}
     with pytest.raises(ModelError, match="does not rise"):
         model.assemble(found, [], [], [], log=lambda text: None)
+
+
+@pytest.mark.parametrize("ratio, band", [(20, 2), (12, 4)])
+def test_harness_trims_through_the_logic(tmp_path, ratio, band):
+    fit = release_two_fit()
+    program = model.build(tmp_path, fit)
+    text = model.simulate(program, tmp_path, {"mode": "slope", "ratio": ratio, "band": band}, "slope")
+    low, high, trim, code = model.records(text, "SLOPE")[0]
+    guess = model.expected(fit, band, ratio)
+    assert high - low == pytest.approx(guess["slope"], abs=2)
+    assert abs(trim - guess["trim"]) <= 1
+    assert code == pytest.approx(model.lock_code(fit, band, ratio), abs=8)
+
+
+def test_slope_line_with_an_unknown_fails():
+    with pytest.raises(ModelError, match="not numbers"):
+        model.records("SLOPE 0 0 0 x\n", "SLOPE")
 
 
 def test_harness_refuses_a_sweep_without_a_trim(tmp_path):

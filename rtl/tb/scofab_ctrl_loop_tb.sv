@@ -4,10 +4,6 @@
 
 `include "fit.svh"
 
-`ifndef LOOP_KTRIM
-`define LOOP_KTRIM 4096
-`endif
-
 module scofab_ctrl_loop_tb;
 
     localparam real PERIOD = 20.0;        // reference, ns
@@ -70,7 +66,7 @@ module scofab_ctrl_loop_tb;
     always @* ring_current = idac * current_scale * ring_noise;
 
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
-                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .IBN(`FIT_IBN)) vco (
+                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
         .idac(ring_current), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm),
         .band(band), .en(ring_enable), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
         .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates));
@@ -87,7 +83,7 @@ module scofab_ctrl_loop_tb;
         .phase(phase), .hertz(hertz_ring), .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates),
         .p(program_count), .s(swallow), .rst(divider_held), .fb(fb));
 
-    scofab_ctrl #(.KTRIM(`LOOP_KTRIM)) dut (
+    scofab_ctrl dut (
         .reference(ref_clk), .rst, .fb, .early, .bus_address, .bus_write_data, .bus_write, .bus_read_data, .band,
         .therm, .bin, .trim, .pump_off, .ring_enable, .divider_reset, .p(program_count), .s(swallow), .lock,
         .calibration_failed);
@@ -153,7 +149,8 @@ module scofab_ctrl_loop_tb;
     endfunction
 
     function automatic real ring_hertz(input int which, input real value);
-        return `FIT_RING_HZ * (dac_amps(value) * current_scale / `FIT_RING_AMPS) ** `FIT_RING_EXPONENT /
+        return `FIT_RING_HZ * ((dac_amps(value) * current_scale - `FIT_RING_SHUNT) / `FIT_RING_AMPS) **
+               `FIT_RING_EXPONENT /
                (1.0 + `FIT_BAND_STEP * which);
     endfunction
 
@@ -162,14 +159,14 @@ module scofab_ctrl_loop_tb;
     endfunction
 
     function automatic int trim_expected(input real slope);
-        int units = int'($floor(`LOOP_KTRIM / slope + 0.5)) - FIXED_UNITS;
+        int units = int'($floor(dut.KTRIM / slope + 0.5)) - FIXED_UNITS;
         return units < 0 ? 0 : units > 31 ? 31 : units;
     endfunction
 
     // Current scale that puts a band's code 512 on N times the reference
     function automatic real scale_for(input int which, input int ratio);
         real wanted = ratio * 50e6 * (1.0 + `FIT_BAND_STEP * which) / `FIT_RING_HZ;
-        return wanted ** (1.0 / `FIT_RING_EXPONENT) * `FIT_RING_AMPS / dac_amps(512);
+        return (wanted ** (1.0 / `FIT_RING_EXPONENT) * `FIT_RING_AMPS + `FIT_RING_SHUNT) / dac_amps(512);
     endfunction
 
     // FB PERIOD, PHASE AND COUNT

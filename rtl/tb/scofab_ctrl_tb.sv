@@ -40,9 +40,10 @@ module scofab_ctrl_tb;
     logic        calibration_failed;
     int          failures = 0;
 
-    scofab_ctrl dut (.reference, .rst, .fb, .early, .bus_address, .bus_write_data, .bus_write, .bus_read_data,
-                     .band, .therm, .bin, .trim, .pump_off, .ring_enable, .divider_reset, .p, .s, .lock,
-                     .calibration_failed);
+    // The stub ring's expected trim codes are worked out at this Ktrim.
+    scofab_ctrl #(.KTRIM(4096)) dut (
+        .reference, .rst, .fb, .early, .bus_address, .bus_write_data, .bus_write, .bus_read_data, .band, .therm,
+        .bin, .trim, .pump_off, .ring_enable, .divider_reset, .p, .s, .lock, .calibration_failed);
 
     always #(PERIOD / 2) reference = ~reference;
 
