@@ -12,7 +12,7 @@ The model's parameters come from a header of defines that scofab/calibration.py 
 | pump | 62.4 µA at trim 0 and 3.9 µA a trim step |
 | filter | Rp 4 kΩ, C2 4 pF |
 | detector and sampler | tr 100 ps, te0 35 ps, counter retiming 200 ps |
-| Ktrim | 4096, the logic's own value |
+| Ktrim | 4672, the logic's own value |
 
 With these figures the middle halves of the bands run from 451 to 1458 MHz, and 600 and 1000 MHz each lie inside two of them.
 
@@ -56,34 +56,34 @@ The false-lock checks pause for 400 cycles after a disturbance that the testbenc
 
 ## Results
 
-`signoff sim signoff/scofab.toml logic --corner tt --out build/logic` on commit 869a225 (RTL in Icarus 13 around the models at the nominal figures with both noises, one core) printed `reset_unknowns = 0` and `failures = 0`. The run took 63.3 s wall and 59.5 s CPU, and the longest case (quiet lock at N = 16) about 11 s.
+`signoff sim signoff/scofab.toml logic --out build/logic` with the code of this note's commit (Ktrim 4672, RTL in Icarus 13 around the models at the nominal figures with both noises, one core) printed `reset_unknowns = 0` and `failures = 0`. The run took 52.9 s wall and 52.0 s CPU, and the longest case (quiet lock at N = 16) about 10 s.
 
 | case | result |
 |---|---|
-| cold start, N = 12 | lock in band 5 at code 443, trim 17, slope 126, 2032 cycles |
-| cold start, N = 16 | lock in band 3 at code 554, trim 18, slope 120, 2064 cycles |
-| cold start, N = 20 | lock in band 1 at code 377, trim 15, slope 131, 2231 cycles |
-| start 20% slow | lock in band 2 at code 735 after one move, 2256 cycles |
+| cold start, N = 12 | lock in band 5 at code 442, trim 21, slope 126, 2032 cycles |
+| cold start, N = 16 | lock in band 3 at code 554, trim 23, slope 120, 2064 cycles |
+| cold start, N = 20 | lock in band 1 at code 376, trim 20, slope 131, 2231 cycles |
+| start 20% slow | lock in band 2 at code 734 after one move, 2256 cycles |
 | start 20% fast | lock in band 4 at code 432 after one move, 2267 cycles |
 | start 15% slow | lock in band 2 at code 598 after one move, 2464 cycles |
-| wrong preset band | lock in band 0 at code 562 after one move, trim 18, 2171 cycles |
+| wrong preset band | lock in band 0 at code 561 after one move, trim 23, 2071 cycles |
 | ring too slow | failed in band 0 at code 1023 after 2245 cycles |
 | ring too fast | failed in band 7 at code 0 after 2244 cycles |
 | refused N | flag, N kept and lock held, then lock at N = 16 |
-| phase jump | lock held, phase within 100 ps after 15 cycles |
-| ring step 30% fast | loss of lock after 132 cycles, lock in band 3 at code 471 after two moves, 3893 cycles |
-| ring step 30% slow | loss of lock after 132 cycles, lock in band 0 at code 716 after one move, 2392 cycles |
-| one ring slope | band 3, slope 123 or 124 and trim 17 at every N |
-| standby | every code held, lock 199 cycles after the wake, code 377 to 337 |
-| wake 12% fast | lock in band 2 at code 485 after one move, 2072 cycles |
-| wake 12% slow | lock in band 1 at code 649 with no move, 1381 cycles |
-| quiet lock, N = 12, 16, 20 | at fewest 8, 6 and 7 sign changes, 0, 1 and 1 of 200 windows below 8, none running |
+| phase jump | lock held, phase within 100 ps after 12 cycles |
+| ring step 30% fast | loss of lock after 132 cycles, lock in band 3 at code 471 after two moves, 3828 cycles |
+| ring step 30% slow | loss of lock after 132 cycles, lock in band 0 at code 715 after one move, 2425 cycles |
+| one ring slope | band 3, slope 123 or 124 and trim 22 at every N |
+| standby | every code held, lock 199 cycles after the wake, code 376 to 337 |
+| wake 12% fast | lock in band 2 at code 485 after one move, 1836 cycles |
+| wake 12% slow | lock in band 1 at code 649 with no move, 1371 cycles |
+| quiet lock, N = 12, 16, 20 | at fewest 7, 9 and 11 sign changes, 1, 0 and 0 of 200 windows below 8, none running |
 
-The largest phase error over the 300 cycles after each lock was 43 to 53 ps. Before the fix of the acquisition limit cycle the start 15% slow, the wrong preset band and the 30% slow step failed (`failures = 7`, see "Acquisition limit cycle after the frequency aid").
+The largest phase error over the 300 cycles after each lock was 47 to 54 ps. With Ktrim at 4096 (commit 869a225) the trims were 4 to 5 codes lower, and the cases locked in the same bands at codes within 1 of these. Before the fix of the acquisition limit cycle the start 15% slow, the wrong preset band and the 30% slow step failed (`failures = 7`, see "Acquisition limit cycle after the frequency aid").
 
 ## Planted fault
 
-tests/faults/logic-trim-ratio.patch takes N into the trim rule again. On a copy of commit 869a225 with the patch applied (`git archive`, `patch -p1`), the same command printed `failures = 10` (64.2 s wall, 63.4 s CPU). The one-slope case gave trim codes 4 to 14 for N = 12 to 18 against 17, and the cold starts at N = 12 and 16 gave trims 4 and 11 against 16 and 18. Every other case still locked.
+tests/faults/logic-trim-ratio.patch takes N into the trim rule again. It still applies to this note's commit (`git apply --check` on a copy made by `git archive`). On the patched copy `signoff sim signoff/scofab.toml logic --out build/logic` printed `failures = 11` (48.2 s wall, 46.4 s CPU). The one-slope case gave trim codes 7 to 20 for N = 12 to 19 against 22, and the cold starts at N = 12 and 16 gave trims 6 and 15 against 21 and 23. Every other case still locked.
 
 ## Cold-start figure of the model bench
 
@@ -94,6 +94,20 @@ calibration.search_misses runs the nine cold starts from reset, N = 12 to 20, wi
 `signoff sim signoff/scofab.toml model --corner ss --out build/model-ss` on commit 7c760c0 (same kind of run, one core) stopped after the cold starts, in the bandwidth sweep of the model loop, with "the gains do not fall through -3 dB inside the frequencies given", so it printed no figure. The nine cold starts had all locked in a middle half before that, in bands 4 to 1 at codes 369 to 698, in 1899 to 2527 cycles, with every check of the testbench passed. The run took 8 min 30 s wall and 8 min 23 s CPU. The bandwidth sweep does not use the sequencer or the lock detector.
 
 `signoff sim signoff/scofab.toml model --corner ff --out build/model-ff` on the same commit printed `search_misses = 0`. Every N locked in a middle half, in bands 7 to 2 at codes 364 to 592, in 2000 to 3172 cycles. It took 22 min 0 s wall and 21 min 38 s CPU on one core shared by two ngspice processes, of which the fits took 1051 s.
+
+With the release-two ring the CI run on a clean clone (commit 0d519db) gave `search_misses` of 2 at tt, 2 at ss and 5 at ff. The testbench's ring model was built without the fitted shunt, the part of the DAC current that does not reach the ring's mirror (48 µA at tt, 61 µA at ss, 58 µA at ff), so the ring ran 1.57 to 1.78 times faster than the fitted one. Band 7 then spanned 595 to 820 MHz over all codes at tt, 606 to 771 MHz at ss and 765 to 1018 MHz at ff. The search chose band 7 for the low ratios, acquisition drove the code out of the middle half or to the rail, and the move found no slower band, so the sequencer failed:
+
+| corner | N | code when the calibration failed (band 7) |
+|---|---|---|
+| tt | 12, 13 | 17, 239 |
+| ss | 12, 13 | 0, 254 |
+| ff | 12 to 16 | 0, 0, 0, 0, 132 |
+
+The search and the sequencer were right, and only the testbench was at fault. The ring now takes the shunt, as the model bench's harness always did, and so do the testbench's own ring law for the expected slope and its current scale for the one-slope case. The shunt is zero in the nominal figures, so the logic bench is unchanged. The model bench at the three corners (`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, with the code of this note's commit and the same fits) then printed `search_misses = 0` at every corner. Every N locked in a middle half, in bands 4 to 1 at codes 351 to 664 at tt, bands 3 to 1 at codes 393 to 676 at ss, and bands 6 to 3 at codes 416 to 657 at ff.
+
+One check of those cold starts still fails, at ff and N = 16. The first window counted after the pump came back began 1.38 ns off, at the end of the pull-in, and met the lock rule with 9 sign changes once the integral path had taken out the last count of frequency error. The lock detector's statistics are cleared until the pull-in ends, so it could not take that window, and lock was declared one window later with at most 66 ps of error. The testbench's check does not model that clearing. With Ktrim at 4096 the same start passed every check. search_misses counts only the lock code, so the row does not see this failure, and it is on the pending list for the owner of the lock rule.
+
+The same runs showed one failed check at tt, N = 20, where fb lost an edge as the search went from band 7 to band 1. The divider model let fb fall half a period after it rose, timed at the rate of the rise, and the ring more than doubled its speed in between, so the next rise came while fb was still high. fb now falls two ring cycles after it rises.
 
 With the rule of 16 sign changes and the reference's noise alone, the tt bench had printed `search_misses = 1`. At N = 16 the loop settled in band 3 at code 566 within 70 ps of the reference, but the sampler changed sign only 10 to 15 times a window, and lock was never declared in 12,000 cycles (see "Lock rule margin").
 

@@ -53,7 +53,7 @@ Note that scofab_pll feeds the bias's enable from the same `en` pin as the ring'
 
 - The pump runs 16 fixed units plus the trim code, 3.9 µA each. The rule sets the whole current, units = round(Ktrim / slope), and the trim code is units − 16, clamped to 0 to 31.
 - N never enters the rule, because the slope is counted in fb edges and is already divided by N.
-- Ktrim defaults to 4096, which gives 32 units (trim 16, 125 µA) for a slope of 128 counts, that is a band whose codes 256 to 768 span 25% of its frequency. The model bench fits the value.
+- Ktrim is 4672, which gives 32 units (trim 16) for a slope of 146 counts. It is held once, in scofab_trim_pkg, and is the median fit of the model bench at tt with the release-two ring (see "Real-number loop model"). The unit testbench of scofab_ctrl sets 4096 for its stub ring.
 - The code is found bit by bit from the top by (2·units − 1)·slope ≤ 2·Ktrim, in 5 cycles, with no divider.
 
 ## Integral path and frequency aid

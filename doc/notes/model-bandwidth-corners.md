@@ -1,31 +1,70 @@
 # Bandwidth outside its limits at the slow and fast corners
 
-## What failed
+The proportional path alone sets the bandwidth, and the logic trims Icp from the ring's slope, counted in fb edges between codes 256 and 768 with the pump off. The plan's premise is that pump, transconductor and DAC scale together, so that the slope predicts Kvp Icp Rp / N. The model bench judges the -3 dB point for every N, every band whose middle half reaches 50 N MHz, the trim code that the logic sets and its two neighbours. The rows bandwidth_low and bandwidth_high are still open after two attempts. Both are met at tt, and each corner's cases lie within a ratio of 1.16 to 1.41, but the corners themselves sit too far apart for the specification's window of 1.5 to 3 MHz.
 
-The model bench (`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, model loop fitted to the schematic blocks) met both bandwidth rows at tt and missed one at each other corner. At ss bw_max_mhz is 3.28 against the specification's 3 MHz (row bandwidth_high), and at ff bw_min_mhz is 1.31 against 1.5 MHz (row bandwidth_low). The highest cases at ss are the low codes of the fast bands (N = 20, band 0 at 3.09 to 3.28 MHz over the trim code and its neighbours). The lowest at ff are the top codes of the slow bands (N = 18, band 4 at 1.31 to 1.40 MHz).
+## Second attempt
 
-| corner | Rp (kOhm) | Icp at trim 16 (uA) | Kvp at N = 20 (MHz/V) | crossover (MHz) | -3 dB point (MHz) | ktrim_fit |
-|---|---|---|---|---|---|---|
-| tt | 4.01 | 131 | 395 | 1.49 to 1.73 | 1.73 to 2.26 | 230 |
-| ss | 4.74 | 117 | 508 | 1.70 to 2.24 | 2.16 to 3.28 | 157 |
-| ff | 3.39 | 147 | 353 | 1.18 to 1.45 | 1.31 to 1.78 | 322 |
+### What changed
 
-## Cause
+- The model bench now trims through the logic. Its harness holds scofab_search and scofab_trim, counts the slope over 8 windows of 64 cycles at each end and sets round(Ktrim / slope) pump units, of which 16 are fixed. The harness's own rule (Ktrim 238 on a 64-cycle count, with the trim code and not the whole current proportional to 1/slope) is gone.
+- Ktrim is held once, in scofab_trim_pkg, and was fitted to the release-two ring at tt by the rule in "Real-number loop model" (crossover at 2 pi 1.6 MHz, median over the cases). It is 4672, against 4096 before.
+- The closed-loop testbench behind search_misses now gives its ring the fitted shunt, and the divider model no longer loses an fb edge when the ring speeds up more than twofold within a period. "Closed-loop logic bench" describes both, and with them search_misses is 0 at every corner.
 
-The trim rule sets Icp from the ring's slope in fb counts between codes 256 and 768, on the plan's premise that pump, transconductor and DAC scale together, so that the slope predicts Kvp Icp Rp / N. The slope counts hardly move over corners (52 to 80 counts at every corner), while Kvp at the same frequency moves from 353 MHz/V at ff to 508 MHz/V at ss.
+### What it gave
 
-- The DAC and the pump take the temperature-compensated current (vbt) and the transconductor the constant-gm one (vbn), so their ratio moves with process and temperature, and with it Kvp against the DAC's slope.
-- The fitted ring sends a share of the DAC current (the shunt, 33 uA at tt, 48 uA at ss and 50 uA at ff) past its mirror, so Kvp/f grows steeply towards the bottom of a band, and more at ss than at tt.
-- Rp follows the resistor corner (4.74 kOhm at ss and 3.39 kOhm at ff, about +18% and -15% from tt), and Icp moves the other way only in part.
+All figures are from `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit, the model loop fitted at the corner to the schematic blocks (no extracted layout).
 
-The Ktrim that would put the crossover at 2 pi 1.6 MHz is 157 at ss and 322 at ff, and the -3 dB points of the three corners together span 1.31 to 3.28 MHz, a ratio of 2.5 against the 2.0 that the limits allow. No single Ktrim meets both rows at every corner.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.878 | 2.209 | 1.425 (missed) |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.175 | 3.104 (missed) | 1.720 |
+| -3 dB point at the trim code alone (MHz) | 1.951 to 2.085 | 2.311 to 2.964 | 1.481 to 1.674 |
+| peaking_db (row peaking, at most 1.5) | 0.22 | 0.11 | 0.56 |
+| search_misses (row calibration) | 0 | 0 | 0 |
+| crossover from the equations (MHz) | 1.58 to 1.66 | 1.74 to 2.14 | 1.28 to 1.40 |
+| trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
+| ktrim_fit | 4672 | 3922 | 5614 |
+| bw_uncertainty_pct, largest | 3.7 | 3.0 | 5.9 |
+| wall time, fits and Icarus (min) | 8.8 (6.3, 2.4) | 7.9 (6.1, 1.8) | 20.2 (17.1, 3.1) |
+| CPU time (min) | 14.2 | 12.8 | 30.6 |
 
-## Fix, not yet made
+At ss the three cases over 3 MHz are the neighbour above the trim code at the low codes of the fastest bands: N = 20 in band 0 (code 264, 3.104 MHz), N = 13 in band 2 (code 305, 3.096 MHz) and N = 16 in band 1 (code 312, 3.074 MHz). At ff the nine cases below 1.5 MHz are the top codes of the slow bands (codes 559 to 755), at the trim code or the neighbour below it, lowest N = 14 in band 6 (code 738, trim 22, 1.425 MHz). The largest uncertainty, 5.9% at ff (N = 13, band 5, trim 16), lies in neither extreme.
 
-The fix lies in the pump, the transconductor or the trim, and is for their owners to choose.
+Against the first attempt (CI run), the ratio of highest to lowest within each corner fell from 1.36 (tt), 1.63 (ss) and 1.38 (ff) to 1.16, 1.41 and 1.21, because Icp now follows 1/slope in full. What is left is the distance between the corners.
 
-- Measure Kvp itself in the slope state, by counting fb edges with vprop pushed off vcm by a known step, instead of the DAC's slope.
-- Or give the transconductor and the DAC the same reference, so that the slope count predicts Kvp at every corner.
-- Make Icp follow 1/Rp (a pump reference set by a res_high_po resistor), so that Icp Rp holds over the resistor corners.
+### Cause
 
-Until then both rows stay on the pending list with these figures. This is the first recorded attempt.
+The slope count is 512 Tref (f768 - f256) / N and scofab_trim sets Icp = Istep Ktrim / slope. The transconductor adds gm (vprop - vcm) to the same ring current as the DAC, so Kvp divided by the ring's slope per DAC code is gm divided by the DAC's current per code, whatever the band, N, the ring's exponent and its shunt. Put together,
+
+    wc = Kvp Icp Rp / N = (Ktrim fref / 512^2) (gm Rp) (Istep / LSB) (local slope / chord)
+
+where LSB is the DAC's current a code and the last factor compares the ring's slope at the lock code with its chord from code 256 to 768. With the last factor at 1 this gives 2 pi 1.60 MHz at tt for Ktrim 4672.
+
+| corner | gm (uA/V) | Rp (kOhm) | gm Rp | Istep / LSB | ktrim_fit |
+|---|---|---|---|---|---|
+| tt | 29.08 | 4.011 | 0.117 | 96.97 | 4672 |
+| ss | 29.42 | 4.738 | 0.139 | 97.09 | 3922 |
+| ff | 28.58 | 3.393 | 0.097 | 96.84 | 5614 |
+
+- Istep / LSB holds within 0.3%, because the pump and the DAC both take vbt, so the slope count removes the corner of the DAC and of the pump's current.
+- gm Rp moves by a ratio of 1.44 from ff to ss. Rp follows the res_high_po corner (+18% at ss, -15% at ff), and the fitted transconductance does not (28.6 to 29.4 uA/V), although its degeneration is a 28 kOhm res_high_po resistor. Nothing that the logic counts sees this ratio.
+- The chord against the local slope spreads each corner by itself, most at ss, where the ring's exponent is 0.63 and its shunt 61 uA. Its slope at code 264 is 1.10 times the chord, and at code 760 0.92 times.
+- The two trim neighbours add about ±3.5%, since the trim is 26 to 40 units.
+
+In these runs the model loop measured the -3 dB point 1.4 to 2.2% above the equations (median at each corner, every case from -3% to +7%), so the figures above follow from the fits.
+
+### What the logic can and cannot do
+
+A slope measured about the lock code, instead of the chord, removes the last factor. We worked this out on the three fits of the CI run with the sampled-data equations. A slope counted at the exact lock code would put the -3 dB points at 1.44 to 2.76 MHz with Ktrim 4672, and at 1.53 to 2.95 MHz with Ktrim 4900, the best single value. The margins would be 2% at both ends, while the model loop measures 1 to 3% above the equations and up to 7% above them at a few codes. It would also cost the logic a division for the lock code and two more counts of 512 cycles. We did not make it, because it cannot meet both rows with a margin that the model's accuracy can show.
+
+No count that the logic can make with the pump off sees Rp or gm, so the ratio of 1.44 between the corners stays. Together with the neighbours it leaves less than the factor of 2 that the limits allow.
+
+### Circuit change, for the owners of the pump and the ring
+
+gm Rp must hold over corners. The transconductor's gm should be set by its res_high_po degeneration, matched in kind and layout to Rp, with the pair's own 1/gm small beside it. Today the fitted gm stays flat over corners, so something other than the degeneration sets it. With gm Rp held at its tt value and every other fit unchanged, the equations give 1.86 to 2.12 MHz at tt, 1.81 to 2.47 MHz at ss and 1.74 to 2.09 MHz at ff with the present logic and Ktrim, about 15% clear of both limits. Sharing the DAC's bias with the transconductor alone would not do it, because Rp by itself moves by a ratio of 1.40 over corners.
+
+A Kvp measurement in the slope state, with vprop pushed off vcm by a known step, would see gm but not Rp, so it would need Icp Rp to be held as well.
+
+## First attempt
+
+The harness trimmed by its own rule, the trim code set to round(238 / slope) on a 64-cycle count, with the ring fitted in its release-one form. The model bench met both rows at tt and missed one at each other corner: 3.28 MHz at ss (N = 20, band 0) and 1.31 MHz at ff (N = 18, band 4). The CI run on a clean clone with the release-two ring (commit 0d519db) gave 1.49 to 2.03 MHz at tt, 1.90 to 3.10 at ss and 1.14 to 1.57 at ff. The pump keeps 16 fixed units below its trimmed part, so that rule removed only about half of a change in the slope, and its Ktrim had been chosen on the release-one ring.

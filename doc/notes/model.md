@@ -1,6 +1,6 @@
 # Real-number loop model
 
-The loop model is one SystemVerilog file for each analog block under `models/`, closed around the integral path RTL (`rtl/scofab_integ.sv`) in Icarus Verilog 13. Every model is event driven. Between events the state of each block has a closed form, so no model takes a fixed time step. The parameters of every model come from short ngspice runs of the transistor blocks at the corner being judged, made by the model bench itself in its own run folder and never kept between runs.
+The loop model is one SystemVerilog file for each analog block under `models/`, closed in Icarus Verilog 13 around the logic's integral path, slope count and trim (`rtl/scofab_integ.sv`, `rtl/scofab_search.sv`, `rtl/scofab_trim.sv`). Every model is event driven. Between events the state of each block has a closed form, so no model takes a fixed time step. The parameters of every model come from short ngspice runs of the transistor blocks at the corner being judged, made by the model bench itself in its own run folder and never kept between runs.
 
 ## Models
 
@@ -54,7 +54,7 @@ with start and aim taken from vcm. The ring updates its phase at every input eve
 
 ### Divider
 
-N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb rises RETIME after the ring's phase has advanced N cycles, and the divider finds that time from the closed form above by Newton's method, again at every ring event. fb falls about N/2 ring cycles later, since only its rising edge is compared. The testbench reads the ring's phase at every fb edge and fails the run when a period in lock does not hold N ring cycles.
+N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb rises RETIME after the ring's phase has advanced N cycles, and the divider finds that time from the closed form above by Newton's method, again at every ring event. fb falls two ring cycles later, since only its rising edge is compared. The testbench reads the ring's phase at every fb edge and fails the run when a period in lock does not hold N ring cycles.
 
 ## Fits at the corner
 
@@ -75,15 +75,15 @@ te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neith
 
 ## Trim and Ktrim
 
-The harness counts fb edges over 64 reference cycles at codes 256 and 768, with the pump off and vprop at vcm, and sets the Icp code to round(Ktrim / slope), clamped to 0 to 31. This rule stands in the harness until the logic's own trim module replaces it.
+The harness holds the logic's own scofab_search and scofab_trim beside the integral path. With the band set by the harness, the pump off and vprop at vcm, scofab_search counts fb edges over 8 windows of 64 cycles at code 256 and again at code 768, and the integral path follows its code as the sequencer would make it. scofab_trim then sets round(Ktrim / slope) pump units, of which 16 are fixed, so the trim code is the rest, clamped to 0 to 31. The harness prints both sums, the trim and the code at which the counts put the target.
 
-Ktrim is a constant of the logic. For every case at tt we take the slope count that the fitted ring gives and the Icp that puts
+Ktrim is held once, in scofab_trim_pkg at the top of rtl/scofab_trim.sv. scofab_ctrl and scofab_trim take it as their default, and the model bench reads it from that file (model.KTRIM), so the bench, the closed-loop logic bench and the design share one value. For every case at tt we take the slope count that the fitted ring gives and the Icp that puts
 
     wc = Kvp Icp Rp / N
 
-at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal trim code, (Icp - I0) / Istep. It came to 237.8 at tt with the first ring law, which had no shunt, so Ktrim = 238. With the final law the tt run gives 230.4. The bench prints the value that its own corner would give as ktrim_fit.
+at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal pump units, 16 + (Icp - I0) / Istep. With the release-two ring fitted at tt it came to 4672 (cases from 4541 to 4776), so Ktrim = 4672. The bench prints the value that its own corner would give as ktrim_fit.
 
-The pump keeps a fixed current I0 of about 16 trim steps below its trimmed part, so Icp does not scale as 1/slope and the rule removes only about half of a change in the slope. The slope count itself is 12 to 17 counts, so one count moves the trim by one or two codes.
+I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope is 118 to 182 counts, and one count moves Icp by less than 1%.
 
 ## The bandwidth sweep
 
@@ -95,32 +95,33 @@ The transfer is the ratio of the fb tone to the reference tone in one DFT bin ov
 
 ## Results
 
-All figures are from the model loop, fitted at each corner to the schematic blocks (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
+All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cases (N, band) | 16 | 14 | 17 |
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.727 | 2.157 | 1.310 (missed) |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.263 | 3.284 (missed) | 1.782 |
-| peaking_db (row peaking, at most 1.5) | 0.18 | 0.32 | 0.40 |
-| bw_uncertainty_pct, largest | 4.6 | 1.5 | 4.2 |
-| crossover from the equations (MHz) | 1.49 to 1.73 | 1.70 to 2.24 | 1.18 to 1.45 |
-| trim codes set | 14 to 20 | 16 to 18 | 15 to 20 |
-| ktrim_fit | 230.4 | 156.8 | 321.6 |
-| Kvp at N = 20 (MHz/V) | 394.7 | 508.0 | 352.8 |
-| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.022, 9.86 | 4.738, 4.502, 7.46 | 3.393, 3.567, 13.15 |
+| cases (N, band) | 15 | 15 | 17 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.878 | 2.209 | 1.425 (missed) |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.175 | 3.104 (missed) | 1.720 |
+| peaking_db (row peaking, at most 1.5) | 0.22 | 0.11 | 0.56 |
+| search_misses (row calibration) | 0 | 0 | 0 |
+| bw_uncertainty_pct, largest | 3.7 | 3.0 | 5.9 |
+| crossover from the equations (MHz) | 1.58 to 1.66 | 1.74 to 2.14 | 1.28 to 1.40 |
+| trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
+| ktrim_fit (Ktrim 4672) | 4672 | 3922 | 5614 |
+| Kvp at N = 20 (MHz/V) | 409.7 | 595.8 | 349.3 |
+| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.022, 9.87 | 4.738, 4.502, 7.46 | 3.393, 3.567, 13.15 |
 | Icp at trim 0 and a step (uA) | 65.58 + 4.092 | 58.60 + 3.652 | 73.36 + 4.584 |
-| tr (ps) | 195.6 | 203.8 | 184.7 |
-| ring shunt (uA), exponent, band step c | 32.8, 0.814, 0.208 | 47.5, 0.571, 0.187 | 50.2, 0.660, 0.209 |
-| ring error at fitted points (%) | 0.62 | 0.66 | 0.56 |
-| ring error held out, largest (%) | -2.10 (band 3) | -2.06 (band 3) | -1.63 (band 3) |
-| Kvp error held out, band 3 code 512 (%) | +4.4 | +0.4 | -1.1 |
+| tr (ps) | 107.7 | 68.4 | 100.9 |
+| ring shunt (uA), exponent, band step c | 48.1, 0.841, 0.315 | 61.1, 0.626, 0.292 | 58.5, 0.748, 0.306 |
+| ring error at fitted points, largest (%) | 0.69 | 0.87 | 0.59 |
+| ring error held out, largest (%) | -6.30 (band 3) | -6.58 (band 3) | -5.25 (band 3) |
+| Kvp error held out, band 3 code 512 (%) | +6.1 | +3.1 | 0.0 |
 | DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
-| wall, CPU (min) | 8.4, 14.0 | 6.3, 10.6 | 15.6, 27.6 |
+| wall, CPU (min) | 8.8, 14.2 | 7.9, 12.8 | 20.2, 30.6 |
 
-A rerun at tt after the last change to the testbench (`--out build/model-tt-final`) gave the same figures in 8.5 minutes of wall time and 12.3 of CPU. The fits took 5.5 minutes of wall time at tt, 4.2 at ss and 12 at ff, and the Icarus sweep 2.9, 2.1 and 3.5 minutes, on two workers. The ring runs dominate the cost, and at ff they ran 2.7 times longer than at tt. The runs shared the machine with other simulations (load about 7 on 8 cores), so the CPU figures are high for a quiet machine, and the bench is over its aim of 12 core-minutes a corner at ff.
+The fits took 6.3 minutes of wall time at tt, 6.1 at ss and 17.1 at ff, and the cold starts and the Icarus sweep 2.4, 1.8 and 3.1 minutes, on two workers. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
 
-The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.28 MHz) and at ff (bandwidth_low, 1.31 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause. The -3 dB point is placed within 2% in all but one or two trim codes a corner, and the worst is 4.6% (tt, N = 17, band 3, trim 18, at 1.73 MHz between 1.77 and 1.89 MHz at its neighbours). There the integral path sits at a fraction near 0.95, so the sigma-delta drops one LSB every 12 to 31 cycles and its tone wanders through 1.6 to 4 MHz. The same trim code swept alone with records three times as long, from the same tt fit, gave 1.70 MHz with 2.9%, so longer records do not remove it, and the row figures carry that spread. The trim rule and Ktrim are as described above, and the ring's Kvp law is checked to within 4.4% at a held-out band.
+The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause and both attempts. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
 
 ## Step response for the loop bench
 
@@ -133,4 +134,4 @@ The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.28 MHz) an
 - The settling of the DAC and bias after a code or trim change, and the glitch on vbcp when the pump is enabled.
 - The ring's dependence on temperature at a held current (TC = 0) until the vco bench measures held-code drift, and its second-order dependence on vprop.
 - The reference buffer's delay and the sampler's resolve time beyond a fixed 0.1 ns.
-- The logic's search, trim, lock detector and sequencer, which the harness stands in for, and acquisition, since each trim code starts at its equilibrium.
+- In the bandwidth sweep, the logic's band search, lock detector and sequencer, which the harness stands in for, and acquisition, since each trim code starts at its equilibrium. The cold starts behind search_misses run the whole of scofab_ctrl.
