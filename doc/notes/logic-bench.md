@@ -103,11 +103,13 @@ With the release-two ring the CI run on a clean clone (commit 0d519db) gave `sea
 | ss | 12, 13 | 0, 254 |
 | ff | 12 to 16 | 0, 0, 0, 0, 132 |
 
-The search and the sequencer were right, and only the testbench was at fault. The ring now takes the shunt, as the model bench's harness always did, and so do the testbench's own ring law for the expected slope and its current scale for the one-slope case. The shunt is zero in the nominal figures, so the logic bench is unchanged. The model bench at the three corners (`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, with the code of this note's commit and the same fits) then printed `search_misses = 0` at every corner. Every N locked in a middle half, in bands 4 to 1 at codes 351 to 664 at tt, bands 3 to 1 at codes 393 to 676 at ss, and bands 6 to 3 at codes 416 to 657 at ff.
+The search and the sequencer were right, and only the testbench was at fault. The ring now takes the shunt, as the model bench's harness always did, and so do the testbench's own ring law for the expected slope and its current scale for the one-slope case. The shunt is zero in the nominal figures, so the logic bench is unchanged.
 
-One check of those cold starts still fails, at ff and N = 16. The first window counted after the pump came back began 1.38 ns off, at the end of the pull-in, and met the lock rule with 9 sign changes once the integral path had taken out the last count of frequency error. The lock detector's statistics are cleared until the pull-in ends, so it could not take that window, and lock was declared one window later with at most 66 ps of error. The testbench's check does not model that clearing. With Ktrim at 4096 the same start passed every check. search_misses counts only the lock code, so the row does not see this failure, and it is on the pending list for the owner of the lock rule.
+With the shunt in place, the cold start at tt and N = 20 failed one check, where fb lost an edge as the search went from band 7 to band 1. The divider model let fb fall half a period after it rose, timed at the rate of the rise, and the ring more than doubled its speed in between, so the next rise came while fb was still high. fb now falls two ring cycles after it rises.
 
-The same runs showed one failed check at tt, N = 20, where fb lost an edge as the search went from band 7 to band 1. The divider model let fb fall half a period after it rose, timed at the rate of the rise, and the ring more than doubled its speed in between, so the next rise came while fb was still high. fb now falls two ring cycles after it rises.
+The model bench at the three corners (`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, with the code of this note's commit, whose fits match the CI run's) then printed `search_misses = 0` at every corner. Every N locked in a middle half, in bands 4 to 1 at codes 351 to 664 at tt, bands 3 to 1 at codes 393 to 676 at ss, and bands 6 to 3 at codes 416 to 657 at ff.
+
+One check of those cold starts still fails, at ff and N = 16. The first window counted after the pump came back began 1.38 ns off, at the end of the pull-in, and met the lock rule with 9 sign changes once the integral path had taken out the last count of frequency error. The lock detector's statistics are cleared until the pull-in ends, so it could not take that window, and lock was declared one window later with at most 66 ps of error. The testbench's check does not model that clearing. With Ktrim at 4096 the same start passed every check. search_misses counts only the lock code, so the row does not see this failure, which stays open for the owner of the lock rule.
 
 With the rule of 16 sign changes and the reference's noise alone, the tt bench had printed `search_misses = 1`. At N = 16 the loop settled in band 3 at code 566 within 70 ps of the reference, but the sampler changed sign only 10 to 15 times a window, and lock was never declared in 12,000 cycles (see "Lock rule margin").
 
