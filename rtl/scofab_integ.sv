@@ -80,6 +80,14 @@ module scofab_integ (
             thermometer[i] = i < count;
     endfunction
 
+    // PRESET
+    // A preset loads the residue at one half, so the first codes round the accumulator to the nearest code.
+    // With a cleared residue they would truncate it, and a loop started at a fraction near one would run up
+    // to 1 LSB slow for its first cycles.
+    logic [9:0] preset_rounded;
+
+    assign preset_rounded = preset_fraction[FRACTION-1] && preset != 10'h3ff ? preset + 10'd1 : preset;
+
     // REGISTERS
     // The sampler is tracked while held, so the first decision after a hold is not taken as a sign change.
     always_ff @(negedge clk) begin
@@ -87,9 +95,9 @@ module scofab_integ (
         if (rst) begin
             accumulator <= {preset, preset_fraction};
             gear <= preset_gear > FINEST[3:0] ? FINEST[3:0] : preset_gear;
-            residue <= '0;
-            therm <= thermometer(preset[9:5]);
-            bin <= preset[4:0];
+            residue <= FRACTION'(1) << (FRACTION - 1);
+            therm <= thermometer(preset_rounded[9:5]);
+            bin <= preset_rounded[4:0];
         end else if (hold || restart) begin
             if (restart)
                 gear <= '0;

@@ -115,6 +115,26 @@ module scofab_integ_tb;
         load(10'd400, 11'd0, 4'd15);
         check(dut.gear == 11, "gear load clamped at 2^-11");
 
+        // PRESET ROUNDING
+        // A fraction near one must give the upper code from the first cycle, and the running mean of the
+        // codes must stay within half an LSB of the accumulator.
+        load(10'd402, 11'd1919, 4'd11);
+        check(code_of(therm, bin) == 403, "preset at 402 + 1919/2048 rounds up");
+        code_sum = 0;
+        accumulator_sum = 0;
+        for (int i = 1; i <= 16; i++) begin
+            cycle(i % 2);
+            code_sum += code_of(therm, bin);
+            accumulator_sum += dut.accumulator / 2048.0;
+            check(code_sum - accumulator_sum < 0.5 && accumulator_sum - code_sum <= 0.5,
+                  $sformatf("running code sum %f against accumulator %f after %0d cycles", code_sum,
+                            accumulator_sum, i));
+        end
+        load(10'd402, 11'd900, 4'd11);
+        check(code_of(therm, bin) == 402, "preset at 402 + 900/2048 rounds down");
+        load(10'd1023, 11'd2047, 4'd11);
+        check(code_of(therm, bin) == 1023, "rounded preset held at the top rail");
+
         // SATURATION
         load(10'd1022);
         for (int i = 0; i < 4; i++)
