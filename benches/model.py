@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import calibration, equations, model, spice
+from scofab import calibration, equations, model, spice, temperature
 from scofab.measure import MeasureError, figure_lines
 
 WORKERS = 2
@@ -20,6 +20,7 @@ def log(text):
 
 def main():
     vdd = spice.corner()["vdd"]
+    corner_temperature = spice.corner()["temp"]
     folder = spice.work_folder()
     includes = spice.signoff_includes()
     began = time.time()
@@ -39,6 +40,17 @@ def main():
     for line in details:
         log(f"cold start, {line}")
 
+    # HELD-CODE DRIFT
+    drift_began = time.time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        held_band, jobs = temperature.held_runs(pool, fit, folder / "drift", includes, vdd, corner_temperature)
+        held = {degrees: job.result() for degrees, job in jobs.items()}
+    table = temperature.drift_table(corner_temperature, held[corner_temperature], held)
+    log(f"held band {held_band} code 512: " + ", ".join(f"{degrees:g} C {held[degrees] / 1e6:.2f} MHz ({(ratio - 1) * 100:+.2f} %)"
+                                                       for degrees, ratio in table)
+        + f" ({time.time() - drift_began:.0f} s)")
+    costs["drift_wall_s"] = round(time.time() - drift_began, 1)
+
     # LOOP
     program = model.build(folder / "icarus", fit)
     found = model.cases(fit)
@@ -57,6 +69,48 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(run, found))
     log(f"model loop: {time.time() - fitted:.0f} s wall")
+
+    # TEMPERATURE RAMPS AND RELOCK
+    ramp_began = time.time()
+    locks = temperature.cold_locks(folder / "calibration", calibration.RATIOS)
+    margins = temperature.predicted_margins(fit, locks, table, corner_temperature)
+    for ratio, ends in margins.items():
+        log(f"N = {ratio}, band {locks[ratio][0]}, code {locks[ratio][1]}: predicted rail distance "
+            + ", ".join(f"{value:.1f} LSB to {end:g} C" for end, value in ends.items()))
+    ramps = []
+    for end in temperature.ramp_ends(corner_temperature):
+        ratio = temperature.worst_ratio(margins, end)
+        band, code = locks[ratio]
+        lines, rate = temperature.ramp_plan(fit, band, ratio, code, table, corner_temperature, end)
+        ramps.append((ratio, end, lines, rate))
+    inward = [degrees for degrees, _ in table if abs(abs(degrees - corner_temperature) - temperature.INWARD) < 1e-6]
+    wakes = sorted({(ratio, degrees) for degrees in inward
+                    for ratio in (20, temperature.largest_step(fit, locks, table, corner_temperature, degrees))})
+    logic = calibration.build(folder / "temperature", fit)
+
+    def ramp_run(ratio, end, lines, rate):
+        began_ramp = time.time()
+        record = temperature.ramp(logic, folder / "temperature" / f"ramp_n{ratio}_{end:+.0f}c", ratio, table,
+                                  corner_temperature, lines)
+        log(f"ramp at N = {ratio} to {end:g} C at {rate:.1f} C/ms over {record['cycles']} cycles: code "
+            f"{record['start']} to {record['final']}, lowest {record['lowest']}, highest {record['highest']}, "
+            f"{record['losses']} losses of lock ({time.time() - began_ramp:.0f} s)")
+        return record
+
+    def wake_run(ratio, degrees):
+        record = temperature.wake(logic, folder / "temperature" / f"wake_n{ratio}_{degrees:+.0f}c", ratio, table,
+                                  corner_temperature, degrees)
+        log(f"wake at N = {ratio} to {degrees:g} C (drift {(record['drift'] - 1) * 100:+.2f} %): code {record['code']} "
+            f"to {record['to_code']}, within 100 ps after {record['us']:.2f} us")
+        return record
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ramp_jobs = [pool.submit(ramp_run, *ramp) for ramp in ramps]
+        wake_jobs = [pool.submit(wake_run, *case) for case in wakes]
+        ramp_records = [job.result() for job in ramp_jobs]
+        wake_records = [job.result() for job in wake_jobs]
+    costs["temperature_wall_s"] = round(time.time() - ramp_began, 1)
+    log(f"temperature ramps and wakes: {time.time() - ramp_began:.0f} s wall")
 
     # FIGURES
     corners = [corner for result in results for corner, _, _ in result["measured"].values()]
@@ -89,6 +143,15 @@ def main():
         "cases": len(results),
         "search_misses": misses,
     }
+    figures.update({
+        "rail_margin_lsb": temperature.rail_margin(ramp_records),
+        "rail_margin_predicted_lsb": min(min(ends.values()) for ends in margins.values()),
+        "ramp_rate_c_per_ms": min(rate for _, _, _, rate in ramps),
+        "ramp_losses": sum(record["losses"] for record in ramp_records),
+        "relock_us": temperature.relock_time(wake_records),
+        "held_drift_down_pct": (table[0][1] - 1) * 100,
+        "held_drift_up_pct": (table[-1][1] - 1) * 100,
+    })
     costs["fit_wall_s"] = round(fitted - began, 1)
     costs["loop_wall_s"] = round(time.time() - fitted, 1)
     (folder / "model_costs.json").write_text(json.dumps(costs, indent=2))
@@ -99,6 +162,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError,
-            calibration.CalibrationError) as failure:
+            calibration.CalibrationError, temperature.TemperatureError) as failure:
         log(f"model bench stopped: {failure}")
         sys.exit(1)

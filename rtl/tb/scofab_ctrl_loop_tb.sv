@@ -70,7 +70,7 @@ module scofab_ctrl_loop_tb;
     always @* ring_current = idac * current_scale * ring_noise;
 
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
-                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .IBN(`FIT_IBN)) vco (
+                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
         .idac(ring_current), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm),
         .band(band), .en(ring_enable), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
         .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates));
@@ -153,7 +153,8 @@ module scofab_ctrl_loop_tb;
     endfunction
 
     function automatic real ring_hertz(input int which, input real value);
-        return `FIT_RING_HZ * (dac_amps(value) * current_scale / `FIT_RING_AMPS) ** `FIT_RING_EXPONENT /
+        return `FIT_RING_HZ * ((dac_amps(value) * current_scale - `FIT_RING_SHUNT) / `FIT_RING_AMPS) **
+               `FIT_RING_EXPONENT /
                (1.0 + `FIT_BAND_STEP * which);
     endfunction
 
@@ -169,7 +170,7 @@ module scofab_ctrl_loop_tb;
     // Current scale that puts a band's code 512 on N times the reference
     function automatic real scale_for(input int which, input int ratio);
         real wanted = ratio * 50e6 * (1.0 + `FIT_BAND_STEP * which) / `FIT_RING_HZ;
-        return wanted ** (1.0 / `FIT_RING_EXPONENT) * `FIT_RING_AMPS / dac_amps(512);
+        return (wanted ** (1.0 / `FIT_RING_EXPONENT) * `FIT_RING_AMPS + `FIT_RING_SHUNT) / dac_amps(512);
     endfunction
 
     // FB PERIOD, PHASE AND COUNT
@@ -707,6 +708,166 @@ module scofab_ctrl_loop_tb;
         hold_lock(300, what);
     endtask
 
+    // TEMPERATURE
+    // The ring's frequency at a held code follows a drift table measured on transistors, as ratios to the
+    // frequency at the corner's temperature. The ratio is put on the ring current past the shunt, once a
+    // reference cycle, from the DAC current of that cycle.
+    localparam int KNOTS = 16;
+
+    real knot_temperature [KNOTS];
+    real knot_ratio [KNOTS];
+    int  knots = 0;
+    bit  drifting = 1'b0;
+    real corner_temperature = 27.0;
+
+    task automatic read_drift();
+        string name;
+        int    file;
+        real   degrees, ratio;
+        if (!$value$plusargs("drift=%s", name)) begin
+            check(1'b0, "no drift table given");
+            return;
+        end
+        file = $fopen(name, "r");
+        if (file == 0) begin
+            check(1'b0, $sformatf("drift table %s cannot be read", name));
+            return;
+        end
+        while (knots < KNOTS && $fscanf(file, "%f %f\n", degrees, ratio) == 2) begin
+            check(knots == 0 || degrees > knot_temperature[knots - 1], "drift table in rising temperature");
+            knot_temperature[knots] = degrees;
+            knot_ratio[knots] = ratio;
+            knots++;
+        end
+        $fclose(file);
+        check(knots >= 2, $sformatf("drift table of %0d points", knots));
+        if (!$value$plusargs("corner=%f", corner_temperature))
+            check(1'b0, "no corner temperature given");
+    endtask
+
+    function automatic real drift_at(input real degrees);
+        if (knots < 2)
+            return 1.0;
+        for (int i = 1; i < knots; i++)
+            if (degrees <= knot_temperature[i])
+                return knot_ratio[i - 1] + (knot_ratio[i] - knot_ratio[i - 1]) * (degrees - knot_temperature[i - 1]) /
+                       (knot_temperature[i] - knot_temperature[i - 1]);
+        return knot_ratio[knots - 1];
+    endfunction
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (drifting && idac > 0.0) begin
+            check(temperature >= knot_temperature[0] - 1e-9 && temperature <= knot_temperature[knots - 1] + 1e-9,
+                  $sformatf("temperature %.2f C outside the drift table", temperature));
+            current_scale = (drift_at(temperature) ** (1.0 / `FIT_RING_EXPONENT) * (idac - `FIT_RING_SHUNT) +
+                             `FIT_RING_SHUNT) / idac;
+        end
+    end
+
+    // Lock from reset at the corner's temperature, then let the gear reach its finest step.
+    task automatic calibrate(input int ratio, input string what);
+        int waited;
+        read_drift();
+        temperature = corner_temperature;
+        drifting = 1'b1;
+        lock_from_reset(ratio, 12000, what, waited);
+        for (int i = 0; i < 4000 && dut.gear != dut.finest; i++)
+            cycles(1);
+        check(lock && dut.gear == dut.finest, $sformatf("%s: gear %0d after lock", what, dut.gear));
+        forget();
+        disturbed();
+    endtask
+
+    // The plan's lines each ramp the temperature linearly to a new value over a count of reference cycles.
+    // The code's extremes are kept from the first cycle of the ramp to the end of the last line.
+    task automatic temperature_ramp(input int ratio);
+        string name;
+        int    file, count, first_code, lowest, highest, losses = 0, total = 0;
+        real   from, target;
+        bit    locked_before;
+        string what = $sformatf("ramp at N = %0d", ratio);
+        calibrate(ratio, what);
+        first_code = dut.code;
+        lowest = dut.code;
+        highest = dut.code;
+        locked_before = lock;
+        from = temperature;
+        if (!$value$plusargs("plan=%s", name)) begin
+            check(1'b0, "no ramp plan given");
+            return;
+        end
+        file = $fopen(name, "r");
+        if (file == 0) begin
+            check(1'b0, $sformatf("ramp plan %s cannot be read", name));
+            return;
+        end
+        while ($fscanf(file, "%f %d\n", target, count) == 2) begin
+            for (int i = 1; i <= count; i++) begin
+                @(posedge ref_clk);
+                temperature = from + (target - from) * i / count;
+                @(negedge ref_clk);
+                #2;
+                lowest = dut.code < lowest ? dut.code : lowest;
+                highest = dut.code > highest ? dut.code : highest;
+                losses += locked_before && !lock;
+                locked_before = lock;
+                total++;
+            end
+            from = target;
+            $display("RAMP ratio %0d band %0d temperature %.2f code %0d lowest %0d highest %0d losses %0d lock %0d cycles %0d",
+                     ratio, band, temperature, dut.code, lowest, highest, losses, lock, total);
+        end
+        $fclose(file);
+        check(total > 0, "ramp plan of no cycles");
+        $display("RAMPED ratio %0d band %0d start %0d lowest %0d highest %0d final %0d losses %0d lock %0d move %0d search %0d cycles %0d",
+                 ratio, band, first_code, lowest, highest, dut.code, losses, lock, visited[MOVE], visited[SEARCH],
+                 total);
+    endtask
+
+    // Standby at the corner's temperature, the drift to the wake temperature, and the wake. The time runs
+    // from the ring's release to the first fb edge after which every edge stays within 100 ps.
+    localparam int WATCH = 2500;           // fb edges after the wake
+    localparam int HELD = 500;             // last edges that must all lie within 100 ps
+
+    task automatic drift_wake(input int ratio);
+        int    waited, held_code, last_bad = -1;
+        real   target, woken, back = -1.0;
+        string what = $sformatf("wake at N = %0d", ratio);
+        calibrate(ratio, what);
+        if (!$value$plusargs("target=%f", target))
+            check(1'b0, "no wake temperature given");
+        held_code = dut.code;
+        write_register(3'd0, 16'h0003);
+        wait_state(STANDBY, 10, waited);
+        check(dut.state == STANDBY, $sformatf("%s: standby not reached, state %0d", what, dut.state));
+        temperature = target;
+        cycles(50);
+        fork
+            write_register(3'd0, 16'h0001);
+            begin
+                @(posedge ring_enable);
+                woken = $realtime;
+            end
+        join
+        for (int i = 0; i < WATCH; i++) begin
+            @(posedge fb);
+            if (phase_error >= 0.1 || phase_error <= -0.1) begin
+                last_bad = i;
+                back = -1.0;
+            end else if (back < 0.0) begin
+                back = $realtime - woken;
+            end
+        end
+        #1;
+        check(last_bad < WATCH - HELD && lock && !visited[SEARCH],
+              $sformatf("%s: last edge off by 100 ps or more at %0d of %0d, lock %0d, search %0d", what, last_bad,
+                        WATCH, lock, visited[SEARCH]));
+        $display("RELOCK ratio %0d band %0d from %.2f to %.2f drift %.6f code %0d to %0d us %.4f lock %0d move %0d search %0d",
+                 ratio, band, corner_temperature, target, drift_at(target), held_code, dut.code, back * 1e-3, lock,
+                 visited[MOVE], visited[SEARCH]);
+    endtask
+
     // RUN
     initial begin : watchdog
         int limit;
@@ -759,6 +920,10 @@ module scofab_ctrl_loop_tb;
             quiet_lock(ratio, windows);
         else if (test_case == "wake")
             wake_off(offset);
+        else if (test_case == "ramp")
+            temperature_ramp(ratio);
+        else if (test_case == "drift_wake")
+            drift_wake(ratio);
         else
             check(1'b0, "no such case");
         if (failures == 0)
