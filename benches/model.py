@@ -101,7 +101,8 @@ def main():
         record = temperature.wake(logic, folder / "temperature" / f"wake_n{ratio}_{degrees:+.0f}c", ratio, table,
                                   corner_temperature, degrees)
         log(f"wake at N = {ratio} to {degrees:g} C (drift {(record['drift'] - 1) * 100:+.2f} %): code {record['code']} "
-            f"to {record['to_code']}, within 100 ps after {record['us']:.2f} us")
+            f"to {record['to_code']}, within 100 ps after {record['us']:.2f} us"
+            + (f", {len(record['failed'])} checks failed before standby" if record["failed"] else ""))
         return record
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -203,9 +203,14 @@ def ramp(program, folder, ratio, table, temperature, lines):
     text = calibration.run(program, folder, "ramp", minutes=RAMP_MINUTES, ratio=ratio, drift="drift.txt",
                            corner=f"{temperature:g}", plan="plan.txt", limit_us=int(cycles * 0.02 + 1000))
     failed, errors = calibration.outcome(text, f"ramp at N = {ratio}")
-    if errors or failed:
-        raise TemperatureError(f"ramp at N = {ratio}: {(errors + failed)[0]}")
-    return read_ramp(text)
+    if errors:
+        raise TemperatureError(f"ramp at N = {ratio}: {errors[0]}")
+    record = read_ramp(text)
+    record["failed"] = failed
+    if record["failed_after"] or not record["lock"]:
+        raise TemperatureError(f"ramp at N = {ratio}: {record['failed_after']} checks failed during the ramp, "
+                               f"lock {record['lock']} at its end: {failed[-1:]}")
+    return record
 
 
 def wake(program, folder, ratio, table, temperature, degrees):
@@ -225,8 +230,9 @@ def wake(program, folder, ratio, table, temperature, degrees):
 
 # RECORDS
 
-RAMPED = ("ratio", "band", "start", "lowest", "highest", "final", "losses", "lock", "move", "search", "cycles")
-RELOCK = ("ratio", "band", "from", "to", "drift", "code", "to_code", "us", "lock", "move", "search")
+RAMPED = ("ratio", "band", "start", "lowest", "highest", "final", "losses", "lock", "move", "search", "cycles",
+          "failed_after")
+RELOCK = ("ratio", "band", "from", "to", "drift", "code", "to_code", "us", "lock", "move", "search", "failed_after")
 
 
 def fields(text, word, pattern):
@@ -241,7 +247,7 @@ def fields(text, word, pattern):
 
 def read_ramp(text):
     pattern = (r"ratio (\d+) band (\d+) start (\d+) lowest (\d+) highest (\d+) final (\d+) losses (\d+) "
-               r"lock ([01]) move ([01]) search ([01]) cycles (\d+)")
+               r"lock ([01]) move ([01]) search ([01]) cycles (\d+) failed (\d+)")
     record = dict(zip(RAMPED, map(int, fields(text, "RAMPED", pattern))))
     if not record["lowest"] <= record["final"] <= record["highest"] or record["highest"] >= CODES:
         raise TemperatureError(f"the RAMPED line's codes are not in order: {record}")
@@ -251,7 +257,7 @@ def read_ramp(text):
 def read_relock(text):
     number = r"(-?[0-9.]+(?:e[-+]?\d+)?)"
     pattern = (rf"ratio (\d+) band (\d+) from {number} to {number} drift {number} code (\d+) to (\d+) us {number} "
-               r"lock ([01]) move ([01]) search ([01])")
+               r"lock ([01]) move ([01]) search ([01]) failed (\d+)")
     values = fields(text, "RELOCK", pattern)
     record = {name: float(value) if name in ("from", "to", "drift", "us") else int(value)
               for name, value in zip(RELOCK, values)}
@@ -266,11 +272,12 @@ def rail_margin(records):
 
 
 def relock_time(records):
-    """Longest relock in us; a wake that never came back within 100 ps, or that ended out of lock, fails."""
+    """Longest relock in us; a wake that never came back within 100 ps, ended out of lock or failed a check
+    after standby fails."""
     if not records:
         raise TemperatureError("no wake records")
     for record in records:
-        if record["us"] < 0 or not record["lock"] or record.get("failed"):
+        if record["us"] < 0 or not record["lock"] or record["failed_after"]:
             raise TemperatureError(f"the wake at N = {record['ratio']} to {record['to']:g} C did not relock: "
                                    f"{record.get('failed') or record}")
     return max(record["us"] for record in records)

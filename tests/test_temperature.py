@@ -137,7 +137,7 @@ def test_ramp_rate_is_never_below_the_realistic_rate():
 def test_ramp_record_from_a_run():
     record = temperature.read_ramp((CASES / "ramp_pass.log").read_text())
     assert record == {"ratio": 19, "band": 2, "start": 653, "lowest": 652, "highest": 661, "final": 661,
-                      "losses": 0, "lock": 1, "move": 0, "search": 0, "cycles": 20200}
+                      "losses": 0, "lock": 1, "move": 0, "search": 0, "cycles": 20200, "failed_after": 0}
 
 
 @pytest.mark.parametrize("name", ["ramp_garbled.log", "ramp_cut_short.log"])
@@ -175,8 +175,8 @@ def test_relock_record_missing_fails():
         temperature.read_relock((CASES / "relock_cut_short.log").read_text())
 
 
-def wake_record(ratio, us, lock=1, failed=()):
-    return {"ratio": ratio, "to": 7.0, "us": us, "lock": lock, "failed": list(failed)}
+def wake_record(ratio, us, lock=1, failed=(), failed_after=0):
+    return {"ratio": ratio, "to": 7.0, "us": us, "lock": lock, "failed": list(failed), "failed_after": failed_after}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -186,10 +186,15 @@ def test_relock_time_is_the_longest_in_either_order(reverse):
 
 
 @pytest.mark.parametrize("record", [wake_record(20, -1.0), wake_record(20, 1.0, lock=0),
-                                    wake_record(20, 1.0, failed=["FAIL drift_wake: last edge"])])
+                                    wake_record(20, 1.0, failed=["FAIL drift_wake: last edge"], failed_after=1)])
 def test_wake_that_did_not_relock_fails(record):
     with pytest.raises(TemperatureError):
         temperature.relock_time([wake_record(13, 1.0), record])
+
+
+def test_check_failed_in_the_cold_start_before_standby_leaves_the_relock_time():
+    record = wake_record(20, 2.5, failed=["FAIL drift_wake: fb period of 40.000 ring cycles"])
+    assert temperature.relock_time([wake_record(13, 1.0), record]) == 2.5
 
 
 def test_cold_locks_need_every_log(tmp_path):

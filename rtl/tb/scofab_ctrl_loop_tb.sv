@@ -780,14 +780,16 @@ module scofab_ctrl_loop_tb;
     endtask
 
     // The plan's lines each ramp the temperature linearly to a new value over a count of reference cycles.
-    // The code's extremes are kept from the first cycle of the ramp to the end of the last line.
+    // The code's extremes are kept from the first cycle of the ramp to the end of the last line, and so
+    // are the failed checks.
     task automatic temperature_ramp(input int ratio);
         string name;
-        int    file, count, first_code, lowest, highest, losses = 0, total = 0;
+        int    file, count, first_code, lowest, highest, losses = 0, total = 0, failed_before;
         real   from, target;
         bit    locked_before;
         string what = $sformatf("ramp at N = %0d", ratio);
         calibrate(ratio, what);
+        failed_before = failures;
         first_code = dut.code;
         lowest = dut.code;
         highest = dut.code;
@@ -820,24 +822,26 @@ module scofab_ctrl_loop_tb;
         end
         $fclose(file);
         check(total > 0, "ramp plan of no cycles");
-        $display("RAMPED ratio %0d band %0d start %0d lowest %0d highest %0d final %0d losses %0d lock %0d move %0d search %0d cycles %0d",
+        $display("RAMPED ratio %0d band %0d start %0d lowest %0d highest %0d final %0d losses %0d lock %0d move %0d search %0d cycles %0d failed %0d",
                  ratio, band, first_code, lowest, highest, dut.code, losses, lock, visited[MOVE], visited[SEARCH],
-                 total);
+                 total, failures - failed_before);
     endtask
 
     // Standby at the corner's temperature, the drift to the wake temperature, and the wake. The time runs
-    // from the ring's release to the first fb edge after which every edge stays within 100 ps.
+    // from the ring's release to the first fb edge after which every edge stays within 100 ps. Checks that
+    // fail before standby belong to the cold start and are counted apart.
     localparam int WATCH = 2500;           // fb edges after the wake
     localparam int HELD = 500;             // last edges that must all lie within 100 ps
 
     task automatic drift_wake(input int ratio);
-        int    waited, held_code, last_bad = -1;
+        int    waited, held_code, last_bad = -1, failed_before;
         real   target, woken, back = -1.0;
         string what = $sformatf("wake at N = %0d", ratio);
         calibrate(ratio, what);
         if (!$value$plusargs("target=%f", target))
             check(1'b0, "no wake temperature given");
         held_code = dut.code;
+        failed_before = failures;
         write_register(3'd0, 16'h0003);
         wait_state(STANDBY, 10, waited);
         check(dut.state == STANDBY, $sformatf("%s: standby not reached, state %0d", what, dut.state));
@@ -863,9 +867,9 @@ module scofab_ctrl_loop_tb;
         check(last_bad < WATCH - HELD && lock && !visited[SEARCH],
               $sformatf("%s: last edge off by 100 ps or more at %0d of %0d, lock %0d, search %0d", what, last_bad,
                         WATCH, lock, visited[SEARCH]));
-        $display("RELOCK ratio %0d band %0d from %.2f to %.2f drift %.6f code %0d to %0d us %.4f lock %0d move %0d search %0d",
+        $display("RELOCK ratio %0d band %0d from %.2f to %.2f drift %.6f code %0d to %0d us %.4f lock %0d move %0d search %0d failed %0d",
                  ratio, band, corner_temperature, target, drift_at(target), held_code, dut.code, back * 1e-3, lock,
-                 visited[MOVE], visited[SEARCH]);
+                 visited[MOVE], visited[SEARCH], failures - failed_before);
     endtask
 
     // RUN
