@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import calibration, equations, model, spice, temperature
+from scofab import calibration, equations, model, spice
+from scofab import temperature
 from scofab.measure import MeasureError, figure_lines
 
 WORKERS = 2
@@ -163,6 +164,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError,
-            calibration.CalibrationError, temperature.TemperatureError) as failure:
+            calibration.CalibrationError) as failure:
         log(f"model bench stopped: {failure}")
         sys.exit(1)

@@ -1,5 +1,3 @@
-"""Temperature ramps and the relock after standby, on the model loop around the whole logic."""
-
 import math
 import re
 from pathlib import Path
@@ -18,7 +16,8 @@ RANGE = vco.TEMPERATURES
 RAMP_MINUTES = 15
 
 
-class TemperatureError(ValueError):
+# A subclass, so that the bench's handler of calibration errors stops on it as well.
+class TemperatureError(calibration.CalibrationError):
     pass
 
 
