@@ -1,8 +1,9 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/scofab.toml
-# Benches run two ngspice processes each, so signoff gets half the cores
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+# Benches run up to two ngspice processes each but spend part of their time in one process or in Icarus,
+# so signoff gets three quarters of the cores
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n * 3 / 4 : 1 )))
 
 .PHONY: all cosim models setup test check loop tuning crossings signoff clean
 
