@@ -2,6 +2,7 @@ import json
 import os
 import sys
 import time
+from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -22,6 +23,7 @@ def main():
     began = time.time()
     fit, costs = model.fit_corner(folder / "fit", spice.signoff_includes(), vdd, workers=WORKERS, log=log)
     fitted = time.time()
+    (folder / "fit.json").write_text(json.dumps(asdict(fit), indent=2, default=str))
 
     # An estimate from the ring's impulse sensitivity and .noise, not the seeded-noise run of the loop.
     budget = jitter.budget(folder / "jitter", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, fit,

@@ -25,6 +25,7 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
 KICK_SPACING = 2 + (3 - math.sqrt(5)) / 2  # cycles; the golden fraction spreads the phases evenly
 RECOVERY = 1.0  # cycles after a kick before its edges count
+TAIL_CYCLES = 3
 STEPS_PER_CYCLE = 200
 SETTLE = 20e-9
 CLEAN_CYCLES = 3
@@ -87,6 +88,12 @@ class Loop:
     quantisation_band: int = 0
 
 
+def ring_slope(fit, band, amps):
+    """df/dI of the fitted ring in Hz/A. The fit's shunt takes no part in the ring's current, so the slope is
+    a f / (I - shunt), not a f / I."""
+    return fit.ring_exponent * float(fit.frequency(band, amps)) / (amps - fit.ring_shunt)
+
+
 def loop_point(fit, ratio=RATIO):
     """Band, code and loop constants where the fitted ring runs at ratio times the reference.
 
@@ -102,14 +109,14 @@ def loop_point(fit, ratio=RATIO):
     def lsb(band):
         code = codes[band]
         slope = (fit.dac(min(code + 1, 1023)) - fit.dac(max(code - 1, 0))) / (min(code + 1, 1023) - max(code - 1, 0))
-        return fit.ring_exponent * fit.frequency(band, fit.dac(code)) / fit.dac(code) * slope
+        return ring_slope(fit, band, fit.dac(code)) * slope
 
     worst = max(reached, key=lsb)
     case = model.expected(fit, band, ratio)
     code = codes[band]
     hertz = float(fit.frequency(band, fit.dac(code)))
     return Loop(band=band, code=code, hertz=hertz, kvp=case["kvp"],
-                kdac=fit.ring_exponent * hertz / fit.dac(code), lsb_hz=lsb(band), icp=fit.icp(case["trim"]),
+                kdac=ring_slope(fit, band, fit.dac(code)), lsb_hz=lsb(band), icp=fit.icp(case["trim"]),
                 trim=case["trim"], rp=fit.rp, c2=fit.c2, te0=fit.te0, tr=fit.tr, ratio=ratio,
                 quantisation_lsb_hz=lsb(worst), quantisation_band=worst)
 
@@ -188,6 +195,12 @@ def kick_schedule(period, start, kicks=KICKS, charge=KICK_CHARGE):
     """(time, charge) of each kick: kicks of charge a spacing apart, then one of twice the charge."""
     times = [start + index * KICK_SPACING * period for index in range(kicks + 1)]
     return [(moment, charge * (2 if index == kicks else 1)) for index, moment in enumerate(times)]
+
+
+def kick_stop(schedule, period):
+    """End of the kicked run. The period drift needs two whole periods after the last kick's recovery, so
+    the run goes on for the recovery and three more cycles whatever the phase of that kick."""
+    return schedule[-1][0] + (RECOVERY + TAIL_CYCLES) * period
 
 
 def kick_source(schedule, node, width=KICK_WIDTH):
@@ -677,7 +690,7 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     period = 1 / loop.hertz
     start = SETTLE + CLEAN_CYCLES * period
     schedule = kick_schedule(period, start)
-    stop = schedule[-1][0] + (KICK_SPACING + 0.5) * period
+    stop = kick_stop(schedule, period)
     step = period / STEPS_PER_CYCLE / 1.1
     check_edges(netlist_text)
     decks = {"kicks": kick_deck(includes, vdd, loop, schedule, step, stop, prescaler),

@@ -77,6 +77,17 @@ def test_a_nonlinear_double_kick_is_reported():
     assert found.linearity == pytest.approx(0.25, abs=0.01)
 
 
+def test_kicked_run_leaves_two_periods_after_the_last_kick():
+    schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
+    stop = jitter.kick_stop(schedule, PERIOD)
+    last = schedule[-1][0]
+    for phase in numpy.linspace(0, 1, 37, endpoint=False):
+        rises = (numpy.arange(200) + phase) * PERIOD
+        late = rises[(rises > last + jitter.RECOVERY * PERIOD) & (rises <= stop)]
+        assert late.size >= 3
+    assert stop - last < 6 * PERIOD
+
+
 def test_kick_phases_spread_over_the_cycle():
     schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
     phases = jitter.kick_phases(schedule, numpy.arange(100) * PERIOD, PERIOD)
@@ -162,6 +173,19 @@ def test_loop_point_at_1_ghz():
     assert loop.kvp > 0 and loop.kdac > 0
     assert loop.lsb_hz == pytest.approx(0.44e6, rel=0.1)
     assert loop.quantisation_lsb_hz >= loop.lsb_hz
+
+
+def test_ring_gain_counts_the_shunt():
+    parameters = json.loads((CASES / "model" / "fit_tt.json").read_text())
+    fit = model.Fit(**dict(parameters, ring_shunt=50e-6, ring_amps=50e-6, ring_exponent=0.85))
+    loop = jitter.loop_point(fit)
+    amps = fit.dac(loop.code)
+    step = 1e-9
+    slope = (fit.frequency(loop.band, amps + step) - fit.frequency(loop.band, amps - step)) / (2 * step)
+    assert loop.kdac == pytest.approx(slope, rel=1e-4)
+    assert loop.kdac > 1.5 * fit.ring_exponent * loop.hertz / amps
+    frequencies = [fit.frequency(loop.band, fit.dac(code)) for code in (loop.code - 1, loop.code + 1)]
+    assert loop.lsb_hz == pytest.approx((frequencies[1] - frequencies[0]) / 2, rel=0.01)
 
 
 def test_loop_above_half_the_reference_fails():

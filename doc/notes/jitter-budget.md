@@ -18,12 +18,12 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | pump noise | `.noise` of the current into vprop held at vcm, UP on at the trim code |
 | detector edges | one small run for each of seven edges of the reference path, held halfway through the edge |
 
-The kicks are 20 ps triangles, 2.38 cycles apart, so their phases spread evenly over the cycle. The shift of each kick comes from the edges of all six ring nodes in both directions, fitted by least squares before and after the kick with one local period and an offset for each kind of edge. The first cycle after a kick is left out. The run uses trap integration with 200 steps a cycle. Noise runs use the default sparse solver, because KLU breaks `.noise`.
+The kicks are 20 ps triangles, 2.38 cycles apart, so their phases spread evenly over the cycle. The run goes on for four cycles after the last kick, so that the period drift always has two whole periods after that kick's recovery. The shift of each kick comes from the edges of all six ring nodes in both directions, fitted by least squares before and after the kick with one local period and an offset for each kind of edge. The first cycle after a kick is left out. The run uses trap integration with 200 steps a cycle. Noise runs use the default sparse solver, because KLU breaks `.noise`.
 
 ## Conversion to phase noise
 
 - The ring's devices are placed by what their noise reaches: a ring node (inverters, keepers, band switches), a stage (the stage sink and source) or the whole ring (the mirror leg and pfet diode). White noise enters through the rms over the cycle of the sensitivity times the noise current, at all six nodes. Flicker noise of a device enters through the mean of that product, added coherently over the nodes the device reaches.
-- The DAC, the bias and the ring's input devices (diode, offset sinks, pass switch, transconductor) act on the control current and are converted through Kdac from the ring fit.
+- The DAC, the bias and the ring's input devices (diode, offset sinks, pass switch, transconductor) act on the control current and are converted through Kdac, the slope df/dI of the ring fit at the lock code. The fit's shunt (the 50 uA that the offset sinks take) carries no ring current, so Kdac = a·f/(I − shunt). The same slope gives the LSB in Hz for quantisation.
 - Pump noise flows only while UP is on, for (te0 + tr)/Tref of the cycle, so its white part is scaled by that duty and its flicker by its square. Rp acts all the time. Both are referred to a timing error at the detector as current times Tref/Icp.
 - A detector or buffer edge moves by the noise charge that its node collects while it is charged to mid-rail, divided by the charging current. The window is C·Vdd/(2I), with C and I from the held node. The detector's edges are counted twice because the reset path ends the UP pulse through as many gates.
 - Quantisation is the first-order sigma-delta on the DAC at 50 MHz, with the LSB in Hz of the band that puts the output frequency lowest in its middle half, where the LSB is largest against the DAC current.
@@ -31,6 +31,8 @@ The kicks are 20 ps triangles, 2.38 cycles apart, so their phases spread evenly 
 Noise at the ring and its control is high-passed by 1/(1 + G), and timing noise at the detector is low-passed by G/(1 + G). G is the proportional path of the loop equations, recovered from their sampled-data closed-loop response as H/(1 − H), plus the integral path Ki·Tref²·z^(1 − 1.5)/(z − 1)². Ki uses the linearised sampler gain at the rms phase error at the sampler, which the budget finds by iteration from the same spectra. Each source is integrated from 10 kHz to 25 MHz.
 
 ## Results
+
+The figures in this section were made before the Kdac correction and before the bias filters. Both are described, with the current figures, in the bias flicker note.
 
 From `signoff sim signoff/scofab.toml model --corner tt --out build/model-tt` and the same at ff (`--out build/model-ff`), on the schematic. The ring ran at 1004.6 MHz in band 1, code 402 at tt, and at 1010.3 MHz in band 2, code 368 at ff.
 
