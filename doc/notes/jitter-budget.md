@@ -32,7 +32,7 @@ Noise at the ring and its control is high-passed by 1/(1 + G), and timing noise 
 
 ## Results
 
-The figures in this section were made before the Kdac correction and before the bias filters. Both are described, with the current figures, in the bias flicker note.
+The figures in this section were made before the Kdac correction, which raises every line through the control current by about 1.8 at tt. The bias flicker note gives the corrected figures.
 
 From `signoff sim signoff/scofab.toml model --corner tt --out build/model-tt` and the same at ff (`--out build/model-ff`), on the schematic. The ring ran at 1004.6 MHz in band 1, code 402 at tt, and at 1010.3 MHz in band 2, code 368 at ff.
 
