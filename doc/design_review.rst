@@ -23,15 +23,16 @@ list (signoff/pending).
      - Crossover lowered to 1.6 MHz and the lock gear to 2^-11 LSB. The bandwidth is taken from the
        sampled-data loop, not from the crossover.
      - Model bench over every N, band whose middle half reaches 50·N MHz, and trim code +-1, at tt, ss and ff
-       (rows bandwidth_low, bandwidth_high, peaking). Met at tt; open at ss and ff, because the slope-count trim
-       does not follow Kvp and Rp over corners (pending).
+       (rows bandwidth_low, bandwidth_high, peaking). Met at tt; open at ss (3.10 MHz) and ff (1.42 MHz),
+       because the slope-count trim, now through scofab_trim with Ktrim 4672, does not follow gm·Rp over
+       corners (pending).
    * - 2
      - The trim counted N twice, because the slope is already counted in fb edges. The crossover then grew
        1.67 times from N = 12 to 20, with 2.2 dB of peaking at N = 12.
      - serious
      - Icp code = round(Ktrim / slope).
      - Logic bench one-slope case: one trim code at every N from 12 to 20 around the models; the planted
-       fault logic-trim-ratio (a [[fault]] on row logic_bench) raises the failures from 0 to 10.
+       fault logic-trim-ratio (a [[fault]] on row logic_bench) raises the failures from 0 to 11.
    * - 3
      - With 0.3 um unit sources each of the 31 carries of the integral DAC was negative about 40% of the time.
      - serious
@@ -74,8 +75,9 @@ list (signoff/pending).
      - serious
      - The DAC and pump take a temperature-compensated current; the held-code drift is kept within 8% over
        -40 to 125 C.
-     - Row temperature_tracking, model ramps after calibration at each corner (release two, pending). The vco
-       bench measures the held-code drift: 4.4% over -40 to 125 C at tt.
+     - Row temperature_tracking: model ramps after calibration at tt, ss and ff, on the drift that the model
+       bench measures at each corner; smallest margin 223 LSB at ss. The vco bench measures the held-code
+       drift: 4.4% over -40 to 125 C at tt.
    * - 9
      - With the pump live during search and slope counts, the proportional path pulls the ring into lock, the
        slope reads 0 and the trim clamps at full scale.
@@ -89,7 +91,8 @@ list (signoff/pending).
      - serious
      - The vco bench measures held-code points 20 C inward; wake starts frequency-aided; loss of lock comes from
        the frequency counter.
-     - Model relock run from the measured drift at every corner (release four, pending).
+     - Model relock run from the measured drift at tt, ss and ff (row relock): 1.55 to 2.17 us. The
+       transistor standby is release four (pending).
    * - 11
      - The source thesis's latches act on falling edges, where the logic samples early and steps the DAC, so the
        36 DAC lines switched during the comparison.
@@ -310,13 +313,13 @@ project's circuits.
      - The detector's reference latch stays set through standby and gives a whole-period pulse at wake.
      - moderate
      - The pump turns on two reference cycles after the release.
-     - scofab_ctrl_tb; model wake case (release four, pending).
+     - scofab_ctrl_tb; model wake case at tt, ss and ff (row relock).
    * - R3-13
      - The 2^2 wake branch acts only when the loop slips cycles.
      - minor
      - Wake is bang-bang from gear 2^0; the aid and its 2^2 step act only on a missed count, in runs bounded
        by the error.
-     - scofab_ctrl_tb 8% wake; model relock row (release four, pending).
+     - scofab_ctrl_tb 8% wake; model relock row, met at tt, ss and ff.
    * - R3-14
      - A new N written while locked could end in the failed state.
      - moderate
