@@ -1,6 +1,6 @@
 # Cost of CI
 
-CI runs pytest and then `signoff run -j 4 signoff/scofab.toml` on the 8-core machine (half the cores, because every bench runs two ngspice processes). The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 0d519db), started with no other simulation on the machine. For about 25 minutes of it, one more vco bench run (two ngspice processes) ran beside it to check a fix, so its wall times are somewhat long. Wall time a bench and corner is taken from the run folder's first and last file; CPU time from ngspice's own rusage where the bench prints it.
+CI runs pytest and then `signoff run -j N signoff/scofab.toml`. N was half the cores (4 on the 8-core machine) for the run below, because a bench runs up to two ngspice processes. Since then N is three quarters of the cores, because much of a bench's time goes to one process or to Icarus, and the model bench grew by its temperature ramps and relock runs (5.6 to 8 minutes a corner) and the loop bench at ss by its 80-cycle settling run. The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 0d519db), started with no other simulation on the machine. For about 25 minutes of it, one more vco bench run (two ngspice processes) ran beside it to check a fix, so its wall times are somewhat long. Wall time a bench and corner is taken from the run folder's first and last file; CPU time from ngspice's own rusage where the bench prints it.
 
 | bench | corner | wall (min) | ngspice analysis (min) | note |
 |---|---|---|---|---|
