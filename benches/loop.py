@@ -162,6 +162,9 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
     source_edges = loop.edges(wave, "ref_in", level)
     buffer_delay = loop.phase_errors(window, source_edges[source_edges > loop.DIVIDER_RELEASE])
     after = ref_edges > step_request
+    fb_edges = loop.edges(wave, "fb", level)
+    decided = fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2]
+    updates = loop.code_updates(wave["time"], [wave[f"v({line})"] for line in loop.BINARY], level)
     offset = wave["v(xpll.vprop)"] - wave["v(xpll.vcm)"]
     lowest = numpy.interp(window - 0.3e-9, wave["time"], offset)
     decay = loop.decay_time(wave["time"], offset, window[-2] + 2e-9, window[-1] - 1e-9)
@@ -182,6 +185,8 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
         "vprop": loop.mean_value(wave, "v(xpll.vprop)", begin, end),
         "step_peak": float(numpy.max(numpy.abs(errors[after]))) if numpy.any(after) else float("nan"),
         "window": window,
+        "decided": decided,
+        "updates": updates[updates > decided[0]] if decided.size else updates[:0],
         "record": {name: wave[name] for name in ["time"] + [f"v({node})" for node in loop.STATE_NODES]},
     }
 
@@ -259,7 +264,7 @@ def transistors(band, settled, preset_fit, check, folder, costs, vdd):
         "spe_ps": mean * 1e12,
         "power_mw": held["power"] * 1e3,
         "dn_charge_fc": float(numpy.mean(held["dn"])) * 1e15,
-        "decision_to_dac_ns": decision_to_dac(held, stepped) * 1e9,
+        "decision_to_dac_ns": decision_to_dac(held, stepped, settled) * 1e9,
         "count_misses": held["count_misses"] + stepped["count_misses"],
         "wrong_sign_cycles": held["wrong_sign"] + stepped["wrong_sign"],
         "transistor_cycles": held["errors"].size + stepped["errors"].size,
@@ -275,7 +280,9 @@ def transistors(band, settled, preset_fit, check, folder, costs, vdd):
 def decision_to_dac(*runs):
     """Shortest time from a sampler decision to a DAC update, over the runs whose code moved at all.
 
-    A short run at a fine gear can hold its code, so only the runs together must show an update.
+    A short run at a fine gear can hold its code, so only the runs together must show an update. The
+    settling run counts too, because its sampler, logic and DAC are the transistor and cosim blocks of the
+    transistor runs.
     """
     found = [loop.decision_to_dac(run["decided"], run["updates"]) for run in runs if run["updates"].size]
     if not found:

@@ -87,15 +87,22 @@ def wrap(words, first, width=110):
 
 # TOP LEVEL WITH STAND-INS
 
+# The DAC's output conductance moves its current by about 0.4 uA/V, which is a few tenths of an LSB for a
+# tenth of a volt. The DAC is fitted into DAC_VOLTS, and the stand-in ring's input resistor holds its idac
+# node at the same voltage at the preset code.
+DAC_VOLTS = 0.75
+
+
 @dataclass
 class RingFit:
-    """Ring stand-in at the preset band: frequency at 100 uA, slope with idac and proportional gain."""
+    """Ring stand-in at the preset band: frequency at 100 uA, slope with idac, proportional gain, input resistor."""
     fmid: float
     slope: float
     kvp: float
+    rin: float = 7e3
 
     def parameters(self):
-        return f"fmid={self.fmid:.6g} slope={self.slope:.6g} kvp={self.kvp:.6g}"
+        return f"fmid={self.fmid:.6g} slope={self.slope:.6g} kvp={self.kvp:.6g} rin={self.rin:.6g}"
 
 
 def stand_in_top(models, ratio=RATIO, ring=None, top=None, parameters=None):
@@ -674,7 +681,7 @@ def code_for(points, target=TARGET_HZ):
     return int(min(max(round((target - offset) / slope), 0), 1023)), float(slope)
 
 
-def dac_deck(includes, codes, vidac=0.75):
+def dac_deck(includes, codes, vidac=DAC_VOLTS):
     """Operating point of the bias and one DAC a code, each sourcing into vidac."""
     lines = [f"* DAC currents at codes {', '.join(map(str, codes))}", includes, ".option klu", "",
              "vsupply vdd 0 {vdd}", "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias"]
@@ -693,4 +700,4 @@ def ring_fit(code, hertz, hertz_per_code, amps, amps_per_code, hertz_offset, off
         raise LoopError(f"the DAC current falls with code ({amps_per_code * 1e9:.2f} nA per LSB)")
     slope = hertz_per_code / amps_per_code
     kvp = (hertz_offset / hertz - 1) / offset
-    return RingFit(fmid=hertz + slope * (100e-6 - amps), slope=slope, kvp=kvp)
+    return RingFit(fmid=hertz + slope * (100e-6 - amps), slope=slope, kvp=kvp, rin=DAC_VOLTS / amps)

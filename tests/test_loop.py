@@ -171,6 +171,8 @@ def test_ring_fit_matches_the_fitted_point():
     fit = loop.ring_fit(392, 1.0e9, 0.43e6, 95.7e-6, 35e-9, 1.022e9, 0.05)
     assert fit.fmid + fit.slope * (95.7e-6 - 100e-6) == pytest.approx(1.0e9)
     assert fit.kvp == pytest.approx(0.44)
+    assert fit.rin * 95.7e-6 == pytest.approx(loop.DAC_VOLTS)
+    assert "rin=7836.99" in fit.parameters()
 
 
 def test_pump_switches_found():
