@@ -70,7 +70,7 @@ Programming of N (N = 2P + S):
 
 ## Results
 
-Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure is schematic: hand-written netlists with junction areas and estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13, fitted at the corner by the bench itself to the schematic blocks. Nothing is from an extracted layout yet. Unless a row says otherwise, a figure comes from one `.ci/run` on a clean clone (commit 0d519db, `signoff run -j 4 signoff/scofab.toml`); the vco figures at ss come from `signoff sim signoff/scofab.toml vco --corner ss` at commit 8bac285, after the fix of the bench's window sizing that stopped the CI run's vco bench at ss.
+Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure is schematic: hand-written netlists with junction areas and estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13, fitted at the corner by the bench itself to the schematic blocks. Nothing is from an extracted layout yet. Every figure comes from one `.ci/run` on a clean clone (commit b71f770, `signoff run -j 6 signoff/scofab.toml` on 8 cores, 92 minutes).
 
 | row | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
@@ -81,38 +81,40 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | mid_low | lowest frequency inside a middle half (MHz) | ≤ 600 | 367.3 | 306.5 | 472.5 | schematic |
 | mid_high | highest frequency inside a middle half (MHz) | ≥ 1000 | 1450.9 | 1196.3 | 1813.5 | schematic |
 | divider | ratios 12, 13, 20 miscounted at the ring's top (MHz) | 0 | 0 at 1696 | 0 at 1417 | 0 at 2110 | schematic |
-| detector_sign | smallest charge of the right sign, 10 ps to 1 ns (fC) | ≥ 0 | 12.41 | 0.00 ¹ | 13.93 | schematic |
+| detector_sign | smallest charge of the right sign, 10 ps to 1 ns (fC) | ≥ 0 | 12.41 | 0.0001 ¹ | 13.93 | schematic |
 | detector_monotonic | smallest growth between neighbouring errors (fC) | ≥ 0 | 1.93 | 2.38 | 1.94 | schematic |
 | pfd_exclusive | longest UP and DN overlap, 0 to 1 ns (ps) | 0 | 0 | 0 | 0 | schematic |
 | te0_window | decision point from the detector's step (ps) | 20 to 55 | 38.7 | 46.1 | 34.6 | schematic |
 | te0_mismatch | the same, 10 mismatch samples at tt (ps) | 20 to 55 | 37.3 to 41.6 | | | schematic |
 | spe_mismatch | sampler's static phase error, 10 samples at tt (ps) | ≤ 60 | 40.3 worst | | | schematic |
 | dac_monotonic | smallest DNL, 10 mismatch samples at tt (LSB) | ≥ −1 | −0.51 worst | | | schematic |
-| lock_typical, lock | largest phase error, settling run's last 20 cycles or held transistor run (ps) | ≤ 100 | 53.3 | 104.6 (missed) | 53.7 | schematic ² |
-| spe | static phase error, the worse of the two runs (ps) | ≤ 60 | 41.1 | 86.8 (missed) | 32.6 | schematic ² |
+| lock_typical, lock | largest phase error, settling run's last 20 cycles or held transistor run (ps) | ≤ 100 | 53.9 | 66.1 | 52.0 | schematic ² |
+| spe | static phase error, the worse of the two runs (ps) | ≤ 60 | 43.7 | 53.2 | 32.0 | schematic ² |
 | power | supply power at 1 GHz (mW) | ≤ 14 | 4.93 | | | schematic |
-| decision_to_dac | sampler decision to DAC update (ns) | ≥ 9 | 10.30 | 10.22 | 10.31 | schematic |
+| decision_to_dac | sampler decision to DAC update, transistor and settling runs (ns) | ≥ 9 | 10.07 | 10.16 | 10.21 | schematic |
 | loop_count | transistor cycles with a wrong fb count, of 11 | 0 | 0 | 0 | 0 | schematic |
 | loop_correction | transistor cycles corrected with the wrong sign, of 11 | 0 | 0 | 0 | 0 | schematic |
-| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −48.2 | −44.4 | −49.7 | schematic ³ |
-| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 27.3 (open) | 38.0 (open) | 3.2 | model and schematic |
-| bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.49 to 2.03 (open) | 1.90 to 3.10 (open) | 1.14 to 1.57 (open) | model |
-| peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.83 | 0.19 | 0.53 | model |
-| calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 2 (open) | 2 (open) | 5 (open) | model |
+| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −46.1 | −43.1 | −43.7 | schematic ³ |
+| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 16.0 | 25.4 (open) | 7.8 | model and schematic |
+| bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.87 to 2.18 | 2.22 to 3.10 (open) | 1.43 to 1.72 (open) | model |
+| peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.24 | 0.18 | 0.33 | model |
+| calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 0 | 0 | 0 | model |
+| temperature_tracking | smallest distance of the integral code from a rail, ramps to −40 and 125 °C after calibration, worst N (LSB) | ≥ 1 | 296 | 224 | 366 | model |
+| relock | wake from standby to within 100 ps after a 20 °C drift, N = 20 and the largest code step (µs) | ≤ 5 | 1.65 | 1.51 | 1.89 | model |
 | logic_bench | failed checks of the closed-loop logic bench | 0 | 0 | | | model and RTL |
 | logic_reset | logic outputs unknown one cycle after reset | 0 | 0 | | | RTL |
 
-The loop's figures at ss come from `signoff sim signoff/scofab.toml loop --corner ss` at commit fcb562e, because the CI run's loop bench stopped at ss in its preset with the same short window as the vco bench. At ss the loop misses lock and spe, which release one met: the settling run ends with a mean error of 58 ps at gear 2⁻⁵, and the held transistor cycles drift from 56 to 105 ps. This regression is open and comes first in the next step of release two.
+The transistor cycles start from the settling run's node voltages on vprop, vcm, the vcm buffer and the pump's dummy node, and the stand-in ring holds its idac node at the DAC fit's voltage; before these fixes the held cycles at ss drifted from 56 to 105 ps and missed lock and spe (see the note on the start state of the transistor cycles). The trim runs through scofab_trim with one Ktrim of 4672.
 
 ¹ At ss a −10 ps error (fb first) gives no charge, which the locked row's bar of zero lets pass; the detector's tr is still 150 ps at ss (see the pending list).
 
-² The settling run has the ring and dividers as a model fitted at the corner and every other block as transistors; the held run is all transistors. At tt the settling run needed its second form of 80 cycles and ended at gear 2⁻¹⁰.
+² The settling run has the ring and dividers as a model fitted at the corner and every other block as transistors; the held run is all transistors. At tt and ff the settling run needed its second form of 80 cycles and ended at gear 2⁻⁶; at ss 40 cycles reached gear 2⁻⁸. The worse figure is the settling run's at every corner.
 
 ³ The specification judges the spur at ss on the extracted detector and pump, which release three draws; this is the schematic's figure.
 
-The ring's middle halves cover 367 to 1451 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 4.4% over −40 to 125 °C at tt (vco bench). The detector's minimum pulse tr is 128 ps at tt and 150 ps at ss from the pfdcp bench's 100 ps points, against 208 ps in release one. The jitter budget, an estimate from the ring's impulse sensitivity and .noise, gives 148 ps rms at tt and 169 ps at ff from 10 kHz to 25 MHz (model bench at an earlier commit; now `make jitter`), almost all from the bias current's flicker noise copied into the DAC and the pump; it is far from the 12 ps row and is the first task of the next release step.
+The ring's middle halves cover 367 to 1451 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 4.4% over −40 to 125 °C at tt (vco bench). The detector's minimum pulse tr is 128 ps at tt and 150 ps at ss from the pfdcp bench's 100 ps points, against 208 ps in release one. The jitter budget, an estimate from the ring's impulse sensitivity and .noise, gives 201.6 ps rms at tt from 10 kHz to 25 MHz (jitter study, `make jitter`, with Kdac taken with the ring fit's shunt), 192.7 ps of it from the bias current's flicker noise copied into the DAC. A trial with RC filters on the DAC's and ring's bias lines gave 60.5 ps at tt, and the note on the bias flicker says why they are not in the netlists yet.
 
-Rows still open (temperature tracking, relock, jitter, spur on the extracted layout, model agreement, the flow rows, and the bandwidth and calibration rows above) are on the pending list with their best figures and reasons, with every other open item.
+Rows still open (jitter, spur on the extracted layout, model agreement, the flow rows, and the bandwidth rows above) are on the pending list with their best figures and reasons, with every other open item.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
@@ -120,7 +122,7 @@ Rows still open (temperature tracking, relock, jitter, spur on the extracted lay
 
 ![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The tuning and lock plots are made by scofab/plots.py from the CI run's tuning table and loop waveforms (`make tuning` and `make loop` make them afresh under build/). The phase-noise plot is an estimate from the ring's impulse sensitivity and .noise, made by scofab/jitter.py from the model bench's run at tt before the budget moved to `make jitter`.
+The tuning and lock plots are made by scofab/plots.py from the tuning table and loop waveforms of the CI run at 0d519db, before the transistor cycles' new start state (`make tuning` and `make loop` make them afresh under build/). The phase-noise plot is an estimate from the ring's impulse sensitivity and .noise, made by scofab/jitter.py from the model bench's run at tt before the budget moved to `make jitter` and before Kdac took the ring fit's shunt, so its control-current lines are about 1.8 times low.
 
 ## Running it
 

@@ -21,3 +21,19 @@ CI runs pytest and then `signoff run -j N signoff/scofab.toml`. N was half the c
 | loop | ff | 46.6 | 55.7 | settling run made again with 80 cycles |
 
 The whole run is far above the 150 core-minutes and the 100 minutes on two cores that CI is allowed. The vco bench takes about 30 minutes of wall time a corner, because about 80 % of each time point goes to the DAC's roughly 450 transistors and every window must now settle. The loop bench takes 25 to 47 minutes a corner, because its settling run is made again with 80 cycles where 40 do not hold (tt and ff) and its two transistor runs take ten to fifteen minutes side by side. On this 8-core machine the run fits CI's 120 minutes only with the longest benches started first, which the configuration now does. On a two-core machine it would not fit, and the item stays on the pending list (ci-budget) until the vco and loop benches are made cheaper.
+
+## Run at b71f770
+
+One `.ci/run` on a clean clone with an empty HOME, with no other simulation on the 8-core machine, took 91.6 minutes of wall time and 504 core-minutes (`/usr/bin/time`: 29,996 s user and 244 s system), with `signoff run -j 6`. signoff started the vco and pfdcp benches first and the loop bench after about 30 minutes, and the two planted faults took 7.7 minutes at the end. Wall time a bench and corner, from the run folder's first and last file:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 41.3 | 29.3 | 47.1 |
+| vco | 30.4 | 33.1 | 35.0 |
+| model | 16.8 | 17.9 | 28.8 |
+| pfdcp | 7.8 | 7.8 | 8.5 |
+| sampler | 1.9, and 1.5 to 2.2 a mismatch sample | 2.1 | 2.1 |
+| dac | 2.2 to 3.4 a mismatch sample | | |
+| logic | 1.3 (once) | | |
+
+The loop bench at ss took its 40-cycle settling run only, because that run reached gear 2⁻⁸; at tt and ff it took the 80-cycle form. The model bench grew by its temperature ramps and relock runs. The run stays far above the 150 core-minutes and cannot fit 100 minutes on two cores.
