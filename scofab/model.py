@@ -777,17 +777,21 @@ def cases(fit):
     return found
 
 
-def lock_code(fit, band, ratio):
-    """Code at which the fitted ring runs at N times the reference, by bisection over the DAC."""
-    target = ratio * equations.REFERENCE_HZ
+def code_at(fit, band, hertz, rounds=40):
+    """Fractional code at which the fitted ring runs at hertz, by bisection over the DAC's 0 to 1023."""
     low, high = 0.0, 1023.0
-    for _ in range(40):
+    for _ in range(rounds):
         middle = (low + high) / 2
-        if fit.frequency(band, fit.dac(middle)) < target:
+        if fit.frequency(band, fit.dac(middle)) < hertz:
             low = middle
         else:
             high = middle
     return (low + high) / 2
+
+
+def lock_code(fit, band, ratio):
+    """Code at which the fitted ring runs at N times the reference."""
+    return code_at(fit, band, ratio * equations.REFERENCE_HZ)
 
 
 def expected(fit, band, ratio, ktrim=KTRIM):

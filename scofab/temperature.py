@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from scofab import calibration, equations, vco
+from scofab import calibration, equations, model, vco
 
 CODES = 1024
 SLEW = 2.0 ** -11 * equations.REFERENCE_HZ  # LSB/s at the finest gear
@@ -68,14 +68,7 @@ def code_for(fit, band, ratio, factor):
     if target >= high_hertz:
         step = high_hertz - fit.frequency(band, fit.dac(CODES - 2))
         return CODES - 1 + (target - high_hertz) / step
-    low, high = 0.0, CODES - 1.0
-    for _ in range(50):
-        middle = (low + high) / 2
-        if fit.frequency(band, fit.dac(middle)) < target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return model.code_at(fit, band, target, rounds=50)
 
 
 def code_path(fit, band, ratio, code, table, temperatures):

@@ -716,19 +716,25 @@ module scofab_ctrl_loop_tb;
     bit  drifting = 1'b0;
     real corner_temperature = 27.0;
 
-    task automatic read_drift();
+    // File named by a plusarg; 0 and a failed check when it is missing or cannot be read
+    task automatic open_named(input string key, input string what, output int file);
         string name;
-        int    file;
-        real   degrees, ratio;
-        if (!$value$plusargs("drift=%s", name)) begin
-            check(1'b0, "no drift table given");
+        file = 0;
+        if (!$value$plusargs({key, "=%s"}, name)) begin
+            check(1'b0, $sformatf("no %s given", what));
             return;
         end
         file = $fopen(name, "r");
-        if (file == 0) begin
-            check(1'b0, $sformatf("drift table %s cannot be read", name));
+        if (file == 0)
+            check(1'b0, $sformatf("%s %s cannot be read", what, name));
+    endtask
+
+    task automatic read_drift();
+        int    file;
+        real   degrees, ratio;
+        open_named("drift", "drift table", file);
+        if (file == 0)
             return;
-        end
         while (knots < KNOTS && $fscanf(file, "%f %f\n", degrees, ratio) == 2) begin
             check(knots == 0 || degrees > knot_temperature[knots - 1], "drift table in rising temperature");
             knot_temperature[knots] = degrees;
@@ -779,7 +785,6 @@ module scofab_ctrl_loop_tb;
     // The code's extremes are kept from the first cycle of the ramp to the end of the last line, and so
     // are the failed checks.
     task automatic temperature_ramp(input int ratio);
-        string name;
         int    file, count, first_code, lowest, highest, losses = 0, total = 0, failed_before;
         real   from, target;
         bit    locked_before;
@@ -791,15 +796,9 @@ module scofab_ctrl_loop_tb;
         highest = dut.code;
         locked_before = lock;
         from = temperature;
-        if (!$value$plusargs("plan=%s", name)) begin
-            check(1'b0, "no ramp plan given");
+        open_named("plan", "ramp plan", file);
+        if (file == 0)
             return;
-        end
-        file = $fopen(name, "r");
-        if (file == 0) begin
-            check(1'b0, $sformatf("ramp plan %s cannot be read", name));
-            return;
-        end
         while ($fscanf(file, "%f %d\n", target, count) == 2) begin
             for (int i = 1; i <= count; i++) begin
                 @(posedge ref_clk);
