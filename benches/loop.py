@@ -21,9 +21,9 @@ BAND_SPAN_PER_CODE = 0.55 / 1023
 # RUN LENGTHS
 # The settling run gives the loop SETTLE_CYCLES from the first compared edge to the step, and is run again
 # with twice as many, up to SETTLE_RUNS runs, while its last 20 cycles before the step do not hold within the
-# lock row's 100 ps or its gear has not come down to SETTLED_GEAR. Two transistor runs start side by side from the settled state: one holds HELD_CYCLES
-# compared edges in lock, the other takes the 200 ps step after its first cycle and follows it for STEP_CYCLES.
-# Every run leaves room for the divider's latency.
+# lock row's 100 ps or its gear has not come down to SETTLED_GEAR. Two transistor runs start side by side from
+# the settled state: one holds HELD_CYCLES compared edges in lock, the other takes the 200 ps step after its
+# first cycle and follows it for STEP_CYCLES. Every run leaves room for the divider's latency.
 SETTLE_CYCLES = 40
 SETTLE_RUNS = 2
 LOCK_LIMIT = 100e-12
@@ -162,9 +162,7 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
     source_edges = loop.edges(wave, "ref_in", level)
     buffer_delay = loop.phase_errors(window, source_edges[source_edges > loop.DIVIDER_RELEASE])
     after = ref_edges > step_request
-    fb_edges = loop.edges(wave, "fb", level)
-    decided = fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2]
-    updates = loop.code_updates(wave["time"], [wave[f"v({line})"] for line in loop.BINARY], level)
+    decisions = decisions_and_updates(wave, ref_edges, loop.edges(wave, "fb", level), level)
     offset = wave["v(xpll.vprop)"] - wave["v(xpll.vcm)"]
     lowest = numpy.interp(window - 0.3e-9, wave["time"], offset)
     decay = loop.decay_time(wave["time"], offset, window[-2] + 2e-9, window[-1] - 1e-9)
@@ -174,9 +172,7 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
     return {
         "accumulator": accumulator,
         "gear": gear,
-        "vcm": loop.mean_value(wave, "v(xpll.vcm)", begin, end),
         "lowest_offset": float(numpy.mean(lowest)),
-        "decay": decay,
         "start_error": float(errors[0]),
         "hold": hold,
         "mean_error": float(numpy.mean(held)),
@@ -185,8 +181,7 @@ def settle_once(band, code, ring, folder, costs, vdd, cycles):
         "vprop": loop.mean_value(wave, "v(xpll.vprop)", begin, end),
         "step_peak": float(numpy.max(numpy.abs(errors[after]))) if numpy.any(after) else float("nan"),
         "window": window,
-        "decided": decided,
-        "updates": updates[updates > decided[0]] if decided.size else updates[:0],
+        **decisions,
         "record": {name: wave[name] for name in ["time"] + [f"v({node})" for node in loop.STATE_NODES]},
     }
 
@@ -277,6 +272,13 @@ def transistors(band, settled, preset_fit, check, folder, costs, vdd):
     }
 
 
+def decisions_and_updates(wave, ref_edges, fb_edges, level):
+    """Sampler decisions (fb edges from the first compared cycle on) and the DAC code updates after the first."""
+    decided = fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2]
+    updates = loop.code_updates(wave["time"], [wave[f"v({line})"] for line in loop.BINARY], level)
+    return {"decided": decided, "updates": updates[updates > decided[0]] if decided.size else updates[:0]}
+
+
 def decision_to_dac(*runs):
     """Shortest time from a sampler decision to a DAC update, over the runs whose code moved at all.
 
@@ -313,8 +315,6 @@ def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder
     up, dn = loop.pump_charges(wave, up_vector, dn_vector, boundaries)
     fb_edges = loop.edges(wave, "fb", level)
     ring_edges = crossings(wave["time"], wave["v(clk_out)"], level, "rise")
-    updates = loop.code_updates(wave["time"], [wave[f"v({line})"] for line in loop.BINARY], level)
-    decided = fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2]
     counted = fb_edges[fb_edges > begin][:cycles + 1]
     return {
         "name": name,
@@ -322,8 +322,7 @@ def transistor_run(name, state, first_edge, cycles, step_cycle, switches, folder
         "up": up,
         "dn": dn,
         "power": loop.mean_power(wave, vdd, begin, end),
-        "decided": decided,
-        "updates": updates[updates > decided[0]] if decided.size else updates[:0],
+        **decisions_and_updates(wave, ref_edges, fb_edges, level),
         "count_misses": loop.count_misses(counted, ring_edges),
         "wrong_sign": loop.wrong_sign_cycles(errors, up, dn),
         "ring_edges": ring_edges[(ring_edges >= counted[0]) & (ring_edges < counted[-1])],
