@@ -217,8 +217,10 @@ run. These rows keep its findings in the same form.
        before the step, while the lock row, taken from the transistor cycles, read 75 ps.
      - serious
      - The settling run is made again with twice the cycles, up to two runs, until its last 20 cycles hold within
-       100 ps, and lock and spe take the worse of the settling run and the transistor cycles.
-     - Rows lock and spe at every corner; settle_hold_error_ps and settle_cycles printed.
+       100 ps at gear 2^-6 or finer, and lock and spe take the worse of the settling run and the transistor
+       cycles. The transistor cycles start from the settled node voltages (note on the start state of the
+       transistor cycles).
+     - Rows lock and spe at every corner; settle_hold_error_ps, settle_cycles and settle_gear printed.
 
 Review of the plan changes for release two
 ------------------------------------------
