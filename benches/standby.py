@@ -48,12 +48,17 @@ def main():
             if attempt == RUNS - 1:
                 raise
             log(f"{name}: {failure}; run again")
-            step = standby.step_for(max(result.before_hz, result.after_hz))
+            step = standby.step_for(max(result.before_hz, result.after_hz or 0))
 
-    log(f"before {result.before_hz / 1e6:.3f} MHz, after {result.after_hz / 1e6:.3f} MHz, "
-        f"en high at {result.wake_s * 1e9:.3f} ns, settled within 1 % {result.restart_s * 1e9:.2f} ns later, "
-        f"{result.running_a * 1e6:.1f} uA running and {result.standby_a * 1e6:.1f} uA in standby "
-        f"(bias, DAC and ring)")
+    if result.restarted:
+        log(f"before {result.before_hz / 1e6:.3f} MHz, after {result.after_hz / 1e6:.3f} MHz, "
+            f"en high at {result.wake_s * 1e9:.3f} ns, settled within 1 % {result.restart_s * 1e9:.2f} ns later")
+        log(f"ring edges in the whole fb periods after the wake {result.counts}, N = {standby.RATIO}")
+    else:
+        log(f"before {result.before_hz / 1e6:.3f} MHz, en high at {result.wake_s * 1e9:.3f} ns, and no settled ring "
+            f"by the end of the run, so the restart reads as the window of {result.restart_s * 1e9:.2f} ns and the "
+            f"frequency and count after the wake are not measured")
+    log(f"{result.running_a * 1e6:.1f} uA running and {result.standby_a * 1e6:.1f} uA in standby (bias, DAC and ring)")
     print(figure_lines(result.figures()))
 
 

@@ -12,12 +12,10 @@ from scofab.measure import MeasureError, charge, crossings
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "scofab_pll.spice"
 
-# The counter is left out, because it holds a quarter of the devices and is still in standby once the
-# prescaler is held. Its clock input is a stand-in load and the modulus control is tied low.
-BLOCKS = ("bias", "dac", "vco", "outbuf", "prescaler")
+BLOCKS = ("bias", "dac", "vco", "outbuf", "prescaler", "counter")
 STANDBY_SUPPLIES = ("bias", "dac", "vco")
 CODE = 512
-COUNTER_LOAD = 5e-15
+RATIO = 13  # has a swallow count, so the modulus control is exercised after the reset
 
 # Band whose code-512 frequency lies nearest 1 GHz at the corner, and that frequency, from the vco bench at tt
 # and its development runs at ss and ff. The frequency sizes the time step only, and every run checks its own.
@@ -29,12 +27,14 @@ SOURCE_OHMS = 1000
 EDGE = 50e-12
 
 # TIMELINE
+# The settled window after the wake starts 40 ns after en rises, the restart limit, so that a ring that has not
+# settled by the end of the run reads as a restart of the whole 52 ns and misses the row.
 SLEEP = 32e-9  # en falls
 WAKE = 47e-9  # en rises
-STOP = 87e-9
+STOP = WAKE + 52e-9
 BEFORE = (20e-9, SLEEP)
 STANDBY_WINDOW = (SLEEP + 9e-9, WAKE)
-AFTER = (WAKE + 28e-9, STOP)
+AFTER = (WAKE + 40e-9, STOP)
 
 SETTLED = 0.003  # of the period, for the windows before and after
 RESTARTED = 0.01  # of the settled period
@@ -51,22 +51,37 @@ class StandbyError(MeasureError):
 @dataclass
 class Result:
     before_hz: float
-    after_hz: float
+    after_hz: float | None  # None when the ring has not settled by the end of the run
     running_a: float
     standby_a: float
     restart_s: float
     wake_s: float
     standby_divider_edges: int
+    standby_fb_edges: int
+    counts: list  # ring edges in each whole fb period after the wake, none when the ring came back too late
+
+    @property
+    def restarted(self):
+        return self.after_hz is not None
 
     @property
     def shift(self):
         return self.after_hz / self.before_hz - 1
 
+    @property
+    def count_error(self):
+        return max(abs(count - RATIO) for count in self.counts)
+
     def figures(self):
-        return {"standby_ua": self.standby_a * 1e6, "running_ua": self.running_a * 1e6,
-                "restart_ns": self.restart_s * 1e9, "before_mhz": self.before_hz / 1e6,
-                "after_mhz": self.after_hz / 1e6, "wake_shift_pct": self.shift * 100,
-                "standby_divider_edges": self.standby_divider_edges}
+        figures = {"standby_ua": self.standby_a * 1e6, "running_ua": self.running_a * 1e6,
+                   "restart_ns": self.restart_s * 1e9, "before_mhz": self.before_hz / 1e6,
+                   "standby_divider_edges": self.standby_divider_edges, "standby_fb_edges": self.standby_fb_edges}
+        # A ring that has not come back has no frequency or count after the wake, so those rows get no figure.
+        if self.restarted:
+            figures.update({"after_mhz": self.after_hz / 1e6, "wake_shift_pct": self.shift * 100})
+        if self.restarted and self.counts:
+            figures.update({"wake_count_first": self.counts[0], "wake_count_error": self.count_error})
+        return figures
 
 
 # CUT FROM THE TOP
@@ -118,7 +133,9 @@ def pins(band, code):
     levels = {f"therm{index}": level for index, level in enumerate(therm)}
     levels.update({f"bin{bit}": level for bit, level in enumerate(binary)})
     levels.update({f"band{bit}": level for bit, level in enumerate(vco.band_pins(band))})
-    levels["mc"] = False
+    program, swallow = loop.ratio_pins(RATIO)
+    levels.update({f"p{bit}": level for bit, level in enumerate(program)})
+    levels["s"] = bool(swallow)
     return levels
 
 
@@ -146,7 +163,7 @@ def deck(includes, band, step, top_text=None, code=CODE):
              f"vreset reset_source 0 {reset}",
              f"rreset reset_source rst {SOURCE_OHMS}",
              "",
-             "* CODE, BAND AND MODULUS",
+             "* CODE, BAND AND RATIO",
              *[f"v{net} {net}_source 0 {logic[level]}\nr{net} {net}_source {net} {SOURCE_OHMS}"
                for net, level in pins(band, code).items()],
              "",
@@ -156,7 +173,6 @@ def deck(includes, band, step, top_text=None, code=CODE):
              "* BLOCKS FROM SCOFAB_PLL",
              *kept,
              *loads,
-             f"ccounter prescaled 0 {COUNTER_LOAD:g}",
              "",
              "* SPINE",
              f"cspine_near clk_out 0 {loop.SPINE_NEAR:g}",
@@ -171,7 +187,8 @@ def deck(includes, band, step, top_text=None, code=CODE):
              "rusage traniter tranpoints time",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata wave.txt v(clk_spine) v(en) v(prescaled) " + " ".join(f"i(vsupply_{block})" for block in BLOCKS),
+             "wrdata wave.txt v(clk_spine) v(en) v(prescaled) v(ring) v(fb) "
+             + " ".join(f"i(vsupply_{block})" for block in BLOCKS),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -188,6 +205,13 @@ def settled(edges, label):
     if worst > SETTLED:
         raise StandbyError(f"ring not settled {label}: one period is {worst * 100:.2f} % off the mean")
     return hertz
+
+
+def whole_counts(ring, fb, wake):
+    """Ring edges in each whole fb period after the wake, an fb edge closing the period it ends."""
+    ring, fb = numpy.asarray(ring, float), numpy.asarray(fb, float)
+    fb = fb[fb > wake]
+    return [int(numpy.count_nonzero((ring > start) & (ring <= stop))) for start, stop in zip(fb[:-1], fb[1:])]
 
 
 def restart_time(edges, wake, hertz, tolerance=RESTARTED):
@@ -210,7 +234,8 @@ def mean_current(time, current, start, stop):
 
 def read(wave, vdd):
     """Frequencies, currents and restart time of one standby run's waveform."""
-    columns = ["time", "v(clk_spine)", "v(en)", "v(prescaled)"] + [f"i(vsupply_{block})" for block in BLOCKS]
+    columns = ["time", "v(clk_spine)", "v(en)", "v(prescaled)", "v(ring)", "v(fb)"] + \
+        [f"i(vsupply_{block})" for block in BLOCKS]
     for column in columns:
         if column not in wave:
             raise StandbyError(f"the waveform has no column {column}")
@@ -228,11 +253,27 @@ def read(wave, vdd):
 
     edges = crossings(time, wave["v(clk_spine)"], vdd / 2, "rise")
     before_hz = settled(edges[(edges >= BEFORE[0]) & (edges <= sleep)], "before standby")
-    after = edges[(edges >= AFTER[0]) & (edges <= AFTER[1])]
-    after_hz = settled(after, "after the wake")
     if edges[(edges > sleep + STOP_ROOM) & (edges < wake)].size:
         raise StandbyError("the ring kept running after en fell")
-    restart = restart_time(edges[edges <= AFTER[1]], wake, after_hz)
+
+    # RESTART
+    # A ring with no settled window at the end has not restarted, and the restart reads as the whole window.
+    try:
+        after_hz = settled(edges[(edges >= AFTER[0]) & (edges <= AFTER[1])], "after the wake")
+    except StandbyError:
+        after_hz = None
+    if after_hz is None:
+        restart = AFTER[1] - wake
+    else:
+        restart = restart_time(edges[edges <= AFTER[1]], wake, after_hz)
+
+    # COUNT AFTER THE WAKE
+    ring = crossings(time, wave["v(ring)"], vdd / 2, "rise")
+    fb = crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    counts = whole_counts(ring, fb[fb <= AFTER[1]], wake)
+    woken = ring[(ring > wake) & (ring <= AFTER[1])]
+    if after_hz is not None and not counts and woken.size > 2 * RATIO + 1:
+        raise StandbyError(f"{woken.size} ring edges after the wake, but no whole fb period")
 
     supplies = [wave[f"i(vsupply_{block})"] for block in STANDBY_SUPPLIES]
     start, stop = STANDBY_WINDOW
@@ -248,14 +289,17 @@ def read(wave, vdd):
     first, last = edges[(edges >= BEFORE[0]) & (edges <= sleep)][[0, -1]]
     running = sum(mean_current(time, current, first, last) for current in supplies)
 
+    asleep = (sleep + STOP_ROOM, wake)
     divider = crossings(time, wave["v(prescaled)"], vdd / 2, "both")
-    held = int(numpy.count_nonzero((divider > sleep + STOP_ROOM) & (divider < wake)))
-    return Result(before_hz, after_hz, running, standby, restart, wake, held)
+    held = int(numpy.count_nonzero((divider > asleep[0]) & (divider < asleep[1])))
+    fb_any = crossings(time, wave["v(fb)"], vdd / 2, "both")
+    fb_held = int(numpy.count_nonzero((fb_any > asleep[0]) & (fb_any < asleep[1])))
+    return Result(before_hz, after_hz, running, standby, restart, wake, held, fb_held, counts)
 
 
 def check_steps(result, step):
     """The run must hold STEPS_PER_CYCLE steps in the fastest settled period."""
-    fastest = max(result.before_hz, result.after_hz)
+    fastest = max(result.before_hz, result.after_hz or 0)
     if step * fastest * STEPS_PER_CYCLE > 1.0001:
         raise StandbyError(f"{1 / (step * fastest):.1f} steps a cycle at {fastest / 1e6:.1f} MHz, "
                            f"fewer than {STEPS_PER_CYCLE}")

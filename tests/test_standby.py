@@ -15,10 +15,10 @@ SETTLING = [1.30e-9, 1.10e-9, 1.05e-9, 1.02e-9, 1.005e-9]
 CURRENTS = {"bias": (130e-6, 130e-6), "dac": (150e-6, 150e-6), "vco": (700e-6, 30e-6)}  # running, standby
 
 
-def ring_edges(before=PERIOD, after=PERIOD, settling=SETTLING, standby_edges=()):
+def ring_edges(before=PERIOD, after=PERIOD, settling=SETTLING, standby_edges=(), first_edge=FIRST_EDGE):
     edges = list(numpy.arange(1e-9, standby.SLEEP, before))
     edges += list(standby_edges)
-    edge = standby.WAKE + FIRST_EDGE
+    edge = standby.WAKE + first_edge
     for period in settling:
         edges.append(edge)
         edge += period
@@ -28,8 +28,31 @@ def ring_edges(before=PERIOD, after=PERIOD, settling=SETTLING, standby_edges=())
     return numpy.array(edges)
 
 
-def wave_file(path, edges, enable=(standby.SLEEP, standby.WAKE), divider_edges=(), drop=None, currents=CURRENTS):
-    """A wrdata table with a square clock rising at the given edges, en, the prescaler and the supply currents."""
+def fb_edges(edges, counts=None):
+    """fb rising 0.1 ns after the first ring edge after the wake and then after every RATIO ring edges."""
+    woken = [edge for edge in edges if edge > standby.WAKE]
+    if not woken:
+        return []
+    counts = list(counts or []) + [standby.RATIO] * len(woken)
+    rises, index = [], 0
+    for count in counts:
+        if index >= len(woken):
+            break
+        rises.append(woken[index] + 0.1e-9)
+        index += count
+    return rises
+
+
+def pulses(time, rises, width=2e-9):
+    signal = numpy.zeros_like(time)
+    for rise in rises:
+        signal[(time >= rise) & (time < rise + width)] = VDD
+    return signal
+
+
+def wave_file(path, edges, enable=(standby.SLEEP, standby.WAKE), divider_edges=(), drop=None, currents=CURRENTS,
+              counts=None, fb_rises=None):
+    """A wrdata table with a square clock rising at the given edges, en, the divider and the supply currents."""
     time = numpy.arange(0, standby.STOP + 1e-9, STEP)
     corners = [(0.0, 0.0)]
     for start, end in zip(edges[:-1], edges[1:]):
@@ -42,7 +65,9 @@ def wave_file(path, edges, enable=(standby.SLEEP, standby.WAKE), divider_edges=(
     prescaled = numpy.zeros_like(time)
     for index, edge in enumerate(sorted(divider_edges)):
         prescaled[time >= edge] = VDD * ((index + 1) % 2)
-    columns = {"time": time, "v(clk_spine)": clock, "v(en)": en, "v(prescaled)": prescaled}
+    fb = pulses(time, fb_edges(edges, counts) if fb_rises is None else fb_rises)
+    columns = {"time": time, "v(clk_spine)": clock, "v(en)": en, "v(prescaled)": prescaled, "v(ring)": clock,
+               "v(fb)": fb}
     asleep = (time >= standby.SLEEP + 2e-9) & (time < standby.WAKE + 5e-9)
     for block in standby.BLOCKS:
         running, resting = currents.get(block, (50e-6, 1e-9))
@@ -54,7 +79,8 @@ def wave_file(path, edges, enable=(standby.SLEEP, standby.WAKE), divider_edges=(
 
 
 def read(tmp_path, **options):
-    edge_options = {key: options.pop(key) for key in ("before", "after", "settling", "standby_edges") if key in options}
+    keys = ("before", "after", "settling", "standby_edges", "first_edge")
+    edge_options = {key: options.pop(key) for key in keys if key in options}
     return standby.read(wave_file(tmp_path / "wave.txt", ring_edges(**edge_options), **options), VDD)
 
 
@@ -68,9 +94,13 @@ def test_currents_frequencies_and_restart(tmp_path):
     assert result.after_hz == pytest.approx(1e9, rel=1e-4)
     assert result.restart_s == pytest.approx(FIRST_EDGE + sum(SETTLING[:4]), abs=0.05e-9)
     assert result.standby_divider_edges == 0
+    assert result.standby_fb_edges == 0
+    assert result.restarted
     figures = result.figures()
     assert figures["standby_ua"] == pytest.approx(310, rel=1e-3)
     assert figures["restart_ns"] == pytest.approx(12.47, abs=0.05)
+    assert figures["wake_count_first"] == 13
+    assert figures["wake_count_error"] == 0
 
 
 def test_shift_has_its_sign(tmp_path):
@@ -86,7 +116,68 @@ def test_divider_edges_in_standby_are_counted(tmp_path):
     assert read(tmp_path, divider_edges=[standby.SLEEP + 1e-9]).standby_divider_edges == 0
 
 
+# COUNT AFTER THE WAKE
+
+def test_count_error_takes_the_worst_period_in_either_order(tmp_path):
+    assert read(tmp_path, counts=[14, 13]).figures()["wake_count_error"] == 1
+    assert read(tmp_path, counts=[13, 14]).figures()["wake_count_error"] == 1
+    short = read(tmp_path, counts=[13, 11]).figures()
+    assert short["wake_count_error"] == 2
+    assert short["wake_count_first"] == 13
+    assert read(tmp_path, counts=[26]).figures()["wake_count_first"] == 26
+
+
+def test_whole_counts_start_after_the_wake():
+    ring = numpy.arange(1, 40) * 1e-9
+    fb = numpy.array([2.1e-9, 15.1e-9, 22.1e-9, 35.1e-9])
+    assert standby.whole_counts(ring, fb, 10e-9) == [7, 13]
+    assert standby.whole_counts(ring, fb, 0.0) == [13, 7, 13]
+    assert standby.whole_counts(ring, fb[:1], 0.0) == []
+
+
+def test_fb_edges_in_standby_are_counted(tmp_path):
+    rises = fb_edges(ring_edges()) + [standby.SLEEP + 5e-9, standby.SLEEP + 9e-9]
+    result = read(tmp_path, fb_rises=sorted(rises))
+    assert result.standby_fb_edges == 4
+    assert result.figures()["wake_count_error"] == 0
+
+
+def test_restarted_ring_without_a_whole_fb_period_fails(tmp_path):
+    with pytest.raises(standby.StandbyError, match="no whole fb period"):
+        read(tmp_path, fb_rises=[standby.WAKE + 9e-9])
+    with pytest.raises(standby.StandbyError, match="no whole fb period"):
+        read(tmp_path, fb_rises=[])
+
+
 # RESTART
+
+def test_ring_that_never_restarts_reads_as_the_whole_window(tmp_path):
+    edges = numpy.arange(1e-9, standby.SLEEP, PERIOD)
+    result = standby.read(wave_file(tmp_path / "wave.txt", edges), VDD)
+    assert not result.restarted
+    assert result.restart_s == pytest.approx(52e-9, abs=0.1e-9)
+    figures = result.figures()
+    assert figures["restart_ns"] > 40
+    assert "wake_shift_pct" not in figures and "after_mhz" not in figures and "wake_count_error" not in figures
+    assert figures["standby_ua"] == pytest.approx(310, rel=1e-3)
+
+
+def test_ring_still_settling_at_the_end_reads_as_the_whole_window(tmp_path):
+    result = read(tmp_path, first_edge=36e-9, settling=list(numpy.linspace(1.3e-9, 1.05e-9, 20)))
+    assert not result.restarted
+    assert result.figures()["restart_ns"] == pytest.approx(52, abs=0.1)
+    assert not read(tmp_path, settling=[1.0e-9, 1.02e-9] * 30).restarted
+
+
+def test_late_restart_is_measured(tmp_path):
+    late = read(tmp_path, first_edge=41e-9, settling=[])
+    assert late.restarted
+    assert late.figures()["restart_ns"] == pytest.approx(41, abs=0.05)
+    assert late.counts == [] and "wake_count_error" not in late.figures()
+    slow = read(tmp_path, first_edge=30e-9)
+    assert slow.figures()["restart_ns"] == pytest.approx(30 + sum(SETTLING[:4]) * 1e9, abs=0.05)
+    assert slow.figures()["wake_count_error"] == 0
+
 
 def test_restart_takes_the_last_period_outside_the_tolerance():
     wake = 0.0
@@ -123,15 +214,17 @@ def test_ring_that_keeps_running_fails(tmp_path):
         read(tmp_path, standby_edges=edges)
 
 
-def test_ring_that_never_restarts_fails(tmp_path):
-    edges = numpy.arange(1e-9, standby.SLEEP, PERIOD)
-    with pytest.raises(standby.StandbyError, match="did not run"):
+def test_ring_that_never_runs_fails(tmp_path):
+    edges = numpy.concatenate([[1e-9, 2e-9], standby.WAKE + FIRST_EDGE + numpy.arange(60) * PERIOD])
+    with pytest.raises(standby.StandbyError, match="before standby; the ring did not run"):
         standby.read(wave_file(tmp_path / "wave.txt", edges), VDD)
 
 
-def test_unsettled_window_fails(tmp_path):
-    with pytest.raises(standby.StandbyError, match="not settled after the wake"):
-        read(tmp_path, settling=[1.3e-9] * 20)
+def test_unsettled_ring_before_standby_fails(tmp_path):
+    edges = ring_edges()
+    edges[(edges > 25e-9) & (edges < standby.SLEEP)] += 0.2e-9
+    with pytest.raises(standby.StandbyError, match="not settled before standby"):
+        standby.read(wave_file(tmp_path / "wave.txt", edges), VDD)
 
 
 def test_enable_in_the_wrong_order_fails(tmp_path):
@@ -142,6 +235,8 @@ def test_enable_in_the_wrong_order_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     with pytest.raises(standby.StandbyError, match="no column i\\(vsupply_dac\\)"):
         read(tmp_path, drop="i(vsupply_dac)")
+    with pytest.raises(standby.StandbyError, match="no column v\\(fb\\)"):
+        read(tmp_path, drop="v(fb)")
 
 
 def test_short_run_fails(tmp_path):
@@ -185,7 +280,7 @@ def test_cut_keeps_the_blocks_on_their_own_supplies():
     kept, loads = standby.cut((CASES / "top.spice").read_text())
     assert kept[0] == "xbias vdd_bias 0 vdd_bias vbn vbp vbcn vbcp vbt vcm scofab_bias"
     assert kept[1] == "xdac therm0 bin0 vbt vbcp idac vdd_dac 0 scofab_dac"
-    assert [line.split()[0] for line in kept] == ["xbias", "xdac", "xvco", "xoutbuf", "xprescaler"]
+    assert [line.split()[0] for line in kept] == ["xbias", "xdac", "xvco", "xoutbuf", "xprescaler", "xcounter"]
     assert loads == ["cw_ring ring 0 15f", "cw_vbt vbt 0 30f"]
     assert standby.enable_ties(kept) == {"bias": "vdd_bias", "vco": "en"}
 
@@ -209,13 +304,17 @@ def test_deck_holds_the_code_band_and_timeline():
     assert all(f"vbin{bit} bin{bit}_source 0 0" in lines for bit in range(5))
     assert ["vband0 band0_source 0 {vdd}", "vband1 band1_source 0 {vdd}", "vband2 band2_source 0 0"] == \
         [line for line in lines if line.startswith("vband")]
-    assert "vmc mc_source 0 0" in lines
+    assert ["vp0 p0_source 0 0", "vp1 p1_source 0 {vdd}", "vp2 p2_source 0 {vdd}", "vp3 p3_source 0 0"] == \
+        [line for line in lines if line.startswith("vp") and line[2].isdigit()]
+    assert "vs s_source 0 {vdd}" in lines
+    assert not any(line.startswith("vmc") or line.startswith("ccounter") for line in lines)
     assert "venable enable_source 0 pwl(0 {vdd} 3.2e-08 {vdd} 3.205e-08 0 4.7e-08 0 4.705e-08 {vdd})" in lines
     assert "vreset reset_source 0 pwl(0 0 3.2e-08 0 3.205e-08 {vdd} 4.7e-08 {vdd} 4.705e-08 0)" in lines
-    assert ".tran 2e-11 8.7e-08 0 2e-11" in lines
+    assert ".tran 2e-11 9.9e-08 0 2e-11" in lines
     assert [line.split()[0] for line in lines if line.startswith("vsupply_")] == \
         [f"vsupply_{block}" for block in standby.BLOCKS]
-    assert "xcounter" not in text and "xpfdcp" not in text
+    assert "xcounter prescaled p0 s mc fb rst vdd_counter 0 scofab_counter" in lines
+    assert "xpfdcp" not in text
 
 
 def test_step_gives_the_margin_over_fifty_a_cycle():
