@@ -58,7 +58,11 @@ def main():
         log(f"before {result.before_hz / 1e6:.3f} MHz, en high at {result.wake_s * 1e9:.3f} ns, and no settled ring "
             f"by the end of the run, so the restart reads as the window of {result.restart_s * 1e9:.2f} ns and the "
             f"frequency and count after the wake are not measured")
-    log(f"{result.running_a * 1e6:.1f} uA running and {result.standby_a * 1e6:.1f} uA in standby (bias, DAC and ring)")
+    halves = " then ".join(f"{half * 1e6:.1f}" for half in result.standby_halves)
+    log(f"bias, DAC and ring {result.running_a * 1e6:.1f} uA running and {halves} uA over the halves of standby")
+    if result.standby_a is None:
+        log(f"standby current moved by more than {standby.CURRENT_SETTLED * 100:g} % between the halves, "
+            f"so it is not a settled figure")
     print(figure_lines(result.figures()))
 
 

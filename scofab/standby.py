@@ -53,11 +53,12 @@ class Result:
     before_hz: float
     after_hz: float | None  # None when the ring has not settled by the end of the run
     running_a: float
-    standby_a: float
+    standby_a: float | None  # None when the standby current has not settled in its window
     restart_s: float
     wake_s: float
     standby_divider_edges: int
     standby_fb_edges: int
+    standby_halves: tuple
     counts: list  # ring edges in each whole fb period after the wake, none when the ring came back too late
 
     @property
@@ -73,10 +74,12 @@ class Result:
         return max(abs(count - RATIO) for count in self.counts)
 
     def figures(self):
-        figures = {"standby_ua": self.standby_a * 1e6, "running_ua": self.running_a * 1e6,
-                   "restart_ns": self.restart_s * 1e9, "before_mhz": self.before_hz / 1e6,
-                   "standby_divider_edges": self.standby_divider_edges, "standby_fb_edges": self.standby_fb_edges}
-        # A ring that has not come back has no frequency or count after the wake, so those rows get no figure.
+        figures = {"running_ua": self.running_a * 1e6, "restart_ns": self.restart_s * 1e9,
+                   "before_mhz": self.before_hz / 1e6, "standby_divider_edges": self.standby_divider_edges,
+                   "standby_fb_edges": self.standby_fb_edges}
+        # A current still moving, or a ring that has not come back, has no settled figure, so its rows get none.
+        if self.standby_a is not None:
+            figures["standby_ua"] = self.standby_a * 1e6
         if self.restarted:
             figures.update({"after_mhz": self.after_hz / 1e6, "wake_shift_pct": self.shift * 100})
         if self.restarted and self.counts:
@@ -280,12 +283,13 @@ def read(wave, vdd):
     if not sleep < start:
         raise StandbyError("en fell inside the standby current's window")
     middle = (start + stop) / 2
-    halves = [sum(mean_current(time, current, a, b) for current in supplies) for a, b in ((start, middle), (middle, stop))]
+    halves = tuple(sum(mean_current(time, current, a, b) for current in supplies)
+                   for a, b in ((start, middle), (middle, stop)))
     standby = sum(halves) / 2
     if not standby > 0:
         raise StandbyError(f"standby current {standby * 1e6:.3f} uA is not positive")
     if abs(halves[1] - halves[0]) > CURRENT_SETTLED * standby:
-        raise StandbyError(f"standby current still moving: {halves[0] * 1e6:.2f} then {halves[1] * 1e6:.2f} uA")
+        standby = None
     first, last = edges[(edges >= BEFORE[0]) & (edges <= sleep)][[0, -1]]
     running = sum(mean_current(time, current, first, last) for current in supplies)
 
@@ -294,7 +298,7 @@ def read(wave, vdd):
     held = int(numpy.count_nonzero((divider > asleep[0]) & (divider < asleep[1])))
     fb_any = crossings(time, wave["v(fb)"], vdd / 2, "both")
     fb_held = int(numpy.count_nonzero((fb_any > asleep[0]) & (fb_any < asleep[1])))
-    return Result(before_hz, after_hz, running, standby, restart, wake, held, fb_held, counts)
+    return Result(before_hz, after_hz, running, standby, restart, wake, held, fb_held, halves, counts)
 
 
 def check_steps(result, step):

@@ -253,13 +253,25 @@ def test_value_that_is_not_a_number_fails(tmp_path):
         standby.read(wave, VDD)
 
 
-def test_standby_current_still_moving_fails(tmp_path):
-    currents = dict(CURRENTS, vco=(700e-6, 30e-6))
-    wave = wave_file(tmp_path / "wave.txt", ring_edges(), currents=currents)
+@pytest.mark.parametrize("later", [-60e-6, -20e-6])
+def test_standby_current_still_moving_has_no_figure(tmp_path, later):
+    wave = wave_file(tmp_path / "wave.txt", ring_edges())
     middle = sum(standby.STANDBY_WINDOW) / 2
-    wave["i(vsupply_vco)"][(wave["time"] > middle) & (wave["time"] < standby.WAKE)] = -60e-6
-    with pytest.raises(standby.StandbyError, match="still moving"):
-        standby.read(wave, VDD)
+    wave["i(vsupply_vco)"][(wave["time"] > middle) & (wave["time"] < standby.WAKE)] = later
+    result = standby.read(wave, VDD)
+    assert result.standby_a is None
+    assert result.standby_halves[0] == pytest.approx(310e-6, rel=2e-3)
+    assert result.standby_halves[1] == pytest.approx(280e-6 - later, rel=2e-3)
+    figures = result.figures()
+    assert "standby_ua" not in figures
+    assert figures["restart_ns"] == pytest.approx(12.47, abs=0.05)
+
+
+def test_standby_current_within_the_settling_band_is_kept(tmp_path):
+    wave = wave_file(tmp_path / "wave.txt", ring_edges())
+    middle = sum(standby.STANDBY_WINDOW) / 2
+    wave["i(vsupply_vco)"][(wave["time"] > middle) & (wave["time"] < standby.WAKE)] = -34e-6
+    assert standby.read(wave, VDD).standby_a == pytest.approx(312e-6, rel=2e-3)
 
 
 def test_garbled_wave_fails():
