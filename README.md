@@ -127,7 +127,7 @@ The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 26,363 µm²
 
 The control logic goes through the stock OpenROAD flow for sky130hd on one thread (bench flow). On the routed and extracted block, timed at ss 1.60 V 100 °C and ff 1.95 V −40 °C with a 5% derate, the worst setup slack is 0.36 ns and the worst hold slack 0.24 ns, and the router leaves no DRC or antenna violation. These three figures come from the flow bench of the CI run at f181f2f. The flow's reports of the run on branch flow at 5413a9c give the rest: the block is 304 by 304 µm and holds 5384 cells, 347 of them registers, plus 1176 tap cells, in 42,283 µm² of cell area, 47% of the core. The flow's vectorless power is 3.86 mW at slow and 5.54 mW at fast, far above the 0.5 mW budget for the logic, and a figure from switching activity is still to be made.
 
-In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The standby bench runs the bias, DAC, ring, buffer and prescaler through a stop and a wake at every corner (note on standby).
+In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner (note on standby).
 
 The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the run at b71f770 (see the pending list).
 
