@@ -35,7 +35,7 @@ and the model passes the value at the last event, the aim and the time constant 
 
 ### Sampler
 
-fb samples ref_clk delayed by te0 plus an offset (a transport delay), so early = 1 when fb rises before ref + te0. The decision reaches the output 0.1 ns after the fb edge and is held until the next one.
+fb samples ref_clk delayed by te0 plus an offset (a transport delay), so early = 1 when fb rises before ref + te0 + offset. The decision reaches the output 0.1 ns after the fb edge and is held until the next one. The model's detector steps at zero error, so te0 + offset is the decision point at the block inputs (te_dec of the sampler bench), and the offset is the transistor detector's own step (te_step).
 
 ### DAC
 
@@ -66,12 +66,15 @@ N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb ri
 | Rp, C2 | AC impedance of scofab_cp, off, between vprop and vcm, with the stopped ring's input on vprop, at 1 kHz and 3 MHz | RP, C2 (10 and 30 MHz held out) |
 | tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
 | ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
+| decision point | the sampler bench's decks of scofab_pfd and scofab_bbpd, both bisections at 8 steps (0.8 ps), run side by side | TE0 (te_dec - te_step), OFFSET (te_step) |
+| retiming | transient of scofab_prescaler and scofab_counter at N = 20 on a 1 GHz clock with real edges, loaded by scofab_outbuf and the spine, fb by 35 fF | RETIME |
+| noise sources | the jitter budget's control, pump and detector-edge noise runs at its loop point | the noise run's sequences (below) |
 
 The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512, and at vcm + 0.1 V at band 6, code 256. K, a and c come from a least-squares fit in log frequency. The two vprop steps give Kvp/f at two DAC currents, and since 1 / g is linear in I they set gm and the shunt. The two fits take turns until the shunt holds still. Band 1 and band 3 at code 512 are held out, and so is band 3 at code 512 with vprop at vcm + 0.1 V, which checks the Kvp law. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
 
 A first version had no shunt, so its Kvp/f fell as 1 / idac. It missed the held-out Kvp at band 6, code 256 by -4.4% at tt and -11% at ss, where the bandwidth then stood at 2.92 MHz against the 3 MHz limit, so the shunt was added.
 
-te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neither is fitted, since the sampler bench's bisection is too long for this bench, and a constant retiming delay moves the phase only.
+The decision point is found with the sampler bench's deck and bisection, each run in its own folder, with 8 steps in place of 10 and the two searches on two workers, so it needs 17 runs. The retiming delay runs from the ring's rising edge to fb crossing vdd/2. The counter's flip-flops act on the prescaler output falling and the prescaler's on the ring falling, so each fb rise is traced back through the last of these edges before it, and then to the ring rise before that. The rises after the first must agree within 2 ps. The loop bench makes its own band fit without these runs and keeps the plan's 35 ps, no offset and 200 ps.
 
 ## Trim and Ktrim
 
@@ -87,11 +90,11 @@ I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope
 
 ## The bandwidth sweep
 
-For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each for at least 1000 reference cycles after 150 cycles of settling.
+For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + offset + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each for at least 1000 reference cycles after 150 cycles of settling.
 
 The transfer is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. The peaking is the largest gain measured. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
 
-15 ps leaves the error above zero (te0 is 35 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
+15 ps leaves the error above zero (te0 is 35 to 46 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
 
 ## Results
 
@@ -100,11 +103,11 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cases (N, band) | 15 | 15 | 17 |
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.878 | 2.209 | 1.425 (missed) |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.175 | 3.104 (missed) | 1.720 |
-| peaking_db (row peaking, at most 1.5) | 0.22 | 0.11 | 0.56 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.894 | 2.209 | 1.425 (missed) |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.162 | 3.104 (missed) | 1.720 |
+| peaking_db (row peaking, at most 1.5) | 0.26 | 0.11 | 0.56 |
 | search_misses (row calibration) | 0 | 0 | 0 |
-| bw_uncertainty_pct, largest | 3.7 | 3.0 | 5.9 |
+| bw_uncertainty_pct, largest | 5.3 | 3.0 | 5.9 |
 | crossover from the equations (MHz) | 1.58 to 1.66 | 1.74 to 2.14 | 1.28 to 1.40 |
 | trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
 | ktrim_fit (Ktrim 4672) | 4672 | 3922 | 5614 |
@@ -117,11 +120,52 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 | ring error held out, largest (%) | -6.30 (band 3) | -6.58 (band 3) | -5.25 (band 3) |
 | Kvp error held out, band 3 code 512 (%) | +6.1 | +3.1 | 0.0 |
 | DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
-| wall, CPU (min) | 8.8, 14.2 | 7.9, 12.8 | 20.2, 30.6 |
+| te0, offset (ps) | 39.08, -1.03 | 35 (plan), 0 | 35 (plan), 0 |
+| counter retiming (ps) | 995.6 | 200 (plan) | 200 (plan) |
+| wall, CPU (min) | 21.4, 28.8 | 7.9, 12.8 | 20.2, 30.6 |
 
-The fits took 6.3 minutes of wall time at tt, 6.1 at ss and 17.1 at ff, and the cold starts and the Icarus sweep 2.4, 1.8 and 3.1 minutes, on two workers. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
+The tt column comes from the bench with the fitted decision point and retiming. The ss and ff columns were made before these runs, with the plan's te0 of 35 ps, no offset and 200 ps of retiming, and have not been made again. At tt the new decision point moved the -3 dB points by less than 1%, and the largest uncertainty (5.3%) is N = 16, band 3, trim 19.
+
+At ss and ff the fits took 6.1 and 17.1 minutes of wall time, and the cold starts and the Icarus sweep 1.8 and 3.1 minutes, on two workers. At tt the fits took 9.3 minutes, the decision, retiming and noise runs 1.6 minutes, the held-code drift 3.1 minutes, the cold starts and the Icarus sweep 3.4 minutes and the temperature ramps and wakes 3.9 minutes. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
 
 The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause and both attempts. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
+
+## Seeded-noise run
+
+The noise run holds the model loop at N = 20 in the band and with the trim that the jitter budget uses (the band whose lock code lies nearest 512, and the trim that the equations give with Ktrim), from that trim's equilibrium at the finest gear. Its decision point is 20 ps from the model's detector step with no offset, because 20 ps is the floor that te0_window and te0_mismatch hold at every corner and sample. After 500 cycles of lock it records 10,000 reference cycles and counts the DN pulses in them.
+
+Two noise sequences, one value a reference cycle, come from the budget's own noise runs at the corner, which the bench makes again in its run folder:
+
+- The control current at idac (the control noise run, with the DAC, the bias and the ring's input devices) is added to the DAC model's output and held for the cycle, so the fitted ring turns it into frequency.
+- The timing noise at the detector's input (the pump run, with Rp and the switches at their duty, and the reference buffer and detector edges) moves every reference edge.
+
+Each sequence is white Gaussian noise from numpy's default generator with seed 20, shaped in the frequency domain by the square root of its one-sided density. The record sets the lowest frequency (about 4.8 kHz) and the reference the highest (25 MHz). Quantisation needs no sequence, because the RTL's sigma-delta runs in the loop.
+
+jitter_run_ps is the rms of fb minus the nominal reference edge over the recorded cycles, from 10 kHz to 25 MHz. The record loses its mean and slope, is weighted by a Hann window, and its periodogram is summed over those bins. noise_dn_pulses is the DN count.
+
+The run leaves out the ring's own node noise, which the budget takes through the kicked ring's impulse sensitivity. The budget itself costs 6 to 9 core-minutes a corner (see the note on the jitter budget) and runs outside CI as `make jitter`, so the model bench prints jitter_run_ps and not jitter_ps, and the jitter row stays open until jitter_ps, the larger of the budget and the run, is printed.
+
+Figures at tt (`signoff sim signoff/scofab.toml model --corner tt --out build/model-tt`, model fitted to the schematic blocks):
+
+| figure | tt |
+|---|---|
+| band, trim | 1, 14 |
+| jitter_run_ps, 10 kHz to 25 MHz | 140.4 |
+| noise_dn_pulses, of 10,000 cycles | 3137 |
+| phase error at the detector, mean and rms (ps) | 66.8, 143.9 |
+| control current noise at idac, rms (nA) | 255 |
+| timing noise at the detector's input, rms (ps) | 3.65 |
+| Icarus run (s) | 7 |
+
+The DN count and the jitter are the design failure that "DN pulses in lock under the seeded noise" describes. ss and ff have not been run.
+
+The sampler, counter and noise runs add 94 s of wall time to the bench at tt and about 3 core-minutes. The 15 sampler runs follow one another on one worker, and the counter run and the nine noise runs take the other.
+
+The divider's retiming delay of about 1 ns lets the ring change between the ring edge that ends a count and the fb edge. The harness first read the ring's phase at the fb edge, so its check that every fb period holds N ring cycles failed in the first noise run at tt (19.987 cycles). It now keeps the ring's last eight segments and reads the phase RETIME before the fb edge, as the closed-loop logic bench does.
+
+## Planted fault
+
+tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm. The slope-count trim does not see Rp, so the trim codes stay at 13 to 22 and the crossover doubles. On a patched copy of the tree (`patch -p1`), `signoff sim signoff/scofab.toml model --corner tt --out build/fault-tt` printed bw_max_mhz = 5.073 and bw_min_mhz = 4.602, with peaking_db = 0.76, so bandwidth_high is missed at tt, where the unpatched tree gives 2.162 MHz. The run took 24.2 minutes of wall time and 29.6 CPU-minutes at tt. The fault check makes the bench again at ss and ff, where the unpatched tree already misses bandwidth_high at ss.
 
 ## Step response for the loop bench
 
@@ -129,7 +173,7 @@ The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.104 MHz) a
 
 ## What the model leaves out
 
-- Noise of every kind, so the jitter row and the DN pulses that noise brings back are not judged here.
+- In the bandwidth sweep and the step response, noise of every kind. In the noise run, the ring's own node noise, which the budget takes through the kicked ring's impulse sensitivity (the ring inverters' line and the stage mirrors' share of the mirrors' line).
 - The detector's charge curve near zero error (its step lies 7 to 12 ps late of the crossings on transistors) and any UP/DN mismatch. The measured DN/UP current ratio is printed as a check and not used.
 - The settling of the DAC and bias after a code or trim change, and the glitch on vbcp when the pump is enabled.
 - The ring's dependence on temperature at a held current (TC = 0) until the vco bench measures held-code drift, and its second-order dependence on vprop.
