@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first seeded-noise run of the model loop (`signoff sim signoff/scofab.toml model --corner tt --out build/model-tt`, model fitted to the schematic blocks) held N = 20 in band 1 at trim 14 with the decision point 20 ps from the detector's step. Over 10,000 locked reference cycles the detector gave 3137 DN pulses, so nearly a third of the cycles corrected on the DN side. The phase error at the detector was 66.8 ps on average with 143.9 ps rms, and the output's jitter from 10 kHz to 25 MHz came to 140.4 ps rms (jitter_run_ps) against the specification's 12 ps. At ss (band 1, trim 17) the same run gave 3357 DN pulses and 138.1 ps. No row holds the DN count, but the plan's decision point was chosen so that DN pulses stay out of lock, and this run is the one that shows whether they do.
+The first seeded-noise run of the model loop (`signoff sim signoff/scofab.toml model --corner tt --out build/model-tt`, model fitted to the schematic blocks) held N = 20 in band 1 at trim 14 with the decision point 20 ps from the detector's step. Over 10,000 locked reference cycles the detector gave 3137 DN pulses, so nearly a third of the cycles corrected on the DN side. The phase error at the detector was 66.8 ps on average with 143.9 ps rms, and the output's jitter from 10 kHz to 25 MHz came to 140.4 ps rms (jitter_run_ps) against the specification's 12 ps. At ss (band 1, trim 17) the same run gave 3357 DN pulses and 138.1 ps, and at ff (band 3, trim 22) 2998 and 126.4 ps. No row holds the DN count, but the plan's decision point was chosen so that DN pulses stay out of lock, and this run is the one that shows whether they do.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the retiming delay fitted at the corner, the model bench at ss (`signoff sim signoff/scofab.toml model --corner ss --out build/model-ss`, model fitted to the schematic blocks) gave a relock time of 7.55 us for the wake at N = 20 from 125 to 105 C, against the specification's 5 us (row relock). The same wake gave 1.55 us when the model took the plan's 200 ps. At tt the fitted delay (995.6 ps) left relock at 1.65 us, as before. ff has not been run with the fitted delay.
+With the retiming delay fitted at the corner, the model bench at ss (`signoff sim signoff/scofab.toml model --corner ss --out build/model-ss`, model fitted to the schematic blocks) gave a relock time of 7.55 us for the wake at N = 20 from 125 to 105 C, against the specification's 5 us (row relock). The same wake gave 1.55 us when the model took the plan's 200 ps. At tt the fitted delay (995.6 ps) left relock at 1.65 us, as before, and at ff (892.9 ps) it gave 1.89 us.
 
 ## Cause
 

@@ -103,11 +103,11 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cases (N, band) | 15 | 15 | 17 |
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.894 | 2.239 | 1.425 (missed) |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.162 | 3.167 (missed) | 1.720 |
-| peaking_db (row peaking, at most 1.5) | 0.26 | 0.25 | 0.56 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.894 | 2.239 | 1.421 (missed) |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.162 | 3.167 (missed) | 1.734 |
+| peaking_db (row peaking, at most 1.5) | 0.26 | 0.25 | 0.39 |
 | search_misses (row calibration) | 0 | 0 | 0 |
-| bw_uncertainty_pct, largest | 5.3 | 2.2 | 5.9 |
+| bw_uncertainty_pct, largest | 5.3 | 2.2 | 2.8 |
 | crossover from the equations (MHz) | 1.58 to 1.66 | 1.74 to 2.14 | 1.28 to 1.40 |
 | trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
 | ktrim_fit (Ktrim 4672) | 4672 | 3922 | 5614 |
@@ -120,13 +120,13 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 | ring error held out, largest (%) | -6.30 (band 3) | -6.58 (band 3) | -5.25 (band 3) |
 | Kvp error held out, band 3 code 512 (%) | +6.1 | +3.1 | 0.0 |
 | DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
-| te0, offset (ps) | 39.08, -1.03 | 46.12, -0.95 | 35 (plan), 0 |
-| counter retiming (ps) | 995.6 | 1140.7 | 200 (plan) |
-| wall, CPU (min) | 21.4, 28.8 | 19.2, 27.0 | 20.2, 30.6 |
+| te0, offset (ps) | 39.08, -1.03 | 46.12, -0.95 | 34.37, -0.49 |
+| counter retiming (ps) | 995.6 | 1140.7 | 892.9 |
+| wall, CPU (min) | 21.4, 28.8 | 19.2, 27.0 | 32.2, 46.5 |
 
-The tt and ss columns come from the bench with the fitted decision point and retiming. The ff column was made before these runs, with the plan's te0 of 35 ps, no offset and 200 ps of retiming. The fitted te0 lies within 0.4 ps of the sampler bench's figure at both corners, and the offset within 0.3 ps of its te_step. The new decision point moved the -3 dB points by less than 1% at tt and by 2% at ss, and the largest uncertainty at tt (5.3%) is N = 16, band 3, trim 19. At ss the fitted retiming lengthens the wake at N = 20 to 7.55 us, so the relock row is missed there ("Relock at ss with the counter's measured retiming").
+Every column comes from the bench with the fitted decision point and retiming. The fitted te0 lies within 0.4 ps of the sampler bench's figure at every corner, and the offset within 0.3 ps of its te_step. The new decision point moved the -3 dB points by less than 1% at tt and ff and by 2% at ss, and the largest uncertainty at tt (5.3%) is N = 16, band 3, trim 19. At ss the fitted retiming lengthens the wake at N = 20 to 7.55 us, so the relock row is missed there ("Relock at ss with the counter's measured retiming").
 
-At ff the fits took 17.1 minutes of wall time, and the cold starts and the Icarus sweep 3.1 minutes, on two workers. At tt the fits took 9.3 minutes, the decision, retiming and noise runs 1.6 minutes, the held-code drift 3.1 minutes, the cold starts and the Icarus sweep 3.4 minutes and the temperature ramps and wakes 3.9 minutes. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
+At ff the fits took 18.1 minutes of wall time. At tt the fits took 9.3 minutes, the decision, retiming and noise runs 1.6 minutes, the held-code drift 3.1 minutes, the cold starts and the Icarus sweep 3.4 minutes and the temperature ramps and wakes 3.9 minutes. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
 
 The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause and both attempts. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
 
@@ -157,9 +157,9 @@ Figures at tt (`signoff sim signoff/scofab.toml model --corner tt --out build/mo
 | timing noise at the detector's input, rms (ps) | 3.65 |
 | Icarus run (s) | 7 |
 
-At ss the same run (band 1, trim 17) gave 138.1 ps and 3357 DN pulses, with a phase error of 56.7 ps mean and 143.2 ps rms. The DN count and the jitter are the design failure that "DN pulses in lock under the seeded noise" describes.
+At ss the same run (band 1, trim 17) gave 138.1 ps and 3357 DN pulses, with a phase error of 56.7 ps mean and 143.2 ps rms, and at ff (band 3, trim 22) 126.4 ps and 2998 DN pulses, with 65.4 ps mean and 130.8 ps rms. The DN count and the jitter are the design failure that "DN pulses in lock under the seeded noise" describes.
 
-The sampler, counter and noise runs add 94 s of wall time to the bench at tt (92 s at ss) and about 3 core-minutes. The 15 sampler runs follow one another on one worker, and the counter run and the nine noise runs take the other.
+The sampler, counter and noise runs add 94 s of wall time to the bench at tt (92 s at ss, 68 s at ff) and about 3 core-minutes. The 15 sampler runs follow one another on one worker, and the counter run and the nine noise runs take the other.
 
 The divider's retiming delay of about 1 ns lets the ring change between the ring edge that ends a count and the fb edge. The harness first read the ring's phase at the fb edge, so its check that every fb period holds N ring cycles failed in the first noise run at tt (19.987 cycles). It now keeps the ring's last eight segments and reads the phase RETIME before the fb edge, as the closed-loop logic bench does.
 
