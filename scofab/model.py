@@ -1,6 +1,7 @@
 """Fits of the real-number loop model to block simulations, and runs of the model loop in Icarus."""
 
 import concurrent.futures
+import itertools
 import math
 import re
 import tempfile
@@ -563,7 +564,7 @@ def response_figures(frequencies, gains_db, span=1.6):
     The -3 dB point comes from a quadratic in log frequency through the points within a factor span of
     the first crossing, which averages out the dither of the integral path. One point that lies more
     than OUTLIER_DB off the quadratic is left out, because a tone of the sigma-delta can fall on a
-    modulation frequency. The uncertainty is the fit's residual carried through its slope.
+    modulation frequency, and a pair when the quadratic then does not cross -3 dB. The uncertainty is the fit's residual carried through its slope.
     """
     order = numpy.argsort(frequencies)
     frequencies, gains_db = numpy.asarray(frequencies, float)[order], numpy.asarray(gains_db, float)[order]
@@ -573,20 +574,37 @@ def response_figures(frequencies, gains_db, span=1.6):
     if numpy.count_nonzero(near) < 4:
         raise MeasureError(f"only {numpy.count_nonzero(near)} points lie within a factor {span} of "
                            f"{crossing / 1e6:.3f} MHz, four are needed")
-    if numpy.count_nonzero(near) > 5:
-        # Each point is left out in turn, and the one whose absence best fits the rest goes if it lies
-        # more than OUTLIER_DB off that fit.
-        def without(index):
-            keep = near.copy()
-            keep[index] = False
-            curve = numpy.polyfit(offsets[keep], gains_db[keep], 2)
-            return float(numpy.sum((numpy.polyval(curve, offsets[keep]) - gains_db[keep]) ** 2)), curve
+    def without(drop, within):
+        keep = within.copy()
+        keep[list(drop)] = False
+        curve = numpy.polyfit(offsets[keep], gains_db[keep], 2)
+        residual = float(numpy.sum((numpy.polyval(curve, offsets[keep]) - gains_db[keep]) ** 2))
+        misses = numpy.abs(numpy.polyval(curve, offsets[list(drop)]) - gains_db[list(drop)])
+        return residual, bool(numpy.all(misses > OUTLIER_DB))
 
-        index = min(numpy.nonzero(near)[0], key=lambda index: without(index)[0])
-        if abs(numpy.polyval(without(index)[1], offsets[index]) - gains_db[index]) > OUTLIER_DB:
+    def roots_of(keep):
+        curve, residual, *_ = numpy.polyfit(offsets[keep], gains_db[keep], 2, full=True)
+        return curve, residual, [root.real for root in numpy.roots(curve - [0, 0, -3.0]) if abs(root.imag) < 1e-12]
+
+    # Each point is left out in turn, and the one whose absence best fits the rest goes if it lies more than
+    # OUTLIER_DB off that fit.
+    everything = near.copy()
+    if numpy.count_nonzero(near) > 5:
+        index = min(numpy.nonzero(near)[0], key=lambda index: without((index,), everything)[0])
+        if without((index,), everything)[1]:
             near[index] = False
-    curve, residual, *_ = numpy.polyfit(offsets[near], gains_db[near], 2, full=True)
-    roots = [root.real for root in numpy.roots(curve - [0, 0, -3.0]) if abs(root.imag) < 1e-12]
+    curve, residual, roots = roots_of(near)
+
+    # Two tones on one sweep can bend the quadratic away from -3 dB, and leaving out one point then picks a
+    # sound one beside them. Only then is the pair left out whose two points both miss the fit of the rest
+    # and whose absence leaves the smallest residual.
+    if not roots and numpy.count_nonzero(everything) > 5:
+        pairs = [(residual, pair) for pair in itertools.combinations(numpy.nonzero(everything)[0], 2)
+                 for residual, stray in [without(pair, everything)] if stray]
+        if pairs:
+            near = everything.copy()
+            near[list(min(pairs)[1])] = False
+            curve, residual, roots = roots_of(near)
     if not roots:
         raise MeasureError(f"the response near {crossing / 1e6:.3f} MHz does not cross -3 dB")
     offset = min(roots, key=abs)

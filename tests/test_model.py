@@ -276,6 +276,24 @@ def test_response_figures_leave_out_one_stray_point():
     assert uncertainty < 0.01
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_response_figures_leave_out_two_tones_that_bend_the_fit(reverse):
+    gains = first_order(PLAN)
+    gains[PLAN.index(2.2e6)] += 0.7
+    gains[PLAN.index(2.5e6)] += 2.2
+    frequencies, gains = (PLAN[::-1], gains[::-1]) if reverse else (PLAN, gains)
+    corner, uncertainty, _ = model.response_figures(frequencies, gains)
+    assert corner == pytest.approx(2e6, rel=0.01)
+    assert uncertainty < 0.01
+
+
+def test_response_figures_refuse_a_gain_that_is_not_a_number():
+    gains = first_order(PLAN)
+    gains[3] = math.nan
+    with pytest.raises(equations.EquationError):
+        model.response_figures(PLAN, gains)
+
+
 def test_response_figures_need_points_near_the_corner():
     with pytest.raises(MeasureError, match="four are needed"):
         model.response_figures([0.1e6, 0.2e6, 10e6, 20e6], [0.0, -0.1, -14.0, -20.0])
