@@ -67,14 +67,14 @@ N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb ri
 | tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
 | ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
 | decision point | the sampler bench's decks of scofab_pfd and scofab_bbpd, both bisections at 8 steps (0.8 ps), run side by side | TE0 (te_dec - te_step), OFFSET (te_step) |
-| retiming | transient of scofab_prescaler and scofab_counter at N = 20 on a 1 GHz clock with real edges, loaded by scofab_outbuf and the spine, fb by 35 fF | RETIME |
+| retiming | transient of scofab_prescaler and scofab_counter at N = 12 on a 1 GHz clock with real edges, loaded by scofab_outbuf and the spine, fb by 35 fF | RETIME |
 | noise sources | the jitter budget's control, pump and detector-edge noise runs at its loop point | the noise run's sequences (below) |
 
 The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512, and at vcm + 0.1 V at band 6, code 256. K, a and c come from a least-squares fit in log frequency. The two vprop steps give Kvp/f at two DAC currents, and since 1 / g is linear in I they set gm and the shunt. The two fits take turns until the shunt holds still. Band 1 and band 3 at code 512 are held out, and so is band 3 at code 512 with vprop at vcm + 0.1 V, which checks the Kvp law. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
 
 A first version had no shunt, so its Kvp/f fell as 1 / idac. It missed the held-out Kvp at band 6, code 256 by -4.4% at tt and -11% at ss, where the bandwidth then stood at 2.92 MHz against the 3 MHz limit, so the shunt was added.
 
-The decision point is found with the sampler bench's deck and bisection, each run in its own folder, with 8 steps in place of 10 and the two searches on two workers, so it needs 17 runs. The retiming delay runs from the ring's rising edge to fb crossing vdd/2. The counter's flip-flops act on the prescaler output falling and the prescaler's on the ring falling, so each fb rise is traced back through the last of these edges before it, and then to the ring rise before that. The rises after the first must agree within 2 ps. The loop bench makes its own band fit without these runs and keeps the plan's 35 ps, no offset and 200 ps.
+The decision point is found with the sampler bench's deck and bisection, each run in its own folder, with 8 steps in place of 10 and the two searches on two workers, so it needs 15 to 17 runs. te0 is the decision point less the detector's step, and the step is the sampler's offset. The retiming delay runs from the ring's rising edge that ends a count to fb crossing vdd/2, in one run of the prescaler and counter at N = 12 over three fb periods. The counter's flip-flops act on the prescaler output falling and the prescaler's on the ring falling, so each fb rise is traced back through the last of these edges before it, and then to the ring rise before that. The rises after the first must agree within 2 ps. The loop bench makes its own band fit without these runs and keeps the plan's 35 ps, no offset and 200 ps.
 
 ## Trim and Ktrim
 
@@ -92,43 +92,45 @@ I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope
 
 For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + offset + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each for at least 1000 reference cycles after 150 cycles of settling.
 
-The transfer is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. The peaking is the largest gain measured. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
+The transfer is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. When the quadratic then does not cross -3 dB, the pair whose points both lie more than 0.4 dB off a fit of the rest, and whose absence leaves the smallest residual, is left out instead. The first run at ff with the fitted retiming stopped at N = 14, band 4, trim 15, where tones raised the points at 1.78 and 2.02 MHz by about 0.7 and 2.2 dB. Leaving out one point took the sound one at 2.42 MHz, and the fit bent away from -3 dB. The pair gives 1.594 MHz there, between 1.597 and 1.717 MHz at its neighbours. Read again with the pair rule, the saved records of the tt and ss runs give the same figures, since every one of them crossed with one point left out. The peaking is the largest gain measured. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
 
 15 ps leaves the error above zero (te0 is 35 to 46 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
 
 ## Results
 
-All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
+All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C`. The tt and ss runs were made at commit 8df1d08 and the ff run at a6b37df, which only adds the pair rule of the sweep's fit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cases (N, band) | 15 | 15 | 17 |
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.894 | 2.239 | 1.421 (missed) |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.162 | 3.167 (missed) | 1.734 |
-| peaking_db (row peaking, at most 1.5) | 0.26 | 0.25 | 0.39 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.894 | 2.244 | 1.307 (missed) |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.182 | 3.136 (missed) | 1.717 |
+| peaking_db (row peaking, at most 1.5) | 0.37 | 0.44 | 0.34 |
 | search_misses (row calibration) | 0 | 0 | 0 |
-| bw_uncertainty_pct, largest | 5.3 | 2.2 | 2.8 |
-| crossover from the equations (MHz) | 1.58 to 1.66 | 1.74 to 2.14 | 1.28 to 1.40 |
+| bw_uncertainty_pct, largest | 2.3 | 14.0 | 3.9 |
+| crossover from the equations (MHz) | 1.58 to 1.65 | 1.73 to 2.14 | 1.29 to 1.40 |
 | trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
-| ktrim_fit (Ktrim 4672) | 4672 | 3922 | 5614 |
-| Kvp at N = 20 (MHz/V) | 409.7 | 595.8 | 349.3 |
-| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.022, 9.87 | 4.738, 4.502, 7.46 | 3.393, 3.567, 13.15 |
+| ktrim_fit (Ktrim 4672) | 4666 | 3932 | 5593 |
+| Kvp at N = 20 (MHz/V) | 409.9 | 595.4 | 349.2 |
+| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.012, 9.89 | 4.738, 4.492, 7.48 | 3.393, 3.557, 13.19 |
 | Icp at trim 0 and a step (uA) | 65.58 + 4.092 | 58.60 + 3.652 | 73.36 + 4.584 |
-| tr (ps) | 107.7 | 68.4 | 100.9 |
-| ring shunt (uA), exponent, band step c | 48.1, 0.841, 0.315 | 61.1, 0.626, 0.292 | 58.5, 0.748, 0.306 |
-| ring error at fitted points, largest (%) | 0.69 | 0.87 | 0.59 |
-| ring error held out, largest (%) | -6.30 (band 3) | -6.58 (band 3) | -5.25 (band 3) |
-| Kvp error held out, band 3 code 512 (%) | +6.1 | +3.1 | 0.0 |
-| DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
-| te0, offset (ps) | 39.08, -1.03 | 46.12, -0.95 | 34.37, -0.49 |
-| counter retiming (ps) | 995.6 | 1140.7 | 892.9 |
-| wall, CPU (min) | 21.4, 28.8 | 19.2, 27.0 | 32.2, 46.5 |
+| tr (ps) | 127.7 | 155.0 | 121.2 |
+| ring shunt (uA), exponent, band step c | 47.6, 0.847, 0.315 | 61.4, 0.622, 0.292 | 56.4, 0.770, 0.306 |
+| ring error at fitted points, largest (%) | 0.70 | 0.87 | 0.58 |
+| ring error held out, largest (%) | -6.31 (band 3) | -6.57 (band 3) | -5.28 (band 3) |
+| Kvp error held out, band 3 code 512 (%) | +6.3 | +2.9 | +0.2 |
+| DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.55 | 0.0, -0.08, 0.55 | 0.0, 0.05, 0.55 |
+| te0_fit_ps, te0_offset_ps | 37.50, -0.24 | 45.34, -0.17 | 34.34, +0.33 |
+| retime_ps | 995.6 | 1140.7 | 892.9 |
+| relock_us (row relock, at most 5) | 2.31 | 0.29 | 2.51 |
+| rail_margin_lsb (row temperature_tracking, at least 1) | 297 | 226 | 232 |
+| wall, CPU (min) | 9.7, 16.9 | 12.0, 16.1 | 14.6, 21.0 |
 
-Every column comes from the bench with the fitted decision point and retiming. The fitted te0 lies within 0.4 ps of the sampler bench's figure at every corner, and the offset within 0.3 ps of its te_step. The new decision point moved the -3 dB points by less than 1% at tt and ff and by 2% at ss, and the largest uncertainty at tt (5.3%) is N = 16, band 3, trim 19. At ss the fitted retiming lengthens the wake at N = 20 to 7.55 us, so the relock row is missed there ("Relock at ss with the counter's measured retiming").
+The fitted te0 lies within 0.5 ps of the sampler bench's te0_ps at every corner, which is expected because the bench runs that bench's decks and bisection, with 8 steps in place of 10. The retiming is 0.89 to 1.14 ns, four to six times the 200 ps that the model took before, and it moved the relock wake enough to expose the slip that "Relock with the counter's measured retiming" describes. The temperature rows are in "Temperature tracking and relock on the model".
 
-At ff the fits took 18.1 minutes of wall time. At tt the fits took 9.3 minutes, the decision, retiming and noise runs 1.6 minutes, the held-code drift 3.1 minutes, the cold starts and the Icarus sweep 3.4 minutes and the temperature ramps and wakes 3.9 minutes. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
+The bench cost 16 to 21 CPU-minutes a corner on a machine shared with other simulations. The fits took 164, 166 and 274 s of wall time at tt, ss and ff, the decision, retiming and noise runs 55, 78 and 102 s, the held-code drift 40, 32 and 35 s, the cold starts and the Icarus sweep about 230 to 300 s and the temperature ramps and wakes 186, 307 and 303 s. The bench is still over its aim of 12 core-minutes a corner.
 
-The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause and both attempts. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
+The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.136 MHz at N = 20, band 0, trim 11) and at ff (bandwidth_low). "Bandwidth outside its limits at the slow and fast corners" gives the cause and the attempts. At ff the lowest figure, 1.307 MHz, is one record at N = 13, band 5, trim 17 (uncertainty 3.9%), between 1.585 and 1.682 MHz at its neighbours, and the next lowest is 1.447 MHz (N = 14, band 6, trim 22), so the row is missed at ff either way. At ss the largest uncertainty, 14.0%, is N = 17, band 1, trim 11 at 2.252 MHz between 2.722 and 2.849 MHz at its neighbours, and bw_min_mhz (2.244 MHz, N = 14, band 3, trim 17) carries 4.0%. These are tones of the sigma-delta on single modulation frequencies, as in the first version of this bench, where the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95 and records three times as long did not remove it, so the row figures carry that spread. We have not traced the new cases. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.3%, which the figures above do not include.
 
 ## Seeded-noise run
 
@@ -145,21 +147,21 @@ jitter_run_ps is the rms of fb minus the nominal reference edge over the recorde
 
 The run leaves out the ring's own node noise, which the budget takes through the kicked ring's impulse sensitivity. The budget itself costs 6 to 9 core-minutes a corner (see the note on the jitter budget) and runs outside CI as `make jitter`, so the model bench prints jitter_run_ps and not jitter_ps, and the jitter row stays open until jitter_ps, the larger of the budget and the run, is printed.
 
-Figures at tt (`signoff sim signoff/scofab.toml model --corner tt --out build/model-tt`, model fitted to the schematic blocks):
+Figures from the runs of the results above:
 
-| figure | tt |
-|---|---|
-| band, trim | 1, 14 |
-| jitter_run_ps, 10 kHz to 25 MHz | 140.4 |
-| noise_dn_pulses, of 10,000 cycles | 3137 |
-| phase error at the detector, mean and rms (ps) | 66.8, 143.9 |
-| control current noise at idac, rms (nA) | 255 |
-| timing noise at the detector's input, rms (ps) | 3.65 |
-| Icarus run (s) | 7 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 1, 14 | 1, 17 | 3, 22 |
+| jitter_run_ps, 10 kHz to 25 MHz | 135.2 | 121.2 | 121.2 |
+| noise_dn_pulses, of 10,000 cycles | 3032 | 2684 | 2835 |
+| phase error at the detector, mean and rms (ps) | 69.9, 137.0 | 75.1, 121.6 | 68.3, 123.4 |
+| control current noise at idac, rms (nA) | 255 | 269 | 266 |
+| timing noise at the detector's input, rms (ps) | 3.89 | 4.93 | 3.23 |
+| Icarus run (s) | 5 | 6 | 7 |
 
-At ss the same run (band 1, trim 17) gave 138.1 ps and 3357 DN pulses, with a phase error of 56.7 ps mean and 143.2 ps rms, and at ff (band 3, trim 22) 126.4 ps and 2998 DN pulses, with 65.4 ps mean and 130.8 ps rms. The DN count and the jitter are the design failure that "DN pulses in lock under the seeded noise" describes.
+The DN count and the jitter are the design failure that "DN pulses in lock under the seeded noise" describes.
 
-The sampler, counter and noise runs add 94 s of wall time to the bench at tt (92 s at ss, 68 s at ff) and about 3 core-minutes. The 15 sampler runs follow one another on one worker, and the counter run and the nine noise runs take the other.
+The sampler, counter and noise runs add 55 s of wall time to the bench at tt (78 s at ss, 102 s at ff) and about 3 core-minutes. The 15 sampler runs follow one another on one worker, and the counter run and the nine noise runs take the other.
 
 The divider's retiming delay of about 1 ns lets the ring change between the ring edge that ends a count and the fb edge. The harness first read the ring's phase at the fb edge, so its check that every fb period holds N ring cycles failed in the first noise run at tt (19.987 cycles). It now keeps the ring's last eight segments and reads the phase RETIME before the fb edge, as the closed-loop logic bench does.
 
@@ -178,4 +180,5 @@ tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resisto
 - The settling of the DAC and bias after a code or trim change, and the glitch on vbcp when the pump is enabled.
 - The ring's dependence on temperature at a held current (TC = 0) until the vco bench measures held-code drift, and its second-order dependence on vprop.
 - The reference buffer's delay and the sampler's resolve time beyond a fixed 0.1 ns.
+- The retiming's change with the ring's frequency. It is fitted on a 1 GHz clock, and half a ring period of it comes from the prescaler acting on the ring's falling edge, so at 600 MHz the real delay is about 0.33 ns longer. A constant delay moves the phase of fb only, but it sets where the first fb edge falls after a wake.
 - In the bandwidth sweep, the logic's band search, lock detector and sequencer, which the harness stands in for, and acquisition, since each trim code starts at its equilibrium. The cold starts behind search_misses run the whole of scofab_ctrl.
