@@ -23,10 +23,10 @@ The wake's first count window was open through the slip and counted 65 edges. Th
 
 ## Fix
 
-A wake now starts the pull-in hold that acquisition already uses when the pump comes back: for 32 cycles from the release the counter stays closed and the integral path is held, and the lock detector's statistics are cleared. The slip, if any, is over before the first window opens, so that window matches and the sampler drives the code from gear 2⁰. The hold adds 32 cycles (0.64 us) to a wake that does not slip.
+A wake now starts the pull-in hold that acquisition already uses when the pump comes back: for 32 cycles from the release the counter stays closed and the integral path is held, and the lock detector's statistics are cleared. The slip, if any, is over before the first window opens, so that window matches and the sampler drives the code from gear 2⁰. The hold delays the first window of every wake by 32 cycles (0.64 us).
 
 With the fits of the bench's runs before the fix, the same wakes gave 2.13 us at ss, 2.25 to 2.29 us for the cooling wakes at tt (0.43 us warming) and 2.53 us at ff, and every check passed. The logic bench passed every case with the change. Its three wakes take 32 cycles longer, as expected.
 
 We also tried releasing the divider half a period after the ring, on the rising edge, so that the first fb edge lands just late of the reference. The wake at ss then came back in 1.49 us without a slip. At ff, where the ring wakes 1.06 % fast, the first edge came 0.24 ns early of the reference, the detector slipped a whole cycle and the wake took 5.73 us, and the logic bench's standby case failed its check that the divider is held on entry to standby. That change was dropped.
 
-The model bench then gave relock_us = 2.31, 0.29 and 2.51 us at tt, ss and ff (`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, model fitted to the schematic blocks), so the row is met at every corner. The detector's tr has since moved to 128, 155 and 121 ps, and with that ss fit the logic without the hold gave 5.67 us for the same wake, so the slip is still there to be caught. The other figures of these runs are in "Temperature tracking and relock on the model".
+The model bench then gave relock_us = 2.31, 0.29 and 2.51 us at tt, ss and ff (`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, model fitted to the schematic blocks), so the row is met at every corner. The detector's tr has since moved to 128, 155 and 121 ps, and with that ss fit the logic without the hold still gave 5.67 us for the same wake. The other figures of these runs are in "Temperature tracking and relock on the model".
