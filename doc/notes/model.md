@@ -167,7 +167,19 @@ The divider's retiming delay of about 1 ns lets the ring change between the ring
 
 ## Planted fault
 
-tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm. The slope-count trim does not see Rp, so the trim codes stay at 13 to 22 and the crossover doubles. On a patched copy of the tree (`patch -p1`), `signoff sim signoff/scofab.toml model --corner tt --out build/fault-tt` printed bw_max_mhz = 5.073 and bw_min_mhz = 4.602, with peaking_db = 0.76, so bandwidth_high is missed at tt, where the unpatched tree gives 2.162 MHz. The run took 24.2 minutes of wall time and 29.6 CPU-minutes at tt. The fault check makes the bench again at ss and ff, where the unpatched tree already misses bandwidth_high at ss.
+tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm at tt. The slope-count trim does not see Rp, so the trim codes stay where they were and the crossover doubles. The fault check reruns the model bench at every corner with the patch applied, and bandwidth_high must go from met to missed at tt or ff, since the row is already missed at ss.
+
+We ran the bench on a patched copy of the tree (`git archive` of a6b37df, `patch -p1`), with `signoff sim signoff/scofab.toml model --corner C --out build/fault-C` from the copy's root:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Rp (kOhm) | 8.33 | 9.68 | 7.16 |
+| bw_max_mhz, patched (unpatched) | 5.078 (2.182) | 5.576 (3.136) | 4.550 (1.717) |
+| bw_min_mhz, peaking_db, patched | 4.595, 0.91 | 4.613, 2.41 | 3.936, 0.63 |
+| trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
+| wall, CPU (min) | 10.4, 16.4 | 13.0, 17.6 | 12.9, 19.4 |
+
+bandwidth_high goes from met to missed at tt and ff, so the check catches the fault. At ss the peaking rises to 2.41 dB as well. Calibration, temperature_tracking and relock stay met at every corner. The check costs what the bench costs, 36.3 minutes of wall time one corner after another and 53.4 CPU-minutes for the three corners, because a fault names a row and the bench makes every fit and loop run whatever row is asked for. A fault on any other row of this bench would cost the same, so no cheaper circuit fault for the model was found.
 
 ## Step response for the loop bench
 
