@@ -32,13 +32,12 @@ xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=6 ad=6.09 as=8.12 p
 xpclamp vp en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRANSCONDUCTOR
-xntaila sa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA constant-gm unit a side
-xntailb sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnpaira ga vprop sa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ wide, so the gain is set mostly by rdeg
-xnpairb vdd vcm sb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrdeg sa sb vss sky130_fd_pr__res_high_po w=0.35 l=27   $ about 28 kOhm, holds Kvp/f near 0.4 /V at the larger mirror ratio
+* A follower into res_high_po sets the gain, so gm tracks 1/R of the same kind as Rp over corners and
+* temperature. Current sources as tails had output conductances near 1/Rdeg that did not track it.
+xnprop ga vprop sa vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ near weak inversion at 8.8 uA, so its 1/gm is a small part of rdeg, 1 um for flicker noise
+xrdeg sa vss vss sky130_fd_pr__res_high_po w=0.35 l=21   $ about 21 kOhm, sa near 0.19 V, 31 uA/V and 8.8 uA at tt as the former pair gave
 xpload ga ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpcopy idac ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ adds the vprop side current to the DAC current
+xpcopy idac ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 1:1, adds the follower current to the DAC current
 
 * RING
 xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49   $ 2.3 x the input current a stage, 0.5 um for flicker noise

@@ -270,7 +270,7 @@ def test_ring_devices_reach_one_two_or_six_nodes():
     assert reached["xna1"] == 1 and reached["xpkeepb2"] == 1 and reached["xnswitcha1_1"] == 1
     assert reached["xnsink1"] == 2 and reached["xpsource3"] == 2
     assert reached["xnleg"] == 6 and reached["xpdiode"] == 6
-    assert "xndiode" not in reached and "xnpaira" not in reached
+    assert "xndiode" not in reached and "xnprop" not in reached
 
 
 def test_detector_edges_name_real_nets():
