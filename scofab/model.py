@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy
 
 from scofab import equations, loop, pfdcp, spice, vco
-from scofab.measure import MeasureError, charge
+from scofab.measure import MeasureError, charge, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
@@ -403,15 +403,35 @@ def ring_run(settings, folder, name, includes, vdd):
         try:
             points = vco.read_windows(wave, windows, vdd)
         except vco.Unsettled as failure:
-            if failure.index != 0:
+            if failure.index == 0:
+                settle *= 2
+                continue
+            # A step too coarse for a ring that outran its guess scatters the cycles by a few tenths of a
+            # percent, which reads as unsettled, so such a run is repeated at the finer step first.
+            fastest = fastest_window(wave, windows, vdd)
+            if 1 / fastest >= vco.STEPS_PER_CYCLE * step * 0.999:
                 raise
-            settle *= 2
+            step = 1 / (vco.STEPS_PER_CYCLE * 1.05 * fastest)
             continue
         fastest = max(point.frequency for point in points)
         if 1 / fastest >= vco.STEPS_PER_CYCLE * step * 0.999:
             return points
         step = 1 / (vco.STEPS_PER_CYCLE * 1.05 * fastest)
     raise ModelError(f"{name}: no settled run with {vco.STEPS_PER_CYCLE} steps a cycle after four tries")
+
+
+def fastest_window(wave, windows, vdd, signal="v(clk_spine)"):
+    """Highest mean frequency over the measuring parts of the windows, settled or not."""
+    if "time" not in wave or signal not in wave:
+        raise MeasureError(f"the waveform needs time and {signal}")
+    highest = 0.0
+    for window in windows:
+        keep = (wave["time"] >= window.start) & (wave["time"] <= window.stop)
+        edges = crossings(wave["time"][keep], wave[signal][keep], vdd / 2, "rise")
+        if edges.size < 2:
+            raise MeasureError(f"band {window.band} code {window.code}: {edges.size} rising edges in the window")
+        highest = max(highest, (edges.size - 1) / (edges[-1] - edges[0]))
+    return highest
 
 
 # PARAMETER FILE

@@ -39,6 +39,33 @@ def ring_points(parameters=RING):
     return points
 
 
+# FASTEST WINDOW
+
+def clock_wave(frequencies, length=100e-9, points=20000):
+    """A 1.8 V sine that runs at each frequency for one length in turn, with its windows."""
+    from scofab.vco import Window
+    time = numpy.linspace(0, length * len(frequencies), points * len(frequencies))
+    phase = numpy.cumsum(numpy.repeat(frequencies, points)) * (time[1] - time[0])
+    windows = [Window(3, 512, 0.0, index * length, index * length + 5e-9, (index + 1) * length - 5e-9)
+               for index in range(len(frequencies))]
+    return {"time": time, "v(clk_spine)": 0.9 + 0.9 * numpy.sin(2 * math.pi * phase)}, windows
+
+
+def test_fastest_window_in_either_order():
+    for frequencies in ([500e6, 800e6], [800e6, 500e6]):
+        wave, windows = clock_wave(frequencies)
+        assert model.fastest_window(wave, windows, 1.8) == pytest.approx(800e6, rel=2e-3)
+
+
+def test_fastest_window_refuses_a_stopped_ring_or_a_missing_signal():
+    wave, windows = clock_wave([500e6, 800e6])
+    wave["v(clk_spine)"][wave["time"] > 100e-9] = 0.0
+    with pytest.raises(MeasureError, match="rising edges"):
+        model.fastest_window(wave, windows, 1.8)
+    with pytest.raises(MeasureError, match="needs time"):
+        model.fastest_window({"time": wave["time"]}, windows, 1.8)
+
+
 # RING FIT
 
 def test_ring_fit_recovers_known_parameters():
