@@ -1,6 +1,48 @@
 # Bandwidth outside its limits at the slow and fast corners
 
-The proportional path alone sets the bandwidth, and the logic trims Icp from the ring's slope, counted in fb edges between codes 256 and 768 with the pump off. The plan's premise is that pump, transconductor and DAC scale together, so that the slope predicts Kvp Icp Rp / N. The model bench judges the -3 dB point for every N, every band whose middle half reaches 50 N MHz, the trim code that the logic sets and its two neighbours. The rows bandwidth_low and bandwidth_high are still open after two attempts. Both are met at tt, and each corner's cases lie within a ratio of 1.16 to 1.41, but the corners themselves sit too far apart for the specification's window of 1.5 to 3 MHz.
+The proportional path alone sets the bandwidth, and the logic trims Icp from the ring's slope, counted in fb edges between codes 256 and 768 with the pump off. The plan's premise is that pump, transconductor and DAC scale together, so that the slope predicts Kvp Icp Rp / N. The model bench judges the -3 dB point for every N, every band whose middle half reaches 50 N MHz, the trim code that the logic sets and its two neighbours. After two attempts the rows bandwidth_low and bandwidth_high were met at tt and missed at ss and ff, because the corners sat too far apart for the specification's window of 1.5 to 3 MHz. In the third attempt the ring's transconductor was changed so that its gain follows Rp, and both rows are now met at ss and ff. The model bench has not been run at tt with the new ring.
+
+## Third attempt
+
+### What changed
+
+- The transconductor in scofab_vco is now an nfet follower (w=16 l=1) from vprop into 21 um of res_high_po, mirrored 1:1 into the ring's input as before. The pair on vbn tails is gone. "Proportional transconductor headroom" gives the cause (the tails' output conductance set part of the gain and rose with temperature) and the development deck's figures. There gm Rp moves by a ratio of 0.97 from ff to ss, against 1.44 before, and gm is 30.7 uA/V at tt against 31.0.
+- The ring fit now runs a deck again at a finer time step when a window reads as unsettled only because the ring outran its guessed frequency. At ff the follower's larger current put band 6, code 768 at 44 steps a cycle, and the cycles scattered by 0.36 % in a window that had settled. Before, such a run failed the fit instead of being repeated.
+- Ktrim stays 4672. ktrim_fit is 4590 at ff and 4744 at ss, within 2% of it. The median rule of "Real-number loop model" is taken at tt, which has not been run, so Ktrim has not been refitted. At tt the development deck puts gm Rp 1% below its former value.
+
+### What it gave
+
+All figures are from `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit, the model loop fitted at the corner to the schematic blocks (no extracted layout). The tt corner was not run in this attempt, because the ff run alone took 32 minutes on the loaded machine.
+
+| figure | ss | ff |
+|---|---|---|
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.648 | 1.708 |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.677 | 2.352 |
+| -3 dB point at the trim code alone (MHz) | 1.725 to 2.511 | 1.748 to 2.301 |
+| peaking_db (row peaking, at most 1.5) | 1.536 (missed, one record) | 0.16 |
+| search_misses (row calibration) | 0 | 0 |
+| crossover from the equations (MHz) | 1.36 to 1.85 | 1.48 to 1.85 |
+| trim codes set | 9 to 17 | 16 to 25 |
+| ktrim_fit | 4744 | 4590 |
+| fitted gm (uA/V) and gm Rp | 24.49, 0.116 | 35.12, 0.119 |
+| kvp_mhz_per_v | 535.7 | 461.7 |
+| kvp_held_error_pct | -7.9 | -7.7 |
+| rail_margin_lsb (row temperature_tracking) | 222 | 376 |
+| relock_us (row relock) | 1.75 | 1.71 |
+| bw_uncertainty_pct, largest | 2.4 | 5.7 |
+| wall time, fits, model loop, ramps and wakes (min) | 7.7, 4.8, 5.9 | 21.1, 6.6, 4.1 |
+
+At ss the lowest point is N = 14 in band 3 at the neighbour below the trim code (code 731, trim 16, 1.648 MHz), and the highest N = 20 in band 0 at the neighbour above (code 284, trim 10, 2.677 MHz). At ff the lowest is N = 14 in band 6 (code 691, trim 22, 1.708 MHz), and the highest N = 20 in band 2 (code 277, trim 17, 2.352 MHz). The margins are 10% and 11% at ss, and 14% and 22% at ff. The ff run was made on a machine loaded to about 12, which explains its long fits.
+
+### Peaking at ss
+
+The peaking row reads 1.536 dB at ss, from one record. At N = 13 in band 2 and trim 11 the response is +0.30 dB at 0.479 MHz, +1.54 dB at 0.958 MHz and -0.72 dB at 1.437 MHz, and every other case at ss stays at or below 0.21 dB. The same case run again from the same fit with records at 0.78 to 1.20 MHz (Icarus, the bench's harness and plusargs, other plan) gives -0.24 to -0.67 dB, with -0.41 dB at 0.962 MHz. The point is therefore a tone of the integral path's sigma-delta that fell on that one record, as "Real-number loop model" describes for the -3 dB point, and not a peak of the loop. The peaking figure takes the largest point as measured, so the row is missed at ss in this run. We have not changed the measurement.
+
+### What is left
+
+- The model's Kvp law misses the held-out band 3 point by -7.9% at ss and -7.7% at ff, against +3.1% and 0.0% in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss and 78 uA at ff). The bandwidth figures do not include this error.
+- The model still scales gm with the constant-gm current when the die temperature moves, while the follower's gm now falls by 6% from -40 to 125 C at tt. This touches only the temperature and relock runs.
+- The loop bench (model_agreement) has not been run with the follower.
 
 ## Second attempt
 

@@ -121,7 +121,7 @@ All figures are from the model loop, fitted at each corner to the schematic bloc
 
 The fits took 6.3 minutes of wall time at tt, 6.1 at ss and 17.1 at ff, and the cold starts and the Icarus sweep 2.4, 1.8 and 3.1 minutes, on two workers. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
 
-The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz). "Bandwidth outside its limits at the slow and fast corners" gives the cause and both attempts. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
+The bandwidth rows were met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz), in the runs tabled above. With the ring's transconductor changed to follow Rp they are met at ss (1.648 to 2.677 MHz) and ff (1.708 to 2.352 MHz), and "Bandwidth outside its limits at the slow and fast corners" gives the cause, the three attempts and their runs. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
 
 ## Step response for the loop bench
 
