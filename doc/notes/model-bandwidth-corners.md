@@ -42,7 +42,25 @@ The peaking row reads 1.536 dB at ss, from one record. At N = 13 in band 2 and t
 
 - The model's Kvp law misses the held-out band 3 point by -7.9% at ss and -7.7% at ff, against +3.1% and 0.0% in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss and 78 uA at ff). The bandwidth figures do not include this error.
 - The model still scales gm with the constant-gm current when the die temperature moves, while the follower's gm now falls by 6% from -40 to 125 C at tt. This touches only the temperature and relock runs.
-- The loop bench (model_agreement) has not been run with the follower.
+- The loop bench (model_agreement) has not been run with the follower, and neither has the model bench at tt.
+
+### Oscillator rows
+
+The vco bench was run at ss, the corner with the smallest margins to range_high and mid_high and the one where the follower's current falls (`signoff sim signoff/scofab.toml vco --corner ss --out build/vco-ss`, schematic, 37 minutes of wall time and 64 of one core). Every row is met. The tt and ff corners were not run.
+
+| figure (ss) | follower | CI run at b71f770 |
+|---|---|---|
+| fmin_mhz (row range_low, at most 600) | 236.9 | 242.0 |
+| fmax_mhz (row range_high, at least 1000) | 1310.9 | 1320.2 |
+| overlap_pct (row band_overlap, at least 5) | 45.1 | 44.0 |
+| mid_overlap_mhz (row mid_overlap, at least 0) | 68.4 | 67.0 |
+| mid_low_mhz (row mid_low, at most 600) | 301.6 | 306.5 |
+| mid_high_mhz (row mid_high, at least 1000) | 1186.1 | 1196.3 |
+| divider_misses (row divider), at the ring's top | 0 at 1424 MHz | 0 at 1417 MHz |
+| kvp_mhz_per_v, band 3 code 512 | 270.6 | 332.4 |
+| drift_span_pct, held code over temperature | 2.26 | 3.05 |
+
+Kvp at ss is 19% lower than before, because gm now follows 1/R and Rp is 18% above its tt value there.
 
 ## Second attempt
 
