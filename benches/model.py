@@ -64,7 +64,7 @@ def main():
         log(f"ratio {ratio}, band {band}: counts {result['counts']}, trim {result['trim']}, code {result['code']}, "
             + ", ".join(f"trim {trim}: {corner / 1e6:.3f} MHz (+-{spread * 100:.1f} %), {peak:.2f} dB"
                         for trim, (corner, peak, spread) in sorted(result["measured"].items()))
-            + f" ({time.time() - began_case:.0f} s)")
+            + f", {result['third_records']} frequencies read a third time ({time.time() - began_case:.0f} s)")
         return result
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -589,6 +589,14 @@ def response_figures(frequencies, gains_db, span=1.6):
 MIN_RECORD = 1000
 MODULATION = 15e-12
 OUTLIER_DB = 0.4
+
+# READINGS AT ONE FREQUENCY
+# A tone of the integral path's sigma-delta can fall on the modulation bin of one record and shift its gain
+# by more than a dB, while the loop's own response reads the same in every record. Each frequency is
+# therefore recorded at two lengths, whose sigma-delta histories differ, and a third length is recorded
+# where they disagree by more than AGREEMENT_DB. Two that agree give their mean, three give their median.
+RECORD_LENGTHS = (MIN_RECORD, 1300, 1700)
+AGREEMENT_DB = 0.3
 RATIOS_OF_CORNER = (0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0)
 EXTRA_RATIOS = (2.4, 3.0, 3.6, 4.5)
 
@@ -608,6 +616,49 @@ def modulation_plan(predicted, ratios=RATIOS_OF_CORNER, shortest=MIN_RECORD):
         cycles = int(round(periods * cycles_per_period))
         plan.append((periods * equations.REFERENCE_HZ / cycles, cycles))
     return plan
+
+
+def readings_plan(predicted, ratios=RATIOS_OF_CORNER, lengths=RECORD_LENGTHS[:2]):
+    """(Hz, cycles, index of the frequency in ratios) of a record at each length for each frequency."""
+    return [(*modulation_plan(predicted, ratios=(ratio,), shortest=length)[0], group)
+            for group, ratio in enumerate(ratios) for length in lengths]
+
+
+def group_readings(records, groups):
+    """{group: [(Hz, gain dB), ...]} of one trim's records, taken in plan order with the group of each line."""
+    if len(records) != len(groups):
+        raise MeasureError(f"{len(records)} records for a plan of {len(groups)} lines")
+    found = {}
+    for record, group in zip(records, groups):
+        gain = abs(transfer(record))
+        if not math.isfinite(gain) or gain <= 0:
+            raise MeasureError(f"the record at {record['hertz']:g} Hz gives a gain of {gain}")
+        found.setdefault(group, []).append((record["hertz"], 20 * math.log10(gain)))
+    return found
+
+
+def consensus(readings, agreement=AGREEMENT_DB):
+    """(Hz, gain dB) of one frequency from records of different lengths, or None when two records disagree.
+
+    Two records within agreement of each other give their mean. Three or more give the median record,
+    which a tone on one of them cannot move, while a peak of the loop itself reads in all of them.
+    """
+    if len(readings) < 2:
+        raise MeasureError(f"{len(readings)} record at a frequency, two at least are needed")
+    hertz = numpy.array([reading[0] for reading in readings], float)
+    gains = numpy.array([reading[1] for reading in readings], float)
+    if not numpy.all(numpy.isfinite(hertz)) or not numpy.all(numpy.isfinite(gains)) or numpy.any(hertz <= 0):
+        raise MeasureError("a record's frequency or gain is not a finite number")
+    if numpy.max(hertz) > 1.05 * numpy.min(hertz):
+        raise MeasureError(f"records at {numpy.min(hertz):g} to {numpy.max(hertz):g} Hz do not share a frequency")
+    if len(readings) == 2:
+        if abs(gains[0] - gains[1]) > agreement:
+            return None
+        return float(math.sqrt(hertz[0] * hertz[1])), float(numpy.mean(gains))
+    if len(readings) % 2 == 0:
+        raise MeasureError(f"{len(readings)} records at a frequency have no middle one")
+    middle = numpy.argsort(gains)[len(gains) // 2]
+    return float(hertz[middle]), float(gains[middle])
 
 
 # FITTING RUNS
@@ -887,30 +938,48 @@ def bandwidth_case(program, folder, fit, ratio, band, ktrim=KTRIM):
                 raise ModelError(f"N = {ratio}, band {band}, trim {record['trim']}: the phase error reached "
                                  f"{numpy.min(errors) * 1e12:.1f} ps at {record['hertz'] / 1e6:.3f} MHz, on the DN "
                                  f"side of the detector")
-            found.setdefault(record["trim"], []).append((record["hertz"], abs(transfer(record))))
+            found.setdefault(record["trim"], []).append(record)
         if sorted(found) != neighbours(trim):
             raise ModelError(f"N = {ratio}, band {band}: records at trims {sorted(found)}, not {neighbours(trim)}")
+        for value, held in found.items():
+            if len(held) != len(plan):
+                raise ModelError(f"N = {ratio}, band {band}, trim {value}: {len(held)} records of {len(plan)}")
         return found
+
+    def read(ratios, name):
+        plan = readings_plan(guess["corner"], ratios, RECORD_LENGTHS[:2])
+        groups = {value: group_readings(held, [group for _, _, group in plan])
+                  for value, held in sweep([line[:2] for line in plan], name).items()}
+        undecided = sorted({group for readings in groups.values() for group, found in readings.items()
+                            if consensus(found) is None})
+        if undecided:
+            third = [modulation_plan(guess["corner"], ratios=(ratios[group],), shortest=RECORD_LENGTHS[2])[0]
+                     for group in undecided]
+            for value, held in sweep(third, name + "_third").items():
+                for group, reading in group_readings(held, undecided).items():
+                    groups[value][group] += reading
+        thirds[name] = len(undecided)
+        return {value: [consensus(readings[group]) for group in sorted(readings)] for value, readings in groups.items()}
 
     def figures(results):
         measured = {}
         for value, points in results.items():
-            hertz = [point[0] for point in points]
-            gains = [20 * math.log10(point[1]) for point in points]
-            corner, uncertainty, peaking = response_figures(hertz, gains)
+            corner, uncertainty, peaking = response_figures([point[0] for point in points],
+                                                            [point[1] for point in points])
             measured[value] = (corner, peaking, uncertainty)
         return measured
 
     # A corner that lies past the plan's highest frequency gets one more sweep above it, and no more.
-    results = sweep(modulation_plan(guess["corner"]), "bandwidth")
+    thirds = {}
+    results = read(RATIOS_OF_CORNER, "bandwidth")
     try:
         measured = figures(results)
     except equations.EquationError:
-        extra = sweep(modulation_plan(guess["corner"], ratios=EXTRA_RATIOS), "bandwidth_extra")
+        extra = read(EXTRA_RATIOS, "bandwidth_extra")
         results = {value: results[value] + extra[value] for value in results}
         measured = figures(results)
     return {"ratio": ratio, "band": band, "counts": (low, high), "trim": trim, "code": code, "guess": guess,
-            "measured": measured}
+            "measured": measured, "third_records": sum(thirds.values())}
 
 
 def records(text, kind):

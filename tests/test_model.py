@@ -293,6 +293,119 @@ def test_modulation_plan_refuses_an_impossible_corner():
         model.modulation_plan(30e6)
 
 
+# READINGS AT ONE FREQUENCY
+
+PEAK_DB = 2.0
+DAMPING = math.sqrt((1 - math.sqrt(1 - 10 ** (-PEAK_DB / 10))) / 2)  # second order loop that peaks by PEAK_DB
+
+
+def peaked_loop(peak_hertz):
+    natural = peak_hertz / math.sqrt(1 - 2 * DAMPING ** 2)
+
+    def response(hertz):
+        ratio = hertz / natural
+        return 1 / complex(1 - ratio ** 2, 2 * DAMPING * ratio)
+    return response
+
+
+def loop_record(response, hertz, cycles, planted=0.0):
+    """Harness record of a loop with the given transfer, and a tone of planted seconds in phase with its output."""
+    nominal = 1e-6 + numpy.arange(cycles) * 20e-9
+    phase = 2 * math.pi * hertz * nominal
+    gain = response(hertz)
+    ref = nominal + 15e-12 * numpy.sin(phase)
+    fb = nominal + 35e-12 + 15e-12 * abs(gain) * numpy.sin(phase + numpy.angle(gain)) + planted * numpy.sin(phase + numpy.angle(gain))
+    return {"trim": 16, "hertz": hertz, "cycles": cycles, "nominal": list(nominal), "ref": list(ref), "fb": list(fb)}
+
+
+def plan_records(response, plan, planted=None):
+    planted = planted or {}
+    return [loop_record(response, hertz, cycles, planted.get(index, 0.0))
+            for index, (hertz, cycles, *_) in enumerate(plan)]
+
+
+def peak_plan():
+    plan = model.readings_plan(2e6)
+    return plan, plan[2 * 3][0]  # peak on the first record of the fourth frequency
+
+
+def test_readings_plan_records_each_frequency_at_two_lengths():
+    plan = model.readings_plan(2e6)
+    assert len(plan) == 2 * len(model.RATIOS_OF_CORNER)
+    for first, second in zip(plan[0::2], plan[1::2]):
+        assert first[2] == second[2]
+        assert first[1] >= model.RECORD_LENGTHS[0] and second[1] >= model.RECORD_LENGTHS[1]
+        assert second[1] > first[1]
+        assert second[0] == pytest.approx(first[0], rel=0.05)
+
+
+def test_a_true_peak_reads_at_its_height():
+    plan, peak = peak_plan()
+    groups = model.group_readings(plan_records(peaked_loop(peak), plan), [line[2] for line in plan])
+    points = [model.consensus(readings) for readings in groups.values()]
+    assert None not in points
+    _, _, peaking = model.response_figures([point[0] for point in points], [point[1] for point in points])
+    assert peaking == pytest.approx(PEAK_DB, abs=0.02)
+
+
+@pytest.mark.parametrize("planted_on", [0, 1])
+def test_a_tone_on_one_record_calls_for_a_third(planted_on):
+    plan, peak = peak_plan()
+    planted = {6 + planted_on: 5e-12}
+    groups = model.group_readings(plan_records(peaked_loop(peak), plan, planted), [line[2] for line in plan])
+    assert model.consensus(groups[3]) is None
+    assert all(model.consensus(readings) is not None for group, readings in groups.items() if group != 3)
+
+
+@pytest.mark.parametrize("planted_on", [0, 1, 2])
+def test_the_median_of_three_records_reads_the_true_peak(planted_on):
+    plan, peak = peak_plan()
+    response = peaked_loop(peak)
+    third = model.modulation_plan(2e6, ratios=(model.RATIOS_OF_CORNER[3],), shortest=model.RECORD_LENGTHS[2])[0]
+    lines = [plan[6], plan[7], third]
+    readings = [reading for index, (hertz, cycles, *_) in enumerate(lines)
+                for reading in model.group_readings([loop_record(response, hertz, cycles,
+                                                                 6e-12 if index == planted_on else 0.0)],
+                                                    [3])[3]]
+    hertz, gain = model.consensus(readings)
+    assert gain == pytest.approx(PEAK_DB, abs=0.02)
+    assert hertz == pytest.approx(peak, rel=0.05)
+    planted_gain = readings[planted_on][1]
+    assert planted_gain > PEAK_DB + 1.0
+
+
+def test_consensus_of_two_records_that_agree_is_their_mean():
+    assert model.consensus([(1e6, 0.5), (1.01e6, 0.3)]) == (pytest.approx(math.sqrt(1.01e12)), pytest.approx(0.4))
+
+
+@pytest.mark.parametrize("gains", [(0.2, 0.9), (0.9, 0.2)])
+def test_consensus_of_two_that_disagree_waits_for_a_third(gains):
+    assert model.consensus([(1e6, gains[0]), (1.01e6, gains[1])]) is None
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2), (0, 2, 1)])
+def test_consensus_of_three_takes_the_median_in_any_order(order):
+    readings = [(1.00e6, -0.4), (1.01e6, 1.5), (1.02e6, -0.2)]
+    assert model.consensus([readings[index] for index in order]) == (1.02e6, -0.2)
+
+
+@pytest.mark.parametrize("readings", [[(1e6, 0.1)], [(1e6, float("nan")), (1e6, 0.1)], [(0.0, 0.1), (1e6, 0.1)],
+                                      [(1e6, 0.1), (1.2e6, 0.1)], [(1e6, 0.1)] * 4])
+def test_consensus_refuses_garbled_readings(readings):
+    with pytest.raises(MeasureError):
+        model.consensus(readings)
+
+
+def test_group_readings_fail_on_a_short_record_or_a_count_mismatch():
+    plan, peak = peak_plan()
+    found = plan_records(peaked_loop(peak), plan[:2])
+    with pytest.raises(MeasureError, match="plan of"):
+        model.group_readings(found, [0])
+    found[1]["nominal"] = found[1]["nominal"][:-1]
+    with pytest.raises(MeasureError, match="cycles"):
+        model.group_readings(found, [0, 0])
+
+
 # CASES AND TRIM
 
 def test_cases_cover_every_ratio_at_tt():
