@@ -87,9 +87,9 @@ I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope
 
 ## The bandwidth sweep
 
-For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each for at least 1000 reference cycles after 150 cycles of settling.
+For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each in two records of at least 1000 and 1300 reference cycles, each after 150 cycles of settling.
 
-The transfer is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. The peaking is the largest gain measured. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
+The transfer of a record is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. When the gains of a frequency's two records agree within 0.3 dB, the point is their mean. Otherwise a further run records that frequency once more, for at least 1700 cycles at every trim, and the point is the median of the three. The records of a frequency follow one another, so their sigma-delta histories differ, and a tone of the integral path that falls on one record's bin cannot set the point, while a peak of the loop reads in all of them. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. The peaking is the largest gain of these points. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
 
 15 ps leaves the error above zero (te0 is 35 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
 
