@@ -1,6 +1,6 @@
 # Bandwidth outside its limits at the slow and fast corners
 
-The proportional path alone sets the bandwidth, and the logic trims Icp from the ring's slope, counted in fb edges between codes 256 and 768 with the pump off. The plan's premise is that pump, transconductor and DAC scale together, so that the slope predicts Kvp Icp Rp / N. The model bench judges the -3 dB point for every N, every band whose middle half reaches 50 N MHz, the trim code that the logic sets and its two neighbours. After two attempts the rows bandwidth_low and bandwidth_high were met at tt and missed at ss and ff, because the corners sat too far apart for the specification's window of 1.5 to 3 MHz. In the third attempt the ring's transconductor was changed so that its gain follows Rp, and both rows are now met at ss and ff. The model bench has not been run at tt with the new ring.
+The proportional path alone sets the bandwidth, and the logic trims Icp from the ring's slope, counted in fb edges between codes 256 and 768 with the pump off. The plan's premise is that pump, transconductor and DAC scale together, so that the slope predicts Kvp Icp Rp / N. The model bench judges the -3 dB point for every N, every band whose middle half reaches 50 N MHz, the trim code that the logic sets and its two neighbours. After two attempts the rows bandwidth_low and bandwidth_high were met at tt and missed at ss and ff, because the corners sat too far apart for the specification's window of 1.5 to 3 MHz. In the third attempt the ring's transconductor was changed so that its gain follows Rp, and both rows and the peaking row are now met at tt, ss and ff.
 
 ## Third attempt
 
@@ -8,59 +8,85 @@ The proportional path alone sets the bandwidth, and the logic trims Icp from the
 
 - The transconductor in scofab_vco is now an nfet follower (w=16 l=1) from vprop into 21 um of res_high_po, mirrored 1:1 into the ring's input as before. The pair on vbn tails is gone. "Proportional transconductor headroom" gives the cause (the tails' output conductance set part of the gain and rose with temperature) and the development deck's figures. There gm Rp moves by a ratio of 0.97 from ff to ss, against 1.44 before, and gm is 30.7 uA/V at tt against 31.0.
 - The ring fit now runs a deck again at a finer time step when a window reads as unsettled only because the ring outran its guessed frequency. At ff the follower's larger current put band 6, code 768 at 44 steps a cycle, and the cycles scattered by 0.36 % in a window that had settled. Before, such a run failed the fit instead of being repeated.
-- Ktrim stays 4672. ktrim_fit is 4590 at ff and 4744 at ss, within 2% of it. The median rule of "Real-number loop model" is taken at tt, which has not been run, so Ktrim has not been refitted. At tt the development deck puts gm Rp 1% below its former value.
+- The model bench reads each modulation frequency from two records of different lengths, and from a third where they disagree, as "Peaking at ss" describes.
+- Ktrim stays 4672. The median rule of "Real-number loop model" at tt gives ktrim_fit 4670.8 with the follower. Rounded to 4671 it would change the trim only for a slope count of exactly 128, which no case counts at tt, ss or ff, so the logic and its bench are unchanged. ktrim_fit is 4746 at ss and 4587 at ff.
 
 ### What it gave
 
-All figures are from `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit, the model loop fitted at the corner to the schematic blocks (no extracted layout). The tt corner was not run in this attempt, because the ff run alone took 32 minutes on the loaded machine.
+All figures are from `signoff sim signoff/scofab.toml model --corner C --out build/model-C`, the model loop fitted at the corner to the schematic blocks (no extracted layout), with the code of this note's commit. The machine was loaded to 7 to 10 during the runs.
 
-| figure | ss | ff |
-|---|---|---|
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.648 | 1.708 |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.677 | 2.352 |
-| -3 dB point at the trim code alone (MHz) | 1.725 to 2.511 | 1.748 to 2.301 |
-| peaking_db (row peaking, at most 1.5) | 1.536 (missed, one record) | 0.16 |
-| search_misses (row calibration) | 0 | 0 |
-| crossover from the equations (MHz) | 1.36 to 1.85 | 1.48 to 1.85 |
-| trim codes set | 9 to 17 | 16 to 25 |
-| ktrim_fit | 4744 | 4590 |
-| fitted gm (uA/V) and gm Rp | 24.49, 0.116 | 35.12, 0.119 |
-| kvp_mhz_per_v | 535.7 | 461.7 |
-| kvp_held_error_pct | -7.9 | -7.7 |
-| rail_margin_lsb (row temperature_tracking) | 222 | 376 |
-| relock_us (row relock) | 1.75 | 1.71 |
-| bw_uncertainty_pct, largest | 2.4 | 5.7 |
-| wall time, fits, model loop, ramps and wakes (min) | 7.7, 4.8, 5.9 | 21.1, 6.6, 4.1 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.694 | 1.662 | 1.709 |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.553 | 2.653 | 2.365 |
+| -3 dB point at the trim code alone (MHz) | 1.746 to 2.418 | 1.725 to 2.518 | 1.749 to 2.292 |
+| peaking_db (row peaking, at most 1.5) | 0.18 | 0.23 | 0.17 |
+| search_misses (row calibration) | 0 | 0 | 0 |
+| crossover from the equations (MHz) | 1.43 to 1.87 | 1.36 to 1.85 | 1.48 to 1.85 |
+| trim codes set | 13 to 22 | 9 to 17 | 16 to 25 |
+| ktrim_fit | 4671 | 4746 | 4587 |
+| fitted gm (uA/V) and gm Rp | 29.40, 0.118 | 24.48, 0.116 | 35.15, 0.119 |
+| kvp_mhz_per_v | 443.0 | 535.3 | 462.4 |
+| kvp_held_error_pct | -7.9 | -7.9 | -7.8 |
+| rail_margin_lsb (row temperature_tracking) | 309 | 224 | 376 |
+| relock_us (row relock) | 1.91 | 1.51 | 1.71 |
+| bw_uncertainty_pct, largest | 3.0 | 1.3 | 1.8 |
+| frequencies read a third time, of all | 10 of 150 | 17 of 140 | 13 of 180 |
+| wall time of the run, fits, model loop, ramps and wakes (min) | 14.1, 3.1, 8.0, 2.9 | 12.8, 2.3, 5.8, 4.7 | 17.7, 5.0, 8.4, 4.2 |
 
-At ss the lowest point is N = 14 in band 3 at the neighbour below the trim code (code 731, trim 16, 1.648 MHz), and the highest N = 20 in band 0 at the neighbour above (code 284, trim 10, 2.677 MHz). At ff the lowest is N = 14 in band 6 (code 691, trim 22, 1.708 MHz), and the highest N = 20 in band 2 (code 277, trim 17, 2.352 MHz). The margins are 10% and 11% at ss, and 14% and 22% at ff. The ff run was made on a machine loaded to about 12, which explains its long fits.
+At tt the lowest point is N = 20 in band 2 at the neighbour below the trim code (code 764, trim 21, 1.694 MHz), and the highest N = 19 in band 1 at the neighbour above (code 269, trim 14, 2.553 MHz). At ss the lowest is N = 14 in band 3 (code 731, trim 16, 1.662 MHz) and the highest N = 20 in band 0 (code 284, trim 10, 2.653 MHz). At ff the lowest is N = 16 in band 5 (code 737, trim 23, 1.709 MHz) and the highest N = 17 in band 3 (code 295, trim 18, 2.365 MHz). The margins are 13% and 15% at tt, 11% and 12% at ss, and 14% and 21% at ff. The largest uncertainty, 3.0% at tt, is N = 20 in band 1 at trim 14.
+
+The distance between the corners is gone, and the ratio of the fitted gm Rp from ff to ss is 0.97. The spread within a corner grew instead, most at tt, where the second attempt gave 1.88 to 2.18 MHz. The fitted ring at tt now has an exponent of 0.50 and a shunt of 74 uA, against 0.84 and 48 uA with the former pair, although the vco bench's tuning at tt moved by 0.4 % or less. The fit takes the follower's curvature in vprop into the shunt and the exponent (see the Kvp law below), and the more curved law spreads the chord against the local slope that "Cause" describes. We have not traced this further.
+
+The ss run with the former measurement, on branch bandwidth3 (78959b0), gave 1.648 to 2.677 MHz and a peaking of 1.536 dB, and its ff run 1.708 to 2.352 MHz and 0.16 dB.
 
 ### Peaking at ss
 
-The peaking row reads 1.536 dB at ss, from one record. At N = 13 in band 2 and trim 11 the response is +0.30 dB at 0.479 MHz, +1.54 dB at 0.958 MHz and -0.72 dB at 1.437 MHz, and every other case at ss stays at or below 0.21 dB. The same case run again from the same fit with records at 0.78 to 1.20 MHz (Icarus, the bench's harness and plusargs, other plan) gives -0.24 to -0.67 dB, with -0.41 dB at 0.962 MHz. The point is therefore a tone of the integral path's sigma-delta that fell on that one record, as "Real-number loop model" describes for the -3 dB point, and not a peak of the loop. The peaking figure takes the largest point as measured, so the row is missed at ss in this run. We have not changed the measurement.
+In the ss run on branch bandwidth3 the peaking row read 1.536 dB from one record. At N = 13 in band 2 and trim 11 the response was +0.30 dB at 0.479 MHz, +1.54 dB at 0.958 MHz and -0.72 dB at 1.437 MHz, and every other case at ss stayed at or below 0.21 dB. The same case run again from the same fit with records at 0.78 to 1.20 MHz gave -0.24 to -0.67 dB, with -0.41 dB at 0.962 MHz. The point was a tone of the integral path's sigma-delta that fell on that one record's bin, and not a peak of the loop.
+
+A tone of the sigma-delta is not part of the loop's response to the reference and depends on the integral path's history, while a peak of the loop reads the same in every record. The bench now records each frequency twice, for at least 1000 and at least 1300 reference cycles one after the other, so the two records see different sigma-delta histories. Two gains within 0.3 dB of each other give their mean. Otherwise a further run records those frequencies for at least 1700 cycles, and the median of the three is taken. No limit is eased and no frequency is left out, and a peak of the loop that reads in two of three records still sets the figure. The unit tests check that a second-order loop with a 2 dB peak reads 2.00 dB, and that a tone planted on any one of the three records, which lifts that record by more than 1 dB, does not move the median.
+
+The case of that record was run again with the new measurement from the bandwidth3 fit (Icarus, the bench's harness). Trim 11 now read +0.20, +0.85 and +0.36 dB at 0.479 MHz in its three records and +0.09, -0.24 and -0.37 dB at 0.958 MHz, so with the changed plan the tones fell on other records, and the points came to +0.36 and -0.24 dB. In the runs above 10 to 17 frequencies a corner needed a third record, and the peaking is 0.18 dB at tt, 0.23 dB at ss and 0.17 dB at ff. The model loop took 5.8 minutes at ss, against 4.8 minutes in the bandwidth3 run on a machine loaded to about 12, and 8.0 minutes at tt.
+
+### Transistor loop at tt
+
+The loop bench was run at tt with the follower (`signoff sim signoff/scofab.toml loop --corner tt --out build/loop-tt`, 25.5 minutes of wall time). It does not use the bandwidth sweep, so the measurement above does not touch it.
+
+| figure (tt) | follower | CI run at f181f2f |
+|---|---|---|
+| hold_error_ps (rows lock_typical and lock, at most 100) | 53.1 | 54.2 |
+| spe_ps (row spe, at most 60) | 41.9 | 40.9 |
+| spur_dbc (row spur, at most -30) | -44.1 | -44.1 |
+| power_mw (row power, at most 14) | 4.93 | 4.94 |
+| step_error_pct (row model_agreement, at most 20) | 13.6 | 18.6 |
+| decision_to_dac_ns (row decision_to_dac, at least 9) | 10.22 | 10.22 |
+| count_misses and wrong_sign_cycles (rows loop_count and loop_correction) | 0 and 0 | 0 and 0 |
+
+The settling run ended at 60 cycles and gear 2^-6, and the held transistor run gave 39.8 ps of hold error and 33.5 ps of static phase error. The loop bench has not been run at ss or ff with the follower.
 
 ### What is left
 
-- The model's Kvp law misses the held-out band 3 point by -7.9% at ss and -7.7% at ff, against +3.1% and 0.0% in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss and 78 uA at ff). The bandwidth figures do not include this error.
+- The model's Kvp law misses the held-out band 3 point by -7.9% at tt and ss and -7.8% at ff, against +3.1% and 0.0% at ss and ff in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss). The bandwidth figures do not include this error.
 - The model still scales gm with the constant-gm current when the die temperature moves, while the follower's gm now falls by 6% from -40 to 125 C at tt. This touches only the temperature and relock runs.
-- The loop bench (model_agreement) has not been run with the follower, and neither has the model bench at tt.
+- The loop bench, with model_agreement, has been run with the follower at tt only.
 
 ### Oscillator rows
 
-The vco bench was run at ss, the corner with the smallest margins to range_high and mid_high and the one where the follower's current falls (`signoff sim signoff/scofab.toml vco --corner ss --out build/vco-ss`, schematic, 37 minutes of wall time and 64 of one core). Every row is met. The tt and ff corners were not run.
+The vco bench was run at ss on branch bandwidth3 with two ngspice processes (37 minutes of wall time), and at tt and ff here with one (`signoff sim signoff/scofab.toml vco --corner C --out build/vco-C`, schematic, 17 and 20 minutes of wall time). Every row is met at every corner.
 
-| figure (ss) | follower | CI run at b71f770 |
-|---|---|---|
-| fmin_mhz (row range_low, at most 600) | 236.9 | 242.0 |
-| fmax_mhz (row range_high, at least 1000) | 1310.9 | 1320.2 |
-| overlap_pct (row band_overlap, at least 5) | 45.1 | 44.0 |
-| mid_overlap_mhz (row mid_overlap, at least 0) | 68.4 | 67.0 |
-| mid_low_mhz (row mid_low, at most 600) | 301.6 | 306.5 |
-| mid_high_mhz (row mid_high, at least 1000) | 1186.1 | 1196.3 |
-| divider_misses (row divider), at the ring's top | 0 at 1424 MHz | 0 at 1417 MHz |
-| kvp_mhz_per_v, band 3 code 512 | 270.6 | 332.4 |
-| drift_span_pct, held code over temperature | 2.26 | 3.05 |
+| figure | tt | ss | ff | CI run at f181f2f (tt, ss, ff) |
+|---|---|---|---|---|
+| fmin_mhz (row range_low, at most 600) | 303.5 | 236.9 | 410.4 | 302.3, 242.0, 396.8 |
+| fmax_mhz (row range_high, at least 1000) | 1595.5 | 1310.9 | 2020.6 | 1592.9, 1320.0, 1989.9 |
+| overlap_pct (row band_overlap, at least 5) | 36.7 | 45.1 | 32.3 | 36.9, 44.0, 33.7 |
+| mid_overlap_mhz (row mid_overlap, at least 0) | 65.9 | 68.4 | 74.9 | 66.0, 67.1, 77.3 |
+| mid_low_mhz (row mid_low, at most 600) | 368.5 | 301.6 | 486.0 | 367.3, 306.5, 472.5 |
+| mid_high_mhz (row mid_high, at least 1000) | 1453.5 | 1186.1 | 1845.7 | 1450.8, 1196.2, 1813.3 |
+| divider_misses (row divider), at the ring's top | 0 at 1735 MHz | 0 at 1424 MHz | 0 at 2205 MHz | 0 at 1696, 1417 and 2111 MHz |
+| kvp_mhz_per_v, band 3 code 512 | 308.0 | 270.6 | 387.8 | |
+| drift_span_pct, held code over temperature | 3.63 | 2.26 | 1.23 | |
 
-Kvp at ss is 19% lower than before, because gm now follows 1/R and Rp is 18% above its tt value there.
+Kvp now follows 1/R, so Kvp Rp at band 3, code 512 is 1235, 1282 and 1316 MHz kOhm/V at tt, ss and ff. The follower's current at a code rises by about 1.8 uA at ff, which lifts the ff figures above by 1.5 to 3.4 % against the CI run.
 
 ## Second attempt
 
@@ -128,9 +154,3 @@ A Kvp measurement in the slope state, with vprop pushed off vcm by a known step,
 ## First attempt
 
 The harness trimmed by its own rule, the trim code set to round(238 / slope) on a 64-cycle count, with the ring fitted in its release-one form. The model bench met both rows at tt and missed one at each other corner: 3.28 MHz at ss (N = 20, band 0) and 1.31 MHz at ff (N = 18, band 4). The CI run on a clean clone with the release-two ring (commit 0d519db) gave 1.49 to 2.03 MHz at tt, 1.90 to 3.10 at ss and 1.14 to 1.57 at ff. The pump keeps 16 fixed units below its trimmed part, so that rule removed only about half of a change in the slope, and its Ktrim had been chosen on the release-one ring.
-
-## Third attempt, not merged
-
-The transconductor's two tail sources had only 0.17 to 0.19 V across them, and their output conductance set part of its gain and rose with temperature, so gm did not follow its res_high_po degeneration. An nfet follower from vprop into about 21 kOhm of res_high_po, mirrored into the ring's input as before, moves gm Rp by 0.97 from ff to ss against 1.44 (development deck of the bias and transconductor). Kvp at tt stays within 1 %.
-
-With it the model bench (`signoff sim signoff/scofab.toml model --corner C`, schematic fits) gave bw_min_mhz 1.648 and bw_max_mhz 2.677 at ss, and 1.708 and 2.352 at ff, so both rows are met there. peaking_db read 1.536 at ss from one record (N = 13, band 2, trim 11, +1.54 dB at 0.958 MHz between +0.30 and -0.72 dB at its neighbours). The same case with records from 0.78 to 1.20 MHz gives at most -0.24 dB, so the record holds a tone of the integral path's sigma-delta rather than a peak. The follower is kept on branch bandwidth3 (78959b0) and is not in the netlists, because peaking would then miss at ss and neither the model bench at tt nor the loop bench has run with it. The peaking measurement must first reject such a tone, and Ktrim must be refitted at tt.

@@ -81,7 +81,7 @@ Ktrim is held once, in scofab_trim_pkg at the top of rtl/scofab_trim.sv. scofab_
 
     wc = Kvp Icp Rp / N
 
-at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal pump units, 16 + (Icp - I0) / Istep. With the release-two ring fitted at tt it came to 4672 (cases from 4541 to 4776), so Ktrim = 4672. The bench prints the value that its own corner would give as ktrim_fit.
+at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal pump units, 16 + (Icp - I0) / Istep. With the release-two ring fitted at tt it came to 4672 (cases from 4541 to 4776), so Ktrim = 4672. With the follower transconductor the tt run gives 4670.8. Ktrim stays 4672, because 4671 would change the trim only at a slope count of exactly 128, which no case counts at any corner. The bench prints the value that its own corner would give as ktrim_fit.
 
 I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope is 118 to 182 counts, and one count moves Icp by less than 1%.
 
@@ -95,33 +95,34 @@ The transfer of a record is the ratio of the fb tone to the reference tone in on
 
 ## Results
 
-All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
+All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring and the follower transconductor (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cases (N, band) | 15 | 15 | 17 |
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.878 | 2.209 | 1.425 (missed) |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.175 | 3.104 (missed) | 1.720 |
-| peaking_db (row peaking, at most 1.5) | 0.22 | 0.11 | 0.56 |
+| cases (N, band) | 15 | 14 | 18 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.694 | 1.662 | 1.709 |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.553 | 2.653 | 2.365 |
+| peaking_db (row peaking, at most 1.5) | 0.18 | 0.23 | 0.17 |
 | search_misses (row calibration) | 0 | 0 | 0 |
-| bw_uncertainty_pct, largest | 3.7 | 3.0 | 5.9 |
-| crossover from the equations (MHz) | 1.58 to 1.66 | 1.74 to 2.14 | 1.28 to 1.40 |
-| trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
-| ktrim_fit (Ktrim 4672) | 4672 | 3922 | 5614 |
-| Kvp at N = 20 (MHz/V) | 409.7 | 595.8 | 349.3 |
-| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.022, 9.87 | 4.738, 4.502, 7.46 | 3.393, 3.567, 13.15 |
+| bw_uncertainty_pct, largest | 3.0 | 1.3 | 1.8 |
+| crossover from the equations (MHz) | 1.43 to 1.87 | 1.36 to 1.85 | 1.48 to 1.85 |
+| trim codes set | 13 to 22 | 9 to 17 | 16 to 25 |
+| ktrim_fit (Ktrim 4672) | 4671 | 4746 | 4587 |
+| Kvp at N = 20 (MHz/V) | 443.0 | 535.3 | 462.4 |
+| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.038, 9.83 | 4.738, 4.518, 7.43 | 3.393, 3.583, 13.09 |
 | Icp at trim 0 and a step (uA) | 65.58 + 4.092 | 58.60 + 3.652 | 73.36 + 4.584 |
-| tr (ps) | 107.7 | 68.4 | 100.9 |
-| ring shunt (uA), exponent, band step c | 48.1, 0.841, 0.315 | 61.1, 0.626, 0.292 | 58.5, 0.748, 0.306 |
-| ring error at fitted points, largest (%) | 0.69 | 0.87 | 0.59 |
-| ring error held out, largest (%) | -6.30 (band 3) | -6.58 (band 3) | -5.25 (band 3) |
-| Kvp error held out, band 3 code 512 (%) | +6.1 | +3.1 | 0.0 |
-| DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.8 | 0.0, -0.08, 0.8 | 0.0, 0.05, 0.8 |
-| wall, CPU (min) | 8.8, 14.2 | 7.9, 12.8 | 20.2, 30.6 |
+| tr (ps) | 127.7 | 155.0 | 121.2 |
+| gm (uA/V) | 29.40 | 24.48 | 35.15 |
+| ring shunt (uA), exponent, band step c | 74.5, 0.496, 0.314 | 71.3, 0.469, 0.293 | 78.1, 0.519, 0.304 |
+| ring error at fitted points, largest (%) | 0.69 | 0.89 | 0.58 |
+| ring error held out, largest (%) | -5.88 (band 3) | -6.30 (band 3) | -5.14 (band 3) |
+| Kvp error held out, band 3 code 512 (%) | -7.9 | -7.9 | -7.8 |
+| DAC, pump and filter errors held out (%) | 0.0, -0.02, 1.3 | 0.0, -0.08, 1.2 | 0.0, 0.05, 1.3 |
+| wall of the run, fits, model loop (min) | 14.1, 3.1, 8.0 | 12.8, 2.3, 5.8 | 17.7, 5.0, 8.4 |
 
-The fits took 6.3 minutes of wall time at tt, 6.1 at ss and 17.1 at ff, and the cold starts and the Icarus sweep 2.4, 1.8 and 3.1 minutes, on two workers. The ring runs dominate the cost, and at ff the three of them took 1896 s between them. The runs shared the machine with other simulations, and the bench is over its aim of 12 core-minutes a corner at every corner.
+The runs shared the machine with other simulations at a load of 7 to 10, on two workers. The model loop now reads every frequency in two records (three where they disagree), which about doubles its Icarus time.
 
-The bandwidth rows were met at tt, and missed at ss (bandwidth_high, 3.104 MHz) and at ff (bandwidth_low, 1.425 MHz), in the runs tabled above. With the ring's transconductor changed to follow Rp they are met at ss (1.648 to 2.677 MHz) and ff (1.708 to 2.352 MHz), and "Bandwidth outside its limits at the slow and fast corners" gives the cause, the three attempts and their runs. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 5.9% (ff, N = 13, band 5, trim 16, at 1.653 MHz between 1.519 and 1.621 MHz at its neighbours). We have not traced this case. In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.1%, which the figures above do not include.
+The bandwidth rows and the peaking row are met at every corner in the runs tabled above, with the ring's transconductor following Rp. The runs before it met them at tt only and missed bandwidth_high at ss (3.104 MHz) and bandwidth_low at ff (1.425 MHz), and "Bandwidth outside its limits at the slow and fast corners" gives the cause, the three attempts and their runs. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 3.0% (tt, N = 20, band 1, trim 14, at 2.118 MHz, against 2.315 and 2.396 MHz at the trim code and the neighbour above). In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by -7.8 to -7.9%, which the figures above do not include.
 
 ## Step response for the loop bench
 

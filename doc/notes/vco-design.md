@@ -41,53 +41,53 @@ scofab_outbuf is four inverters tapered by about 3 (1/2.5, 3/7.5, 8/20 and 20/50
 
 ## Results
 
-All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner tt` (build/f-vco-tt). That run had the former transconductor pair, whose current at vprop = vcm was within 0.2 uA of the follower's at tt, and the bench has not been run again at tt with the follower. The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values, every window after a step waits 10 ns and measures 10 cycles at the far end of the spine, and a window that has not settled within 0.3 % gets more wait (see the bench cost note). The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
+All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner tt --out build/vco-tt` with the follower transconductor (one ngspice process, 17 minutes of wall time). The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values, every window after a step waits 10 ns and measures 10 cycles at the far end of the spine, and a window that has not settled within 0.3 % gets more wait (see the bench cost note). The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
 
 Tuning at tt (MHz):
 
 | band | code 0 | 256 | 512 | 768 | 1023 |
 |---|---|---|---|---|---|
-| 0 | 957.5 | 1132.6 | 1297.3 | 1450.9 | 1593.0 |
-| 1 | 793.6 | 948.0 | 1094.5 | 1232.4 | 1361.1 |
-| 2 | 664.3 | 798.3 | 926.4 | 1048.1 | 1162.2 |
-| 3 | 561.7 | 677.6 | 789.2 | 895.4 | 995.7 |
-| 4 | 478.1 | 578.4 | 675.2 | 767.9 | 855.6 |
-| 5 | 408.7 | 495.4 | 579.6 | 660.3 | 737.0 |
-| 6 | 350.7 | 425.7 | 498.7 | 569.0 | 636.1 |
-| 7 | 302.3 | 367.3 | 430.6 | 491.7 | 550.4 |
+| 0 | 960.9 | 1135.6 | 1300.1 | 1453.5 | 1595.5 |
+| 1 | 796.6 | 950.7 | 1097.2 | 1234.9 | 1363.3 |
+| 2 | 666.9 | 800.7 | 928.7 | 1050.3 | 1164.3 |
+| 3 | 564.0 | 679.8 | 791.1 | 897.2 | 997.5 |
+| 4 | 480.0 | 580.2 | 676.9 | 769.5 | 857.2 |
+| 5 | 410.3 | 497.0 | 581.1 | 661.7 | 738.4 |
+| 6 | 352.1 | 427.0 | 499.8 | 570.1 | 637.1 |
+| 7 | 303.5 | 368.5 | 431.8 | 492.8 | 551.4 |
 
-The middle halves cover 367 to 1451 MHz. The band centres step by 18.5 % at the top and 15.8 % at the bottom, and adjacent middle halves overlap by at least 66 MHz. 600 MHz lies 10.0 % inside band 5's middle half and 1000 MHz 5.5 % inside band 1's.
+The middle halves cover 368 to 1454 MHz. Adjacent middle halves overlap by at least 66 MHz. 600 MHz lies 10.3 % inside band 5's middle half and 1000 MHz 5.2 % inside band 1's. The follower's current at a code is within 0.2 uA of the former pair's at tt, so every frequency moved by 0.4 % or less from the former run (build/f-vco-tt).
 
 | figure | tt |
 |---|---|
-| fmin_mhz | 302.3 |
-| fmax_mhz | 1593.0 |
-| overlap_pct (whole bands) | 36.9 |
-| mid_overlap_mhz | 66.0 |
-| mid_low_mhz | 367.3 |
-| mid_high_mhz | 1450.9 |
-| margin_600_pct | 10.0 |
-| margin_1000_pct | 5.5 |
-| span_per_code_ppm | 534 |
-| kvp_mhz_per_v (band 3, code 512) | 306.7 |
-| kvp_spread_pct | 0.68 |
-| settle_ns (DAC code steps) | 5.8 |
-| vprop_settle_ns | 3.8 |
-| top_mhz | 1695.6 |
-| ring_power_mw (band 3, code 1023, 995.7 MHz) | 1.73 |
+| fmin_mhz | 303.5 |
+| fmax_mhz | 1595.5 |
+| overlap_pct (whole bands) | 36.7 |
+| mid_overlap_mhz | 65.9 |
+| mid_low_mhz | 368.5 |
+| mid_high_mhz | 1453.5 |
+| margin_600_pct | 10.3 |
+| margin_1000_pct | 5.2 |
+| span_per_code_ppm | 532 |
+| kvp_mhz_per_v (band 3, code 512) | 308.0 |
+| kvp_spread_pct | 0.29 |
+| settle_ns (DAC code steps) | 5.4 |
+| vprop_settle_ns | 5.0 |
+| top_mhz | 1734.7 |
+| ring_power_mw (band 3, code 1023, 997.5 MHz) | 1.72 |
 | buffer_power_mw | 2.33 |
 | duty_pct | 49.1 |
 | divider_misses | 0 |
-| drift_inward_pct (7 and 47 C) | -0.76 |
-| drift_down_pct (-40 C) | -4.00 |
-| drift_up_pct (125 C) | +0.11 |
-| drift_span_pct | 4.40 |
+| drift_inward_pct (7 and 47 C) | -0.58 |
+| drift_down_pct (-40 C) | -3.40 |
+| drift_up_pct (125 C) | -0.71 |
+| drift_span_pct | 3.63 |
 
 The ss and ff corners have not been run with the release-two ring, because one vco bench run took 32 minutes on the shared machine. Development decks with the bench's own deck and the corner's models (band 0 and band 1, codes 256 and 768, schematic) gave 1432.7 to 1812.1 MHz for band 0's middle half at ff and 1193.6 to 1531.4 MHz for band 1's, so their middle halves overlap by 6.9 % there. At ss band 0's middle half runs from 910.0 to 1196.1 MHz and band 1's from 776.3 to 1035.7 MHz, so 1000 MHz lies 9.9 % inside band 0's (runs g_ff_b0 and g_ss_b0 under build/dev). The corner crossings note gives the development figures at the crossings.
 
 ## Kvp
 
-Kvp is taken from two windows at vprop = vcm - 50 mV and vcm + 50 mV at band 3, code 512. Each window waits 20 ns after its vprop step and measures 24 cycles. The ring settles within 0.3 % of its new period 3.8 ns after a vprop step at tt, so the windows hold no undershoot. The gain taken from the early halves of the two windows and that taken from the late halves differ by 0.68 % of Kvp at tt, and we state Kvp as 306.7 MHz/V ±1 % there (Kvp/f = 0.39 /V). The earlier spread of 303 to 337 MHz/V came from the slow pole of the pass switch, which the vprop path shares with the DAC (see the note on the slow pole).
+Kvp is taken from two windows at vprop = vcm - 50 mV and vcm + 50 mV at band 3, code 512. Each window waits 20 ns after its vprop step and measures 24 cycles. The ring settles within 0.3 % of its new period 5.0 ns after a vprop step at tt, so the windows hold no undershoot. The gain taken from the early halves of the two windows and that taken from the late halves differ by 0.29 % of Kvp at tt, and we state Kvp as 308.0 MHz/V ±1 % there (Kvp/f = 0.39 /V). The earlier spread of 303 to 337 MHz/V came from the slow pole of the pass switch, which the vprop path shares with the DAC (see the note on the slow pole).
 
 ## Held code
 
