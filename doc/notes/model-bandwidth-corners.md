@@ -50,7 +50,7 @@ The case of that record was run again with the new measurement from the bandwidt
 
 ### Transistor loop at tt
 
-The loop bench was run at tt with the follower (`signoff sim signoff/scofab.toml loop --corner tt --out build/loop-tt`, 25.5 minutes of wall time). It does not use the bandwidth sweep, so the measurement above does not touch it.
+The loop bench was run at tt with the follower (`signoff sim signoff/scofab.toml loop --corner tt --out build/loop-tt`, 25.5 minutes of wall time), with the code of the merge before the measurement change. The loop bench does not use the bandwidth sweep, so that change does not touch it.
 
 | figure (tt) | follower | CI run at f181f2f |
 |---|---|---|
@@ -66,7 +66,7 @@ The settling run ended at 60 cycles and gear 2^-6, and the held transistor run g
 
 ### What is left
 
-- The model's Kvp law misses the held-out band 3 point by -7.9% at tt and ss and -7.8% at ff, against +3.1% and 0.0% at ss and ff in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss). The bandwidth figures do not include this error.
+- The model's Kvp law misses the held-out band 3 point by -7.9% at tt and ss and -7.8% at ff, against +6.1%, +3.1% and 0.0% in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss). The bandwidth figures do not include this error.
 - The model still scales gm with the constant-gm current when the die temperature moves, while the follower's gm now falls by 6% from -40 to 125 C at tt. This touches only the temperature and relock runs.
 - The loop bench, with model_agreement, has been run with the follower at tt only.
 
