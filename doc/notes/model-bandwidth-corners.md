@@ -48,27 +48,29 @@ A tone of the sigma-delta is not part of the loop's response to the reference an
 
 The case of that record was run again with the new measurement from the bandwidth3 fit (Icarus, the bench's harness). Trim 11 now read +0.20, +0.85 and +0.36 dB at 0.479 MHz in its three records and +0.09, -0.24 and -0.37 dB at 0.958 MHz, so with the changed plan the tones fell on other records, and the points came to +0.36 and -0.24 dB. In the runs above 10 to 17 frequencies a corner needed a third record, and the peaking is 0.18 dB at tt, 0.23 dB at ss and 0.17 dB at ff. The model loop took 5.8 minutes at ss, against 4.8 minutes in the bandwidth3 run on a machine loaded to about 12, and 8.0 minutes at tt.
 
-### Transistor loop at tt
+### Transistor loop
 
-The loop bench was run at tt with the follower (`signoff sim signoff/scofab.toml loop --corner tt --out build/loop-tt`, 25.5 minutes of wall time), with the code of the merge before the measurement change. The loop bench does not use the bandwidth sweep, so that change does not touch it.
+The loop bench was run with the follower at tt, ss and ff (`signoff sim signoff/scofab.toml loop --corner C --out build/loop-C`, schematic, 25.5, 19.7 and 25.2 minutes of wall time). The tt run had the code of the merge before the measurement change. The loop bench does not use the bandwidth sweep, so that change does not touch it.
 
-| figure (tt) | follower | CI run at f181f2f |
-|---|---|---|
-| hold_error_ps (rows lock_typical and lock, at most 100) | 53.1 | 54.2 |
-| spe_ps (row spe, at most 60) | 41.9 | 40.9 |
-| spur_dbc (row spur, at most -30) | -44.1 | -44.1 |
-| power_mw (row power, at most 14) | 4.93 | 4.94 |
-| step_error_pct (row model_agreement, at most 20) | 13.6 | 18.6 |
-| decision_to_dac_ns (row decision_to_dac, at least 9) | 10.22 | 10.22 |
-| count_misses and wrong_sign_cycles (rows loop_count and loop_correction) | 0 and 0 | 0 and 0 |
+| figure | tt | ss | ff | CI run at f181f2f (tt, ss, ff) |
+|---|---|---|---|---|
+| hold_error_ps (rows lock_typical and lock, at most 100) | 53.1 | 87.2 | 44.4 | 54.2, 62.0, 53.9 |
+| spe_ps (row spe, at most 60) | 41.9 | 59.6 | 37.2 | 40.9, 42.9, 32.6 |
+| spur_dbc (row spur, at most -30) | -44.1 | -44.1 | -42.1 | -44.1, -43.3, -43.5 |
+| power_mw (row power, at most 14) | 4.93 | 4.23 | 5.55 | 4.94 at tt |
+| step_error_pct (row model_agreement, at most 20) | 13.6 | 10.3 | 4.6 | 18.6, 12.2, 12.1 |
+| decision_to_dac_ns (row decision_to_dac, at least 9) | 10.22 | 10.17 | 10.27 | 10.22, 10.17, 10.21 |
+| count_misses and wrong_sign_cycles (rows loop_count and loop_correction) | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| settling run's end, cycles and gear | 60, 2^-6 | 60, 2^-9 | 50, 2^-6 | 80, 2^-6; 50, 2^-9; 70, 2^-8 |
+| held transistor run, hold error and static phase error (ps) | 39.8, 33.5 | 58.2, 44.5 | 34.9, 31.2 | |
 
-The settling run ended at 60 cycles and gear 2^-6, and the held transistor run gave 39.8 ps of hold error and 33.5 ps of static phase error. The loop bench has not been run at ss or ff with the follower.
+Every row is met, but at ss the settling run's last 20 cycles leave only 0.4 ps to the spe limit and 12.8 ps to the lock limit, against 17.1 and 38.0 ps in the CI run. Its phase error wanders between 16 and 87 ps there with a period of about 15 cycles at gear 2^-9, and its mean is 59.6 ps, while the held transistor run starting from its end gives 44.5 ps. The loop bench holds trim 16 at every corner, and Kvp at ss is now 19% lower than with the former pair. We have not traced the wander further.
 
 ### What is left
 
 - The model's Kvp law misses the held-out band 3 point by -7.9% at tt and ss and -7.8% at ff, against +6.1%, +3.1% and 0.0% in the CI run. We have not traced this. The likely cause is that the follower's gain rises a little above vcm while the fit takes one vprop pair about vcm and one step above it, so that the shunt and the exponent take up the curvature (the shunt is 71 uA at ss). The bandwidth figures do not include this error.
 - The model still scales gm with the constant-gm current when the die temperature moves, while the follower's gm now falls by 6% from -40 to 125 C at tt. This touches only the temperature and relock runs.
-- The loop bench, with model_agreement, has been run with the follower at tt only.
+- The settling run of the loop bench at ss holds spe at 59.6 ps against the limit of 60 ps, as "Transistor loop" describes. The row has no margin left, so the wander must be traced before anything else in the loop changes.
 
 ### Oscillator rows
 
@@ -87,6 +89,19 @@ The vco bench was run at ss on branch bandwidth3 with two ngspice processes (37 
 | drift_span_pct, held code over temperature | 3.63 | 2.26 | 1.23 | |
 
 Kvp now follows 1/R, so Kvp Rp at band 3, code 512 is 1235, 1282 and 1316 MHz kOhm/V at tt, ss and ff. The follower's current at a code rises by about 1.8 uA at ff, which lifts the ff figures above by 1.5 to 3.4 % against the CI run.
+
+### Standby rows
+
+The standby bench holds scofab_vco, so it was run at every corner with the follower (`signoff sim signoff/scofab.toml standby --corner C --out build/standby-C`, schematic, about 2 minutes each). Every row is met.
+
+| figure | tt | ss | ff | CI run at f181f2f (tt, ss, ff) |
+|---|---|---|---|---|
+| standby_ua (row standby_current, at most 500) | 301.7 | 292.2 | 326.9 | 310.0, 307.8, 450.1 |
+| restart_ns (row standby_restart, at most 40) | 11.42 | 14.40 | 9.83 | 11.45, 14.29, 9.71 |
+| wake_shift_pct (row standby_wake_shift, within 0.5) | -0.013 | -0.011 | -0.002 | -0.006, -0.005, -0.008 |
+| standby_divider_edges (row standby_divider) | 0 | 0 | 0 | 0, 0, 0 |
+
+The standby current at ff fell by 123 uA. The former pair's two 10 uA tails stayed on in standby with the bias, and the follower carries 10.5 uA at ff, so the transconductor accounts for about 10 uA of this. We have not traced the other 113 uA. The ring's floating nodes and level restorer drew 149 uA of the standby current at ff before, and their state depends on the ring's input node.
 
 ## Second attempt
 
