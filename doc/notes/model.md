@@ -84,53 +84,50 @@ Ktrim is held once, in scofab_trim_pkg at the top of rtl/scofab_trim.sv. scofab_
 
     wc = Kvp Icp Rp / N
 
-at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal pump units, 16 + (Icp - I0) / Istep. With the release-two ring fitted at tt it came to 4672 (cases from 4541 to 4776), so Ktrim = 4672. The bench prints the value that its own corner would give as ktrim_fit.
+at 2 pi 1.6 MHz, with Kvp at the code where the fitted ring runs at 50 N MHz. Ktrim is the median over the cases of the slope times the ideal pump units, 16 + (Icp - I0) / Istep. With the release-two ring fitted at tt it came to 4672 (cases from 4541 to 4776), so Ktrim = 4672. With the follower transconductor the tt run gives 4670.8. Ktrim stays 4672, because 4671 would change the trim only at a slope count of exactly 128, which no case counts at any corner. The bench prints the value that its own corner would give as ktrim_fit.
 
 I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope is 118 to 182 counts, and one count moves Icp by less than 1%.
 
 ## The bandwidth sweep
 
-For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + offset + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each for at least 1000 reference cycles after 150 cycles of settling.
+For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + offset + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each in two records of at least 1000 and 1300 reference cycles, each after 150 cycles of settling.
 
-The transfer is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. When the quadratic then does not cross -3 dB, the pair whose points both lie more than 0.4 dB off a fit of the rest, and whose absence leaves the smallest residual, is left out instead. The first run at ff with the fitted retiming stopped at N = 14, band 4, trim 15, where tones raised the points at 1.78 and 2.02 MHz by about 0.7 and 2.2 dB. Leaving out one point took the sound one at 2.42 MHz, and the fit bent away from -3 dB. The pair gives 1.594 MHz there, between 1.597 and 1.717 MHz at its neighbours. Read again with the pair rule, the saved records of the tt and ss runs give the same figures, since every one of them crossed with one point left out. The peaking is the largest gain measured. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
+The transfer of a record is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. When the gains of a frequency's two records agree within 0.3 dB, the point is their mean. Otherwise a further run records that frequency once more, for at least 1700 cycles at every trim, and the point is the median of the three. The records of a frequency follow one another, so their sigma-delta histories differ, and a tone of the integral path that falls on one record's bin cannot set the point, while a peak of the loop reads in all of them. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. When the quadratic then does not cross -3 dB, the pair whose points both lie more than 0.4 dB off a fit of the rest, and whose absence leaves the smallest residual, is left out instead. A run at ff with the fitted retiming and the former transconductor stopped at N = 14, band 4, trim 15, where tones raised the points at 1.78 and 2.02 MHz by about 0.7 and 2.2 dB. Leaving out one point took the sound one at 2.42 MHz, and the fit bent away from -3 dB, while the pair gives 1.594 MHz there, between 1.597 and 1.717 MHz at its neighbours. The peaking is the largest gain of these points. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
 
 15 ps leaves the error above zero (te0 is 35 to 46 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
 
 ## Results
 
-All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C`. The tt and ss runs were made at commit 8df1d08 and the ff run at a6b37df, which only adds the pair rule of the sweep's fit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
+All figures are from the model loop, fitted at each corner to the schematic blocks with the release-two ring and the follower transconductor (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C` with the code of this note's commit. The -3 dB point and the peaking are the extremes over every case, the trim code and both neighbours.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cases (N, band) | 15 | 15 | 17 |
-| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.894 | 2.244 | 1.307 (missed) |
-| bw_max_mhz (row bandwidth_high, at most 3) | 2.182 | 3.136 (missed) | 1.717 |
-| peaking_db (row peaking, at most 1.5) | 0.37 | 0.44 | 0.34 |
+| cases (N, band) | 15 | 14 | 18 |
+| bw_min_mhz (row bandwidth_low, at least 1.5) | 1.694 | 1.662 | 1.709 |
+| bw_max_mhz (row bandwidth_high, at most 3) | 2.553 | 2.653 | 2.365 |
+| peaking_db (row peaking, at most 1.5) | 0.18 | 0.23 | 0.17 |
 | search_misses (row calibration) | 0 | 0 | 0 |
-| bw_uncertainty_pct, largest | 2.3 | 14.0 | 3.9 |
-| crossover from the equations (MHz) | 1.58 to 1.65 | 1.73 to 2.14 | 1.29 to 1.40 |
-| trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
-| ktrim_fit (Ktrim 4672) | 4666 | 3932 | 5593 |
-| Kvp at N = 20 (MHz/V) | 409.9 | 595.4 | 349.2 |
-| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.012, 9.89 | 4.738, 4.492, 7.48 | 3.393, 3.557, 13.19 |
+| bw_uncertainty_pct, largest | 3.0 | 1.3 | 1.8 |
+| crossover from the equations (MHz) | 1.43 to 1.87 | 1.36 to 1.85 | 1.48 to 1.85 |
+| trim codes set | 13 to 22 | 9 to 17 | 16 to 25 |
+| ktrim_fit (Ktrim 4672) | 4671 | 4746 | 4587 |
+| Kvp at N = 20 (MHz/V) | 443.0 | 535.3 | 462.4 |
+| Rp (kOhm), C2 (pF), fp (MHz) | 4.011, 4.038, 9.83 | 4.738, 4.518, 7.43 | 3.393, 3.583, 13.09 |
 | Icp at trim 0 and a step (uA) | 65.58 + 4.092 | 58.60 + 3.652 | 73.36 + 4.584 |
 | tr (ps) | 127.7 | 155.0 | 121.2 |
-| ring shunt (uA), exponent, band step c | 47.6, 0.847, 0.315 | 61.4, 0.622, 0.292 | 56.4, 0.770, 0.306 |
-| ring error at fitted points, largest (%) | 0.70 | 0.87 | 0.58 |
-| ring error held out, largest (%) | -6.31 (band 3) | -6.57 (band 3) | -5.28 (band 3) |
-| Kvp error held out, band 3 code 512 (%) | +6.3 | +2.9 | +0.2 |
-| DAC, pump and filter errors held out (%) | 0.0, -0.02, 0.55 | 0.0, -0.08, 0.55 | 0.0, 0.05, 0.55 |
-| te0_fit_ps, te0_offset_ps | 37.50, -0.24 | 45.34, -0.17 | 34.34, +0.33 |
-| retime_ps | 995.6 | 1140.7 | 892.9 |
-| relock_us (row relock, at most 5) | 2.31 | 0.29 | 2.51 |
-| rail_margin_lsb (row temperature_tracking, at least 1) | 297 | 226 | 232 |
-| wall, CPU (min) | 9.7, 16.9 | 12.0, 16.1 | 14.6, 21.0 |
+| gm (uA/V) | 29.40 | 24.48 | 35.15 |
+| ring shunt (uA), exponent, band step c | 74.5, 0.496, 0.314 | 71.3, 0.469, 0.293 | 78.1, 0.519, 0.304 |
+| ring error at fitted points, largest (%) | 0.69 | 0.89 | 0.58 |
+| ring error held out, largest (%) | -5.88 (band 3) | -6.30 (band 3) | -5.14 (band 3) |
+| Kvp error held out, band 3 code 512 (%) | -7.9 | -7.9 | -7.8 |
+| DAC, pump and filter errors held out (%) | 0.0, -0.02, 1.3 | 0.0, -0.08, 1.2 | 0.0, 0.05, 1.3 |
+| wall of the run, fits, model loop (min) | 14.1, 3.1, 8.0 | 12.8, 2.3, 5.8 | 17.7, 5.0, 8.4 |
 
-The fitted te0 lies within 0.5 ps of the sampler bench's te0_ps at every corner, which is expected because the bench runs that bench's decks and bisection, with 8 steps in place of 10. The retiming is 0.89 to 1.14 ns, four to six times the 200 ps that the model took before, and it moved the relock wake enough to expose the slip that "Relock with the counter's measured retiming" describes. The temperature rows are in "Temperature tracking and relock on the model".
+The runs shared the machine with other simulations at a load of 7 to 10, on two workers. The model loop now reads every frequency in two records (three where they disagree), which about doubles its Icarus time.
 
-The bench cost 16 to 21 CPU-minutes a corner on a machine shared with other simulations. The fits took 164, 166 and 274 s of wall time at tt, ss and ff, the decision, retiming and noise runs 55, 78 and 102 s, the held-code drift 40, 32 and 35 s, the cold starts and the Icarus sweep about 230 to 300 s and the temperature ramps and wakes 186, 307 and 303 s. The bench is still over its aim of 12 core-minutes a corner.
+The bandwidth rows and the peaking row are met at every corner in the runs tabled above, with the ring's transconductor following Rp. The runs before it met them at tt only and missed bandwidth_high at ss (3.104 MHz) and bandwidth_low at ff (1.425 MHz), and "Bandwidth outside its limits at the slow and fast corners" gives the cause, the three attempts and their runs. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 3.0% (tt, N = 20, band 1, trim 14, at 2.118 MHz, against 2.315 and 2.396 MHz at the trim code and the neighbour above). In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by -7.8 to -7.9%, which the figures above do not include.
 
-The bandwidth rows are met at tt, and missed at ss (bandwidth_high, 3.136 MHz at N = 20, band 0, trim 11) and at ff (bandwidth_low). "Bandwidth outside its limits at the slow and fast corners" gives the cause and the attempts. At ff the lowest figure, 1.307 MHz, is one record at N = 13, band 5, trim 17 (uncertainty 3.9%), between 1.585 and 1.682 MHz at its neighbours, and the next lowest is 1.447 MHz (N = 14, band 6, trim 22), so the row is missed at ff either way. At ss the largest uncertainty, 14.0%, is N = 17, band 1, trim 11 at 2.252 MHz between 2.722 and 2.849 MHz at its neighbours, and bw_min_mhz (2.244 MHz, N = 14, band 3, trim 17) carries 4.0%. These are tones of the sigma-delta on single modulation frequencies, as in the first version of this bench, where the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95 and records three times as long did not remove it, so the row figures carry that spread. We have not traced the new cases. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by up to 6.3%, which the figures above do not include.
+The table above was made with the plan's te0 of 35 ps and a 200 ps retiming. The decision point and the retiming are now fitted at the corner. Runs at 8df1d08 and a6b37df, with the former transconductor, gave te0_fit_ps 37.50, 45.34 and 34.34 (offsets -0.24, -0.17 and +0.33 ps), retime_ps 995.6, 1140.7 and 892.9, and relock_us 2.31, 0.29 and 2.51 at tt, ss and ff, at 16 to 21 CPU-minutes a corner. The fitted te0 lies within 0.5 ps of the sampler bench's te0_ps at every corner, which is expected because the bench runs that bench's decks and bisection, with 8 steps in place of 10. The retiming is 0.89 to 1.14 ns, four to six times the 200 ps that the model took before, and it moved the relock wake enough to expose the slip that "Relock with the counter's measured retiming" describes. The temperature rows are in "Temperature tracking and relock on the model".
 
 ## Seeded-noise run
 
@@ -167,7 +164,7 @@ The divider's retiming delay of about 1 ns lets the ring change between the ring
 
 ## Planted fault
 
-tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm at tt. The slope-count trim does not see Rp, so the trim codes stay where they were and the crossover doubles. The fault check reruns the model bench at every corner with the patch applied, and bandwidth_high must go from met to missed at tt or ff, since the row is already missed at ss.
+tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm at tt. The slope-count trim does not see Rp, so the trim codes stay where they were and the crossover doubles. The fault check reruns the model bench at every corner with the patch applied, and bandwidth_high must go from met to missed. The runs below were made with the former transconductor, with which the row was already missed at ss.
 
 We ran the bench on a patched copy of the tree (`git archive` of a6b37df, `patch -p1`), with `signoff sim signoff/scofab.toml model --corner C --out build/fault-C` from the copy's root:
 
