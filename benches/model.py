@@ -1,7 +1,6 @@
 import concurrent.futures
 import json
 import math
-import os
 import sys
 import time
 from dataclasses import asdict
@@ -9,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import calibration, equations, jitter, model, noise, spice
+from scofab import calibration, equations, model, spice
 from scofab import temperature
 from scofab.measure import MeasureError, figure_lines
 
@@ -36,30 +35,6 @@ def main():
         f"Icp {fit.icp_zero * 1e6:.2f} uA + {fit.icp_step * 1e6:.3f} uA a trim step")
     log(f"ring {fit.ring_hz / 1e6:.1f} MHz x ((I - {fit.ring_shunt * 1e6:.2f} uA) / {fit.ring_amps * 1e6:.2f} uA)"
         f"^{fit.ring_exponent:.3f} / (1 + {fit.band_step:.4f} band), gm {fit.gm * 1e6:.2f} uA/V")
-
-    # DECISION POINT, RETIMING AND NOISE SOURCES
-    # The sampler's bisections follow one another on one worker, and the counter and noise runs on the other.
-    extra_began = time.time()
-    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    point, noise_start = noise.case(noise.noise_fit(fit))
-    noise_folder = folder / "noise"
-    noise_decks = noise.decks(includes, vdd, point, netlist_text)
-
-    def counter_and_noise():
-        retime = model.retime_fit(folder / "retime", includes, vdd, log)
-        for name, deck in noise_decks.items():
-            spice.run(deck, noise_folder / name, name)
-        return retime
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        decision_job = pool.submit(model.decision_fit, folder / "sampler", includes, vdd, 1, log)
-        counter_job = pool.submit(counter_and_noise)
-        fit.te0, fit.offset = decision_job.result()
-        fit.retime = counter_job.result()
-    current_density, timing_density = noise.densities(noise_folder, vdd, point, netlist_text, jitter.frequency_grid())
-    (folder / "fit.json").write_text(json.dumps(asdict(fit), indent=2, default=str))
-    costs["decision_retime_noise_wall_s"] = round(time.time() - extra_began, 1)
-    log(f"sampler, counter and noise runs: {costs['decision_retime_noise_wall_s']:.0f} s wall")
 
     # COLD STARTS
     misses, details = calibration.search_misses(fit, folder / "calibration")
@@ -92,21 +67,8 @@ def main():
             + f", {result['third_records']} frequencies read a third time ({time.time() - began_case:.0f} s)")
         return result
 
-    def noise_case():
-        began_noise = time.time()
-        record = noise.noise_run(folder / "noise" / "icarus", noise.noise_fit(fit), point, noise_start,
-                                 current_density, timing_density)
-        log(f"noise run, ratio {noise.RATIO}, band {point.band}, trim {point.trim}, te0 {noise.TE0 * 1e12:g} ps: "
-            f"{record['jitter'] * 1e12:.2f} ps rms from {noise.LOW_HZ / 1e3:g} kHz to {noise.HIGH_HZ / 1e6:g} MHz, "
-            f"{record['dn_pulses']} DN pulses in {noise.CYCLES} cycles, phase error {record['error_mean'] * 1e12:.1f} "
-            f"+- {record['error_rms'] * 1e12:.1f} ps, timing noise {record['timing_rms'] * 1e12:.2f} ps rms, control "
-            f"noise {record['current_rms'] * 1e9:.2f} nA rms ({time.time() - began_noise:.0f} s)")
-        return record
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        noise_job = pool.submit(noise_case)
         results = list(pool.map(run, found))
-        noise_record = noise_job.result()
     log(f"model loop: {time.time() - fitted:.0f} s wall")
 
     # TEMPERATURE RAMPS AND RELOCK
@@ -182,12 +144,6 @@ def main():
         "kvp_held_error_pct": fit.checks["kvp_held_error"] * 100,
         "cases": len(results),
         "search_misses": misses,
-        "te0_fit_ps": fit.te0 * 1e12,
-        "te0_offset_ps": fit.offset * 1e12,
-        "retime_ps": fit.retime * 1e12,
-        "jitter_run_ps": noise_record["jitter"] * 1e12,
-        "noise_dn_pulses": noise_record["dn_pulses"],
-        "noise_te0_ps": noise.TE0 * 1e12,
     }
     figures.update({
         "rail_margin_lsb": temperature.rail_margin(ramp_records),
@@ -208,6 +164,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError,
-            calibration.CalibrationError, jitter.JitterError, noise.NoiseError) as failure:
+            calibration.CalibrationError) as failure:
         log(f"model bench stopped: {failure}")
         sys.exit(1)

@@ -28,7 +28,6 @@ module scofab_loop_model_tb;
     logic        swallow;
     logic        up, dn, early, earlyb, fb;
     real         vcm, ibt, ibn, idac, vprop, vprop_aim, vprop_tau;
-    real         ring_current, current_noise = 0.0;
     real         phase, hertz_ring, gain, start, aim, tau;
     int          updates;
     int          code;
@@ -46,7 +45,7 @@ module scofab_loop_model_tb;
         .ref_clk(ref_clk), .fb(fb), .trim(trim), .off(off), .ibt(ibt), .vcm(vcm), .up(up), .dn(dn),
         .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau));
 
-    scofab_bbpd_model #(.TE0(`FIT_TE0 * 1e9), .OFFSET(`FIT_OFFSET * 1e9)) bbpd (
+    scofab_bbpd_model #(.TE0(`FIT_TE0 * 1e9)) bbpd (
         .ref_clk(ref_clk), .fb(fb), .early(early), .earlyb(earlyb));
 
     // SLOPE COUNT AND TRIM
@@ -72,12 +71,9 @@ module scofab_loop_model_tb;
     scofab_dac_model #(.IBT(`FIT_IBT), .I0(`FIT_DAC_0), .I512(`FIT_DAC_512), .I1023(`FIT_DAC_1023)) dac (
         .therm(therm), .bin(bin), .ibt(ibt), .idac(idac), .code(code));
 
-    // The noise run adds the control current's noise, referred to idac, between the DAC and the ring.
-    assign ring_current = idac + current_noise;
-
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
                        .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
-        .idac(ring_current), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm), .band(band[2:0]),
+        .idac(idac), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm), .band(band[2:0]),
         .en(en), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring), .gain(gain),
         .start(start), .aim(aim), .tau(tau), .updates(updates));
 
@@ -89,21 +85,17 @@ module scofab_loop_model_tb;
     assign swallow = ratio % 2;
 
     // REFERENCE
-    // Rising edges at first + k PERIOD, moved by a sine of amplitude depth, by a step and by the noise run's
-    // timing noise at the detector's input.
+    // Rising edges at first + k PERIOD, moved by a sine of amplitude depth and by a step.
     real    first = 100.0, depth = 0.0, hertz = 0.0, moved = 0.0;
     longint edge_index = 0;
     logic   running = 1'b0;
-    real    timing_noise[$], control_noise[$];
-    logic   noisy = 1'b0;
 
     function automatic real nominal(input longint index);
         return first + index * PERIOD;
     endfunction
 
     function automatic real edge_time(input longint index);
-        return nominal(index) + depth * $sin(2.0 * 3.14159265358979 * hertz * 1e-9 * (nominal(index) - first)) + moved
-               + (noisy && index < timing_noise.size() ? timing_noise[index] : 0.0);
+        return nominal(index) + depth * $sin(2.0 * 3.14159265358979 * hertz * 1e-9 * (nominal(index) - first)) + moved;
     endfunction
 
     initial begin
@@ -111,9 +103,6 @@ module scofab_loop_model_tb;
         forever begin
             #(edge_time(edge_index) - $realtime);
             ref_clk = 1'b1;
-            // The control noise is held for one reference cycle.
-            if (noisy && edge_index < control_noise.size())
-                current_noise = control_noise[edge_index];
             if (logging)
                 $display("R %0d %.6f %.6f %0d %b %.4f", edge_index, nominal(edge_index) + moved, $realtime, code, early, vprop - vcm);
             #(PERIOD / 2);
@@ -123,56 +112,25 @@ module scofab_loop_model_tb;
     end
 
     // CHECKS
-    // Each fb period must hold N ring cycles. fb rises RETIME after the ring edge that ends the count, and
-    // the ring may change in between, so its last few segments are kept and the phase is read at that edge.
-    localparam int  SEGMENTS = 8;
-    localparam real RETIME = `FIT_RETIME * 1e9;
-
-    real segment_time [SEGMENTS];
-    real segment_phase [SEGMENTS];
-    real segment_hertz [SEGMENTS];
-    real segment_gain [SEGMENTS];
-    real segment_start [SEGMENTS];
-    real segment_aim [SEGMENTS];
-    real segment_tau [SEGMENTS];
-    int  segment_last = 0;
-    real counted_phase = -1.0;
-
-    initial
-        for (int i = 0; i < SEGMENTS; i++)
-            segment_time[i] = -1.0;
+    // Each fb period must hold N ring cycles. The ring's phase is read at every fb edge.
+    real ring_time = 0.0, counted_phase = 0.0;
+    int  ring_seen = 0;
 
     always @(updates) begin
-        segment_last = (segment_last + 1) % SEGMENTS;
-        segment_time[segment_last] = $realtime;
-        segment_phase[segment_last] = phase;
-        segment_hertz[segment_last] = hertz_ring;
-        segment_gain[segment_last] = gain;
-        segment_start[segment_last] = start;
-        segment_aim[segment_last] = aim;
-        segment_tau[segment_last] = tau;
+        ring_seen = updates;
+        ring_time = $realtime;
     end
 
-    function automatic real ring_phase_at(input real moment);
-        int i;
-        i = segment_last;
-        for (int back = 0; back < SEGMENTS; back++) begin
-            if (segment_time[i] >= 0.0 && segment_time[i] <= moment)
-                return segment_phase[i] + scofab_phase_pkg::advance(segment_hertz[i], segment_gain[i],
-                           segment_start[i], segment_aim[i], segment_tau[i], moment - segment_time[i]);
-            i = i == 0 ? SEGMENTS - 1 : i - 1;
-        end
-        return -1.0;
-    endfunction
-
-    // An edge whose count edge lies before the kept segments is not checked, nor is the period after it.
     always @(posedge fb) begin
         real now_phase;
-        now_phase = ring_phase_at($realtime - RETIME);
+        if (updates != ring_seen) begin
+            ring_seen = updates;
+            ring_time = $realtime;
+        end
+        now_phase = phase + scofab_phase_pkg::advance(hertz_ring, gain, start, aim, tau, $realtime - ring_time);
         if (logging)
             $display("F %.6f", $realtime);
-        if (checking && now_phase >= 0.0 && counted_phase >= 0.0 &&
-            (now_phase - counted_phase < ratio - 0.01 || now_phase - counted_phase > ratio + 0.01))
+        if (checking && (now_phase - counted_phase < ratio - 0.01 || now_phase - counted_phase > ratio + 0.01))
             $error("fb period of %.4f ring cycles at %0t, N = %0d", now_phase - counted_phase, $realtime, ratio);
         counted_phase = now_phase;
     end
@@ -184,13 +142,6 @@ module scofab_loop_model_tb;
     always @(up, dn)
         if (up === 1'b1 && dn === 1'b1)
             $error("UP and DN high together at %0t", $realtime);
-
-    int   dn_pulses = 0;
-    logic counting = 1'b0;
-
-    always @(posedge dn)
-        if (counting)
-            dn_pulses = dn_pulses + 1;
 
     // The logic loads the preset on falling edges while rst is high, so rst falls between edges.
     task automatic load_preset(input int value);
@@ -286,49 +237,6 @@ module scofab_loop_model_tb;
         end
     endtask
 
-    // Seeded noise from the noise file, one line a reference edge (timing noise in ns, control current in A),
-    // from the trim's equilibrium at the finest gear. DN pulses are counted over the recorded cycles.
-    task automatic noise_run();
-        int  file, start;
-        real timing, current;
-        string noise_file;
-        if (!$value$plusargs("noise=%s", noise_file))
-            $fatal(1, "the noise run needs +noise");
-        if (!$value$plusargs("start0=%d", start))
-            $fatal(1, "the noise run needs +start0");
-        file = $fopen(noise_file, "r");
-        if (file == 0)
-            $fatal(1, "no noise file %s", noise_file);
-        while ($fscanf(file, "%f %f\n", timing, current) == 2) begin
-            timing_noise.push_back(timing);
-            control_noise.push_back(current);
-        end
-        $fclose(file);
-        if (timing_noise.size() < lock_cycles + cycles + 8)
-            $fatal(1, "the noise file holds %0d edges, %0d needed", timing_noise.size(), lock_cycles + cycles + 8);
-
-        off = 1'b1;
-        running = 1'b1;
-        repeat (4) @(posedge ref_clk);
-        divider_rst = 1'b0;
-        trim = trim_given[4:0];
-        load_preset(start >> 11);
-        integ.accumulator = start[20:0];
-        integ.gear = 4'd11;
-        off = 1'b0;
-        noisy = 1'b1;
-        repeat (lock_cycles) @(posedge ref_clk);
-        checking = 1'b1;
-        $display("LOCKED %0d %0d", trim, code);
-        @(negedge ref_clk);
-        counting = 1'b1;
-        logging = 1'b1;
-        repeat (cycles) @(negedge ref_clk);
-        logging = 1'b0;
-        counting = 1'b0;
-        $display("DNCOUNT %0d %0d", dn_pulses, cycles);
-    endtask
-
     task automatic step();
         // Start state as the transistor cycles have it: preset code, fraction and gear, and vprop.
         off = 1'b0;
@@ -388,8 +296,8 @@ module scofab_loop_model_tb;
         if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle = 1;
         if (ratio < 12 || ratio > 20 || band < 0 || band > 7)
             $fatal(1, "N = %0d and band %0d are outside 12 to 20 and 0 to 7", ratio, band);
-        if ((mode == "bandwidth" || mode == "noise") && (trim_given < 0 || trim_given > 31))
-            $fatal(1, "the %s run needs +trim from 0 to 31", mode);
+        if (mode == "bandwidth" && (trim_given < 0 || trim_given > 31))
+            $fatal(1, "the bandwidth sweep needs +trim from 0 to 31");
 
         en = 1'b1;
         #1;
@@ -400,8 +308,6 @@ module scofab_loop_model_tb;
             bandwidth();
         else if (mode == "step")
             step();
-        else if (mode == "noise")
-            noise_run();
         else
             $fatal(1, "unknown mode %s", mode);
         $display("DONE");

@@ -178,10 +178,8 @@ module scofab_seq #(
 
     // When the pump returns, fb may sit anywhere in the period. The counter stays closed and the integral
     // path held for PULL_IN cycles, so that the detector pulls the phase in before a window is counted
-    // with the pump on and before the sampler drives the code. A wake starts the same hold, because the
-    // detector's stale reference edge can make it slip a cycle on the way in, and a window that counted
-    // the slip would start an aided run of 32 LSB.
-    assign pull_in_start = (matched_window && open_loop) || (first && state == WAKE);
+    // with the pump on and before the sampler drives the code.
+    assign pull_in_start = matched_window && open_loop;
     assign pulling = pull_left != '0;
 
     always_ff @(negedge clk) begin

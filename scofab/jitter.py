@@ -626,61 +626,6 @@ def edge_density(frequencies, grid, density, current, capacitance, vdd):
     return 2 * variance * equations.TREF + low * window ** 2 / current ** 2, math.sqrt(variance)
 
 
-def control_current(control, reached):
-    """Current density (A^2/Hz) at idac of the DAC and bias devices and of the ring's input devices, from the
-    control noise run's vectors. reached holds the ring devices that the impulse sensitivity covers instead."""
-    control_grid, output = spectrum(control)
-    if "inoise_spectrum" not in control:
-        raise JitterError("the control noise has no inoise_spectrum to refer it to idac")
-    gain = output / numpy.maximum(control["inoise_spectrum"], 1e-300)
-    total, _ = device_noise(control)
-    in_ring = {f"xvco.{name}" for name in reached}
-    groups = {"dac_bias": 0.0, "ring_mirrors": 0.0}
-    for device, density in total.items():
-        if device.startswith("xdac.") or device.startswith("xbias."):
-            groups["dac_bias"] = groups["dac_bias"] + (density / gain) ** 2
-        elif device.startswith("xvco.") and device not in in_ring:
-            groups["ring_mirrors"] = groups["ring_mirrors"] + (density / gain) ** 2
-    for group, current in groups.items():
-        if isinstance(current, float):
-            raise JitterError(f"the control noise holds no device of the {group} group")
-    return control_grid, groups
-
-
-def pump_timing(frequencies, pump, loop):
-    """Timing density (s^2/Hz) at the detector from the pump's switched current and Rp, from the pump run."""
-    grid, _ = spectrum(pump)
-    total, flicker = device_noise(pump)
-    duty = (loop.te0 + loop.tr) / equations.TREF
-    resistor = sum(total[name] ** 2 for name in total if name.startswith("xcp.xrp"))
-    if isinstance(resistor, int):
-        raise JitterError("the pump noise holds no contribution of Rp (xcp.xrp)")
-    switched_white = sum(total[name] ** 2 - flicker[name] ** 2 for name in total if not name.startswith("xcp.xrp"))
-    switched_flicker = sum(flicker[name] ** 2 for name in total if not name.startswith("xcp.xrp"))
-    pump_current = (log_interpolate(frequencies, grid, resistor) + duty * log_interpolate(frequencies, grid, numpy.maximum(switched_white, 1e-300))
-                    + duty ** 2 * log_interpolate(frequencies, grid, numpy.maximum(switched_flicker, 1e-300)))
-    return pump_current * (equations.TREF / loop.icp) ** 2
-
-
-def detector_timing(frequencies, folder, vdd):
-    """Timing density (s^2/Hz) at the detector's input from the edge runs under folder, and each edge's rms (ps)."""
-    density_total = numpy.zeros_like(numpy.asarray(frequencies, float))
-    edges_ps = {}
-    for name in DETECTOR_EDGES:
-        run = Path(folder) / f"edge_{name}"
-        vectors = read_raw(run / "edge0.raw")
-        grid, density = spectrum(vectors)
-        current = abs(printed(run / "current0.txt", "i(ve0edge)"))
-        edge_capacitance = abs(printed(run / "capacitance_edge0.txt", "imag(i(ve0edge))")) / (2 * math.pi * CAPACITANCE_HZ)
-        if current <= 0 or edge_capacitance <= 0:
-            raise JitterError(f"edge {name} has current {current:g} A and capacitance {edge_capacitance:g} F")
-        density_edge, sigma = edge_density(frequencies, grid, density, current, edge_capacitance, vdd)
-        share = 1.0 if name in REFBUF_EDGES else RESET_SHARE
-        density_total = density_total + share * density_edge
-        edges_ps[name] = sigma * 1e12
-    return density_total, edges_ps
-
-
 # BUDGET
 
 @dataclass
@@ -817,7 +762,22 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     charge_swing = capacitance * (numpy.max(swing[time_axis > SETTLE]) - numpy.min(swing[time_axis > SETTLE]))
 
     # SPECTRA
-    control_grid, groups = control_current(read_raw(folder / "control" / "control.raw"), reached)
+    control = read_raw(folder / "control" / "control.raw")
+    control_grid, output = spectrum(control)
+    if "inoise_spectrum" not in control:
+        raise JitterError("the control noise has no inoise_spectrum to refer it to idac")
+    gain = output / numpy.maximum(control["inoise_spectrum"], 1e-300)
+    total, _ = device_noise(control)
+    in_ring = {f"xvco.{name}" for name in reached}
+    groups = {"dac_bias": 0.0, "ring_mirrors": 0.0}
+    for device, density in total.items():
+        if device.startswith("xdac.") or device.startswith("xbias."):
+            groups["dac_bias"] = groups["dac_bias"] + (density / gain) ** 2
+        elif device.startswith("xvco.") and device not in in_ring:
+            groups["ring_mirrors"] = groups["ring_mirrors"] + (density / gain) ** 2
+    for group, current in groups.items():
+        if isinstance(current, float):
+            raise JitterError(f"the control noise holds no device of the {group} group")
 
     def ring_referred(grid):
         """Free-running phase density of every source at the ring and its control."""
@@ -830,8 +790,34 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     frequencies = frequency_grid()
     free = ring_referred(frequencies)
 
-    timing = {"pump_rp": pump_timing(frequencies, read_raw(folder / "pump" / "pump.raw"), loop)}
-    timing["refbuf_detector"], edges_ps = detector_timing(frequencies, folder, vdd)
+    pump = read_raw(folder / "pump" / "pump.raw")
+    grid, _ = spectrum(pump)
+    total, flicker = device_noise(pump)
+    duty = (loop.te0 + loop.tr) / equations.TREF
+    resistor = sum(total[name] ** 2 for name in total if name.startswith("xcp.xrp"))
+    if isinstance(resistor, int):
+        raise JitterError("the pump noise holds no contribution of Rp (xcp.xrp)")
+    switched_white = sum(total[name] ** 2 - flicker[name] ** 2 for name in total if not name.startswith("xcp.xrp"))
+    switched_flicker = sum(flicker[name] ** 2 for name in total if not name.startswith("xcp.xrp"))
+    pump_current = (log_interpolate(frequencies, grid, resistor) + duty * log_interpolate(frequencies, grid, numpy.maximum(switched_white, 1e-300))
+                    + duty ** 2 * log_interpolate(frequencies, grid, numpy.maximum(switched_flicker, 1e-300)))
+    timing = {"pump_rp": pump_current * (equations.TREF / loop.icp) ** 2}
+
+    detector_density = numpy.zeros_like(frequencies)
+    edges_ps = {}
+    for name in DETECTOR_EDGES:
+        run = folder / f"edge_{name}"
+        vectors = read_raw(run / "edge0.raw")
+        grid, density = spectrum(vectors)
+        current = abs(printed(run / "current0.txt", "i(ve0edge)"))
+        edge_capacitance = abs(printed(run / "capacitance_edge0.txt", "imag(i(ve0edge))")) / (2 * math.pi * CAPACITANCE_HZ)
+        if current <= 0 or edge_capacitance <= 0:
+            raise JitterError(f"edge {name} has current {current:g} A and capacitance {edge_capacitance:g} F")
+        density_edge, sigma = edge_density(frequencies, grid, density, current, edge_capacitance, vdd)
+        share = 1.0 if name in REFBUF_EDGES else RESET_SHARE
+        detector_density += share * density_edge
+        edges_ps[name] = sigma * 1e12
+    timing["refbuf_detector"] = detector_density
 
     # LOOP SHAPING
     carrier = loop.ratio * equations.REFERENCE_HZ

@@ -1,11 +1,9 @@
 """Fits of the real-number loop model to block simulations, and runs of the model loop in Icarus."""
 
 import concurrent.futures
-import itertools
 import math
 import re
 import tempfile
-import threading
 import time
 import shutil
 import subprocess
@@ -14,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from scofab import divider, equations, loop, pfdcp, sampler, spice, vco
+from scofab import equations, loop, pfdcp, spice, vco
 from scofab.measure import MeasureError, charge, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,18 +57,9 @@ DETECTOR_SMALL = 10e-12
 DETECTOR_ERRORS = [DETECTOR_SMALL, DETECTOR_SMALL, -DETECTOR_SMALL, -DETECTOR_SMALL, 500e-12, 1000e-12]
 DETECTOR_STEP = 20e-12
 
-# DEFAULTS BEFORE THE DECISION AND RETIMING RUNS
-TE0 = 35e-12  # the plan's decision point
-RETIME = 200e-12
-
-# DECISION AND RETIMING RUNS
-DECISION_STEPS = 8  # a bracket of 0.8 ps
-RETIME_RATIO = 12
-RETIME_HERTZ = 1e9
-RETIME_PERIODS = 3
-RETIME_RELEASE = 2e-9
-RETIME_SPREAD = 2e-12
-RETIME_FB_LOAD = 35e-15  # detector, sampler and the top level's wire
+# PARTS NOT FITTED
+TE0 = 35e-12  # the plan's decision point, as the sampler bench measures the transistor one
+RETIME = 200e-12  # counter retiming, moves the phase only
 
 
 class ModelError(ValueError):
@@ -99,7 +88,6 @@ class Fit:
     ring_shunt: float = 0.0
     te0: float = TE0
     retime: float = RETIME
-    offset: float = 0.0  # decision point at the inputs less te0, the detector's own step
     checks: dict = field(default_factory=dict)
 
     def icp(self, trim):
@@ -457,7 +445,7 @@ def header(fit):
               "FIT_ICP_STEP": fit.icp_step, "FIT_RP": fit.rp, "FIT_C2": fit.c2, "FIT_TR": fit.tr,
               "FIT_RING_HZ": fit.ring_hz, "FIT_RING_AMPS": fit.ring_amps, "FIT_RING_EXPONENT": fit.ring_exponent,
               "FIT_BAND_STEP": fit.band_step, "FIT_GM": fit.gm, "FIT_RING_SHUNT": fit.ring_shunt, "FIT_TE0": fit.te0,
-              "FIT_OFFSET": fit.offset, "FIT_RETIME": fit.retime}
+              "FIT_RETIME": fit.retime}
     values.update({f"FIT_DAC_{code}": value for code, value in zip(fit.dac_codes, fit.dac_amps)})
     for name, value in values.items():
         if not math.isfinite(value):
@@ -564,7 +552,7 @@ def response_figures(frequencies, gains_db, span=1.6):
     The -3 dB point comes from a quadratic in log frequency through the points within a factor span of
     the first crossing, which averages out the dither of the integral path. One point that lies more
     than OUTLIER_DB off the quadratic is left out, because a tone of the sigma-delta can fall on a
-    modulation frequency, and a pair when the quadratic then does not cross -3 dB. The uncertainty is the fit's residual carried through its slope.
+    modulation frequency. The uncertainty is the fit's residual carried through its slope.
     """
     order = numpy.argsort(frequencies)
     frequencies, gains_db = numpy.asarray(frequencies, float)[order], numpy.asarray(gains_db, float)[order]
@@ -574,37 +562,20 @@ def response_figures(frequencies, gains_db, span=1.6):
     if numpy.count_nonzero(near) < 4:
         raise MeasureError(f"only {numpy.count_nonzero(near)} points lie within a factor {span} of "
                            f"{crossing / 1e6:.3f} MHz, four are needed")
-    def without(drop, within):
-        keep = within.copy()
-        keep[list(drop)] = False
-        curve = numpy.polyfit(offsets[keep], gains_db[keep], 2)
-        residual = float(numpy.sum((numpy.polyval(curve, offsets[keep]) - gains_db[keep]) ** 2))
-        misses = numpy.abs(numpy.polyval(curve, offsets[list(drop)]) - gains_db[list(drop)])
-        return residual, bool(numpy.all(misses > OUTLIER_DB))
-
-    def roots_of(keep):
-        curve, residual, *_ = numpy.polyfit(offsets[keep], gains_db[keep], 2, full=True)
-        return curve, residual, [root.real for root in numpy.roots(curve - [0, 0, -3.0]) if abs(root.imag) < 1e-12]
-
-    # Each point is left out in turn, and the one whose absence best fits the rest goes if it lies more than
-    # OUTLIER_DB off that fit.
-    everything = near.copy()
     if numpy.count_nonzero(near) > 5:
-        index = min(numpy.nonzero(near)[0], key=lambda index: without((index,), everything)[0])
-        if without((index,), everything)[1]:
-            near[index] = False
-    curve, residual, roots = roots_of(near)
+        # Each point is left out in turn, and the one whose absence best fits the rest goes if it lies
+        # more than OUTLIER_DB off that fit.
+        def without(index):
+            keep = near.copy()
+            keep[index] = False
+            curve = numpy.polyfit(offsets[keep], gains_db[keep], 2)
+            return float(numpy.sum((numpy.polyval(curve, offsets[keep]) - gains_db[keep]) ** 2)), curve
 
-    # Two tones on one sweep can bend the quadratic away from -3 dB, and leaving out one point then picks a
-    # sound one beside them. Only then is the pair left out whose two points both miss the fit of the rest
-    # and whose absence leaves the smallest residual.
-    if not roots and numpy.count_nonzero(everything) > 5:
-        pairs = [(residual, pair) for pair in itertools.combinations(numpy.nonzero(everything)[0], 2)
-                 for residual, stray in [without(pair, everything)] if stray]
-        if pairs:
-            near = everything.copy()
-            near[list(min(pairs)[1])] = False
-            curve, residual, roots = roots_of(near)
+        index = min(numpy.nonzero(near)[0], key=lambda index: without(index)[0])
+        if abs(numpy.polyval(without(index)[1], offsets[index]) - gains_db[index]) > OUTLIER_DB:
+            near[index] = False
+    curve, residual, *_ = numpy.polyfit(offsets[near], gains_db[near], 2, full=True)
+    roots = [root.real for root in numpy.roots(curve - [0, 0, -3.0]) if abs(root.imag) < 1e-12]
     if not roots:
         raise MeasureError(f"the response near {crossing / 1e6:.3f} MHz does not cross -3 dB")
     offset = min(roots, key=abs)
@@ -734,129 +705,6 @@ def block_runs(folder, includes, vdd, timed):
     wave = spice.read_table(folder / "detector" / "wave.txt")
     charges = detector_charges(wave, vectors)
     return found, impedances, charges
-
-
-def decision_point(simulate, vdd, steps=DECISION_STEPS, workers=2):
-    """te0 and the offset (s) from the sampler bench's two bisections, run side by side.
-
-    simulate(delays) runs one sampler deck and returns ngspice's output, as for sampler.Search. The offset is the
-    detector's step at the inputs, so te0 + offset is the decision point that the model's sampler takes from
-    the model's detector step at zero error.
-    """
-    search = sampler.Search(simulate, vdd, steps)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(search.values, [sampler.SEARCH_LOW, sampler.SEARCH_HIGH]))
-        search.values((sampler.SEARCH_LOW + sampler.SEARCH_HIGH) / 2)
-        decision = pool.submit(search.decision_point)
-        step = pool.submit(search.detector_step)
-        (_, te_dec), (_, te_step) = decision.result(), step.result()
-    return te_dec - te_step, te_step, len(search.runs)
-
-
-def decision_fit(folder, includes, vdd, workers=2, log=print):
-    """te0 and the offset at the corner, from sampler decks in their own run folders."""
-    folder = Path(folder)
-    guard = threading.Lock()
-    count = 0
-
-    def simulate(delays):
-        nonlocal count
-        with guard:
-            count += 1
-            name = f"run{count:02d}"
-        return spice.run(sampler.deck(includes, vdd, delays), folder / name, name)
-
-    try:
-        te0, offset, runs = decision_point(simulate, vdd, workers=workers)
-    except sampler.SamplerError as failure:
-        raise ModelError(f"the sampler search stopped: {failure}") from None
-    log(f"sampler: te0 {te0 * 1e12:.2f} ps, offset {offset * 1e12:+.2f} ps, {runs} runs")
-    return te0, offset
-
-
-def retime_deck(includes, vdd, ratio=RETIME_RATIO, hertz=RETIME_HERTZ, periods=RETIME_PERIODS):
-    """Prescaler and counter at N = ratio on a clock with real edges, loaded as in the top level."""
-    program, swallow = divider.settings(ratio)
-    level = {1: "vdd", 0: "0"}
-    lines = " ".join(level[program >> bit & 1] for bit in range(4)) + " " + level[swallow]
-    stop = RETIME_RELEASE + ((periods + 1) * ratio + divider.LEAD) / hertz
-    step = 1 / (divider.STEPS_PER_CYCLE * hertz)
-    return "\n".join([
-        f"* counter retiming, ratio {ratio}, {hertz / 1e6:g} MHz",
-        includes, ".option method=trap bypass=0", "",
-        "* SUPPLY AND CLOCK",
-        f"vsupply vdd 0 {vdd:g}",
-        divider.pulse_clock(hertz).replace("{vdd}", f"{vdd:g}"),
-        f"xbuf {divider.RING_NET} clk_root vdd 0 scofab_outbuf",
-        f"cspine_near clk_root 0 {divider.SPINE_NEAR:g}",
-        f"rspine clk_root clk_spine {divider.SPINE_OHMS}",
-        f"cspine_far clk_spine 0 {divider.SPINE_FAR:g}", "",
-        "* DIVIDER",
-        f"vreset reset_source 0 pwl(0 {vdd:g} {RETIME_RELEASE:.6g} {vdd:g} "
-        f"{RETIME_RELEASE + divider.RESET_EDGE:.6g} 0)",
-        f"rreset reset_source rst {divider.SOURCE_OHMS}",
-        f"xprescaler {divider.RING_NET} mc prescaled rst vdd 0 scofab_prescaler",
-        f"xcounter prescaled {lines} mc fb rst vdd 0 scofab_counter",
-        f"cfb fb 0 {RETIME_FB_LOAD:g}", "",
-        f".save v({divider.RING_NET}) v(prescaled) v(fb)",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".control", "run",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata edges.txt v({divider.RING_NET}) v(prescaled) v(fb)",
-        ".endc", ".end"]) + "\n"
-
-
-def retime_delays(ring_rises, ring_falls, prescaled_falls, fb_rises, release):
-    """Delay of each fb rise from the ring rise that ends its count (s), for the rises after the first one
-    after release, which reset may have moved.
-
-    The counter's flip-flops act on the prescaler output falling, and the prescaler's on the ring falling, so
-    each fb rise is traced back through the last of each before it, and then to the ring rise before that.
-    """
-    def last_before(edges, moment, name):
-        earlier = edges[edges < moment]
-        if earlier.size == 0:
-            raise ModelError(f"no {name} edge comes before {moment * 1e9:.3f} ns")
-        return earlier[-1]
-
-    ring_rises, ring_falls, prescaled_falls, fb_rises = (numpy.asarray(edges, float) for edges in
-                                                         (ring_rises, ring_falls, prescaled_falls, fb_rises))
-    delays = []
-    for rise in fb_rises[fb_rises > release][1:]:
-        clocked = last_before(prescaled_falls, rise, "prescaler output falling")
-        sampled = last_before(ring_falls, clocked, "ring falling")
-        delays.append(rise - last_before(ring_rises, sampled, "ring rising"))
-    return numpy.array(delays)
-
-
-def retime_value(delays, periods=RETIME_PERIODS, spread=RETIME_SPREAD):
-    """The retiming delay, from periods delays that must agree within spread."""
-    delays = numpy.asarray(delays, float)
-    if delays.size < periods:
-        raise ModelError(f"the counter gave {delays.size} traced fb rises after reset, {periods} needed")
-    if not numpy.all(numpy.isfinite(delays)) or numpy.ptp(delays) > spread:
-        raise ModelError(f"the counter's retiming delays spread from {delays.min() * 1e12:.1f} to "
-                         f"{delays.max() * 1e12:.1f} ps")
-    return float(numpy.mean(delays))
-
-
-def retime_fit(folder, includes, vdd, log=print):
-    """The counter's retiming delay at the corner, from one run of the prescaler and counter."""
-    folder = Path(folder)
-    spice.run(retime_deck(includes, vdd), folder, "retime")
-    wave = spice.read_table(folder / "edges.txt")
-    for column in (f"v({divider.RING_NET})", "v(prescaled)", "v(fb)"):
-        if column not in wave:
-            raise ModelError(f"the retiming run wrote no {column}")
-    time_axis, half = wave["time"], vdd / 2
-    ring = wave[f"v({divider.RING_NET})"]
-    delays = retime_delays(crossings(time_axis, ring, half, "rise"), crossings(time_axis, ring, half, "fall"),
-                           crossings(time_axis, wave["v(prescaled)"], half, "fall"),
-                           crossings(time_axis, wave["v(fb)"], half, "rise"), RETIME_RELEASE)
-    value = retime_value(delays)
-    log(f"counter: retiming {value * 1e12:.1f} ps from the ring rise, {RETIME_HERTZ / 1e6:g} MHz clock, "
-        f"ratio {RETIME_RATIO}")
-    return value
 
 
 def band_fit(found, impedances, charges, band, points, log=print):
@@ -1040,13 +888,12 @@ def ktrim_fit(fit):
 
 
 def equilibrium(fit, band, ratio, trim):
-    """Accumulator (code x 2^11) at which the loop holds its decision point with one UP pulse of te0 + offset + tr
-    a cycle.
+    """Accumulator (code x 2^11) at which the loop holds te0 with one UP pulse of te0 + tr a cycle.
 
     The pulse leaves vprop - vcm = Icp (te0 + tr) Rp / Tref on average, and the ring model is linear in
     vprop, so the code is where f(code) (1 + Kvp/f v) is N times the reference.
     """
-    offset = fit.icp(trim) * (fit.te0 + fit.offset + fit.tr) * fit.rp / equations.TREF
+    offset = fit.icp(trim) * (fit.te0 + fit.tr) * fit.rp / equations.TREF
     target = ratio * equations.REFERENCE_HZ
     low, high = 0.0, 1023.0
     for _ in range(60):

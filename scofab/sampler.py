@@ -104,10 +104,9 @@ class Search:
     simulate(delays) runs one cycle for each entry of delays and returns ngspice's output.
     """
 
-    def __init__(self, simulate, vdd, steps=SEARCH_STEPS):
+    def __init__(self, simulate, vdd):
         self.simulate = simulate
         self.vdd = vdd
-        self.steps = steps
         self.runs = {}
 
     def values(self, delay):
@@ -127,12 +126,12 @@ class Search:
 
     def decision_point(self):
         """Source bracket and input delay where early falls as fb moves late."""
-        bracket = bisect(self.early, SEARCH_LOW, SEARCH_HIGH, self.steps, True)
+        bracket = bisect(self.early, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, True)
         return bracket, self.at_inputs(bracket)
 
     def detector_step(self):
         """Source bracket and input delay where the detector's DN pulses stop as fb moves late."""
-        bracket = bisect(self.up, SEARCH_LOW, SEARCH_HIGH, self.steps, False)
+        bracket = bisect(self.up, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, False)
         return bracket, self.at_inputs(bracket)
 
     def resolve(self, delay, lead):

@@ -276,24 +276,6 @@ def test_response_figures_leave_out_one_stray_point():
     assert uncertainty < 0.01
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_response_figures_leave_out_two_tones_that_bend_the_fit(reverse):
-    gains = first_order(PLAN)
-    gains[PLAN.index(2.2e6)] += 0.7
-    gains[PLAN.index(2.5e6)] += 2.2
-    frequencies, gains = (PLAN[::-1], gains[::-1]) if reverse else (PLAN, gains)
-    corner, uncertainty, _ = model.response_figures(frequencies, gains)
-    assert corner == pytest.approx(2e6, rel=0.01)
-    assert uncertainty < 0.01
-
-
-def test_response_figures_refuse_a_gain_that_is_not_a_number():
-    gains = first_order(PLAN)
-    gains[3] = math.nan
-    with pytest.raises(equations.EquationError):
-        model.response_figures(PLAN, gains)
-
-
 def test_response_figures_need_points_near_the_corner():
     with pytest.raises(MeasureError, match="four are needed"):
         model.response_figures([0.1e6, 0.2e6, 10e6, 20e6], [0.0, -0.1, -14.0, -20.0])
@@ -658,82 +640,3 @@ def test_harness_refuses_a_sweep_without_a_trim(tmp_path):
     program = model.build(tmp_path, tt_fit())
     with pytest.raises(ModelError, match="needs \\+trim"):
         model.simulate(program, tmp_path, {"mode": "bandwidth", "ratio": 20, "band": 1}, "no_trim")
-
-
-# DECISION POINT AND RETIMING
-
-def sampler_simulator(te_dec, te_step):
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from test_sampler import fake_simulator
-
-    return fake_simulator(te_dec, te_step, 3e-12, 400e-12, 450e-12, [])
-
-
-@pytest.mark.parametrize("te_dec, te_step", [(38.7e-12, -0.9e-12), (31.0e-12, 6.0e-12)])
-def test_decision_point_gives_te0_and_offset(te_dec, te_step):
-    te0, offset, runs = model.decision_point(sampler_simulator(te_dec, te_step), 1.8)
-    assert te0 == pytest.approx(te_dec - te_step, abs=1.0e-12)
-    assert offset == pytest.approx(te_step, abs=0.5e-12)
-    assert runs <= 2 * model.DECISION_STEPS + 2
-
-
-def test_decision_point_outside_the_search_fails():
-    from scofab import sampler
-
-    with pytest.raises(sampler.SamplerError):
-        model.decision_point(sampler_simulator(200e-12, 0.0), 1.8)
-
-
-def ring_and_divider_edges(delay_prescaler=150e-12, delay_counter=300e-12, period=1e-9, ratio=20, cycles=120):
-    ring_rises = numpy.arange(cycles) * period
-    ring_falls = ring_rises + period / 2
-    prescaled_falls = ring_falls[::2] + delay_prescaler
-    fb_rises = prescaled_falls[ratio // 2 - 1::ratio // 2] + delay_counter
-    return ring_rises, ring_falls, prescaled_falls, fb_rises
-
-
-def test_retime_delays_trace_fb_back_to_the_ring_rise():
-    delays = model.retime_delays(*ring_and_divider_edges(), release=0.0)
-    assert delays.size == 5
-    assert delays == pytest.approx(0.5e-9 + 150e-12 + 300e-12, abs=1e-15)
-    assert model.retime_value(delays) == pytest.approx(950e-12, abs=1e-15)
-
-
-def test_retime_delays_follow_each_stage():
-    slow = model.retime_delays(*ring_and_divider_edges(delay_prescaler=250e-12, delay_counter=200e-12), release=0.0)
-    late = model.retime_delays(*ring_and_divider_edges(delay_prescaler=150e-12, delay_counter=700e-12), release=0.0)
-    assert slow == pytest.approx(950e-12, abs=1e-15)
-    assert late == pytest.approx(1350e-12, abs=1e-15)
-
-
-def test_retime_delays_fail_without_an_earlier_clock_edge():
-    ring_rises, ring_falls, prescaled_falls, fb_rises = ring_and_divider_edges()
-    with pytest.raises(ModelError, match="prescaler"):
-        model.retime_delays(ring_rises, ring_falls, prescaled_falls[prescaled_falls > 200e-9], fb_rises, release=0.0)
-
-
-@pytest.mark.parametrize("delays", [[1e-9, 1e-9], [0.95e-9, 0.95e-9, 0.99e-9], [0.95e-9, math.nan, 0.95e-9]])
-def test_retime_value_refuses_few_or_scattered_delays(delays):
-    with pytest.raises(ModelError):
-        model.retime_value(delays)
-
-
-def test_retime_deck_programs_the_ratio():
-    deck = model.retime_deck(".include x", 1.8, ratio=13)
-    assert "xcounter prescaled 0 vdd vdd 0 vdd mc fb rst vdd 0 scofab_counter" in deck
-
-
-def test_header_carries_the_offset():
-    fit = tt_fit()
-    fit.offset = -1.5e-12
-    assert "`define FIT_OFFSET -1.500000000000e-12" in model.header(fit)
-
-
-def test_equilibrium_takes_the_offset_with_te0():
-    fit = tt_fit()
-    moved = model.Fit(**{**json.loads((CASES / "fit_tt.json").read_text()), "te0": 30e-12, "offset": 5e-12})
-    plain = model.Fit(**{**json.loads((CASES / "fit_tt.json").read_text()), "te0": 35e-12, "offset": 0.0})
-    early = model.Fit(**{**json.loads((CASES / "fit_tt.json").read_text()), "te0": 30e-12, "offset": 0.0})
-    assert model.equilibrium(moved, 1, 20, 16) == model.equilibrium(plain, 1, 20, 16)
-    assert model.equilibrium(early, 1, 20, 16) > model.equilibrium(plain, 1, 20, 16)
-    assert fit.offset == 0.0

@@ -56,8 +56,7 @@ module scofab_ctrl_loop_tb;
         .ref_clk(ref_clk), .fb(fb), .trim(trim), .off(pump_off), .ibt(ibt), .vcm(vcm), .up(up), .dn(dn),
         .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau));
 
-    scofab_bbpd_model #(.TE0(`FIT_TE0 * 1e9), .OFFSET(`FIT_OFFSET * 1e9)) bbpd (
-        .ref_clk(ref_clk), .fb(fb), .early(early), .earlyb(earlyb));
+    scofab_bbpd_model #(.TE0(`FIT_TE0 * 1e9)) bbpd (.ref_clk(ref_clk), .fb(fb), .early(early), .earlyb(earlyb));
 
     scofab_dac_model #(.IBT(`FIT_IBT), .I0(`FIT_DAC_0), .I512(`FIT_DAC_512), .I1023(`FIT_DAC_1023)) dac (
         .therm(therm), .bin(bin), .ibt(ibt), .idac(idac), .code(code));

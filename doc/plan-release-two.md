@@ -51,7 +51,7 @@ The logic runs on the buffered reference at 50 MHz. The frequency counter counts
 | move | off | running | code 512 | slope, with the band one step towards the rail that the code reached |
 | failed | off | running | held | reset only |
 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake on request |
-| wake | on two cycles after the release (R3-12) | ring and divider released together on a reference edge | held with the counter closed for 32 cycles from the release, then bang-bang from gear 2⁰; the aid acts only on a missed count | acquire |
+| wake | on two cycles after the release (R3-12) | ring and divider released together on a reference edge | bang-bang from gear 2⁰; the aid acts only on a missed count | acquire |
 
 - Each band and code change is followed by 4 reference cycles of settling before its count window opens, which covers the ring's 10 ns settling above with margin.
 - Acquire leaves for move when the code settles outside 256 to 767 (within ±8 LSB for a window), or when 64 windows pass without lock, in which case the move follows the last count error. Move is allowed twice after a search, and a move past band 0 or band 7 fails at once (R3-15). A third request enters failed and raises the calibration failure flag, and lock is never claimed from there.

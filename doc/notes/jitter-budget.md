@@ -1,6 +1,6 @@
 # Jitter budget
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is an estimate. We build it from the ring's impulse sensitivity, measured with charge kicks, and from `.noise` of every block at its bias points. Every figure below is an estimate on the schematic, not a measured or extracted jitter. The budget is `scofab.jitter.budget`. The figures below were made when the model bench ran it after its block fits. While the budget stays far above the row, it runs outside CI as the jitter study (`make jitter`, bench jitter of signoff/studies/studies.toml), which makes the same fits and prints `jitter_budget_ps` and one figure for each source. Neither prints `jitter_ps`. The model bench's seeded-noise run prints `jitter_run_ps` from the budget's control, pump and detector-edge runs (see the note on the real-number loop model), and `jitter_ps`, the larger of the two, waits for the budget to run in the same bench.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is an estimate. We build it from the ring's impulse sensitivity, measured with charge kicks, and from `.noise` of every block at its bias points. Every figure below is an estimate on the schematic, not a measured or extracted jitter. The budget is `scofab.jitter.budget`. The figures below were made when the model bench ran it after its block fits. While the budget stays far above the row, it runs outside CI as the jitter study (`make jitter`, bench jitter of signoff/studies/studies.toml), which makes the same fits and prints `jitter_budget_ps` and one figure for each source. Neither prints `jitter_ps`, which waits for the seeded-noise run of the model loop.
 
 | figure | meaning |
 |---|---|

@@ -74,12 +74,12 @@ The false-lock checks pause for 400 cycles after a disturbance that the testbenc
 | ring step 30% fast | loss of lock after 132 cycles, lock in band 3 at code 471 after two moves, 3828 cycles |
 | ring step 30% slow | loss of lock after 132 cycles, lock in band 0 at code 715 after one move, 2425 cycles |
 | one ring slope | band 3, slope 123 or 124 and trim 22 at every N |
-| standby | every code held, lock 231 cycles after the wake, code 376 to 337 |
-| wake 12% fast | lock in band 2 at code 485 after one move, 1868 cycles |
-| wake 12% slow | lock in band 1 at code 649 with no move, 1403 cycles |
+| standby | every code held, lock 199 cycles after the wake, code 376 to 337 |
+| wake 12% fast | lock in band 2 at code 485 after one move, 1836 cycles |
+| wake 12% slow | lock in band 1 at code 649 with no move, 1371 cycles |
 | quiet lock, N = 12, 16, 20 | at fewest 7, 9 and 11 sign changes, 1, 0 and 0 of 200 windows below 8, none running |
 
-The three wake rows come from `signoff sim signoff/scofab.toml logic --out build/logic-pull` after the wake was given the 32-cycle pull-in hold, which adds those 32 cycles to each of them, and every case passed in that run. The largest phase error over the 300 cycles after each lock was 47 to 54 ps. With Ktrim at 4096 (commit 869a225) the trims were 4 to 5 codes lower, and the cases locked in the same bands at codes within 1 of these. Before the fix of the acquisition limit cycle the start 15% slow, the wrong preset band and the 30% slow step failed (`failures = 7`, see "Acquisition limit cycle after the frequency aid").
+The largest phase error over the 300 cycles after each lock was 47 to 54 ps. With Ktrim at 4096 (commit 869a225) the trims were 4 to 5 codes lower, and the cases locked in the same bands at codes within 1 of these. Before the fix of the acquisition limit cycle the start 15% slow, the wrong preset band and the 30% slow step failed (`failures = 7`, see "Acquisition limit cycle after the frequency aid").
 
 ## Planted fault
 

@@ -66,7 +66,6 @@ The bias's enable is tied high inside scofab_pll, so ring_enable low stops the r
 - The aid works on counts of the open ring. Acquisition after a search starts with the pump off, and a missed window in acquire or wake turns the pump off, until a window matches. A count taken with the pump on would hide most of the error, and the loop could then hold fb more than half a period late, where the sampler reads the wrong side (see "Acquisition limit cycle after the frequency aid").
 - A window that matches with the pump off leaves at most one count (1.6%) of error. When the pump comes back, the counter stays closed and the integral path held for 32 cycles while the detector pulls the phase in, and the next window is counted with the pump on. The sampler drives the code from gear 2⁰ once that window has matched.
 - The proportional path holds any error below about 10% without a slip, so after a normal 20 °C standby the count matches from the first window and the wake is bang-bang from gear 2⁰. The aid and its 2² step act only when the loop slips.
-- A wake holds the counter closed and the integral path for the same 32 cycles from the release. fb can come back anywhere in the period, and the detector, which holds a reference edge from standby, may slip one cycle while it pulls the phase in. A window that counted that slip would read 65 and start an aided run of 32 LSB (see "Relock with the counter's measured retiming").
 
 ## Lock detector
 
@@ -89,7 +88,7 @@ The bias's enable is tied high inside scofab_pll, so ring_enable low stops the r
 | 7 | move | off | running | 512, or held if the move fails | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
 | 8 | failed | off | running | held at the code that failed | reset (rst or the enable bit) only |
 | 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
-| 10 | wake | on two cycles after the release, off from a missed window until one matches | released together on one edge | gear 2⁰, held for 32 cycles and the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
+| 10 | wake | on two cycles after the release, off from a missed window until one matches | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
 
 - A code settled above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last missed window of that acquisition (fb slow moves to the faster band), or the code when no window missed.
 - Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.

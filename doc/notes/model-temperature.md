@@ -23,31 +23,29 @@ A ramp at the tracking rate takes 150 000 to 220 000 reference cycles and about 
 
 ## Relock
 
-The wake case locks from reset at the corner's temperature, waits for the finest gear, and enters standby through the control register. In standby the ring stops, the divider is held in reset, the pump is off, the codes and the trim are held, and the bias stays up. The temperature then moves 20 C inward (both ways at tt), the drift table sets the ring's new frequency at the held code, and after 50 cycles the register wakes the loop. The logic restarts the integral path in frequency-aided acquisition from the held band and code, with no band search unless the code reaches a rail. For the first 32 cycles after the release the counter stays closed and the integral path is held while the detector pulls the phase in, because with the counter's fitted retiming the detector can slip a cycle on the way in ("Relock with the counter's measured retiming").
+The wake case locks from reset at the corner's temperature, waits for the finest gear, and enters standby through the control register. In standby the ring stops, the divider is held in reset, the pump is off, the codes and the trim are held, and the bias stays up. The temperature then moves 20 C inward (both ways at tt), the drift table sets the ring's new frequency at the held code, and after 50 cycles the register wakes the loop. The logic restarts the integral path in frequency-aided acquisition from the held band and code, with no band search unless the code reaches a rail.
 
 The relock time runs from the ring's release to the first fb edge after which every edge lies within 100 ps of the reference, over 2500 fb edges (50 us). The last 500 edges must all lie within 100 ps, the loop must end locked, and no check may fail after standby, or the bench stops. The bench wakes N = 20 and the N whose code moves furthest for the same drift, and relock_us is the longest of these wakes.
 
 ## Results
 
-All figures come from the model loop, fitted at each corner to the schematic blocks (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C`, the tt and ss runs at commit 8df1d08 and the ff run at a6b37df. Both parts ran once a corner with the seeds fixed.
+All figures come from the model loop, fitted at each corner to the schematic blocks (no extracted layout), by `signoff sim signoff/scofab.toml model --corner C --out build/model-C`. All three runs were made at commit 54bc1a8, and the later commits only move the bench's imports and the error class. Both parts ran once a corner with the seeds fixed.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| held point (band, code 512 at the corner) | band 1, 1094.02 MHz | band 1, 910.92 MHz | band 3, 982.78 MHz |
-| drift at -40 C (%) | -2.99 | -5.81 | corner |
-| drift 20 C inward (%) | -0.39 (7 C), +0.07 (47 C) | +0.37 (105 C) | +1.05 (-20 C) |
-| drift at 125 C (%) | -2.09 | corner | +1.78 |
-| ramps (N, end, rate) | N = 16 to -40 C, 15.5 C/ms, and to 125 C, 31.5 C/ms | N = 20 to -40 C, 20.2 C/ms | N = 14 to 125 C, 21.2 C/ms |
-| code over the ramps | 663 to 726, and 662 to 707 | 666 to 797 | 261 to 232 |
-| rail_margin_lsb (row temperature_tracking, at least 1) | 297 | 226 | 232 |
-| rail_margin_predicted_lsb, every N | 296.5 | 224.9 | 232.1 |
+| held point (band, code 512 at the corner) | band 1, 1094.04 MHz | band 1, 910.91 MHz | band 3, 982.76 MHz |
+| drift at -40 C (%) | -2.99 | -5.80 | corner |
+| drift 20 C inward (%) | -0.39 (7 C), +0.07 (47 C) | +0.37 (105 C) | +1.06 (-20 C) |
+| drift at 125 C (%) | -2.10 | corner | +1.79 |
+| ramps (N, end, rate) | N = 16 to -40 C, 15.5 C/ms, and to 125 C, 31.4 C/ms | N = 20 to -40 C, 20.2 C/ms | N = 20 to 125 C, 16.1 C/ms |
+| code over the ramps | 664 to 727, and 662 to 708 | 669 to 800 | 619 to 658 |
+| rail_margin_lsb (row temperature_tracking, at least 1) | 296 | 223 | 365 |
+| rail_margin_predicted_lsb, every N | 295.4 | 223.1 | 365.0 |
 | losses of lock in the ramps | 0 | 0 | 0 |
-| wakes (N, temperature, relock) | N = 16 and 20, 7 and 47 C, 0.45 to 2.31 us | N = 20, 105 C, 0.29 us | N = 20, -20 C, 2.51 us |
-| relock_us (row relock, at most 5) | 2.31 | 0.29 | 2.51 |
+| wakes (N, temperature, relock) | N = 16 and 20, 7 and 47 C, 0.47 to 1.65 us | N = 20, 105 C, 1.55 us | N = 20, -20 C, 2.17 us |
+| relock_us (row relock, at most 5) | 1.65 | 1.55 | 2.17 |
 
-Both rows are met at every corner. The smallest margin is at ss, where N = 20 locks at code 674 in band 1 and the cold end, 5.8 % slower, takes it to 797. At ff the ring speeds up as the die warms, so the code falls, and N = 14, locked at code 261 in band 4, comes to 232. At tt both ends slow the held point down, so N = 16 climbs from code 663 either way. Every ramp followed the drift in lock, and every ramped margin lies within 1.1 LSB of its prediction. At ss and ff the largest code step on a wake is N = 20's, so one wake was run there.
-
-The wakes take 2.3 to 2.5 us where the loop slips a cycle on the way in, or holds more than 100 ps of phase while the integral path is held. Most of that is the 32-cycle hold, the first count window and the bang-bang steps at gear 2⁰, whose excursions pass 100 ps until the gear has come down. The ss wake came within 100 ps after 14 edges and stayed there. Before the wake's hold, the same ss fit gave 5.67 us ("Relock with the counter's measured retiming").
+Both rows are met at every corner. The smallest margin is at ss, where N = 20 locks at code 676 in band 1 and the cold end, 5.8 % slower, takes it to 800. At ff the code moves away from its nearer rail as the die warms, so the margin is that of the lock itself. At tt both ends slow the held point down, so N = 16 climbs from code 664 either way. Every ramp followed the drift in lock, and every ramped margin lies within 1 LSB of its prediction. At ss and ff the worst ratio for the ramp and the largest code step on a wake are both N = 20, so one wake was run. At tt the cold start of N = 20 fails one check of the testbench before lock (a fb period of 40 ring cycles at 12.57 us), and the bench counts it apart from the wake, which passed.
 
 ## Cost
 
@@ -55,11 +53,11 @@ The held-code runs and the temperature part add to the model bench's wall time a
 
 | corner | held-code runs (s) | ramps and wakes (s) | bench wall (min) |
 |---|---|---|---|
-| tt | 40 | 186 | 9.7 |
-| ss | 32 | 307 | 12.0 |
-| ff | 35 | 303 | 14.6 |
+| tt | 133 | 204 | 13.9 |
+| ss | 113 | 361 | 16.3 |
+| ff | 119 | 360 | 25.9 |
 
-This is 3.8 to 5.7 minutes a corner, over the aim of about 3. A ramp costs its code travel at 3/4 of the finest gear's slew, at least 2730 reference cycles an LSB, and the testbench runs about 1300 reference cycles a second with the logic and its checks. The ramp at ss (131 LSB, 409 000 cycles) took 306 s, and the one at ff (389 000 cycles) 303 s. At ss and ff the second worker sits idle once the single wake is done.
+This is 5.6 to 8.0 minutes a corner, over the aim of about 3. A ramp costs its code travel at 3/4 of the finest gear's slew, at least 2730 reference cycles an LSB, and the testbench runs about 1100 reference cycles a second with the logic and its checks. The ramp at ss (124 LSB, 408 000 cycles) took 361 s, and the one at ff (513 000 cycles) 360 s, because the ff table is steep only near the corner and one rate serves the whole ramp. At ss and ff the second worker sits idle once the single wake is done.
 
 ## What is left out
 

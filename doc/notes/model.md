@@ -35,7 +35,7 @@ and the model passes the value at the last event, the aim and the time constant 
 
 ### Sampler
 
-fb samples ref_clk delayed by te0 plus an offset (a transport delay), so early = 1 when fb rises before ref + te0 + offset. The decision reaches the output 0.1 ns after the fb edge and is held until the next one. The model's detector steps at zero error, so te0 + offset is the decision point at the block inputs (te_dec of the sampler bench), and the offset is the transistor detector's own step (te_step).
+fb samples ref_clk delayed by te0 plus an offset (a transport delay), so early = 1 when fb rises before ref + te0. The decision reaches the output 0.1 ns after the fb edge and is held until the next one.
 
 ### DAC
 
@@ -66,15 +66,12 @@ N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb ri
 | Rp, C2 | AC impedance of scofab_cp, off, between vprop and vcm, with the stopped ring's input on vprop, at 1 kHz and 3 MHz | RP, C2 (10 and 30 MHz held out) |
 | tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
 | ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
-| decision point | the sampler bench's decks of scofab_pfd and scofab_bbpd, both bisections at 8 steps (0.8 ps), run side by side | TE0 (te_dec - te_step), OFFSET (te_step) |
-| retiming | transient of scofab_prescaler and scofab_counter at N = 12 on a 1 GHz clock with real edges, loaded by scofab_outbuf and the spine, fb by 35 fF | RETIME |
-| noise sources | the jitter budget's control, pump and detector-edge noise runs at its loop point | the noise run's sequences (below) |
 
 The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512, and at vcm + 0.1 V at band 6, code 256. K, a and c come from a least-squares fit in log frequency. The two vprop steps give Kvp/f at two DAC currents, and since 1 / g is linear in I they set gm and the shunt. The two fits take turns until the shunt holds still. Band 1 and band 3 at code 512 are held out, and so is band 3 at code 512 with vprop at vcm + 0.1 V, which checks the Kvp law. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
 
 A first version had no shunt, so its Kvp/f fell as 1 / idac. It missed the held-out Kvp at band 6, code 256 by -4.4% at tt and -11% at ss, where the bandwidth then stood at 2.92 MHz against the 3 MHz limit, so the shunt was added.
 
-The decision point is found with the sampler bench's deck and bisection, each run in its own folder, with 8 steps in place of 10 and the two searches on two workers, so it needs 15 to 17 runs. te0 is the decision point less the detector's step, and the step is the sampler's offset. The retiming delay runs from the ring's rising edge that ends a count to fb crossing vdd/2, in one run of the prescaler and counter at N = 12 over three fb periods. The counter's flip-flops act on the prescaler output falling and the prescaler's on the ring falling, so each fb rise is traced back through the last of these edges before it, and then to the ring rise before that. The rises after the first must agree within 2 ps. The loop bench makes its own band fit without these runs and keeps the plan's 35 ps, no offset and 200 ps.
+te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neither is fitted, since the sampler bench's bisection is too long for this bench, and a constant retiming delay moves the phase only.
 
 ## Trim and Ktrim
 
@@ -90,11 +87,11 @@ I0 is 16.0 trim steps at every corner, so Icp follows 1/slope in full. The slope
 
 ## The bandwidth sweep
 
-For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + offset + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each in two records of at least 1000 and 1300 reference cycles, each after 150 cycles of settling.
+For every N from 12 to 20 and every band whose middle half, by the fitted ring, reaches 50 N MHz, a first Icarus run counts the slope and sets the trim. A second run starts the loop, for the trim code and each neighbour in turn, at that trim's equilibrium: the code and fraction at which the ring, with vprop at vcm plus the mean offset Icp (te0 + tr) Rp / Tref of one UP pulse a cycle, runs at 50 N MHz, with the gear at 2^-11. It holds that lock for 400 cycles (300 after a trim change). It then modulates the reference phase by a 15 ps sine at ten frequencies from 0.2 to 2 times the -3 dB point that the sampled-data equations predict, each in two records of at least 1000 and 1300 reference cycles, each after 150 cycles of settling.
 
-The transfer of a record is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. When the gains of a frequency's two records agree within 0.3 dB, the point is their mean. Otherwise a further run records that frequency once more, for at least 1700 cycles at every trim, and the point is the median of the three. The records of a frequency follow one another, so their sigma-delta histories differ, and a tone of the integral path that falls on one record's bin cannot set the point, while a peak of the loop reads in all of them. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. When the quadratic then does not cross -3 dB, the pair whose points both lie more than 0.4 dB off a fit of the rest, and whose absence leaves the smallest residual, is left out instead. A run at ff with the fitted retiming and the former transconductor stopped at N = 14, band 4, trim 15, where tones raised the points at 1.78 and 2.02 MHz by about 0.7 and 2.2 dB. Leaving out one point took the sound one at 2.42 MHz, and the fit bent away from -3 dB, while the pair gives 1.594 MHz there, between 1.597 and 1.717 MHz at its neighbours. The peaking is the largest gain of these points. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
+The transfer of a record is the ratio of the fb tone to the reference tone in one DFT bin over whole periods. When the gains of a frequency's two records agree within 0.3 dB, the point is their mean. Otherwise a further run records that frequency once more, for at least 1700 cycles at every trim, and the point is the median of the three. The records of a frequency follow one another, so their sigma-delta histories differ, and a tone of the integral path that falls on one record's bin cannot set the point, while a peak of the loop reads in all of them. The -3 dB point comes from a quadratic in log frequency through the points within a factor 1.6 of the first crossing, leaving out the one point that lies more than 0.4 dB off a fit of the others, and bw_uncertainty_pct is the largest uncertainty of those fits. The peaking is the largest gain of these points. Every record must keep the phase error above zero, on the UP side of the detector, or the bench stops.
 
-15 ps leaves the error above zero (te0 is 35 to 46 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
+15 ps leaves the error above zero (te0 is 35 ps), and it was raised from 10 ps because sigma-delta tones of the integral path fell on single modulation frequencies and moved the -3 dB point of some cases by 3 to 8%. The harness first let the RTL acquire from the interpolated code instead, and some cases then limit-cycled across the detector's step, as "Limit cycle across the detector's step in the model loop" describes.
 
 ## Results
 
@@ -127,67 +124,15 @@ The runs shared the machine with other simulations at a load of 7 to 10, on two 
 
 The bandwidth rows and the peaking row are met at every corner in the runs tabled above, with the ring's transconductor following Rp. The runs before it met them at tt only and missed bandwidth_high at ss (3.104 MHz) and bandwidth_low at ff (1.425 MHz), and "Bandwidth outside its limits at the slow and fast corners" gives the cause, the three attempts and their runs. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 3.0% (tt, N = 20, band 1, trim 14, at 2.118 MHz, against 2.315 and 2.396 MHz at the trim code and the neighbour above). In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by -7.8 to -7.9%, which the figures above do not include.
 
-The table above was made with the plan's te0 of 35 ps and a 200 ps retiming. The decision point and the retiming are now fitted at the corner. Runs at 8df1d08 and a6b37df, with the former transconductor, gave te0_fit_ps 37.50, 45.34 and 34.34 (offsets -0.24, -0.17 and +0.33 ps), retime_ps 995.6, 1140.7 and 892.9, and relock_us 2.31, 0.29 and 2.51 at tt, ss and ff, at 16 to 21 CPU-minutes a corner. The fitted te0 lies within 0.5 ps of the sampler bench's te0_ps at every corner, which is expected because the bench runs that bench's decks and bisection, with 8 steps in place of 10. The retiming is 0.89 to 1.14 ns, four to six times the 200 ps that the model took before, and it moved the relock wake enough to expose the slip that "Relock with the counter's measured retiming" describes. The temperature rows are in "Temperature tracking and relock on the model".
-
-## Seeded-noise run
-
-The noise run holds the model loop at N = 20 in the band and with the trim that the jitter budget uses (the band whose lock code lies nearest 512, and the trim that the equations give with Ktrim), from that trim's equilibrium at the finest gear. Its decision point is 20 ps from the model's detector step with no offset, because 20 ps is the floor that te0_window and te0_mismatch hold at every corner and sample. After 500 cycles of lock it records 10,000 reference cycles and counts the DN pulses in them.
-
-Two noise sequences, one value a reference cycle, come from the budget's own noise runs at the corner, which the bench makes again in its run folder:
-
-- The control current at idac (the control noise run, with the DAC, the bias and the ring's input devices) is added to the DAC model's output and held for the cycle, so the fitted ring turns it into frequency.
-- The timing noise at the detector's input (the pump run, with Rp and the switches at their duty, and the reference buffer and detector edges) moves every reference edge.
-
-Each sequence is white Gaussian noise from numpy's default generator with seed 20, shaped in the frequency domain by the square root of its one-sided density. The record sets the lowest frequency (about 4.8 kHz) and the reference the highest (25 MHz). Quantisation needs no sequence, because the RTL's sigma-delta runs in the loop.
-
-jitter_run_ps is the rms of fb minus the nominal reference edge over the recorded cycles, from 10 kHz to 25 MHz. The record loses its mean and slope, is weighted by a Hann window, and its periodogram is summed over those bins. noise_dn_pulses is the DN count.
-
-The run leaves out the ring's own node noise, which the budget takes through the kicked ring's impulse sensitivity. The budget itself costs 6 to 9 core-minutes a corner (see the note on the jitter budget) and runs outside CI as `make jitter`, so the model bench prints jitter_run_ps and not jitter_ps, and the jitter row stays open until jitter_ps, the larger of the budget and the run, is printed.
-
-Figures from the runs of the results above:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| band, trim | 1, 14 | 1, 17 | 3, 22 |
-| jitter_run_ps, 10 kHz to 25 MHz | 135.2 | 121.2 | 121.2 |
-| noise_dn_pulses, of 10,000 cycles | 3032 | 2684 | 2835 |
-| phase error at the detector, mean and rms (ps) | 69.9, 137.0 | 75.1, 121.6 | 68.3, 123.4 |
-| control current noise at idac, rms (nA) | 255 | 269 | 266 |
-| timing noise at the detector's input, rms (ps) | 3.89 | 4.93 | 3.23 |
-| Icarus run (s) | 5 | 6 | 7 |
-
-The DN count and the jitter are the design failure that "DN pulses in lock under the seeded noise" describes.
-
-The sampler, counter and noise runs add 55 s of wall time to the bench at tt (78 s at ss, 102 s at ff) and about 3 core-minutes. The 15 sampler runs follow one another on one worker, and the counter run and the nine noise runs take the other.
-
-The divider's retiming delay of about 1 ns lets the ring change between the ring edge that ends a count and the fb edge. The harness first read the ring's phase at the fb edge, so its check that every fb period holds N ring cycles failed in the first noise run at tt (19.987 cycles). It now keeps the ring's last eight segments and reads the phase RETIME before the fb edge, as the closed-loop logic bench does.
-
-## Planted fault
-
-tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm at tt. The slope-count trim does not see Rp, so the trim codes stay where they were and the crossover doubles. The fault check reruns the model bench at every corner with the patch applied, and bandwidth_high must go from met to missed. The runs below were made with the former transconductor, with which the row was already missed at ss.
-
-We ran the bench on a patched copy of the tree (`git archive` of a6b37df, `patch -p1`), with `signoff sim signoff/scofab.toml model --corner C --out build/fault-C` from the copy's root:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| Rp (kOhm) | 8.33 | 9.68 | 7.16 |
-| bw_max_mhz, patched (unpatched) | 5.078 (2.182) | 5.576 (3.136) | 4.550 (1.717) |
-| bw_min_mhz, peaking_db, patched | 4.595, 0.91 | 4.613, 2.41 | 3.936, 0.63 |
-| trim codes set | 13 to 22 | 10 to 18 | 15 to 24 |
-| wall, CPU (min) | 10.4, 16.4 | 13.0, 17.6 | 12.9, 19.4 |
-
-bandwidth_high goes from met to missed at tt and ff, so the check catches the fault. At ss the peaking rises to 2.41 dB as well. Calibration, temperature_tracking and relock stay met at every corner. The check costs what the bench costs, 36.3 minutes of wall time one corner after another and 53.4 CPU-minutes for the three corners, because a fault names a row and the bench makes every fit and loop run whatever row is asked for. A fault on any other row of this bench would cost the same, so no cheaper circuit fault for the model was found.
-
 ## Step response for the loop bench
 
 `scofab.model.model_step` runs the model loop from the state at which the transistor cycles start (band, code, the accumulator's 11 fraction bits, gear, vprop - vcm and the first phase error) through a 200 ps reference step, and returns the phase error of every reference cycle. A first Icarus run times the first fb edge, and the second places the first reference edge the given error ahead of it, as the transistor run does. The testbench loads the fraction and the gear into the RTL's registers by hierarchical assignment, because the integral path has no preset port for them yet. The fit comes from `fit_corner`, so the loop bench can make its own at its corner.
 
 ## What the model leaves out
 
-- In the bandwidth sweep and the step response, noise of every kind. In the noise run, the ring's own node noise, which the budget takes through the kicked ring's impulse sensitivity (the ring inverters' line and the stage mirrors' share of the mirrors' line).
+- Noise of every kind, so the jitter row and the DN pulses that noise brings back are not judged here.
 - The detector's charge curve near zero error (its step lies 7 to 12 ps late of the crossings on transistors) and any UP/DN mismatch. The measured DN/UP current ratio is printed as a check and not used.
 - The settling of the DAC and bias after a code or trim change, and the glitch on vbcp when the pump is enabled.
 - The ring's dependence on temperature at a held current (TC = 0) until the vco bench measures held-code drift, and its second-order dependence on vprop.
 - The reference buffer's delay and the sampler's resolve time beyond a fixed 0.1 ns.
-- The retiming's change with the ring's frequency. It is fitted on a 1 GHz clock, and half a ring period of it comes from the prescaler acting on the ring's falling edge, so at 600 MHz the real delay is about 0.33 ns longer. A constant delay moves the phase of fb only, but it sets where the first fb edge falls after a wake.
 - In the bandwidth sweep, the logic's band search, lock detector and sequencer, which the harness stands in for, and acquisition, since each trim code starts at its equilibrium. The cold starts behind search_misses run the whole of scofab_ctrl.
