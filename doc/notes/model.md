@@ -124,6 +124,10 @@ The runs shared the machine with other simulations at a load of 7 to 10, on two 
 
 The bandwidth rows and the peaking row are met at every corner in the runs tabled above, with the ring's transconductor following Rp. The runs before it met them at tt only and missed bandwidth_high at ss (3.104 MHz) and bandwidth_low at ff (1.425 MHz), and "Bandwidth outside its limits at the slow and fast corners" gives the cause, the three attempts and their runs. The -3 dB point is placed within 2% in all but a few trim codes a corner, and the worst is 3.0% (tt, N = 20, band 1, trim 14, at 2.118 MHz, against 2.315 and 2.396 MHz at the trim code and the neighbour above). In the first version of this bench the worst case (tt, 4.6%) came from the integral path sitting at a fraction near 0.95, where the sigma-delta's tone wandered through 1.6 to 4 MHz, and records three times as long did not remove it, so the row figures carry that spread. The ring's band law misses the held-out band 3 by 5 to 7% at every corner, and its Kvp law by -7.8 to -7.9%, which the figures above do not include.
 
+## Planted fault
+
+tests/faults/cp-rp-width.patch draws Rp at the 0.35 um width of the bias resistors, so it reads 8.33 kOhm in place of 4.01 kOhm at tt. The slope-count trim does not see Rp, so the trim codes stay where they were and the crossover doubles. The fault check reruns the model bench at every corner with the patch applied, and bandwidth_high must go from met to missed. On the former transconductor the patched bench gave bw_max_mhz 5.08, 5.58 and 4.55 MHz at tt, ss and ff (`signoff sim` on a patched copy), at 53 CPU-minutes for the three corners, because a fault names a row and the bench makes every fit and loop run whatever row is asked for.
+
 ## Step response for the loop bench
 
 `scofab.model.model_step` runs the model loop from the state at which the transistor cycles start (band, code, the accumulator's 11 fraction bits, gear, vprop - vcm and the first phase error) through a 200 ps reference step, and returns the phase error of every reference cycle. A first Icarus run times the first fb edge, and the second places the first reference edge the given error ahead of it, as the transistor run does. The testbench loads the fraction and the gear into the RTL's registers by hierarchical assignment, because the integral path has no preset port for them yet. The fit comes from `fit_corner`, so the loop bench can make its own at its corner.

@@ -83,6 +83,18 @@ te0_window is met at every corner. With the ten mismatch samples at tt (`signoff
 
 The models configuration does not take the drawn block yet. It would need scofab_pfdcp in place of scofab_pfd and scofab_cp in [library] cells and in the cell lists of the loop, model, pfdcp and sampler benches, and a [[cell]] entry with name scofab_pfdcp, layout build/layout/scofab_pfdcp.gds, the three schematics and the block's ports. We tried this in a copy of the configuration with `signoff sim` at tt. The sampler bench stopped at its first run, because its deck instantiates scofab_pfd, which the flat extracted block does not contain. The pfdcp bench stopped in its calibration run, because without `--fixtures` it probes the schematic's switch xcp.xpupm. The loop and model benches also instantiate scofab_pfd and scofab_cp and read the switch names from the pump's schematic, so they were not tried. Each of these benches must first take the block as one cell and find its switches as the fixtures mode does.
 
+A second version of the benches takes the block as one cell and is kept on branch extracted (e6b4dda), out of the netlists and the configuration. There the pfdcp, sampler, model and loop benches all simulate the extracted netlist, the sampler deck instantiates the whole block with the bias, the pump's currents come from a transient deck that holds UP or DN after a reset, and the model's tr is read from the 100 ps points, because the drawn detector's step puts the 10 ps points on the DN side. Its runs (`signoff sim`, extracted block) gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| te0_ps (20 to 55) | 21.8 | 25.2 | 20.4 |
+| lock and spe (ps) | 68.2, 44.8 | stopped | not run |
+| spur (dBc) | −39.1 | stopped | not run |
+| model_agreement (%, at most 20) | 60.4 | stopped | not run |
+| sampler bench wall (min) | 15.1 | 15.0 | 11.7 |
+
+The loop at ss stopped after its settling run, whose last cycle held no UP pulse, and model_agreement at tt is three times its limit. A replay of the model step with tr from the 100 ps points gave 30.4 %, because the transistor loop returns faster and overshoots, and the cause has not been found. te0 falls by the 12 to 17 ps by which the drawn detector's step lies on the UP side, so it sits at the 20 ps floor at ff. For these reasons the models configuration still simulates the schematics.
+
 ## Results
 
 The detector was resized against the extracted loads:
@@ -111,6 +123,12 @@ The final layout was run with `signoff sim signoff/scofab_pfdcp.toml pfdcp --cor
 detector_sign and detector_monotonic are met at every corner, and UP and DN never overlap. Every error from 10 ps to 1 ns now gives a full pulse of the right sign. The step has moved to the positive side. Errors of 0 to 2 ps (ref first) give DN at tt, a 2 ps error gives no charge at ss, and at ff errors up to 5 ps give DN. This is still well below te0, where the loop parks. The minimum pulse is much longer. tr_wide_ps is 280 ps at tt against 208 ps before and 120 ps on the schematic without wire loads.
 
 `signoff run -j 2 signoff/scofab_pfdcp.toml` at commit 60da65b ended in SIGNOFF PASS, with lef, rebuilt and goals not applicable. Lock, lvs, pex, drc and spec passed, the spec group with the same figures as the runs above. The faults check passed too: its one fault (tests/faults/layout-up-switch-finger.patch) types one finger of the UP steering pair as a dummy, and lvs refuses the patched layout, whose main switch has 12 um and the dummy 20 um against 16 um each. The spec group took 1626 s with two jobs, and the whole run 27.3 minutes. The block's area figure is 26,363 um².
+
+### Third attempt at the minimum pulse, not in the netlists
+
+Copies of the extracted netlist were run by hand with the pfdcp bench's deck at tt, each without the wiring capacitors of one group of nets. Without the reset path's wiring (rst, the seen nodes and the arms) tr_wide_ps fell from 286 to 98 ps, and rst alone accounted for about 117 ps. The slowest stage was the reset NOR's series pfet pair, an effective 2 um pull-up against 18 fF of rst wiring and 10 um of gates (114 ps at tt against 49 ps on the schematic).
+
+Branch detector2 (87012cf) gives the reset gate a second 4 um series branch with its own middle node, drawn back to back with the first on rst, and widens the ref input's pfet xprb to 3.5 um so that the detector's step does not move to the ref side. `signoff run -j 2 signoff/scofab_pfdcp.toml` there ended in SIGNOFF PASS, with tr_wide_ps 207, 266 and 176 ps and detector_sign 21.72, 1.92 and 24.02 fC at tt, ss and ff on the extracted block. tr is still above 130 ps, and the ss margin of detector_sign is small. The change is not in the netlists, because it moves te0 on the schematic from 37.3 to 43.8 ps at tt (sampler bench), and the models configuration's loop and model benches have not been run with it. A floorplan with shorter reset routes gave 172, 221 and 142 ps in hand runs, but at ss errors of −10 and −5 ps gave no charge, because the DN switch turns the same pulse into less charge than the UP switch.
 
 ## Failures
 
