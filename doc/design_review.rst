@@ -23,9 +23,10 @@ list (signoff/pending).
      - Crossover lowered to 1.6 MHz and the lock gear to 2^-11 LSB. The bandwidth is taken from the
        sampled-data loop, not from the crossover.
      - Model bench over every N, band whose middle half reaches 50·N MHz, and trim code +-1, at tt, ss and ff
-       (rows bandwidth_low, bandwidth_high, peaking). Met at tt; open at ss (3.10 MHz) and ff (1.42 MHz),
-       because the slope-count trim, now through scofab_trim with Ktrim 4672, does not follow gm·Rp over
-       corners (pending).
+       (rows bandwidth_low, bandwidth_high, peaking). Met at tt, ss and ff with the ring's transconductor
+       a follower into res_high_po, whose gm follows 1/R as Rp does, and Ktrim 4672. Each modulation
+       frequency is read from two records, and from a third where they disagree. The planted fault
+       cp-rp-width (a [[fault]] on row bandwidth_high) doubles Rp.
    * - 2
      - The trim counted N twice, because the slope is already counted in fb edges. The crossover then grew
        1.67 times from N = 12 to 20, with 2.2 dB of peaking at N = 12.
@@ -149,7 +150,9 @@ run. These rows keep its findings in the same form.
      - The grant stacks were reordered so that their top devices form a cross-coupled nfet pair that
        regenerates before the pfet latch acts, and rst-gated followers release the grant nodes a stage early.
        tr from the 100 ps points is now 128, 150 and 102 ps at tt, ss and ff, and 187 ps when slow and cold,
-       so the fix is not closed at ss (pending, detector-tr).
+       so the fix is not closed at ss (pending, detector-tr). On the drawn block tr_wide_ps is 280, 359 and
+       227 ps, mostly from the reset path's wiring. A second pull-up branch in the reset NOR gave 207, 266
+       and 176 ps in a third attempt, which is kept apart because it moves te0 on the schematic.
      - pfdcp bench prints tr_ps, tr_wide_ps and te_step_ps at every corner; sampler rows; loop_correction.
    * - 14
      - The detector bench drove ref and fb through two equal buffers, while in the loop fb comes from the
