@@ -263,13 +263,25 @@ def rail_margin(records):
     return min(min(record["lowest"], CODES - 1 - record["highest"]) for record in records)
 
 
+# The testbench watches 2500 fb edges after the wake, 50 us at the 50 MHz reference, and the last 500 must
+# all lie within 100 ps.
+WATCH_US = 2500 / 50.0
+HOLD_CHECK = "last edge off by 100 ps or more"
+
+
 def relock_time(records):
-    """Longest relock in us; a wake that never came back within 100 ps, ended out of lock or failed a check
-    after standby fails."""
+    """Longest relock in us. A wake whose only failed check after standby is the hold of its last edges did
+    not come back within the watch, so it reads as the whole watch; any other failed check stops the bench."""
     if not records:
         raise TemperatureError("no wake records")
+    times = []
     for record in records:
-        if record["us"] < 0 or not record["lock"] or record["failed_after"]:
+        held = sum(HOLD_CHECK in line for line in record.get("failed", ()))
+        if record["failed_after"] and held == record["failed_after"]:
+            times.append(WATCH_US)
+        elif record["us"] < 0 or not record["lock"] or record["failed_after"]:
             raise TemperatureError(f"the wake at N = {record['ratio']} to {record['to']:g} C did not relock: "
                                    f"{record.get('failed') or record}")
-    return max(record["us"] for record in records)
+        else:
+            times.append(record["us"])
+    return max(times)

@@ -185,11 +185,23 @@ def test_relock_time_is_the_longest_in_either_order(reverse):
     assert temperature.relock_time(records[::-1] if reverse else records) == 3.25
 
 
+HELD_FAIL = "FAIL drift_wake: wake at N = 20: last edge off by 100 ps or more at 2152 of 2500, lock 1, search 0"
+
+
 @pytest.mark.parametrize("record", [wake_record(20, -1.0), wake_record(20, 1.0, lock=0),
-                                    wake_record(20, 1.0, failed=["FAIL drift_wake: last edge"], failed_after=1)])
-def test_wake_that_did_not_relock_fails(record):
+                                    wake_record(20, 1.0, failed=["FAIL drift_wake: UP and DN high together"],
+                                                failed_after=1),
+                                    wake_record(20, 1.0, failed=[HELD_FAIL], failed_after=2)])
+def test_wake_that_failed_another_check_fails(record):
     with pytest.raises(TemperatureError):
         temperature.relock_time([wake_record(13, 1.0), record])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("us", [43.07, -1.0])
+def test_wake_that_did_not_hold_reads_as_the_whole_watch(reverse, us):
+    records = [wake_record(13, 1.0), wake_record(20, us, failed=[HELD_FAIL], failed_after=1)]
+    assert temperature.relock_time(records[::-1] if reverse else records) == 50.0
 
 
 def test_check_failed_in_the_cold_start_before_standby_leaves_the_relock_time():

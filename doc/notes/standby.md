@@ -33,31 +33,25 @@ The plan gives no standby budget, so the limits were set from what the wake need
 
 ## Results
 
-Schematic, `signoff sim signoff/scofab.toml standby --corner C --out build/standby-C` at commit 81cdd34, which holds the restorer's footer (below), on a machine shared with other runs.
+Schematic, `signoff sim signoff/scofab.toml standby --corner C --out build/chk3-standby-C` at commit 17e7357, with the follower transconductor and without a footer under the restorer.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, frequency before (MHz) | 2, 926.11 | 0, 1059.29 | 3, 982.90 |
-| frequency after (MHz) | 926.15 | 1059.22 | 982.84 |
-| wake_shift_pct | +0.004 | −0.007 | −0.007 |
-| restart_ns | 11.48 | 14.32 | 9.39 |
-| running_ua (bias, DAC and ring) | 987.7 | 879.9 | 1142.7 |
-| standby_ua | 310.0 | 312.7 | 326.4 |
-| of it bias, DAC, ring (µA) | 129.7, 153.2, 27.1 | 132.1, 136.1, 44.6 | 128.8, 172.1, 25.5 |
+| frequency before and after (MHz) | 928.31, 928.30 | 1047.79, 1047.71 | 1005.75, 1005.75 |
+| wake_shift_pct | −0.0005 | −0.0074 | −0.0002 |
+| restart_ns | 11.42 | 14.40 | 9.82 |
+| running_ua (bias, DAC and ring) | 981.9 | 864.4 | 1157.0 |
+| standby_ua | 301.7 | 292.2 | 326.9 |
 | standby_divider_edges, standby_fb_edges | 0, 0 | 0, 0 | 0, 0 |
 | wake_count_first, wake_count_error | 13, 0 | 13, 0 | 13, 0 |
-| ngspice time points, CPU (s) | 5213, 169 | 5784, 185 | 5608, 221 |
-| wall time (min) | 2.9 | 3.2 | 3.8 |
 
-Every row is met at every corner. The bias current does not move through standby, and the DAC current stays at its running value, so the wake only has to recharge vp and vn. The ring's own first edge on its output comes 8.1 ns (tt), 9.5 ns (ss) and 7.3 ns (ff) after en rises, and the ring then runs fast until vp has settled. The count after the wake was 13 ring edges in each of the three whole fb periods at every corner, and the first fb edge came at the second ring edge after the wake (at tt the early edge below is one of the two). No fb or prescaler edge came during standby. The counter and the longer window after the wake raised the run from 117 to 150 s of ngspice CPU (earlier bench) to 169 to 221 s.
+Every row is met at every corner. The bias current does not move through standby, and the DAC current stays at its running value, so the wake only has to recharge vp and vn. The count after the wake was 13 ring edges in each of the three whole fb periods at every corner. No fb or prescaler edge came during standby. The counter and the longer window after the wake (52 ns) raised the run from 117 to 150 s of ngspice CPU to 169 to 221 s.
 
-At tt out rises 0.22 ns after en and stays high for 7.3 ns until the ring's first transition, so the first period at the spine is 7.9 ns long. With the footer both restorer outputs are low in standby, and the footer decides at the wake which of them rises, from where a3 and b3 came to rest. At ss and ff out stays low until the ring's first edge. The early edge leaves no runt pulse, because the low pulse after the 7.3 ns high one is 0.62 ns at the ring's output and 0.63 ns at the spine. Note that the early edge at tt reaches the prescaler 0.2 ns after its reset is released. The whole fb periods after it were still exactly N.
-
-Before the footer and the counter (commit 60fa5c5, 40 ns window after the wake) the bench gave 310.0, 307.8 and 450.1 µA in standby and restarts of 11.45, 14.29 and 9.71 ns at tt, ss and ff.
+With the footer of the section below (commit 81cdd34, the former transconductor) the same bench gave 310.0, 312.7 and 326.4 µA in standby and restarts of 11.48, 14.32 and 9.39 ns. Before the footer and the counter (commit 60fa5c5, 40 ns window after the wake) it gave 310.0, 307.8 and 450.1 µA and restarts of 11.45, 14.29 and 9.71 ns at tt, ss and ff.
 
 ## Fault
 
-The fault tests/faults/pll-shared-bias-enable.patch feeds the bias's enable from en again, and must fail standby_restart. It is in the configuration with `fails = "spec:standby_restart"`. With it applied to a copy of the project at 81cdd34 (`signoff sim signoff/scofab.toml standby --corner tt --out build/fault-tt` in the copy), standby_restart missed at 51.97 ns, the whole window, because the ring was still speeding up at the end of the run. The bias, DAC and ring drew 18.2, 43.8 and 2.1 µA over the standby window, and their sum fell from 66.7 to 61.7 µA between its halves, so standby_ua was not printed and standby_current failed as not measured. The ring's own first edge came 29.7 ns after en rose (after the restorer's early edge at 0.5 ns), and the periods then shrank from 1.98 ns to 1.143 ns at 99 ns, against 1.080 ns before standby, so standby_wake_shift had no figure either. standby_divider stayed met with no edge. Without the patch the same bench met every row (Results above).
+The fault tests/faults/pll-shared-bias-enable.patch feeds the bias's enable from en again, and must fail standby_restart. It is in the configuration with `fails = "spec:standby_restart"`. At 17e7357, applied to a copy of the project, it missed standby_restart at 51.97 ns at tt, with no figure for standby_current or standby_wake_shift. With it applied to a copy of the project at 81cdd34 (`signoff sim signoff/scofab.toml standby --corner tt --out build/fault-tt` in the copy), standby_restart missed at 51.97 ns, the whole window, because the ring was still speeding up at the end of the run. The bias, DAC and ring drew 18.2, 43.8 and 2.1 µA over the standby window, and their sum fell from 66.7 to 61.7 µA between its halves, so standby_ua was not printed and standby_current failed as not measured. The ring's own first edge came 29.7 ns after en rose (after the restorer's early edge at 0.5 ns), and the periods then shrank from 1.98 ns to 1.143 ns at 99 ns, against 1.080 ns before standby, so standby_wake_shift had no figure either. standby_divider stayed met with no edge. Without the patch the same bench met every row (Results above).
 
 The same runs at ss and ff in the copy (`--corner ss` and `--corner ff`) also missed standby_restart at 51.97 ns, with no figure for standby_current or standby_wake_shift and standby_divider met. At ss the standby current fell from 97.1 to 94.2 µA between the halves, the ring's first edge came 21.6 ns after en rose, and its last period was 1.005 ns against 0.944 ns before standby. At ff the current fell from 65.8 to 61.3 µA, the ring's own first edge came 25.5 ns after en rose (after the restorer's early edge at 0.6 ns), and the last periods were still shrinking, at 1.066 ns against 1.017 ns before standby. The three runs took 2.2, 2.5 and 3.2 minutes of wall time at tt, ss and ff.
 
@@ -73,7 +67,7 @@ With the stage rails cut in standby, only a1 is held, and the other five ring no
 
 A trial held a3 low and b3 high with two minimum switches. The operating point at ff then gave b3 at 1.49 V and the ring's supply at 70 µA, because an odd ring has no static state with every pair held opposite, and current flows through stage 3's shared source and sink nodes between the two held nodes. The trial was not kept.
 
-scofab_vco now has one nfet footer (xnfoot, w=4 l=0.15, gate en_i) under the restorer's two input nfets and two cross-coupled nfets. In standby ra and rb both go high with no path to vss, and out and outb both go low. The footer is wider than the four nfets above it together (2.84 µm), so the restorer's falling edges barely slow. It sits in the running clock path, so the vco bench was run with it at every corner with the netlist of commit 81cdd34 (`SCOFAB_VCO_WORKERS=1 signoff sim signoff/scofab.toml vco --corner C --out build/vco-footer-C`, schematic):
+A trial put one nfet footer (xnfoot, w=4 l=0.15, gate en_i) under the restorer's two input nfets and two cross-coupled nfets. In standby ra and rb then both go high with no path to vss, and out and outb both go low. The footer is wider than the four nfets above it together (2.84 µm), so the restorer's falling edges barely slow. It sits in the running clock path, so the vco bench was run with it at every corner with the netlist of commit 81cdd34 (`SCOFAB_VCO_WORKERS=1 signoff sim signoff/scofab.toml vco --corner C --out build/vco-footer-C`, schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -90,10 +84,9 @@ scofab_vco now has one nfet footer (xnfoot, w=4 l=0.15, gate en_i) under the res
 | drift_span_pct | 4.42 | 3.05 | 1.80 |
 | wall time (min, one worker) | 14.1 | 14.9 | 15.3 |
 
-Every vco row is met at every corner, and the band edges lie within 0.05 % of the CI run at f181f2f without the footer. The duty cycle at tt fell from 49.1 % (vco design note) to 48.40 %, inside the plan's 45 to 55 % for the buffer. The ring's standby current is now 27.1, 44.6 and 25.5 µA at tt, ss and ff, against 27.1, 39.7 and 149.2 µA without the footer, so ss rose by 4.9 µA while ff fell by 124 µA. It still depends on where the ring stopped, because a2, b2 and the stage nodes float. At tt the bench read 310.0 µA after 15 ns of standby, and development runs without the footer read 318.5 µA after 30 ns and 311.8 µA after 60 ns.
+Every vco row is met at every corner, and the band edges lie within 0.05 % of the CI run at f181f2f without the footer. The footer is not in the netlist, because it shifted the model's ring fit at tt enough to use up the relock row's margin to the limit cycle across the detector's step (note on the limit cycle after a wake). With the follower transconductor the ring's floating nodes happen to come to rest where the restorer draws little, and the standby current at ff is 326.9 µA without the footer. The duty cycle at tt fell from 49.1 % (vco design note) to 48.40 %, inside the plan's 45 to 55 % for the buffer. The ring's standby current is now 27.1, 44.6 and 25.5 µA at tt, ss and ff, against 27.1, 39.7 and 149.2 µA without the footer, so ss rose by 4.9 µA while ff fell by 124 µA. It still depends on where the ring stopped, because a2, b2 and the stage nodes float. At tt the bench read 310.0 µA after 15 ns of standby, and development runs without the footer read 318.5 µA after 30 ns and 311.8 µA after 60 ns.
 
 ## Not run
 
 - The corner crossings, mismatch and extracted layouts were not run.
-- With the footer, only the vco and standby benches were run. The loop, model, pfdcp and dac benches, which also hold scofab_vco, were not run again, and the model bench fits the ring at each corner itself.
 - The change to scofab_pll only ties the bias's enable to the supply, which the loop deck already held high through its pin resistor.

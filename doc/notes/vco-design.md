@@ -16,7 +16,7 @@ The range is set by the bands:
 
 The transconductor is an nfet follower (w=16 l=1) from vprop into about 21 kOhm of res_high_po to vss, and its drain current is mirrored 1:1 into the diode. At tt its source sits near 0.19 V and it carries 8.8 uA at vprop = vcm, and its gain is about 31 uA/V. The resistor sets the current and the gain, so the gain follows 1/R of the same resistor kind as Rp (see the note on the proportional transconductor). vprop sees only a gate, and vcm is kept as a port but no longer used inside the ring. Frequency rises with vprop.
 
-The level restorer takes a3 and b3 into two inverters with a weak cross-coupled pair, then into two drivers for outb and out. The ring nodes swing from about 0.15 V to 1.6 V, and out and outb swing rail to rail. The restorer's nfets share one footer gated by en, because in standby a3 and b3 float between the rails and the input inverters would otherwise conduct (note on standby).
+The level restorer takes a3 and b3 into two inverters with a weak cross-coupled pair, then into two drivers for outb and out. The ring nodes swing from about 0.15 V to 1.6 V, and out and outb swing rail to rail.
 
 ## Standby
 
