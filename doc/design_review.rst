@@ -92,10 +92,13 @@ list (signoff/pending).
      - serious
      - The vco bench measures held-code points 20 C inward; wake starts frequency-aided; loss of lock comes from
        the frequency counter.
-     - Model relock run from the measured drift at tt, ss and ff (row relock): 1.51 to 1.89 us. Standby
+     - Model relock run from the measured drift at tt, ss and ff (row relock): 1.51 to 1.91 us. A wake whose
+       last 500 edges do not all hold within 100 ps reads as the whole 50 us watch. At tt the locked loop
+       limit-cycles across the detector's step after the wake, up to 93 ps (pending model-te0). Standby
        bench at tt, ss and ff on the schematic (rows standby_current, standby_restart, standby_wake_shift,
-       standby_divider): the ring stops with the bias up, restarts in 9.7 to 14.3 ns and comes back within
-       0.01 % of its frequency.
+       standby_divider): the ring stops with the bias up, restarts in 9.8 to 14.4 ns, comes back within
+       0.01 % of its frequency, and counts exactly N after the wake. The planted shared bias enable misses
+       standby_restart at 52 ns (fault).
    * - 11
      - The source thesis's latches act on falling edges, where the logic samples early and steps the DAC, so the
        36 DAC lines switched during the comparison.

@@ -57,3 +57,24 @@ The vco bench, the model bench's ring runs and the loop bench's preset points no
 The loop bench's own ngspice runs and model runs took 48.9, 40.8 and 54.3 minutes of one core at tt, ss and ff (settling run 851, 547 and 746 s, held and step runs 1390, 1252 and 1653 s, ring check 405, 329 and 497 s). The vco bench fell from 30 to 35 minutes of wall time a corner to under 10, and the loop bench from 29 to 47 to 24 to 32. The flow bench alone takes 40 minutes of one core. The model bench at ff stopped on the closed-loop testbench's check of windows off lock, which was corrected afterwards, and the planted standby fault stopped its bench instead of failing its row, so signoff ended in SIGNOFF FAIL and the run did not reach the detector and pump's own configuration. Up to there it took 85.1 minutes of wall time and 381 core-minutes (`/usr/bin/time`: 22,589 s user and 261 s system), pytest and the three planted faults (14.5 minutes) included. With the 33 core-minutes of the detector and pump's configuration a whole run is about 414 core-minutes and 97 minutes on 8 cores, against 504 core-minutes and 92 minutes at b71f770 without the flow, standby and layout configuration. That is still far above 150 core-minutes, and two cores cannot hold it within 100 minutes. The loop bench (144 core-minutes), the flow (40) and the two pfdcp benches (about 60) are now the largest parts.
 
 The detector and pump's own configuration then ran alone from a clean clone at commit 5d7a6e2 (`signoff run -j 6 signoff/scofab_pfdcp.toml`, after `make all` built the layout): SIGNOFF PASS in 11.7 minutes of wall time and 33 minutes of CPU, its pfdcp bench on the extracted block at three corners taking most of it.
+
+## Run at 51f2ac0
+
+One `.ci/run` on a clean clone with an empty HOME, started at 20:34 with no other simulation on the 8-core machine, ran `signoff run -j 6 signoff/scofab.toml` and ended in SIGNOFF FAIL after 98.1 minutes of wall time and 416 core-minutes (`/usr/bin/time`: 24,649 s user and 312 s system). Its model bench stopped at tt (note on the limit cycle after a wake), and signoff then stopped before the detector and pump's own configuration. For the last 45 minutes, while the flow and the planted faults ran, model, standby and logic benches of the next commit ran beside it on the idle cores, so the fault phase's wall time is long. Its core-minutes are not affected.
+
+Core-minutes a bench and corner come from sampling /proc every 2 s and summing each process's CPU time under its SIGNOFF_DIR. The sampler misses processes shorter than 2 s and the last 2 s of each process, and it summed 398 core-minutes against the 416 that `/usr/bin/time` gave for the whole run. Wall minutes come from the first and last file of each run folder.
+
+| bench | tt | ss | ff | core-minutes in all |
+|---|---|---|---|---|
+| loop | 37.6 (43.1 wall) | 31.4 (39.1) | 44.9 (47.8) | 113.9 |
+| flow | 30.2 (31.7 wall, once) | | | 30.2 |
+| model | 18.8 (13.3) | 18.4 (15.6) | 24.2 (19.6) | 61.4 |
+| vco | 13.7 (8.7) | 14.1 (9.4) | 14.9 (9.6) | 42.7 |
+| pfdcp | 7.6 (8.4) | 7.2 (8.0) | 8.1 (8.9) | 22.9 |
+| sampler | 1.3, and 12.8 for ten mismatch samples | 1.2 | 1.1 | 16.4 |
+| dac | 20.8 for ten mismatch samples (1.6 to 2.9 wall each) | | | 20.8 |
+| standby | 2.1 (2.3) | 2.6 (2.7) | 3.3 (3.4) | 8.0 |
+| logic | 0.7 (1.0, once) | | | 0.7 |
+| planted faults | cp-rp-width 53.5, cp-up-switch-phase 18.1, pll-shared-bias-enable 7.2, logic-trim-ratio 0.5 | | | 79.3 |
+
+The loop bench ran 39 to 48 minutes of wall time a corner, against 24 to 32 at f181f2f, because the machine was loaded to 8 to 10 for its first 40 minutes. The flow started only after about 30 minutes, once six other benches had taken the workers, and it is on the critical path. The model fault (cp-rp-width) reruns the model bench at every corner and costs as much as the bench. The detector and pump's configuration adds about 33 core-minutes (run at 5d7a6e2), so a whole run is about 450 core-minutes, three times the 150 allowed, and it cannot fit 100 minutes on two cores.
