@@ -131,7 +131,7 @@ In standby the ring's en stops it while the bias stays up, because the bias enab
 
 The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the run at b71f770, because the generator refuses a run with rows in error and the later whole runs (f181f2f and 51f2ac0) each had a bench stop at one corner (see the pending list).
 
-The release check, `signoff run --release`, has been run on signoff/scofab_pfdcp.toml only (see below). On signoff/scofab.toml it cannot stand while the pending list holds open rows and items, and a release run takes as long as the whole CI run, so it was not made.
+The release check, `signoff run --release -j 6 signoff/scofab_pfdcp.toml`, ended in SIGNOFF PASS on a clean clone at commit b3be8a8 (DRC, LVS, extraction, the three pfdcp rows on the extracted block and the layout fault, 13 minutes). On signoff/scofab.toml the release cannot stand while the pending list holds open rows and items, and a release run takes as long as the whole CI run, so it was not made.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
