@@ -263,9 +263,9 @@ def rail_margin(records):
     return min(min(record["lowest"], CODES - 1 - record["highest"]) for record in records)
 
 
-# The testbench watches 2500 fb edges after the wake, 50 us at the 50 MHz reference, and the last 500 must
-# all lie within 100 ps.
-WATCH_US = 2500 / 50.0
+# The testbench watches 2500 fb edges after the wake, and the last 500 must all lie within 100 ps.
+WATCH_EDGES = 2500
+WATCH_US = WATCH_EDGES * 1e6 / equations.REFERENCE_HZ
 HOLD_CHECK = "last edge off by 100 ps or more"
 
 
