@@ -23,8 +23,8 @@ list (signoff/pending).
      - Crossover lowered to 1.6 MHz and the lock gear to 2^-11 LSB. The bandwidth is taken from the
        sampled-data loop, not from the crossover.
      - Model bench over every N, band whose middle half reaches 50·N MHz, and trim code +-1, at tt, ss and ff
-       (rows bandwidth_low, bandwidth_high, peaking). Met at tt, ss and ff with the ring's transconductor
-       a follower into res_high_po, whose gm follows 1/R as Rp does, and Ktrim 4672. Each modulation
+       (rows bandwidth_low, bandwidth_high, peaking). Met at tt, ss and ff (model, `signoff sim` at
+       538a4a8) with the ring's transconductor a follower into res_high_po, whose gm follows 1/R as Rp does, and Ktrim 4672. Each modulation
        frequency is read from two records, and from a third where they disagree. The planted fault
        cp-rp-width (a [[fault]] on row bandwidth_high) doubles Rp.
    * - 2
@@ -94,7 +94,8 @@ list (signoff/pending).
        the frequency counter.
      - Model relock run from the measured drift at tt, ss and ff (row relock): 1.51 to 1.91 us. A wake whose
        last 500 edges do not all hold within 100 ps reads as the whole 50 us watch. At tt the locked loop
-       limit-cycles across the detector's step after the wake, up to 93 ps (pending model-te0). Standby
+       limit-cycles across the detector's step after the wake, up to 93 ps (model, Icarus replay of that
+       run's fit; pending model-te0). Standby
        bench at tt, ss and ff on the schematic (rows standby_current, standby_restart, standby_wake_shift,
        standby_divider): the ring stops with the bias up, restarts in 9.8 to 14.4 ns, comes back within
        0.01 % of its frequency, and counts exactly N after the wake. The planted shared bias enable misses
