@@ -127,7 +127,7 @@ def deck(includes, vdd, rises, stop, windows, probes):
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias
+xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias
 
 * REFERENCE
 {reference(rises, vdd)}

@@ -43,8 +43,8 @@ def sweep_deck(includes, vdd, load, table="codes.txt", hold=HOLD):
 
     # BIAS AND DAC
     lines += ["ven en_drive 0 {vdd}", f"ren en_drive en {LINE_RESISTANCE:g}",
-              "xbias vdd 0 en vbn vbp vbcn vbcp vbt vcm scofab_bias",
-              f"xdac {' '.join(names)} vbt vbcp idac vdd 0 scofab_dac",
+              "xbias vdd 0 en 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
+              f"xdac {' '.join(names)} vbt vbcp 0 idac vdd 0 scofab_dac",
               "vidac idac idac_load 0", load]
 
     # CODE LINES
@@ -143,8 +143,8 @@ def compliance_deck(includes, vdd, codes, low=0.3, high=1.2, step=0.01, hold=HOL
     count = compliance_steps(low, high, step)
     lines = ["* dac compliance", includes, f"vsup vdd 0 {vdd}",
              "ven en_drive 0 {vdd}", f"ren en_drive en {LINE_RESISTANCE:g}",
-             "xbias vdd 0 en vbn vbp vbcn vbcp vbt vcm scofab_bias",
-             f"xdac {' '.join(names)} vbt vbcp idac vdd 0 scofab_dac",
+             "xbias vdd 0 en 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
+             f"xdac {' '.join(names)} vbt vbcp 0 idac vdd 0 scofab_dac",
              "vout idac forced 0", f"bstep level 0 {code_clock(hold)}", f"bforce forced 0 v = {low:g} + {step:g} * v(level)"]
     levels = code_lines(codes[0])
     for name, level in zip(names, levels):

@@ -57,6 +57,7 @@ PINS = {
     "s": ("in", "swallow bit, N = 2P + S", "held", "held"),
     "off": ("in", "pump off, vprop rests at vcm", "low", "high"),
     "en": ("in", "ring enable; the bias stays up in standby", "high", "low"),
+    "settle": ("in", "bias filter bypass, high while the sequencer waits for the bias", "low", "low"),
     "rst": ("in", "divider reset", "low", "high"),
     "vdd": ("supply", "1.8 V ± 5%", "", ""),
     "vss": ("supply", "ground", "", ""),

@@ -63,7 +63,7 @@ def ring_clock(code, drive, band=RING_BAND, offset=RING_OFFSET, start=""):
     return "\n".join([
         "venable enable_source 0 {vdd}",
         f"renable enable_source en {SOURCE_OHMS}",
-        "xbias vdd 0 en vbn vbp vbcn vbcp vbt vcm scofab_bias",
+        "xbias vdd 0 en 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
         f"* DAC at code {code}",
         f"idac_out vdd idac {out:.6e}",
         f"idac_rest vdd 0 {supply - out:.6e}",

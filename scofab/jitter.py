@@ -216,6 +216,8 @@ def phase_steps(edges, schedule, period, recovery=RECOVERY):
 
     The edges between the previous kick's recovery and this kick, and between this kick's recovery and
     the next kick, are fitted together with one local period, an offset for each class and the shift.
+    Edges are counted by their place in their class's series, because a count rounded from the time to the
+    kick slips by one cycle when an edge lies half a period from the kick and the kick moves it across.
     """
     times = [moment for moment, _ in schedule]
     bounds = times + [math.inf]
@@ -225,15 +227,17 @@ def phase_steps(edges, schedule, period, recovery=RECOVERY):
         after_stop = bounds[index + 1]
         rows, targets, classes = [], [], []
         for name, series in edges.items():
-            series = numpy.asarray(series, float)
-            before = series[(series >= before_start) & (series < moment)]
-            after = series[(series >= moment + recovery * period) & (series < after_stop)]
-            if before.size == 0 or after.size == 0:
+            series = numpy.sort(numpy.asarray(series, float))
+            places = numpy.arange(series.size)
+            before = (series >= before_start) & (series < moment)
+            after = (series >= moment + recovery * period) & (series < after_stop)
+            if not before.any() or not after.any():
                 continue
             classes.append(name)
-            for value, later in [(value, 0.0) for value in before] + [(value, 1.0) for value in after]:
-                rows.append((len(classes) - 1, round((value - moment) / period), later))
-                targets.append(value - moment)
+            for chosen, later in ((before, 0.0), (after, 1.0)):
+                for value, place in zip(series[chosen], places[chosen]):
+                    rows.append((len(classes) - 1, int(place), later))
+                    targets.append(value - moment)
         if len(classes) < max(1, len(edges) // 2) or len(rows) < len(classes) + 3:
             raise MeasureError(f"kick {index} at {moment:g} s has edges around it in only {len(classes)} classes")
         matrix = numpy.zeros((len(rows), len(classes) + 2))
@@ -315,8 +319,8 @@ def ring_block(band, code, vdd, prescaler):
     lines = ["* CODE AND BAND", *code_lines(band, code, vdd), "",
              "* BIAS, DAC AND RING",
              f"ven en 0 {vdd}",
-             "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias",
-             f"xdac {dac_inputs} vbt vbcp idac vdd 0 scofab_dac",
+             "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
+             f"xdac {dac_inputs} vbt vbcp 0 idac vdd 0 scofab_dac",
              "vprop vprop vcm 0",
              "xvco idac vprop vcm band0 band1 band2 en vbn vbp out outb vdd 0 scofab_vco",
              "xbuf out clk_root vdd 0 scofab_outbuf",
@@ -400,7 +404,7 @@ def pump_noise_deck(includes, vdd, loop):
     return "\n".join([
         f"* pump and Rp noise, trim {loop.trim}",
         includes, "", f"vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias",
+        "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
         f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         f"xcp up upb dn dnb {trims} 0 vbt vbcn vbcp vcm vprop vdd 0 scofab_cp",
         "vhold vprop held 0",
@@ -417,7 +421,7 @@ def detector_noise_deck(includes, vdd, loop, edges):
     """A copy of the reference buffer and detector for each edge, held halfway through it."""
     trims = " ".join("vdd" if loop.trim >> bit & 1 else "0" for bit in range(5))
     lines = ["* reference buffer and detector edges", includes, "", f"vsupply vdd 0 {vdd}",
-             "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias"]
+             "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias"]
     control = [".control", "set num_threads=1", "set filetype=binary", "op"]
     for index, (name, (node, held)) in enumerate(edges.items()):
         copy = f"e{index}"

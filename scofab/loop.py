@@ -275,7 +275,7 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
     code_digital = [f"d{name}" for name in reversed(THERM)] + [f"d{name}" for name in reversed(BINARY)]
     code_analog = list(reversed(THERM)) + list(reversed(BINARY))
     ports = ["ref_in", "clk_out", "fb", "early", "ref"] + THERM + BINARY + ["band0", "band1", "band2"] + \
-            [f"trim{index}" for index in range(5)] + ["p0", "p1", "p2", "p3", "s", "off", "en", "rst", "vdd", "0"]
+            [f"trim{index}" for index in range(5)] + ["p0", "p1", "p2", "p3", "s", "off", "en", "settle", "rst", "vdd", "0"]
     max_step = max_step or 1 / (STEPS_PER_CYCLE * TARGET_HZ * 1.2)
     vectors = ["v(ref)", "v(fb)", "v(early)", "v(ref_in)", "v(xpll.vprop)", "i(vsupply)"]
     vectors += [f"v({name})" for name in BINARY] + list(save)
@@ -297,6 +297,7 @@ def deck(includes, band, code, stop, reference, top="scofab_pll", ratio=RATIO, s
         "",
         "* CONTROLS",
         f"ren logic en {PIN_OHMS}",
+        f"rsettle 0 settle {PIN_OHMS}",
         f"roff {'logic' if pump_off else '0'} off {PIN_OHMS}",
         f"vrst rst_source 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + REFERENCE_EDGE:g} 0)",
         f"rrst rst_source rst {PIN_OHMS}",
@@ -707,11 +708,11 @@ def code_for(points, target=TARGET_HZ):
 def dac_deck(includes, codes, vidac=DAC_VOLTS):
     """Operating point of the bias and one DAC a code, each sourcing into vidac."""
     lines = [f"* DAC currents at codes {', '.join(map(str, codes))}", includes, ".option klu", "",
-             "vsupply vdd 0 {vdd}", "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias"]
+             "vsupply vdd 0 {vdd}", "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias"]
     for index, code in enumerate(codes):
         therm = ["vdd" if line < code // 32 else "0" for line in range(31)]
         binary = ["vdd" if code >> bit & 1 else "0" for bit in range(5)]
-        lines.append(wrap(therm + binary + ["vbt", "vbcp", f"idac{index}", "vdd", "0", "scofab_dac"], f"xdac{index}"))
+        lines.append(wrap(therm + binary + ["vbt", "vbcp", "0", f"idac{index}", "vdd", "0", "scofab_dac"], f"xdac{index}"))
         lines.append(f"vsink{index} idac{index} 0 {vidac:g}")
     lines += [".control", "op", *[f"print i(vsink{index})" for index in range(len(codes))], ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -236,7 +236,7 @@ def operating_deck(includes, dac_codes, trims):
              includes, ".option klu", "",
              "* SUPPLY AND BIAS",
              "vsupply vdd 0 {vdd}",
-             "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias",
+             "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
              "",
              "* PROBES",
              "* A copy of the bias's own vbt reference device, cascoded, and a vbn unit measure the bias currents.",
@@ -250,7 +250,7 @@ def operating_deck(includes, dac_codes, trims):
     for index, code in enumerate(dac_codes):
         therm = [rail[int(line < code // 32)] for line in range(31)]
         binary = [rail[bit] for bit in bits(code, 5)]
-        lines.append(loop.wrap(therm + binary + ["vbt", "vbcp", f"idac{index}", "vdd", "0", "scofab_dac"],
+        lines.append(loop.wrap(therm + binary + ["vbt", "vbcp", "0", f"idac{index}", "vdd", "0", "scofab_dac"],
                                f"xdac{index}"))
         lines.append(f"vdac{index} idac{index} 0 0.75")
     lines += ["", "* PUMPS"]
@@ -279,7 +279,7 @@ def filter_deck(includes):
         "* pump output impedance, off, between vprop and vcm",
         includes, "",
         "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias",
+        "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias",
         "xcp 0 vdd 0 vdd vdd 0 0 0 0 vdd vbt vbcn vbcp vcm vprop vdd 0 scofab_cp",
         "* The ring is stopped; only its transconductor input loads vprop.",
         "idac vdd idac 100u",
@@ -348,7 +348,7 @@ def detector_deck(includes, vdd, switch_vectors, errors=DETECTOR_ERRORS):
         includes, ".option method=trap klu", "",
         "* SUPPLY AND BIAS",
         f"vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd vbn vbp vbcn vbcp vbt vcm scofab_bias", "",
+        "xbias vdd 0 vdd 0 vbn vbp vbcn vbcp vbt vcm scofab_bias", "",
         "* CLOCKS",
         clock_source("ref", ref, vdd), clock_source("fb", fb, vdd),
         "rref ref_source ref_in 50", "rfb fb_source fb_in 50",

@@ -165,6 +165,7 @@ def deck(includes, band, step, top_text=None, code=CODE):
              f"renable enable_source en {SOURCE_OHMS}",
              f"vreset reset_source 0 {reset}",
              f"rreset reset_source rst {SOURCE_OHMS}",
+             f"rsettle 0 settle {SOURCE_OHMS}",
              "",
              "* CODE, BAND AND RATIO",
              *[f"v{net} {net}_source 0 {logic[level]}\nr{net} {net}_source {net} {SOURCE_OHMS}"

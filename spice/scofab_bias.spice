@@ -1,4 +1,4 @@
-.subckt scofab_bias vdd vss en vbn vbp vbcn vbcp vbt vcm
+.subckt scofab_bias vdd vss en settle vbn vbp vbcn vbcp vbt vcm
 
 * INPUT INVERTERS
 xpi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

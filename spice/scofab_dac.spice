@@ -20,7 +20,7 @@ xs src vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 
 xsteer in src vcd idac vdd vss scofab_dac_steer
 .ends scofab_dac_unit
 
-.subckt scofab_dac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 vbt vbcp idac vdd vss
+.subckt scofab_dac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 vbt vbcp settle idac vdd vss
 
 * REFERENCE
 xpr rs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA from vbt

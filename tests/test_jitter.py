@@ -63,6 +63,15 @@ def test_sensitivity_recovers_a_known_function():
     assert found.linearity < 0.02
 
 
+def test_an_edge_half_a_period_before_a_kick_keeps_its_count():
+    kick = 10.501 * PERIOD
+    shift = 0.004 * PERIOD
+    times = numpy.arange(30) * PERIOD
+    edges = {"class0": numpy.where(times > kick, times + shift, times)}
+    steps = jitter.phase_steps(edges, [(kick, 1e-15)], PERIOD)
+    assert steps[0] == pytest.approx(shift, abs=1e-4 * PERIOD)
+
+
 def test_a_delaying_kick_gives_a_negative_sensitivity():
     schedule = jitter.kick_schedule(PERIOD, 3.3 * PERIOD)
     edges = kicked_edges(lambda phase: -1e13, schedule)

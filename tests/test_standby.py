@@ -290,8 +290,8 @@ def test_too_few_steps_a_cycle_fail(tmp_path):
 
 def test_cut_keeps_the_blocks_on_their_own_supplies():
     kept, loads = standby.cut((CASES / "top.spice").read_text())
-    assert kept[0] == "xbias vdd_bias 0 vdd_bias vbn vbp vbcn vbcp vbt vcm scofab_bias"
-    assert kept[1] == "xdac therm0 bin0 vbt vbcp idac vdd_dac 0 scofab_dac"
+    assert kept[0] == "xbias vdd_bias 0 vdd_bias settle vbn vbp vbcn vbcp vbt vcm scofab_bias"
+    assert kept[1] == "xdac therm0 bin0 vbt vbcp settle idac vdd_dac 0 scofab_dac"
     assert [line.split()[0] for line in kept] == ["xbias", "xdac", "xvco", "xoutbuf", "xprescaler", "xcounter"]
     assert loads == ["cw_ring ring 0 15f", "cw_vbt vbt 0 30f"]
     assert standby.enable_ties(kept) == {"bias": "vdd_bias", "vco": "en"}

@@ -2,17 +2,17 @@
 + vss
 
 * BIAS
-xbias vdd vss vdd vbn vbp vbcn vbcp vbt vcm scofab_bias
+xbias vdd vss vdd settle vbn vbp vbcn vbcp vbt vcm scofab_bias
 
 * DAC AND RING
 xdac therm0 bin0 vbt vbcp
-+ idac vdd vss scofab_dac
++ settle idac vdd vss scofab_dac
 xvco idac vprop vcm band0 band1 band2 en vbn vbp ring ringb vdd vss scofab_vco
 xpfdcp ref fb off vbt vbcn vbcp vcm vprop vdd vss scofab_pfdcp
 
 * OUTPUT
 xoutbuf ring clk_out vdd vss scofab_outbuf
-xbias vdd vss en vbn vbp vbcn vbcp vbt vcm scofab_bias
+xbias vdd vss en settle vbn vbp vbcn vbcp vbt vcm scofab_bias
 
 * DIVIDER
 xprescaler ring mc prescaled rst vdd vss scofab_prescaler
