@@ -15,7 +15,7 @@ RTL = ROOT / "rtl"
 MODULES = ["scofab_integ", "scofab_integ_step", "scofab_search", "scofab_trim", "scofab_lockdet", "scofab_seq", "scofab_regs",
            "scofab_ctrl"]
 RESET_BENCH = RTL / "tb" / "scofab_ctrl_reset_tb.sv"
-OUTPUT_BITS = 70
+OUTPUT_BITS = 71
 
 # CLOSED-LOOP CASES
 # The model takes the plan's nominal figures, with seeded noise on the reference and in the ring. Each

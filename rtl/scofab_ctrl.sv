@@ -20,6 +20,7 @@ module scofab_ctrl #(
     output logic [4:0]  trim,
     output logic        pump_off,
     output logic        ring_enable,
+    output logic        settle,
     output logic        divider_reset,
     output logic [3:0]  p,
     output logic        s,
@@ -92,9 +93,9 @@ module scofab_ctrl #(
     scofab_seq seq (
         .clk(reference), .rst, .enable, .standby, .recalibrate, .search_done, .search_band,
         .slope_done(search_done), .trim_done, .window_done, .counted, .matched, .slow, .far, .distance,
-        .settled, .lost, .rail, .code, .state, .band(sequencer_band), .pump_off, .ring_enable, .divider_reset,
-        .search_start, .slope_start, .trim_start, .counter_restart, .lock_clear, .integ_load, .integ_hold,
-        .integ_restart, .integ_aid, .integ_coarse, .lock, .calibration_failed, .moves
+        .settled, .lost, .rail, .code, .state, .band(sequencer_band), .pump_off, .ring_enable, .settle,
+        .divider_reset, .search_start, .slope_start, .trim_start, .counter_restart, .lock_clear, .integ_load,
+        .integ_hold, .integ_restart, .integ_aid, .integ_coarse, .lock, .calibration_failed, .moves
     );
 
     scofab_search #(.SLOPE_WINDOWS(SLOPE_WINDOWS)) search (

@@ -33,6 +33,7 @@ module scofab_seq #(
     output logic [2:0] band,
     output logic       pump_off,
     output logic       ring_enable,
+    output logic       settle,            // bias-line filters bypassed
     output logic       divider_reset,
     output logic       search_start,
     output logic       slope_start,
@@ -209,6 +210,8 @@ module scofab_seq #(
     // The pins are registered from the next state, so the ring and the divider are released on one edge.
     // The pump waits PUMP_DELAY cycles after that edge, because the detector's reference latch has been
     // set through standby and would otherwise give a pulse of a whole reference period.
+    // settle bypasses the bias-line filters only until the first search. The filters stay charged through
+    // standby, so a wake leaves them alone.
     logic pump_ready;
 
     assign pump_ready = state == WAKE && woken >= 2'(PUMP_DELAY - 1);
@@ -219,6 +222,7 @@ module scofab_seq #(
             previous <= RESET;
             pump_off <= 1'b1;
             ring_enable <= 1'b1;
+            settle <= 1'b1;
             divider_reset <= 1'b1;
             recalibrated <= 1'b0;
             woken <= '0;
@@ -228,6 +232,7 @@ module scofab_seq #(
             pump_off <= !(state_next == LOCKED || (!open_next && (state_next == ACQUIRE ||
                                                                   (state_next == WAKE && pump_ready))));
             ring_enable <= state_next != STANDBY;
+            settle <= state_next == RESET || state_next == BIAS_WAIT;
             divider_reset <= state_next == RESET || state_next == STANDBY;
             recalibrated <= recalibrate && state_next == SEARCH;
             woken <= state != WAKE ? 2'd0 : woken == 2'd3 ? woken : woken + 1'b1;

@@ -36,7 +36,7 @@ module scofab_ctrl_loop_tb;
     logic [30:0] therm;
     logic [4:0]  bin;
     logic [4:0]  trim;
-    logic        pump_off, ring_enable, divider_reset, lock, calibration_failed;
+    logic        pump_off, ring_enable, settle, divider_reset, lock, calibration_failed;
     logic [3:0]  program_count;
     logic        swallow;
     real         temperature = 27.0;
@@ -85,8 +85,8 @@ module scofab_ctrl_loop_tb;
 
     scofab_ctrl dut (
         .reference(ref_clk), .rst, .fb, .early, .bus_address, .bus_write_data, .bus_write, .bus_read_data, .band,
-        .therm, .bin, .trim, .pump_off, .ring_enable, .divider_reset, .p(program_count), .s(swallow), .lock,
-        .calibration_failed);
+        .therm, .bin, .trim, .pump_off, .ring_enable, .settle, .divider_reset, .p(program_count), .s(swallow),
+        .lock, .calibration_failed);
 
     // REFERENCE
     // Rising edges at FIRST + k PERIOD + jump, so a phase jump moves every later edge, with seeded white
@@ -266,6 +266,8 @@ module scofab_ctrl_loop_tb;
     int  lock_cycles = 0;
     int  failed_lock = 0;
     int  slips = 0;                        // testbench windows in acquisition that did not count 64
+    int  bypassed = 0;                     // cycles with settle not low
+    int  bypassed_wait = 0;                // bias wait cycles with settle high
     bit  tracing = 1'b0;
     bit  visited [16];
     bit  was_locked = 1'b0;
@@ -277,6 +279,10 @@ module scofab_ctrl_loop_tb;
         lock_cycles += lock;
         check(lock === (dut.state == LOCKED), "lock pin follows the locked state");
         check(calibration_failed === (dut.state == FAILED), "failure pin follows the failed state");
+        check(settle === (dut.state == RESET || dut.state == BIAS_WAIT),
+              $sformatf("settle %b in state %0d", settle, dut.state));
+        bypassed += settle !== 1'b0;
+        bypassed_wait += settle === 1'b1 && dut.state == BIAS_WAIT;
         if (calibration_failed && lock)
             failed_lock++;
         check(pump_off === 1'b1 || dut.state == ACQUIRE || dut.state == LOCKED || dut.state == WAKE,
@@ -376,6 +382,8 @@ module scofab_ctrl_loop_tb;
             visited[i] = 1'b0;
         lock_cycles = 0;
         slips = 0;
+        bypassed = 0;
+        bypassed_wait = 0;
     endtask
 
     task automatic disturbed();
@@ -467,6 +475,10 @@ module scofab_ctrl_loop_tb;
         check(visited[SEARCH] && visited[SLOPE] && visited[TRIM] && !visited[MOVE],
               $sformatf("%s: search, slope and trim once, no move", what));
         check(program_count == 4'(ratio / 2) && swallow == 1'(ratio % 2), $sformatf("%s: divider pins", what));
+        check(bypassed_wait == dut.seq.BIAS_CYCLES,
+              $sformatf("%s: settle high for %0d of %0d bias wait cycles", what, bypassed_wait,
+                        dut.seq.BIAS_CYCLES));
+        $display("%s: settle high for %0d bias wait cycles, low from the search on", what, bypassed_wait);
         check_trim(ratio, what);
         hold_lock(300, what);
     endtask
@@ -557,6 +569,7 @@ module scofab_ctrl_loop_tb;
               dut.code >= 10'd256 && dut.code <= 10'd767,
               $sformatf("%s: relock at N = 16, state %0d, code %0d", what, dut.state, dut.code));
         hold_lock(300, what);
+        check(bypassed == 0, $sformatf("%s: settle high for %0d cycles after the first lock", what, bypassed));
     endtask
 
     // Half a period of reference phase jump must not cost the lock, and a ring step that the proportional
@@ -659,6 +672,7 @@ module scofab_ctrl_loop_tb;
         $display("%s: wake to lock after a 2%% step in %0d cycles, code %0d to %0d", what, waited, held_code,
                  dut.code);
         hold_lock(300, what);
+        check(bypassed == 0, $sformatf("%s: settle high for %0d cycles of standby and wake", what, bypassed));
     endtask
 
     // Noise leaves some windows of a locked loop below the lock rule's count. Acquisition needs one window
@@ -719,6 +733,7 @@ module scofab_ctrl_loop_tb;
         $display("%s: state %0d in band %0d at code %0d after %0d moves, %0d slipped windows, %0d cycles", what,
                  dut.state, band, dut.code, dut.moves, slips, waited);
         hold_lock(300, what);
+        check(bypassed == 0, $sformatf("%s: settle high for %0d cycles of standby and wake", what, bypassed));
     endtask
 
     // TEMPERATURE

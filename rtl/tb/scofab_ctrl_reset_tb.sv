@@ -18,6 +18,7 @@ module scofab_ctrl_reset_tb;
     logic [4:0]  trim;
     logic        pump_off;
     logic        ring_enable;
+    logic        settle;
     logic        divider_reset;
     logic [3:0]  p;
     logic        s;
@@ -25,14 +26,14 @@ module scofab_ctrl_reset_tb;
     logic        calibration_failed;
 
     scofab_ctrl dut (.reference, .rst, .fb, .early, .bus_address, .bus_write_data, .bus_write, .bus_read_data,
-                     .band, .therm, .bin, .trim, .pump_off, .ring_enable, .divider_reset, .p, .s, .lock,
-                     .calibration_failed);
+                     .band, .therm, .bin, .trim, .pump_off, .ring_enable, .settle, .divider_reset, .p, .s,
+                     .lock, .calibration_failed);
 
     always #10 reference = ~reference;
 
     // OUTPUTS
     // Each output bit is reported once, the first time it is seen unknown.
-    localparam int BITS = 70;
+    localparam int BITS = 71;
 
     bit seen [BITS];
     int unknowns = 0;
@@ -59,6 +60,7 @@ module scofab_ctrl_reset_tb;
         look("trim", 32'(trim), 5, index);
         look("pump_off", 32'(pump_off), 1, index);
         look("ring_enable", 32'(ring_enable), 1, index);
+        look("settle", 32'(settle), 1, index);
         look("divider_reset", 32'(divider_reset), 1, index);
         look("p", 32'(p), 4, index);
         look("s", 32'(s), 1, index);

@@ -33,6 +33,7 @@ module scofab_ctrl_tb;
     logic [4:0]  trim;
     logic        pump_off;
     logic        ring_enable;
+    logic        settle;
     logic        divider_reset;
     logic [3:0]  p;
     logic        s;
@@ -43,7 +44,7 @@ module scofab_ctrl_tb;
     // The stub ring's expected trim codes are worked out at this Ktrim.
     scofab_ctrl #(.KTRIM(4096)) dut (
         .reference, .rst, .fb, .early, .bus_address, .bus_write_data, .bus_write, .bus_read_data, .band, .therm,
-        .bin, .trim, .pump_off, .ring_enable, .divider_reset, .p, .s, .lock, .calibration_failed);
+        .bin, .trim, .pump_off, .ring_enable, .settle, .divider_reset, .p, .s, .lock, .calibration_failed);
 
     always #(PERIOD / 2) reference = ~reference;
 
@@ -188,6 +189,8 @@ module scofab_ctrl_tb;
                                  (!open_ring && (dut.state == ACQUIRE || (dut.state == WAKE && wake_age > 2)))),
                   $sformatf("pump off outside acquisition, for two cycles after the wake release and while the ring is open, state %0d", dut.state));
             check(ring_enable === (dut.state != STANDBY), "ring stopped in standby alone");
+            check(settle === (dut.state == RESET || dut.state == BIAS_WAIT),
+                  "bias filters bypassed in reset and bias wait alone");
         end
         last_gear = dut.gear;
         last_code = dut.code;
@@ -287,7 +290,7 @@ module scofab_ctrl_tb;
         // RESET
         #3 rst = 1'b1;
         cycles(3);
-        check(dut.state == RESET && divider_reset && pump_off && ring_enable && p == 4'd10 && s == 1'b0 &&
+        check(dut.state == RESET && divider_reset && pump_off && ring_enable && settle && p == 4'd10 && s == 1'b0 &&
               band == 3'd0 && pins_code == 512 && trim == 5'd16 && !lock && !calibration_failed,
               "pins in reset");
         rst = 1'b0;
