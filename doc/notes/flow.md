@@ -31,7 +31,7 @@ The core is sized for 40% utilization, and every cell is padded by one site on e
 | fb | 4.9 ns clock | the ring's top frequency at the fast corner with N = 12 (2.45 GHz / 12) |
 | early | input delay 0.6 ns max and 0.3 ns min after the rising edge | the sampler's resolve time, 307 to 595 ps over corners on the sampler bench |
 | rst, bus inputs | input delay 4 ns after the falling edge | |
-| band, therm, bin, trim, pump_off, ring_enable, divider_reset, p, s | output delay 5 ns before the rising edge | the analog pins must settle within 5 ns of the falling edge, well before the next comparison |
+| band, therm, bin, trim, pump_off, ring_enable, settle, divider_reset, p, s | output delay 5 ns before the rising edge | the analog pins must settle within 5 ns of the falling edge, well before the next comparison |
 | bus_read_data, lock, calibration_failed | output delay 4 ns before the falling edge | |
 | fb to reference | max delay 4.9 ns without clock latency, no hold check | only the Gray count crosses, and its bits must reach the first synchroniser stage within one fb period |
 | reference to fb | false path | rst clears the fb counter while the divider holds fb still |
@@ -51,6 +51,8 @@ The "before" figures come from `signoff sim signoff/scofab.toml flow --corner tt
 | routed_cells_with_fill | | 12,500 | |
 | logic_power_slow_mw | 3.86 mW vectorless | 1.52 mW | |
 | logic_power_fast_mw | 5.54 mW vectorless | 2.18 mW | |
+
+The settle output added one flop and its output pin. The flow bench at 84c96ad (`signoff sim signoff/scofab.toml flow`) then gave 0.35 ns of setup slack at slow, 0.23 ns of hold slack at fast, 0 route violations, 3891 routed cells (12,711 with fill) and 1.53 and 2.20 mW.
 
 routed_cells counts every instance of the routed block except the tap cells (837) and the filler and decap cells. It includes the 328 flops, 101 clock buffers, 387 clock inverters, 226 repair buffers and 2 antenna diodes of the run on 243e861. routed_cells_with_fill counts every instance. The fb counter's worst setup slack is 1.58 ns at the slow corner against its 4.9 ns period, and the path from early to the integral path's flops has 5.96 ns of setup slack at the slow corner (a timing of the same database outside the bench).
 

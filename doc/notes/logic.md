@@ -29,6 +29,7 @@ The logic calibrates the loop, runs its integral path, detects lock and holds th
 | trim | out | 5 | trim4 to trim0 | held | held |
 | pump_off | out | 1 | off | low | high |
 | ring_enable | out | 1 | en | high | low |
+| settle | out | 1 | settle | low | low |
 | divider_reset | out | 1 | rst | low | high |
 | p | out | 4 | p3 to p0 | N / 2 | N / 2 |
 | s | out | 1 | s | N mod 2 | N mod 2 |
@@ -98,6 +99,7 @@ The bias's enable is tied high inside scofab_pll, so ring_enable low stops the r
 - Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.
 - An accepted write of N sends the sequencer to search from any state but reset, bias wait and failed, and the search clears the move count. Rewriting the same N searches again.
 - The pump stays off for two cycles after the wake release, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
+- settle is high in reset and bias wait only, and it is registered like the other analog pins. It shorts the bias filters' resistors so that the bias lines settle with the diodes' own speed during the wait, and it stays low through standby and wake, because the bias stays up.
 - A cold start takes 64 cycles of bias wait, 8 band counts of about 70 cycles and two slope counts of about 520 cycles, about 1670 cycles (33 µs) before acquisition.
 
 ## Timing
