@@ -44,10 +44,12 @@ CAPACITANCE_HZ = 1e9
 
 # DETECTOR EDGES
 # Each edge is an operating point halfway through the transition, with the driving gate's inputs held at
-# their final levels. Dynamic nodes that float at DC are held where the precharge leaves them.
+# their final levels. Dynamic nodes that float at DC are held where the precharge leaves them. The buffer's
+# edges hold the detector's ref arm and fb seen node too: left free with ref at mid-rail, they gave the
+# operating point no unique solution, and at ff it converged only by a transient to a half-switched latch.
 DETECTOR_EDGES = {
-    "refbuf_inb": ("xrefbuf.inb", {"in": "vdd"}),
-    "refbuf_out": ("xrefbuf.out", {"in": "vdd", "xrefbuf.inb": "0"}),
+    "refbuf_inb": ("xrefbuf.inb", {"in": "vdd", "xpfd.refarm": "vdd", "xpfd.fbseen": "vdd"}),
+    "refbuf_out": ("xrefbuf.out", {"in": "vdd", "xrefbuf.inb": "0", "xpfd.refarm": "vdd", "xpfd.fbseen": "vdd"}),
     "refgrantb": ("xpfd.refgrantb", {"in": "vdd", "xpfd.refarm": "vdd", "xpfd.fbgrantb": "vdd"}),
     "upx": ("xpfd.upx", {"in": "vdd", "xpfd.refgrantb": "0"}),
     "upxb": ("xpfd.upxb", {"in": "vdd", "xpfd.upx": "vdd"}),
@@ -360,10 +362,14 @@ def noise_vectors(devices):
     return names
 
 
-def ring_noise_deck(includes, vdd, loop, states, prescaler, devices, chunk=24):
-    """Noise current into the kicked node with every ring node held at each state of the cycle."""
+def ring_noise_deck(includes, vdd, loop, states, prescaler, devices, first=0, chunk=24):
+    """Noise current into the kicked node with every ring node held at each state of the cycle.
+
+    The states are numbered in the files from first on, so that several runs can share the cycle.
+    """
     vectors = noise_vectors(devices)
-    lines = [f"* ring noise at {len(states)} states of the cycle, band {loop.band}, code {round(loop.code)}",
+    lines = [f"* ring noise at states {first} to {first + len(states) - 1} of the cycle, band {loop.band}, "
+             f"code {round(loop.code)}",
              includes, "", f"vsupply vdd 0 {vdd}", *ring_block(loop.band, loop.code, vdd, prescaler), "",
              "* HELD RING NODES"]
     for node in RING_NODES:
@@ -372,13 +378,14 @@ def ring_noise_deck(includes, vdd, loop, states, prescaler, devices, chunk=24):
                   f"vset_{node} hold_{node} 0 dc {states[0][node]:.6f}{stimulus}"]
     lines += [f"hsense sense 0 vhold_{KICKED} 1", "", ".control", "set num_threads=1", "set filetype=binary"]
     for index, state in enumerate(states):
+        number = first + index
         lines += [f"alter @vset_{node}[dc] = {state[node]:.6f}" for node in RING_NODES]
         lines += [f"noise v(sense) vset_{KICKED} {RING_SWEEP} 1",
                   f"setplot noise{2 * index + 1}",
-                  *[f"write state{index}_{part}.raw frequency " + " ".join(vectors[start:start + chunk])
+                  *[f"write state{number}_{part}.raw frequency " + " ".join(vectors[start:start + chunk])
                     for part, start in enumerate(range(0, len(vectors), chunk))],
                   f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
-                  f"print imag(i(vhold_{KICKED})) > capacitance{index}.txt"]
+                  f"print imag(i(vhold_{KICKED})) > capacitance{number}.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -677,7 +684,7 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
 
     corner_parameters is the model's Fit at the corner. The kicked ring runs on one worker while the noise
     runs of the control, pump and detector edges follow one another on the other, and then the ring's noise
-    runs at the states of the cycle that the kicked run recorded.
+    runs on both at the states of the cycle that the kicked run recorded.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -745,8 +752,15 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
     devices = ring_devices(netlist_text)
     reached = reach(devices)
     used = {name: devices[name] for name in reached}
-    text, seconds = timed_run(ring_noise_deck(includes, vdd, loop, states, prescaler, used), folder / "ring", "ring")
-    costs["ring"] = round(seconds, 1)
+    # The states are split between the workers, because this run waits for the kicked ring.
+    runs = max(1, min(workers, 2))
+    share = math.ceil(STATES / runs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs) as pool:
+        jobs = {f"ring{part}": pool.submit(timed_run, ring_noise_deck(includes, vdd, loop, states[first:first + share],
+                                                                      prescaler, used, first),
+                                           folder / "ring", f"ring{part}")
+                for part, first in enumerate(range(0, STATES, share))}
+        costs.update({name: round(job.result()[1], 1) for name, job in jobs.items()})
     records = []
     for index in range(STATES):
         vectors = {}
@@ -858,11 +872,48 @@ def budget(folder, header, netlist, vdd, corner_parameters, ratio=RATIO, workers
                     sigma_ps=sigma * 1e12, reference_cycle_ps=reference_cycle * 1e12, ring_cycle_ps=ring_cycle * 1e12,
                     ring_flicker_hz2=ring_flicker,
                     costs=costs, edges_ps=edges_ps)
-    numpy.savetxt(folder / "phase_noise.txt",
-                  numpy.column_stack([frequencies] + [shaped[name] for name in SOURCES]),
-                  header="hertz " + " ".join(f"{name}_rad2_per_hz" for name in SOURCES))
+    write_phase_noise(folder / PHASE_NOISE, frequencies, {name: shaped[name] for name in SOURCES})
     (folder / "budget.json").write_text(json.dumps(asdict(result), indent=1, default=float))
     return result
+
+
+# PHASE NOISE FILE
+# One row a frequency: the offset in Hz, then each source's one-sided phase density after the loop in rad^2/Hz.
+PHASE_NOISE = "phase_noise.txt"
+
+
+def write_phase_noise(path, frequencies, densities):
+    missing = [name for name in SOURCES if name not in densities]
+    if missing:
+        raise JitterError(f"no phase noise for {', '.join(missing)}")
+    numpy.savetxt(path, numpy.column_stack([frequencies] + [densities[name] for name in SOURCES]),
+                  header="hertz " + " ".join(f"{name}_rad2_per_hz" for name in SOURCES))
+
+
+def read_phase_noise(path):
+    """(frequencies, {source: density}) from a budget's phase noise file, with every source of SOURCES."""
+    path = Path(path)
+    if not path.is_file():
+        raise JitterError(f"{path} is missing; run the model bench first")
+    lines = path.read_text().splitlines()
+    expected = ["hertz"] + [f"{name}_rad2_per_hz" for name in SOURCES]
+    if not lines or lines[0].lstrip("# ").split() != expected:
+        raise JitterError(f"{path} does not start with the columns {' '.join(expected)}")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as failure:
+        raise JitterError(f"{path} holds a row that is not numbers: {failure}") from None
+    if table.shape[1] != len(expected) or table.shape[0] < 2:
+        raise JitterError(f"{path} holds {table.shape[0]} rows of {table.shape[1]} columns, at least two rows of "
+                          f"{len(expected)} expected")
+    if not numpy.all(numpy.isfinite(table)):
+        raise JitterError(f"{path} holds a value that is not a finite number")
+    frequencies = table[:, 0]
+    if frequencies[0] <= 0 or numpy.any(numpy.diff(frequencies) <= 0):
+        raise JitterError(f"the frequencies of {path} are not positive and rising")
+    if numpy.any(table[:, 1:] < 0):
+        raise JitterError(f"{path} holds a negative density")
+    return frequencies, {name: table[:, column] for column, name in enumerate(SOURCES, start=1)}
 
 
 def seeded_noise(result):
@@ -883,40 +934,5 @@ def figures(result):
     lines.update({f"jitter_{name}_ps": value for name, value in result.sources_ps.items()})
     lines["isf_rms"] = result.isf["gamma_rms"]
     lines["isf_dc"] = result.isf["gamma_dc"]
+    lines["dac_lsb_mhz"] = result.loop["lsb_hz"] / 1e6
     return lines
-
-
-# PLOT
-
-def plot(folder, png, title):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    table = numpy.loadtxt(Path(folder) / "phase_noise.txt")
-    if table.ndim != 2 or table.shape[1] != len(SOURCES) + 1:
-        raise JitterError(f"{folder}/phase_noise.txt does not hold a column for each source")
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=90)
-    keep = (table[:, 0] >= LOW_HZ) & (table[:, 0] <= HIGH_HZ)
-    for column, name in enumerate(SOURCES, start=1):
-        axes.semilogx(table[keep, 0], 10 * numpy.log10(table[keep, column] / 2 + 1e-30), label=name.replace("_", " "))
-    total = numpy.sum(table[keep, 1:], axis=1)
-    axes.semilogx(table[keep, 0], 10 * numpy.log10(total / 2), color="black", linewidth=1.5, label="total")
-    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", title=title)
-    axes.set_ylim(bottom=max(axes.get_ylim()[0], -170))
-    axes.grid(True, which="major", linewidth=0.3)
-    axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(png)
-
-
-if __name__ == "__main__":
-    import argparse
-
-    parser = argparse.ArgumentParser(description="Phase noise by source from a budget's run folder, as a PNG.")
-    parser.add_argument("folder")
-    parser.add_argument("png")
-    parser.add_argument("--title", default="phase noise by source (estimate)")
-    options = parser.parse_args()
-    plot(options.folder, options.png, options.title)
