@@ -7,7 +7,7 @@ CONFIG := signoff/scofab.toml
 JOBS ?= $(shell nproc)
 SIDE_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 4 : 1 )))
 
-.PHONY: all cosim models setup test check loop flow tuning crossings signoff datasheet clean
+.PHONY: all cosim models setup test check loop flow tuning crossings phase-noise signoff datasheet clean
 
 all: cosim layout
 
@@ -81,12 +81,12 @@ crossings: all
 			> build/crossings/$$bench-$$corner.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
 	done; done; exit $$status
 
-# The jitter budget at the three corners, outside CI until its row can be met; figures in the jitter note
-jitter: all
-	mkdir -p build/jitter; status=0; for corner in tt ss ff; do \
-		signoff sim signoff/studies/studies.toml jitter --corner $$corner --out build/jitter/$$corner \
-			> build/jitter/$$corner.log 2>&1 || { echo "jitter at $$corner failed"; status=1; }; \
-	done; exit $$status
+# Phase noise by source from the jitter budget of a model bench run, for example
+# make phase-noise RUN=build/model-tt/spec/model/tt
+PHASE_CORNER = $(notdir $(patsubst %/,%,$(RUN)))
+phase-noise:
+	$(PYTHON) -m scofab.plots phase-noise $(RUN) doc/plots/phase_noise_$(PHASE_CORNER).png \
+		--title "Phase noise by source at $(PHASE_CORNER) (schematic, model bench, estimate)"
 
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending

@@ -1,6 +1,7 @@
 import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import resource
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scofab import calibration, equations, model, spice
+from scofab import calibration, equations, jitter, model, spice
 from scofab import temperature
 from scofab.measure import MeasureError, figure_lines
 
@@ -25,6 +26,15 @@ def log(text):
 def children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def jitter_budget(folder, header, netlist, vdd, fit):
+    """The budget in its own process, so that its runs' CPU time can be told from the rest of the bench."""
+    began = time.time()
+    result = jitter.budget(folder, header, netlist, vdd, fit, workers=WORKERS, log=log)
+    spent = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children_seconds() + spent.ru_utime + spent.ru_stime
+    return result, {"wall_s": round(time.time() - began, 1), "cpu_s": round(cpu, 1)}
 
 
 def main():
@@ -59,6 +69,14 @@ def main():
     log(f"ring {fit.ring_hz / 1e6:.1f} MHz x ((I - {fit.ring_shunt * 1e6:.2f} uA) / {fit.ring_amps * 1e6:.2f} uA)"
         f"^{fit.ring_exponent:.3f} / (1 + {fit.band_step:.4f} band), gm {fit.gm * 1e6:.2f} uA/V")
 
+    # JITTER BUDGET
+    # An estimate from the ring's impulse sensitivity and .noise, not the seeded-noise run of the loop. It
+    # takes two workers of its own beside the rest of the bench, which it outlasts at every corner. The
+    # process is forked while the bench has no other thread.
+    budget_pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
+    budget_job = budget_pool.submit(jitter_budget, folder / "jitter", os.environ["SIGNOFF_HEADER"],
+                                    os.environ["SIGNOFF_NETLIST"], vdd, fit)
+
     # BUILDS, COLD STARTS AND HELD-CODE DRIFT
     # The Verilator build goes first, as the longest job, and the cold starts last, as the shortest.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -81,6 +99,9 @@ def main():
     log(f"held band {held_band} code 512: " + ", ".join(f"{degrees:g} C {held[degrees] / 1e6:.2f} MHz ({(ratio - 1) * 100:+.2f} %)"
                                                        for degrees, ratio in table))
     log(f"builds, cold starts and held-code drift: {prepared - fitted:.0f} s wall, {prepared_cpu:.0f} s CPU")
+
+    if budget_job.done():
+        budget_job.result()
 
     # TEMPERATURE RAMPS, WAKES AND THE LOOP
     locks = temperature.cold_locks(folder / "calibration", calibration.RATIOS)
@@ -139,6 +160,12 @@ def main():
     run_cpu = children_seconds() - fit_cpu - prepared_cpu
     log(f"ramps, wakes and bandwidth cases: {finished - prepared:.0f} s wall, {run_cpu:.0f} s CPU")
 
+    budget, budget_cost = budget_job.result()
+    budget_pool.shutdown()
+    log("jitter budget (estimate): " + ", ".join(f"{name} {value:.2f} ps" for name, value in budget.sources_ps.items())
+        + f", total {budget.total_ps:.2f} ps; {budget_cost['wall_s']:.0f} s wall, {budget_cost['cpu_s']:.0f} s CPU, "
+        f"ended {time.time() - finished:.0f} s after the rest of the bench")
+
     # FIGURES
     corners = [corner for result in results for corner, _, _ in result["measured"].values()]
     peaks = [peak for result in results for _, peak, _ in result["measured"].values()]
@@ -179,6 +206,8 @@ def main():
         "held_drift_down_pct": (table[0][1] - 1) * 100,
         "held_drift_up_pct": (table[-1][1] - 1) * 100,
     })
+    figures.update(jitter.figures(budget))
+
     # COSTS
     # The drift runs are ngspice, so their CPU time is the stage's total less the harness runs beside them.
     costs = {"fit_runs_wall_s": costs, "parts": {part: {key: round(value, 1) for key, value in totals.items()}
@@ -189,6 +218,7 @@ def main():
         "fits": {"wall_s": round(fitted - began, 1), "cpu_s": round(fit_cpu, 1)},
         "builds_cold_starts_drift": {"wall_s": round(prepared - fitted, 1), "cpu_s": round(prepared_cpu, 1)},
         "ramps_wakes_cases": {"wall_s": round(finished - prepared, 1), "cpu_s": round(run_cpu, 1)},
+        "jitter_budget": {**budget_cost, "runs_wall_s": budget.costs},
     }
     costs["total"] = {"wall_s": round(time.time() - began, 1),
                       "cpu_s": round(children_seconds() + sum(os.times()[:2]), 1)}
@@ -201,6 +231,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, MeasureError, model.ModelError, equations.EquationError,
-            calibration.CalibrationError) as failure:
+            calibration.CalibrationError, jitter.JitterError) as failure:
         log(f"model bench stopped: {failure}")
         sys.exit(1)

@@ -10,7 +10,7 @@ import numpy
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 
-from scofab import spice, vco  # noqa: E402
+from scofab import jitter, spice, vco  # noqa: E402
 
 
 def tuning(table_path, png, title):
@@ -103,14 +103,40 @@ def lock(errors_path, png, title):
     figure.savefig(png)
 
 
+# PHASE NOISE
+# The model bench writes the budget's phase noise by source to jitter/phase_noise.txt in its run folder.
+
+def phase_noise(run_folder, png, title):
+    frequencies, densities = jitter.read_phase_noise(Path(run_folder) / "jitter" / jitter.PHASE_NOISE)
+    keep = (frequencies >= jitter.LOW_HZ) & (frequencies <= jitter.HIGH_HZ)
+    if numpy.count_nonzero(keep) < 2:
+        raise jitter.JitterError(f"{run_folder} has too few frequencies from {jitter.LOW_HZ:g} to {jitter.HIGH_HZ:g} Hz")
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.4), dpi=90)
+
+    # L(f) is half the one-sided phase density
+    for name, density in densities.items():
+        axes.semilogx(frequencies[keep], 10 * numpy.log10(density[keep] / 2 + 1e-30), label=name.replace("_", " "))
+    total = sum(densities.values())
+    axes.semilogx(frequencies[keep], 10 * numpy.log10(total[keep] / 2 + 1e-30), color="black", linewidth=1.5,
+                  label="total")
+    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", title=title)
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], -170))
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=("tuning", "lock"))
-    parser.add_argument("source", help="tuning.csv of the vco bench, or lock_errors.csv of the loop bench")
+    parser.add_argument("kind", choices=("tuning", "lock", "phase-noise"))
+    parser.add_argument("source", help="tuning.csv of the vco bench, lock_errors.csv of the loop bench, or a model "
+                                       "bench run folder")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
-    {"tuning": tuning, "lock": lock}[arguments.kind](arguments.source, arguments.png, arguments.title)
+    {"tuning": tuning, "lock": lock, "phase-noise": phase_noise}[arguments.kind](arguments.source, arguments.png,
+                                                                                 arguments.title)
 
 
 if __name__ == "__main__":

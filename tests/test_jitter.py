@@ -302,3 +302,82 @@ def test_ring_copy_changes_the_twelve_inverters_only():
     assert all(" l=0.3 " in new and new.split()[0][:3] in ("xna", "xnb", "xpa", "xpb") for _, new in changed)
     with pytest.raises(JitterError, match="twelve"):
         ringlength.with_length(text.replace("xna1 ", "xinv1 "), 0.3)
+
+
+def test_reference_buffer_edges_hold_the_detector_latch():
+    loop = tt_loop()
+    for name in jitter.REFBUF_EDGES:
+        deck = jitter.detector_noise_deck("* models", 1.89, loop, {name: jitter.DETECTOR_EDGES[name]})
+        assert " xe0pfd.refarm 0 1.89" in deck and " xe0pfd.fbseen 0 1.89" in deck
+
+
+def test_ring_noise_runs_number_their_states_from_first():
+    states = [{node: 0.9 for node in jitter.RING_NODES} for _ in range(8)]
+    devices = {"xna1": ("a1", "b3", "0", "sky130_fd_pr__nfet_01v8")}
+    deck = jitter.ring_noise_deck("* models", 1.8, tt_loop(), states, False, devices, first=8)
+    assert "write state8_0.raw" in deck and "write state15_0.raw" in deck and "state7_" not in deck
+    assert "capacitance15.txt" in deck and "setplot noise15" in deck and "setplot noise17" not in deck
+
+
+# PHASE NOISE FILE AND FIGURES
+
+def test_phase_noise_file_is_read_by_source():
+    frequencies, densities = jitter.read_phase_noise(CASES / "jitter" / "phase_noise.txt")
+    assert list(densities) == list(jitter.SOURCES)
+    assert frequencies[0] == 1e3 and frequencies[-1] == 25e6
+    # The DAC and bias line is 0.1/f^2 rad^2/Hz, so 0.1 (1/10 kHz - 1/25 MHz) rad^2 over the row's band.
+    expected = math.sqrt(0.1 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 1e9)
+    assert jitter.jitter(frequencies, densities["dac_bias"], 1e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_phase_noise_file_round_trip(tmp_path):
+    frequencies, densities = jitter.read_phase_noise(CASES / "jitter" / "phase_noise.txt")
+    jitter.write_phase_noise(tmp_path / "copy.txt", frequencies, densities)
+    again, found = jitter.read_phase_noise(tmp_path / "copy.txt")
+    assert numpy.array_equal(again, frequencies)
+    assert all(numpy.array_equal(found[name], densities[name]) for name in jitter.SOURCES)
+    with pytest.raises(JitterError, match="no phase noise for quantisation"):
+        jitter.write_phase_noise(tmp_path / "short.txt", frequencies,
+                                 {name: densities[name] for name in jitter.SOURCES[:-1]})
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [lines[0].replace("dac_bias", "dac")] + lines[1:], "does not start with the columns"),
+    (lambda lines: lines[:2], "at least two rows"),
+    (lambda lines: lines[:3] + [lines[3].replace("1.000000e-12", "-1.000000e-12", 1)] + lines[4:], "negative"),
+    (lambda lines: lines[:2] + [lines[3], lines[2]] + lines[4:], "not positive and rising"),
+    (lambda lines: lines[:2] + [lines[2].replace("1.000000e-10", "nan", 1)] + lines[3:], "not a finite number"),
+    (lambda lines: lines[:2] + [lines[2] + " 1.0"] + lines[3:], "not numbers"),
+])
+def test_damaged_phase_noise_files_fail(tmp_path, edit, message):
+    lines = (CASES / "jitter" / "phase_noise.txt").read_text().splitlines()
+    path = tmp_path / "phase_noise.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(JitterError, match=message):
+        jitter.read_phase_noise(path)
+
+
+def test_missing_phase_noise_file_fails(tmp_path):
+    with pytest.raises(JitterError, match="run the model bench"):
+        jitter.read_phase_noise(tmp_path / "phase_noise.txt")
+
+
+def test_phase_noise_plot_from_a_run_folder(tmp_path):
+    from scofab import plots
+
+    (tmp_path / "jitter").mkdir()
+    shutil.copy(CASES / "jitter" / "phase_noise.txt", tmp_path / "jitter")
+    png = tmp_path / "phase_noise_tt.png"
+    plots.phase_noise(tmp_path, png, "case")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_budget_figures_give_every_source_and_the_lsb_but_no_row():
+    result = jitter.Budget(loop={"lsb_hz": 0.64e6}, sources_ps={name: 1.0 for name in jitter.SOURCES},
+                           total_ps=math.sqrt(6), isf={"gamma_rms": 0.98, "gamma_dc": 0.11}, sigma_ps=1.0,
+                           reference_cycle_ps=5.0, ring_cycle_ps=40.0)
+    found = jitter.figures(result)
+    assert found["dac_lsb_mhz"] == pytest.approx(0.64)
+    assert found["jitter_budget_ps"] == pytest.approx(math.sqrt(6))
+    assert all(f"jitter_{name}_ps" in found for name in jitter.SOURCES)
+    assert "jitter_ps" not in found
