@@ -93,6 +93,15 @@ def main():
         log(f"held band {band} code 512 at {temperature:g} C: {point.frequency / 1e6:.2f} MHz")
         return point
 
+    def push_run(band, sign):
+        supply = vdd + sign * vco.PUSH_STEP
+        name = f"push_{supply * 1e3:.0f}mv"
+        point = timed(name, lambda: vco.sweep([(band, vco.PUSH_CODE, 0.0)], folder, name, includes,
+                                              supply=supply, **sizing())[0])
+        log(f"band {band} code {vco.PUSH_CODE} at {supply:g} V: {point.frequency / 1e6:.3f} MHz "
+            f"(halves {point.drift * 100:+.3f} %)")
+        return point
+
     # TUNING TABLE
     # The divider waits for the top frequency of band 0 and follows it on the same worker, ahead of the bands
     # still queued, because it is the longest run. The held-code runs wait for the table.
@@ -109,7 +118,13 @@ def main():
         held_band = vco.nearest_band(table, NEAR_HZ)
         near, far = vco.drift_temperatures(corner["temp"])
         held = {temperature: pool.submit(held_run, held_band, temperature) for temperature in near + far}
+
+        # SUPPLY PUSHING
+        # The bias, DAC, ring, buffer and prescaler supplies move together.
+        push_band = vco.pushing_band(table)
+        pushed = [pool.submit(push_run, push_band, sign) for sign in (-1, 1)]
         held = {temperature: job.result().frequency for temperature, job in held.items()}
+        minus, plus = [job.result() for job in pushed]
     log(f"wall {time.time() - began:.0f} s, runs {sum(costs.values()):.0f} s of one core")
 
     # FIGURES
@@ -142,6 +157,8 @@ def main():
         "duty_pct": near_point.duty * 100,
         "divider_misses": misses,
         "held_band": held_band,
+        "push_band": push_band,
+        "supply_pushing_mhz_per_v": vco.pushing(minus, plus) / 1e6,
         **vco.drift_figures(corner["temp"], table[(held_band, 512)], held),
     }
     print(figure_lines(figures))

@@ -44,6 +44,11 @@ DAC_WIRE = 100e-15  # the DAC's 60 fF wire load and about 40 fF of its output dr
 
 SUPPLIES = ("vco", "dac", "buf", "bias", "pre")
 
+# SUPPLY PUSHING
+PUSH_HZ = 1e9  # N = 20
+PUSH_CODE = 512
+PUSH_STEP = 0.02
+
 # The operating point is the balanced state, which a noiseless run never leaves, so one stage starts unbalanced.
 START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
@@ -234,10 +239,20 @@ def read_dac(text, codes):
     return {code: found[code] for code in codes}
 
 
-def dac_drive(codes, folder, includes, vdd, temperature=None):
+def at_supply(deck_text, supply):
+    """The deck with every supply at supply volts in place of the corner's vdd parameter; None keeps it."""
+    if supply is None:
+        return deck_text
+    if not 0 < supply < 2.5:
+        raise TuningError(f"supply {supply!r} V is outside 0 to 2.5 V")
+    return deck_text.replace("{vdd}", f"{supply:.6g}")
+
+
+def dac_drive(codes, folder, includes, vdd, temperature=None, supply=None):
     """The transistor DAC's output and supply current at each code, with its output in the ring's own input."""
     codes = sorted(set(codes))
-    text = spice.run(dac_deck(codes, includes, vdd, temperature), folder, "dac")
+    vdd = supply if supply is not None else vdd
+    text = spice.run(at_supply(dac_deck(codes, includes, vdd, temperature), supply), folder, "dac")
     if temperature is not None:
         check_temperature(text, temperature, "dac")
     return read_dac(text, codes)
@@ -405,7 +420,7 @@ def read_windows(wave, windows, vdd, signal="v(clk_spine)"):
 # RUNS
 
 def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, prescaler=True, settle=SETTLE,
-          scale=1.0, margin=STEP_MARGIN, drive=None):
+          scale=1.0, margin=STEP_MARGIN, drive=None, supply=None):
     """Run (band, code, offset) settings one after another in one deck, the ring started once; one Point each.
 
     The DAC's output and supply currents at each code come first from the transistor DAC's operating point
@@ -417,18 +432,25 @@ def sweep(settings, folder, name, includes=None, vdd=None, temperature=None, pre
     settle up to three times (the bias start-up varies by corner), and a window after a step gets up to
     EXTRA_WAITS extra waits. Past those bounds the run stops with Unsettled. scale multiplies the guessed
     frequencies that size the windows and the time step, and margin is the time step's headroom above them.
+    supply runs every block at that supply instead of the corner's.
     """
     includes = includes or spice.signoff_includes()
     vdd = vdd if vdd is not None else spice.corner()["vdd"]
+    if supply is not None:
+        if drive is not None:
+            raise TuningError("a run at its own supply takes the DAC's currents at that supply, not given ones")
+        vdd = supply
     folder = Path(folder)
     fastest = max(guess_frequency(*setting, scale) for setting in settings)
     step = 1 / (STEPS_PER_CYCLE * margin * fastest)
     if drive is None:
-        drive = dac_drive([code for _, code, _ in settings], folder / name / "dac", includes, vdd, temperature)
+        drive = dac_drive([code for _, code, _ in settings], folder / name / "dac", includes, vdd, temperature,
+                          supply)
     extra, starts, shorts = {}, 0, 0
     for _ in range(4 + SHORT_RUNS + EXTRA_WAITS * len(settings)):
         windows = plan(settings, settle, extra=extra, scale=scale)
-        text = spice.run(deck(windows, includes, step, drive, prescaler, temperature), folder / name, name)
+        text = spice.run(at_supply(deck(windows, includes, step, drive, prescaler, temperature), supply),
+                         folder / name, name)
         if temperature is not None:
             check_temperature(text, temperature, name)
         wave = spice.read_table(folder / name / "wave.txt")
@@ -630,6 +652,33 @@ def kvp(minus, plus, step=KVP_STEP):
     if not whole > 0:
         raise TuningError(f"frequency does not rise with vprop ({minus.frequency:g} to {plus.frequency:g} Hz)")
     return whole, abs(late - early) / whole
+
+
+# SUPPLY PUSHING
+
+def pushing_band(table, hertz=PUSH_HZ):
+    """Band whose middle half holds hertz furthest inside its ends."""
+    check_table(table)
+    margins = {}
+    for band in BANDS:
+        low, high = band_range(table, band, middle_codes())
+        margins[band] = min(hertz / low - 1, high / hertz - 1)
+    band = max(BANDS, key=lambda band: margins[band])
+    if margins[band] < 0:
+        raise TuningError(f"no band's middle half holds {hertz / 1e6:g} MHz")
+    return band
+
+
+def pushing(minus, plus, step=PUSH_STEP):
+    """Frequency against supply in Hz/V from points at the supply less and plus step."""
+    for point in (minus, plus):
+        if not (math.isfinite(point.frequency) and point.frequency > 0):
+            raise TuningError(f"frequency {point.frequency!r} at {point.vdd:g} V is not a positive number")
+    if (minus.band, minus.code, minus.offset) != (plus.band, plus.code, plus.offset):
+        raise TuningError("the pushing points differ in band, code or vprop")
+    if not math.isclose(plus.vdd - minus.vdd, 2 * step, rel_tol=1e-6):
+        raise TuningError(f"the pushing points lie {plus.vdd - minus.vdd:g} V apart, not {2 * step:g} V")
+    return gain(minus.frequency, plus.frequency, step)
 
 
 # HELD CODE

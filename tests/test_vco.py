@@ -504,3 +504,54 @@ def test_dac_deck_sets_each_code_with_the_supply_value():
     assert "alter vtherm1 dc = 0" in deck[first:first + 36]
     assert deck[first + 36:first + 39] == ["op", "echo dac code 33", "print i(vsense) i(vsupply_dac)"]
     assert not any("{vdd}" in line for line in deck if line.startswith("alter"))
+
+
+# SUPPLY PUSHING
+
+def test_pushing_band_holds_1_ghz_furthest_inside():
+    # Band 1 holds 1000 MHz 3.7 % above its low end, band 2 5.9 % below its high end.
+    assert vco.pushing_band(vco.read_table(CASES / "tuning_wide.csv")) == 2
+    assert vco.pushing_band(gap_table()) == 0
+    assert vco.pushing_band(renumbered(gap_table())) == 7
+
+
+def test_pushing_band_fails_when_no_middle_half_holds_the_frequency():
+    with pytest.raises(vco.TuningError, match="no band's middle half holds 400 MHz"):
+        vco.pushing_band(gap_table(), 400e6)
+
+
+def pushed(frequency, supply, band=2, code=512):
+    return vco.Point(band, code, 0.0, frequency, 0.5, vdd=supply)
+
+
+def test_pushing_slope():
+    slope = vco.pushing(pushed(998e6, 1.78), pushed(1003e6, 1.82), 0.02)
+    assert slope == pytest.approx(5e6 / 0.04)
+    assert vco.pushing(pushed(1003e6, 1.78), pushed(998e6, 1.82), 0.02) == pytest.approx(-5e6 / 0.04)
+
+
+def test_pushing_needs_matching_points():
+    with pytest.raises(vco.TuningError, match="not 0.04 V"):
+        vco.pushing(pushed(998e6, 1.78), pushed(1003e6, 1.83), 0.02)
+    with pytest.raises(vco.TuningError, match="band, code or vprop"):
+        vco.pushing(pushed(998e6, 1.78), pushed(1003e6, 1.82, band=1), 0.02)
+    with pytest.raises(vco.TuningError, match="not a positive number"):
+        vco.pushing(pushed(math.nan, 1.78), pushed(1003e6, 1.82), 0.02)
+
+
+def test_supply_replaces_the_vdd_parameter_in_every_deck():
+    drive = {512: (150e-6, 400e-6)}
+    windows = vco.plan([(2, 512, 0.0)])
+    deck = vco.at_supply(vco.deck(windows, "* models", 1e-12, drive), 1.82)
+    assert "{vdd}" not in deck
+    assert "vsupply_vco vdd_vco 0 1.82" in deck and ".ic v(xvco.a1)=0 v(xvco.b1)=1.82" in deck
+    dac = vco.at_supply(vco.dac_deck([512], "* models", 1.82), 1.82)
+    assert "{vdd}" not in dac and "vsupply vdd 0 1.82" in dac and "alter vtherm0 dc = 1.82" in dac
+    assert vco.at_supply("v1 a 0 {vdd}", None) == "v1 a 0 {vdd}"
+    with pytest.raises(vco.TuningError):
+        vco.at_supply("v1 a 0 {vdd}", 18)
+
+
+def test_sweep_at_its_own_supply_takes_no_given_dac_currents(tmp_path):
+    with pytest.raises(vco.TuningError, match="at that supply"):
+        vco.sweep([(2, 512, 0.0)], tmp_path, "push", "* models", vdd=1.8, supply=1.82, drive={512: (1e-4, 2e-4)})
