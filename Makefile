@@ -86,7 +86,7 @@ crossings: all
 PHASE_CORNER = $(notdir $(patsubst %/,%,$(RUN)))
 phase-noise:
 	$(PYTHON) -m scofab.plots phase-noise $(RUN) doc/plots/phase_noise_$(PHASE_CORNER).png \
-		--title "Phase noise by source at $(PHASE_CORNER) (schematic, model bench, estimate)"
+		--title "Phase noise by source at $(PHASE_CORNER), after the loop (schematic, estimate)"
 
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending

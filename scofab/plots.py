@@ -119,7 +119,8 @@ def phase_noise(run_folder, png, title):
     total = sum(densities.values())
     axes.semilogx(frequencies[keep], 10 * numpy.log10(total[keep] / 2 + 1e-30), color="black", linewidth=1.5,
                   label="total")
-    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", title=title)
+    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
     axes.set_ylim(bottom=max(axes.get_ylim()[0], -170))
     axes.grid(True, which="major", linewidth=0.3)
     axes.legend(fontsize=6)
