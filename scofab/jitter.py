@@ -44,17 +44,18 @@ CAPACITANCE_HZ = 1e9
 
 # DETECTOR EDGES
 # Each edge is an operating point halfway through the transition, with the driving gate's inputs held at
-# their final levels. Dynamic nodes that float at DC are held where the precharge leaves them. The buffer's
-# edges hold the detector's ref arm and fb seen node too: left free with ref at mid-rail, they gave the
-# operating point no unique solution, and at ff it converged only by a transient to a half-switched latch.
+# their final levels. Dynamic nodes that float at DC are held where the precharge leaves them. With ref
+# high the detector's ref arm and fb seen node both float, and at ff an operating point with them free
+# converged only by a transient, to a half-switched latch, so every edge holds them.
+LATCH = {"xpfd.refarm": "vdd", "xpfd.fbseen": "vdd"}
 DETECTOR_EDGES = {
-    "refbuf_inb": ("xrefbuf.inb", {"in": "vdd", "xpfd.refarm": "vdd", "xpfd.fbseen": "vdd"}),
-    "refbuf_out": ("xrefbuf.out", {"in": "vdd", "xrefbuf.inb": "0", "xpfd.refarm": "vdd", "xpfd.fbseen": "vdd"}),
-    "refgrantb": ("xpfd.refgrantb", {"in": "vdd", "xpfd.refarm": "vdd", "xpfd.fbgrantb": "vdd"}),
-    "upx": ("xpfd.upx", {"in": "vdd", "xpfd.refgrantb": "0"}),
-    "upxb": ("xpfd.upxb", {"in": "vdd", "xpfd.upx": "vdd"}),
-    "upxd": ("xpfd.upxd", {"in": "vdd", "xpfd.upxb": "0"}),
-    "up": ("xpfd.up", {"in": "vdd", "xpfd.upxd": "0"}),
+    "refbuf_inb": ("xrefbuf.inb", {"in": "vdd", **LATCH}),
+    "refbuf_out": ("xrefbuf.out", {"in": "vdd", "xrefbuf.inb": "0", **LATCH}),
+    "refgrantb": ("xpfd.refgrantb", {"in": "vdd", "xpfd.fbgrantb": "vdd", **LATCH}),
+    "upx": ("xpfd.upx", {"in": "vdd", "xpfd.refgrantb": "0", **LATCH}),
+    "upxb": ("xpfd.upxb", {"in": "vdd", "xpfd.upx": "vdd", **LATCH}),
+    "upxd": ("xpfd.upxd", {"in": "vdd", "xpfd.upxb": "0", **LATCH}),
+    "up": ("xpfd.up", {"in": "vdd", "xpfd.upxd": "0", **LATCH}),
 }
 REFBUF_EDGES = ("refbuf_inb", "refbuf_out")
 # The reset path ends the UP pulse through as many gates as the ref path starts it, so the detector's
