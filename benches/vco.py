@@ -124,7 +124,7 @@ def main():
         push_band = vco.pushing_band(table)
         pushed = [pool.submit(push_run, push_band, sign) for sign in (-1, 1)]
         held = {temperature: job.result().frequency for temperature, job in held.items()}
-        minus, plus = [job.result() for job in pushed]
+        push_low, push_high = [job.result() for job in pushed]
     log(f"wall {time.time() - began:.0f} s, runs {sum(costs.values()):.0f} s of one core")
 
     # FIGURES
@@ -158,7 +158,7 @@ def main():
         "divider_misses": misses,
         "held_band": held_band,
         "push_band": push_band,
-        "supply_pushing_mhz_per_v": vco.pushing(minus, plus) / 1e6,
+        "supply_pushing_mhz_per_v": vco.pushing(push_low, push_high) / 1e6,
         **vco.drift_figures(corner["temp"], table[(held_band, 512)], held),
     }
     print(figure_lines(figures))
