@@ -10,6 +10,8 @@ The bench runs three stages on two workers:
 - The Verilator build of the harness, the held-code drift runs in ngspice and the cold starts in Icarus, side by side.
 - The ramps first, since they are by far the longest runs, then the wakes and the bandwidth cases beside them.
 
+The jitter budget starts after the fits in a process of its own with two more workers, and runs beside the second and third stages (see the jitter budget note). The bench reads the budget's CPU time from that process, so the stages' own figures leave it out.
+
 The harness is built once a corner with the fit's defines (`model.verilate`, and `make models` for the test fit), and every slope count and sweep of the corner runs that program with plusargs. The build takes about 10 s of one core. The C++ is compiled on one job and without -march=native.
 
 Every harness, build and testbench run records its CPU time from the kernel's record of the child, and the bench writes the cost of each part to model_costs.json in its run folder. The held-code drift is charged the CPU time of its stage less that of the build and the cold starts.
@@ -47,6 +49,30 @@ The whole bench at tt took 512 s of CPU time before the change (`time` of the si
 The bandwidth cases fell by a factor of about ten. For the 16 cases of the test fit at tt (tests/cases/model/fit_tt.json), run one by one through `model.bandwidth_case`, each case took 9.7 to 18.2 s of one core in Icarus with the models of 8d5b44f and 0.9 to 1.9 s in Verilator with those of 913c000. Every slope count, trim code, -3 dB point, peaking and count of third records came out the same to the digits printed.
 
 A ramp at the tracking rate is now the largest part of the bench and sets its wall time at ss and ff, where the one ramp crosses the whole range (376 288 cycles at ss, 304 989 at ff). The fits set the rest, and ring_a alone takes 63 s at ff.
+
+## The jitter budget in the bench
+
+All runs are `signoff sim signoff/scofab.toml model --corner C --out build/model-C`, timed with `/usr/bin/time`, on the 8-core machine shared with other helpers' simulations (load 2 to 7). "Before" is main at 5e26818 without the budget, on two workers. "After" has the budget beside the rest (tt at 125afec, ss at cadeddc, ff at 0fd6d0e), and each run was pinned to three cores with `taskset -c 0-2`, so its four processes shared three cores. Every figure of the bench other than the budget's came out the same to every digit printed.
+
+| stage (wall, s) | before, tt | after, tt | before, ss | after, ss | before, ff | after, ff |
+|---|---|---|---|---|---|---|
+| fits | 79.7 | 148.7 | 86.5 | 107.7 | 162.3 | 246.3 |
+| builds, cold starts and held-code drift | 48.0 | 80.1 | 35.6 | 45.5 | 33.1 | 51.0 |
+| ramps, wakes and bandwidth cases | 157.2 | 158.2 | 204.5 | 277.4 | 176.8 | 212.0 |
+| jitter budget, from the end of the fits | | 264.0 | | 284.3 | | 324.2 |
+| whole bench | 284.9 | 412.7 | 326.7 | 430.7 | 372.3 | 570.6 |
+
+| CPU time (s) | before, tt | after, tt | before, ss | after, ss | before, ff | after, ff |
+|---|---|---|---|---|---|---|
+| fits | 152.0 | 290.6 | 171.8 | 205.5 | 299.2 | 445.3 |
+| jitter budget | | 298.6 | | 346.1 | | 415.8 |
+| whole bench (`/usr/bin/time`, user and system) | 558 | 1018 | 497 | 965 | 596 | 1207 |
+
+The budget adds 5 to 7 core-minutes a corner, and it ended 26, 0 and 61 s after the rest of the bench at tt, ss and ff. The whole bench grew from 4.8, 5.4 and 6.2 minutes of wall time to 6.9, 7.2 and 9.5 minutes, and from 27 to 53 core-minutes over the three corners. Part of that growth is the shared machine and not the budget: the fits run before the budget starts, and they took 21 to 84 s more wall time and up to twice the CPU time of the runs before. At ss the ramps took 73 s longer while they shared the three cores with the budget.
+
+The bench's time-out stays at 40 minutes, four times the longest run here.
+
+The planted fault reruns this bench at every corner, so it now runs the budget three times more. Its four processes take about 16 to 20 core-minutes a corner, where signoff gives the fault one core.
 
 ## Equal records in both simulators
 
