@@ -95,6 +95,20 @@ The bench holds code 512 of the band whose code-512 frequency lies nearest 1 GHz
 
 At tt, band 2 code 512 runs at 889.4, 919.4, 926.4, 930.1 and 927.4 MHz at -40, 7, 27, 47 and 125 C, a span of 4.4 % against the 8 % allowed. The rise of the vbn units with temperature takes out most of the ring's own rise at a fixed current, and the cold end is left, where the vbn current falls faster.
 
+## Supply pushing
+
+The bench holds code 512 in the band whose middle half holds 1000 MHz (N = 20) furthest inside its ends, and runs it once with every supply 20 mV below the corner's vdd and once 20 mV above. The bias, the DAC, the ring, the output buffer and the prescaler all move together, and each run takes the DAC's currents from its own operating point at its supply. vprop stays at vcm, which follows vdd through the bias's divider. The slope is printed as supply_pushing_mhz_per_v, a project figure with no row. We take the band from the middle halves, as the calibration does, rather than the held-code band, whose code 512 lies nearest 1 GHz. At tt the two differ (band 1 and band 2), and the model bench locks N = 20 in band 1 there.
+
+These are the figures of the circuits on main before the bias's vcm moves off the vdd divider (`signoff sim signoff/scofab.toml vco --corner C --out build/vco-C` at dc7743d, schematic):
+
+| corner | band | code 512 at vdd − 20 mV | code 512 at vdd + 20 mV | supply_pushing_mhz_per_v |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1 | 1088.48 MHz | 1104.95 MHz | 411.7 |
+| ss, 1.71 V, 125 C | 0 | 1038.75 MHz | 1057.12 MHz | 459.3 |
+| ff, 1.89 V, −40 C | 3 | 1000.22 MHz | 1011.52 MHz | 282.5 |
+
+The pushing is 28 to 44 % of the frequency per volt, so 10 mV of supply noise moves the ring by 3 to 5 MHz. The halves of each window agreed within 0.011 %, about 1 % of the change between the two runs. The two runs add 25 to 42 s of one core to a corner.
+
 ## Using the ring from another bench
 
 `scofab.vco.run_point(band, code, offset)` builds and runs the same deck for one point and returns its frequency, duty cycle and the mean current of each supply (vco, dac, buf, bias, pre). `scofab.vco.sweep(settings, folder, name)` runs a list of (band, code, offset) settings in one deck and returns one point for each. Note that a transistor deck must start the ring from an unbalanced state, because the operating point is the balanced one. `scofab.vco.START` holds the `.ic` line for an instance named xvco. `scofab.vco.KVP_STEP` is the vprop step of the Kvp windows (50 mV).
