@@ -71,8 +71,8 @@ def main():
 
     # JITTER BUDGET
     # An estimate from the ring's impulse sensitivity and .noise, not the seeded-noise run of the loop. It
-    # takes two workers of its own beside the rest of the bench, which it outlasts at every corner. The
-    # process is forked while the bench has no other thread.
+    # takes two workers of its own beside the rest of the bench and lasts about as long. The process is
+    # forked while the bench has no other thread.
     budget_pool = concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
     budget_job = budget_pool.submit(jitter_budget, folder / "jitter", os.environ["SIGNOFF_HEADER"],
                                     os.environ["SIGNOFF_NETLIST"], vdd, fit)
@@ -100,6 +100,7 @@ def main():
                                                        for degrees, ratio in table))
     log(f"builds, cold starts and held-code drift: {prepared - fitted:.0f} s wall, {prepared_cpu:.0f} s CPU")
 
+    # A budget that has failed by now stops the bench before the ramps.
     if budget_job.done():
         budget_job.result()
 

@@ -97,7 +97,7 @@ At tt, band 2 code 512 runs at 889.4, 919.4, 926.4, 930.1 and 927.4 MHz at -40, 
 
 ## Supply pushing
 
-The bench holds code 512 in the band whose middle half holds 1000 MHz (N = 20) furthest inside its ends, and runs it once with every supply 20 mV below the corner's vdd and once 20 mV above. The bias, the DAC, the ring, the output buffer and the prescaler all move together, and each run takes the DAC's currents from its own operating point at its supply. vprop stays at vcm, which follows vdd through the bias's divider. The slope is printed as supply_pushing_mhz_per_v, a project figure with no row. We take the band from the middle halves, as the calibration does, rather than the held-code band, whose code 512 lies nearest 1 GHz. At tt the two differ (band 1 and band 2), and the model bench locks N = 20 in band 1 there.
+The bench holds code 512 in the band whose middle half holds 1000 MHz (N = 20) furthest inside its ends, and runs it once with every supply 20 mV below the corner's vdd and once 20 mV above. The bias, the DAC, the ring, the output buffer and the prescaler all move together, and each run takes the DAC's currents from its own operating point at its supply. vprop stays at vcm, which follows vdd through the bias's divider. The slope is printed as supply_pushing_mhz_per_v, a project figure with no row. We take the band from the middle halves rather than the held-code band, whose code 512 lies nearest 1 GHz. At tt the two differ (band 1 and band 2), and the model bench locks N = 20 in band 1 there.
 
 These are the figures of the circuits on main before the bias's vcm moves off the vdd divider (`signoff sim signoff/scofab.toml vco --corner C --out build/vco-C` at dc7743d, schematic):
 
