@@ -500,6 +500,29 @@ def power_table(run_folder, corner_names):
     return markdown_table(["block", *(f"{c} (mW)" for c in corner_names), "from"], lines)
 
 
+BUDGET_LINES = (("jitter_ring_inverters_ps", "ring inverters, keepers and band switches"),
+                ("jitter_ring_mirrors_ps", "ring input mirrors and transconductor"),
+                ("jitter_dac_bias_ps", "DAC and bias currents"),
+                ("jitter_pump_rp_ps", "pump and Rp"),
+                ("jitter_refbuf_detector_ps", "reference buffer and detector"),
+                ("jitter_quantisation_ps", "DAC quantisation after the sigma-delta"),
+                ("jitter_budget_ps", "root sum of squares"),
+                ("dac_lsb_mhz", "DAC LSB at the lock point (MHz)"))
+
+
+def budget_table(run_folder, corner_names):
+    spec = Path(run_folder) / "spec"
+    columns = {}
+    for corner in corner_names:
+        figures = read_figures(spec / "model" / corner / "command.log")
+        missing = [name for name, _ in BUDGET_LINES if name not in figures]
+        if missing:
+            raise DatasheetError(f"the model bench at {corner} printed no {', '.join(missing)}")
+        columns[corner] = figures
+    lines = [[label, *(number(columns[corner][name]) for corner in corner_names)] for name, label in BUDGET_LINES]
+    return markdown_table(["source (ps rms, 10 kHz to 25 MHz)", *corner_names], lines)
+
+
 def jitter_status(found):
     rows = [item for item in found if item.row.figure.endswith("jitter_ps")]
     if not rows:
@@ -570,6 +593,7 @@ def build(run_folder, commit="", origin="", root=ROOT, **paths):
         "unmet": open_rows(found),
         "not_run": ", ".join(report.not_run) or "none",
         "jitter": jitter_status(found),
+        "budget": budget_table(run_folder, corner_names),
         "power": power_table(run_folder, corner_names),
         "open_items": open_items(pending),
     }

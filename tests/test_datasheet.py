@@ -174,6 +174,28 @@ def test_power_fails_when_a_bench_log_is_missing(tmp_path):
         datasheet.power_table(run, CORNERS)
 
 
+# JITTER BUDGET
+
+def test_budget_gives_each_source_at_each_corner():
+    table = datasheet.budget_table(RUN, CORNERS)
+    lines = {line.split(" | ")[0].lstrip("| "): line.rstrip(" |").split(" | ")[1:4] for line in table.splitlines()[2:]}
+    assert lines["ring input mirrors and transconductor"] == ["54.87", "50", "59.25"]
+    assert lines["root sum of squares"] == ["57.93", "60", "62"]
+    assert lines["DAC LSB at the lock point (MHz)"] == ["0.64", "0.48", "0.446"]
+
+
+def test_budget_fails_when_the_model_bench_printed_no_total(tmp_path):
+    run = whole_run(tmp_path, **{"spec/model/ss/command.log": CASES / "model_without_budget.log"})
+    with pytest.raises(DatasheetError, match="model bench at ss printed no jitter_budget_ps"):
+        datasheet.budget_table(run, CORNERS)
+
+
+def test_budget_fails_when_the_model_log_is_missing(tmp_path):
+    run = whole_run(tmp_path, **{"spec/model/tt/command.log": None})
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.budget_table(run, CORNERS)
+
+
 # PINS
 
 def test_pins_of_the_netlist_match_the_pin_table():

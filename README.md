@@ -158,7 +158,7 @@ CI (`.ci/run`) installs what it uses and runs `make setup check`, which runs the
 | target | runs |
 |---|---|
 | `make crossings` | the dac, sampler, pfdcp and vco benches at the four crossings of the specification's ranges (signoff/crossings/crossings.toml) |
-| `make jitter` | the jitter budget at tt, ss and ff (signoff/studies/studies.toml), an estimate from the ring's impulse sensitivity and .noise |
+| `make phase-noise RUN=<model bench run folder>` | the phase-noise-by-source plot of that corner into doc/plots, from the jitter budget that the model bench ran there |
 | `make tuning` | the vco bench at tt and its tuning plot |
 | `make flow` | the logic through the stock OpenROAD flow (the flow bench alone, about 11 minutes on one thread) |
 | `make layout` | the detector and pump's GDS and .mag from layout/scofab_pfdcp.tcl in batch Magic, under build/layout |

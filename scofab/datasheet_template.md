@@ -120,7 +120,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 - Pump noise counts only while UP is on, and the detector's and reference buffer's edges move by the noise charge collected while their nodes cross mid-rail.
 - Ring and control noise are high-passed and detector noise is low-passed by the sampled-data loop response, and every source is integrated from 10 kHz to 25 MHz.
 
-${jitter} The estimate is made outside CI by `make jitter` and its figures are in the jitter row's reason under open rows. The largest source is the flicker noise of the bias current that the DAC and the pump copy.
+${jitter} The model bench makes the budget at every corner after its block fits and prints it beside its rows, so the estimate below comes from the same run as the tables above.
+
+${budget}
 
 ## Power
 
