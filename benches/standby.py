@@ -63,7 +63,34 @@ def main():
     if result.standby_a is None:
         log(f"standby current moved by more than {standby.CURRENT_SETTLED * 100:g} % between the halves, "
             f"so it is not a settled figure")
-    print(figure_lines(result.figures()))
+
+    # COLD START
+    wait = standby.bias_wait()
+    text = spice.run(standby.start_deck(includes, band, step, 0, wait, final=True), folder / "start_final", "start_final")
+    final = standby.final_values(spice.read_table(folder / "start_final" / "final.txt"))
+    log(f"settled point: idac {final['idac'] * 1e6:.3f} uA, vbt probe {final['vbt'] * 1e6:.3f} uA, "
+        f"vbn probe {final['vbn'] * 1e6:.3f} uA, vcm {final['vcm'] * 1e3:.2f} mV")
+    figures = result.figures()
+    starts = {}
+    for name, ramp in standby.RAMPS.items():
+        began = time.process_time()
+        run = f"start_{name}"
+        text = spice.run(standby.start_deck(includes, band, step, ramp, wait), folder / run, run)
+        start = standby.read_start(spice.read_table(folder / run / "start.txt"), final, ramp, wait, result.before_hz)
+        ring = "not running" if start.ring_error is None else f"{start.ring_error * 100:+.3f} %"
+        log(f"{run}: ramp {ramp * 1e6:g} us, {'settled' if start.settled else 'NOT settled'} "
+            f"{start.start_s * 1e9:.1f} ns after the supply, {start.last} last, ring after the wait {ring}, "
+            f"step across the settle fall {start.settle_step * 100:.4f} %, {loop.ngspice_cost(text)}, "
+            f"{time.process_time() - began:.1f} s of this process")
+        figures[f"start_{name}_ns"] = start.start_s * 1e9
+        starts[name] = start
+    figures["start_ns"] = max(start.start_s for start in starts.values()) * 1e9
+    figures["start_settle_step_pct"] = max(start.settle_step for start in starts.values()) * 100
+    errors = [abs(start.ring_error) for start in starts.values() if start.ring_error is not None]
+    if len(errors) == len(starts):
+        figures["start_ring_pct"] = max(errors) * 100
+    log(f"bias wait {wait * 1e9:.0f} ns ({standby.bias_cycles()} reference cycles)")
+    print(figure_lines(figures))
 
 
 if __name__ == "__main__":

@@ -308,3 +308,205 @@ def check_steps(result, step):
     if step * fastest * STEPS_PER_CYCLE > 1.0001:
         raise StandbyError(f"{1 / (step * fastest):.1f} steps a cycle at {fastest / 1e6:.1f} MHz, "
                            f"fewer than {STEPS_PER_CYCLE}")
+
+
+# COLD START
+# The bias, DAC and ring come up from a supply ramp with settle high and en low, as the sequencer holds them
+# through reset and the bias wait, and en rises and settle falls together when the wait ends. A slow ramp
+# checks that the start-up fires while the supply creeps past the thresholds, and a fast one that the
+# filter capacitors on vdd and on vss both charge from the diodes within the wait.
+SEQUENCER = ROOT / "rtl" / "scofab_seq.sv"
+REFERENCE_HZ = 50e6
+RAMPS = {"slow": 100e-6, "fast": 1e-6}
+START_TOLERANCE = 0.005
+START_STEP_MAX = 20e-9  # while the ring is held
+START_RING = (40e-9, 72e-9)  # window after en rises, from the restart limit
+SETTLE_BEFORE = 10e-9  # averaged before settle falls
+
+# Probes of the filtered lines: a w=4 l=1 pfet copy cascoded by vbcp, as the pump and DAC take vbt, and a
+# copy of the ring's offset sink on vbn, each into half the supply.
+PROBES = ["xprobe_bt probe_bt_source vbt vdd_probe vdd_probe sky130_fd_pr__pfet_01v8 w=4 l=1",
+          "xprobe_btc probe_bt vbcp probe_bt_source vdd_probe sky130_fd_pr__pfet_01v8 w=4 l=0.5",
+          "vprobe_bt probe_bt half 0",
+          "xprobe_bn probe_bn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+          "vprobe_bn half probe_bn 0"]
+
+# Quantities held to START_TOLERANCE: the currents that the filtered lines set, vcm, and the unfiltered
+# lines referred to the rail of their devices.
+START_COLUMNS = {"idac": "i(vidac)", "vbt": "i(vprobe_bt)", "vbn": "i(vprobe_bn)", "vcm": "v(vcm)",
+                 "vbcp": "v(vbcp)", "vbp": "v(vbp)", "vbcn": "v(vbcn)"}
+FROM_SUPPLY = ("vbcp", "vbp")
+
+
+@dataclass
+class Start:
+    start_s: float  # from the supply at its value until every quantity stays within the tolerance
+    last: str  # the quantity that settled last
+    ring_error: float | None  # ring frequency after the wait against the settled one, None when not running
+    settle_step: float  # largest change of a probe current or idac across the settle fall
+    settled: bool  # every quantity inside the tolerance at the end and the ring within it
+
+
+def bias_cycles(text=None):
+    """BIAS_CYCLES of the sequencer, the reference cycles that settle stays high after reset."""
+    text = SEQUENCER.read_text() if text is None else text
+    found = re.search(r"parameter\s+int\s+BIAS_CYCLES\s*=\s*(\d+)", text)
+    if not found:
+        raise StandbyError("the sequencer sets no BIAS_CYCLES")
+    return int(found.group(1))
+
+
+def bias_wait(text=None):
+    return bias_cycles(text) / REFERENCE_HZ
+
+
+def start_deck(includes, band, step, ramp, wait, top_text=None, code=CODE, final=False):
+    """Cold start from a supply ramp of length ramp; final gives the settled point with settle and en low."""
+    kept, loads = cut(top_text if top_text is not None else TOP.read_text())
+    dac = [index for index, line in enumerate(kept) if line.split()[-1] == "scofab_dac"]
+    words = kept[dac[0]].split()
+    if words.count("idac") != 1:
+        raise StandbyError("the DAC's instance in the top has no single idac pin")
+    kept[dac[0]] = " ".join("idac_dac" if word == "idac" else word for word in words)
+
+    release = ramp + wait
+    stop = release + START_RING[1]
+    if final:
+        supply, half, high_then_low = "{vdd}", "{vdd / 2}", "0"
+        enable = "0"
+    else:
+        supply = f"pwl(0 0 {ramp:.6g} {{vdd}})"
+        half = f"pwl(0 0 {ramp:.6g} {{vdd / 2}})"
+        high_then_low = f"pwl(0 0 {ramp:.6g} {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)"
+        enable = f"pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})"
+    levels = {True: "logic", False: "0"}
+    lines = [f"* cold start, band {band}, code {code}, " + ("settled point" if final else f"ramp {ramp * 1e6:g} us"),
+             includes,
+             ".option method=trap klu bypass=0",
+             "",
+             "* SUPPLIES",
+             *[f"vsupply_{block} vdd_{block} 0 {supply}" for block in BLOCKS],
+             f"vsupply_probe vdd_probe 0 {supply}",
+             f"vlogic logic 0 {supply}",
+             f"vhalf half 0 {half}",
+             "",
+             "* SEQUENCER",
+             f"venable enable_source 0 {enable}",
+             f"renable enable_source en {SOURCE_OHMS}",
+             f"vsettle settle_source 0 {high_then_low}",
+             f"rsettle settle_source settle {SOURCE_OHMS}",
+             f"vreset reset_source 0 {'{vdd}' if final else high_then_low}",
+             f"rreset reset_source rst {SOURCE_OHMS}",
+             "",
+             "* CODE, BAND AND RATIO",
+             *[f"r{net} {levels[level]} {net} {SOURCE_OHMS}" for net, level in pins(band, code).items()],
+             "",
+             "* PUMP OFF",
+             "vprop vprop vcm 0",
+             "",
+             "* BLOCKS FROM SCOFAB_PLL",
+             *kept,
+             "vidac idac_dac idac 0",
+             *loads,
+             "",
+             "* SPINE",
+             f"cspine_near clk_out 0 {loop.SPINE_NEAR:g}",
+             f"rspine clk_out clk_spine {loop.SPINE_OHMS}",
+             f"cspine_far clk_spine 0 {loop.SPINE_FAR:g}",
+             "",
+             "* PROBES",
+             *PROBES,
+             ""]
+    if final:
+        lines += [".tran 1n 2n"]
+    else:
+        # Breakpoints every step once en rises, so the running ring gets its steps a cycle.
+        lines += ["* STEPS",
+                  f"vtick tick 0 pulse(0 1 {release:.6g} {step:.4g} {step:.4g} 0 {2 * step:.4g})",
+                  "rtick tick 0 1k",
+                  f".tran {step:.4g} {stop:.6g} 0 {START_STEP_MAX:g}"]
+    saved = ["v(clk_spine)", "v(en)", "v(settle)", "v(vdd_bias)", *START_COLUMNS.values(), "v(vbt)", "v(vbn)"]
+    lines += [".control",
+              "run",
+              "rusage traniter tranpoints time",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {'final' if final else 'start'}.txt " + " ".join(saved),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def final_values(wave):
+    """Each quantity's settled value, from the last point of the settled-point run."""
+    values = {}
+    for name, column in START_COLUMNS.items():
+        if column not in wave:
+            raise StandbyError(f"the settled point has no column {column}")
+        values[name] = float(wave[column][-1])
+        if not numpy.isfinite(values[name]) or values[name] == 0:
+            raise StandbyError(f"the settled {name} is {values[name]!r}")
+    values["supply"] = float(wave["v(vdd_bias)"][-1])
+    return values
+
+
+def last_outside(time, values, final, tolerance=START_TOLERANCE):
+    """Time of the first point after the last one outside tolerance of final; None when the end is outside."""
+    off = numpy.nonzero(numpy.abs(numpy.asarray(values, float) / final - 1) > tolerance)[0]
+    if not off.size:
+        return float(time[0])
+    if off[-1] == len(time) - 1:
+        return None
+    return float(time[off[-1] + 1])
+
+
+def read_start(wave, final, ramp, wait, ring_hz):
+    """Start time, ring error and settle step of one cold-start run."""
+    for column in ["time", "v(clk_spine)", "v(settle)", *START_COLUMNS.values()]:
+        if column not in wave:
+            raise StandbyError(f"the cold start has no column {column}")
+        if not numpy.all(numpy.isfinite(wave[column])):
+            raise StandbyError(f"the cold start's {column} holds a value that is not a finite number")
+    time = wave["time"]
+    vdd = final["supply"]
+    release = ramp + wait
+    if time[-1] < (release + START_RING[1]) * 0.999:
+        raise StandbyError(f"the cold start ends at {time[-1] * 1e9:.2f} ns, before its ring window ends")
+    falls = crossings(time, wave["v(settle)"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise StandbyError(f"settle must fall once, not {falls.size} times")
+    fall = float(falls[0])
+
+    # SETTLING
+    times = {}
+    for name, column in START_COLUMNS.items():
+        values = wave[column]
+        settled = final[name]
+        if name in FROM_SUPPLY:
+            values, settled = vdd - values, vdd - settled
+        times[name] = last_outside(time, values, settled)
+    late = [name for name, value in times.items() if value is None]
+    last = late[0] if late else max(times, key=times.get)
+
+    # RING AFTER THE WAIT
+    edges = crossings(time, wave["v(clk_spine)"], vdd / 2, "rise")
+    window = edges[(edges >= fall + START_RING[0]) & (edges <= fall + START_RING[1])]
+    try:
+        ring_error = settled_frequency(window) / ring_hz - 1
+    except StandbyError:
+        ring_error = None
+
+    # ACROSS THE SETTLE FALL
+    before = (time >= fall - SETTLE_BEFORE) & (time < fall)
+    if not numpy.any(before):
+        raise StandbyError("no point of the cold start lies just before settle falls")
+    steps = [abs(float(wave[START_COLUMNS[name]][-1]) / float(numpy.mean(wave[START_COLUMNS[name]][before])) - 1)
+             for name in ("idac", "vbt", "vbn")]
+
+    ok = not late and ring_error is not None and abs(ring_error) <= START_TOLERANCE
+    start = max(0.0, max(times.values()) - ramp) if ok else time[-1] - ramp
+    return Start(start, last, ring_error, max(steps), ok)
+
+
+def settled_frequency(edges):
+    return settled(edges, "after the bias wait")
