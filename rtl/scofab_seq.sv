@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module scofab_seq #(
-    parameter int BIAS_CYCLES = 64,       // reference cycles for the bias to settle
+    parameter int BIAS_CYCLES = 384,      // reference cycles for the bias to settle
     parameter int TIMEOUT = 64,           // counter windows allowed for acquisition
     parameter int MOVES = 2,              // band moves allowed after a search
     parameter int AID_CYCLES = 32,        // aided cycles a count of error at 2^0, 1 LSB being 1/32 count

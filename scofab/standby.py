@@ -319,9 +319,11 @@ SEQUENCER = ROOT / "rtl" / "scofab_seq.sv"
 REFERENCE_HZ = 50e6
 RAMPS = {"slow": 100e-6, "fast": 1e-6}
 START_TOLERANCE = 0.005
-START_STEP_MAX = 20e-9  # while the ring is held
+START_STEP_MAX = 25e-9  # while the ring is held
+START_TRTOL = 1
 START_RING = (40e-9, 72e-9)  # window after en rises, from the restart limit
 SETTLE_BEFORE = 10e-9  # averaged before settle falls
+AVERAGE = 5e-9  # idac ripples at the ring's frequency, so every quantity is taken as its mean over this
 
 # Probes of the filtered lines: a w=4 l=1 pfet copy cascoded by vbcp, as the pump and DAC take vbt, and a
 # copy of the ring's offset sink on vbn, each into half the supply.
@@ -420,10 +422,9 @@ def start_deck(includes, band, step, ramp, wait, top_text=None, code=CODE, final
     if final:
         lines += [".tran 1n 2n"]
     else:
-        # Breakpoints every step once en rises, so the running ring gets its steps a cycle.
-        lines += ["* STEPS",
-                  f"vtick tick 0 pulse(0 1 {release:.6g} {step:.4g} {step:.4g} 0 {2 * step:.4g})",
-                  "rtick tick 0 1k",
+        # The step is left to the error control, tightened so that the running ring gets about as many
+        # steps a cycle as the standby run, while the ramp and the wait stay cheap.
+        lines += [f".option trtol={START_TRTOL}",
                   f".tran {step:.4g} {stop:.6g} 0 {START_STEP_MAX:g}"]
     saved = ["v(clk_spine)", "v(en)", "v(settle)", "v(vdd_bias)", *START_COLUMNS.values(), "v(vbt)", "v(vbn)"]
     lines += [".control",
@@ -448,6 +449,18 @@ def final_values(wave):
             raise StandbyError(f"the settled {name} is {values[name]!r}")
     values["supply"] = float(wave["v(vdd_bias)"][-1])
     return values
+
+
+def running_mean(time, values, window=AVERAGE):
+    """Mean of values over the window that ends at each point, from the run's start where it is shorter."""
+    time, values = numpy.asarray(time, float), numpy.asarray(values, float)
+    area = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (values[1:] + values[:-1]) / 2)])
+    start = numpy.maximum(time - window, time[0])
+    span = time - start
+    mean = values.copy()
+    wide = span > 0
+    mean[wide] = (area[wide] - numpy.interp(start[wide], time, area)) / span[wide]
+    return mean
 
 
 def last_outside(time, values, final, tolerance=START_TOLERANCE):
@@ -478,13 +491,16 @@ def read_start(wave, final, ramp, wait, ring_hz):
     fall = float(falls[0])
 
     # SETTLING
+    # The ring's restart pulls on idac for a few nanoseconds after en rises. The standby restart row judges
+    # that window, so it is left out here.
+    kept = (time < fall) | (time >= fall + START_RING[0])
     times = {}
     for name, column in START_COLUMNS.items():
-        values = wave[column]
+        values = running_mean(time, wave[column])
         settled = final[name]
         if name in FROM_SUPPLY:
             values, settled = vdd - values, vdd - settled
-        times[name] = last_outside(time, values, settled)
+        times[name] = last_outside(time[kept], values[kept], settled)
     late = [name for name, value in times.items() if value is None]
     last = late[0] if late else max(times, key=times.get)
 
@@ -500,8 +516,8 @@ def read_start(wave, final, ramp, wait, ring_hz):
     before = (time >= fall - SETTLE_BEFORE) & (time < fall)
     if not numpy.any(before):
         raise StandbyError("no point of the cold start lies just before settle falls")
-    steps = [abs(float(wave[START_COLUMNS[name]][-1]) / float(numpy.mean(wave[START_COLUMNS[name]][before])) - 1)
-             for name in ("idac", "vbt", "vbn")]
+    steps = [abs(float(running_mean(time, wave[START_COLUMNS[name]])[-1])
+                 / float(numpy.mean(wave[START_COLUMNS[name]][before])) - 1) for name in ("idac", "vbt", "vbn")]
 
     ok = not late and ring_error is not None and abs(ring_error) <= START_TOLERANCE
     start = max(0.0, max(times.values()) - ramp) if ok else time[-1] - ramp

@@ -54,6 +54,7 @@ xms4 vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 * On the diode side, because an off clamp's leakage through a filter resistor would shift its line when hot.
 xmc1 vbp eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc2 vbn_diode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmc6 vbn_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc3 vbt_diode eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc4 vbcp_diode eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc5 vbcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -75,6 +76,12 @@ xpt tc vbt_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xptc vbt_diode vbcp_diode tc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnt vbt_diode sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3   $ 3/2 of the sum diode
 
+* VBN OUTPUT
+* The filter's capacitor hangs on its own diode, because on xmn1 it slowed the beta multiplier's start to
+* microseconds with its few microamps.
+xpvn vbn_out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnvn vbn_out vbn_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of xmn1 at the same current
+
 * CASCODE GATES
 xpc vbcp_diode vbcp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnc vbcp_diode sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
@@ -82,11 +89,12 @@ xpn vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xnn vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VCM REFERENCE
-* Four copies of the vbt current into res_high_po, so vcm carries the resistor's spread against the current
-* that the same kind of resistor set, and not vdd. 40 uA keeps vref's node near 21 kOhm, so its filter
-* settles in the bias wait.
-xpv vtc vbt_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
-xpvc vref vbcp_diode vtc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+* Five vbt copies less one vbn copy into res_high_po. The vbn share falls against the resistor's rise with
+* temperature, so vcm stays within about 1 % from -40 to 125 C and follows neither vdd nor the resistor's
+* spread. 40 uA keeps vref's node near 21 kOhm, so its filter settles in the bias wait.
+xpv vtc vbt_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
+xpvc vref vbcp_diode vtc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
+xnv vref vbn_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrv vref vss vss sky130_fd_pr__res_high_po w=0.35 l=20.4   $ 0.85 V at tt
 
 * VCM BUFFER
@@ -103,17 +111,18 @@ xcd1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FILTERS
-* Each line's users sit on the quiet side of a filter near 1.3 to 1.9 kHz. The capacitors are MOS gates in
+* Each line's users sit on the quiet side of a filter near 1.3 to 1.9 kHz (vbcp 4 kHz). The capacitors are MOS gates in
 * inversion at the line's own gate voltage, about 3.5 times the density of MIM, and go to the rail that
 * the line's devices are referred to.
 xfbt vbt_diode vbt settle_i vss scofab_bias_filter
 xcbt vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=22 m=22   $ 30 pF, 4.2 MOhm, 1.3 kHz
 xfbc vbcp_diode vbcp settle_i vss scofab_bias_filter
-xcbc vdd vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=15 m=15   $ 20 pF, 1.9 kHz
-xfbn vbn_diode vbn settle_i vss scofab_bias_filter
+xcbc vdd vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=7 m=7   $ 9.4 pF, 4 kHz, a cascode gate whose noise barely reaches the drain
+xfbn vbn_out vbn settle_i vss scofab_bias_filter
 xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=21 m=21   $ 30 pF, 1.3 kHz
-xfv vref vref_quiet settle_i vss scofab_bias_filter
-xcv vss vref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=14 m=14   $ 20 pF, 1.9 kHz
+xfv1 vref vref_mid settle_i vss scofab_bias_filter
+xfv2 vref_mid vref_quiet settle_i vss scofab_bias_filter
+xcv vss vref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=7 m=7   $ 10 pF, 8.4 MOhm, 1.9 kHz, small so that vref settles as fast as vbt through 21 kOhm
 
 * WIRE LOADS
 cw_vbp vbp vss 20f

@@ -332,3 +332,113 @@ def test_deck_holds_the_code_band_and_timeline():
 def test_step_gives_the_margin_over_fifty_a_cycle():
     assert standby.step_for(1e9) == pytest.approx(1 / (50 * 1.1 * 1e9))
     assert standby.step_for(0.5e9) == pytest.approx(2 * standby.step_for(1e9))
+
+
+# COLD START
+
+FINAL = {"idac": -120e-6, "vbt": 10e-6, "vbn": 10e-6, "vcm": 0.85, "vbcp": 0.32, "vbp": 0.54, "vbcn": 1.09,
+         "supply": VDD}
+START_RAMP = 1e-6
+START_WAIT = 1.28e-6
+
+
+def start_wave(settling=200e-9, ring_hz=1e9, ring_scale=1.0, late=None, step_after=0.0):
+    """Cold-start table: every quantity settles exponentially from zero, and the ring runs after the wait."""
+    release = START_RAMP + START_WAIT
+    time = numpy.concatenate([numpy.arange(0, release, 5e-9),
+                              numpy.arange(release, release + standby.START_RING[1] + 1e-9, 10e-12)])
+    wave = {"time": time}
+    for name, column in standby.START_COLUMNS.items():
+        target = VDD - FINAL[name] if name in standby.FROM_SUPPLY else FINAL[name]
+        value = target * (1 - numpy.exp(-numpy.maximum(time - START_RAMP, 0) / settling))
+        value = numpy.where(time < START_RAMP, target * time / START_RAMP * 0.5, value)
+        if name == late:
+            value = value * 1.02
+        if name in ("idac", "vbt", "vbn"):
+            value = numpy.where(time > release, value * (1 + step_after), value)
+        wave[column] = VDD - value if name in standby.FROM_SUPPLY else value
+    wave["v(settle)"] = numpy.where(time < release, VDD, 0.0)
+    phase = numpy.maximum(time - release - 5e-9, 0) * ring_hz * ring_scale
+    wave["v(clk_spine)"] = numpy.where((time > release + 5e-9) & (phase % 1 < 0.5), VDD, 0.0)
+    return wave
+
+
+def test_bias_cycles_come_from_the_sequencer():
+    assert standby.bias_cycles("parameter int BIAS_CYCLES = 64,  // wait") == 64
+    assert standby.bias_wait("parameter int BIAS_CYCLES = 64,") == pytest.approx(1.28e-6)
+    assert standby.bias_cycles() > 0
+    with pytest.raises(standby.StandbyError, match="no BIAS_CYCLES"):
+        standby.bias_cycles("parameter int TIMEOUT = 64")
+
+
+def test_start_deck_ramps_and_releases_after_the_wait():
+    text = standby.start_deck(".include cells", 3, 20e-12, 1e-6, 1.28e-6, top_text=(CASES / "top.spice").read_text())
+    lines = text.split("\n")
+    assert "vsupply_bias vdd_bias 0 pwl(0 0 1e-06 {vdd})" in lines
+    assert "vsettle settle_source 0 pwl(0 0 1e-06 {vdd} 2.28e-06 {vdd} 2.28005e-06 0)" in lines
+    assert "venable enable_source 0 pwl(0 0 2.28e-06 0 2.28005e-06 {vdd})" in lines
+    assert "xdac therm0 bin0 vbt vbcp settle idac_dac vdd_dac 0 scofab_dac" in lines
+    assert "vidac idac_dac idac 0" in lines
+    assert "rtherm15 logic therm15 1000" in lines and "rtherm16 0 therm16 1000" in lines
+    assert ".tran 2e-11 2.352e-06 0 2.5e-08" in lines
+    assert f".option trtol={standby.START_TRTOL}" in lines
+
+
+def test_start_deck_settled_point_holds_settle_and_en_low():
+    text = standby.start_deck(".include cells", 3, 20e-12, 0, 1.28e-6, top_text=(CASES / "top.spice").read_text(),
+                              final=True)
+    lines = text.split("\n")
+    assert "vsupply_dac vdd_dac 0 {vdd}" in lines
+    assert "vsettle settle_source 0 0" in lines and "venable enable_source 0 0" in lines
+    assert "vreset reset_source 0 {vdd}" in lines
+    assert "wrdata final.txt" in text and ".tran 1n 2n" in lines
+
+
+def test_running_mean_averages_the_ring_ripple():
+    time = numpy.arange(0, 40e-9, 10e-12)
+    ripple = 1 + 0.05 * numpy.sin(2 * numpy.pi * time / 1e-9)
+    mean = standby.running_mean(time, ripple)
+    assert numpy.all(numpy.abs(mean[time >= standby.AVERAGE] - 1) < 1e-3)
+    assert mean[0] == ripple[0]
+
+
+def test_last_outside_takes_the_point_after_the_last_miss():
+    time = numpy.arange(6.0)
+    assert standby.last_outside(time, [0, 0.9, 1.1, 1.0, 1.004, 0.996], 1.0) == 3.0
+    assert standby.last_outside(time, [1.0] * 6, 1.0) == 0.0
+    assert standby.last_outside(time, [1.0] * 5 + [1.01], 1.0) is None
+
+
+def test_start_is_timed_from_the_supply():
+    start = standby.read_start(start_wave(), FINAL, START_RAMP, START_WAIT, 1e9)
+    assert start.settled
+    assert start.start_s == pytest.approx(200e-9 * numpy.log(200), abs=6e-9)
+    assert abs(start.ring_error) < 1e-3
+    assert 0 < start.settle_step < numpy.exp(-START_WAIT / 200e-9)
+
+
+def test_start_with_a_line_outside_at_the_end_reads_as_the_whole_run():
+    wave = start_wave(late="vbn")
+    start = standby.read_start(wave, FINAL, START_RAMP, START_WAIT, 1e9)
+    assert not start.settled and start.last == "vbn"
+    assert start.start_s == pytest.approx(wave["time"][-1] - START_RAMP)
+
+
+def test_start_with_the_ring_off_its_frequency_is_not_settled():
+    start = standby.read_start(start_wave(ring_scale=1.01), FINAL, START_RAMP, START_WAIT, 1e9)
+    assert not start.settled and start.ring_error == pytest.approx(0.01, abs=1e-3)
+
+
+def test_step_across_the_settle_fall_is_measured():
+    start = standby.read_start(start_wave(settling=50e-9, step_after=0.002), FINAL, START_RAMP, START_WAIT, 1e9)
+    assert start.settle_step == pytest.approx(0.002, rel=1e-3)
+    assert start.settled
+
+
+def test_final_values_need_every_column():
+    wave = {column: numpy.array([FINAL[name]]) for name, column in standby.START_COLUMNS.items()}
+    wave["v(vdd_bias)"] = numpy.array([VDD])
+    assert standby.final_values(wave)["vcm"] == 0.85
+    del wave["v(vcm)"]
+    with pytest.raises(standby.StandbyError, match="no column v\\(vcm\\)"):
+        standby.final_values(wave)
