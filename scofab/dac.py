@@ -54,8 +54,9 @@ def sweep_deck(includes, vdd, load, table="codes.txt", hold=HOLD):
     # Each time step starts Newton from the last solution, which a .dc sweep does not do, and the
     # steps are far longer than any time constant, so the settled point is the DC point. Gear is used
     # because trap keeps an undamped alternating error at such steps, and trtol is opened so that the
-    # steps stay at half a hold.
-    lines += [".option method=gear trtol=1e7 bypass=1"]
+    # steps stay at half a hold. Device bypass stays off, because with it the operating point of the
+    # filtered bias converged falsely (its inverters at mid-rail) in one mismatch sample at tt.
+    lines += [".option method=gear trtol=1e7 bypass=0"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran {hold / 2:g} {(CODES - 0.5) * hold:g} 0 {hold / 2:g}",
                "let idac = i(vidac)", f"wrdata {table} idac v(code)", ".endc"]
@@ -149,7 +150,7 @@ def compliance_deck(includes, vdd, codes, low=0.3, high=1.2, step=0.01, hold=HOL
     levels = code_lines(codes[0])
     for name, level in zip(names, levels):
         lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} {LINE_RESISTANCE:g}"]
-    lines += [".option method=gear trtol=1e7 bypass=1"]
+    lines += [".option method=gear trtol=1e7 bypass=0"]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         new = code_lines(code)
