@@ -1,6 +1,6 @@
 .subckt scofab_bias_filter line quiet settle_i vss
 * One switch across the whole resistor, so only its own junction on the quiet end leaks through the
-* resistor (about 12 pA and 50 uV at ss). The switch carries no DC current once the line has settled,
+* resistor (about 60 uV on vbt at ss). The switch carries no DC current once the line has settled,
 * so when it opens only its channel charge reaches the capacitor.
 xr0 line n1 vss sky130_fd_pr__res_high_po w=0.35 l=200   $ 20 segments of 0.35 by 200 um, about 4.2 MOhm at tt
 xr1 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -111,9 +111,9 @@ xcd1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FILTERS
-* Each line's users sit on the quiet side of a filter near 1.3 to 1.9 kHz (vbcp 4 kHz). The capacitors are MOS gates in
-* inversion at the line's own gate voltage, about 3.5 times the density of MIM, and go to the rail that
-* the line's devices are referred to.
+* Each line's users sit on the quiet side of a filter near 1.3 to 1.9 kHz (vbcp 4 kHz). The capacitors
+* are MOS gates in inversion at the line's own gate voltage, about 3.5 times the density of MIM, and go
+* to the rail that the line's devices are referred to.
 xfbt vbt_diode vbt settle_i vss scofab_bias_filter
 xcbt vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=22 m=22   $ 30 pF, 4.2 MOhm, 1.3 kHz
 xfbc vbcp_diode vbcp settle_i vss scofab_bias_filter
@@ -122,7 +122,7 @@ xfbn vbn_out vbn settle_i vss scofab_bias_filter
 xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=21 m=21   $ 30 pF, 1.3 kHz
 xfv1 vref vref_mid settle_i vss scofab_bias_filter
 xfv2 vref_mid vref_quiet settle_i vss scofab_bias_filter
-xcv vss vref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=7 m=7   $ 10 pF, 8.4 MOhm, 1.9 kHz, small so that vref settles as fast as vbt through 21 kOhm
+xcv vss vref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=7 m=7   $ 10 pF, 8.4 MOhm, 1.9 kHz, small so that vref settles through 21 kOhm as fast as vbt
 
 * WIRE LOADS
 cw_vbp vbp vss 20f
