@@ -105,6 +105,18 @@ The shares of the DAC and bias line by device come from the control-noise run's 
 
 Before the filters the same line was led by xme2 (114.5 ps), xnt (94.0), xmn1 (69.6), xme1 (50.2) and xpe (43.8). The bias's devices now reach the ring only through filters whose corners lie a decade under the band's edge, so they are cut by about 20. What is left is the DAC's own reference path, which the bias filters do not reach, the filter resistors, and the vcm buffer's input pair, whose noise reaches vprop unfiltered. The ring's input diode and offset sinks (ring mirrors line) now set the total.
 
+### DAC bench
+
+The first dac run with the filters (`signoff sim signoff/scofab.toml dac --corner tt`, commit 3c93de9) missed dac_monotonic at −8.72 LSB in mismatch sample 10. That sample's operating point had converged falsely under the deck's device bypass (after dynamic gmin stepping failed), with the bias's input inverters at mid-rail, the filter switches half on and vbt near 0 V, so code 0 read 75.6 µA. The same deck without bypass converged to vbt at 0.529 V. Both of the DAC bench's decks now run with bypass=0 (scofab/dac.py), and sample 10 took 158 s of ngspice without bypass against about 295 s with it. With that change (`signoff sim -j 2 signoff/scofab.toml dac --corner tt --out build/dac2-tt` at caa23a2) dac_monotonic is met:
+
+| figure (tt, 10 mismatch samples) | range |
+|---|---|
+| dnl_min_lsb | −0.628 to −0.041 |
+| dnl_max_lsb | 0.274 to 0.689 |
+| inl_max_lsb | 0.648 to 1.179 |
+| idac_code0_ua | 83.3 to 103.8 |
+| idac_code512_ua | 102.0 to 127.7 |
+
 ## Open points
 
 - The DAC's reference mirror and the vcm buffer are not filtered.
