@@ -21,7 +21,7 @@ The power-down clamps moved to the diode side. An off clamp on the filtered side
 
 ### Bypass
 
-settle is buffered by two inverters inside the bias, like en. One nfet (w=1 l=0.15) across each whole resistor shorts it while settle is high, so that at start each line settles at its diode's speed. Every line sits below 0.95 V at every corner, so the nfet alone passes it. A single switch across the whole resistor leaves only its own junction on the quiet end to leak into the filter (two switches in series doubled the shift at ss). When settle falls, the switch's channel charge (well under 1 fC) lands on at least 9.4 pF. idac and the probe currents moved by 0.03 to 0.14 % across the fall, and at ss most of that is idac still settling (Results).
+settle is buffered by two inverters inside the bias, like en. One nfet (w=1 l=0.15) across each whole resistor shorts it while settle is high, so that at start each line settles at its diode's speed. Every line sits below 0.95 V at every corner, so the nfet alone passes it. A single switch across the whole resistor leaves only its own junction on the quiet end to leak into the filter (two switches in series doubled the shift at ss). When settle falls, the switch's channel charge (well under 1 fC) lands on at least 9.4 pF. After the fast ramp the vbt and vbn probe currents moved by at most 0.025 % across the fall. idac moved by 0.03 to 0.14 %, which is its own settling, because at ss it was still 0.2 % low just before the fall (Results).
 
 With the bypass on, each line still settles with C/gm of its diode, about 450 ns for vbt at tt and 560 ns at ss. The start from a 1 µs ramp takes 4.9 µs at tt and 5.8 µs at ss (Results), against the sequencer's former wait of 64 reference cycles (1.28 µs). We raised BIAS_CYCLES in rtl/scofab_seq.sv to 384 (7.68 µs) rather than shrink the capacitors, because the filter resistors' own noise rises as C falls. The timer grows from 6 to 9 bits. A cold start to acquisition now takes about 2000 reference cycles in place of 1670. The testbench's check of the wait reads BIAS_CYCLES from the sequencer and needed no change.
 
