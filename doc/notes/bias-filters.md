@@ -117,8 +117,29 @@ The first dac run with the filters (`signoff sim signoff/scofab.toml dac --corne
 | idac_code0_ua | 83.3 to 103.8 |
 | idac_code512_ua | 102.0 to 127.7 |
 
+### Pump and loop at tt
+
+`signoff sim -j 1 signoff/scofab.toml pfdcp --corner tt --out build/pfdcp-tt` at a86cb45 met every row: detector_sign 16.03 fC, detector_monotonic 1.36 fC, pfd_exclusive 0 ps, icp_ua 130.5, tr_ps 132.8.
+
+`signoff sim -j 2 signoff/scofab.toml loop --corner tt --out build/loop-tt` at a86cb45 (14.8 minutes) met every row but model_agreement, which read 24.9 % against 20 % (14.4 % in the README's table before this change).
+
+| figure | value |
+|---|---|
+| hold_error_ps, spe_ps | 44.6, 37.8 |
+| transistor_hold_error_ps, transistor_spe_ps | 35.8, 1.9 |
+| step_error_pct | 24.9 |
+| settle_cycles, settle_gear | 80, 6 |
+| power_mw | 5.02 |
+| spur_dbc | −48.2 |
+| decision_to_dac_ns | 10.09 |
+
+The settling run overshot to +261 ps and ended at its 80-cycle limit with errors of 32 to 45 ps. The held transistor run, started from the settling run's state, then drew 15 to 18 fC of DN charge a cycle, so the two runs did not start from the same point, and the step run's first error (−163 ps) is compared with a model that starts at +36 ps. The cause is not found yet.
+
 ## Open points
 
+- model_agreement misses at tt (24.9 %), see above.
 - The DAC's reference mirror and the vcm buffer are not filtered.
+- The cold start adds about 10 minutes a corner to the standby bench. A larger step during the slow ramp would save part of it.
+- The jitter study has not been run at ss and ff with the filters.
 - MOS capacitor leakage on silicon is not modelled.
 - The bias exceeds 0.4 mW at ff, 125 °C, 1.89 V.
