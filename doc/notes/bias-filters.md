@@ -133,7 +133,7 @@ The first dac run with the filters (`signoff sim signoff/scofab.toml dac --corne
 | spur_dbc | −48.2 |
 | decision_to_dac_ns | 10.09 |
 
-The settling run overshot to +261 ps and ended at its 80-cycle limit with errors of 32 to 45 ps. The held transistor run, started from the settling run's state, then drew 15 to 18 fC of DN charge a cycle, so the two runs did not start from the same point, and the step run's first error (−163 ps) is compared with a model that starts at +36 ps. The cause is not found yet.
+The settling run overshot to +261 ps and ended at its 80-cycle limit with errors of 32 to 45 ps. The held transistor run, started from the settling run's state, then drew 15 to 18 fC of DN charge a cycle, so the two runs did not start from the same point, and the step run's first error (−163 ps) is compared with a model that starts at +36 ps. The filtered lines are not the cause. The same settling deck, run again from the bench's folder with the lines saved (development run, schematic), held vbt, vbn and vcm's filtered reference within 5 µV over the 1.69 µs, and vbcp moved by 0.05 mV at the first pump edges. vcm sat at 0.8488 V, 1.5 mV under the divider's value. The cause is not found yet.
 
 ## Open points
 
