@@ -35,9 +35,9 @@ vcm's reference is five copies of the vbt current less one copy of the vbn curre
 | ss, 1.71 V | 0.834 V | 0.842 V | 0.829 V |
 | ff, 1.89 V | 0.854 V | 0.859 V | 0.849 V |
 
-With only vbt copies, vcm went from 0.809 to 0.893 V over temperature at tt. The transconductor would then have added about 2.6 µA to idac over that range at a held code, which the ring's temperature balance does not expect. The divider gave 0.81 V at ss and 0.89 V at ff, so the pump's UP side now has about 0.05 V more room at ss, 1.71 V. The pump's Rp, C2 and dummy branch return to vcm as before.
+With only vbt copies, vcm went from 0.809 to 0.893 V over temperature at tt. The transconductor would then have added about 2.6 µA to idac over that range at a held code, which the ring's temperature balance does not expect. The divider gave 0.808 V at ss and 0.893 V at ff, so at ss, 1.71 V the pump's UP side has 21 mV less room than before, and at ff its DN side 44 mV less. The pfdcp bench has not been run at ss and ff with this change. The pump's Rp, C2 and dummy branch return to vcm as before.
 
-The bias now draws 180 µA at tt (0.32 mW) and 182 µA at ff, −40 °C (0.34 mW), against 130 µA before. Of the increase, 30 µA is the reference current and 10 µA the vbn output diode. At ff and 125 °C, 1.89 V, it reaches 242 µA (0.46 mW), over the plan's 0.4 mW, which that crossing already exceeded (0.42 mW).
+The bias now draws 180 µA at tt (0.32 mW) and 182 µA at ff, −40 °C (0.34 mW), against 130 µA before. The reference's vbt copies take 50 µA in place of the divider's 10 µA, and the vbn output diode 10 µA. At ff and 125 °C, 1.89 V, it reaches 242 µA (0.46 mW), over the plan's 0.4 mW, which that crossing already exceeded (0.42 mW).
 
 ## Cold start
 
