@@ -422,8 +422,8 @@ def start_deck(includes, band, step, ramp, wait, top_text=None, code=CODE, final
     if final:
         lines += [".tran 1n 2n"]
     else:
-        # The step is left to the error control, tightened so that the running ring gets about as many
-        # steps a cycle as the standby run, while the ramp and the wait stay cheap.
+        # The step is left to the error control, tightened so that the running ring gets 30 or more
+        # steps a cycle, while the ramp and the wait stay cheap.
         lines += [f".option trtol={START_TRTOL}",
                   f".tran {step:.4g} {stop:.6g} 0 {START_STEP_MAX:g}"]
     saved = ["v(clk_spine)", "v(en)", "v(settle)", "v(vdd_bias)", *START_COLUMNS.values(), "v(vbt)", "v(vbn)"]

@@ -48,7 +48,7 @@ The standby bench (benches/standby.py, scofab/standby.py) also starts the bias, 
 
 The quantities are idac, the current of a w=4 l=1 pfet copy cascoded by vbcp on the filtered vbt and vbcp (as the pump and DAC take them), the current of a copy of the offset sink on vbn, vcm, and the unfiltered vbp, vbcp and vbcn referred to their rail. Each is taken as its mean over 5 ns, because idac ripples at the ring's frequency, and compared with a settled-point run at the full supply with settle and en low. start_slow_ns and start_fast_ns are the time from the supply at its value until every quantity stays within 0.5 %. The 40 ns after en rises are left out, because the ring's restart pulls on idac there and standby_restart judges it. The ring must then run within 0.5 % of the frequency that the standby run of the same bench settled to, over 40 to 72 ns after en rises. If it does not, or if a quantity is still outside at the end of the run, the figure reads as the whole run and the row misses. start_settle_step_pct is the largest change of idac and the two probe currents from the 10 ns before settle falls to the end of the run, and start_ring_pct the ring's frequency error after the wait.
 
-The transient uses trtol = 1 and a largest step of 25 ns, which gives the running ring 30 to 60 steps a cycle while the ramp and the wait stay cheap.
+The transient uses trtol = 1 and a largest step of 25 ns. The running ring then got a median of 61 to 100 time points a cycle and never fewer than 29 in these runs, while the ramp and the wait stay cheap.
 
 | row | figure | limit |
 |---|---|---|
