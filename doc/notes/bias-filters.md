@@ -121,7 +121,7 @@ The first dac run with the filters (`signoff sim signoff/scofab.toml dac --corne
 
 `signoff sim -j 1 signoff/scofab.toml pfdcp --corner tt --out build/pfdcp-tt` at a86cb45 met every row: detector_sign 16.03 fC, detector_monotonic 1.36 fC, pfd_exclusive 0 ps, icp_ua 130.5, tr_ps 132.8.
 
-`signoff sim -j 2 signoff/scofab.toml loop --corner tt --out build/loop-tt` at a86cb45 (14.8 minutes) met every row but model_agreement, which read 24.9 % against 20 % (14.4 % in the README's table before this change).
+`signoff sim -j 2 signoff/scofab.toml loop --corner tt --out build/loop-tt` at a86cb45 (14.8 minutes) met every row but model_agreement, which read 24.9 % against 20 %. The same bench on the files of 5e26818 (an unpacked copy, `signoff sim -j 2 signoff/scofab.toml loop --corner tt`) read 14.4 %, with settle_cycles 60, hold_error_ps 52.9 and dn_charge_fc 0.0, so the miss comes with this change.
 
 | figure | value |
 |---|---|
@@ -137,7 +137,7 @@ The settling run overshot to +261 ps and ended at its 80-cycle limit with errors
 
 ## Open points
 
-- model_agreement misses at tt (24.9 %), see above.
+- model_agreement misses at tt (24.9 % against 14.4 % before), see above. The filtered lines hold still, so vcm's new source (1.5 mV lower, a high-impedance input to its buffer) and the vbn copy are the next suspects.
 - The DAC's reference mirror and the vcm buffer are not filtered.
 - The cold start adds about 10 minutes a corner to the standby bench. A larger step during the slow ramp would save part of it.
 - The jitter study has not been run at ss and ff with the filters.
