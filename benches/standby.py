@@ -15,7 +15,7 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def main():
+def main(cold_start):
     includes = spice.signoff_includes()
     corner = spice.corner()
     folder = spice.work_folder()
@@ -64,13 +64,17 @@ def main():
         log(f"standby current moved by more than {standby.CURRENT_SETTLED * 100:g} % between the halves, "
             f"so it is not a settled figure")
 
+    if not cold_start:
+        print(figure_lines(result.figures()))
+        return
+
     # COLD START
     wait = standby.bias_wait()
     text = spice.run(standby.start_deck(includes, band, step, 0, wait, final=True), folder / "start_final", "start_final")
     final = standby.final_values(spice.read_table(folder / "start_final" / "final.txt"))
     log(f"settled point: idac {final['idac'] * 1e6:.3f} uA, vbt probe {final['vbt'] * 1e6:.3f} uA, "
         f"vbn probe {final['vbn'] * 1e6:.3f} uA, vcm {final['vcm'] * 1e3:.2f} mV")
-    figures = result.figures()
+    figures = {}
     starts = {}
     for name, ramp in standby.RAMPS.items():
         began = time.process_time()
@@ -95,7 +99,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main("--start" in sys.argv[1:])
     except (spice.SimulationError, MeasureError, loop.LoopError, vco.TuningError) as failure:
         print(f"standby bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)

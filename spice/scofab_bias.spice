@@ -56,7 +56,7 @@ xmc1 vbp eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xmc2 vbn_diode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc6 vbn_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc3 vbt_diode eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmc4 vbcp_diode eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmc4 vbcp eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc5 vbcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VGS OVER R
@@ -73,7 +73,7 @@ xme2 sum sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * The vbt diode is cascoded by vbcp like every user of vbt, so a cascoded w=4 l=1 copy
 * passes the sum current at the same drain voltage as the reference device.
 xpt tc vbt_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptc vbt_diode vbcp_diode tc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptc vbt_diode vbcp tc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnt vbt_diode sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3   $ 3/2 of the sum diode
 
 * VBN OUTPUT
@@ -83,8 +83,8 @@ xpvn vbn_out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xnvn vbn_out vbn_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of xmn1 at the same current
 
 * CASCODE GATES
-xpc vbcp_diode vbcp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc vbcp_diode sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+xpc vbcp vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc vbcp sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
 xpn vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnn vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -93,7 +93,7 @@ xnn vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=
 * temperature, so vcm stays within about 1 % from -40 to 125 C and follows neither vdd nor the resistor's
 * spread. 40 uA keeps vref's node near 21 kOhm, so its filter settles in the bias wait.
 xpv vtc vbt_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
-xpvc vref vbcp_diode vtc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
+xpvc vref vbcp vtc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
 xnv vref vbn_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrv vref vss vss sky130_fd_pr__res_high_po w=0.35 l=20.4   $ 0.85 V at tt
 
@@ -111,13 +111,13 @@ xcd1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FILTERS
-* Each line's users sit on the quiet side of a filter near 1.3 to 1.9 kHz (vbcp 4 kHz). The capacitors
+* vbcp is left unfiltered. The pump's trim switches leak into it when off, which a filter resistor
+* turns into an offset, and a cascode gate's noise barely reaches the drain current.
+* Each line's users sit on the quiet side of a filter near 1.3 to 1.9 kHz. The capacitors
 * are MOS gates in inversion at the line's own gate voltage, about 3.5 times the density of MIM, and go
 * to the rail that the line's devices are referred to.
 xfbt vbt_diode vbt settle_i vss scofab_bias_filter
 xcbt vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=22 m=22   $ 30 pF, 4.2 MOhm, 1.3 kHz
-xfbc vbcp_diode vbcp settle_i vss scofab_bias_filter
-xcbc vdd vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=7 m=7   $ 9.4 pF, 4 kHz, a cascode gate whose noise barely reaches the drain
 xfbn vbn_out vbn settle_i vss scofab_bias_filter
 xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=21 m=21   $ 30 pF, 1.3 kHz
 xfv1 vref vref_mid settle_i vss scofab_bias_filter

@@ -8,14 +8,13 @@ The lines that set the DAC's, the pump's and the ring's offset currents are low-
 |---|---|---|---|---|---|
 | vbt | DAC reference and offset sources, pump sources | xpt (pfet w=4 l=1), cascoded | 4.2 MΩ | 30 pF pfet gate to vdd | 1.3 kHz |
 | vbn | ring offset sinks | xnvn (nfet w=2 l=1), its own copy of xmn1 | 4.2 MΩ | 30 pF nfet gate to vss | 1.3 kHz |
-| vbcp | cascode gates of the DAC and pump | xpc (pfet w=1 l=1) | 4.2 MΩ | 9.4 pF pfet gate to vdd | 4 kHz |
 | vref (vcm's reference) | vcm buffer input | 21 kΩ res_high_po | 8.4 MΩ | 10 pF nfet gate to vss | 1.9 kHz |
 
 The capacitors are pfet_01v8 or nfet_01v8 gates (w=20 l=10 units) with source, drain and body on the rail. Every line holds them in inversion (vdd − vbt is 1.27 V at tt), so they give 6.7 to 7.2 fF/µm², about 3.5 times MIM, and only the charge above threshold must be moved at start. The models carry no gate current (igcmod = 0). A MOS capacitor's own leakage through 4.2 MΩ would shift the line, and that must be checked on silicon.
 
 vbn's filter hangs on a new output diode (xpvn, xnvn) fed from vbp. On xmn1 itself the 30 pF slowed the beta multiplier's start to several microseconds, because its loop regenerates with a few microamps at first. The beta multiplier, the start-up, the vcm buffer's tail and sink and vcm's reference keep the unfiltered core line.
 
-vbcp is a cascode gate, whose noise barely reaches the drain current. Its capacitor is therefore smaller, because its diode (34 µS at tt, 26 µS at ss) is the slowest of the four.
+vbcp, the cascode gate line, is not filtered. A first cut filtered it too (4.2 MΩ, 9.4 pF), and in the loop deck the pump's trim pass gates, off for the unused bits, leaked about 0.6 nA into it at tt, which the resistor turned into a 2.7 mV offset on vbcp. With it the transistor ring in the loop deck ran 0.18 % below the oscillator bench's ring at the same code (0.04 % above it before the filters), and the loop bench missed model_agreement (24.9 % at tt). Shorting that one filter in the same loop deck brought the ring back up by 0.17 % (development run, schematic). The leakage grows steeply when hot, and a cascode gate's noise barely reaches the drain current, so vbcp stays on its diode.
 
 The power-down clamps moved to the diode side. An off clamp on the filtered side leaked about 300 pA through the resistor at ss and moved vbt by 1.35 mV.
 
@@ -41,12 +40,12 @@ The bias now draws 180 µA at tt (0.32 mW) and 182 µA at ff, −40 °C (0.34 mW
 
 ## Cold start
 
-The standby bench (benches/standby.py, scofab/standby.py) also starts the bias, DAC (code 512), ring, buffer, prescaler and counter from a supply ramp at its corner. settle and the divider's reset are high from the start and en is low, and at BIAS_CYCLES reference cycles after the supply reaches its value settle and reset fall and en rises, as the sequencer does at the end of the bias wait. The bench reads BIAS_CYCLES from rtl/scofab_seq.sv.
+The start bench (`python3 benches/standby.py --start`, with scofab/standby.py) repeats the standby run for the ring's settled frequency and then starts the bias, DAC (code 512), ring, buffer, prescaler and counter from a supply ramp at its corner. settle and the divider's reset are high from the start and en is low, and at BIAS_CYCLES reference cycles after the supply reaches its value settle and reset fall and en rises, as the sequencer does at the end of the bias wait. The bench reads BIAS_CYCLES from rtl/scofab_seq.sv.
 
 - The slow ramp (100 µs) checks that the start-up fires while the supply creeps past the thresholds, and that the filtered lines track a supply that moves slower than their own settling.
 - The fast ramp (1 µs) leaves every line to charge from its diode inside the wait, and checks the capacitors on vdd and on vss together.
 
-The quantities are idac, the current of a w=4 l=1 pfet copy cascoded by vbcp on the filtered vbt and vbcp (as the pump and DAC take them), the current of a copy of the offset sink on vbn, vcm, and the unfiltered vbp, vbcp and vbcn referred to their rail. Each is taken as its mean over 5 ns, because idac ripples at the ring's frequency, and compared with a settled-point run at the full supply with settle and en low. start_slow_ns and start_fast_ns are the time from the supply at its value until every quantity stays within 0.5 %. The 40 ns after en rises are left out, because the ring's restart pulls on idac there and standby_restart judges it. The ring must then run within 0.5 % of the frequency that the standby run of the same bench settled to, over 40 to 72 ns after en rises. If it does not, or if a quantity is still outside at the end of the run, the figure reads as the whole run and the row misses. start_settle_step_pct is the largest change of idac and the two probe currents from the 10 ns before settle falls to the end of the run, and start_ring_pct the ring's frequency error after the wait.
+The quantities are idac, the current of a w=4 l=1 pfet copy cascoded by vbcp on the filtered vbt and on vbcp (as the pump and DAC take them), the current of a copy of the offset sink on vbn, vcm, and the unfiltered vbp, vbcp and vbcn referred to their rail. Each is taken as its mean over 5 ns, because idac ripples at the ring's frequency, and compared with a settled-point run at the full supply with settle and en low. start_slow_ns and start_fast_ns are the time from the supply at its value until every quantity stays within 0.5 %. The 40 ns after en rises are left out, because the ring's restart pulls on idac there and standby_restart judges it. The ring must then run within 0.5 % of the frequency that the standby run of the same bench settled to, over 40 to 72 ns after en rises. If it does not, or if a quantity is still outside at the end of the run, the figure reads as the whole run and the row misses. start_settle_step_pct is the largest change of idac and the two probe currents from the 10 ns before settle falls to the end of the run, and start_ring_pct the ring's frequency error after the wait.
 
 The transient uses trtol = 1 and a largest step of 25 ns. The running ring then got a median of 61 to 100 time points a cycle and never fewer than 29 in these runs, while the ramp and the wait stay cheap.
 
@@ -139,7 +138,7 @@ The settling run overshot to +261 ps and ended at its 80-cycle limit with errors
 
 - model_agreement misses at tt (24.9 % against 14.4 % before), see above. The filtered lines hold still, so vcm's new source (1.5 mV lower, a high-impedance input to its buffer) and the vbn copy are the next suspects.
 - The DAC's reference mirror and the vcm buffer are not filtered.
-- The cold start adds about 10 minutes a corner to the standby bench. A larger step during the slow ramp would save part of it.
+- The cold start takes about 10 minutes a corner. It is a bench of its own, start, so that the planted fault on standby_restart, which reruns its bench at every corner, does not run the ramps again. A larger step during the slow ramp would save part of it.
 - The jitter study has not been run at ss and ff with the filters.
 - MOS capacitor leakage on silicon is not modelled.
 - The bias exceeds 0.4 mW at ff, 125 °C, 1.89 V.
