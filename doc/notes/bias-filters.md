@@ -132,11 +132,10 @@ The first dac run with the filters (`signoff sim signoff/scofab.toml dac --corne
 | spur_dbc | −48.2 |
 | decision_to_dac_ns | 10.09 |
 
-The settling run overshot to +261 ps and ended at its 80-cycle limit with errors of 32 to 45 ps. The held transistor run, started from the settling run's state, then drew 15 to 18 fC of DN charge a cycle, so the two runs did not start from the same point, and the step run's first error (−163 ps) is compared with a model that starts at +36 ps. The filtered lines are not the cause. The same settling deck, run again from the bench's folder with the lines saved (development run, schematic), held vbt, vbn and vcm's filtered reference within 5 µV over the 1.69 µs, and vbcp moved by 0.05 mV at the first pump edges. vcm sat at 0.8488 V, 1.5 mV under the divider's value. The cause is not found yet.
+The settling run overshot to +261 ps and ended at its 80-cycle limit with errors of 32 to 45 ps. The held transistor run, started from the settling run's state, then drew 15 to 18 fC of DN charge a cycle, so the two runs did not start from the same point, and the step run's first error (−163 ps) is compared with a model that starts at +36 ps. The filtered lines are not the cause. The same settling deck, run again from the bench's folder with the lines saved (development run, schematic), held vbt, vbn and vcm's filtered reference within 5 µV over the 1.69 µs, and vbcp moved by 0.05 mV at the first pump edges. vcm sat at 0.8488 V, 1.5 mV under the divider's value. The cause was the filter on vbcp (see Design), which is now taken out. With vbcp on its diode, `signoff sim -j 2 signoff/scofab.toml loop --corner tt` at 0eeab80 met every row, with model_agreement 15.8 %, hold_error_ps 47.8, spe_ps 38.1 and spur_dbc −43.8, and the transistor ring in the loop deck ran 0.04 % above the oscillator bench's ring, as before the filters. At the same commit the pfdcp bench at ss met every row (detector_sign 13.67 fC, detector_monotonic 1.37 fC) and the start bench at ss gave bias_start 5778 ns.
 
 ## Open points
 
-- model_agreement misses at tt (24.9 % against 14.4 % before), see above. The filtered lines hold still, so vcm's new source (1.5 mV lower, a high-impedance input to its buffer) and the vbn copy are the next suspects.
 - The DAC's reference mirror and the vcm buffer are not filtered.
 - The cold start takes about 10 minutes a corner. It is a bench of its own, start, so that the planted fault on standby_restart, which reruns its bench at every corner, does not run the ramps again. A larger step during the slow ramp would save part of it.
 - The jitter study has not been run at ss and ff with the filters.
