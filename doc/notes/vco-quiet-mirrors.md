@@ -1,0 +1,141 @@
+# Quiet ring mirrors
+
+The ring's input diode, offset sinks and stage mirrors carry the DAC's code and the proportional current to the stages. No filter can sit in their path, so their flicker noise must fall by their own sizing. Before this change they gave 54.4 ps of the 196.0 ps jitter budget at tt, most of it from the input diode (43.6 ps) and the offset sinks (24.4 ps).
+
+## Design
+
+Every nfet of the mirror (input diode, leg and the three stage sinks) is now 1 um long at the same W/L, so the overdrive and the mirror ratios stay as they were. The offset sinks are 2 um long, and the pass switch is four times as wide to drive four times the gate area on vn. The pfet diode and the stage sources stay at 0.35 um, because their share of the budget is small and vp sets the restart time.
+
+| device | before | after | reason |
+|---|---|---|---|
+| xndiode | w=15 l=0.5 | w=30 l=1 | flicker current halves at the same overdrive |
+| xnleg | w=20 l=0.5 | w=40 l=1 | same length as the diode, ratio 4/3 kept |
+| xnsink1 to 3 | w=34.5 l=0.5 | w=69 l=1 | same length as the diode, ratio 2.3 kept |
+| xnoffset | w=2 l=1, 5 in parallel | w=3.85 l=2, 4 in parallel | half the flicker current, 90 % of the vbn reference's rise with temperature |
+| xnpass | w=8 l=0.15 | w=32 l=0.15 | four times the mirror gates behind it |
+
+Source degeneration was not used. At the top band the stage sinks already dip into triode for part of each cycle (ns1 from 0.11 to 0.25 V against a vdsat of 0.17 V at ss, band 0, code 1023), so a resistor under them has no headroom. The input side could take one, but the pfdcp bench copies the ring's input devices by name and cannot hold an inner node.
+
+### Flicker noise of the kit's nfet
+
+We measured the drain noise current of an nfet mirror at 60 uA and 10 kHz with `.noise` at tt (development deck, schematic). In strong inversion the relative flicker current falls as 1/L and hardly depends on W, so a longer channel helps and a wider one does not.
+
+| form (60 uA) | gate (V) | relative noise at 10 kHz (1/sqrt(Hz)) |
+|---|---|---|
+| w=15 l=0.5 | 0.728 | 2.19e-6 |
+| w=30 l=1 | 0.696 | 1.20e-6 |
+| w=60 l=2 | 0.671 | 0.63e-6 |
+| w=120 l=4 | 0.658 | 0.34e-6 |
+| w=15 l=1 | 0.752 | 1.31e-6 |
+| w=15 l=0.5, 1 kOhm under each device | 0.801 | 1.08e-6 |
+| w=15 l=0.5, 2 kOhm under each device | 0.873 | 0.65e-6 |
+
+Each step in length costs its square in gate area. At 1 um the gates on vn grow from about 70 to 280 um², and that sets the restart time (below). We stopped at 1 um for that reason.
+
+### Offset sinks
+
+The offset sinks take about 50 uA off the DAC current, and their current rises with temperature against the ring's own rise at a held code. They copy vbn from a 1 um reference device in the bias, and a copy of another length does not rise as much, because its threshold differs at the same gate voltage. From -40 to 125 C at tt (development deck with the bias, drain at 0.72 V):
+
+| form | current at 27 C (uA) | rise from -40 to 125 C (uA) | relative noise at 10 kHz (1/sqrt(Hz)) |
+|---|---|---|---|
+| w=2 l=1, 5 in parallel (before) | 51.6 | 20.7 | 1.10e-6 |
+| w=3.85 l=2, 4 in parallel (now) | 53.8 (w=4) | 18.9 (w=4) | 0.60e-6 |
+| w=8.75 l=4, 3 in parallel | 52.0 | 11.0 | 0.33e-6 |
+
+A first cut used the 4 um form. It gave 10.4 ps in the budget, but the held code at tt then drifted by 12.2 % over temperature against 3.6 % before (vco bench at tt, schematic), because its rise is about half that of the reference. The 2 um form keeps 90 % of the rise, and the drift came back to 4.8 %.
+
+### Standby restart
+
+In standby vn is held at vss, and at enable the DAC current, less the offset sinks' share, must charge the mirror gates before the ring starts. Four times the gate area therefore raised restart_ns from 11.4 to 23.9 ns at tt and from 14.4 to 30.4 ns at ss, against the 40 ns allowed. The same gates slow the ring's settling after a DAC step (settle_ns 10.7 ns at tt against 5.4 ns).
+
+## Results
+
+All figures are from the schematic. The "before" figures are the jitter study at 5e26818 and the follower's runs recorded in the note on the bandwidth at the corners. The "after" runs use the netlist of 6382524.
+
+### Jitter budget at tt
+
+`signoff sim signoff/studies/studies.toml jitter --corner tt --out build/jitter-tt` (an estimate from the impulse sensitivity and `.noise`, not a measured jitter).
+
+| source (ps rms) | 5e26818 | 6382524 |
+|---|---|---|
+| ring inverters, keepers and band switches | 3.04 | 3.40 |
+| ring mirrors and transconductor | 54.40 | 34.39 |
+| DAC and bias currents | 188.25 | 172.99 |
+| pump and Rp | 1.52 | 1.45 |
+| reference buffer and detector | 0.05 | 0.05 |
+| quantisation | 3.07 | 2.68 |
+| total | 196.01 | 176.44 |
+| loop point | band 1, code 341 | band 2, code 457 |
+| Kdac (MHz/uA) | 15.17 | 13.27 |
+| DAC LSB (MHz) | 0.640 | 0.560 |
+| Γrms, Γdc | 0.98, 0.13 | 1.13, 0.45 |
+
+Share of each ring device, taken from the study's control-noise and ring-noise vectors with the budget's own loop shaping (ps rms):
+
+| device | 5e26818 | 6382524 |
+|---|---|---|
+| xndiode | 43.6 | 25.6 |
+| xnleg | 19.4 | 16.1 |
+| xnoffset | 24.4 | 14.0 |
+| xnsink1 (each stage) | 6.2 | 2.1 |
+| xpdiode | 3.4 | 5.1 |
+| xpsource1 (each stage) | 2.9 | 3.8 |
+| xnpass | 4.4 | 2.0 |
+| xpcopy, xpload | 3.6, 3.6 | 3.3, 3.3 |
+
+The ring now runs faster at a given current, so 1 GHz moved to band 2, and Kdac there is 12.5 % lower. This lowers every line that passes through the control current, the bias's among them. The leg and the pfet devices fell less than the diode, and the pfets rose. They reach the ring nodes through the impulse sensitivity, whose dc part grew from 0.13 to 0.45 as the duty cycle fell from 49.1 to 47.4 %. The longer sinks keep more of their current at low drain voltage than the pfet sources, so the ring's falling edges are faster than its rising edges.
+
+### Oscillator rows
+
+`signoff sim signoff/scofab.toml vco --corner C --out build/vco-C`.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| fmin_mhz (range_low, at most 600) | 303.5 | 345.9 | 236.9 | 267.5 | 410.4 | 468.2 |
+| fmax_mhz (range_high, at least 1000) | 1595.5 | 1849.9 | 1310.9 | 1482.2 | 2020.6 | 2381.4 |
+| overlap_pct (band_overlap, at least 5) | 36.7 | 35.2 | 45.1 | 44.0 | 32.3 | 29.6 |
+| mid_overlap_mhz (mid_overlap, at least 0) | 65.9 | 79.1 | 68.4 | 80.0 | 74.9 | 75.8 |
+| mid_low_mhz (mid_low, at most 600) | 368.5 | 423.7 | 301.6 | 341.9 | 486.0 | 558.1 |
+| mid_high_mhz (mid_high, at least 1000) | 1453.5 | 1687.5 | 1186.1 | 1342.9 | 1845.7 | 2185.3 |
+| divider_misses (divider) | 0 | 0 | 0 | 0 | 0 | 0 |
+| kvp_mhz_per_v | 308.0 | 358.2 | 270.6 | 301.7 | 387.8 | 446.4 |
+| settle_ns | 5.4 | 10.7 | | 15.1 | | 7.2 |
+| drift_span_pct | 3.63 | 4.81 | 2.26 | 4.28 | 1.23 | 1.76 |
+
+Every row is met at every corner. The ring runs 14 to 17 % faster at every point at tt, because the longer sinks lose less current at low drain voltage than the 0.5 um ones did, and the ring's falling edges gain most (duty 47.4 % against 49.1 %). The band steps and the span over the codes did not change at tt (537 ppm a code against 532). The divider still counts right at the ring's top, 2589 MHz at ff. settle_ns doubled, because the DAC current reaches the ring through the larger gate area on vn.
+
+The faster ring moves the band plan's ends at the crossings. Development decks with the bias, DAC, ring and output buffer (schematic, band 0 at code 256 against band 1 at code 768, ff with 1.89 V, -40 C and high passives) put band 0's middle half 7.8 MHz above band 1's with the 0.5 um mirror (1136.5 against 1128.7 MHz) and 31.4 MHz above it with the 1 um mirror (1336.5 against 1305.1 MHz). That crossing already had a gap (pending item corner-crossings), and it grew from 0.7 to 2.4 %.
+
+### Standby rows
+
+`signoff sim signoff/scofab.toml standby --corner C --out build/standby-C`.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| standby_ua (standby_current, at most 500) | 301.7 | 321.3 | 292.2 | 370.2 | 326.9 | 336.6 |
+| restart_ns (standby_restart, at most 40) | 11.42 | 23.94 | 14.40 | 30.37 | 9.83 | 18.95 |
+| wake_shift_pct (standby_wake_shift, within 0.5) | -0.013 | -0.030 | -0.011 | -0.058 | -0.002 | -0.012 |
+| standby_divider_edges (standby_divider) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The standby current at ss rose by 78 uA. In standby only a1 is held and the other ring nodes float, so the level restorer's current depends on where they come to rest (pending item standby-ring-float). We have not traced which node moved.
+
+## Span, offset and LSB
+
+We kept the band span, the offset and the DAC's LSB. Each of them is held by a row that a smaller value would lose.
+
+### Offset
+
+The offset sinks raise Kdac against the DAC's current by about 1.8 at tt, because the ring runs on the difference between the DAC current and theirs. Removing them with the DAC's offset lowered by as much would take their own noise (14.0 ps) and most of the offset copies' noise (xos, 7.4 ps) out of the budget. But the sinks also hold the frequency at a held code over temperature. We ran band 2, code 512 at tt with the bias, the DAC and the ring (development decks, schematic, 6382524 and the same ring without xnoffset, the DAC with four vbt copies in xos and xoc):
+
+| offset | -40 C | 27 C | 125 C | span |
+|---|---|---|---|---|
+| DAC 93 uA, offset sinks 50 uA (as built) | 1016.9 | 1065.4 | 1051.8 | 4.8 % |
+| DAC 43 uA, no offset sinks | 942.5 | 1073.9 | 1198.8 | 23.9 % |
+
+At 537 ppm a code the second line is about 440 codes, while a code calibrated into the middle half lies at most 255 codes from a rail, so temperature_tracking would fail. A smaller set of offset sinks takes out a proportionally smaller part of the drift, since their rise is proportional to their current. We therefore kept 50 uA and made the sinks quieter instead (above).
+
+### Span and LSB
+
+A band spans about 0.55 of its code-512 frequency over the codes, and its middle half about 0.27, against band steps of 16 to 18 %. At tt this leaves adjacent middle halves 79 MHz of overlap. A smaller LSB would shrink every middle half in proportion, while the steps stay. The steps are not uniform over the crossings: at ff, 1.89 V and -40 C with high passives, line 1's capacitor steps band 0 to band 1 by about 30 %, and the two middle halves already missed each other by 4 MHz there with the 0.5 um mirror (development deck, note on the ring design). A narrower span would widen that gap, and would also turn the held-code drift into more codes against the rail margin.
+
+The budget gains little from a smaller LSB. The code current flows through the DAC's reference line (xnm 11.2, xnd 8.2, xgd 3.0 and xpr 2.9 ps at tt, 14.4 ps together), so a span of ±20 % in place of ±27 % would lower that part to about 10.7 ps, and quantisation from 2.7 to 2.0 ps. The offset and the ring's mirrors do not scale with the LSB.
