@@ -103,7 +103,7 @@ A band now spans about 0.55 of its code-512 frequency over the codes (534 ppm a 
 
 ## Open items
 
-- At the crossing of ff, 1.89 V, -40 C with high passives, band 1's middle half ends at 1075 MHz and band 0's starts at 1079 MHz (development deck, schematic), so the two do not overlap there. Line 1's capacitor shifts band 1 by about 30 % at that crossing against 19 % at tt. A smaller line-1 capacitor is the likely fix, and it must be checked at every corner and crossing.
-- The ss and ff corners have not been run with the release-two ring on the vco bench.
+- At the crossing of ff, 1.89 V, -40 C with high passives, band 1's middle half ends at 1075 MHz and band 0's starts at 1079 MHz (development deck, schematic), so the two do not overlap there. With the 1 um mirror the gap is 2.4 % (31 MHz, quiet mirrors note). Line 1's capacitor shifts band 1 by about 30 % at that crossing against 19 % at tt. A smaller line-1 capacitor is the likely fix, and it must be checked at every corner and crossing.
+- The quiet mirrors note gives the vco bench at ss and ff with the 1 um mirror (6.5 to 10 minutes a corner on two processes).
 - The bench takes about 50 core-minutes a corner (see the bench cost note).
 - No mismatch run of the ring has been made.
