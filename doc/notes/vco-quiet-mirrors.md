@@ -42,7 +42,7 @@ The offset sinks take about 50 uA off the DAC current, and their current rises w
 | w=3.85 l=2, 4 in parallel (now) | 53.8 (w=4) | 18.9 (w=4) | 0.60e-6 |
 | w=8.75 l=4, 3 in parallel | 52.0 | 11.0 | 0.33e-6 |
 
-A first cut used the 4 um form. It gave 10.4 ps in the budget, but the held code at tt then drifted by 12.2 % over temperature against 3.6 % before (vco bench at tt, schematic), because its rise is about half that of the reference. The 2 um form keeps 90 % of the rise, and the drift came back to 4.8 %.
+A first cut used the 4 um form. It gave 10.4 ps in the budget, but the held code at tt then drifted by 12.2 % over temperature against 3.6 % before (jitter study and vco bench at tt on a working copy with that form, not committed, schematic), because its rise is about half that of the reference. The 2 um form keeps 90 % of the rise, and the drift came back to 4.8 %.
 
 ### Standby restart
 
@@ -83,11 +83,11 @@ Share of each ring device, taken from the study's control-noise and ring-noise v
 | xnpass | 4.4 | 2.0 |
 | xpcopy, xpload | 3.6, 3.6 | 3.3, 3.3 |
 
-The ring now runs faster at a given current, so 1 GHz moved to band 2, and Kdac there is 12.5 % lower. This lowers every line that passes through the control current, the bias's among them. The leg and the pfet devices fell less than the diode, and the pfets rose. They reach the ring nodes through the impulse sensitivity, whose dc part grew from 0.13 to 0.45 as the duty cycle fell from 49.1 to 47.4 %. The longer sinks keep more of their current at low drain voltage than the pfet sources, so the ring's falling edges are faster than its rising edges.
+The ring now runs faster at a given current, so 1 GHz moved to band 2, and Kdac there is 12.5 % lower. This lowers every line that passes through the control current, the bias's among them. The leg and the pfet devices fell less than the diode, and the pfets rose. They reach the ring nodes through the impulse sensitivity, whose dc part grew from 0.13 to 0.45 while the ring's duty cycle fell from 49.1 to 47.4 %.
 
 ### Model rows
 
-`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, the model loop fitted at the corner to the schematic blocks. tt and ss ran at 6382524 and ff at aca81d2, whose DAC gives the same currents within 0.8 % (section on the DAC's reference below). The "before" column is the run recorded in the note on the bandwidth at the corners (third attempt).
+`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, the model loop fitted at the corner to the schematic blocks. tt and ss ran at 6382524 and ff at aca81d2, whose DAC gives the same currents within 0.9 % (section on the DAC's reference below). The "before" column is the run recorded in the note on the bandwidth at the corners (third attempt).
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The ring now runs faster at a given current, so 1 GHz moved to band 2, and Kdac 
 
 The LSB in MHz is the ring fit's slope times the DAC's current a code at the code where the fit runs at 1 GHz (scofab.jitter.loop_point on the run's fit.json): band 2, code 457 at tt, band 1, code 482 at ss and FF_POINT at ff. The jitter study at 5e26818 gave 0.640 MHz at tt with the 0.5 um mirror.
 
-The relock row is missed at ss. The wake at N = 20 from 125 to 105 C relocked, but 2468 edges into the 2500 that the testbench checks, one fb edge lay 100 ps or more off, so the run reads 50 us. This is the limit cycle across the detector's step that the note on the limit cycle after a wake describes. The relock row rests on a few picoseconds there, and a change of the ring fit moves the case across it, as the restorer's footer did at tt. We changed nothing in the loop or the testbench to pass it. The ring change cannot be merged until the limit cycle is broken in the logic.
+The relock row is missed at ss. The wake at N = 20 from 125 to 105 C relocked, but 2468 edges into the 2500 that the testbench checks, one fb edge lay 100 ps or more off, so the run reads 50 us. This is the limit cycle across the detector's step that the note on the limit cycle after a wake describes. The relock row rests on a few picoseconds there, and a change of the ring fit moves the case across it, as the restorer's footer did at tt. We changed nothing in the loop or the testbench to pass it. The branch therefore waits, like the footer, until the limit cycle is broken in the logic.
 
 Ktrim stays 4672. ktrim_fit lies 1.4 to 2.2 % below it at every corner, the trim codes set stay inside the trim's 5 bits with at least FF_TRIMROOM units to spare, and both bandwidth rows are met at every corner.
 
@@ -124,7 +124,7 @@ Ktrim stays 4672. ktrim_fit lies 1.4 to 2.2 % below it at every corner, the trim
 | settle_ns | 5.4 | 10.7 | | 15.1 | | 7.2 |
 | drift_span_pct | 3.63 | 4.81 | 2.26 | 4.28 | 1.23 | 1.76 |
 
-Every row is met at every corner. The ring runs 14 to 17 % faster at every point at tt, because the longer sinks lose less current at low drain voltage than the 0.5 um ones did, and the ring's falling edges gain most (duty 47.4 % against 49.1 %). The band steps and the span over the codes did not change at tt (537 ppm a code against 532). The divider still counts right at the ring's top, 2589 MHz at ff. settle_ns doubled, because the DAC current reaches the ring through the larger gate area on vn.
+Every row is met at every corner. The ring runs 14 to 17 % faster at every point at tt (duty 47.4 % against 49.1 %). The balanced operating points of both mirrors give the same sink current within 2.5 % at ss, band 0, code 1023, while the running ring was at 1502 against 1305 MHz (development decks), so we take the cause to be that the 1 um sinks lose less current at low drain voltage than the 0.5 um ones. The band steps and the span over the codes did not change at tt (537 ppm a code against 532). The divider still counts right at the ring's top, 2589 MHz at ff. settle_ns doubled, because the DAC current reaches the ring through the larger gate area on vn.
 
 The faster ring moves the band plan's ends at the crossings. Development decks with the bias, DAC, ring and output buffer (schematic, band 0 at code 256 against band 1 at code 768, ff with 1.89 V, -40 C and high passives) put band 0's middle half 7.8 MHz above band 1's with the 0.5 um mirror (1136.5 against 1128.7 MHz) and 31.4 MHz above it with the 1 um mirror (1336.5 against 1305.1 MHz). That crossing already had a gap (pending item corner-crossings), and it grew from 0.7 to 2.4 %.
 
@@ -158,23 +158,23 @@ At 537 ppm a code the second line is about 440 codes, while a code calibrated in
 
 ### Span and LSB
 
-A band spans about 0.55 of its code-512 frequency over the codes, and its middle half about 0.27, against band steps of 16 to 18 %. At tt this leaves adjacent middle halves 79 MHz of overlap. A smaller LSB would shrink every middle half in proportion, while the steps stay. The steps are not uniform over the crossings: at ff, 1.89 V and -40 C with high passives, line 1's capacitor steps band 0 to band 1 by about 30 %, and the two middle halves already missed each other by 4 MHz there with the 0.5 um mirror (development deck, note on the ring design). A narrower span would widen that gap, and would also turn the held-code drift into more codes against the rail margin.
+A band spans about 0.55 of its code-512 frequency over the codes, and its middle half about 0.27, against band steps of 16 to 18 %. At tt this leaves adjacent middle halves 79 MHz of overlap. A smaller LSB would shrink every middle half in proportion, while the steps stay. The steps are not uniform over the crossings: at ff, 1.89 V and -40 C with high passives, line 1's capacitor steps band 0 to band 1 by about 30 %, and the two middle halves already missed each other there with the 0.5 um mirror, by 7.8 MHz, and now by 31.4 MHz (development decks under "Oscillator rows"). A narrower span would widen that gap, and would also turn the held-code drift into more codes against the rail margin.
 
 The budget gains little from a smaller LSB. The code current flows through the DAC's reference line (xnm 11.2, xnd 8.2, xgd 3.0 and xpr 2.9 ps at tt, 14.4 ps together), so a span of ±20 % in place of ±27 % would lower that part to about 10.7 ps, and quantisation from 2.7 to 2.0 ps. The offset and the ring's mirrors do not scale with the LSB.
 
 ### DAC reference
 
-The budget above shows the DAC's own reference line as the next part of the control current: the nfet diode xnd and its copy xnm (w=1 l=2) gave 8.2 and 11.2 ps at tt, because their flicker noise moves every unit together. These devices carry a constant current and sit on no fast path, so they are now 8 um long at the same W/L (w=4), and so is the cascode-gate sink xnv, which shares their gate. At 1/L this is a quarter of their flicker current. The dac bench (`signoff sim signoff/scofab.toml dac --corner C --samples 0 --out build/dac-C`, nominal devices, schematic) gives the same staircase within 0.8 %:
+The budget above shows the DAC's own reference line as the next part of the control current: the nfet diode xnd and its copy xnm (w=1 l=2) gave 8.2 and 11.2 ps at tt, because their flicker noise moves every unit together. These devices carry a constant current and sit on no fast path, so they are now 8 um long at the same W/L (w=4), and so is the cascode-gate sink xnv, which shares their gate. At 1/L this is a quarter of their flicker current. The dac bench (`signoff sim signoff/scofab.toml dac --corner C --samples 0 --out build/dac-C`, nominal devices, schematic) gives the same staircase within 0.9 %:
 
 | figure | tt 6382524 | tt aca81d2 | ss 6382524 | ss aca81d2 | ff 6382524 | ff aca81d2 |
 |---|---|---|---|---|---|---|
-| lsb_na | 42.18 | 42.52 | 37.60 | 37.73 | 47.32 | DFF_LSB |
-| idac_code0_ua | 92.86 | 92.88 | 82.19 | 82.20 | 104.43 | DFF_C0 |
-| idac_code1023_ua | 136.00 | 136.37 | 120.65 | 120.80 | 152.84 | DFF_C1023 |
-| dnl_min_lsb (dac_monotonic, at least -1 over mismatch) | -0.020 | -0.021 | -0.018 | -0.018 | -0.026 | DFF_DNL |
-| dnl_max_lsb | 0.123 | 0.124 | 0.069 | 0.070 | 0.174 | DFF_DNLMAX |
-| inl_max_lsb | 0.104 | 0.106 | 0.073 | 0.073 | 0.154 | DFF_INL |
-| compliance_pct | 0.20 | 0.20 | 0.21 | 0.21 | 0.21 | DFF_COMP |
+| lsb_na | 42.18 | 42.52 | 37.60 | 37.73 | 47.32 | 47.75 |
+| idac_code0_ua | 92.86 | 92.88 | 82.19 | 82.20 | 104.43 | 104.46 |
+| idac_code1023_ua | 136.00 | 136.37 | 120.65 | 120.80 | 152.84 | 153.31 |
+| dnl_min_lsb (dac_monotonic, at least -1 over mismatch) | -0.020 | -0.021 | -0.018 | -0.018 | -0.026 | -0.025 |
+| dnl_max_lsb | 0.123 | 0.124 | 0.069 | 0.070 | 0.174 | 0.174 |
+| inl_max_lsb | 0.104 | 0.106 | 0.073 | 0.073 | 0.154 | 0.155 |
+| compliance_pct | 0.20 | 0.20 | 0.21 | 0.21 | 0.21 | 0.21 |
 
 JITTER_DAC
 
