@@ -87,25 +87,27 @@ The ring now runs faster at a given current, so 1 GHz moved to band 2, and Kdac 
 
 ### Model rows
 
-`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, the model loop fitted at the corner to the schematic blocks. tt and ss ran at 6382524 and ff at aca81d2, whose DAC gives the same currents within 0.9 % (section on the DAC's reference below). The "before" column is the run recorded in the note on the bandwidth at the corners (third attempt).
+`signoff sim signoff/scofab.toml model --corner C --out build/model-C`, the model loop fitted at the corner to the schematic blocks. tt and ss ran at 6382524. The ff run at aca81d2 stopped in the ring fit (below), so the ff column is empty. The "before" column is the run recorded in the note on the bandwidth at the corners (third attempt).
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| bw_min_mhz (bandwidth_low, at least 1.5) | 1.694 | 1.656 | 1.662 | 1.710 | 1.709 | FF_BWMIN |
-| bw_max_mhz (bandwidth_high, at most 3) | 2.553 | 2.598 | 2.653 | 2.781 | 2.365 | FF_BWMAX |
-| peaking_db (peaking, at most 1.5) | 0.18 | 0.33 | 0.23 | 0.32 | 0.17 | FF_PEAK |
-| search_misses (calibration) | 0 | 0 | 0 | 0 | 0 | FF_MISS |
-| rail_margin_lsb (temperature_tracking, at least 1) | 309 | 253 | 224 | 294 | 376 | FF_RAIL |
-| relock_us (relock, at most 5) | 1.91 | 1.79 | 1.51 | 50 (missed) | 1.71 | FF_RELOCK |
-| trim codes set | 13 to 22 | 13 to 22 | 9 to 17 | 9 to 18 | 16 to 25 | FF_TRIM |
-| ktrim_fit | 4671 | 4607 | 4746 | 4569 | 4587 | FF_KTRIM |
-| DAC LSB at the 1 GHz loop point (MHz) | 0.640 | 0.560 | | 0.607 | | FF_LSB |
+| bw_min_mhz (bandwidth_low, at least 1.5) | 1.694 | 1.656 | 1.662 | 1.710 | 1.709 | stopped |
+| bw_max_mhz (bandwidth_high, at most 3) | 2.553 | 2.598 | 2.653 | 2.781 | 2.365 | stopped |
+| peaking_db (peaking, at most 1.5) | 0.18 | 0.33 | 0.23 | 0.32 | 0.17 | stopped |
+| search_misses (calibration) | 0 | 0 | 0 | 0 | 0 | stopped |
+| rail_margin_lsb (temperature_tracking, at least 1) | 309 | 253 | 224 | 294 | 376 | stopped |
+| relock_us (relock, at most 5) | 1.91 | 1.79 | 1.51 | 50 (missed) | 1.71 | stopped |
+| trim codes set | 13 to 22 | 13 to 22 | 9 to 17 | 9 to 18 | 16 to 25 | stopped |
+| ktrim_fit | 4671 | 4607 | 4746 | 4569 | 4587 | stopped |
+| DAC LSB at the 1 GHz loop point (MHz) | 0.640 | 0.560 | | 0.607 | | stopped |
 
-The LSB in MHz is the ring fit's slope times the DAC's current a code at the code where the fit runs at 1 GHz (scofab.jitter.loop_point on the run's fit.json): band 2, code 457 at tt, band 1, code 482 at ss and FF_POINT at ff. The jitter study at 5e26818 gave 0.640 MHz at tt with the 0.5 um mirror.
+The LSB in MHz is the ring fit's slope times the DAC's current a code at the code where the fit runs at 1 GHz (scofab.jitter.loop_point on the run's fit.json): band 2, code 457 at tt and band 1, code 482 at ss. The jitter study at 5e26818 gave 0.640 MHz at tt with the 0.5 um mirror. We have no figure at ff.
 
 The relock row is missed at ss. The wake at N = 20 from 125 to 105 C relocked, but 2468 edges into the 2500 that the testbench checks, one fb edge lay 100 ps or more off, so the run reads 50 us. This is the limit cycle across the detector's step that the note on the limit cycle after a wake describes. The relock row rests on a few picoseconds there, and a change of the ring fit moves the case across it, as the restorer's footer did at tt. We changed nothing in the loop or the testbench to pass it. The branch therefore waits, like the footer, until the limit cycle is broken in the logic.
 
-Ktrim stays 4672. ktrim_fit lies 1.4 to 2.2 % below it at every corner, the trim codes set stay inside the trim's 5 bits with at least FF_TRIMROOM units to spare, and both bandwidth rows are met at every corner.
+The model bench at ff stopped in its ring fit with "ring_b: no settled run with 50 steps a cycle after four tries". Band 6 at code 256 ran at about 645 MHz, and from 100 to 160 ns its cycles scattered from 641.8 to 647.5 MHz, 0.45 % off their mean against the fit's 0.3 % check, so each longer settling read as unsettled. The scatter is the same from cycle to cycle over the whole run, with no trend, and the note on the bias flicker noise records 0.29 % for the 0.5 um mirror in the same place. The temperature_tracking and relock rows at ff are therefore not measured, and the bandwidth rows at ff neither.
+
+Ktrim stays 4672. ktrim_fit lies 1.4 % (tt) and 2.2 % (ss) below it, the trim codes set (9 to 22) stay inside the trim's 5 bits, and both bandwidth rows are met at tt and ss. The slope count and the trim rule see the ring only through the ratio of Kvp to the slope a code, which the mirror does not change, so we did not refit Ktrim.
 
 ### Oscillator rows
 
@@ -181,6 +183,7 @@ JITTER_DAC
 ## Open items
 
 - The relock row is missed at ss (above) until the limit cycle after a wake is broken in the logic.
+- The model bench stops at ff in its ring fit, whose 0.3 % check the 1 um ring's cycle scatter at 50 steps a cycle exceeds (above), so no model row has a figure at ff.
 - The ring runs 14 to 17 % faster and the ff crossing with high passives has a 2.4 % gap between the middle halves of bands 0 and 1. A stage ratio of about 2.0 in place of 2.3 would bring the tuning back, and it must be checked at every corner and crossing.
 - The ring's duty cycle fell to 47.4 % at tt and its impulse sensitivity's dc part grew, which lifts the pfet devices' and the leg's share of the budget. We have not traced which edge gained.
 - settle_ns is 10.7 ns at tt and 15.1 ns at ss. The loop bench, whose model_agreement row depends on the ring's settling, was not run.
