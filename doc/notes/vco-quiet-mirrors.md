@@ -178,7 +178,7 @@ The budget above shows the DAC's own reference line as the next part of the cont
 | inl_max_lsb | 0.104 | 0.106 | 0.073 | 0.073 | 0.154 | 0.155 |
 | compliance_pct | 0.20 | 0.20 | 0.21 | 0.21 | 0.21 | 0.21 |
 
-JITTER_DAC
+The jitter study at tt at a471de3 (`signoff sim signoff/studies/studies.toml jitter --corner tt --out build/jitter-tt`, estimate) gives a total of 179.39 ps: ring inverters 3.48, ring mirrors 35.17, DAC and bias 175.84, pump and Rp 1.43, detector 0.05 and quantisation 2.70 ps, at band 2, code 453, with Kdac 13.29 MHz/uA and an LSB of 0.565 MHz. xnm fell from 11.2 to 7.1 ps and xnd from 8.2 to 5.2 ps, less than the quarter that their flicker current gives, because their white noise stays. The DAC's own devices now give 12.2 ps together against 16.2 ps. The total rose by 3 ps against 6382524, because the bias lines moved with the loop point and Kdac, and the bias is not changed here. The standby bench at aca81d2 gives 328.8, 374.7 and 352.5 uA, a restart of 23.87, 30.34 and 18.79 ns and a wake shift of -0.032, -0.059 and -0.012 % at tt, ss and ff, every row met.
 
 ## Open items
 
