@@ -23,7 +23,7 @@ xndiode idac idac vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=4 ad=4.35 as=6.525
 xnoffset idac vbn vss vss sky130_fd_pr__nfet_01v8 w=3.85 l=2 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 mult=4 m=4   $ 50 uA off the DAC current, rising with temperature against the ring's own rise at a held code, 2 um for half the flicker current of the 1 um vbn reference while keeping 90 % of its rise
 xnpass idac en_i vn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ opens the mirror in standby, 4 x its former width for 4 x the mirror gates, so vn stays fast at ss and -40 C
 xnclamp vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 30:40, the pfet diode carries 4/3 of the input current, 1 um like the diode because its noise reaches every stage
+xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=36.5 l=1 nf=4 ad=5.2925 as=7.9388 pd=37.66 ps=56.49   $ 30:40, the pfet diode carries 4/3 of the input current, 1 um like the diode because its noise reaches every stage
 xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   $ same density as the ring sources, 0.35 um so that vp settles in about 1 ns when hot, and its flicker noise is a third of the leg's
 xpclamp vp en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -36,7 +36,7 @@ xpload ga ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=
 xpcopy idac ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 1:1, adds the follower current to the DAC current
 
 * RING
-xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=69 l=1 nf=8 ad=10.005 as=12.5063 pd=71.32 ps=89.15   $ 2.3 x the input current a stage, 1 um like the diode for flicker noise
+xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9   $ 2.3 x the input current a stage, 1 um like the diode for flicker noise
 xpsource1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna1 a1 a3 ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ minimum length for the 1.45 GHz top band
 xpa1 a1 a3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -46,7 +46,7 @@ xnb1 b1 b3 ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xpb1 b1 b3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepb1 b1 a1 ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpkeepb1 b1 a1 ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsink2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 w=69 l=1 nf=8 ad=10.005 as=12.5063 pd=71.32 ps=89.15
+xnsink2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 xpsource2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna2 a2 a1 ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 a2 a1 ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -56,7 +56,7 @@ xnb2 b2 b1 ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xpb2 b2 b1 ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepb2 b2 a2 ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpkeepb2 b2 a2 ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsink3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 w=69 l=1 nf=8 ad=10.005 as=12.5063 pd=71.32 ps=89.15
+xnsink3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 xpsource3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna3 a3 a2 ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa3 a3 a2 ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
