@@ -23,7 +23,7 @@ xndiode idac idac vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=4 ad=4.35 as=6.525
 xnoffset idac vbn vss vss sky130_fd_pr__nfet_01v8 w=3.85 l=2 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 mult=4 m=4   $ 50 uA off the DAC current, rising with temperature against the ring's own rise at a held code, 2 um for half the flicker current of the 1 um vbn reference while keeping 90 % of its rise
 xnpass idac en_i vn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ opens the mirror in standby, 4 x its former width for 4 x the mirror gates, so vn stays fast at ss and -40 C
 xnclamp vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=36.5 l=1 nf=4 ad=5.2925 as=7.9388 pd=37.66 ps=56.49   $ 30:40, the pfet diode carries 4/3 of the input current, 1 um like the diode because its noise reaches every stage
+xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=36.5 l=1 nf=4 ad=5.2925 as=7.9388 pd=37.66 ps=56.49   $ 30:36.5, 1 um like the diode because its noise reaches every stage, narrower than 4/3 to keep the low bands' tuning of the 0.5 um mirror
 xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   $ same density as the ring sources, 0.35 um so that vp settles in about 1 ns when hot, and its flicker noise is a third of the leg's
 xpclamp vp en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -36,7 +36,7 @@ xpload ga ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=
 xpcopy idac ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 1:1, adds the follower current to the DAC current
 
 * RING
-xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9   $ 2.3 x the input current a stage, 1 um like the diode for flicker noise
+xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9   $ 1.87 x the input current a stage, 1 um like the diode for flicker noise, below 2.3 x because a 1 um sink loses less current at low drain voltage
 xpsource1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna1 a1 a3 ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ minimum length for the 1.45 GHz top band
 xpa1 a1 a3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

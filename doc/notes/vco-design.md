@@ -4,7 +4,7 @@
 
 The ring (scofab_vco) has three pseudo-differential stages. A stage is two inverters, one for each half (a and b), with a weak cross-coupled keeper pair between its outputs. Both inverters and the keepers of a stage share one pfet source (ps node) and one nfet sink (ns node), so the stage current is set by the DAC and not by the inverters. Each half is a loop of three inverters, and the keepers hold a and b of every stage opposite.
 
-The DAC current enters a 30/1 diode. Four offset sinks on vbn (3.85/2, about 50 uA together at tt) take part of it off first, and the vprop side of the transconductor adds its current at the same node. At tt the ring input then moves from about 53 to 96 uA over the codes, ±29 % about 74 uA. A 40/1 leg copies 4/3 of the input current into a pfet diode (42/0.35), and every stage sink (69/1) and source carries 2.3 times the input current. The nfet mirrors are 1 um long and the offset sinks 2 um for flicker noise (see the note on the quiet mirrors). The pfet mirror is 0.35 um long, because at 0.5 um its 1.6 pF of gate set a pole of about 2.5 ns at ff, 1.71 V and 125 C, and the ring then took 11 ns to settle after a code step. The ring inverters are at minimum length, because band 0 must reach 1.45 GHz at code 768.
+The DAC current enters a 30/1 diode. Four offset sinks on vbn (3.85/2, about 50 uA together at tt) take part of it off first, and the vprop side of the transconductor adds its current at the same node. At tt the ring input then moves from about 53 to 96 uA over the codes, ±29 % about 74 uA. A 36.5/1 leg copies 1.22 times the input current into a pfet diode (42/0.35), so every stage source carries 2.10 times the input current, and every stage sink (56/1) carries 1.87 times. The nfet mirrors are 1 um long and the offset sinks 2 um for flicker noise (see the note on the quiet mirrors). The pfet mirror is 0.35 um long, because at 0.5 um its 1.6 pF of gate set a pole of about 2.5 ns at ff, 1.71 V and 125 C, and the ring then took 11 ns to settle after a code step. The ring inverters are at minimum length, because band 0 must reach 1.45 GHz at code 768.
 
 The offset sinks rise with temperature by about as much as the ring's own frequency rises at a fixed current, so the frequency at a held code stays within a few percent from -40 to 125 C (see the held-code section below). The DAC's 93 uA offset makes up for the 50 uA they take. They are 2 um long and not longer, because a copy of the 1 um vbn reference of another length rises less with temperature (4 um lost about half the rise).
 
@@ -41,53 +41,53 @@ scofab_outbuf is four inverters tapered by about 3 (1/2.5, 3/7.5, 8/20 and 20/50
 
 ## Results
 
-All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner tt --out build/vco-tt` at 6382524, with the 1 um mirror (two ngspice processes, 6.5 minutes of wall time). The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values, every window after a step waits 10 ns and measures 10 cycles at the far end of the spine, and a window that has not settled within 0.3 % gets more wait (see the bench cost note). The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
+All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner tt --out build/vco-tt` at 2803878, with the 1 um mirror (two ngspice processes, 5.5 minutes of wall time). The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values, every window after a step waits 10 ns and measures 10 cycles at the far end of the spine, and a window that has not settled within 0.3 % gets more wait (see the bench cost note). The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
 
 Tuning at tt (MHz):
 
 | band | code 0 | 256 | 512 | 768 | 1023 |
 |---|---|---|---|---|---|
-| 0 | 1126.1 | 1326.9 | 1513.0 | 1687.5 | 1849.9 |
-| 1 | 922.1 | 1099.0 | 1265.8 | 1423.9 | 1571.9 |
-| 2 | 764.3 | 918.4 | 1065.4 | 1205.6 | 1337.9 |
-| 3 | 643.2 | 777.4 | 906.2 | 1029.2 | 1145.6 |
-| 4 | 546.9 | 664.1 | 776.8 | 884.5 | 986.2 |
-| 5 | 468.1 | 570.5 | 669.0 | 763.0 | 852.0 |
-| 6 | 401.9 | 491.1 | 577.1 | 659.3 | 736.9 |
-| 7 | 345.9 | 423.7 | 498.5 | 570.2 | 638.3 |
+| 0 | 919.9 | 1102.2 | 1276.8 | 1443.5 | 1600.5 |
+| 1 | 774.5 | 935.3 | 1090.2 | 1238.2 | 1378.1 |
+| 2 | 654.1 | 795.0 | 931.5 | 1061.8 | 1185.6 |
+| 3 | 556.1 | 679.6 | 799.2 | 914.0 | 1022.6 |
+| 4 | 474.6 | 582.7 | 687.7 | 788.4 | 883.8 |
+| 5 | 405.6 | 500.0 | 592.2 | 680.6 | 764.2 |
+| 6 | 346.7 | 429.1 | 509.6 | 587.0 | 660.5 |
+| 7 | 297.1 | 368.6 | 438.6 | 506.0 | 570.3 |
 
-The middle halves cover 424 to 1688 MHz. Adjacent middle halves overlap by at least 79 MHz. 600 MHz lies 9.9 % inside its band's middle half and 1000 MHz 8.9 % inside its band's. The 1 um mirror runs the ring 14 to 17 % faster at every point than the 0.5 um mirror did (the quiet mirrors note gives the cause), with the same band steps and the same span over the codes.
+The middle halves cover 369 to 1444 MHz. Adjacent middle halves overlap by at least 77 MHz. 600 MHz lies 13.4 % inside its band's middle half and 1000 MHz 6.9 % inside its band's. The stage sinks and the leg are narrower than the 1 um mirror's first sizing, because a 1 um sink loses less current at low drain voltage and the ring ran 14 to 17 % faster with the 0.5 um mirror's ratios (see the note on the quiet mirrors).
 
 | figure | tt |
 |---|---|
-| fmin_mhz | 345.9 |
-| fmax_mhz | 1849.9 |
-| overlap_pct (whole bands) | 35.2 |
-| mid_overlap_mhz | 79.1 |
-| mid_low_mhz | 423.7 |
-| mid_high_mhz | 1687.5 |
-| margin_600_pct | 9.9 |
-| margin_1000_pct | 8.9 |
-| span_per_code_ppm | 537 |
-| kvp_mhz_per_v (band 3, code 512) | 358.2 |
-| kvp_spread_pct | 0.02 |
-| settle_ns (DAC code steps) | 10.7 |
-| vprop_settle_ns | 7.5 |
-| top_mhz | 2009.0 |
-| ring_power_mw (band 4, code 1023, 986.2 MHz) | 1.78 |
-| buffer_power_mw | 2.31 |
-| duty_pct | 47.4 |
+| fmin_mhz | 297.1 |
+| fmax_mhz | 1600.5 |
+| overlap_pct (whole bands) | 42.0 |
+| mid_overlap_mhz | 76.9 |
+| mid_low_mhz | 368.6 |
+| mid_high_mhz | 1443.5 |
+| margin_600_pct | 13.4 |
+| margin_1000_pct | 6.9 |
+| span_per_code_ppm | 572 |
+| kvp_mhz_per_v (band 3, code 512) | 329.9 |
+| kvp_spread_pct | 0.40 |
+| settle_ns (DAC code steps) | 9.6 |
+| vprop_settle_ns | 6.7 |
+| top_mhz | 1755.4 |
+| ring_power_mw | 1.65 |
+| buffer_power_mw | 2.39 |
+| duty_pct | 49.3 |
 | divider_misses | 0 |
-| drift_inward_pct (7 and 47 C) | -0.70 |
-| drift_down_pct (-40 C) | -4.55 |
-| drift_up_pct (125 C) | -1.28 |
-| drift_span_pct | 4.81 |
+| drift_inward_pct (7 and 47 C) | -0.76 |
+| drift_down_pct (-40 C) | -4.51 |
+| drift_up_pct (125 C) | 1.20 |
+| drift_span_pct | 5.70 |
 
 The note on the quiet mirrors gives the same figures at ss and ff. The corner crossings note gives the development figures at the crossings, made with the 0.5 um mirror.
 
 ## Kvp
 
-Kvp is taken from two windows at vprop = vcm - 50 mV and vcm + 50 mV at band 3, code 512. Each window waits 20 ns after its vprop step and measures 24 cycles. The ring settles within 0.3 % of its new period 7.5 ns after a vprop step at tt, so the windows hold no undershoot. The gain taken from the early halves of the two windows and that taken from the late halves differ by 0.02 % of Kvp at tt, and we state Kvp as 358.2 MHz/V ±1 % there (Kvp/f = 0.40 /V). The earlier spread of 303 to 337 MHz/V came from the slow pole of the pass switch, which the vprop path shares with the DAC (see the note on the slow pole).
+Kvp is taken from two windows at vprop = vcm - 50 mV and vcm + 50 mV at band 3, code 512. Each window waits 20 ns after its vprop step and measures 24 cycles. The ring settles within 0.3 % of its new period 6.7 ns after a vprop step at tt, so the windows hold no undershoot. The gain taken from the early halves of the two windows and that taken from the late halves differ by 0.40 % of Kvp at tt, and we state Kvp as 358.2 MHz/V ±1 % there (Kvp/f = 0.40 /V) with the first sizing of the 1 um mirror, and 329.9 MHz/V with the present one. The earlier spread of 303 to 337 MHz/V came from the slow pole of the pass switch, which the vprop path shares with the DAC (see the note on the slow pole).
 
 ## Held code
 
