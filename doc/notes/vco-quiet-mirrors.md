@@ -4,13 +4,13 @@ The ring's input diode, offset sinks and stage mirrors carry the DAC's code and 
 
 ## Design
 
-Every nfet of the mirror (input diode, leg and the three stage sinks) is now 1 um long at the same W/L, so the overdrive and the mirror ratios stay as they were. The offset sinks are 2 um long, and the pass switch is four times as wide to drive four times the gate area on vn. The pfet diode and the stage sources stay at 0.35 um, because their share of the budget is small and vp sets the restart time.
+Every nfet of the mirror (input diode, leg and the three stage sinks) is now 1 um long. The input diode keeps its W/L, so its overdrive stays as it was. The leg and the stage sinks are narrower than the same W/L would give, because a 1 um sink loses less current at low drain voltage than a 0.5 um one, and at the same ratios the ring ran 14 to 17 % faster (first sizing, below). The offset sinks are 2 um long, and the pass switch is four times as wide to drive four times the gate area on vn. The pfet diode and the stage sources stay at 0.35 um, because their share of the budget is small and vp sets the restart time.
 
 | device | before | after | reason |
 |---|---|---|---|
 | xndiode | w=15 l=0.5 | w=30 l=1 | flicker current halves at the same overdrive |
-| xnleg | w=20 l=0.5 | w=40 l=1 | same length as the diode, ratio 4/3 kept |
-| xnsink1 to 3 | w=34.5 l=0.5 | w=69 l=1 | same length as the diode, ratio 2.3 kept |
+| xnleg | w=20 l=0.5 | w=36.5 l=1 | same length as the diode, ratio 1.22 in place of 4/3 |
+| xnsink1 to 3 | w=34.5 l=0.5 | w=56 l=1 | same length as the diode, ratio 1.87 in place of 2.3 |
 | xnoffset | w=2 l=1, 5 in parallel | w=3.85 l=2, 4 in parallel | half the flicker current, 90 % of the vbn reference's rise with temperature |
 | xnpass | w=8 l=0.15 | w=32 l=0.15 | four times the mirror gates behind it |
 
@@ -142,6 +142,45 @@ The faster ring moves the band plan's ends at the crossings. Development decks w
 | standby_divider_edges (standby_divider) | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The standby current at ss rose by 78 uA. In standby only a1 is held and the other ring nodes float, so the level restorer's current depends on where they come to rest (pending item standby-ring-float). We have not traced which node moved.
+
+## Second sizing
+
+With the first sizing (w=40 leg and w=69 sinks at 1 um, the 0.5 um mirror's ratios) the ring ran 14 to 17 % faster, the relock row was missed at ss and the model bench stopped at ff. We brought the tuning back by narrowing the stage sinks and the leg. The sinks set the top of the range and the leg the bottom, so both were needed. The vco bench at tt (`signoff sim signoff/scofab.toml vco --corner tt -j 2 --out build/vco-tt-NAME`, schematic, working copies on 2be2159's parent except the last):
+
+| leg, sinks (w at l=1) | fmin_mhz | fmax_mhz | mid_low_mhz | mid_high_mhz | kvp_mhz_per_v | duty_pct |
+|---|---|---|---|---|---|---|
+| 0.5 um mirror (main) | 303.5 | 1595.5 | 368.5 | 1453.5 | 308.0 | 49.1 |
+| 40, 69 (6382524) | 345.9 | 1849.9 | 423.7 | 1687.5 | 358.2 | 47.4 |
+| 40, 60 | 332.2 | 1710.7 | 410.8 | 1545.8 | 350.0 | 49.7 |
+| 40, 52 | 317.6 | 1484.3 | 389.7 | 1337.3 | 312.6 | 51.5 |
+| 34, 60 | 284.1 | 1625.7 | 350.7 | 1475.9 | 314.5 | 47.2 |
+| 37, 60 | 308.4 | 1688.1 | 381.2 | 1530.1 | 337.7 | 48.3 |
+| 36.5, 56 (2803878) | 297.1 | 1600.5 | 368.6 | 1443.5 | 329.9 | 49.3 |
+
+At 2803878 the range and the middle halves are within 2.1 % of main's. Kvp is 7.1 % above main's. The model fits Kvp at each corner, and its rows below are met with Ktrim kept at 4672.
+
+### Ring fit at ff
+
+The model bench's ring fit runs band 6 at code 256, then at a vprop step, then at code 768, in one transient. Its time step comes from a rough tuning guess (583 MHz for band 6, code 768), and ngspice took every step at that maximum. With the first sizing band 6 ran at 645 MHz at code 256 and 845 MHz at code 768, so the first window had 50 steps a cycle and the last 38. The edges then scatter from cycle to cycle by the step's interpolation error, and the first window read as unsettled. An unsettled first window is taken as a slow start-up, so each retry doubled the settling time and none refined the step, and after four tries the bench stopped. The scatter is numerical, not a property of the 1 um ring. At 2803878 band 6 runs at 553 and 739 MHz, the retry refined the step to 25.8 ps (70 steps a cycle at code 256), and the last 14 cycles before the vprop step lie within 0.11 % of their mean against 0.20 % in the failing run.
+
+### Model rows at the second sizing
+
+`signoff sim signoff/scofab.toml model --corner C -j 2 --out build/model-C-c56l365` at 2803878, schematic.
+
+| figure | ss | ff |
+|---|---|---|
+| bw_min_mhz (bandwidth_low, at least 1.5) | 1.806 | 1.645 |
+| bw_max_mhz (bandwidth_high, at most 3) | 2.723 | 2.331 |
+| peaking_db (peaking, at most 1.5) | 0.41 | 0.23 |
+| search_misses (calibration) | 0 | 0 |
+| rail_margin_lsb (temperature_tracking, at least 1) | 313 | 267 |
+| relock_us (relock, at most 5) | 2.01 | 1.97 |
+| trim codes set | 9 to 17 | 14 to 21 |
+| ktrim_fit | 4556 | 4644 |
+| kvp_mhz_per_v | 478.2 | 492.9 |
+| bw_uncertainty_pct | 28.6 | 3.1 |
+
+Every row is met at ss and ff. The relock at ss comes back to 2.01 us, against 50 us with the first sizing, but the limit cycle after a wake is not broken, so this row still rests on a few picoseconds. At ss one neighbouring trim (ratio 14, band 2, trim 10) read ±28.6 %, while the trim set there read ±0.7 %. The model bench at tt was not run at this sizing.
 
 ## Span, offset and LSB
 
