@@ -145,7 +145,7 @@ The standby current at ss rose by 78 uA. In standby only a1 is held and the othe
 
 ## Second sizing
 
-With the first sizing (w=40 leg and w=69 sinks at 1 um, the 0.5 um mirror's ratios) the ring ran 14 to 17 % faster, the relock row was missed at ss and the model bench stopped at ff. We brought the tuning back by narrowing the stage sinks and the leg. The sinks set the top of the range and the leg the bottom, so both were needed. The vco bench at tt (`signoff sim signoff/scofab.toml vco --corner tt -j 2 --out build/vco-tt-NAME`, schematic, working copies on 2be2159's parent except the last):
+With the first sizing (w=40 leg and w=69 sinks at 1 um, the 0.5 um mirror's ratios) the ring ran 14 to 17 % faster, the relock row was missed at ss and the model bench stopped at ff. We brought the tuning back by narrowing the stage sinks and the leg. The sinks set the top of the range and the leg the bottom, so both were needed. The vco bench at tt (`signoff sim signoff/scofab.toml vco --corner tt -j 2 --out build/vco-tt-NAME`, schematic, working copies of a84456c with only these widths changed, except the first two rows and the last):
 
 | leg, sinks (w at l=1) | fmin_mhz | fmax_mhz | mid_low_mhz | mid_high_mhz | kvp_mhz_per_v | duty_pct |
 |---|---|---|---|---|---|---|
