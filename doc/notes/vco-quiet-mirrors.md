@@ -182,6 +182,19 @@ The model bench's ring fit runs band 6 at code 256, then at a vprop step, then a
 
 Every row is met at ss and ff. The relock at ss comes back to 2.01 us, against 50 us with the first sizing, but the limit cycle after a wake is not broken, so this row still rests on a few picoseconds. At ss one neighbouring trim (ratio 14, band 2, trim 10) read ±28.6 %, while the trim set there read ±0.7 %. The model bench at tt was not run at this sizing.
 
+### Standby rows at the second sizing
+
+`signoff sim signoff/scofab.toml standby --corner C -j 2 --out build/standby-C-c2` at 2be2159 (same netlist as 2803878), schematic.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| standby_ua (standby_current, at most 500) | 301.7 | 301.3 | 323.1 |
+| restart_ns (standby_restart, at most 40) | 22.13 | 27.61 | 18.12 |
+| wake_shift_pct (standby_wake_shift, within 0.5) | -0.030 | -0.049 | -0.009 |
+| standby_divider_edges (standby_divider) | 0 | 0 | 0 |
+
+Every row is met. The restart is shorter than with the first sizing (23.9 and 30.4 ns at tt and ss), because the narrower sinks and leg put less gate on vn. The standby current at ss is back at main's figure (292.2 uA), against 370.2 uA with the first sizing.
+
 ## Span, offset and LSB
 
 We kept the band span, the offset and the DAC's LSB. Each of them is held by a row that a smaller value would lose.
@@ -221,9 +234,9 @@ The jitter study at tt at a471de3 (`signoff sim signoff/studies/studies.toml jit
 
 ## Open items
 
-- The relock row is missed at ss (above) until the limit cycle after a wake is broken in the logic.
-- The model bench stops at ff in its ring fit, whose 0.3 % check the 1 um ring's cycle scatter at 50 steps a cycle exceeds (above), so no model row has a figure at ff.
-- The ring runs 14 to 17 % faster and the ff crossing with high passives has a 2.4 % gap between the middle halves of bands 0 and 1. A stage ratio of about 2.0 in place of 2.3 would bring the tuning back, and it must be checked at every corner and crossing.
+- The relock row is met at ss again with the second sizing, but it still rests on the limit cycle after a wake until that is broken in the logic.
+- Kvp at tt is 7.1 % above main's with the second sizing. The model bench at tt, the loop bench and the jitter study were not run at this sizing, and the crossings at ff with high passives were not checked again.
+- At ss one neighbouring trim's bandwidth read ±28.6 % (ratio 14, band 2, trim 10).
 - The ring's duty cycle fell to 47.4 % at tt and its impulse sensitivity's dc part grew, which lifts the pfet devices' and the leg's share of the budget. We have not traced which edge gained.
 - settle_ns is 10.7 ns at tt and 15.1 ns at ss. The loop bench, whose model_agreement row depends on the ring's settling, was not run.
 - The standby current at ss rose by 78 uA, within the row.
