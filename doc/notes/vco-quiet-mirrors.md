@@ -50,7 +50,7 @@ In standby vn is held at vss, and at enable the DAC current, less the offset sin
 
 ## Results
 
-All figures are from the schematic. The "before" figures are the jitter study at 5e26818 and the follower's runs recorded in the note on the bandwidth at the corners. The "after" runs use the netlist of 6382524.
+All figures are from the schematic. The "before" figures are the jitter study at 5e26818 and the follower's runs recorded in the note on the bandwidth at the corners. The "after" runs use the netlist of 6382524, the first sizing. The second sizing has its own section below.
 
 ### Jitter budget at tt
 
