@@ -195,6 +195,25 @@ Every row is met at ss and ff. The relock at ss comes back to 2.01 us, against 5
 
 Every row is met. The restart is shorter than with the first sizing (23.9 and 30.4 ns at tt and ss), because the narrower sinks and leg put less gate on vn. The standby current at ss is back at main's figure (292.2 uA), against 370.2 uA with the first sizing.
 
+### Oscillator rows at ss and ff at the second sizing
+
+`signoff sim signoff/scofab.toml vco --corner C -j 2 --out build/vco-C-c2` at 2be2159, schematic. Every row is met.
+
+| figure | ss main | ss second | ff main | ff second |
+|---|---|---|---|---|
+| fmin_mhz (range_low, at most 600) | 236.9 | 249.0 | 410.4 | 397.4 |
+| fmax_mhz (range_high, at least 1000) | 1310.9 | 1288.2 | 2020.6 | 2035.7 |
+| overlap_pct (band_overlap, at least 5) | 45.1 | 50.9 | 32.3 | 36.4 |
+| mid_overlap_mhz (mid_overlap, at least 0) | 68.4 | 76.4 | 74.9 | 87.7 |
+| mid_low_mhz (mid_low, at most 600) | 301.6 | 319.9 | 486.0 | 479.0 |
+| mid_high_mhz (mid_high, at least 1000) | 1186.1 | 1149.7 | 1845.7 | 1846.9 |
+| divider_misses (divider) | 0 | 0 | 0 | 0 |
+| kvp_mhz_per_v | 270.6 | 278.4 | 387.8 | 412.9 |
+| settle_ns | | 15.9 | | 8.4 |
+| drift_span_pct | 2.26 | 3.85 | 1.23 | 8.45 |
+
+The held-code drift at ff rose to 8.45 % (held band 3, 125 C end), against 1.76 % with the first sizing. No row reads it, but the rail margin at ff (267 LSB above) is the row it feeds.
+
 ## Span, offset and LSB
 
 We kept the band span, the offset and the DAC's LSB. Each of them is held by a row that a smaller value would lose.
