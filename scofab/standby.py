@@ -42,6 +42,10 @@ CURRENT_SETTLED = 0.02  # between the halves of the standby window
 STOP_ROOM = 3e-9  # after en falls, for the last edge of the stopping ring and the prescaler's reset
 
 START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
+SPINE = ["* SPINE",
+         f"cspine_near clk_out 0 {loop.SPINE_NEAR:g}",
+         f"rspine clk_out clk_spine {loop.SPINE_OHMS}",
+         f"cspine_far clk_spine 0 {loop.SPINE_FAR:g}"]
 
 
 class StandbyError(MeasureError):
@@ -178,10 +182,7 @@ def deck(includes, band, step, top_text=None, code=CODE):
              *kept,
              *loads,
              "",
-             "* SPINE",
-             f"cspine_near clk_out 0 {loop.SPINE_NEAR:g}",
-             f"rspine clk_out clk_spine {loop.SPINE_OHMS}",
-             f"cspine_far clk_spine 0 {loop.SPINE_FAR:g}",
+             *SPINE,
              "",
              "* START",
              START,
@@ -411,10 +412,7 @@ def start_deck(includes, band, step, ramp, wait, top_text=None, code=CODE, final
              "vidac idac_dac idac 0",
              *loads,
              "",
-             "* SPINE",
-             f"cspine_near clk_out 0 {loop.SPINE_NEAR:g}",
-             f"rspine clk_out clk_spine {loop.SPINE_OHMS}",
-             f"cspine_far clk_spine 0 {loop.SPINE_FAR:g}",
+             *SPINE,
              "",
              "* PROBES",
              *PROBES,

@@ -40,7 +40,7 @@ The top level scofab_pll carries the analog blocks; its subcircuit line in spice
 | off | in | pump off, vprop rests at vcm | low | high |
 | en | in | ring enable, the ring's stop switch only (the bias's enable is tied high inside) | high | low |
 | rst | in | divider reset | low | high |
-| settle | in | bypass of the bias filters (vbt, vbcp, vbn, vcm's reference) from the sequencer, high through reset and the 384-cycle bias wait | low | low |
+| settle | in | bypass of the bias filters (vbt, vbn, vcm's reference) from the sequencer, high through reset and the 384-cycle bias wait | low | low |
 
 Registers of scofab_ctrl, on a synchronous bus on the reference's falling edge:
 
