@@ -25,14 +25,14 @@ xsteer in src vcd idac vdd vss scofab_dac_steer
 * REFERENCE
 xpr rs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA from vbt
 xprc nref vbcp rs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=11 m=11   $ 11 in, 6 out to vgd, 8 um because its flicker noise moves every unit
-xnm vgd nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
+xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11   $ 11 in, 6 out to vgd
+xnm vgd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
 * The diode is cascoded like the units, so its sources sit at the units' drain voltage.
 xgd gdc vgd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=16 m=16   $ 4 units, so a unit passes 1.36 uA
 xgc vgd vcd gdc vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
 
 * CASCODE GATE
-xnv vcd nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+xnv vcd nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 xcd vcd vcd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ leaves about 0.4 V across the unit sources
 
 * OFFSET

@@ -19,12 +19,12 @@ xnen_2 en_i en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpen_2 en_i en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT INPUT
-xndiode idac idac vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74   $ 1 um halves the flicker current of 0.5 um at the same overdrive, so the ring sinks stay saturated
-xnoffset idac vbn vss vss sky130_fd_pr__nfet_01v8 w=3.85 l=2 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 mult=4 m=4   $ 50 uA off the DAC current, rising with temperature against the ring's own rise at a held code, 2 um for half the flicker current of the 1 um vbn reference while keeping 90 % of its rise
-xnpass idac en_i vn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ opens the mirror in standby, 4 x its former width for 4 x the mirror gates, so vn stays fast at ss and -40 C
+xndiode idac idac vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16   $ wide for a low overdrive, so the ring sinks stay saturated
+xnoffset idac vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5   $ 5 x 10 uA off the DAC current, rising with temperature against the ring's own rise at a held code
+xnpass idac en_i vn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ opens the mirror in standby, wide to keep vn fast at ss and -40 C
 xnclamp vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=36.5 l=1 nf=4 ad=5.2925 as=7.9388 pd=37.66 ps=56.49   $ 30:36.5, 1 um like the diode because its noise reaches every stage, narrower than 4/3 to keep the low bands' tuning of the 0.5 um mirror
-xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   $ same density as the ring sources, 0.35 um so that vp settles in about 1 ns when hot, and its flicker noise is a third of the leg's
+xnleg vp vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ 15:20, the pfet diode carries 4/3 of the input current
+xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   $ same density as the ring sources, 0.35 um so that vp settles in about 1 ns when hot
 xpclamp vp en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRANSCONDUCTOR
@@ -36,7 +36,7 @@ xpload ga ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=
 xpcopy idac ga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ 1:1, adds the follower current to the DAC current
 
 * RING
-xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9   $ 1.87 x the input current a stage, 1 um like the diode for flicker noise, below 2.3 x because a 1 um sink loses less current at low drain voltage
+xnsink1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49   $ 2.3 x the input current a stage, 0.5 um for flicker noise
 xpsource1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna1 a1 a3 ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ minimum length for the 1.45 GHz top band
 xpa1 a1 a3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -46,7 +46,7 @@ xnb1 b1 b3 ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xpb1 b1 b3 ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepb1 b1 a1 ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpkeepb1 b1 a1 ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsink2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xnsink2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49
 xpsource2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna2 a2 a1 ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 a2 a1 ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -56,7 +56,7 @@ xnb2 b2 b1 ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xpb2 b2 b1 ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnkeepb2 b2 a2 ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpkeepb2 b2 a2 ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsink3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xnsink3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.5 nf=4 ad=5.0025 as=7.5037 pd=35.66 ps=53.49
 xpsource3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=72.45 l=0.35 nf=12 ad=10.5053 as=12.2561 pd=75.48 ps=88.06
 xna3 a3 a2 ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa3 a3 a2 ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -5,7 +5,7 @@
 The DAC sources idac = 93 uA + code x 42 nA into the ring's idac input, with code = 32 x (thermometer lines high) + bin[4:0]. Every source is a pfet from vdd with its own cascode, and every switched source steers its current either to idac or to vss, so the sources never stop.
 
 - Unit device: pfet w=1.5 l=10. A thermometer unit is four of them in parallel (1.36 uA). Bit 4 is two, bit 3 is one, and bits 2 to 0 are stacks of them (see the note on the binary stacks).
-- Local reference: a vbt copy (w=4 l=1, cascoded by vbcp) gives 10 uA into an 11-finger nfet diode, whose 6-finger mirror draws 5.45 uA through a diode of 16 unit devices. That diode is cascoded like the units, so its devices see the same drain voltage. The nfet diode, its mirror and the cascode-gate sink are w=4 l=8 for low flicker noise (w=1 l=2 before, see the note on the quiet ring mirrors, whose DAC bench figures at tt, ss and ff agree with those below within 0.9 %).
+- Local reference: a vbt copy (w=4 l=1, cascoded by vbcp) gives 10 uA into an 11-finger nfet diode, whose 6-finger mirror draws 5.45 uA through a diode of 16 unit devices. That diode is cascoded like the units, so its devices see the same drain voltage.
 - Cascodes: pfet w=1.5 l=0.5 per source, gate vcd from a pfet diode (w=2.5 l=10) at 1.8 uA, leaving 0.38 V across the unit sources at tt (0.42 V at ss, 0.35 V at ff). A unit source needs 0.30 V (tt) to 0.34 V (ss) to stay within 1 % of its saturated current.
 - Offset: nine cascoded vbt copies (90 uA) and two units that are always on (2.7 uA).
 - Switches: pfet w=1 l=0.15 to idac and to vss, driven by the DAC's own two inverters on each logic input.

@@ -4,9 +4,9 @@
 
 The ring (scofab_vco) has three pseudo-differential stages. A stage is two inverters, one for each half (a and b), with a weak cross-coupled keeper pair between its outputs. Both inverters and the keepers of a stage share one pfet source (ps node) and one nfet sink (ns node), so the stage current is set by the DAC and not by the inverters. Each half is a loop of three inverters, and the keepers hold a and b of every stage opposite.
 
-The DAC current enters a 30/1 diode. Four offset sinks on vbn (3.85/2, about 50 uA together at tt) take part of it off first, and the vprop side of the transconductor adds its current at the same node. At tt the ring input then moves from about 53 to 96 uA over the codes, ±29 % about 74 uA. A 36.5/1 leg copies 1.22 times the input current into a pfet diode (42/0.35), so every stage source carries 2.10 times the input current, and every stage sink (56/1) carries 1.87 times. The nfet mirrors are 1 um long and the offset sinks 2 um for flicker noise (see the note on the quiet mirrors). The pfet mirror is 0.35 um long, because at 0.5 um its 1.6 pF of gate set a pole of about 2.5 ns at ff, 1.71 V and 125 C, and the ring then took 11 ns to settle after a code step. The ring inverters are at minimum length, because band 0 must reach 1.45 GHz at code 768.
+The DAC current enters a 15/0.5 diode. Five constant-gm units (vbn, 10 uA each) are taken off it first, and the vprop side of the transconductor adds its current at the same node. At tt the ring input then moves from about 53 to 96 uA over the codes, ±29 % about 74 uA. A 20/0.5 leg copies 4/3 of the input current into a pfet diode (42/0.35), and every stage sink and source carries 2.3 times the input current. The nfet mirrors are 0.5 um long for flicker noise. The pfet mirror is 0.35 um long, because at 0.5 um its 1.6 pF of gate set a pole of about 2.5 ns at ff, 1.71 V and 125 C, and the ring then took 11 ns to settle after a code step. The ring inverters are at minimum length, because band 0 must reach 1.45 GHz at code 768.
 
-The offset sinks rise with temperature by about as much as the ring's own frequency rises at a fixed current, so the frequency at a held code stays within a few percent from -40 to 125 C (see the held-code section below). The DAC's 93 uA offset makes up for the 50 uA they take. They are 2 um long and not longer, because a copy of the 1 um vbn reference of another length rises less with temperature (4 um lost about half the rise).
+The vbn units rise with temperature by about as much as the ring's own frequency rises at a fixed current, so the frequency at a held code stays within a few percent from -40 to 125 C (see the held-code section below). The DAC's 93 uA offset makes up for the 50 uA they take.
 
 The range is set by the bands:
 
@@ -20,7 +20,7 @@ The level restorer takes a3 and b3 into two inverters with a weak cross-coupled 
 
 ## Standby
 
-en low opens the pass switch between the diode and the sink gates, pulls vn to vss and vp to vdd, and holds a1 low. The ring then draws no current and stops in a known state. After en rises the DAC current must charge the mirror gates on vn from vss, about 2 pF with the 1 um mirror, and vp must fall back from vdd through the pfet diode. The standby bench gives a restart of 23.9 ns at tt, 30.4 ns at ss and 19.0 ns at ff (see the note on the quiet mirrors), against 11 to 14 ns with the former 0.5 um mirror.
+en low opens the pass switch between the diode and the sink gates, pulls vn to vss and vp to vdd, and holds a1 low. The ring then draws no current and stops in a known state. After en rises the first edge comes about 14 ns later, because vp must fall back from vdd through the pfet diode. The frequency then settles within 0.3 % in about 20 ns (ring-only run at tt, schematic).
 
 ## Output buffer
 
@@ -41,59 +41,59 @@ scofab_outbuf is four inverters tapered by about 3 (1/2.5, 3/7.5, 8/20 and 20/50
 
 ## Results
 
-All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner tt --out build/vco-tt` at 2803878, with the 1 um mirror (two ngspice processes, 5.5 minutes of wall time). The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values, every window after a step waits 10 ns and measures 10 cycles at the far end of the spine, and a window that has not settled within 0.3 % gets more wait (see the bench cost note). The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
+All figures are schematic, from the vco bench run with `signoff sim signoff/scofab.toml vco --corner tt --out build/vco-tt` with the follower transconductor (one ngspice process, 17 minutes of wall time). The bench runs every band at codes 0, 256, 512, 768 and 1023 with the real bias and DAC, the output buffer into the spine load, and the prescaler's clock input on out. Each band is one run in which the code steps through its values, every window after a step waits 10 ns and measures 10 cycles at the far end of the spine, and a window that has not settled within 0.3 % gets more wait (see the bench cost note). The divider is then run at the ring's top frequency (band 0, code 1023, vprop = vcm + 0.35 V).
 
 Tuning at tt (MHz):
 
 | band | code 0 | 256 | 512 | 768 | 1023 |
 |---|---|---|---|---|---|
-| 0 | 919.9 | 1102.2 | 1276.8 | 1443.5 | 1600.5 |
-| 1 | 774.5 | 935.3 | 1090.2 | 1238.2 | 1378.1 |
-| 2 | 654.1 | 795.0 | 931.5 | 1061.8 | 1185.6 |
-| 3 | 556.1 | 679.6 | 799.2 | 914.0 | 1022.6 |
-| 4 | 474.6 | 582.7 | 687.7 | 788.4 | 883.8 |
-| 5 | 405.6 | 500.0 | 592.2 | 680.6 | 764.2 |
-| 6 | 346.7 | 429.1 | 509.6 | 587.0 | 660.5 |
-| 7 | 297.1 | 368.6 | 438.6 | 506.0 | 570.3 |
+| 0 | 960.9 | 1135.6 | 1300.1 | 1453.5 | 1595.5 |
+| 1 | 796.6 | 950.7 | 1097.2 | 1234.9 | 1363.3 |
+| 2 | 666.9 | 800.7 | 928.7 | 1050.3 | 1164.3 |
+| 3 | 564.0 | 679.8 | 791.1 | 897.2 | 997.5 |
+| 4 | 480.0 | 580.2 | 676.9 | 769.5 | 857.2 |
+| 5 | 410.3 | 497.0 | 581.1 | 661.7 | 738.4 |
+| 6 | 352.1 | 427.0 | 499.8 | 570.1 | 637.1 |
+| 7 | 303.5 | 368.5 | 431.8 | 492.8 | 551.4 |
 
-The middle halves cover 369 to 1444 MHz. Adjacent middle halves overlap by at least 77 MHz. 600 MHz lies 13.4 % inside its band's middle half and 1000 MHz 6.9 % inside its band's. The stage sinks and the leg are narrower than the 1 um mirror's first sizing, because a 1 um sink loses less current at low drain voltage and the ring ran 14 to 17 % faster with the 0.5 um mirror's ratios (see the note on the quiet mirrors).
+The middle halves cover 368 to 1454 MHz. Adjacent middle halves overlap by at least 66 MHz. 600 MHz lies 10.3 % inside band 5's middle half and 1000 MHz 5.2 % inside band 1's. The follower's current at a code is within 0.2 uA of the former pair's at tt, so every frequency moved by 0.4 % or less from the former run (build/f-vco-tt).
 
 | figure | tt |
 |---|---|
-| fmin_mhz | 297.1 |
-| fmax_mhz | 1600.5 |
-| overlap_pct (whole bands) | 42.0 |
-| mid_overlap_mhz | 76.9 |
-| mid_low_mhz | 368.6 |
-| mid_high_mhz | 1443.5 |
-| margin_600_pct | 13.4 |
-| margin_1000_pct | 6.9 |
-| span_per_code_ppm | 572 |
-| kvp_mhz_per_v (band 3, code 512) | 329.9 |
-| kvp_spread_pct | 0.40 |
-| settle_ns (DAC code steps) | 9.6 |
-| vprop_settle_ns | 6.7 |
-| top_mhz | 1755.4 |
-| ring_power_mw | 1.65 |
-| buffer_power_mw | 2.39 |
-| duty_pct | 49.3 |
+| fmin_mhz | 303.5 |
+| fmax_mhz | 1595.5 |
+| overlap_pct (whole bands) | 36.7 |
+| mid_overlap_mhz | 65.9 |
+| mid_low_mhz | 368.5 |
+| mid_high_mhz | 1453.5 |
+| margin_600_pct | 10.3 |
+| margin_1000_pct | 5.2 |
+| span_per_code_ppm | 532 |
+| kvp_mhz_per_v (band 3, code 512) | 308.0 |
+| kvp_spread_pct | 0.29 |
+| settle_ns (DAC code steps) | 5.4 |
+| vprop_settle_ns | 5.0 |
+| top_mhz | 1734.7 |
+| ring_power_mw (band 3, code 1023, 997.5 MHz) | 1.72 |
+| buffer_power_mw | 2.33 |
+| duty_pct | 49.1 |
 | divider_misses | 0 |
-| drift_inward_pct (7 and 47 C) | -0.76 |
-| drift_down_pct (-40 C) | -4.51 |
-| drift_up_pct (125 C) | 1.20 |
-| drift_span_pct | 5.70 |
+| drift_inward_pct (7 and 47 C) | -0.58 |
+| drift_down_pct (-40 C) | -3.40 |
+| drift_up_pct (125 C) | -0.71 |
+| drift_span_pct | 3.63 |
 
-The note on the quiet mirrors gives the same figures at ss and ff. The corner crossings note gives the development figures at the crossings, made with the 0.5 um mirror.
+The ss and ff corners have not been run with the release-two ring, because one vco bench run took 32 minutes on the shared machine. Development decks with the bench's own deck and the corner's models (band 0 and band 1, codes 256 and 768, schematic) gave 1432.7 to 1812.1 MHz for band 0's middle half at ff and 1193.6 to 1531.4 MHz for band 1's, so their middle halves overlap by 6.9 % there. At ss band 0's middle half runs from 910.0 to 1196.1 MHz and band 1's from 776.3 to 1035.7 MHz, so 1000 MHz lies 9.9 % inside band 0's (runs g_ff_b0 and g_ss_b0 under build/dev). The corner crossings note gives the development figures at the crossings.
 
 ## Kvp
 
-Kvp is taken from two windows at vprop = vcm - 50 mV and vcm + 50 mV at band 3, code 512. Each window waits 20 ns after its vprop step and measures 24 cycles. The ring settles within 0.3 % of its new period 6.7 ns after a vprop step at tt, so the windows hold no undershoot. The gain taken from the early halves of the two windows and that taken from the late halves differ by 0.40 % of Kvp at tt, and we state Kvp as 358.2 MHz/V ±1 % there (Kvp/f = 0.40 /V) with the first sizing of the 1 um mirror, and 329.9 MHz/V with the present one. The earlier spread of 303 to 337 MHz/V came from the slow pole of the pass switch, which the vprop path shares with the DAC (see the note on the slow pole).
+Kvp is taken from two windows at vprop = vcm - 50 mV and vcm + 50 mV at band 3, code 512. Each window waits 20 ns after its vprop step and measures 24 cycles. The ring settles within 0.3 % of its new period 5.0 ns after a vprop step at tt, so the windows hold no undershoot. The gain taken from the early halves of the two windows and that taken from the late halves differ by 0.29 % of Kvp at tt, and we state Kvp as 308.0 MHz/V ±1 % there (Kvp/f = 0.39 /V). The earlier spread of 303 to 337 MHz/V came from the slow pole of the pass switch, which the vprop path shares with the DAC (see the note on the slow pole).
 
 ## Held code
 
 The bench holds code 512 of the band whose code-512 frequency lies nearest 1 GHz, and runs it again at 20 C inward of the corner's temperature (both ways at tt) and at whichever ends of -40 to 125 C the corner does not sit at. Each run sets its temperature by a second `.temp` line after the corner's header, and the bench checks ngspice's "Doing analysis at TEMP" line. Note that `.option temp=` after the header's `.temp` line is ignored by ngspice 45. A test deck gave the same nfet and res_high_po currents with it as without it, while a second `.temp` line gave exactly the currents of the other corner.
 
-At tt, band 2 code 512 runs at 1016.9, 1057.9, 1065.4, 1068.1 and 1051.8 MHz at -40, 7, 27, 47 and 125 C, a span of 4.8 % (3.6 % with the 0.5 um mirror). The rise of the offset sinks with temperature takes out most of the ring's own rise at a fixed current, and the cold end is left, where their current falls faster. Without the offset sinks, and with the DAC's offset lowered by as much, the same point spans 24 % (note on the quiet mirrors).
+At tt, band 2 code 512 runs at 889.4, 919.4, 926.4, 930.1 and 927.4 MHz at -40, 7, 27, 47 and 125 C, a span of 4.4 % against the 8 % allowed. The rise of the vbn units with temperature takes out most of the ring's own rise at a fixed current, and the cold end is left, where the vbn current falls faster.
 
 ## Supply pushing
 
@@ -117,7 +117,7 @@ A band now spans about 0.55 of its code-512 frequency over the codes (534 ppm a 
 
 ## Open items
 
-- At the crossing of ff, 1.89 V, -40 C with high passives, band 1's middle half ends at 1075 MHz and band 0's starts at 1079 MHz (development deck, schematic), so the two do not overlap there. With the 1 um mirror the gap is 2.4 % (31 MHz, quiet mirrors note). Line 1's capacitor shifts band 1 by about 30 % at that crossing against 19 % at tt. A smaller line-1 capacitor is the likely fix, and it must be checked at every corner and crossing.
-- The quiet mirrors note gives the vco bench at ss and ff with the 1 um mirror (6.5 to 10 minutes a corner on two processes).
+- At the crossing of ff, 1.89 V, -40 C with high passives, band 1's middle half ends at 1075 MHz and band 0's starts at 1079 MHz (development deck, schematic), so the two do not overlap there. Line 1's capacitor shifts band 1 by about 30 % at that crossing against 19 % at tt. A smaller line-1 capacitor is the likely fix, and it must be checked at every corner and crossing.
+- The ss and ff corners have not been run with the release-two ring on the vco bench.
 - The bench takes about 50 core-minutes a corner (see the bench cost note).
 - No mismatch run of the ring has been made.
