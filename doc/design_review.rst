@@ -375,11 +375,17 @@ landing. The others are open, each on the pending list with the run that will co
        sum diode of vbt, the beta multiplier's diode and the vbt mirrors. The offset sinks' shunt raises
        df/dI about 1.8 times.
      - serious
-     - Open. A reference that takes no difference of currents, long channels where flicker rules, RC filters
-       with a bypass at start on the bias lines that carry no code or proportional signal, ring mirrors quiet
-       by sizing, and Kdac no larger than the range needs.
-     - Jitter row at tt, ss and ff in CI from the budget and the seeded-noise run, with the table by source
-       (pending, jitter).
+     - Partly built. vbt and vbn leave the bias through 4.2 MOhm res_high_po filters with 30 pF MOS
+       capacitors (1.3 kHz), and vcm's reference through 8.4 MOhm and 10 pF, each shorted by an nfet while the
+       sequencer's settle output is high in reset and the bias wait, which grew to 384 cycles (7.68 us). vbcp
+       stays on its diode, because the pump's off trim switches leak into it. The budget at tt fell from
+       196.0 to 62.0 ps, now led by the ring's input diode and offset sinks (54.4 ps). Their 1 um and 2 um
+       forms (48.3 ps with the filters) missed relock at tt and standby_current at ff and wait on branch
+       ring14b. The span, offset and LSB are kept, because without the offset sinks the held code drifts
+       23.9 % over temperature at tt (notes on the bias filters and on the quiet ring mirrors).
+     - The model bench prints jitter_budget_ps and the table by source at tt, ss and ff in CI; the start
+       bench holds the cold start from 100 us and 1 us ramps within the bias wait (row bias_start). The
+       jitter row stays pending until the seeded-noise run (pending, jitter).
    * - 23
      - The loop limit-cycles across the detector's step. The full pulse steps the charge by 2·Icp·tr at zero
        error, a kick of about 50 ps at tt against te0 = 35 ps, and after a wake at tt the model holds a
@@ -414,8 +420,12 @@ landing. The others are open, each on the pending list with the run that will co
      - vcm follows the supply. It is buffered from 0.474·vdd, and the follower transconductor reads vprop
        against ground, so the ring's frequency moves with vdd at about 190 MHz/V by hand.
      - moderate
-     - Open. vcm from the bias, filtered.
-     - vco bench prints the supply pushing at every corner (pending, vcm-supply).
+     - vcm's reference is five vbt copies less one vbn copy into 21 kOhm of res_high_po, filtered at
+       1.9 kHz, so it no longer follows vdd and holds 0.829 to 0.859 V over the corners and -40 to 125 °C
+       (note on the bias filters).
+     - The vco bench prints supply_pushing_mhz_per_v at code 512 in the lock band at every corner: 411.7,
+       459.3 and 282.5 MHz/V at tt, ss and ff with the divider (vco bench at dc7743d); with vcm from the
+       bias the figures are those of this landing's CI run.
    * - 28
      - The control logic is several times the size it needs: 3900 sky130hd cells and 348 flops before the
        flow's buffers, 5384 routed. The band comparison's 12 x 12 multiply (once per 64-cycle window) and the

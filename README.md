@@ -120,7 +120,7 @@ The transistor cycles start from the settling run's node voltages on vprop, vcm,
 
 ³ The specification judges the spur at ss on the extracted detector and pump, which release three draws; this is the schematic's figure.
 
-The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 133 ps at tt and 143 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, gives 201.6 ps rms at tt from 10 kHz to 25 MHz (jitter study, `make jitter`, with Kdac taken with the ring fit's shunt), 192.7 ps of it from the bias current's flicker noise copied into the DAC. A trial with RC filters on the DAC's and ring's bias lines gave 60.5 ps at tt, and the note on the bias flicker says why they are not in the netlists yet.
+The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 133 ps at tt and 143 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0 ps rms at tt from 10 kHz to 25 MHz against 196.0 ps before (model bench, `signoff sim` at ea11f4f), led by the ring's input diode and offset sinks (54.4 ps). vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
 
 Rows still open (jitter and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. The model's loop falls into a limit cycle across the detector's step after a wake at tt, with locked errors up to 93 ps against the relock row's 100 ps, so that row holds by a few picoseconds. The fitted decision point and retiming and the restorer's footer both used up that margin and are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
 
@@ -128,7 +128,7 @@ The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 26,363 µm²
 
 The control logic goes through the stock OpenROAD flow for sky130hd on one thread (bench flow), in about 11 minutes. Arithmetic that acts once a window or calibration is serial or narrow, and the integral step is built once (note on the control logic). On the routed and extracted block, timed at ss 1.60 V 100 °C and ff 1.95 V −40 °C with a 5% derate, the worst setup slack is 0.40 ns and the worst hold slack 0.20 ns, and the router leaves no DRC or antenna violation. The block holds 3849 cells without taps and fill, 328 of them registers. Its power from the switching activity of 429 locked reference cycles of the closed-loop testbench, read into the routed block by the flow's timer, is 1.52 mW at slow and 2.18 mW at fast, still three to four times the 0.5 mW budget for the logic, mostly in the clock pins of the 328 flops and the clock tree (pending, logic-power). These figures come from the flow bench of the CI run at d7dd22c.
 
-In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner, checks that the counter counts exactly N after the wake, and reads a ring that has not settled by the end of its window as a restart of the whole window (note on standby).
+In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The start bench brings the bias, DAC and ring up from a 100 µs and a 1 µs supply ramp with settle high through the bias wait, and holds every bias output and idac within 0.5 % by its end (row bias_start, 5778 ns at ss at 0eeab80). The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner, checks that the counter counts exactly N after the wake, and reads a ring that has not settled by the end of its window as a restart of the whole window (note on standby).
 
 The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the CI run at d7dd22c.
 
@@ -140,7 +140,7 @@ The release check, `signoff run --release -j 6 signoff/scofab_pfdcp.toml`, ended
 
 ![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The lock plot is the one that `make setup loop` drew on a fresh clone at d7dd22c with an empty HOME (loop bench at tt, schematic, settling run with the fitted ring and dividers on the left). The tuning plot is made by scofab/plots.py from the tuning table of the CI run at 0d519db (`make tuning` makes it afresh under build/). The phase-noise plot is an estimate from the ring's impulse sensitivity and .noise, made by scofab/jitter.py from the model bench's run at tt before the budget moved to `make jitter` and before Kdac took the ring fit's shunt, so its control-current lines are about 1.8 times low.
+The lock plot is the one that `make setup loop` drew on a fresh clone at d7dd22c with an empty HOME (loop bench at tt, schematic, settling run with the fitted ring and dividers on the left). The tuning plot is made by scofab/plots.py from the tuning table of the CI run at 0d519db (`make tuning` makes it afresh under build/). The phase-noise plot is an estimate from the ring's impulse sensitivity and .noise, drawn by `make phase-noise` from the model bench's run at tt at 125afec, before the bias filters, so its DAC and bias line is the 188 ps one.
 
 ## Running it
 

@@ -56,3 +56,9 @@ The run at 51f2ac0 took 98.1 minutes and about 450 core-minutes with the drawn b
 The loop deck holds 1026 MOSFET instances after the merges, against 1189 before, and its held run's deck at tt took 1.78 s of CPU for each simulated nanosecond against 2.14 s, side by side on the same machine (note on the device merges).
 
 Every row met before is met in the run at d7dd22c. The figures that moved are tabled in each bench's note; the loop bench's moves come from its ten cycles and the device merges, and the held run's figures at tt lie within 0.05 ps of those of 8d5b44f.
+
+## Budget and cold start
+
+The jitter budget now runs inside the model bench on two workers of its own, beside the bench's ramps, wakes and bandwidth cases. Alone it took 264 to 324 s of wall time and 299 to 416 CPU-seconds a corner (note on the cost of the model bench), and the planted fault on bandwidth_high runs it again at every corner. The cold start from a 100 µs and a 1 µs supply ramp is a bench of its own, start, of about 10 minutes a corner on one thread, mostly the slow ramp. It is kept apart from the standby bench so that the planted fault on standby_restart does not repeat the ramps.
+
+A whole `.ci/run` at 78bbb29 was stopped after 44 minutes, once its model bench at tt had missed relock with the longer ring mirrors. By then the vco, pfdcp, sampler, dac and standby benches had ended, and the loop, flow and start benches and the faults had not. The load stood near 16 on 8 cores, because signoff starts as many benches as its jobs and each model bench runs four processes, so the vco bench took about twice its former wall time. No whole run on this landing's circuits has finished in this note's figures yet.
