@@ -424,8 +424,9 @@ landing. The others are open, each on the pending list with the run that will co
        1.9 kHz, so it no longer follows vdd and holds 0.829 to 0.859 V over the corners and -40 to 125 °C
        (note on the bias filters).
      - The vco bench prints supply_pushing_mhz_per_v at code 512 in the lock band at every corner: 411.7,
-       459.3 and 282.5 MHz/V at tt, ss and ff with the divider (vco bench at dc7743d); with vcm from the
-       bias the figures are those of this landing's CI run.
+       459.3 and 282.5 MHz/V at tt, ss and ff with the divider (vco bench at dc7743d), and 292.9, 352.8
+       and 169.9 MHz/V with vcm from the bias (vco bench of the CI run at 696d279). What is left is the
+       ring's own dependence on its supply.
    * - 28
      - The control logic is several times the size it needs: 3900 sky130hd cells and 348 flops before the
        flow's buffers, 5384 routed. The band comparison's 12 x 12 multiply (once per 64-cycle window) and the

@@ -109,6 +109,8 @@ These are the figures of the circuits on main before the bias's vcm moves off th
 
 The pushing is 28 to 44 % of the frequency per volt, so 10 mV of supply noise moves the ring by 3 to 5 MHz. The halves of each window agreed within 0.011 %, about 1 % of the change between the two runs. The two runs add 25 to 42 s of one core to a corner.
 
+With vcm taken from the bias (note on the bias filters), the vco bench of the CI run at 696d279 gave 292.9, 352.8 and 169.9 MHz/V at tt, ss and ff. vprop still rests at vcm in the bench, so what is left comes from the ring, its mirrors and the DAC on the moving supply, not from vcm.
+
 ## Using the ring from another bench
 
 `scofab.vco.run_point(band, code, offset)` builds and runs the same deck for one point and returns its frequency, duty cycle and the mean current of each supply (vco, dac, buf, bias, pre). `scofab.vco.sweep(settings, folder, name)` runs a list of (band, code, offset) settings in one deck and returns one point for each. Note that a transistor deck must start the ring from an unbalanced state, because the operating point is the balanced one. `scofab.vco.START` holds the `.ic` line for an instance named xvco. `scofab.vco.KVP_STEP` is the vprop step of the Kvp windows (50 mV).
