@@ -70,7 +70,7 @@ def main(cold_start):
 
     # COLD START
     wait = standby.bias_wait()
-    text = spice.run(standby.start_deck(includes, band, step, 0, wait, final=True), folder / "start_final", "start_final")
+    spice.run(standby.start_deck(includes, band, step, 0, wait, final=True), folder / "start_final", "start_final")
     final = standby.final_values(spice.read_table(folder / "start_final" / "final.txt"))
     log(f"settled point: idac {final['idac'] * 1e6:.3f} uA, vbt probe {final['vbt'] * 1e6:.3f} uA, "
         f"vbn probe {final['vbn'] * 1e6:.3f} uA, vcm {final['vcm'] * 1e3:.2f} mV")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from scofab import loop, vco
+from scofab import equations, loop, vco
 from scofab.measure import MeasureError, charge, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -317,7 +317,6 @@ def check_steps(result, step):
 # checks that the start-up fires while the supply creeps past the thresholds, and a fast one that the
 # filter capacitors on vdd and on vss both charge from the diodes within the wait.
 SEQUENCER = ROOT / "rtl" / "scofab_seq.sv"
-REFERENCE_HZ = 50e6
 RAMPS = {"slow": 100e-6, "fast": 1e-6}
 START_TOLERANCE = 0.005
 START_STEP_MAX = 25e-9  # while the ring is held
@@ -360,7 +359,7 @@ def bias_cycles(text=None):
 
 
 def bias_wait(text=None):
-    return bias_cycles(text) / REFERENCE_HZ
+    return bias_cycles(text) / equations.REFERENCE_HZ
 
 
 def start_deck(includes, band, step, ramp, wait, top_text=None, code=CODE, final=False):
@@ -495,10 +494,10 @@ def read_start(wave, final, ramp, wait, ring_hz):
     times = {}
     for name, column in START_COLUMNS.items():
         values = running_mean(time, wave[column])
-        settled = final[name]
+        target = final[name]
         if name in FROM_SUPPLY:
-            values, settled = vdd - values, vdd - settled
-        times[name] = last_outside(time[kept], values[kept], settled)
+            values, target = vdd - values, vdd - target
+        times[name] = last_outside(time[kept], values[kept], target)
     late = [name for name, value in times.items() if value is None]
     last = late[0] if late else max(times, key=times.get)
 
@@ -506,7 +505,7 @@ def read_start(wave, final, ramp, wait, ring_hz):
     edges = crossings(time, wave["v(clk_spine)"], vdd / 2, "rise")
     window = edges[(edges >= fall + START_RING[0]) & (edges <= fall + START_RING[1])]
     try:
-        ring_error = settled_frequency(window) / ring_hz - 1
+        ring_error = settled(window, "after the bias wait") / ring_hz - 1
     except StandbyError:
         ring_error = None
 
@@ -521,6 +520,3 @@ def read_start(wave, final, ramp, wait, ring_hz):
     start = max(0.0, max(times.values()) - ramp) if ok else time[-1] - ramp
     return Start(start, last, ring_error, max(steps), ok)
 
-
-def settled_frequency(edges):
-    return settled(edges, "after the bias wait")
