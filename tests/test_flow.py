@@ -15,6 +15,56 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# A value-change dump of a few signals, written here rather than kept as a file: reference toggling every
+# 10 ns, a two-bit accumulator aliased as code, a thermometer bit and a lock bit unknown until 20 ns.
+VCD_SIGNALS = """\
+$scope module scofab_ctrl_loop_tb $end
+$var wire 1 ! ref_clk $end
+$scope module dut $end
+$var wire 1 " reference $end
+$var wire 2 # code [1:0] $end
+$var wire 1 $ lock $end
+$var wire 4 % KTRIM [3:0] $end
+$scope module integ $end
+$var wire 2 # accumulator [1:0] $end
+$var wire 3 & therm [2:0] $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b1010 %
+$end
+#0
+$dumpvars
+0!
+1"
+b00 #
+x$
+b1 &
+$end
+"""
+VCD_CHANGES = [(10000, ['0"', "1!", "b01 #"]), (20000, ['1"', "1$"]), (30000, ['0"', "b11 #"]), (40000, ['1"']),
+               (50000, ['0"', "b10 #", "b11 &"]), (60000, ['1"']), (70000, ['0"']), (80000, ['1"']),
+               (90000, ['0"']), (100000, ['1"'])]
+
+
+def vcd(timescale=True, last=100000):
+    """The dump to last ps, with its timescale block or a comment in its place."""
+    marker = "$timescale" if timescale else "$comment"
+    lines = ["$date", "\ta case written by tests/test_flow.py", "$end", marker, "\t1ps", "$end"]
+    lines += VCD_SIGNALS.splitlines()
+    for moment, changes in VCD_CHANGES:
+        if moment <= last:
+            lines += [f"#{moment}", *changes]
+    return "\n".join(lines) + "\n"
+
+
+VCDS = {"locked_small.vcd": vcd(), "locked_no_timescale.vcd": vcd(timescale=False),
+        "locked_cut_short.vcd": vcd(last=80000)}
+
+
 # TIMING REPORT
 
 def test_routed_report_reads_its_worst_paths():
@@ -95,7 +145,7 @@ SCOPE = "scofab_ctrl_loop_tb/dut"
 
 
 def test_vcd_gives_rates_and_duties_of_known_signals():
-    activity = flow.vcd_activity(case("locked_small.vcd"), SCOPE, 0.0, 100.0)
+    activity = flow.vcd_activity(VCDS["locked_small.vcd"], SCOPE, 0.0, 100.0)
     assert activity["reference"] == pytest.approx((2.0, 0.5))
     assert activity["integ.accumulator[0]"] == pytest.approx((0.4, 0.4))
     assert activity["integ.accumulator[1]"] == pytest.approx((0.2, 0.7))
@@ -104,18 +154,18 @@ def test_vcd_gives_rates_and_duties_of_known_signals():
 
 
 def test_vcd_names_every_alias_and_leaves_out_other_scopes():
-    activity = flow.vcd_activity(case("locked_small.vcd"), SCOPE, 0.0, 100.0)
+    activity = flow.vcd_activity(VCDS["locked_small.vcd"], SCOPE, 0.0, 100.0)
     assert activity["code[1]"] == activity["integ.accumulator[1]"]
     assert "ref_clk" not in activity and "scofab_ctrl_loop_tb.ref_clk" not in activity
 
 
 def test_vcd_leaves_out_a_bit_unknown_in_the_window():
-    assert "lock" not in flow.vcd_activity(case("locked_small.vcd"), SCOPE, 0.0, 100.0)
-    assert flow.vcd_activity(case("locked_small.vcd"), SCOPE, 20.0, 60.0)["lock"] == pytest.approx((0.0, 1.0))
+    assert "lock" not in flow.vcd_activity(VCDS["locked_small.vcd"], SCOPE, 0.0, 100.0)
+    assert flow.vcd_activity(VCDS["locked_small.vcd"], SCOPE, 20.0, 60.0)["lock"] == pytest.approx((0.0, 1.0))
 
 
 def test_vcd_counts_only_inside_the_window():
-    activity = flow.vcd_activity(case("locked_small.vcd"), SCOPE, 20.0, 60.0)
+    activity = flow.vcd_activity(VCDS["locked_small.vcd"], SCOPE, 20.0, 60.0)
     assert activity["reference"] == pytest.approx((2.0, 0.5))
     assert activity["integ.accumulator[0]"] == pytest.approx((0.5, 0.75))
 
@@ -128,7 +178,7 @@ def test_vcd_counts_only_inside_the_window():
 ])
 def test_broken_vcd_fails(name, scope, end):
     with pytest.raises(flow.FlowError):
-        flow.vcd_activity(case(name), scope, 0.0, end)
+        flow.vcd_activity(VCDS[name], scope, 0.0, end)
 
 
 def test_register_activity_script_braces_bit_names():
