@@ -16,7 +16,10 @@ from scofab import calibration, equations, jitter, model, spice
 from scofab import temperature
 from scofab.measure import MeasureError, figure_lines
 
+# Two workers for the bench's own runs and two for the jitter budget beside them. The fits come before the
+# budget starts, so they take all four.
 WORKERS = 2
+FIT_WORKERS = 2 * WORKERS
 
 
 def log(text):
@@ -59,7 +62,7 @@ def main():
         return result
 
     # FITS
-    fit, costs = model.fit_corner(folder / "fit", includes, vdd, workers=WORKERS, log=log)
+    fit, costs = model.fit_corner(folder / "fit", includes, vdd, workers=FIT_WORKERS, log=log)
     (folder / "fit.json").write_text(json.dumps(asdict(fit), indent=2, default=str))
     fitted = time.time()
     fit_cpu = children_seconds()
