@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import sys
 import time
@@ -15,24 +16,11 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def main(cold_start):
-    includes = spice.signoff_includes()
-    corner = spice.corner()
-    folder = spice.work_folder()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    missing = [block for block in standby.BLOCKS if not vco.has_cell(netlist, f"scofab_{block}")]
-    if missing:
-        raise standby.StandbyError(f"the netlist holds no scofab_{', scofab_'.join(missing)}")
-    if corner["name"] not in standby.GUESSES:
-        raise standby.StandbyError(f"no band guess for corner {corner['name']}")
-    band, hertz = standby.GUESSES[corner["name"]]
-    kept, _ = standby.cut(standby.TOP.read_text())
-    ties = standby.enable_ties(kept)
-    log(f"bias enable on {ties.get('bias')}, ring enable on {ties.get('vco')}")
+def standby_run(includes, band, step, folder):
+    """The standby run, again with the step from the ring's own frequency when the ring beats the guess.
 
-    # RUN
-    # A ring faster than the guess gets a second run with the step from its own frequency.
-    step = standby.step_for(hertz)
+    Returns the result and the step of the run that it comes from.
+    """
     for attempt in range(RUNS):
         began = time.process_time()
         name = f"standby{attempt}"
@@ -40,16 +28,18 @@ def main(cold_start):
         cost = time.process_time()
         log(f"{name}: band {band}, code {standby.CODE}, step {step * 1e12:.2f} ps, "
             f"{loop.ngspice_cost(text)}, {cost - began:.1f} s of this process")
-        result = standby.read(spice.read_table(folder / name / "wave.txt"), corner["vdd"])
+        result = standby.read(spice.read_table(folder / name / "wave.txt"), spice.corner()["vdd"])
         try:
             standby.check_steps(result, step)
-            break
+            return result, step
         except standby.StandbyError as failure:
             if attempt == RUNS - 1:
                 raise
             log(f"{name}: {failure}; run again")
             step = standby.step_for(max(result.before_hz, result.after_hz or 0))
 
+
+def report(result):
     if result.restarted:
         log(f"before {result.before_hz / 1e6:.3f} MHz, after {result.after_hz / 1e6:.3f} MHz, "
             f"en high at {result.wake_s * 1e9:.3f} ns, settled within 1 % {result.restart_s * 1e9:.2f} ns later")
@@ -64,28 +54,67 @@ def main(cold_start):
         log(f"standby current moved by more than {standby.CURRENT_SETTLED * 100:g} % between the halves, "
             f"so it is not a settled figure")
 
+
+def cold_start_run(includes, band, step, ramp, wait, folder, name):
+    """One cold start from a supply ramp; returns the run's name, its step and the ngspice output."""
+    run = f"start_{name}"
+    text = spice.run(standby.start_deck(includes, band, step, ramp, wait), folder / run, run)
+    return {"run": run, "step": step, "text": text}
+
+
+def main(cold_start):
+    includes = spice.signoff_includes()
+    corner = spice.corner()
+    folder = spice.work_folder()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    missing = [block for block in standby.BLOCKS if not vco.has_cell(netlist, f"scofab_{block}")]
+    if missing:
+        raise standby.StandbyError(f"the netlist holds no scofab_{', scofab_'.join(missing)}")
+    if corner["name"] not in standby.GUESSES:
+        raise standby.StandbyError(f"no band guess for corner {corner['name']}")
+    band, hertz = standby.GUESSES[corner["name"]]
+    kept, _ = standby.cut(standby.TOP.read_text())
+    ties = standby.enable_ties(kept)
+    log(f"bias enable on {ties.get('bias')}, ring enable on {ties.get('vco')}")
+    guessed = standby.step_for(hertz)
+
     if not cold_start:
+        result, _ = standby_run(includes, band, guessed, folder)
+        report(result)
         print(figure_lines(result.figures()))
         return
 
     # COLD START
+    # The standby run gives the ring's settled frequency. The settled point and the two ramps run beside it
+    # with the guessed step, and a ramp runs again if the standby run had to change the step.
     wait = standby.bias_wait()
-    spice.run(standby.start_deck(includes, band, step, 0, wait, final=True), folder / "start_final", "start_final")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1 + len(standby.RAMPS)) as pool:
+        standby_job = pool.submit(standby_run, includes, band, guessed, folder)
+        ramp_jobs = {name: pool.submit(cold_start_run, includes, band, guessed, ramp, wait, folder, name)
+                     for name, ramp in standby.RAMPS.items()}
+        final_job = pool.submit(spice.run, standby.start_deck(includes, band, guessed, 0, wait, final=True),
+                                folder / "start_final", "start_final")
+        result, step = standby_job.result()
+        runs = {name: job.result() for name, job in ramp_jobs.items()}
+        final_job.result()
+    report(result)
+    for name, ramp in standby.RAMPS.items():
+        if runs[name]["step"] != step:
+            log(f"start_{name}: run again with the standby run's step of {step * 1e12:.2f} ps")
+            runs[name] = cold_start_run(includes, band, step, ramp, wait, folder, name)
+
     final = standby.final_values(spice.read_table(folder / "start_final" / "final.txt"))
     log(f"settled point: idac {final['idac'] * 1e6:.3f} uA, vbt probe {final['vbt'] * 1e6:.3f} uA, "
         f"vbn probe {final['vbn'] * 1e6:.3f} uA, vcm {final['vcm'] * 1e3:.2f} mV")
     figures = {}
     starts = {}
     for name, ramp in standby.RAMPS.items():
-        began = time.process_time()
-        run = f"start_{name}"
-        text = spice.run(standby.start_deck(includes, band, step, ramp, wait), folder / run, run)
+        run = runs[name]["run"]
         start = standby.read_start(spice.read_table(folder / run / "start.txt"), final, ramp, wait, result.before_hz)
         ring = "not running" if start.ring_error is None else f"{start.ring_error * 100:+.3f} %"
         log(f"{run}: ramp {ramp * 1e6:g} us, {'settled' if start.settled else 'NOT settled'} "
             f"{start.start_s * 1e9:.1f} ns after the supply, {start.last} last, ring after the wait {ring}, "
-            f"step across the settle fall {start.settle_step * 100:.4f} %, {loop.ngspice_cost(text)}, "
-            f"{time.process_time() - began:.1f} s of this process")
+            f"step across the settle fall {start.settle_step * 100:.4f} %, {loop.ngspice_cost(runs[name]['text'])}")
         figures[f"start_{name}_ns"] = start.start_s * 1e9
         starts[name] = start
     figures["start_ns"] = max(start.start_s for start in starts.values()) * 1e9
