@@ -165,9 +165,15 @@ run. These rows keep its findings in the same form.
      - serious
      - The bench feeds ref through scofab_refbuf and fb through the whole scofab_counter, each with the
        loop's loads. Two input inverters of low trip point in the detector cancel most of the step offset
-       from the two edge rates: te_step_ps is -3.4, -0.6 and 0.0 ps at tt, ss and ff, and -12.4 ps when slow
-       and cold.
-     - pfdcp bench (rows detector_sign and detector_monotonic); loop_correction.
+       from the two edge rates: te_step_ps was -3.4, -0.6 and 0.0 ps at tt, ss and ff, and -12.4 ps when slow
+       and cold. Since the detector was resized for its drawn wiring it is -3.25, -6.65 and 0.92 ps on the
+       schematic and 4.32, 2.71 and 8.13 ps on the extracted block (CI run at 696d279), and at ss the loop's
+       crossing of zero after the step fell inside the schematic's window (loop_correction at ss, pending).
+       Five attempts at the input edges and the fb input's trip point could not hold both the schematic's
+       step at ss and the drawn block's below +10 ps; that waits for the redraw (note on the detector's step
+       at ss).
+     - pfdcp bench (rows detector_sign and detector_monotonic); loop_correction, met at tt and ff, missed at
+       ss by one cycle (pending).
    * - 14a
      - The detector's charge near zero error moved with the time step: 23 fC at +3 ps with a 50 ps step against
        2.1 fC with a 5 ps step, and up to 2 fC between two equal cycles, more than growth_min at tt.
