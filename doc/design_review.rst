@@ -384,8 +384,9 @@ landing. The others are open, each on the pending list with the run that will co
      - Partly built. vbt and vbn leave the bias through 4.2 MOhm res_high_po filters with 30 pF MOS
        capacitors (1.3 kHz), and vcm's reference through 8.4 MOhm and 10 pF, each shorted by an nfet while the
        sequencer's settle output is high in reset and the bias wait, which grew to 384 cycles (7.68 us). vbcp
-       stays on its diode, because the pump's off trim switches leak into it. The budget at tt fell from
-       196.0 to 62.0 ps, now led by the ring's input diode and offset sinks (54.4 ps). Their 1 um and 2 um
+       stays on its diode, because the pump's off trim switches leak into it. The budget fell from 196.0,
+       198.3 and 157.2 ps to 62.0, 58.3 and 70.5 ps at tt, ss and ff (CI run at 9946518), now led by the
+       ring's input diode and offset sinks (54.4 ps at tt). Their 1 um and 2 um
        forms (48.3 ps with the filters) missed relock at tt and standby_current at ff and wait on branch
        ring14b. The span, offset and LSB are kept, because without the offset sinks the held code drifts
        23.9 % over temperature at tt (notes on the bias filters and on the quiet ring mirrors).
@@ -431,7 +432,7 @@ landing. The others are open, each on the pending list with the run that will co
        (note on the bias filters).
      - The vco bench prints supply_pushing_mhz_per_v at code 512 in the lock band at every corner: 411.7,
        459.3 and 282.5 MHz/V at tt, ss and ff with the divider (vco bench at dc7743d), and 292.9, 352.8
-       and 169.9 MHz/V with vcm from the bias (vco bench of the CI run at 696d279). What is left is the
+       and 169.9 MHz/V with vcm from the bias (vco bench of the CI runs at 696d279 and 9946518). What is left is the
        ring's own dependence on its supply.
    * - 28
      - The control logic is several times the size it needs: 3900 sky130hd cells and 348 flops before the
@@ -461,9 +462,12 @@ landing. The others are open, each on the pending list with the run that will co
        one DAC operating point a corner, the pfdcp bench splits its sweep and keeps only the ring's input stage,
        the sampler runs a sample in one ngspice session, the flow is about four times faster with the leaner
        logic, and signoff gets every core, so that each planted fault gets two. No row, corner, sample or fault
-       was dropped. The run at d7dd22c took 27.8 minutes and 158 core-minutes, 5% above the aim (pending,
-       ci-budget).
-     - Whole `.ci/run` on a clean clone at d7dd22c with nothing else running; the cost table by bench and corner
+       was dropped. The run at d7dd22c took 27.8 minutes and 158 core-minutes, 5% above the aim. With the
+       jitter budget in the model bench and its fault, the start bench and the bias filters, the run at 9946518
+       took 66.7 minutes and 415 core-minutes: the flow, queued 19 minutes in, routed on one thread under a load
+       of 14 to 18 until 51 minutes, and the fault on bandwidth_high took two rounds of the model bench after it
+       (pending, ci-budget).
+     - Whole `.ci/run` on a clean clone at 9946518 with nothing else running; the cost table by bench and corner
        in the note on the cost of CI.
    * - 30
      - On a fresh clone `make setup loop` printed every row as met and then exited 2 without its lock PNG,

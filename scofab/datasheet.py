@@ -32,6 +32,7 @@ BENCH_VIEWS = {
     "dac": "transistors",
     "loop": "transistors",
     "standby": "transistors",
+    "start": "transistors",
     "model": "model",
     "logic": "RTL",
     "flow": "logic layout",

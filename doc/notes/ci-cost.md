@@ -4,39 +4,40 @@ CI runs `.ci/run`, which installs make, patch and rsync, checks the tools on PAT
 
 Two rules of signoff set the shape of the run:
 
-- Runs are queued in the order of the rows, the locked limits file's first. The vco and pfdcp benches at three corners start first, then the sampler's and the DAC's ten mismatch samples, the model and loop benches, the logic and flow benches, and last the project's own rows (sampler at the corners, standby).
+- Runs are queued in the order of the rows, the locked limits file's first. The vco and pfdcp benches at three corners start first, then the sampler's and the DAC's ten mismatch samples, the model and loop benches, the logic and flow benches, and last the project's own rows (start, sampler at the corners, standby).
 - The planted faults run after every bench has ended. Each gets signoff's `-j` divided by the number of faults for its three corners, so with `-j 6` and four faults each fault's corners ran one after another.
+
+## Run at 9946518
+
+One `.ci/run` on a clean clone beside the shared folder, with an empty HOME and nothing else running on the 8-core machine, took 66.7 minutes of wall time and 415 core-minutes (`/usr/bin/time`: 24,676 s user and 259 s system). It ended in SIGNOFF OPEN for the models configuration (the jitter and loop_correction rows open, on the pending list) and SIGNOFF PASS for the detector and pump's configuration, with every planted fault caught. pytest took 1.5 minutes, and signoff started 2.3 minutes into the run. The spec group took 49.1 minutes and the faults 15.3. The landing CI at 04098d6 took 4006 s, with 2924 s of spec and 919 s of faults.
+
+Core-minutes come from sampling /proc every 3 s and summing each process's CPU time under its SIGNOFF_DIR (402 in all). Start and end are minutes from the start of the run. With the load at 14 to 18 on 8 cores for most of the spec group, every run took two to four times its CPU time alone: the vco bench took 14.5 to 15.9 core-minutes a corner against 4.1 to 4.4 alone, and the loop bench 24.7 to 32.1 against about 17 at ss alone (note on the cost of the transistor loop). The table's figures are those of the loaded run.
+
+| bench | runs | core-minutes | start | end |
+|---|---|---|---|---|
+| loop | tt, ss, ff | 85.3 | 18.1 | 45.6 |
+| model | tt, ss, ff | 51.9 | 15.7 | 35.1 |
+| vco | tt, ss, ff | 46.3 | 2.4 | 17.4 |
+| start | tt, ss, ff | 32.2 | 20.6 | 39.7 |
+| dac | ten samples at tt | 27.7 | 8.7 | 19.2 |
+| pfdcp, extracted block | tt, ss, ff | 25.2 | 2.5 | 34.8 |
+| flow | once | 21.9 | 19.2 | 51.3 |
+| pfdcp | tt, ss, ff | 17.8 | 2.4 | 8.7 |
+| sampler | ten samples at tt, then tt, ss, ff | 10.5 | 2.3 | 36.0 |
+| standby | tt, ss, ff | 7.9 | 35.2 | 40.1 |
+| logic | once | 0.6 | 18.9 | 20.6 |
+| fault cp-rp-width (model bench) | tt and ss, then ff | 50.3 | 51.4 | 66.6 |
+| fault cp-up-switch-phase (pfdcp bench) | three corners | 16.9 | 51.4 | 59.3 |
+| fault pll-shared-bias-enable (standby bench) | three corners | 6.7 | 51.4 | 57.4 |
+| fault logic-trim-ratio (logic bench) | once | 0.5 | 51.4 | 52.7 |
+
+Two paths set the length. The flow bench is queued behind the vco, pfdcp, mismatch, model and loop runs by the order of the locked rows, so it starts 19.2 minutes in and routes on one thread through the busiest part of the run. It took 32.1 minutes there against 10.6 alone, and for its last 5.7 minutes it ran alone. The planted fault on bandwidth_high then reruns the model bench, jitter budget included, on its share of two jobs, so its three corners take two rounds of 7 to 8 minutes. Against the run at d7dd22c the work grew by the jitter budget in the model bench and in its fault (about 18 core-minutes each way at this load), the start bench (32 core-minutes) and the bias filters in every deck that holds the bias. The 60 minutes that the issue on the quiet control current asks for are not met, and ci-budget stays pending with this run's figures.
+
+The start bench now runs its standby run, settled point and two ramps side by side, which cut it from about 10 minutes a corner to 4.2 minutes of wall time at ss with two other benches running beside it (`signoff sim signoff/scofab.toml start --corner ss` at 15a4a4d, 10.0 core-minutes, start_ns 5774), and it is queued first among the project's own rows. The model bench's fits take four workers before its jitter budget starts. Neither shortened the run, because the flow and the fault set its length. The next cuts to try are the flow on more than one thread where the router stays deterministic, the fault on bandwidth_high without the budget's runs, and the DAC decks with device bypass where their operating points converge.
 
 ## Run at d7dd22c
 
-One `.ci/run` on a clean clone beside the shared folder, with an empty HOME and nothing else running on the 8-core machine, took 27.8 minutes of wall time and 158 core-minutes (`/usr/bin/time`: 9323 s user and 155 s system). It ended in SIGNOFF OPEN for the models configuration (the jitter row alone is open) and SIGNOFF PASS for the detector and pump's configuration, with every planted fault caught. pytest took 1.2 minutes, and signoff started 2.0 minutes into the run.
-
-Core-minutes come from sampling /proc every 2 s and summing each process's CPU time under its SIGNOFF_DIR (150.4 core-minutes in all, against the 158 that `/usr/bin/time` gives with pytest and the builds). Wall minutes run from the bench's first file in its run folder to its last. Start is minutes after signoff started.
-
-| bench | corner | start | wall (min) | core-minutes |
-|---|---|---|---|---|
-| loop | tt | 6.4 | 10.1 | 13.9 |
-| loop | ss | 6.6 | 9.6 | 12.4 |
-| loop | ff | 6.7 | 11.0 | 15.4 |
-| flow | once | 6.9 | 12.8 | 10.0 |
-| vco | tt, ss, ff | 0.0 | 6.3, 6.3, 6.4 | 6.4, 6.4, 6.7 |
-| model | tt, ss, ff | 6.0 to 6.4 | 5.1, 5.9, 6.4 | 5.0, 4.3, 5.6 |
-| pfdcp | tt, ss, ff | 0.0 | 3.9, 3.9, 4.3 | 3.7, 3.6, 3.8 |
-| pfdcp, extracted block | tt, ss, ff | 0.1, 0.1, 9.4 | 9.8, 9.3, 5.1 | 5.2, 5.1, 4.0 |
-| sampler | tt, ss, ff | 7.6 to 9.4 | 0.8 to 1.0 | 0.4 to 0.5 each |
-| sampler | ten samples at tt | 0.0 to 3.9 | 0.7 to 1.3 each | 5.5 in all |
-| dac | ten samples at tt | 4.3 to 5.7 | 0.8 to 1.3 each | 6.6 in all |
-| standby | tt, ss, ff | 10.2 to 11.9 | 1.7, 1.5, 1.4 | 1.0, 1.0, 1.3 |
-| logic | once | 6.8 | 0.8 | 0.2 |
-| fault cp-rp-width (model bench) | three corners, 2 cores | 19.7 | 6.0 | 11.9 |
-| fault cp-up-switch-phase (pfdcp bench) | three corners, 2 cores | 19.7 | 2.3 | 5.5 |
-| fault pll-shared-bias-enable (standby bench) | three corners, 2 cores | 19.7 | 2.3 | 2.9 |
-| fault logic-trim-ratio (logic bench) | once | 19.7 | 0.4 | 0.2 |
-| layout fault (LVS) | once | 14.5 | 0.1 | 0.0 |
-
-By group: the loop bench 41.8 core-minutes, the vco bench 19.5, the model bench 14.9, the planted faults 20.4, the two pfdcp benches 25.4, the flow 10.0, the mismatch samples 12.1, the sampler at the corners 1.4, standby 3.3 and the logic 0.2.
-
-The flow bench is now the longest path. It starts 6.9 minutes into signoff, behind the vco, pfdcp and mismatch runs that the queue puts first, and it ends at 19.7 minutes. The faults then take 6.0 minutes, set by the model bench's three corners on two cores. The loop bench at each corner ends by 17.7 minutes. The run is within 60 minutes on 8 cores, and at 158 core-minutes it is 5% above the aim of 150 (pending, ci-budget). On two cores the same work would take at least 79 minutes.
+The run before the bias filters, the jitter budget and the start bench took 27.8 minutes of wall time and 158 core-minutes on the same machine. Its flow bench started 6.9 minutes into signoff and ended at 19.7, and its faults took 6.0 minutes.
 
 ## What changed since the run at 51f2ac0
 
@@ -57,8 +58,3 @@ The loop deck holds 1026 MOSFET instances after the merges, against 1189 before,
 
 Every row met before is met in the run at d7dd22c. The figures that moved are tabled in each bench's note; the loop bench's moves come from its ten cycles and the device merges, and the held run's figures at tt lie within 0.05 ps of those of 8d5b44f.
 
-## Budget and cold start
-
-The jitter budget now runs inside the model bench on two workers of its own, beside the bench's ramps, wakes and bandwidth cases. Alone it took 264 to 324 s of wall time and 299 to 416 CPU-seconds a corner (note on the cost of the model bench), and the planted fault on bandwidth_high runs it again at every corner. The cold start from a 100 µs and a 1 µs supply ramp is a bench of its own, start, of about 10 minutes a corner on one thread, mostly the slow ramp. It is kept apart from the standby bench so that the planted fault on standby_restart does not repeat the ramps.
-
-A whole `.ci/run` at 78bbb29 was stopped after 44 minutes, once its model bench at tt had missed relock with the longer ring mirrors. By then the vco, pfdcp, sampler, dac and standby benches had ended, and the loop, flow and start benches and the faults had not. The load stood near 16 on 8 cores, because signoff starts as many benches as its jobs and each model bench runs four processes, so the vco bench took about twice its former wall time. No whole run on this landing's circuits has finished in this note's figures yet.
