@@ -102,7 +102,7 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 0 | 0 | 0 | model |
 | temperature_tracking | smallest distance of the integral code from a rail, ramps to −40 and 125 °C after calibration, worst N (LSB) | ≥ 1 | 297 | 239 | 375 | model |
 | relock | wake from standby to within 100 ps after a 20 °C drift, N = 20 and the largest code step (µs) | ≤ 5 | 1.55 | 1.55 | 1.77 | model |
-| standby_current | supply current of the bias, DAC and ring in standby, code 512 (µA) | ≤ 500 | 351.8 | 347.5 | 372.7 | schematic |
+| standby_current | supply current of the bias, DAC and ring in standby, code 512, 9 to 15 ns after the ring stops (µA) | ≤ 500 | 351.8 | 347.5 | 372.7 | schematic ⁴ |
 | standby_restart | en high to every ring period within 1 % of the settled one (ns) | ≤ 40 | 11.42 | 14.34 | 10.05 | schematic |
 | standby_wake_shift | settled frequency after the wake against before standby (%) | −0.5 to 0.5 | −0.0015 | 0.0030 | 0.0009 | schematic |
 | bias_start | supply at its value to bias, idac and ring within 0.5 %, 100 µs and 1 µs ramps (ns) | ≤ 7680 | 4851 | 5778 | 4330 | schematic |
@@ -120,6 +120,8 @@ The transistor cycles start from the settling run's node voltages on vprop, vcm,
 ² The settling run has the ring and dividers as a model fitted at the corner and every other block as transistors; the held run is all transistors. The settling run ended at 70 cycles and gear 2⁻⁶ at tt, at 40 cycles and gear 2⁻⁷ at ss, and at 50 cycles and gear 2⁻⁸ at ff. At ss its phase error wanders between about 17 and 96 ps, the limit cycle across the detector's step, which leaves lock 3.9 ps inside its limit. The worse figure is the settling run's at every corner.
 
 ³ The specification judges the spur at ss on the extracted detector and pump, which release three draws; this is the schematic's figure.
+
+⁴ The figure holds just after the ring stops. The stopped ring's nodes other than a1 float, and leakage moves them towards a state where its level restorer conducts, so after a long standby the current is higher and the row is not met at ff (pending, standby-ring-float).
 
 The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 133 ps at tt and 144 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 9946518), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
 

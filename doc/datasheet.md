@@ -163,10 +163,12 @@ The project adds rows of its own that the design relies on:
 | decision_to_dac | Time from the sampler's decision to the DAC update (transistors, closed-loop run) | ≥ 9 ns | 10.22 | 10.22 | 10.15 | schematic, loop bench | met |
 | loop_count | Reference cycles of the transistor run whose fb period is not 20 ring periods (transistors, closed-loop run) | ≤ 0 | 0 | 0 | 0 | schematic, loop bench | met |
 | loop_correction | Reference cycles of the transistor run whose pump charge has the wrong sign for the phase error (transistors, closed-loop run) | ≤ 0 | 0 | 1 | 0 | schematic, loop bench | **unmet** |
-| standby_current | Supply current of the bias, DAC and ring with en low, at code 512 (transistors, standby bench) | ≤ 500 uA | 351.8 | 347.5 | 372.7 | schematic, standby bench | met |
+| standby_current | Supply current of the bias, DAC and ring with en low, at code 512, 9 to 15 ns after the ring stops (transistors, standby bench) | ≤ 500 uA | 351.8 | 347.5 | 372.7 | schematic, standby bench | met |
 | standby_restart | Time from en high to the first ring period from which every period lies within 1 % of the settled period (transistors, standby bench) | ≤ 40 ns | 11.42 | 14.34 | 10.05 | schematic, standby bench | met |
 | standby_wake_shift | Settled ring frequency after the wake against that before standby, at held band and code (transistors, standby bench) | −0.5 to 0.5 % | −0.001522 | 0.003033 | 0.0008807 | schematic, standby bench | met |
 | standby_divider | Prescaler output edges while the divider is held in reset through standby (transistors, standby bench) | ≤ 0 edges | 0 | 0 | 0 | schematic, standby bench | met |
+
+The standby current is read 9 to 15 ns after the ring stops. The stopped ring's nodes other than a1 float, and leakage moves them towards a state where its level restorer conducts, so after a long standby the current is higher and the row is not met at ff (pending, standby-ring-float).
 
 ### Stretch rows
 
@@ -262,7 +264,7 @@ These plots are not made by the run above. The lock plot was drawn by scofab/plo
 - **flow**: release four: the logic routes clean through the stock OpenROAD flow (setup slack 0.35 ns at slow, hold slack 0.23 ns at fast, 5% derate, extracted, 0 violations, 3891 cells without taps and fill, flow bench at 84c96ad with the settle output; the 384-cycle bias wait widens the sequencer's timer from 6 to 9 bits and the flow bench has not run on it outside this landing's CI) and the flow bench takes 10.6 minutes on one thread (signoff sim at 243e861, 43.5 minutes before); no gate-level simulation, equivalence check, DRC or LVS of the routed block, and no timing at ss -40 C.
 - **logic-power**: release four: power from the switching activity of 429 locked reference cycles of the closed-loop testbench at N = 20, read into the routed block by the flow's timer (flow bench, signoff sim at 243e861): 1.52 mW at slow and 2.18 mW at fast against the 0.5 mW budget for the logic (3.86 and 5.54 mW vectorless before the logic was made leaner); 0.57 and 0.84 mW of it in the 328 flops' clock pins, 0.46 and 0.67 mW in the clock tree and 0.21 and 0.29 mW in the inverters beside each falling-edge flop; clock gating of the about 140 flops that hold still in lock, and flops of the other clock edge, are not tried yet.
 - **layout-pfdcp**: release three: the drawn scofab_pfdcp passes DRC, LVS and extraction in its own configuration (signoff/scofab_pfdcp.toml, detector_sign 36.75, 35.46 and 22.96 fC and detector_monotonic 1.89, 2.78 and 0.90 fC at tt, ss and ff on the extracted block); branch extracted (e6b4dda, not merged) makes the models configuration simulate the extracted block as one cell in the pfdcp, sampler, model and loop benches, but there model_agreement reads 60.4 % at tt against 20 % (loop bench, signoff sim), the loop at ss stopped after its settling run, and te0 falls to 21.8, 25.2 and 20.4 ps at tt, ss and ff because the drawn detector's step lies 12 to 17 ps on the UP side; the models configuration therefore still simulates the schematics of scofab_pfd and scofab_cp, and the spur row must be judged on the extracted block.
-- **standby-ring-float**: in standby only a1 of the ring is held and its other nodes float between the rails, so where they come to rest decides whether the level restorer conducts; before the follower transconductor the ring drew 149 uA of the 450.1 uA standby current at ff (CI run at f181f2f), and with it the standby bench gives 301.7, 292.2 and 326.9 uA at tt, ss and ff (signoff sim at 17e7357, limit 500 uA) without any change to the restorer; a footer under the restorer's nfets (branch standby2, 81cdd34) met every vco and standby row at every corner, but it shifted the model's ring fit at tt so that the relock wake at N = 20 lost its few picoseconds of margin to the limit cycle across the detector's step (see the note on the limit cycle after a wake), so it waits until that limit cycle is broken; with the bias filters the bias draws 50 uA more, and with the 1 um ring mirror as well the standby current reached 543.0 uA at ff (CI run at 78bbb29, stopped).
+- **standby-ring-float**: in standby only a1 of the ring is held and its other nodes float between the rails; standby_current (351.8, 347.5 and 372.7 uA at tt, ss and ff, CI run at 9946518) is read 9 to 15 ns after the ring stops, and leakage then moves the floating nodes towards a state where the ring's level restorer conducts, in which the row is not met at ff, so the figure holds only just after the stop; a footer under the restorer's nfets (branch standby2, 81cdd34) met every vco and standby row at every corner, but it shifted the model's ring fit at tt so that the relock wake at N = 20 lost its few picoseconds of margin to the limit cycle across the detector's step (see the note on the limit cycle after a wake), so it waits until that limit cycle is broken; with the bias filters and the 1 um ring mirror as well the standby current reached 543.0 uA at ff (CI run at 78bbb29, stopped).
 - **datasheet**: release four: doc/datasheet.md is generated by scofab/datasheet.py (make datasheet) from the CI run on a clean clone at 9946518 (SIGNOFF OPEN, the jitter and loop_correction rows open), with its tuning, lock and phase-noise plots drawn from the same run; it has no met or open column yet, no total power at 1 GHz with the logic's share, and no layout plot.
 - **ci-budget**: the whole .ci/run on a clean clone at 9946518 took 66.7 minutes on 8 cores and 415 core-minutes (/usr/bin/time) against 60 minutes and the aim of 150 core-minutes; the flow bench, queued 19 minutes in by the order of the locked rows, routed on one thread under a load of 14 to 18 until 51 minutes, and the planted fault on bandwidth_high then ran the model bench with its jitter budget in two rounds of 7 to 8 minutes; see the note on the cost of CI.
 - **lock-limit-cycle**: the loop limit-cycles across the detector's step after a wake (errors from -12 to +102 ps at tt in the model), because no signal of the zero-error side reaches the logic; the largest locked error after each wake and the DN pulses of the seeded-noise run are not printed yet (design review, finding 23).

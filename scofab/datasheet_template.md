@@ -94,6 +94,8 @@ The project adds rows of its own that the design relies on:
 
 ${project}
 
+The standby current is read 9 to 15 ns after the ring stops. The stopped ring's nodes other than a1 float, and leakage moves them towards a state where its level restorer conducts, so after a long standby the current is higher and the row is not met at ff (pending, standby-ring-float).
+
 ### Stretch rows
 
 Stretch rows are printed and gate nothing.
