@@ -120,8 +120,7 @@ def main():
         lines, rate = temperature.ramp_plan(fit, band, ratio, code, table, corner_temperature, end)
         ramps.append((ratio, end, lines, rate))
     inward = [degrees for degrees, _ in table if abs(abs(degrees - corner_temperature) - temperature.INWARD) < 1e-6]
-    wakes = sorted({(ratio, degrees) for degrees in inward
-                    for ratio in (20, temperature.largest_step(fit, locks, table, corner_temperature, degrees))})
+    wakes = [(ratio, degrees) for degrees in inward for ratio in calibration.RATIOS]
     found = model.cases(fit)
     log(f"cases (N, band): {found}")
 
@@ -197,6 +196,8 @@ def main():
         "tr_ps": fit.tr * 1e12,
         "ring_fit_error_pct": fit.checks["ring_fit_error"] * 100,
         "ring_held_error_pct": fit.checks["ring_held_error"] * 100,
+        "wake_ring_first_ns": fit.checks["wake_ring_first"] * 1e9,
+        "wake_fb_first_ns": fit.checks["wake_fb_first"] * 1e9,
         "kvp_held_error_pct": fit.checks["kvp_held_error"] * 100,
         "cases": len(results),
         "search_misses": misses,

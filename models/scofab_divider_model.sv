@@ -45,10 +45,11 @@ module scofab_divider_model
     endfunction
 
     // COUNT
-    // After reset the count starts at the next ring rising edge (a whole cycle of phase), and the N-th
-    // edge raises fb. fb falls two ring cycles later, since only its rising edge is compared. A fall half a
-    // period later, timed at the rate of the rise, lands after the next rise when the ring more than doubles
-    // its speed in between (band 7 to band 1 at the end of a search), and that rise is lost.
+    // The counter's reset leaves its count at 1, so the first ring rising edge after the release (the next
+    // whole cycle of phase) raises fb, and every N-th edge after it. fb falls two ring cycles later, since
+    // only its rising edge is compared. A fall half a period later, timed at the rate of the rise, lands
+    // after the next rise when the ring more than doubles its speed in between (band 7 to band 1 at the
+    // end of a search), and that rise is lost.
     // Each wake-up sets an alarm at the next edge. An alarm left behind by an earlier schedule lands
     // with an old number and is passed over. Alarms are rounded to the 1 fs step.
     always begin
@@ -67,7 +68,7 @@ module scofab_divider_model
             end else if (hertz > 0.0) begin
                 if (held) begin
                     held = 1'b0;
-                    target = $ceil(phase_now()) + ratio - 1;
+                    target = $ceil(phase_now());
                 end else if (due >= 0.0 && $realtime >= due - 1e-6) begin
                     fb <= #(RETIME) 1'b1;
                     fb <= #(RETIME + 2e9 / hertz) 1'b0;

@@ -13,7 +13,8 @@ module scofab_vco_model
     parameter real SHUNT = 0.0,         // DAC current that does not reach the ring, at IBN, A
     parameter real IBN = 10e-6,         // A
     parameter real TC = 0.0,            // 1/degC at a held current
-    parameter real T_FIT = 27.0         // degC
+    parameter real T_FIT = 27.0,        // degC
+    parameter real RESTART = 0.0        // en rising to the first ring edge, ns
 ) (
     input  real        idac,
     input  real        vprop,
@@ -35,10 +36,13 @@ module scofab_vco_model
 
     // The output is the phase itself. Gigahertz edges would cost Icarus about 40 events a reference
     // cycle, so the divider solves for its own edges from this state.
-    real last = 0.0;
-    real seen = 0.0;
-    real current = 0.0;
-    int  count = 0;
+    real  last = 0.0;
+    real  seen = 0.0;
+    real  current = 0.0;
+    int   count = 0;
+    logic running = 1'b0;
+    logic was_running = 1'b0;
+    int   wakes = 0;
 
     initial begin
         phase = 0.0;
@@ -50,15 +54,35 @@ module scofab_vco_model
         updates = 0;
     end
 
-    always @(idac, vprop, vprop_aim, vprop_tau, vcm, band, en, ibn, temperature) begin
+    // RESTART
+    // The stopped ring holds its phase. Its first edge comes RESTART after en rises, so the phase then jumps
+    // to the next whole cycle. A fall of en inside that time cancels the start.
+    task automatic start_after(input int number);
+        #(RESTART) if (number == wakes) running = 1'b1;
+    endtask
+
+    always @(en) begin
+        wakes = wakes + 1;
+        if (en !== 1'b1)
+            running = 1'b0;
+        else
+            fork
+                start_after(wakes);
+            join_none
+    end
+
+    always @(idac, vprop, vprop_aim, vprop_tau, vcm, band, running, ibn, temperature) begin
         phase = phase + advance(hertz, gain, start, aim, tau, $realtime - last);
+        if (running && !was_running)
+            phase = $floor(phase) + 1.0;
+        was_running = running;
         start = (vprop != seen) ? vprop - vcm : offset_at(start, aim, tau, $realtime - last);
         seen = vprop;
         last = $realtime;
         aim = vprop_aim - vcm;
         tau = vprop_tau > 0.0 ? vprop_tau : 1.0;
         current = idac - SHUNT * ibn / IBN;
-        if (en !== 1'b1 || current <= 0.0 || $isunknown(band)) begin
+        if (!running || current <= 0.0 || $isunknown(band)) begin
             hertz = 0.0;
             gain = 0.0;
         end else begin

@@ -17,10 +17,12 @@ MINUTES = 5
 # NOMINAL LOOP
 # The plan's figures: DAC 80 to 120 uA (bands of about +-25%), ring exponent 1.2, 22% band step, Icp of
 # 16 fixed units and 3.9 uA a trim step, Rp 4 kOhm, C2 4 pF, tr 100 ps, te0 35 ps, and gm for Kvp of
-# 403 MHz/V at 1 GHz, which puts the crossover at 2 pi 1.6 MHz with 125 uA at N = 20.
+# 403 MHz/V at 1 GHz, which puts the crossover at 2 pi 1.6 MHz with 125 uA at N = 20. The plan gives no
+# restart, so the ring restarts as the transistors' first fb edge after a wake at tt has it (8.86 ns after en).
 NOMINAL = model.Fit(vcm=0.85, ibt=10e-6, ibn=10e-6, dac_codes=[0, 512, 1023], dac_amps=[80e-6, 100e-6, 120e-6],
                     icp_zero=62.4e-6, icp_step=3.9e-6, rp=4e3, c2=4e-12, tr=100e-12, ring_hz=1.3e9,
-                    ring_amps=100e-6, ring_exponent=1.2, band_step=0.22, gm=33.6e-6, te0=35e-12, retime=200e-12)
+                    ring_amps=100e-6, ring_exponent=1.2, band_step=0.22, gm=33.6e-6, te0=35e-12, retime=200e-12,
+                    restart=8.66e-9)
 
 
 class CalibrationError(RuntimeError):

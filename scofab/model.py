@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from scofab import equations, loop, pfdcp, spice, vco
+from scofab import equations, loop, pfdcp, spice, standby, vco
 from scofab.measure import MeasureError, charge, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,6 +90,7 @@ class Fit:
     ring_shunt: float = 0.0
     te0: float = TE0
     retime: float = RETIME
+    restart: float | None = None  # en rising to the ring model's first edge, s; None where no wake is fitted
     checks: dict = field(default_factory=dict)
 
     def icp(self, trim):
@@ -449,6 +450,8 @@ def header(fit):
               "FIT_BAND_STEP": fit.band_step, "FIT_GM": fit.gm, "FIT_RING_SHUNT": fit.ring_shunt, "FIT_TE0": fit.te0,
               "FIT_RETIME": fit.retime}
     values.update({f"FIT_DAC_{code}": value for code, value in zip(fit.dac_codes, fit.dac_amps)})
+    if fit.restart is not None:
+        values["FIT_RESTART"] = fit.restart
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is {value}, not a number")
@@ -773,8 +776,16 @@ def fit_corner(folder, includes, vdd, workers=2, log=print):
         ring_c = pool.submit(ring, "ring_c")
         found = pool.submit(operating_run, folder, includes, timed)
         impedances = pool.submit(filter_run, folder, includes, timed)
+        woken = pool.submit(wake_run, folder, includes, vdd, timed)
         points = ring_a.result() + ring_b.result() + ring_c.result()
-        return assemble(found.result(), impedances.result(), charges.result(), points, log), costs
+        fit = assemble(found.result(), impedances.result(), charges.result(), points, log)
+        ring_first, fb_first = woken.result()
+        fit.restart = fb_first - fit.retime
+        fit.checks["wake_ring_first"] = ring_first
+        fit.checks["wake_fb_first"] = fb_first
+        log(f"wake from the standby operating point: first ring edge {ring_first * 1e9:.3f} ns and first fb edge "
+            f"{fb_first * 1e9:.3f} ns after en, so the ring model restarts {fit.restart * 1e9:.3f} ns after en")
+        return fit, costs
 
 
 def block_runs(folder, includes, vdd, timed):
@@ -808,6 +819,21 @@ def detector_run(folder, includes, vdd, timed):
     timed("detector", lambda: spice.run(detector_deck(includes, vdd, vectors), folder / "detector", "detector"))
     wave = spice.read_table(folder / "detector" / "wave.txt")
     return detector_charges(wave, vectors)
+
+
+def wake_run(folder, includes, vdd, timed):
+    """First ring and fb edges after en rises from a long standby, at the band nearest 1 GHz at code 512.
+
+    The model's ring restarts at the first fb edge less the retiming, so that its first fb edge after a
+    wake lands where the transistor counter's does.
+    """
+    name = spice.corner()["name"]
+    if name not in standby.GUESSES:
+        raise ModelError(f"no band guess for the wake run at corner {name}")
+    band, hertz = standby.GUESSES[name]
+    folder = Path(folder) / "wake"
+    timed("wake", lambda: spice.run(standby.wake_deck(includes, band, standby.step_for(hertz)), folder, "wake"))
+    return standby.read_wake(spice.read_table(folder / "wave.txt"), vdd)
 
 
 def band_fit(found, impedances, charges, band, points, log=print):

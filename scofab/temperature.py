@@ -113,16 +113,6 @@ def worst_ratio(margins, end):
     return min(sorted(margins), key=lambda ratio: margins[ratio][end])
 
 
-def largest_step(fit, locks, table, temperature, degrees):
-    """N whose code moves furthest for the drift from the corner's temperature to degrees."""
-    if not locks:
-        raise TemperatureError("no locked ratio to wake")
-    def moved(ratio):
-        band, code = locks[ratio]
-        return abs(code_path(fit, band, ratio, code, table, [degrees])[0] - code)
-    return max(sorted(locks), key=moved)
-
-
 def ramp_plan(fit, band, ratio, code, table, start, end, share=TRACKING, hold=HOLD_CYCLES):
     """(lines of (temperature, cycles), rate in C/ms) of a ramp from start to end at one rate.
 

@@ -104,16 +104,6 @@ def test_worst_ratio_is_the_smallest_margin_in_either_order(order):
     assert temperature.worst_ratio(margins, 125.0) == 19
 
 
-@pytest.mark.parametrize("order", [(12, 20), (20, 12)])
-def test_largest_step_is_the_code_that_moves_most_in_either_order(order):
-    table = table_tt()
-    locks = {ratio: {12: (5, 300), 20: (1, 700)}[ratio] for ratio in order}
-    steps = {ratio: abs(temperature.code_path(FIT, band, ratio, code, table, [7.0])[0] - code)
-             for ratio, (band, code) in locks.items()}
-    assert steps[12] != pytest.approx(steps[20], rel=0.01)
-    assert temperature.largest_step(FIT, locks, table, 27.0, 7.0) == max(steps, key=steps.get)
-
-
 def test_ramp_rate_asks_its_share_of_the_slew_on_the_steepest_segment():
     table = table_tt()
     lines, rate = temperature.ramp_plan(FIT, 2, 18, 500, table, 27.0, -40.0)

@@ -66,7 +66,8 @@ module scofab_ctrl_loop_tb;
     always @* ring_current = idac * current_scale * ring_noise;
 
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
-                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
+                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN),
+                       .RESTART(`FIT_RESTART * 1e9)) vco (
         .idac(ring_current), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm),
         .band(band), .en(ring_enable), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
         .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates));
