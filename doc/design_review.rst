@@ -489,3 +489,9 @@ landing. The others are open, each on the pending list with the run that will co
        count of sign changes.
      - Logic bench and model bench print the fewest sign changes in a locked window at tt, ss and ff
        (pending, lock-rule-margin).
+   * - 32
+     - After a wake the first fb edge led the next reference edge, ending the stale UP, so later edges paired a
+       period late.
+     - serious
+     - Ring and divider released on the rising edge.
+     - Model bench, wakes at every N (relock).

@@ -26,7 +26,8 @@ set_input_delay 4.0 -clock reference -clock_fall $bus_inputs
 
 # OUTPUTS
 # The analog pins change on the falling edge and must be in place within 5 ns, so that the DAC and the pump
-# switch well before the next comparison on the rising edge.
+# switch well before the next comparison on the rising edge. ring_enable and divider_reset are released on
+# the rising edge, with the ring stopped, and meet the same bound a period later.
 set analog_outputs [get_ports {band[*] therm[*] bin[*] trim[*] pump_off ring_enable settle divider_reset p[*] s}]
 set_output_delay -max 5.0 -clock reference $analog_outputs
 set_output_delay -min 0.0 -clock reference $analog_outputs

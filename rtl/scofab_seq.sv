@@ -10,7 +10,7 @@ module scofab_seq #(
     parameter int PUMP_DELAY = 2,         // reference cycles from the wake release to the pump
     parameter int PULL_IN = 32            // reference cycles for the phase to pull in once the pump is back
 ) (
-    input  logic       clk,               // buffered reference, active on the falling edge
+    input  logic       clk,               // buffered reference, active on the falling edge (the release on the rising)
     input  logic       rst,
     input  logic       enable,
     input  logic       standby,           // request, held for as long as standby lasts
@@ -207,12 +207,13 @@ module scofab_seq #(
     end
 
     // STATE AND PINS
-    // The pins are registered from the next state, so the ring and the divider are released on one edge.
-    // The pump waits PUMP_DELAY cycles after that edge, because the detector's reference latch has been
-    // set through standby and would otherwise give a pulse of a whole reference period.
-    // settle bypasses the bias-line filters only until the first search. The filters stay charged through
-    // standby, so a wake leaves them alone.
+    // The pins are registered from the next state. The pump waits PUMP_DELAY cycles after the wake, because
+    // the detector's reference latch has been set through standby and would otherwise give a pulse of a
+    // whole reference period. settle bypasses the bias-line filters only until the first search. The
+    // filters stay charged through standby, so a wake leaves them alone.
     logic pump_ready;
+    logic ring_run;
+    logic divider_hold;
 
     assign pump_ready = state == WAKE && woken >= 2'(PUMP_DELAY - 1);
 
@@ -221,9 +222,9 @@ module scofab_seq #(
             state <= RESET;
             previous <= RESET;
             pump_off <= 1'b1;
-            ring_enable <= 1'b1;
+            ring_run <= 1'b1;
             settle <= 1'b1;
-            divider_reset <= 1'b1;
+            divider_hold <= 1'b1;
             recalibrated <= 1'b0;
             woken <= '0;
         end else begin
@@ -231,13 +232,31 @@ module scofab_seq #(
             previous <= state;
             pump_off <= !(state_next == LOCKED || (!open_next && (state_next == ACQUIRE ||
                                                                   (state_next == WAKE && pump_ready))));
-            ring_enable <= state_next != STANDBY;
+            ring_run <= state_next != STANDBY;
             settle <= state_next == RESET || state_next == BIAS_WAIT;
-            divider_reset <= state_next == RESET || state_next == STANDBY;
+            divider_hold <= state_next == RESET || state_next == STANDBY;
             recalibrated <= recalibrate && state_next == SEARCH;
             woken <= state != WAKE ? 2'd0 : woken == 2'd3 ? woken : woken + 1'b1;
         end
     end
+
+    // RING AND DIVIDER RELEASE
+    // The ring stops and the divider is reset on the falling edge with the other pins, but both are released
+    // together on the next rising edge. Through standby the detector's reference latch stays set, and the
+    // first fb edge after the wake, 7 to 11 ns after the release, only ends that stale pulse. Released on a
+    // falling edge it would come just ahead of the next reference edge, and every later fb edge would pair
+    // with the reference edge a period before its own. The ring is still stopped at the release, so the
+    // divider's reset never ends near a ring edge.
+    logic ring_released;                 // ring_run, taken on the rising edge
+    logic divider_released;              // !divider_hold, taken on the rising edge
+
+    always_ff @(posedge clk) begin
+        ring_released <= rst || ring_run;
+        divider_released <= !rst && !divider_hold;
+    end
+
+    assign ring_enable = ring_run && ring_released;
+    assign divider_reset = divider_hold || !divider_released;
 
     // TIMER, BAND AND MOVES
     always_ff @(negedge clk) begin

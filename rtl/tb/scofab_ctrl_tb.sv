@@ -188,7 +188,8 @@ module scofab_ctrl_tb;
             check(pump_off === !(dut.state == LOCKED ||
                                  (!open_ring && (dut.state == ACQUIRE || (dut.state == WAKE && wake_age > 2)))),
                   $sformatf("pump off outside acquisition, for two cycles after the wake release and while the ring is open, state %0d", dut.state));
-            check(ring_enable === (dut.state != STANDBY), "ring stopped in standby alone");
+            check(ring_enable === (dut.state != STANDBY && last_state != STANDBY),
+                  "ring stopped in standby alone, and released on the rising edge after it");
             check(settle === (dut.state == RESET || dut.state == BIAS_WAIT),
                   "bias filters bypassed in reset and bias wait alone");
         end
@@ -352,13 +353,13 @@ module scofab_ctrl_tb;
 
         // WAKE
         write_register(3'd0, 16'h0001);
-        @(negedge reference);
         while (!ring_enable) begin
             check(divider_reset, "divider held while the ring is stopped");
-            @(negedge reference);
+            @(ring_enable or reference);
         end
-        #1;
-        check(ring_enable && !divider_reset && dut.state == WAKE, "ring and divider released on one edge");
+        #0.1;
+        check(ring_enable && !divider_reset && reference && dut.state == WAKE,
+              "ring and divider released together on a rising edge");
         wait_state(LOCKED, 6000, waited);
         check(dut.state == LOCKED && !visited[SEARCH] && !visited[SLOPE] && band == held_band,
               "relock after a 3% drift without a search");

@@ -72,11 +72,11 @@ If the loop settles outside the middle half, or at a rail, the band moves one st
 | 7 | move | off | running |
 | 8 | failed | off | running |
 | 9 | standby | off | ring stopped, divider in reset |
-| 10 | wake | on two cycles after the release | released together on one edge |
+| 10 | wake | on a cycle and a half after the release | released together on a rising edge |
 
 ### Standby
 
-Standby is asked for by control bit 1 while locked. The pump turns off, the ring stops, the divider is held in reset, and the band, code, gear and trim are held. When the bit drops, ring and divider are released on one edge, the pump returns two cycles later, and the loop relocks from gear 2⁰ without a band search. The bias enable is tied high inside scofab_pll, so en stops the ring alone and the bias stays up. The standby bench shows the stop and the restart on transistors, and the relock row is judged on the model.
+Standby is asked for by control bit 1 while locked. The pump turns off, the ring stops, the divider is held in reset, and the band, code, gear and trim are held. When the bit drops, ring and divider are released together on the next rising edge of the reference, the pump returns a cycle and a half later, and the loop relocks from gear 2⁰ without a band search. The release on the rising edge puts the first fb edge after the restarting ring 7 to 11 ns behind a reference edge, so it ends the detector's pulse left over from standby and every later fb edge pairs with its own reference edge. The bias enable is tied high inside scofab_pll, so en stops the ring alone and the bias stays up. The standby bench shows the stop and the restart on transistors, and the relock row is judged on the model.
 
 ### Overrides
 

@@ -93,7 +93,7 @@ The bias's enable is tied high inside scofab_pll, so ring_enable low stops the r
 | 7 | move | off | running | 512, or held if the move fails | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
 | 8 | failed | off | running | held at the code that failed | reset (rst or the enable bit) only |
 | 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
-| 10 | wake | on two cycles after the release, off from a missed window until one matches | released together on one edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
+| 10 | wake | on a cycle and a half after the release, off from a missed window until one matches | released together on the rising edge after the state changes | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
 
 - A code settled above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last missed window of that acquisition (fb slow moves to the faster band), or the code when no window missed.
 - Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.

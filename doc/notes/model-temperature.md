@@ -25,7 +25,7 @@ A ramp at the tracking rate takes 190 000 to 220 000 reference cycles and about 
 
 The wake case locks from reset at the corner's temperature, waits for the finest gear, and enters standby through the control register. In standby the ring stops, the divider is held in reset, the pump is off, the codes and the trim are held, and the bias stays up. The temperature then moves 20 C inward (both ways at tt), the drift table sets the ring's new frequency at the held code, and after 50 cycles the register wakes the loop. The logic restarts the integral path in frequency-aided acquisition from the held band and code, with no band search unless the code reaches a rail.
 
-The relock time runs from the ring's release to the first fb edge after which every edge lies within 100 ps of the reference, over 2500 fb edges (50 us). The last 500 edges must all lie within 100 ps, the loop must end locked, and no check may fail after standby, or the bench stops. The bench wakes N = 20 and the N whose code moves furthest for the same drift, and relock_us is the longest of these wakes.
+The relock time runs from the ring's release to the first fb edge after which every edge lies within 100 ps of the reference, over 2500 fb edges (50 us). The last 500 edges must all lie within 100 ps, the loop must end locked, and no check may fail after standby, or the bench stops. The bench wakes every N from 12 to 20, and relock_us is the longest of these wakes. The divider and ring wake as the transistors do, so the first fb edge comes the fitted restart time after the release (note on the first fb edge after a wake).
 
 ## Results
 

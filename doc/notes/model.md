@@ -50,11 +50,11 @@ The shunt is the part of the DAC current that does not reach the ring's mirror (
 
     phase = f0 [s + g (aim s + (start - aim) tau (1 - exp(-s / tau)))]
 
-with start and aim taken from vcm. The ring updates its phase at every input event. en low, a zero current or an unknown band stops it. Its output is this phase state and not gigahertz edges, because edges cost Icarus about 40 events a reference cycle and made the sweep ten times slower.
+with start and aim taken from vcm. The ring updates its phase at every input event. en low, a zero current or an unknown band stops it. The stopped ring holds its phase, and after en rises it stays stopped for the fitted restart time and then starts from the next whole cycle, which is its first edge. Its output is this phase state and not gigahertz edges, because edges cost Icarus about 40 events a reference cycle and made the sweep ten times slower.
 
 ### Divider
 
-N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb rises RETIME after the ring's phase has advanced N cycles, and the divider finds that time from the closed form above by Newton's method, again at every ring event. fb falls two ring cycles later, since only its rising edge is compared. The testbench reads the ring's phase at every fb edge and fails the run when a period in lock does not hold N ring cycles.
+N = 2P + S. scofab_counter's reset leaves its count at 1, so after rst falls the first whole ring cycle raises fb, RETIME later, and every N-th cycle after it. fb rises RETIME after the ring's phase has reached each of these cycles, and the divider finds that time from the closed form above by Newton's method, again at every ring event. fb falls two ring cycles later, since only its rising edge is compared. The testbench reads the ring's phase at every fb edge and fails the run when a period in lock does not hold N ring cycles.
 
 ## Fits at the corner
 
@@ -66,10 +66,13 @@ N = 2P + S. After rst falls the count starts at the next whole ring cycle. fb ri
 | Rp, C2 | AC impedance of scofab_cp, off, between vprop and vcm, with the stopped ring's input on vprop, at 1 kHz and 3 MHz | RP, C2 (10 and 30 MHz held out) |
 | tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
 | ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
+| restart | transient of scofab_bias, scofab_dac at code 512, scofab_vco, scofab_outbuf, scofab_prescaler and scofab_counter from the operating point with en low and rst high, both released together, in the band nearest 1 GHz | RESTART, the first fb edge after en less RETIME |
 
 The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512, and at vcm + 0.1 V at band 6, code 256. K, a and c come from a least-squares fit in log frequency. The two vprop steps give Kvp/f at two DAC currents, and since 1 / g is linear in I they set gm and the shunt. The two fits take turns until the shunt holds still. Band 1 and band 3 at code 512 are held out, and so is band 3 at code 512 with vprop at vcm + 0.1 V, which checks the Kvp law. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
 
 A first version had no shunt, so its Kvp/f fell as 1 / idac. It missed the held-out Kvp at band 6, code 256 by -4.4% at tt and -11% at ss, where the bandwidth then stood at 2.92 MHz against the 3 MHz limit, so the shunt was added.
+
+The restart run starts where a long standby leaves the stopped ring's floating nodes. RESTART carries the counter's delay beyond RETIME, so that the model's first fb edge after a wake lands where the transistors' does: 8.86, 10.23 and 7.74 ns after en at tt, ss and ff (model bench, schematic, signoff sim at 159485c).
 
 te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neither is fitted, since the sampler bench's bisection is too long for this bench, and a constant retiming delay moves the phase only.
 

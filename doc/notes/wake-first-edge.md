@@ -1,0 +1,28 @@
+# The first fb edge after a wake
+
+## What failed
+
+The model bench met relock (1.55, 1.55 and 1.77 µs at tt, ss and ff) with models that did not wake as the transistors do. The divider model raised fb on the N-th ring edge after its release and the ring model restarted at once, so the model's first fb edge came 20 ns after the release, behind a reference edge. scofab_counter's reset leaves its count at 1, so the first ring edge after the release raises fb, and the transistor ring's first edge comes 6.9, 9.2 and 6.9 ns after en at tt, ss and ff. With both models following the transistors (commit 159485c), the model bench read relock 10.75, 50 and 50 µs at tt, ss and ff, 50 µs being the whole watch (`signoff sim signoff/scofab.toml model --corner tt,ss,ff` at 159485c).
+
+## Cause
+
+Through standby the reference keeps running into the detector while fb is held low, so the detector's reference latch stays set with the pump off. The first fb edge after the wake only ends that stale pulse. The sequencer released the ring and the divider on a falling edge, and the restart put the first fb edge a nanosecond or two ahead of the next reference rising edge. That reference edge then started a pulse nearly a period long, and every later fb edge paired with the reference edge a period before its own, so the proportional path drove the ring the wrong way until the loop slipped a cycle.
+
+The whole scofab_pll on transistors showed it at tt (development deck: band 2, code 656, trim 20, reference from a 50 Ω source with 100 ps edges, started at the operating point with en low and rst and off high, spine load on clk_out). With en and rst released 0.3 ns after a falling edge of ref and off 2 cycles later, fb first rose 2.2 ns ahead of the next reference edge, and the detector gave UP pulses of 17.9, 17.7 and 23.2 ns.
+
+## Fix
+
+scofab_seq still stops the ring and resets the divider on the falling edge, but releases both together on the next rising edge of the reference. The first fb edge then comes 7.7 to 10.2 ns after that reference edge, so it ends the stale pulse of its own reference edge and every later fb edge pairs with its own. The loop pulls in from a phase error of about the restart time. The ring is still stopped at the release, so the divider's reset does not end near a ring edge, and the pump returns on the falling edge a cycle and a half after the release.
+
+On the same transistor deck with the release 0.3 ns after a rising edge, fb first rose 7.77, 9.97 and 7.66 ns after the reference edge at tt, ss and ff, every fb period held 20 ring edges, and the detector gave only UP pulses, shrinking after the pump returned (7.7, 13.5, 11.7, 9.6 and 7.7 ns at tt). When off falls, idac dips by about 80 mV at tt and one ring period stretches to 2.1 to 3.5 ns at the three corners, so fb comes about 6 ns later in that period, whichever edge releases the ring. The model does not have this dip, which is on the pending list (pump-return).
+
+## Results
+
+Model bench, schematic, wakes at every N from 12 to 20 after a 20 °C drift inward (both ways at tt), `signoff sim signoff/scofab.toml model --corner tt,ss,ff`:
+
+| relock (µs) | tt | ss | ff |
+|---|---|---|---|
+| models as the transistors, release on the falling edge (159485c) | 10.21 to 10.75 | 1.51 to 50 | 5.77 to 50 |
+| release on the rising edge | 1.48 to 1.54, and 36.48 at N = 20 to 47 °C | 1.50 to 1.56, and 34.44 to 50 at N = 14, 15, 17 and 18 | 1.70 to 1.76 |
+
+Every wake now relocks within 1.8 µs except where the locked loop falls into the limit cycle across the detector's step: there the code holds at gear 2⁻¹¹ and the largest error of each 64-cycle window runs from 52 to 103 ps, so an edge past 100 ps comes tens of microseconds after the wake. Three of the four at ss (N = 14, 15 and 18) missed before the fix as well, where the slow restart had put the first fb edge just behind the reference edge, so they do not come from the pairing. The relock row therefore stays open until the limit cycle is broken (note on the limit cycle after a wake).
