@@ -465,10 +465,10 @@ landing. The others are open, each on the pending list with the run that will co
        was dropped. The run at d7dd22c took 27.8 minutes and 158 core-minutes, 5% above the aim. With the
        jitter budget in the model bench and its fault, the start bench and the bias filters, the run at 9946518
        took 66.7 minutes and 415 core-minutes: the flow, queued 19 minutes in, routed on one thread under a load
-       of 14 to 18 until 51 minutes, and the fault on bandwidth_high took two rounds of the model bench after it
-       (pending, ci-budget).
-     - Whole `.ci/run` on a clean clone at 9946518 with nothing else running; the cost table by bench and corner
-       in the note on the cost of CI.
+       of 14 to 18 until 51 minutes, and the fault on bandwidth_high took two rounds of the model bench after it.
+       The run at 789af10 took 33.1 minutes and 202 core-minutes (pending, ci-budget).
+     - Whole `.ci/run` on a clean clone at 9946518 and at 789af10 with nothing else running; the note on the
+       cost of CI.
    * - 30
      - On a fresh clone `make setup loop` printed every row as met and then exited 2 without its lock PNG,
        because scofab/plots.py read a folder layout of the settling run that the loop bench no longer wrote.

@@ -7,6 +7,27 @@ Two rules of signoff set the shape of the run:
 - Runs are queued in the order of the rows, the locked limits file's first. The vco and pfdcp benches at three corners start first, then the sampler's and the DAC's ten mismatch samples, the model and loop benches, the logic and flow benches, and last the project's own rows (start, sampler at the corners, standby).
 - The planted faults run after every bench has ended. Each gets signoff's `-j` divided by the number of faults for its three corners, so with `-j 6` and four faults each fault's corners ran one after another.
 
+## Run at 789af10
+
+One `.ci/run` on a clean clone beside the shared folder, with an empty HOME, CI=true and nothing else running on the 8-core machine, took 33.1 minutes of wall time and 202 core-minutes (`/usr/bin/time`: 11,905 s user and 224 s system). It ended in SIGNOFF OPEN for the models configuration (the jitter, loop_correction and relock rows open, on the pending list) and SIGNOFF PASS for the detector and pump's configuration, with every planted fault caught. pytest took 1.1 minutes. The spec group took 23.1 minutes and the faults 8.0. Per-process CPU was not sampled in this run, so the table gives each bench's start and end only, in minutes from the start of the run (the times of its command files).
+
+| bench | runs | start | end |
+|---|---|---|---|
+| vco | tt, ss, ff | 1.9 | 7.7 |
+| pfdcp | tt, ss, ff | 1.9 | 4.8 |
+| pfdcp, extracted block | tt and ss, then ff | 2.0 | 18.6 |
+| sampler | ten samples at tt, then tt, ss, ff | 1.9 | 17.8 |
+| dac | ten samples at tt | 4.8 | 10.1 |
+| model | tt, ss, ff | 7.0 | 16.7 |
+| loop | tt, ss, ff | 9.2 | 23.9 |
+| logic | once | 9.7 | 10.6 |
+| flow | once | 10.1 | 25.1 |
+| start | tt, ss, ff | 10.6 | 19.0 |
+| standby | tt, ss, ff | 17.4 | 19.7 |
+| the four faults | | 25.3 | 33.1 |
+
+The model bench took 6.6 to 9.0 minutes of wall time a corner (its wakes at every N from 12 to 20 took 20 to 42 s of that), and the flow bench again ended last in the spec group. Between this run and the one at 9946518 the benches changed only by the model bench's wakes at every N and the models' wake, which add work, while the user time fell from 24,676 to 11,905 s. The difference therefore lies in the machine between the two runs and not in the project, and the next whole run will show which figure holds. The run is inside 60 minutes, and ci-budget stays pending for the 150 core-minutes.
+
 ## Run at 9946518
 
 One `.ci/run` on a clean clone beside the shared folder, with an empty HOME and nothing else running on the 8-core machine, took 66.7 minutes of wall time and 415 core-minutes (`/usr/bin/time`: 24,676 s user and 259 s system). It ended in SIGNOFF OPEN for the models configuration (the jitter and loop_correction rows open, on the pending list) and SIGNOFF PASS for the detector and pump's configuration, with every planted fault caught. pytest took 1.5 minutes, and signoff started 2.3 minutes into the run. The spec group took 49.1 minutes and the faults 15.3. The landing CI at 04098d6 took 4006 s, with 2924 s of spec and 919 s of faults.

@@ -18,7 +18,7 @@ On the same transistor deck with the release 0.3 ns after a rising edge, fb firs
 
 ## Results
 
-Model bench, schematic, wakes at every N from 12 to 20 after a 20 °C drift inward (both ways at tt), `signoff sim signoff/scofab.toml model --corner tt,ss,ff`:
+Model bench, schematic, wakes at every N from 12 to 20 after a 20 °C drift inward (both ways at tt), `signoff sim signoff/scofab.toml model --corner tt,ss,ff`. The CI run on a clean clone at 789af10 gave the second line's figures exactly.
 
 | relock (µs) | tt | ss | ff |
 |---|---|---|---|
