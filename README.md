@@ -125,7 +125,7 @@ The transistor cycles start from the settling run's node voltages on vprop, vcm,
 
 The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 133 ps at tt and 144 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 789af10), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
 
-Rows still open (jitter, loop_correction at ss, relock at tt and ss and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. At ss the loop's error crosses zero after the 200 ps step at −6 ps, inside the schematic detector's window between its step at −6.65 ps and zero, and that one cycle gives no charge. Moving the schematic's step far enough moved the drawn block's step past +10 ps, where its own detector_sign row fails, so loop_correction waits for the redraw of the detector (note on the detector's step at ss). The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). Every wake at every N relocks within 1.8 µs except where the locked loop falls into the limit cycle across the detector's step, whose largest errors reach 103 ps: N = 20 at tt and four ratios at ss, so the relock row is open. The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
+Rows still open (jitter, loop_correction at ss, relock at tt and ss and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. At ss the loop's error crosses zero after the 200 ps step at −6 ps, inside the schematic detector's window between its step at −6.65 ps and zero, and that one cycle gives no charge. Moving the schematic's step far enough moved the drawn block's step past +10 ps, where its own detector_sign row fails, so loop_correction waits for the redraw of the detector (note on the detector's step at ss). The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). Every wake at every N relocks within 1.8 µs except where the locked loop falls into the limit cycle across the detector's step, whose largest errors reach 103 ps: N = 20 to 47 °C at tt and four ratios at ss, so the relock row is open. The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
 
 The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 26,363 µm²) pass DRC in Magic and KLayout, LVS in netgen and extraction in their own configuration, signoff/scofab_pfdcp.toml (SIGNOFF PASS, `signoff run -j 6` on a clean clone at 5d7a6e2). On the extracted block detector_sign is 36.75, 35.46 and 22.96 fC and detector_monotonic 1.89, 2.78 and 0.90 fC at tt, ss and ff, and UP and DN never overlap, but its minimum pulse is longer than the schematic's (tr_wide_ps 280 ps at tt). The models configuration still simulates the block's schematic, which has lost its estimated wire loads now that the block is drawn (see the layout note). A version of the benches that simulates the extracted block in the models configuration missed model_agreement at tt (60.4 %) and lowered te0 to 20.4 to 25.2 ps, and a third attempt at the minimum pulse, a second pull-up branch in the reset gate, gave 207, 266 and 176 ps but moves te0 on the schematic. Both are kept apart (layout note).
 
