@@ -219,6 +219,15 @@ def block_deck(title, includes, band, step, enable, reset, start, stop, top_text
 
 # WAVEFORM
 
+def check_columns(wave, columns, owner):
+    """Every column must be in the waveform and hold finite numbers only."""
+    for column in columns:
+        if column not in wave:
+            raise StandbyError(f"{owner} has no column {column}")
+        if not numpy.all(numpy.isfinite(wave[column])):
+            raise StandbyError(f"{owner}'s {column} holds a value that is not a finite number")
+
+
 def settled(edges, label):
     """Frequency over the edges, which must hold every period within SETTLED of the mean."""
     if edges.size < 9:
@@ -259,11 +268,7 @@ def read(wave, vdd):
     """Frequencies, currents and restart time of one standby run's waveform."""
     columns = ["time", "v(clk_spine)", "v(en)", "v(prescaled)", "v(ring)", "v(fb)"] + \
         [f"i(vsupply_{block})" for block in BLOCKS]
-    for column in columns:
-        if column not in wave:
-            raise StandbyError(f"the waveform has no column {column}")
-        if not numpy.all(numpy.isfinite(wave[column])):
-            raise StandbyError(f"the waveform's {column} holds a value that is not a finite number")
+    check_columns(wave, columns, "the waveform")
     time = wave["time"]
     if time[-1] < AFTER[1] * 0.999:
         raise StandbyError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the window after the wake ends")
@@ -323,11 +328,7 @@ def read(wave, vdd):
 
 def read_wake(wave, vdd):
     """Time from en's rise to the first ring edge and to the first fb edge of a wake run, in s."""
-    for column in ("time", "v(en)", "v(ring)", "v(fb)"):
-        if column not in wave:
-            raise StandbyError(f"the wake run's waveform has no column {column}")
-        if not numpy.all(numpy.isfinite(wave[column])):
-            raise StandbyError(f"the wake run's {column} holds a value that is not a finite number")
+    check_columns(wave, ("time", "v(en)", "v(ring)", "v(fb)"), "the wake run")
     time = wave["time"]
     rises = crossings(time, wave["v(en)"], vdd / 2, "rise")
     if rises.size != 1 or crossings(time, wave["v(en)"], vdd / 2, "fall").size:
@@ -515,11 +516,7 @@ def last_outside(time, values, final, tolerance=START_TOLERANCE):
 
 def read_start(wave, final, ramp, wait, ring_hz):
     """Start time, ring error and settle step of one cold-start run."""
-    for column in ["time", "v(clk_spine)", "v(settle)", *START_COLUMNS.values()]:
-        if column not in wave:
-            raise StandbyError(f"the cold start has no column {column}")
-        if not numpy.all(numpy.isfinite(wave[column])):
-            raise StandbyError(f"the cold start's {column} holds a value that is not a finite number")
+    check_columns(wave, ["time", "v(clk_spine)", "v(settle)", *START_COLUMNS.values()], "the cold start")
     time = wave["time"]
     vdd = final["supply"]
     release = ramp + wait
