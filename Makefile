@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/scofab.toml
 # signoff gets every core for the models configuration. Each planted fault gets its -j divided by the number
 # of faults for its three corners, so with fewer jobs a fault's corners run one after another. The drawn
-# blocks' configurations run beside it with a quarter of the cores.
+# blocks' configurations run beside it with half of the cores, for the detector's fifteen extracted runs.
 JOBS ?= $(shell nproc)
-SIDE_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 4 : 1 )))
+SIDE_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
 
 .PHONY: all cosim models setup test check loop flow tuning crossings phase-noise signoff datasheet clean
 

@@ -34,6 +34,8 @@ COARSE_STEP = 100e-12    # 200 points a reference cycle
 CALIBRATION_CYCLES = 2
 STOP_MARGIN = 1e-9
 ERROR_TOLERANCE = 2e-12   # the detector's input load moves with its state, so targets are met to this
+EDGE_TOLERANCE = 0.1e-12  # the two 10 ps errors, where the rows begin, close to the detector's step
+REPAIRS = 3               # placement runs after the sweep
 
 # STEP NEAR THE EDGES
 # The step is held to FINE_STEP from FINE_BEFORE ahead of each compared edge (ref and fb at the detector) to
@@ -59,6 +61,17 @@ SMALL_ERRORS = [0.0, 1e-12, -1e-12, 2e-12, -2e-12, 5e-12, -5e-12]
 ERRORS = SMALL_ERRORS + [side * error for error in MAIN_ERRORS for side in (1, -1)]
 SWEEP = ERRORS[-1:] + ERRORS
 RUNS = 2   # --runs sets another count
+
+# AIM AND REPAIRS
+# Near fb the reference reaches the detector a fraction of a picosecond later than in the calibration run. The two
+# 10 ps errors, where the rows begin close to the detector's step, must be met more closely than that, and their
+# charge depends on the cycles before them. A first run of the sweep up to them, with the same cycles as the whole
+# sweep, measures how far each lands from its target, and the sweep places them by that. An error that the sweep
+# still finds too far from its target is run again in a short run: a warm-up at the error that comes before it in
+# the sweep and then the error itself, placed by what it missed by, until it is met or REPAIRS runs have been made.
+# Neighbouring errors share a run.
+EDGE_ERRORS = [MAIN_ERRORS[0], -MAIN_ERRORS[0]]
+AIM_STOP = max(SWEEP.index(error) for error in EDGE_ERRORS) + 1
 
 UP_SWITCH = [("@m.xdut.xcp.xpupm.msky130_fd_pr__pfet_01v8[id]", 1)]
 DN_SWITCH = [("@m.xdut.xcp.xndnm.msky130_fd_pr__nfet_01v8[id]", 1)]
@@ -242,13 +255,20 @@ def setup(fixtures, folder):
     return includes, (up, dn)
 
 
-def sweep(includes, vdd, folder, name, errors, first_fb, ref_delay, switches, prime):
-    """One run of a cycle at each error in turn, the first a warm-up. Returns the errors found at the detector, the
-    net charges and the longest UP and DN overlaps of the measured cycles, and vprop - vcm at the end."""
+def tolerance(target):
+    return EDGE_TOLERANCE if target in EDGE_ERRORS else ERROR_TOLERANCE
+
+
+def sweep(includes, vdd, folder, name, errors, first_fb, ref_delay, switches, prime, shifts=None):
+    """One run of a cycle at each error in turn, the first a warm-up, each placed earlier by its shift in shifts.
+    Returns the errors found at the detector, the net charges and the longest UP and DN overlaps of the measured
+    cycles, and vprop - vcm at the end."""
+    shifts = shifts or {}
+    placed = [error - shifts.get(error, 0.0) for error in errors]
     fb_rises = [first_fb + (cycle + 1) * PERIOD for cycle in range(len(errors))]
-    rises = [fb - error - ref_delay for fb, error in zip(fb_rises, errors)]
+    rises = [fb - error - ref_delay for fb, error in zip(fb_rises, placed)]
     stop = fb_rises[-1] + PERIOD / 2 + STOP_MARGIN
-    windows = step_windows([fb - error for fb, error in zip(fb_rises, errors)], fb_rises)
+    windows = step_windows([fb - error for fb, error in zip(fb_rises, placed)], fb_rises)
 
     # The counter's first fb edge comes a period before the first reference edge and holds DN that long, which
     # leaves vprop 0.24 V below vcm for the next cycles. One long run recovers from this in its first cycles, so a
@@ -277,17 +297,23 @@ def main(fixtures, count):
     # EDGE PLACEMENT
     first_fb, ref_delay = calibrate(includes, vdd, folder, switches)
 
+    # AIM
+    aimed = sweep(includes, vdd, folder, "aim", SWEEP[:AIM_STOP], first_fb, ref_delay, switches, False)[0]
+    shifts = {target: found - target for target, found in zip(SWEEP[1:AIM_STOP], aimed) if target in EDGE_ERRORS}
+
     # SWEEP
     runs = pfdcp.split_sweep([cycle_weight(error) for error in SWEEP], 1, count)
     with ThreadPoolExecutor(max_workers=count) as pool:
         jobs = [pool.submit(sweep, includes, vdd, folder, f"sweep{index + 1}", SWEEP[start - 1:stop], first_fb,
-                            ref_delay, switches, start > 1) for index, (start, stop) in enumerate(runs)]
+                            ref_delay, switches, start > 1, dict(shifts)) for index, (start, stop) in enumerate(runs)]
         results = [job.result() for job in jobs]
 
     # ERRORS AND CHARGES
     by_error, overlap = {}, 0.0
     with open(folder / "charges.txt", "w") as report:
         report.write(f"fb first edge {first_fb * 1e9:.4f} ns, reference source to ref {ref_delay * 1e12:.2f} ps\n")
+        aim = ", ".join(f"{target * 1e12:g} ps found {shift * 1e12:+.3f} ps off" for target, shift in shifts.items())
+        report.write(f"aim run: {aim}, by which the sweep places them\n")
         for index, ((start, stop), (actual, charges, overlaps, settled)) in enumerate(zip(runs, results)):
             report.write(f"sweep{index + 1} after a warm-up at {SWEEP[start - 1] * 1e12:g} ps, "
                          f"vprop - vcm at the end {settled * 1e3:.1f} mV\n")
@@ -296,9 +322,32 @@ def main(fixtures, count):
                 report.write(f"{target * 1e12:8.1f} {found * 1e12:9.3f} {charge * 1e15:10.3f}\n")
                 by_error[target] = (found, charge)
             overlap = max([overlap] + overlaps)
+
+        # REPAIRS
+        for repair in range(1, REPAIRS + 1):
+            blocks = pfdcp.missed_runs(SWEEP, [by_error[target][0] if index else target for index, target
+                                               in enumerate(SWEEP)], [tolerance(target) for target in SWEEP])
+            if not blocks:
+                break
+            for start, stop in blocks:
+                for target in SWEEP[start:stop]:
+                    shifts[target] = shifts.get(target, 0.0) + by_error[target][0] - target
+            with ThreadPoolExecutor(max_workers=count) as pool:
+                jobs = [pool.submit(sweep, includes, vdd, folder, f"repair{repair}_{index + 1}", SWEEP[start - 1:stop],
+                                    first_fb, ref_delay, switches, True, shifts)
+                        for index, (start, stop) in enumerate(blocks)]
+                repaired = [job.result() for job in jobs]
+            report.write(f"repair {repair}\ntarget_ps placed_ps error_ps charge_fc\n")
+            for (start, stop), (actual, charges, overlaps, _) in zip(blocks, repaired):
+                for target, found, charge in zip(SWEEP[start:stop], actual, charges):
+                    report.write(f"{target * 1e12:8.1f} {(target - shifts[target]) * 1e12:9.3f} {found * 1e12:9.3f} "
+                                 f"{charge * 1e15:10.3f}\n")
+                    by_error[target] = (found, charge)
+                overlap = max([overlap] + overlaps)
     for target, (found, _) in by_error.items():
-        if abs(found - target) > ERROR_TOLERANCE:
-            raise MeasureError(f"an error of {target * 1e12:g} ps came out as {found * 1e12:.2f} ps at the detector")
+        if abs(found - target) > tolerance(target):
+            raise MeasureError(f"an error of {target * 1e12:g} ps came out as {found * 1e12:.3f} ps at the detector "
+                               f"after {REPAIRS} repair runs, more than {tolerance(target) * 1e12:g} ps off")
 
     # FIGURES
     main_errors = [e for e in ERRORS if abs(e) >= MAIN_ERRORS[0]]

@@ -165,15 +165,12 @@ run. These rows keep its findings in the same form.
      - serious
      - The bench feeds ref through scofab_refbuf and fb through the whole scofab_counter, each with the
        loop's loads. Two input inverters of low trip point in the detector cancel most of the step offset
-       from the two edge rates: te_step_ps was -3.4, -0.6 and 0.0 ps at tt, ss and ff, and -12.4 ps when slow
-       and cold. Since the detector was resized for its drawn wiring it is -3.25, -6.65 and 0.92 ps on the
-       schematic and 4.32, 2.71 and 8.13 ps on the extracted block (CI run at 696d279), and at ss the loop's
-       crossing of zero after the step fell inside the schematic's window (loop_correction at ss, pending).
-       Five attempts at the input edges and the fb input's trip point could not hold both the schematic's
-       step at ss and the drawn block's below +10 ps; that waits for the redraw (note on the detector's step
-       at ss).
-     - pfdcp bench (rows detector_sign and detector_monotonic); loop_correction, met at tt and ff, missed at
-       ss by one cycle (pending).
+       from the two edge rates at tt, but not over the corners. The counter's fb driver is now 5.5/2.75 um,
+       so fb's edge matches the reference buffer's, and with the detector's halves drawn as mirror images the
+       step lies between -1.2 and -2.6 ps on the extracted block at every corner and crossing, and near zero
+       on the schematic (note on the drawn detector's step at the crossings).
+     - pfdcp bench of both configurations (rows detector_sign and detector_monotonic, and at the crossings on
+       the extracted block); loop_correction at tt, ss and ff.
    * - 14a
      - The detector's charge near zero error moved with the time step: 23 fC at +3 ps with a 50 ps step against
        2.1 fC with a 5 ps step, and up to 2 fC between two equal cycles, more than growth_min at tt.
@@ -419,8 +416,8 @@ landing. The others are open, each on the pending list with the run that will co
        block against 141 ps on the schematic at tt, UP and DN minimum pulses unequal, and the step 12 to 17 ps
        on the UP side, so te0 falls to 20 to 25 ps.
      - serious
-     - Open. The two latches and the reset wiring drawn as mirror images, a faster reset gate, and te0 fitted
-       on the extracted block.
+     - The two halves and their wiring are drawn as mirror images, and the step lies within 2.6 ps of zero.
+       A faster reset gate and te0 fitted on the extracted block are still open.
      - Detector and pump configuration; models configuration with the layout key (pending, detector-tr and
        layout-pfdcp).
    * - 27
@@ -495,3 +492,8 @@ landing. The others are open, each on the pending list with the run that will co
      - serious
      - Ring and divider released on the rising edge.
      - Model bench, wakes at every N (relock).
+   * - 33
+     - The drawn detector gave no UP charge for fb 10 ps late at ff, 1.89 V and 125 °C: step at +12 ps.
+     - serious
+     - Halves and wiring drawn as mirror images, and fb's driver as fast as ref's.
+     - Rows at every crossing, extracted block.

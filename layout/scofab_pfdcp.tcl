@@ -168,14 +168,16 @@ proc centre {box} {
 }
 
 # ROWS
-# A row entry is {kind w l left gate right}: the nets on the unit's left and right diffusion and on its gate.
+# A row entry is {kind w l left gate right ?jog?}: the nets on the unit's left and right diffusion and on its
+# gate. The gate is taken out to the right of the right diffusion, or with jog l to the left of the left one,
+# so that a unit and its mirror image have their wiring mirrored too.
 # Every terminal drops a met2 stub from a via1 to its net's met3 track in the channel under the row.
 # Each row is its own cell with the gate pads on y = 0, placed in the top cell once the channels are sized.
 set stubs {}     ;# {row net x ytop}
 set row_info {}  ;# {row kind x1 x2 rail top}
 
 proc place_row {row kind entries left_edge} {
-    global stubs row_info gate_offset unit_gap
+    global stubs row_info gate_offset unit_gap unit_x
     load row_$row
     set baseline 0
     set rail_net [expr {$kind eq "p" ? "vdd" : "vss"}]
@@ -185,16 +187,22 @@ proc place_row {row kind entries left_edge} {
     set top -1e12
     set first_x {}
     foreach entry $entries {
-        lassign $entry type w l left gate right
+        lassign $entry type w l left gate right jog
         set shape [unit $type $w $l]
         lassign [dict get $shape gate] gx1 gy1 gx2 gy2
         lassign [dict get $shape outline] ox1 oy1 ox2 oy2
         lassign [centre [dict get $shape left]] lx
         lassign [centre [dict get $shape right]] rx
         set cy [expr {$baseline - $gy1}]
-        set cx [expr {max($cursor - $lx, $previous_right + [um 0.3] - $ox1)}]
+        if {$jog eq "l"} {
+            set cx [expr {max($cursor + $gate_offset - $lx, $previous_right + [um 0.3] + 32 + $gate_offset - $lx,
+                              $previous_right + [um 0.3] - $ox1)}]
+        } else {
+            set cx [expr {max($cursor - $lx, $previous_right + [um 0.3] - $ox1)}]
+        }
         draw $type $w $l $cx $cy
         if {$first_x eq ""} { set first_x [expr {$cx + $ox1}] }
+        lappend unit_x($row) [expr {$cx + ($ox1 + $ox2) / 2.0}]
 
         # Source and drain stubs from the bottom of each strip. A strip on the row's own supply goes straight
         # up to the rail instead.
@@ -209,16 +217,26 @@ proc place_row {row kind entries left_edge} {
             lappend stubs [list $row $net $x [expr {$sy1 + 64}]]
         }
 
-        # Gate jog to the right of the drain
+        # Gate jog past the right diffusion, or past the left one
         lassign [shift [dict get $shape gate] $cx $cy] px1 py1 px2 py2
-        set x [expr {$cx + $rx + $gate_offset}]
         set y [expr {($py1 + $py2) / 2}]
-        rect metal1 $px1 $py1 [expr {$x + 32}] $py2
+        if {$jog eq "l"} {
+            set x [expr {$cx + $lx - $gate_offset}]
+            rect metal1 [expr {$x - 32}] $py1 $px2 $py2
+        } else {
+            set x [expr {$cx + $rx + $gate_offset}]
+            rect metal1 $px1 $py1 [expr {$x + 32}] $py2
+        }
         via1 $x $y 1
         lappend stubs [list $row $gate $x [expr {$y + 26}]]
 
-        set previous_right [expr {max($cx + $ox2, $x + 32)}]
-        set cursor [expr {$x + $unit_gap}]
+        if {$jog eq "l"} {
+            set previous_right [expr {$cx + $ox2}]
+            set cursor [expr {$cx + $rx + $unit_gap}]
+        } else {
+            set previous_right [expr {max($cx + $ox2, $x + 32)}]
+            set cursor [expr {$x + $unit_gap}]
+        }
         set top [expr {max($top, $cy + $oy2)}]
     }
 
@@ -275,22 +293,30 @@ proc place_resistors {row entries left_edge} {
 set ports {ref fb trim0 trim1 trim2 trim3 trim4 off vbt vbcn vbcp vcm vprop vdd vss}
 
 # DETECTOR AND PUMP LOGIC
-# The two detector halves are mirrored about the reset gate, the ref side on the left. The grant stacks'
-# 12 um devices are drawn as two 6 um units, so that the row stays as tall as its 8 um drivers.
-set pfd_p {
+# Each row holds the UP drivers and the ref half of the detector, the reset gate, and then the fb half and the DN
+# drivers as their mirror image: the same units in reverse order, each with its diffusions swapped, its gate taken
+# out on the other side and every net of one side renamed to its twin on the other. The grant stacks' 12 um devices
+# are drawn as two 6 um units, so that the row stays as tall as its 8 um drivers.
+proc twin {net} { return [string map {ref fb fb ref up dn dn up} $net] }
+
+proc mirrored {half} {
+    set units {}
+    foreach entry [lreverse $half] {
+        lassign $entry kind w l left gate right
+        lappend units [list $kind $w $l [twin $right] [twin $gate] [twin $left] l]
+    }
+    return $units
+}
+
+set ref_half_p {
     {p 8 0.15 vdd upxc upb} {p 4 0.15 vdd upxb upxc} {p 8 0.15 vdd upxd up} {p 4 0.15 upxb vss upxd}
     {p 4 0.15 vdd upx upxb} {p 3 0.15 vdd refgrantb upx}
     {p 1 0.15 vdd ref refinb} {p 3 0.15 vdd refinb refin}
     {p 1.5 0.15 vdd refin refarm} {p 1 0.15 vdd refarm refseen} {p 6 0.15 vdd refarm refgrantb}
     {p 4 0.15 vdd fbgrantb refgrantb}
-    {p 4 0.15 vdd refseen rstmid} {p 4 0.15 rstmid fbseen rst}
-    {p 4 0.15 fbgrantb refgrantb vdd}
-    {p 6 0.15 fbgrantb fbarm vdd} {p 1 0.15 fbseen fbarm vdd} {p 1.5 0.15 fbarm fbin vdd}
-    {p 3 0.15 fbin fbinb vdd} {p 1 0.15 fbinb fb vdd}
-    {p 3 0.15 dnx fbgrantb vdd} {p 4 0.15 dnxb dnx vdd}
-    {p 4 0.15 dnxd vss dnxb} {p 8 0.15 dn dnxd vdd} {p 4 0.15 dnxc dnxb vdd} {p 8 0.15 dnb dnxc vdd}
 }
-set pfd_n {
+set reset_p {{p 4 0.15 vdd refseen rstmid} {p 4 0.15 rstmid fbseen rst l}}
+set ref_half_n {
     {n 4 0.15 vss upxc upb} {n 2 0.15 vss upxb upxc} {n 4 0.15 vss upxd up} {n 2 0.15 upxb vdd upxd}
     {n 2 0.15 vss upx upxb} {n 4 0.15 vss refgrantb upx}
     {n 4 0.15 vss ref refinb} {n 1.5 0.15 vss refinb refin}
@@ -298,15 +324,10 @@ set pfd_n {
     {n 6 0.15 vss refarm refgmid2} {n 6 0.15 vss refarm refgmid2}
     {n 6 0.15 refgmid2 refin refgmid} {n 6 0.15 refgmid2 refin refgmid} {n 6 0.15 refgmid fbgrantb refgrantb}
     {n 2 0.15 refgrantb rst vdd}
-    {n 0.5 0.15 vss refseen rst} {n 0.5 0.15 rst fbseen vss}
-    {n 2 0.15 vdd rst fbgrantb}
-    {n 6 0.15 fbgrantb refgrantb fbgmid} {n 6 0.15 fbgmid fbin fbgmid2} {n 6 0.15 fbgmid fbin fbgmid2}
-    {n 6 0.15 fbgmid2 fbarm vss} {n 6 0.15 fbgmid2 fbarm vss}
-    {n 2 0.15 fbseen fbin fbsmid} {n 2 0.15 fbsmid fbarm vss} {n 3 0.15 fbarm rst vss}
-    {n 1.5 0.15 fbin fbinb vss} {n 4 0.15 fbinb fb vss}
-    {n 4 0.15 dnx fbgrantb vss} {n 2 0.15 dnxb dnx vss}
-    {n 2 0.15 dnxd vdd dnxb} {n 4 0.15 dn dnxd vss} {n 2 0.15 dnxc dnxb vss} {n 4 0.15 dnb dnxc vss}
 }
+set reset_n {{n 0.5 0.15 vss refseen rst} {n 0.5 0.15 rst fbseen vss l}}
+set pfd_p [concat $ref_half_p $reset_p [mirrored $ref_half_p]]
+set pfd_n [concat $ref_half_n $reset_n [mirrored $ref_half_n]]
 set cp_p {
     {p 1 0.15 vdd off offb} {p 1 0.15 vdd offb offi}
     {p 1 0.15 vbcp offi cgpf} {p 0.5 0.15 vdd offb cgpf} {p 1 0.15 vbcn offi cgnf}
@@ -401,6 +422,31 @@ foreach row $row_order {
 }
 load scofab_pfdcp
 
+# MIRROR AXIS
+# Each logic row's detector is mirrored about the middle of its first and last unit. The row whose axis lies
+# further left is moved right until the two axes meet, so that a net of both rows and its twin get mirrored trunks.
+set first_unit(logic_p) [llength $steer_p]
+set first_unit(logic_n) 0
+set units(logic_p) [llength $pfd_p]
+set units(logic_n) [llength $pfd_n]
+foreach row {logic_p logic_n} {
+    set a [lindex $unit_x($row) $first_unit($row)]
+    set b [lindex $unit_x($row) [expr {$first_unit($row) + $units($row) - 1}]]
+    set axis($row) [expr {($a + $b) / 2.0}]
+}
+foreach row $row_order { set row_dx($row) 0 }
+set dx [expr {int(round($axis(logic_p) - $axis(logic_n)))}]
+if {$dx > 0} { set row_dx(logic_n) $dx } else { set row_dx(logic_p) [expr {-$dx}] }
+set doubled_axis [expr {int(round(2 * ($axis(logic_p) + $row_dx(logic_p))))}]
+set stubs [lmap stub $stubs {
+    lassign $stub row net x top
+    list $row $net [expr {$x + $row_dx($row)}] $top
+}]
+set row_info [lmap info $row_info {
+    lassign $info row kind x1 x2 rail top
+    list $row $kind [expr {$x1 + $row_dx($row)}] [expr {$x2 + $row_dx($row)}] $rail $top
+}]
+
 # NET SPANS
 # A net met in more than one row, a port and a net of the capacitors gets a vertical met4 trunk. Supply and
 # filter trunks stand right of the rows, and every other trunk stands over the rows.
@@ -430,24 +476,49 @@ foreach net $edge_nets {
 # TRUNK PLACES
 # A trunk takes the free place on a 0.7 um grid nearest the middle of its net's stubs. Places are shared by
 # trunks whose rows do not overlap.
+# The pump's two source outputs take the middle of their steering switches, so that their long stretch runs in
+# the current source channels and not under the detector. The reset nets, which both halves share, take the
+# mirror axis where it is free. The fb and DN side's nets come
+# last, and each takes the mirror image of its twin's place where that is free.
+proc place_free {x first last} {
+    global taken right_edge trunk_pitch
+    if {$x >= $right_edge} { return 0 }
+    foreach item $taken {
+        lassign $item tx tfirst tlast
+        if {abs($tx - $x) < $trunk_pitch && $tfirst <= $last && $first <= $tlast} { return 0 }
+    }
+    return 1
+}
+
+proc mirror_side {net} { return [expr {[twin $net] ne $net && [string match {[fd][bn]*} $net]}] }
+
 set taken {}
-foreach net $trunk_nets {
+set trunk_order [concat [lmap net $trunk_nets { expr {[mirror_side $net] ? [continue] : $net} }] \
+                        [lmap net $trunk_nets { expr {[mirror_side $net] ? $net : [continue]} }]]
+foreach net $trunk_order {
     if {$net in $edge_nets} continue
     set xs [lsort -integer [dict get $net_xs $net]]
+    if {$net in {pout nout}} {
+        set xs [lsort -integer [concat {*}[lmap row {logic_p logic_n} {
+            expr {[dict exists $row_xs $row,$net] ? [dict get $row_xs $row,$net] : [continue]}
+        }]]]
+    }
     set middle [lindex $xs [expr {[llength $xs] / 2}]]
     set rows [lmap row [dict get $net_rows $net] { lsearch $row_order $row }]
     set first [tcl::mathfunc::min {*}$rows]
     set last [tcl::mathfunc::max {*}$rows]
     set found ""
+    if {$net in {rst rstmid} && [place_free [expr {$doubled_axis / 2}] $first $last]} {
+        set found [expr {$doubled_axis / 2}]
+    }
+    if {[mirror_side $net] && [info exists trunk_x([twin $net])]} {
+        set x [expr {$doubled_axis - $trunk_x([twin $net])}]
+        if {[place_free $x $first $last]} { set found $x }
+    }
     for {set step 0} {$found eq ""} {incr step} {
         foreach direction {1 -1} {
             set x [expr {(($middle / $trunk_pitch) + $direction * $step) * $trunk_pitch}]
-            set free [expr {$x < $right_edge}]
-            foreach item $taken {
-                lassign $item tx tfirst tlast
-                if {$tx == $x && $tfirst <= $last && $first <= $tlast} { set free 0; break }
-            }
-            if {$free} { set found $x; break }
+            if {[place_free $x $first $last]} { set found $x; break }
         }
     }
     set trunk_x($net) $found
@@ -465,26 +536,60 @@ foreach key [dict keys $row_xs] {
 }
 
 # CHANNELS
-# Tracks are filled from the left: a net takes the first track that is free past its left end, so nets
-# with stretches apart share a track. The detector's latch and reset nets are filled first, on the tracks
-# nearest the row, to keep their stubs short.
+# Tracks are filled from the left: a net takes the first track where it is 0.4 um clear of every stretch
+# already there, so nets with stretches apart share a track. The detector's latch and reset nets are filled
+# first, on the tracks nearest the row, to keep their stubs short. The two grant nodes, whose stretches cross
+# the axis, come first of all: the ref side's nearest the pfet row and the fb side's nearest the nfet row, so
+# that each has one near track and one a pitch further. Any other net and its twin on the other side take the
+# same track, the first where both fit, so that their wiring is mirrored.
 set near_nets {refin fbin refinb fbinb refarm fbarm refseen fbseen refsmid fbsmid refgrantb fbgrantb
     refgmid fbgmid refgmid2 fbgmid2 rst rstmid}
+
+proc apart {a b} {
+    lassign $a a1 a2
+    lassign $b b1 b2
+    return [expr {$a1 >= $b2 + [um 0.4] || $b1 >= $a2 + [um 0.4]}]
+}
+
+proc free_track {occupied stretches} {
+    for {set track 0} {$track < [llength $occupied]} {incr track} {
+        set fits 1
+        foreach stretch $stretches {
+            foreach other [lindex $occupied $track] { if {![apart $stretch $other]} { set fits 0 } }
+        }
+        if {$fits} { return $track }
+    }
+    return $track
+}
+
 foreach row $row_order {
     set order {}
     foreach key [array names span $row,*] { lappend order [list $key {*}$span($key)] }
-    set ends {}
     set order [lsort -integer -index 1 $order]
+    set grants [lmap item $order {
+        expr {[lindex [split [lindex $item 0] ,] 1] in {refgrantb fbgrantb} ? $item : [continue]}
+    }]
+    if {$row eq "logic_n"} { set grants [lreverse $grants] }
     set first [lmap item $order { expr {[lindex [split [lindex $item 0] ,] 1] in $near_nets ? $item : [continue]} }]
     set rest [lmap item $order { expr {[lindex [split [lindex $item 0] ,] 1] in $near_nets ? [continue] : $item} }]
-    foreach item [concat $first $rest] {
-        lassign $item key x1 x2
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + [um 0.4] > $x1} { incr track }
-        if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
-        set track_index($key) $track
+    set occupied {}
+    foreach item [concat $grants $first $rest] {
+        set key [lindex $item 0]
+        if {[info exists track_index($key)]} continue
+        set group [list $key]
+        set partner $row,[twin [lindex [split $key ,] 1]]
+        if {$partner ne $key && [info exists span($partner)] && ![info exists track_index($partner)]
+                && [apart $span($key) $span($partner)]} {
+            lappend group $partner
+        }
+        set track [free_track $occupied [lmap member $group { set span($member) }]]
+        if {$track == [llength $occupied]} { lappend occupied {} }
+        foreach member $group {
+            lset occupied $track [concat [lindex $occupied $track] [list $span($member)]]
+            set track_index($member) $track
+        }
     }
-    set tracks($row) [llength $ends]
+    set tracks($row) [llength $occupied]
 }
 
 # Rows from the top down. A flipped row (upside down) has its channel above it, so the nfet rows face the
@@ -495,7 +600,7 @@ foreach info $row_info {
     if {$row in $flipped} {
         set baseline [expr {$y - [um 1.0] - ($tracks($row) - 1) * $track_pitch - [um 0.8]}]
         set row_y($row) $baseline
-        getcell row_$row v child 0 0 parent 0 $baseline
+        getcell row_$row v child 0 0 parent $row_dx($row) $baseline
         foreach key [array names track_index $row,*] {
             set track_y($key) [expr {$baseline + [um 0.8] + $track_index($key) * $track_pitch}]
         }
@@ -503,7 +608,7 @@ foreach info $row_info {
     } else {
         set baseline [expr {$y - $top}]
         set row_y($row) $baseline
-        getcell row_$row child 0 0 parent 0 $baseline
+        getcell row_$row child 0 0 parent $row_dx($row) $baseline
         foreach key [array names track_index $row,*] {
             set track_y($key) [expr {$baseline - [um 0.8] - $track_index($key) * $track_pitch}]
         }

@@ -198,6 +198,26 @@ def split_sweep(weights, first, parts):
     return best[1]
 
 
+def missed_runs(targets, found, tolerances):
+    """(start, stop) index ranges of the cycles from the second on whose found error misses its target by more
+    than its tolerance, neighbouring misses joined into one range. The first cycle is a warm-up and is never
+    measured."""
+    if not len(targets) == len(found) == len(tolerances) or len(targets) < 2:
+        raise MeasureError("targets, found errors and tolerances must be lists of the same length, at least two")
+    values = numpy.asarray([*targets, *found, *tolerances], float)
+    if not numpy.all(numpy.isfinite(values)) or min(tolerances) < 0:
+        raise MeasureError("a target, found error or tolerance is not a finite number, or a tolerance is negative")
+    runs = []
+    for index in range(1, len(targets)):
+        if abs(found[index] - targets[index]) <= tolerances[index]:
+            continue
+        if runs and runs[-1][1] == index:
+            runs[-1][1] = index + 1
+        else:
+            runs.append([index, index + 1])
+    return [tuple(run) for run in runs]
+
+
 def cell_part(netlist, cell, name, ports, devices):
     """A subcircuit called name that holds the named instances of cell as they stand.
 

@@ -57,10 +57,10 @@ xffmc mcd mc mcb ck ckb rsti rstb vdd vss scofab_counter_dffr
 
 * FEEDBACK RETIMING
 xfffb tc fbi fbib ck ckb rsti rstb vdd vss scofab_counter_dffr
-xpfb1 fbn fbi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnfb1 fbn fbi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpfb2 fb fbn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ detector and sampler inputs
-xnfb2 fb fbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpfb1 fbn fbi vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ fanout of about 3.7 into the driver
+xnfb1 fbn fbi vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpfb2 fb fbn vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58   $ detector and sampler inputs, with the edge of the reference buffer's 8 um driver on its larger load
+xnfb2 fb fbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * WIRE LOADS
 cw_ck ck vss 4f

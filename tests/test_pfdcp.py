@@ -356,3 +356,23 @@ def test_cell_part_fails_on_a_missing_device_or_cell():
         pfdcp.cell_part(netlist, "ring", "osc_input", ["idac", "vdd", "vss"], ["xndiode"])
     with pytest.raises(MeasureError, match="no subcircuit"):
         pfdcp.cell_part("", "osc", "osc_input", ["idac", "vdd", "vss"], ["xndiode"])
+
+
+def test_missed_cycles_joined_into_runs():
+    targets = [-1000e-12, 0.0, 10e-12, -10e-12, 20e-12, 500e-12]
+    found = [0.0, 0.05e-12, 10.3e-12, -9.8e-12, 20.5e-12, 503e-12]
+    tolerances = [2e-12, 2e-12, 0.1e-12, 0.1e-12, 2e-12, 2e-12]
+    assert pfdcp.missed_runs(targets, found, tolerances) == [(2, 4), (5, 6)]
+
+
+def test_warm_up_cycle_never_repaired():
+    assert pfdcp.missed_runs([0.0, 1e-12], [5e-12, 1e-12], [0.1e-12, 0.1e-12]) == []
+
+
+def test_missed_runs_reject_bad_lists():
+    with pytest.raises(MeasureError):
+        pfdcp.missed_runs([0.0, 1e-12], [0.0], [0.1e-12, 0.1e-12])
+    with pytest.raises(MeasureError):
+        pfdcp.missed_runs([0.0, 1e-12], [0.0, float("nan")], [0.1e-12, 0.1e-12])
+    with pytest.raises(MeasureError):
+        pfdcp.missed_runs([0.0, 1e-12], [0.0, 1e-12], [0.1e-12, -0.1e-12])

@@ -27,6 +27,8 @@ In attempt 2 the slower ref edge's delay moved by 2.4 ps with the detector's sta
 
 ## Result
 
-The extracted block's step lies 8 to 10 ps on the UP side of the schematic's, and it moves about twice as far as the schematic's for the same change at the inputs. Every change that moved the schematic's step at ss by the 4 to 7 ps that the loop needs (attempts 1 and 5) moved the extracted step past +10 ps, where detector_sign is missed on the drawn block; the changes that kept the extracted step below +10 ps (3 and 4) left the window at ss where the loop's crossing falls. So no input edge or trip point holds both rows with this drawing, and none of the five is kept: the netlists and the layout stay as at 04098d6. Bringing the drawn block's step to the schematic's is part of the detector's redraw, and loop_correction stays on the pending list until then, with its best figure of 1 cycle at ss.
+The extracted block's step lay 8 to 10 ps on the UP side of the schematic's, and it moved about twice as far as the schematic's for the same change at the inputs. Every change that moved the schematic's step at ss by the 4 to 7 ps that the loop needs (attempts 1 and 5) moved the extracted step past +10 ps, and the changes that kept the extracted step below +10 ps (3 and 4) left the window at ss where the loop's crossing falls. So none of the five could be kept with that drawing.
+
+With the detector's halves drawn as mirror images (note on the drawn detector's step at the crossings), attempt 1 holds both, and the counter's last two inverters are now 5.5/2.75 and 1.5/0.75 um. The extracted block's step then lies between −1.2 and −2.6 ps at every corner and crossing that was run, the schematic's at 0.08 and −0.08 ps at tt and ss, and the loop bench at ss meets loop_correction.
 
 The sampler bench drives the detector and sampler from its own edges, without the reference buffer or the counter, so attempts 1 to 4 cannot move its figures; run in attempt 1 at each corner with its ten mismatch samples, it gave the figures of the CI run at 696d279 (te0_ps 37.3, 44.9 and 34.2 ps at tt, ss and ff) and met every sampler row. Attempt 5 changes the detector itself, and the sampler bench was not run on it.

@@ -4,11 +4,11 @@
 
 scofab_pfdcp is drawn by layout/scofab_pfdcp.tcl, which `make layout` runs in batch Magic with the kit's magicrc. It writes build/layout/scofab_pfdcp.gds and .mag. Every transistor, resistor and capacitor comes from the kit's own generators (sky130::sky130_fd_pr__nfet_01v8_draw and the pfet, res_high_po_0p69 and cap_mim_m3_1 procedures). Each device size is drawn once into its own cell and placed with getcell.
 
-A schematic device with nf fingers is drawn as nf single-finger units of the finger width, so the current-source fingers keep the narrow width that their ratios were sized with. Every unit has its gate contact below the channel, and the gate is taken on met1 to the right of the drain. Source, drain and gate each drop a met2 stub into the row's channel, where the net has a met3 track. A source on the row's own supply goes straight up to the rail on met1 instead.
+A schematic device with nf fingers is drawn as nf single-finger units of the finger width, so the current-source fingers keep the narrow width that their ratios were sized with. Every unit has its gate contact below the channel, and the gate is taken on met1 past the right diffusion, or past the left one in the detector's fb half. Source, drain and gate each drop a met2 stub into the row's channel, where the net has a met3 track. A source on the row's own supply goes straight up to the rail on met1 instead.
 
-The devices stand in rows, and each row is a cell of its own. The nfet rows are placed upside down, so that each faces the pfet row it shares nets with, and the two channels lie side by side between them. A net that reaches more than one row, and every port, has a vertical met4 trunk that joins its tracks. The supply and filter trunks stand right of the rows. Every other trunk stands over the rows on a 0.7 um grid, at the free place nearest the middle of its net's stubs.
+The devices stand in rows, and each row is a cell of its own. The nfet rows are placed upside down, so that each faces the pfet row it shares nets with, and the two channels lie side by side between them. A net that reaches more than one row, and every port, has a vertical met4 trunk that joins its tracks. The supply and filter trunks stand right of the rows. Every other trunk stands over the rows on a 0.7 um grid, at the free place nearest the middle of its net's stubs. The pump's pout and nout trunks stand at their steering switches instead, so that their long stretches run in the current source channels.
 
-Tracks in a channel are filled from the left, so nets whose stretches do not overlap share a track. The detector's latch and reset nets are filled first, on the tracks nearest the row. Each row has a tap strip on its outer edge, with a met1 rail that runs to the vdd or vss trunk.
+Tracks in a channel are filled from the left, and a net takes the first track where it is 0.4 um clear of every stretch already there, so nets whose stretches do not overlap share a track. The detector's latch and reset nets are filled first, on the tracks nearest the row. Each row has a tap strip on its outer edge, with a met1 rail that runs to the vdd or vss trunk.
 
 | row | type | devices | units |
 |---|---|---|---|
@@ -27,7 +27,7 @@ The unit counts include the tied-off dummies. C2 and the dummy branch capacitor 
 
 - Current-source arrays. The 49 fingers of each array (16 for the fixed group, 1, 2, 4, 8 and 16 for the trim groups, 2 for the reference) are mirrored about the single finger of group 0, so every group has its centroid at the middle of the row. From the centre out, each side holds `r 4 f 3 4 f 2 4 f 3 1 4 f 3 4 f 2 4 f 3 4 f f 4`. The cascode rows repeat the order of their source rows. A dummy finger with every terminal on the rail closes each end of the four arrays.
 - Steering switches. The UP switch and its dummy-branch twin (four 4 um fingers each) are placed as d m m d d m m d, and the DN pair (two 3 um fingers each) as d m m d, each group between two tied-off dummies. They stand in the logic rows next to the detector's UP and DN drivers, so that up, upb, dn and dnb stay short.
-- Detector latches. In both logic rows the detector is mirrored about the reset gate, with the ref half on the left and the fb half on the right, and the UP and DN drivers at the outer ends. Note that every gate is taken out to the right, so the mirror is exact for the devices but not for the gate wiring. The 12 um devices of the grant stacks are drawn as two 6 um units each, so that the logic rows stay as tall as their 8 um drivers.
+- Detector latches. In both logic rows the ref half stands left of the reset gate and the UP drivers at the outer end. The fb half and the DN drivers are generated from them as their mirror image: the units in reverse order, source and drain swapped, the gate taken out on the other side and each net renamed to its twin. The nfet row is moved right until its mirror axis meets the pfet row's. A net and its twin take the same track in each channel, the fb side's trunk stands at the mirror image of the ref side's, and rst and rstmid stand on the axis. The two grant nodes cross the axis and cannot share a track, so refgrantb has the track nearest the pfet row and fbgrantb the one nearest the nfet row. The only devices without a twin are the reset NOR's two series pfets. The 12 um devices of the grant stacks are drawn as two 6 um units each, so that the logic rows stay as tall as their 8 um drivers.
 
 Rp and the dummy branch resistor stand side by side. The layout extracts them as res_high_po_0p69, whose model gives 4.05 kOhm at tt where the schematic's res_high_po of the same size gives 3.93 kOhm. Rp is therefore 3 % higher in the drawn block.
 
@@ -38,27 +38,28 @@ Rp and the dummy branch resistor stand side by side. The layout extracts them as
 | DRC | Magic, drc(full) | 0 errors |
 | DRC | KLayout, kit deck sky130A_mr.drc with feol, beol and offgrid | 0 items |
 | LVS | netgen | circuits match uniquely |
-| extraction | Magic, capacitance only | 2153 fF in all |
+| extraction | Magic, capacitance only | 2198 fF in all |
 
 All four come from `signoff run -j 2 signoff/scofab_pfdcp.toml` on the final layout (see Results). The drc check took 16 s there, with Magic (11 s) and KLayout (10 s) side by side. The first run of the configuration had spent 815 s in Magic's DRC.
 
-The cell is 158.3 x 166.5 um (26,363 um²). The two capacitors take 68 x 45 um of that, below the rows. The doubled latch devices made it 4.5 um wider.
+The cell is 166.0 x 168.6 um (27,998 um²). The two capacitors take 68 x 45 um of that, below the rows. Moving the nfet row onto the pfet row's mirror axis made it 7.7 um wider.
 
 The extracted wiring is far above the wire loads that the schematic carried until now:
 
 | net | extracted (fF) | former schematic estimate (fF) |
 |---|---|---|
-| refin, fbin | 14, 11 | 2, 2 |
-| rst | 18 | 2 |
-| refgrantb, fbgrantb | 20, 20 | 1, 1 |
-| up, upb, dn, dnb | 20, 19, 16, 15 | 5 each |
-| pout, nout | 102, 75 | 5, 5 |
-| vbt | 83 | 10 |
-| nref | 97 | 5 |
+| refinb, fbinb | 10.8, 10.7 | 2, 2 |
+| refin, fbin | 12.7, 12.8 | 2, 2 |
+| rst | 18.3 | 2 |
+| refgrantb, fbgrantb | 18.6, 18.4 | 1, 1 |
+| up, upb, dn, dnb | 14.6, 14.1, 16.5, 12.8 | 5 each |
+| pout, nout | 87.6, 77.7 | 5, 5 |
+| vbt | 83.3 | 10 |
+| nref | 96.2 | 5 |
 
 Most of a latch node's load is coupling to the neighbouring source and drain strips, stubs and rails. Moving the trunks from the right edge over the rows and sharing tracks took the grant nodes from 89 to 22 fF. Tying supply sources to the rails, giving the latch nets the nearest tracks and facing the nfet rows up took them to 16 and 18 fF. A wider track pitch (1.0 um) did not lower them. Moving the steering switches from the cascode rows into the logic rows took up, upb, dn and dnb from 44 to 67 fF down to 11 to 20 fF, and put 3 fF more on the grant nodes and 17 fF more on pout.
 
-The coupling on the grant nodes is not symmetric, because the gate wiring is not mirrored. fbgrantb has 3.0 fF to fbin, which rises as fb arrives and lifts it, and 3.7 fF to fbseen. refgrantb has its largest couplings to refarm (3.4 fF), refinb (2.2 fF) and refseen (2.1 fF).
+With the fb half drawn as the mirror image of the ref half, every twin pair of the detector's input, latch and reset nets differs by at most 0.5 fF (refseen 11.9 fF against fbseen 12.4 fF). The former drawing took every gate out to the right and filled the tracks greedily, which left refinb at 12.6 fF against 7.5 fF on fbinb and put the step 8 to 10 ps on the UP side (note on the drawn detector's step at the crossings). up and dn still differ, because the UP switches stand in the pfet row and the DN switches in the nfet row.
 
 ## Bench
 
