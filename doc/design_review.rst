@@ -154,8 +154,8 @@ run. These rows keep its findings in the same form.
      - The grant stacks were reordered so that their top devices form a cross-coupled nfet pair that
        regenerates before the pfet latch acts, and rst-gated followers release the grant nodes a stage early.
        tr from the 100 ps points is now 128, 150 and 102 ps at tt, ss and ff, and 187 ps when slow and cold,
-       so the fix is not closed at ss (pending, detector-tr). On the drawn block tr_wide_ps is 280, 359 and
-       227 ps, mostly from the reset path's wiring. A second pull-up branch in the reset NOR gave 207, 266
+       so the fix is not closed at ss (pending, detector-tr). On the drawn block tr_wide_ps is 270, 343 and
+       226 ps, mostly from the reset path's wiring. A second pull-up branch in the reset NOR gave 207, 266
        and 176 ps in a third attempt, which is kept apart because it moves te0 on the schematic.
      - pfdcp bench prints tr_ps, tr_wide_ps and te_step_ps at every corner; sampler rows; loop_correction.
    * - 14
@@ -463,8 +463,9 @@ landing. The others are open, each on the pending list with the run that will co
        jitter budget in the model bench and its fault, the start bench and the bias filters, the run at 9946518
        took 66.7 minutes and 415 core-minutes: the flow, queued 19 minutes in, routed on one thread under a load
        of 14 to 18 until 51 minutes, and the fault on bandwidth_high took two rounds of the model bench after it.
-       The run at 789af10 took 33.1 minutes and 202 core-minutes (pending, ci-budget).
-     - Whole `.ci/run` on a clean clone at 9946518 and at 789af10 with nothing else running; the note on the
+       The run at 818dccd, with the extracted detector at every crossing, took 39.6 minutes and 281
+       core-minutes (pending, ci-budget).
+     - Whole `.ci/run` on a clean clone at 9946518 and at 818dccd with nothing else running; the note on the
        cost of CI.
    * - 30
      - On a fresh clone `make setup loop` printed every row as met and then exited 2 without its lock PNG,

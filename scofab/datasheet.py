@@ -429,7 +429,7 @@ def open_rows(found):
             continue
         if item.status == "met on the schematic only":
             lines.append(f"- **{item.row.name}** ({item.status}). The specification judges this row on the extracted "
-                         "layout, which is not drawn yet.")
+                         "layout, which the models configuration does not simulate yet.")
             continue
         best = f"This run gives {item.best}, its worst case." if item.best else "This run gives no figure."
         if item.reason:

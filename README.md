@@ -71,7 +71,7 @@ Programming of N (N = 2P + S):
 
 ## Results
 
-Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure in this table is schematic: hand-written netlists with junction areas and, for the blocks not yet drawn, estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13 and Verilator 5.046, fitted at the corner by the bench itself to the schematic blocks. Every figure in the table comes from one `.ci/run` on a clean clone at commit 789af10 (`signoff run -j 8 signoff/scofab.toml` beside `signoff run -j 2 signoff/scofab_pfdcp.toml` on 8 cores), which ended in SIGNOFF OPEN with the jitter, loop_correction and relock rows open, and SIGNOFF PASS for the drawn block's configuration.
+Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure in this table is schematic: hand-written netlists with junction areas and, for the blocks not yet drawn, estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13 and Verilator 5.046, fitted at the corner by the bench itself to the schematic blocks. Every figure in the table comes from one `.ci/run` on a clean clone at commit 818dccd (`signoff run -j 8 signoff/scofab.toml` beside `signoff run -j 4 signoff/scofab_pfdcp.toml` on 8 cores), which ended in SIGNOFF OPEN with the jitter and relock rows open, and SIGNOFF OPEN for the drawn block's configuration, with detector_monotonic missed at three cold crossings (below).
 
 | row | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
@@ -82,8 +82,8 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | mid_low | lowest frequency inside a middle half (MHz) | ≤ 600 | 368.3 | 305.5 | 477.3 | schematic |
 | mid_high | highest frequency inside a middle half (MHz) | ≥ 1000 | 1453 | 1194 | 1825 | schematic |
 | divider | ratios 12, 13, 20 miscounted at the ring's top (MHz) | 0 | 0 at 1734 | 0 at 1432 | 0 at 2185 | schematic |
-| detector_sign | smallest charge of the right sign, 10 ps to 1 ns (fC) | ≥ 0 | 16.05 | 13.67 | 16.42 | schematic ¹ |
-| detector_monotonic | smallest growth between neighbouring errors (fC) | ≥ 0 | 1.36 | 1.37 | 1.49 | schematic ¹ |
+| detector_sign | smallest charge of the right sign, 10 ps to 1 ns (fC) | ≥ 0 | 17.50 | 18.18 | 16.24 | schematic ¹ |
+| detector_monotonic | smallest growth between neighbouring errors (fC) | ≥ 0 | 1.71 | 1.95 | 1.46 | schematic ¹ |
 | pfd_exclusive | longest UP and DN overlap, 0 to 1 ns (ps) | 0 | 0 | 0 | 0 | schematic |
 | te0_window | decision point from the detector's step (ps) | 20 to 55 | 37.3 | 44.9 | 34.2 | schematic |
 | te0_mismatch | the same, 10 mismatch samples at tt (ps) | 20 to 55 | 35.5 to 40.5 |  |  | schematic |
@@ -94,18 +94,18 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | power | supply power at 1 GHz (mW) | ≤ 14 | 5.02 |  |  | schematic |
 | decision_to_dac | sampler decision to DAC update, transistor and settling runs (ns) | ≥ 9 | 10.22 | 10.22 | 10.15 | schematic |
 | loop_count | transistor cycles with a wrong fb count, of 10 | 0 | 0 | 0 | 0 | schematic |
-| loop_correction | transistor cycles corrected with the wrong sign, of 10 | 0 | 0 | **1** (pending) | 0 | schematic |
-| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −43.8 | −44.2 | −42.4 | schematic ³ |
-| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 16.1 | 10.6 | 3.9 | model and schematic |
+| loop_correction | transistor cycles corrected with the wrong sign, of 10 | 0 | 0 | 0 | 0 | schematic |
+| spur | reference spur from the held run's edges (dBc) | ≤ −30 at ss | −43.7 | −44.4 | −42.1 | schematic ³ |
+| model_agreement | model against transistors after the 200 ps step (% of the step) | ≤ 20 | 16.5 | 17.9 | 3.0 | model and schematic |
 | bandwidth_low, bandwidth_high | closed-loop −3 dB point, every N and band, trim ±1 (MHz) | 1.5 to 3 | 1.70 to 2.53 | 1.65 to 2.83 | 1.63 to 2.25 | model |
 | peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.23 | 0.25 | 0.24 | model |
 | calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 0 | 0 | 0 | model |
 | temperature_tracking | smallest distance of the integral code from a rail, ramps to −40 and 125 °C after calibration, worst N (LSB) | ≥ 1 | 297 | 239 | 375 | model |
-| relock | wake from standby to within 100 ps after a 20 °C drift, every N from 12 to 20 (µs) | ≤ 5 | **36.48** (pending) | **50** (pending) | 1.76 | model |
+| relock | wake from standby to within 100 ps after a 20 °C drift, every N from 12 to 20 (µs) | ≤ 5 | 2.10 | **50** (pending) | 1.76 | model |
 | standby_current | supply current of the bias, DAC and ring in standby, code 512, 9 to 15 ns after the ring stops (µA) | ≤ 500 | 351.8 | 347.5 | 372.7 | schematic ⁴ |
 | standby_restart | en high to every ring period within 1 % of the settled one (ns) | ≤ 40 | 11.42 | 14.34 | 10.05 | schematic |
-| standby_wake_shift | settled frequency after the wake against before standby (%) | −0.5 to 0.5 | −0.0015 | 0.0030 | 0.0009 | schematic |
-| bias_start | supply at its value to bias, idac and ring within 0.5 %, 100 µs and 1 µs ramps (ns) | ≤ 7680 | 4851 | 5778 | 4330 | schematic |
+| standby_wake_shift | settled frequency after the wake against before standby (%) | −0.5 to 0.5 | −0.0013 | 0.0030 | 0.0020 | schematic |
+| bias_start | supply at its value to bias, idac and ring within 0.5 %, 100 µs and 1 µs ramps (ns) | ≤ 7680 | 4851 | 5774 | 4323 | schematic |
 | standby_divider | prescaler edges while held in reset through standby | 0 | 0 | 0 | 0 | schematic |
 | setup_slack | worst setup slack of the routed logic at the flow's slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.42 | | | extracted layout |
 | hold_slack | worst hold slack, same corners and derate (ns) | ≥ 0 | 0.24 | | | extracted layout |
@@ -115,7 +115,7 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 
 The transistor cycles start from the settling run's node voltages on vprop, vcm, the vcm buffer and the pump's dummy node, and the stand-in ring holds its idac node at the DAC fit's voltage; before these fixes the held cycles at ss drifted from 56 to 105 ps and missed lock and spe (see the note on the start state of the transistor cycles). The trim runs through scofab_trim with one Ktrim of 4672.
 
-¹ The drawn detector and pump are judged on their extracted netlist in their own configuration (below); this is the schematic's figure, without the wire loads that the drawing now carries.
+¹ The drawn detector and pump are judged on their extracted netlist in their own configuration (below); this is the schematic's figure, without the wire loads that the drawing carries.
 
 ² The settling run has the ring and dividers as a model fitted at the corner and every other block as transistors; the held run is all transistors. The settling run ended at 70 cycles and gear 2⁻⁶ at tt, at 40 cycles and gear 2⁻⁷ at ss, and at 50 cycles and gear 2⁻⁸ at ff. At ss its phase error wanders between about 17 and 96 ps, the limit cycle across the detector's step, which leaves lock 3.9 ps inside its limit. The worse figure is the settling run's at every corner.
 
@@ -123,19 +123,19 @@ The transistor cycles start from the settling run's node voltages on vprop, vcm,
 
 ⁴ The figure holds just after the ring stops. The stopped ring's nodes other than a1 float, and leakage moves them towards a state where its level restorer conducts, so after a long standby the current is higher and the row is not met at ff (pending, standby-ring-float).
 
-The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 133 ps at tt and 144 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 789af10), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
+The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 141 ps at tt and 172 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 818dccd), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
 
-Rows still open (jitter, loop_correction at ss, relock at tt and ss and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. At ss the loop's error crosses zero after the 200 ps step at −6 ps, inside the schematic detector's window between its step at −6.65 ps and zero, and that one cycle gives no charge. Moving the schematic's step far enough moved the drawn block's step past +10 ps, where its own detector_sign row fails, so loop_correction waits for the redraw of the detector (note on the detector's step at ss). The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). Every wake at every N relocks within 1.8 µs except where the locked loop falls into the limit cycle across the detector's step, whose largest errors reach 103 ps: N = 20 to 47 °C at tt and four ratios at ss, so the relock row is open. The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
+Rows still open (jitter, relock at ss and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). Every wake at every N relocks within 2.1 µs except where the locked loop falls into the limit cycle across the detector's step, whose largest errors reach 103 ps: four ratios at ss, so the relock row is open. The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
 
-The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 26,363 µm²) pass DRC in Magic and KLayout, LVS in netgen and extraction in their own configuration, signoff/scofab_pfdcp.toml (SIGNOFF PASS, `signoff run -j 6` on a clean clone at 5d7a6e2). On the extracted block detector_sign is 36.75, 35.46 and 22.96 fC and detector_monotonic 1.89, 2.78 and 0.90 fC at tt, ss and ff, and UP and DN never overlap, but its minimum pulse is longer than the schematic's (tr_wide_ps 280 ps at tt). The models configuration still simulates the block's schematic, which has lost its estimated wire loads now that the block is drawn (see the layout note). A version of the benches that simulates the extracted block in the models configuration missed model_agreement at tt (60.4 %) and lowered te0 to 20.4 to 25.2 ps, and a third attempt at the minimum pulse, a second pull-up branch in the reset gate, gave 207, 266 and 176 ps but moves te0 on the schematic. Both are kept apart (layout note).
+The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 27,998 µm²) pass DRC in Magic and KLayout, LVS in netgen and extraction in their own configuration, signoff/scofab_pfdcp.toml. The fb half and the DN drivers are drawn as the mirror image of the ref half and the UP drivers, wiring included, and the counter's fb driver gives fb the reference buffer's edge. On the extracted block the detector's step lies between −1.2 and −2.6 ps at tt, ss, ff and each crossing of 1.71 and 1.89 V with −40 and 125 °C, detector_sign is 32.76, 33.95 and 30.41 fC at tt, ss and ff and at least 29.58 fC at the crossings, and detector_monotonic is 1.08, 2.29 and 1.25 fC. detector_monotonic is missed at three cold crossings (−2.31 fC at tt and 1.71 V, −1.51 and −1.52 fC at ss and 1.71 and 1.89 V), where the charge near zero error does not grow steadily (pending, note on the drawn detector's step at the crossings). The minimum pulse is longer than the schematic's (tr_wide_ps 270 ps at tt, pending detector-tr). These come from the CI run at 818dccd. The models configuration still simulates the block's schematic, without the drawing's wiring (see the layout note).
 
-The control logic goes through the stock OpenROAD flow for sky130hd on one thread (bench flow), in about 11 minutes. Arithmetic that acts once a window or calibration is serial or narrow, and the integral step is built once (note on the control logic). On the routed and extracted block, timed at ss 1.60 V 100 °C and ff 1.95 V −40 °C with a 5% derate, the worst setup slack is 0.42 ns and the worst hold slack 0.24 ns, and the router leaves no DRC or antenna violation. The block holds 3960 cells without taps and fill, and synthesis gives 334 flip-flops. Its power from the switching activity of 429 locked reference cycles of the closed-loop testbench, read into the routed block by the flow's timer, is 1.53 mW at slow and 2.20 mW at fast, still three to four times the 0.5 mW budget for the logic, mostly in the clock pins of the flops and the clock tree (pending, logic-power). These figures come from the flow bench of the CI run at 789af10.
+The control logic goes through the stock OpenROAD flow for sky130hd on one thread (bench flow), in about 11 minutes. Arithmetic that acts once a window or calibration is serial or narrow, and the integral step is built once (note on the control logic). On the routed and extracted block, timed at ss 1.60 V 100 °C and ff 1.95 V −40 °C with a 5% derate, the worst setup slack is 0.42 ns and the worst hold slack 0.24 ns, and the router leaves no DRC or antenna violation. The block holds 3960 cells without taps and fill, and synthesis gives 334 flip-flops. Its power from the switching activity of 429 locked reference cycles of the closed-loop testbench, read into the routed block by the flow's timer, is 1.53 mW at slow and 2.20 mW at fast, still three to four times the 0.5 mW budget for the logic, mostly in the clock pins of the flops and the clock tree (pending, logic-power). These figures come from the flow bench of the CI run at 818dccd.
 
-In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The start bench brings the bias, DAC and ring up from a 100 µs and a 1 µs supply ramp with settle high through the bias wait, and holds every bias output and idac within 0.5 % by its end (row bias_start, 4851, 5778 and 4330 ns at tt, ss and ff in the CI run at 789af10). The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner, checks that the counter counts exactly N after the wake, and reads a ring that has not settled by the end of its window as a restart of the whole window (note on standby).
+In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The start bench brings the bias, DAC and ring up from a 100 µs and a 1 µs supply ramp with settle high through the bias wait, and holds every bias output and idac within 0.5 % by its end (row bias_start, 4851, 5774 and 4323 ns at tt, ss and ff in the CI run at 818dccd). The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner, checks that the counter counts exactly N after the wake, and reads a ring that has not settled by the end of its window as a restart of the whole window (note on standby).
 
-The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the CI run at 789af10.
+The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the CI run at 818dccd.
 
-The release check, `signoff run --release -j 6 signoff/scofab_pfdcp.toml`, ended in SIGNOFF PASS on a clean clone at commit b3be8a8 (DRC, LVS, extraction, the two pfdcp rows on the extracted block and the layout fault, 13 minutes). On signoff/scofab.toml the release cannot stand while the pending list holds open rows and items, and a release run takes as long as the whole CI run, so it was not made.
+No release check was made at this commit. Neither configuration can stand a release while the pending list holds its open rows and items (detector_monotonic at the crossings for signoff/scofab_pfdcp.toml), and a release run of signoff/scofab.toml takes as long as the whole CI run.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
@@ -143,7 +143,7 @@ The release check, `signoff run --release -j 6 signoff/scofab_pfdcp.toml`, ended
 
 ![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The three plots come from the CI run on a clean clone at 789af10: the lock plot from its loop bench at tt (schematic, settling run with the fitted ring and dividers on the left), drawn by scofab/plots.py as `make setup loop` draws it, the tuning plot from its vco bench's tuning table at tt (`make tuning` makes it afresh under build/), and the phase-noise plot, an estimate from the ring's impulse sensitivity and .noise, by `make phase-noise` from its model bench at tt (doc/plots holds the ss and ff ones too).
+The three plots come from the CI run on a clean clone at 818dccd: the lock plot from its loop bench at tt (schematic, settling run with the fitted ring and dividers on the left), drawn by scofab/plots.py as `make setup loop` draws it, the tuning plot from its vco bench's tuning table at tt (`make tuning` makes it afresh under build/), and the phase-noise plot, an estimate from the ring's impulse sensitivity and .noise, by `make phase-noise` from its model bench at tt (doc/plots holds the ss and ff ones too).
 
 ## Running it
 
@@ -152,7 +152,7 @@ Two commands serve a fresh machine, from the project's root:
 | job | command |
 |---|---|
 | the closed loop at tt, with its lock transient plotted to build/loop/lock_transient.png (13 minutes on a fresh clone at df49a85 with an empty HOME, beside other work on 8 cores) | `make setup loop` |
-| the tests: pytest, then `signoff run` on each configuration in signoff/ (33 minutes on 8 cores in the CI run at 789af10) | `make setup check` |
+| the tests: pytest, then `signoff run` on each configuration in signoff/ (40 minutes on 8 cores in the CI run at 818dccd) | `make setup check` |
 
 `make setup` installs the Python packages of requirements.txt. The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys (with read_slang built in), Magic 8.3 and the `signoff` command on PATH, and the SKY130 PDK under $PDK_ROOT. `signoff` is the project's sign-off tool: it runs the benches at the corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the test command prints.
 
@@ -176,7 +176,7 @@ CI uses the specification's two-run form for the loop bench. The whole transisto
 - two short runs with every block as transistors, side by side, started in lock at the settled accumulator and gear, with vprop, vcm, the vcm buffer's internal nodes and the pump's dummy node at the settling run's voltages for the same point of the reference cycle: five held cycles, and five cycles of a reference that is 200 ps late from its first edge, so that the step is taken at the first compared edge. Together they are the specification's ten transistor cycles. They take a time point every 5 ps from 0.25 ns ahead of each reference source edge to 0.8 ns past it, which holds every compared edge and the pump's current pulse, and a compared edge outside that window stops the bench. They give hold_error_ps and spe_ps (with the settling run's, the worse of the two), power_mw, dn_charge_fc, spur_dbc, decision_to_dac_ns, the fb count (count_misses) and the sign of each cycle's correction (wrong_sign_cycles);
 - the real-number model loop, fitted at the corner's preset band, from the held run's first error, held for one cycle and then through the same step. step_error_pct is the largest distance between the model's phase error and the step run's over its five cycles, as a share of the 200 ps step.
 
-The bench took 11.7 to 14.4 minutes of wall time a corner in the CI run at 789af10, and 23.5 to 27.1 minutes under a load of 14 to 18 on 8 cores in the run at 9946518. The note on the cost of the transistor loop gives the runs and their cost, and the note on the cost of CI the whole run by bench and corner.
+The bench took 14.8 to 17.6 minutes of wall time a corner in the CI run at 818dccd, and 23.5 to 27.1 minutes under a load of 14 to 18 on 8 cores in the run at 9946518. The note on the cost of the transistor loop gives the runs and their cost, and the note on the cost of CI the whole run by bench and corner.
 
 ## Layout of the repository
 

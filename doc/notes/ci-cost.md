@@ -1,11 +1,35 @@
 # Cost of CI
 
-CI runs `.ci/run`, which installs make, patch and rsync, checks the tools on PATH and runs `make setup check`: the cosim program and the detector's layout are built, pytest runs, and then `signoff run` takes both configurations side by side. The models configuration (signoff/scofab.toml) gets every core (`-j 8` on this machine) and the detector and pump's own configuration (signoff/scofab_pfdcp.toml) a quarter of them (`-j 2`).
+CI runs `.ci/run`, which installs make, patch and rsync, checks the tools on PATH and runs `make setup check`: the cosim program and the detector's layout are built, pytest runs, and then `signoff run` takes both configurations side by side. The models configuration (signoff/scofab.toml) gets every core (`-j 8` on this machine) and the detector and pump's own configuration (signoff/scofab_pfdcp.toml) half of them (`-j 4`), for its fifteen extracted runs at the corners and crossings.
 
 Two rules of signoff set the shape of the run:
 
 - Runs are queued in the order of the rows, the locked limits file's first. The vco and pfdcp benches at three corners start first, then the sampler's and the DAC's ten mismatch samples, the model and loop benches, the logic and flow benches, and last the project's own rows (start, sampler at the corners, standby).
 - The planted faults run after every bench has ended. Each gets signoff's `-j` divided by the number of faults for its three corners, so with `-j 6` and four faults each fault's corners ran one after another.
+
+## Run at 818dccd
+
+One `.ci/run` on a clean clone beside the shared folder, with an empty HOME, CI=true and nothing else running on the 8-core machine, took 39.6 minutes of wall time and 281 core-minutes (`/usr/bin/time`: 16,613 s user and 246 s system). It ended in SIGNOFF OPEN for both configurations: the jitter and relock rows of the models configuration and detector_monotonic_crossings of the detector and pump's are open and on the pending list, and every planted fault was caught. pytest took 1.1 minutes. Core-minutes come from sampling /proc every 3 s and summing each process's CPU time under its SIGNOFF_DIR (269 in all), and start and end are minutes from the start of the run.
+
+| bench | runs | core-minutes | start | end |
+|---|---|---|---|---|
+| pfdcp, extracted block | tt, ss, ff and twelve crossings | 78.1 | 1.9 | 38.5 |
+| loop | tt, ss, ff | 43.6 | 12.7 | 30.9 |
+| model | tt, ss, ff | 29.8 | 10.7 | 23.4 |
+| vco | tt, ss, ff | 22.0 | 1.9 | 10.3 |
+| start | tt, ss, ff | 17.0 | 14.8 | 26.0 |
+| pfdcp | tt, ss, ff | 14.7 | 1.9 | 8.9 |
+| dac | ten samples at tt | 13.7 | 6.9 | 13.5 |
+| flow | once | 9.5 | 13.6 | 31.7 |
+| sampler | ten samples at tt, then tt, ss, ff | 6.2 | 1.9 | 24.1 |
+| standby | tt, ss, ff | 3.2 | 24.0 | 26.5 |
+| logic | once | 0.4 | 13.4 | 14.7 |
+| fault cp-rp-width (model bench) | tt, ss, ff | 19.1 | 31.7 | 39.4 |
+| fault cp-up-switch-phase (pfdcp bench) | tt, ss, ff | 8.5 | 31.7 | 37.4 |
+| fault pll-shared-bias-enable (standby bench) | tt, ss, ff | 2.9 | 31.7 | 35.3 |
+| fault logic-trim-ratio (logic bench) | once | 0.2 | 31.7 | 32.4 |
+
+The detector and pump's configuration now sets the length. Its fifteen extracted runs, each with an aim run of the sweep's first ten cycles and up to three short repair runs, took 78 core-minutes on four jobs beside the models configuration, and ended 1 minute before the models configuration's faults. Against the run at 789af10 the work grew by these runs (about 55 core-minutes) and the models configuration's aim runs. The run is inside 60 minutes, and ci-budget stays pending for the 150 core-minutes.
 
 ## Run at 789af10
 

@@ -8,6 +8,7 @@ The pfdcp bench measures the net charge of 21 phase errors, one reference cycle 
 - The counter's first fb edge comes a period before the first reference edge and holds DN that long. In the long run this left vprop 0.24 V below vcm at the start of the first measured cycle, and it decays by about 3.5 times a cycle (Rp C2 is 16 ns). The first transient keeps that start, so its cycles are unchanged. The second gets a reference edge on that fb edge, because otherwise its first measured cycles would start from a state that the long run never had at those errors. Without that edge its 50 ps point gave 0.96 fC more than in the long run.
 - The stopped ring is replaced by its input stage. vprop drives only the follower transconductor, so the bench copies that stage and the DAC current input that it feeds (ten devices) from the oscillator's netlist with scofab.pfdcp.cell_part, which refuses any node that a device left out also loads. The ring, band bank and restorer (141 devices) carried no signal and took about a quarter of every time point. A run of the old deck by hand with only this change gave the same 22,872 time points and the same charge in every cycle to 0.001 fC.
 - The detector and pump's own configuration runs the whole sweep as one transient (`--fixtures --runs 1`), for the reason given below.
+- Before the sweep, an aim run of its first ten cycles (the warm-up up to the -10 ps error) finds where the two 10 ps errors land, and the sweep places them by that, so that they are met within 0.1 ps at the detector's pins. An error still outside its tolerance after the sweep is run again in a short run after the cycle before it, at most three times. The aim run holds about 43 % of the sweep's estimated time points, and a repair run about 15 %.
 
 The step near the edges is unchanged (note on the detector bench's time step).
 

@@ -40,7 +40,7 @@ Rp and the dummy branch resistor stand side by side. The layout extracts them as
 | LVS | netgen | circuits match uniquely |
 | extraction | Magic, capacitance only | 2198 fF in all |
 
-All four come from `signoff run -j 2 signoff/scofab_pfdcp.toml` on the final layout (see Results). The drc check took 16 s there, with Magic (11 s) and KLayout (10 s) side by side. The first run of the configuration had spent 815 s in Magic's DRC.
+All four come from `signoff run -j 4 signoff/scofab_pfdcp.toml` in the CI run at 818dccd (see Results), where the drc check took 12 s.
 
 The cell is 166.0 x 168.6 um (27,998 um²). The two capacitors take 68 x 45 um of that, below the rows. Moving the nfet row onto the pfet row's mirror axis made it 7.7 um wider.
 
@@ -109,21 +109,17 @@ The detector was resized against the extracted loads:
 
 The reset gates, the arm discharge and the grant release followers keep their sizes, so the sampler's te0 copies are unchanged. These were chosen by hand runs of the pfdcp bench's deck at ss on copies of the extracted netlist with the sizes edited, with a few errors each. Doubling the pair and the stacks alone closed the dead zone, but the charge at a 20 ps error grew from 35.8 to 52.7 fC. Stronger followers (w = 4) with a stronger arm discharge (w = 6) left it at 52.6 fC. Doubling the grant pull-ups brought it to 42.6 fC, and the arm discharge at w = 6 gave nothing more.
 
-The final layout was run with `signoff sim signoff/scofab_pfdcp.toml pfdcp --corner C` at commit 64263a0 (extracted layout, trim 16, N = 12). Each corner took 17.5 to 19.5 minutes on a loaded machine.
+The mirrored drawing was run in the CI run on a clean clone at 818dccd (`signoff run -j 4 signoff/scofab_pfdcp.toml`, extracted layout, trim 16, N = 12), at the three corners and at the crossings of 1.71 and 1.89 V with −40 and 125 °C with each corner's transistors and passives.
 
-| figure | tt | ss | ff | tt, e694669 | ss, e694669 |
+| figure | tt | ss | ff | least over the crossings | greatest over the crossings |
 |---|---|---|---|---|---|
-| sign_charge_min_fc | 36.75 | 35.46 | 22.96 | 19.44 | −1.0e−10 (missed) |
-| growth_min_fc | 1.89 | 2.78 | 0.90 | 2.77 | 4.47 |
-| te_step_ps | 4.32 | 2.71 | 8.13 | −4.06 | −7.09 |
-| tr_ps | 271.5 | 331.0 | 188.9 | 178.2 | 121.5 |
-| tr_wide_ps | 280.4 | 359.4 | 226.7 | 208.5 | 254.6 |
-| icp_ua | 132.0 | 111.5 | 147.6 | 132.3 | 118.8 |
-| overlap_ps | 0 | 0 | 0 | 0 | 0 |
+| sign_charge_min_fc | 32.76 | 33.95 | 30.41 | 29.58 (tt, 1.89 V, 125 °C) | 39.34 |
+| growth_min_fc | 1.08 | 2.29 | 1.25 | −2.31 (tt, 1.71 V, −40 °C) | 2.82 |
+| te_step_ps | −2.42 | −2.54 | −1.18 | −2.58 | −1.31 |
+| tr_wide_ps | 270.0 | 342.7 | 226.1 | 204.2 | 384.8 (ss, 1.71 V, −40 °C) |
+| icp_ua | 132.1 | 114.8 | 144.8 | 112.8 | 152.2 |
 
-detector_sign and detector_monotonic are met at every corner, and UP and DN never overlap. Every error from 10 ps to 1 ns now gives a full pulse of the right sign. The step has moved to the positive side. Errors of 0 to 2 ps (ref first) give DN at tt, a 2 ps error gives no charge at ss, and at ff errors up to 5 ps give DN. This is still well below te0, where the loop parks. The minimum pulse is much longer. tr_wide_ps is 280 ps at tt against 208 ps before and 120 ps on the schematic without wire loads.
-
-`signoff run -j 2 signoff/scofab_pfdcp.toml` at commit 60da65b ended in SIGNOFF PASS, with lef, rebuilt and goals not applicable. Lock, lvs, pex, drc and spec passed, the spec group with the same figures as the runs above. The faults check passed too: its one fault (tests/faults/layout-up-switch-finger.patch) types one finger of the UP steering pair as a dummy, and lvs refuses the patched layout, whose main switch has 12 um and the dummy 20 um against 16 um each. The spec group took 1626 s with two jobs, and the whole run 27.3 minutes. The block's area figure is 26,363 um².
+detector_sign and detector_monotonic are met at tt, ss and ff, and detector_sign at every crossing. detector_monotonic is missed at tt with 1.71 V and at ss with 1.71 and 1.89 V, all at −40 °C (−2.31, −1.51 and −1.52 fC), where the charge near zero error does not grow steadily (note on the drawn detector's step at the crossings, pending). The whole configuration ended in SIGNOFF OPEN on that row. Lock, lvs, pex, drc and faults passed, and lef, rebuilt and goals are not applicable. The one fault (tests/faults/layout-up-switch-finger.patch) types one finger of the UP steering pair as a dummy, and lvs refuses the patched layout, whose main switch has 12 um and the dummy 20 um against 16 um each. The spec group took 2202 s on four jobs. The block's area figure is 27,998 um².
 
 ### Third attempt at the minimum pulse, not in the netlists
 

@@ -34,6 +34,6 @@ Balancing the grant nodes by 1.6 fF moved the step by 0.7 ps at tt and 3.5 ps at
 
 ## Results
 
-The figures of the whole detector and pump configuration are those of the CI run given in the layout note. With the faster fb edge the schematic's step in the models configuration moved to 0.08 and −0.08 ps at tt and ss (pfdcp bench), and the loop bench at ss met loop_correction with no wrong-sign cycle, model_agreement 17.9 % and spe 53.8 ps (`signoff sim signoff/scofab.toml loop --corner ss` on this change).
+In the CI run on a clean clone at 818dccd the extracted block's step lay between −1.18 and −2.58 ps at tt, ss, ff and all twelve crossings, detector_sign was at least 29.58 fC everywhere, and the models configuration met loop_correction at tt, ss and ff with the schematic's step at 0.08, −0.08 and −0.18 ps at tt, ss and ff (pfdcp bench). The layout note gives the whole table.
 
-detector_monotonic_crossings is missed at ss and −40 °C, by −1.51 fC at 1.71 V (from +20 to +50 ps) and −1.52 fC at 1.89 V (from +10 to +20 ps). There neither the pulse nor its charge grows steadily near zero error. At 1.89 V the UP output is 323, 358, 340 and 413 ps wide at +10, +20, +50 and +100 ps, and the UP switch passes 43.2, 41.6, 46.8 and 49.5 fC in those cycles. The old drawing missed the same row there by −5.05 fC. The cause is not found yet, and the item stays on the pending list with the slow reset path (detector-tr).
+detector_monotonic_crossings is missed at three cold crossings: −2.31 fC at tt and 1.71 V (from +10 to +20 ps), −1.51 fC at ss and 1.71 V (from +20 to +50 ps) and −1.52 fC at ss and 1.89 V (from +10 to +20 ps), all at −40 °C. There neither the pulse nor its charge grows steadily near zero error. At ss and 1.89 V the UP output is 323, 358, 340 and 413 ps wide at +10, +20, +50 and +100 ps, and the UP switch passes 43.2, 41.6, 46.8 and 49.5 fC in those cycles. The old drawing missed the same row at ss and 1.71 V by −5.05 fC. The cause is not found yet, and the row stays on the pending list beside the slow reset path (detector-tr).
