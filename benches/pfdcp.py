@@ -325,8 +325,8 @@ def main(fixtures, count):
 
         # REPAIRS
         for repair in range(1, REPAIRS + 1):
-            blocks = pfdcp.missed_runs(SWEEP, [by_error[target][0] if index else target for index, target
-                                               in enumerate(SWEEP)], [tolerance(target) for target in SWEEP])
+            blocks = pfdcp.missed_runs(SWEEP, [by_error[target][0] for target in SWEEP],
+                                       [tolerance(target) for target in SWEEP])
             if not blocks:
                 break
             for start, stop in blocks:

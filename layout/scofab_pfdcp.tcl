@@ -478,8 +478,8 @@ foreach net $edge_nets {
 # trunks whose rows do not overlap.
 # The pump's two source outputs take the middle of their steering switches, so that their long stretch runs in
 # the current source channels and not under the detector. The reset nets, which both halves share, take the
-# mirror axis where it is free. The fb and DN side's nets come
-# last, and each takes the mirror image of its twin's place where that is free.
+# mirror axis where it is free. The fb and DN side's nets come last, and each takes the mirror image of its
+# twin's place where that is free.
 proc place_free {x first last} {
     global taken right_edge trunk_pitch
     if {$x >= $right_edge} { return 0 }
@@ -490,7 +490,7 @@ proc place_free {x first last} {
     return 1
 }
 
-proc mirror_side {net} { return [expr {[twin $net] ne $net && [string match {[fd][bn]*} $net]}] }
+proc mirror_side {net} { return [expr {[twin $net] ne $net && ([string match fb* $net] || [string match dn* $net])}] }
 
 set taken {}
 set trunk_order [concat [lmap net $trunk_nets { expr {[mirror_side $net] ? [continue] : $net} }] \
