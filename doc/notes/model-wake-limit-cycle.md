@@ -23,3 +23,5 @@ The limit cycle is there in every version, and the relock row at tt rests on a m
 ## Fix
 
 None yet. The fitted te0 and retiming, the 32-cycle hold of the counter and integral path after a wake (which mends the slip that made the wake at N = 20 take 7.55 us at ss with the fitted retiming) and the seeded-noise run stay on branch model3, and the footer on branch standby2. The model keeps the plan's values and the ring has no footer. The limit cycle must be broken in the logic first, for example by holding the coarse gears until the code lies within a fraction of an LSB of its target, or by stepping the integral path down when the detector gives DN pulses in lock. The seeded-noise run on branch model3 already counts 2600 to 3000 DN pulses in 10,000 locked cycles, which is the same hazard seen through noise.
+
+A dwell of 4, 8, 16 or 32 cycles at each gear before it halves was tried in scofab_integ on eight wakes with the fits of the model bench at 386d44a (Icarus, the five that missed and three that met). It only moved which wakes fell into the limit cycle: with every dwell at least one wake at ss took 26.1 to 44.2 µs and one at tt 31.6 to 35.2 µs. In the limit cycle the sampler's decisions balance whatever the gear, so a dwell cannot take the loop out of it, and it was not kept.
