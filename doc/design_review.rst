@@ -397,7 +397,9 @@ landing. The others are open, each on the pending list with the run that will co
        locked cycles.
      - serious
      - Open. A signal of the zero-error side for the logic (a second sampler at zero error, or matched
-       catchers of UP and DN) and an integral path that uses it.
+       catchers of UP and DN) and an integral path that uses it. With the testbench's ring walk as stated,
+       3 of 36 wakes fall into it with errors up to 63.7 ps; a crossing taken as an early decision, with an
+       ideal zero-error decision, took it out of all 36 (note on the limit cycle after a wake).
      - Model bench, largest locked error after each wake and DN pulses in the noise run at every corner;
        logic-bench wake case; relock row (pending, lock-limit-cycle).
    * - 24
@@ -491,8 +493,8 @@ landing. The others are open, each on the pending list with the run that will co
      - After a wake the first fb edge led the next reference edge, ending the stale UP, so later edges paired a
        period late.
      - serious
-     - Ring and divider released on the rising edge.
-     - Model bench, wakes at every N (relock).
+     - Ring and divider released on the rising edge; the testbench's ring walk made as stated.
+     - Model bench, wakes at every N at tt, ss and ff (relock, met).
    * - 33
      - The drawn detector gave no UP charge for fb 10 ps late at ff, 1.89 V and 125 °C: step at +12 ps.
      - serious

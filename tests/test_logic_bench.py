@@ -1,4 +1,6 @@
+import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-from scofab import calibration  # noqa: E402
+from scofab import calibration, model  # noqa: E402
 
 
 def case(name):
@@ -118,6 +120,23 @@ def test_quiet_lock_meets_the_lock_rule(tmp_path):
 def test_quiet_lock_without_noise_is_checked_as_well(tmp_path):
     settings = {"ratio": 16, "windows": 50, "jitter_fs": 0, "ring_jitter_fs": 0}
     assert logic.closed_loop(tmp_path, [("quiet", settings)], log=lambda text: None) == 0
+
+
+def quiet_spread(fit, folder):
+    """Phase error rms (ps) of a quiet lock at N = 20 in the closed-loop testbench built with fit."""
+    program = calibration.build(folder / "build", fit)
+    text = calibration.run(program, folder / "run", "quiet", ratio=20, windows=50)
+    return float(re.search(r"^quiet lock at N = 20: .*, ([\d.]+) ps rms$", text, re.M).group(1))
+
+
+# The ring's phase walks by the same step whatever share of idac the offset sinks take, so a fit with the
+# shunt holds a quiet lock as tightly as the plan's figures, which have none.
+def test_ring_walk_does_not_grow_with_the_shunt(tmp_path):
+    shunted = model.Fit(**json.loads((ROOT / "tests" / "cases" / "model" / "fit_tt_release_two.json").read_text()))
+    assert shunted.ring_shunt > 0 and calibration.NOMINAL.ring_shunt == 0
+    plain = quiet_spread(calibration.NOMINAL, tmp_path / "nominal")
+    shunt = quiet_spread(shunted, tmp_path / "shunted")
+    assert shunt == pytest.approx(plain, rel=0.15)
 
 
 def test_bench_fails_when_a_case_times_out(tmp_path):

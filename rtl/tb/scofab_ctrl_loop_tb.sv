@@ -63,7 +63,10 @@ module scofab_ctrl_loop_tb;
 
     real         ring_noise = 1.0;       // white current noise a reference cycle, so the ring's phase walks
 
-    always @* ring_current = idac * current_scale * ring_noise;
+    // The noise scales the current that reaches the ring past the offset sinks' shunt, so that the ring's
+    // phase walks by the same step at every code and corner.
+    always @* ring_current = idac * current_scale +
+                             (idac * current_scale - `FIT_RING_SHUNT * ibn / `FIT_IBN) * (ring_noise - 1.0);
 
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
                        .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN),

@@ -24,5 +24,6 @@ Model bench, schematic, wakes at every N from 12 to 20 after a 20 °C drift inwa
 |---|---|---|---|
 | models as the transistors, release on the falling edge (159485c) | 10.21 to 10.75 | 1.51 to 50 | 5.77 to 50 |
 | release on the rising edge | 1.48 to 1.54, and 36.48 at N = 20 to 47 °C | 1.50 to 1.56, and 34.44 to 50 at N = 14, 15, 17 and 18 | 1.70 to 1.76 |
+| release on the rising edge, ring walk as stated | 1.50 to 1.56 | 1.46 to 1.74 | 1.70 to 1.92 |
 
-Every wake now relocks within 1.8 µs except where the locked loop falls into the limit cycle across the detector's step: there the code holds at gear 2⁻¹¹ and the largest error of each 64-cycle window runs from 52 to 103 ps, so an edge past 100 ps comes tens of microseconds after the wake. Three of the four at ss (N = 14, 15 and 18) missed before the fix as well, where the slow restart had put the first fb edge just behind the reference edge, so they do not come from the pairing. The relock row therefore stays open until the limit cycle is broken (note on the limit cycle after a wake).
+On the second line the locked loop fell into the limit cycle across the detector's step after five wakes, with the largest error of each 64-cycle window at 52 to 103 ps. Three of the four at ss (N = 14, 15 and 18) missed before the fix as well, so they did not come from the pairing. Those runs walked the ring's phase by 2.3 to 4.4 times the testbench's stated 3 ps a cycle. With the walk as stated (third line, `signoff sim signoff/scofab.toml model --corner C` after the testbench's fix) every wake relocks within 1.92 µs (note on the ring's phase walk).
