@@ -401,7 +401,7 @@ landing. The others are open, each on the pending list with the run that will co
        3 of 36 wakes fall into it with errors up to 63.7 ps; a crossing taken as an early decision, with an
        ideal zero-error decision, took it out of all 36 (note on the limit cycle after a wake).
      - Model bench, largest locked error after each wake and DN pulses in the noise run at every corner;
-       logic-bench wake case; relock row (pending, lock-limit-cycle).
+       logic-bench wake case; relock row (the limit cycle pending, lock-limit-cycle).
    * - 24
      - The lock flag is blind to phase. A reference phase jump that slips no cycle leaves lock high with
        nanoseconds of error for 0.26 to 0.43 us.

@@ -71,7 +71,7 @@ Programming of N (N = 2P + S):
 
 ## Results
 
-Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure in this table is schematic: hand-written netlists with junction areas and, for the blocks not yet drawn, estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13 and Verilator 5.046, fitted at the corner by the bench itself to the schematic blocks. Every figure in the table comes from one `.ci/run` on a clean clone at commit 818dccd (`signoff run -j 8 signoff/scofab.toml` beside `signoff run -j 4 signoff/scofab_pfdcp.toml` on 8 cores), which ended in SIGNOFF OPEN with the jitter and relock rows open, and SIGNOFF OPEN for the drawn block's configuration, with detector_monotonic missed at three cold crossings (below).
+Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and MIM high, ff is 1.89 V, −40 °C with them low. The crossings of these ranges are tabled in the note on the corner crossings. Every transistor figure in this table is schematic: hand-written netlists with junction areas and, for the blocks not yet drawn, estimated wire loads, in ngspice 45. Model figures come from the real-number models in Icarus Verilog 13 and Verilator 5.046, fitted at the corner by the bench itself to the schematic blocks. Every figure in the table comes from one `.ci/run` on a clean clone at commit 6fdbcff (`signoff run -j 8 signoff/scofab.toml` beside `signoff run -j 4 signoff/scofab_pfdcp.toml` on 8 cores), which ended in SIGNOFF OPEN with the jitter row open, and SIGNOFF OPEN for the drawn block's configuration, with detector_monotonic missed at three cold crossings (below).
 
 | row | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Conditions: tt is 1.8 V and 27 °C, ss is 1.71 V, 125 °C with res_high_po and M
 | peaking | closed-loop peaking, same cases (dB) | ≤ 1.5 | 0.23 | 0.25 | 0.24 | model |
 | calibration | cold starts, N = 12 to 20, not locked in a middle half | 0 | 0 | 0 | 0 | model |
 | temperature_tracking | smallest distance of the integral code from a rail, ramps to −40 and 125 °C after calibration, worst N (LSB) | ≥ 1 | 297 | 239 | 375 | model |
-| relock | wake from standby to within 100 ps after a 20 °C drift, every N from 12 to 20 (µs) | ≤ 5 | 2.10 | **50** (pending) | 1.76 | model |
+| relock | wake from standby to within 100 ps after a 20 °C drift, every N from 12 to 20 (µs) | ≤ 5 | 1.56 | 1.74 | 1.92 | model |
 | standby_current | supply current of the bias, DAC and ring in standby, code 512, 9 to 15 ns after the ring stops (µA) | ≤ 500 | 351.8 | 347.5 | 372.7 | schematic ⁴ |
 | standby_restart | en high to every ring period within 1 % of the settled one (ns) | ≤ 40 | 11.42 | 14.34 | 10.05 | schematic |
 | standby_wake_shift | settled frequency after the wake against before standby (%) | −0.5 to 0.5 | −0.0013 | 0.0030 | 0.0020 | schematic |
@@ -123,17 +123,17 @@ The transistor cycles start from the settling run's node voltages on vprop, vcm,
 
 ⁴ The figure holds just after the ring stops. The stopped ring's nodes other than a1 float, and leakage moves them towards a state where its level restorer conducts, so after a long standby the current is higher and the row is not met at ff (pending, standby-ring-float).
 
-The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 141 ps at tt and 172 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 818dccd), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
+The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 141 ps at tt and 172 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 6fdbcff), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
 
-Rows still open (jitter, relock at ss and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). Every wake at every N relocks within 2.1 µs except where the locked loop falls into the limit cycle across the detector's step, whose largest errors reach 103 ps: four ratios at ss, so the relock row is open. The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
+Rows still open (jitter and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). The closed-loop testbench walks the ring's phase by 3 ps rms a reference cycle at every code and corner, the ring's own share of the noise (note on the ring's phase walk). Every wake at every N from 12 to 20 relocks within 1.92 µs at tt, ss and ff. The loop can still fall into the limit cycle across the detector's step, because no signal of the zero-error side reaches the logic: 3 of 36 wakes do, with errors up to 64 ps (pending, lock-limit-cycle). The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
 
-The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 27,998 µm²) pass DRC in Magic and KLayout, LVS in netgen and extraction in their own configuration, signoff/scofab_pfdcp.toml. The fb half and the DN drivers are drawn as the mirror image of the ref half and the UP drivers, wiring included, and the counter's fb driver gives fb the reference buffer's edge. On the extracted block the detector's step lies between −1.2 and −2.6 ps at tt, ss, ff and each crossing of 1.71 and 1.89 V with −40 and 125 °C, detector_sign is 32.76, 33.95 and 30.41 fC at tt, ss and ff and at least 29.58 fC at the crossings, and detector_monotonic is 1.08, 2.29 and 1.25 fC. detector_monotonic is missed at three cold crossings (−2.31 fC at tt and 1.71 V, −1.51 and −1.52 fC at ss and 1.71 and 1.89 V), where the charge near zero error does not grow steadily (pending, note on the drawn detector's step at the crossings). The minimum pulse is longer than the schematic's (tr_wide_ps 270 ps at tt, pending detector-tr). These come from the CI run at 818dccd. The models configuration still simulates the block's schematic, without the drawing's wiring (see the layout note).
+The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 27,998 µm²) pass DRC in Magic and KLayout, LVS in netgen and extraction in their own configuration, signoff/scofab_pfdcp.toml. The fb half and the DN drivers are drawn as the mirror image of the ref half and the UP drivers, wiring included, and the counter's fb driver gives fb the reference buffer's edge. On the extracted block the detector's step lies between −1.2 and −2.6 ps at tt, ss, ff and each crossing of 1.71 and 1.89 V with −40 and 125 °C, detector_sign is 32.76, 33.95 and 30.41 fC at tt, ss and ff and at least 29.58 fC at the crossings, and detector_monotonic is 1.08, 2.29 and 1.25 fC. detector_monotonic is missed at three cold crossings (−2.31 fC at tt and 1.71 V, −1.51 and −1.52 fC at ss and 1.71 and 1.89 V), where the charge near zero error does not grow steadily (pending, note on the drawn detector's step at the crossings). The minimum pulse is longer than the schematic's (tr_wide_ps 270 ps at tt, pending detector-tr). These come from the CI run at 6fdbcff. The models configuration still simulates the block's schematic, without the drawing's wiring (see the layout note).
 
-The control logic goes through the stock OpenROAD flow for sky130hd on one thread (bench flow), in about 11 minutes. Arithmetic that acts once a window or calibration is serial or narrow, and the integral step is built once (note on the control logic). On the routed and extracted block, timed at ss 1.60 V 100 °C and ff 1.95 V −40 °C with a 5% derate, the worst setup slack is 0.42 ns and the worst hold slack 0.24 ns, and the router leaves no DRC or antenna violation. The block holds 3960 cells without taps and fill, and synthesis gives 334 flip-flops. Its power from the switching activity of 429 locked reference cycles of the closed-loop testbench, read into the routed block by the flow's timer, is 1.53 mW at slow and 2.20 mW at fast, still three to four times the 0.5 mW budget for the logic, mostly in the clock pins of the flops and the clock tree (pending, logic-power). These figures come from the flow bench of the CI run at 818dccd.
+The control logic goes through the stock OpenROAD flow for sky130hd on one thread (bench flow), in about 11 minutes. Arithmetic that acts once a window or calibration is serial or narrow, and the integral step is built once (note on the control logic). On the routed and extracted block, timed at ss 1.60 V 100 °C and ff 1.95 V −40 °C with a 5% derate, the worst setup slack is 0.42 ns and the worst hold slack 0.24 ns, and the router leaves no DRC or antenna violation. The block holds 3960 cells without taps and fill, and synthesis gives 334 flip-flops. Its power from the switching activity of 429 locked reference cycles of the closed-loop testbench, read into the routed block by the flow's timer, is 1.53 mW at slow and 2.20 mW at fast, still three to four times the 0.5 mW budget for the logic, mostly in the clock pins of the flops and the clock tree (pending, logic-power). These figures come from the flow bench of the CI run at 6fdbcff.
 
-In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The start bench brings the bias, DAC and ring up from a 100 µs and a 1 µs supply ramp with settle high through the bias wait, and holds every bias output and idac within 0.5 % by its end (row bias_start, 4851, 5774 and 4323 ns at tt, ss and ff in the CI run at 818dccd). The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner, checks that the counter counts exactly N after the wake, and reads a ring that has not settled by the end of its window as a restart of the whole window (note on standby).
+In standby the ring's en stops it while the bias stays up, because the bias enable is tied high inside scofab_pll. The start bench brings the bias, DAC and ring up from a 100 µs and a 1 µs supply ramp with settle high through the bias wait, and holds every bias output and idac within 0.5 % by its end (row bias_start, 4851, 5774 and 4323 ns at tt, ss and ff in the CI run at 6fdbcff). The standby bench runs the bias, DAC, ring, buffer, prescaler and counter through a stop and a wake at every corner, checks that the counter counts exactly N after the wake, and reads a ring that has not settled by the end of its window as a restart of the whole window (note on standby).
 
-The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the CI run at 818dccd.
+The datasheet, doc/datasheet.md, is generated from a whole CI run by scofab/datasheet.py and gives every row at tt, ss and ff with its limit, its source and the pending reason of every open row. The committed one comes from the CI run at 6fdbcff.
 
 No release check was made at this commit. Neither configuration can stand a release while the pending list holds its open rows and items (detector_monotonic at the crossings for signoff/scofab_pfdcp.toml), and a release run of signoff/scofab.toml takes as long as the whole CI run.
 
@@ -143,7 +143,7 @@ No release check was made at this commit. Neither configuration can stand a rele
 
 ![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The three plots come from the CI run on a clean clone at 818dccd: the lock plot from its loop bench at tt (schematic, settling run with the fitted ring and dividers on the left), drawn by scofab/plots.py as `make setup loop` draws it, the tuning plot from its vco bench's tuning table at tt (`make tuning` makes it afresh under build/), and the phase-noise plot, an estimate from the ring's impulse sensitivity and .noise, by `make phase-noise` from its model bench at tt (doc/plots holds the ss and ff ones too).
+The three plots come from the CI run on a clean clone at 6fdbcff: the lock plot from its loop bench at tt (schematic, settling run with the fitted ring and dividers on the left), drawn by scofab/plots.py as `make setup loop` draws it, the tuning plot from its vco bench's tuning table at tt (`make tuning` makes it afresh under build/), and the phase-noise plot, an estimate from the ring's impulse sensitivity and .noise, by `make phase-noise` from its model bench at tt (doc/plots holds the ss and ff ones too).
 
 ## Running it
 
@@ -152,7 +152,7 @@ Two commands serve a fresh machine, from the project's root:
 | job | command |
 |---|---|
 | the closed loop at tt, with its lock transient plotted to build/loop/lock_transient.png (5.6 minutes on a fresh clone at eb01822 with an empty HOME, nothing else running on 8 cores) | `make setup loop` |
-| the tests: pytest, then `signoff run` on each configuration in signoff/ (40 minutes on 8 cores in the CI run at 818dccd) | `make setup check` |
+| the tests: pytest, then `signoff run` on each configuration in signoff/ (40 minutes on 8 cores in the CI run at 6fdbcff) | `make setup check` |
 
 `make setup` installs the Python packages of requirements.txt. The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys (with read_slang built in), Magic 8.3 and the `signoff` command on PATH, and the SKY130 PDK under $PDK_ROOT. `signoff` is the project's sign-off tool: it runs the benches at the corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the test command prints.
 

@@ -7,6 +7,10 @@ Two rules of signoff set the shape of the run:
 - Runs are queued in the order of the rows, the locked limits file's first. The vco and pfdcp benches at three corners start first, then the sampler's and the DAC's ten mismatch samples, the model and loop benches, the logic and flow benches, and last the project's own rows (start, sampler at the corners, standby).
 - The planted faults run after every bench has ended. Each gets signoff's `-j` divided by the number of faults for its three corners, so with `-j 6` and four faults each fault's corners ran one after another.
 
+## Run at 6fdbcff
+
+One `.ci/run` on a clean clone beside the shared folder, with an empty HOME, CI=true and nothing else running on the 8-core machine, took 39.6 minutes of wall time and 281 core-minutes (`/usr/bin/time`: 16,590 s user and 247 s system). It ended in SIGNOFF OPEN for both configurations: the jitter row of the models configuration and detector_monotonic_crossings of the detector and pump's, both pending. The commit changed only the closed-loop testbench's ring walk, so the benches were those of the run at 818dccd below. Per-bench core-minutes were not sampled in this run.
+
 ## Run at 818dccd
 
 One `.ci/run` on a clean clone beside the shared folder, with an empty HOME, CI=true and nothing else running on the 8-core machine, took 39.6 minutes of wall time and 281 core-minutes (`/usr/bin/time`: 16,613 s user and 246 s system). It ended in SIGNOFF OPEN for both configurations: the jitter and relock rows of the models configuration and detector_monotonic_crossings of the detector and pump's are open and on the pending list, and every planted fault was caught. pytest took 1.1 minutes. Core-minutes come from sampling /proc every 3 s and summing each process's CPU time under its SIGNOFF_DIR (269 in all), and start and end are minutes from the start of the run.

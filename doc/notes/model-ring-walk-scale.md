@@ -24,6 +24,6 @@ Icarus, the drift_wake case at every N and corner of the model bench, with the f
 | 3 ps a cycle | 1.46 to 1.92 µs | 5.7 to 13.4 ps | 63.7 ps | 3 of 36 |
 | no noise | 1.44 to 1.76 µs | 1.5 to 17.1 ps | 61.7 ps | 1 of 36 |
 
-With the walk as meant, every wake relocks. Three wakes still fall into the limit cycle (ss N = 18 and 19, tt N = 16 to 47 °C), with 11 to 36 edges ahead of the reference, up to 63.7 ps. The limit cycle is therefore still there (pending, lock-limit-cycle), but its errors stay well inside 100 ps. The model bench gives relock 1.56, 1.74 and 1.92 µs at tt, ss and ff with every other row met as before (`signoff sim signoff/scofab.toml model --corner C` on the fixed testbench).
+With the walk as meant, every wake relocks. Three wakes still fall into the limit cycle (ss N = 18 and 19, tt N = 16 to 47 °C), with 11 to 36 edges ahead of the reference, up to 63.7 ps. The limit cycle is therefore still there (pending, lock-limit-cycle), but its errors stay well inside 100 ps. The model bench gives relock 1.56, 1.74 and 1.92 µs at tt, ss and ff with every other row met as before (`signoff sim signoff/scofab.toml model --corner C` on the fixed testbench, and the same in the CI run on a clean clone at 6fdbcff).
 
 The walk stands for the ring's own noise, the share the plan gives it. The testbench does not carry the noise of the current that the ring's mirrors and the DAC and bias put into the ring, which the jitter budget estimates at 49.8 to 62.7 ps and 29.4 to 31.9 ps at the three corners (jitter row, pending). With that noise in the loop the locked error would not stay within 100 ps, so the relock row rests on the jitter row being met.

@@ -84,7 +84,7 @@ A trial put one nfet footer (xnfoot, w=4 l=0.15, gate en_i) under the restorer's
 | drift_span_pct | 4.42 | 3.05 | 1.80 |
 | wall time (min, one worker) | 14.1 | 14.9 | 15.3 |
 
-Every vco row is met at every corner, and the band edges lie within 0.05 % of the CI run at f181f2f without the footer. The footer is not in the netlist, because it shifted the model's ring fit at tt enough to use up the relock row's margin to the limit cycle across the detector's step (note on the limit cycle after a wake). With the follower transconductor the ring's floating nodes happen to come to rest where the restorer draws little, and the standby current at ff is 326.9 µA without the footer. The duty cycle at tt fell from 49.1 % (vco design note) to 48.40 %, inside the plan's 45 to 55 % for the buffer. The ring's standby current is now 27.1, 44.6 and 25.5 µA at tt, ss and ff, against 27.1, 39.7 and 149.2 µA without the footer, so ss rose by 4.9 µA while ff fell by 124 µA. It still depends on where the ring stopped, because a2, b2 and the stage nodes float. At tt the bench read 310.0 µA after 15 ns of standby, and development runs without the footer read 318.5 µA after 30 ns and 311.8 µA after 60 ns.
+Every vco row is met at every corner, and the band edges lie within 0.05 % of the CI run at f181f2f without the footer. The footer is not in the netlist, because it shifted the model's ring fit at tt enough to use up the relock row's margin to the limit cycle across the detector's step (note on the limit cycle after a wake). That margin was judged with the testbench's ring walk 2.3 to 4.4 times its stated step (note on the ring's phase walk), and the footer has not been run again since. With the follower transconductor the ring's floating nodes happen to come to rest where the restorer draws little, and the standby current at ff is 326.9 µA without the footer. The duty cycle at tt fell from 49.1 % (vco design note) to 48.40 %, inside the plan's 45 to 55 % for the buffer. The ring's standby current is now 27.1, 44.6 and 25.5 µA at tt, ss and ff, against 27.1, 39.7 and 149.2 µA without the footer, so ss rose by 4.9 µA while ff fell by 124 µA. It still depends on where the ring stopped, because a2, b2 and the stage nodes float. At tt the bench read 310.0 µA after 15 ns of standby, and development runs without the footer read 318.5 µA after 30 ns and 311.8 µA after 60 ns.
 
 ## Not run
 

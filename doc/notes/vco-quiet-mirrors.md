@@ -265,3 +265,5 @@ The jitter study at tt at a471de3 (`signoff sim signoff/studies/studies.toml jit
 - settle_ns is 10.7 ns at tt and 15.1 ns at ss. The loop bench, whose model_agreement row depends on the ring's settling, was not run.
 - The standby current at ss rose by 78 uA, within the row.
 - The jitter study at ss and ff and the mismatch run of the dac bench were not run.
+
+Every relock figure in this note came from the closed-loop testbench with its ring walk 2.3 to 4.4 times its stated 3 ps a cycle (note on the ring's phase walk). These sizes have not been run with the walk as stated.
