@@ -2,13 +2,13 @@
 
 ## What failed
 
-With the wake pairing mended (note on the first fb edge after a wake), the model bench still missed relock at ss: the wakes at N = 14, 15, 17 and 18 took 34.44 µs up to the whole 50 µs watch (CI run at 818dccd). Over the last 2000 watched edges of each wake the phase error had an rms of 15.9 to 20.0 ps at ss, 13.6 to 16.5 ps at tt and 12.8 to 14.8 ps at ff, and reached 110.3 ps. The same wakes without the testbench's noise held 1.5 to 3.6 ps rms, and 17.1 ps in the one wake that fell into the limit cycle across the detector's step.
+With the wake pairing mended (note on the first fb edge after a wake), the model bench still missed relock at ss: the wakes at N = 14, 15, 17 and 18 took 34.44 µs up to the whole 50 µs watch (CI run at 818dccd). In development runs of the same wakes (Icarus, the fits of that run), over the last 2000 watched edges of each wake the phase error had an rms of 15.9 to 20.0 ps at ss, 13.6 to 16.5 ps at tt and 12.8 to 14.8 ps at ff, and reached 110.3 ps. The same wakes without the testbench's noise held 1.5 to 3.6 ps rms, and 17.1 ps in the one wake that fell into the limit cycle across the detector's step.
 
 ## Cause
 
 The testbench walks the ring's phase with a seeded white error of the ring's current, drawn once a reference cycle and meant to move the phase by 3 ps rms a cycle (note on the lock rule margin). It scaled idac by that error. The ring model subtracts the offset sinks' shunt from idac, so the error of the current that reaches the ring was idac / (idac − shunt) times the one meant. With the fits of the CI run at 818dccd that is 2.5 to 3.6 times at tt, 2.8 to 4.4 times at ss and 2.3 to 3.1 times at ff over the middle half of the codes. The logic bench runs the plan's figures, which have no shunt, so its walk was right and its quiet-lock figures stand.
 
-A walk of about 11 ps a cycle at ss and low codes spread the locked error far enough to cross zero error every few tens of cycles. Each crossing gave a DN pulse and the kick of finding 23, so edges reached past 100 ps.
+A walk of about 11 ps a cycle at ss and low codes spread the locked error far enough to cross zero error every few tens of cycles. Each crossing gave a DN pulse and the kick across the detector's step (design review, finding 23), so edges reached past 100 ps.
 
 ## Fix
 
