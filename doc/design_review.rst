@@ -399,7 +399,8 @@ landing. The others are open, each on the pending list with the run that will co
      - Open. A signal of the zero-error side for the logic (a second sampler at zero error, or matched
        catchers of UP and DN) and an integral path that uses it. With the testbench's ring walk as stated,
        3 of 36 wakes fall into it with errors up to 63.7 ps; a crossing taken as an early decision, with an
-       ideal zero-error decision, took it out of all 36 (note on the limit cycle after a wake).
+       ideal zero-error decision, took it out of all 36 (model, development runs with the fits of the CI run
+       at 818dccd, note on the limit cycle after a wake).
      - Model bench, largest locked error after each wake and DN pulses in the noise run at every corner;
        logic-bench wake case; relock row (the limit cycle pending, lock-limit-cycle).
    * - 24

@@ -26,6 +26,6 @@ None yet. The fitted te0 and retiming, the 32-cycle hold of the counter and inte
 
 A dwell of 4, 8, 16 or 32 cycles at each gear before it halves was tried in scofab_integ on eight wakes with the fits of the model bench at 386d44a (Icarus, the five that missed and three that met). It only moved which wakes fell into the limit cycle: with every dwell at least one wake at ss took 26.1 to 44.2 µs and one at tt 31.6 to 35.2 µs. In the limit cycle the sampler's decisions balance whatever the gear, so a dwell cannot take the loop out of it, and it was not kept.
 
-Every miss above, and the relock misses at ss in the CI runs at 789af10 and 818dccd, came from runs with the testbench's ring walk 2.3 to 4.4 times its stated 3 ps a cycle (note on the ring's phase walk). With the walk as stated, 3 of the 36 wakes with the fits at 818dccd still fall into the limit cycle (ss N = 18 and 19, tt N = 16 to 47 °C), with errors up to 63.7 ps, and every wake relocks within 1.92 µs.
+Every miss above, and the relock misses at ss in the CI runs at 789af10 and 818dccd, came from runs with the testbench's ring walk 2.3 to 4.4 times its stated 3 ps a cycle (note on the ring's phase walk). With the walk as stated, 3 of the 36 wakes with the fits at 818dccd (model, development runs of the closed-loop testbench in Icarus) still fall into the limit cycle (ss N = 18 and 19, tt N = 16 to 47 °C), with errors up to 63.7 ps, and every wake relocks within 1.92 µs.
 
 A crossing of zero taken as an early decision was tried in scofab_integ: a third outcome that lowers the code by at least 2⁻⁴ LSB when a decision at zero error says that fb led, with an ideal decision at zero error in the testbench (RTL change, Icarus, every wake with the fits at 818dccd). With the former walk it did not mend relock at ss: with steps of 2⁻⁴ to 2⁻⁹ LSB, two to eight wakes still missed, because the spread came from the walk. With the walk as stated it took the limit cycle out of all 36 wakes (no edge ahead of the reference, 5.7 to 7.0 ps rms, largest error 57.5 ps), and out of the one noiseless wake that had it (largest error 44.4 ps). It needs a sampler that decides at zero error, which is not built, so it was not kept.
