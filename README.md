@@ -151,7 +151,7 @@ Two commands serve a fresh machine, from the project's root:
 
 | job | command |
 |---|---|
-| the closed loop at tt, with its lock transient plotted to build/loop/lock_transient.png (5.6 minutes on a fresh clone at eb01822 with an empty HOME, nothing else running on 8 cores) | `make setup loop` |
+| the closed loop at tt, with its lock transient plotted to build/loop/lock_transient.png (6.9 minutes on a fresh clone at bb9c6b5 with an empty HOME, nothing else running on 8 cores) | `make setup loop` |
 | the tests: pytest, then `signoff run` on each configuration in signoff/ (40 minutes on 8 cores in the CI run at 6fdbcff) | `make setup check` |
 
 `make setup` installs the Python packages of requirements.txt. The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys (with read_slang built in), Magic 8.3 and the `signoff` command on PATH, and the SKY130 PDK under $PDK_ROOT. `signoff` is the project's sign-off tool: it runs the benches at the corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the test command prints.
