@@ -107,6 +107,16 @@ def main():
     if budget_job.done():
         budget_job.result()
 
+    # WAKES ON TRANSISTORS
+    # The whole scofab_pll woken from a long standby at the cold starts' locks gives the ring model its
+    # restart and its loss at the pump's return for the wakes below.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        woken = timed("transistor_wakes", model.wake_runs, pool, folder / "wake", includes, vdd,
+                      temperature.lock_points(folder / "calibration", model.WAKE_RATIOS), log)
+    transistors_woken = time.time()
+    woken_cpu = children_seconds() - fit_cpu - prepared_cpu
+    log(f"wakes on transistors: {transistors_woken - prepared:.0f} s wall, {woken_cpu:.0f} s CPU")
+
     # TEMPERATURE RAMPS, WAKES AND THE LOOP
     locks = temperature.cold_locks(folder / "calibration", calibration.RATIOS)
     margins = temperature.predicted_margins(fit, locks, table, corner_temperature)
@@ -134,10 +144,13 @@ def main():
         return record
 
     def wake_run(ratio, degrees):
+        settings = model.wake_settings(woken, ratio)
         record = temperature.wake(logic, folder / "temperature" / f"wake_n{ratio}_{degrees:+.0f}c", ratio, table,
-                                  corner_temperature, degrees)
-        log(f"wake at N = {ratio} to {degrees:g} C (drift {(record['drift'] - 1) * 100:+.2f} %): code {record['code']} "
-            f"to {record['to_code']}, within 100 ps after {record['us']:.2f} us"
+                                  corner_temperature, degrees, settings)
+        log(f"wake at N = {ratio} to {degrees:g} C (drift {(record['drift'] - 1) * 100:+.2f} %, restart "
+            f"{settings['restart_ns']} ns, pump loss {settings['pump_loss_ns']} ns): code {record['code']} "
+            f"to {record['to_code']}, first window after the wake {record['first']} of {temperature.WINDOW}, "
+            f"within 100 ps after {record['us']:.2f} us"
             + (f", {len(record['failed'])} checks failed before standby" if record["failed"] else ""))
         return record
 
@@ -160,8 +173,8 @@ def main():
         wake_records = [job.result() for job in wake_jobs]
         results = [job.result() for job in case_jobs]
     finished = time.time()
-    run_cpu = children_seconds() - fit_cpu - prepared_cpu
-    log(f"ramps, wakes and bandwidth cases: {finished - prepared:.0f} s wall, {run_cpu:.0f} s CPU")
+    run_cpu = children_seconds() - fit_cpu - prepared_cpu - woken_cpu
+    log(f"ramps, wakes and bandwidth cases: {finished - transistors_woken:.0f} s wall, {run_cpu:.0f} s CPU")
 
     budget, budget_cost = budget_job.result()
     budget_pool.shutdown()
@@ -196,8 +209,10 @@ def main():
         "tr_ps": fit.tr * 1e12,
         "ring_fit_error_pct": fit.checks["ring_fit_error"] * 100,
         "ring_held_error_pct": fit.checks["ring_held_error"] * 100,
-        "wake_ring_first_ns": fit.checks["wake_ring_first"] * 1e9,
-        "wake_fb_first_ns": fit.checks["wake_fb_first"] * 1e9,
+        "wake_ring_first_ns": max(found.ring_first for found in woken.values()) * 1e9,
+        "wake_fb_after_ref_ns": max(found.lateness[0] for found in woken.values()) * 1e9,
+        "wake_fb_latest_ns": max(max(found.lateness) for found in woken.values()) * 1e9,
+        "wake_pump_loss_ns": max(found.pump_loss for found in woken.values()) * 1e9,
         "kvp_held_error_pct": fit.checks["kvp_held_error"] * 100,
         "cases": len(results),
         "search_misses": misses,
@@ -208,6 +223,7 @@ def main():
         "ramp_rate_c_per_ms": min(rate for _, _, _, rate in ramps),
         "ramp_losses": sum(record["losses"] for record in ramp_records),
         "relock_us": temperature.relock_time(wake_records),
+        "wake_window_misses": temperature.window_misses(wake_records),
         "held_drift_down_pct": (table[0][1] - 1) * 100,
         "held_drift_up_pct": (table[-1][1] - 1) * 100,
     })
@@ -222,7 +238,8 @@ def main():
     costs["stages"] = {
         "fits": {"wall_s": round(fitted - began, 1), "cpu_s": round(fit_cpu, 1)},
         "builds_cold_starts_drift": {"wall_s": round(prepared - fitted, 1), "cpu_s": round(prepared_cpu, 1)},
-        "ramps_wakes_cases": {"wall_s": round(finished - prepared, 1), "cpu_s": round(run_cpu, 1)},
+        "transistor_wakes": {"wall_s": round(transistors_woken - prepared, 1), "cpu_s": round(woken_cpu, 1)},
+        "ramps_wakes_cases": {"wall_s": round(finished - transistors_woken, 1), "cpu_s": round(run_cpu, 1)},
         "jitter_budget": {**budget_cost, "runs_wall_s": budget.costs},
     }
     costs["total"] = {"wall_s": round(time.time() - began, 1),

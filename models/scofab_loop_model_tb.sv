@@ -84,7 +84,7 @@ module scofab_loop_model_tb;
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
                        .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
         .idac(idac), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm), .band(band[2:0]),
-        .en(en), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring), .gain(gain),
+        .en(en), .restart(0.0), .pump_off(1'b0), .loss(0.0), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring), .gain(gain),
         .start(start), .aim(aim), .tau(tau), .updates(updates));
 
     scofab_divider_model #(.RETIME(`FIT_RETIME * 1e9)) divider (

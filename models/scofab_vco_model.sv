@@ -13,8 +13,7 @@ module scofab_vco_model
     parameter real SHUNT = 0.0,         // DAC current that does not reach the ring, at IBN, A
     parameter real IBN = 10e-6,         // A
     parameter real TC = 0.0,            // 1/degC at a held current
-    parameter real T_FIT = 27.0,        // degC
-    parameter real RESTART = 0.0        // en rising to the first ring edge, ns
+    parameter real T_FIT = 27.0         // degC
 ) (
     input  real        idac,
     input  real        vprop,
@@ -23,6 +22,9 @@ module scofab_vco_model
     input  real        vcm,
     input  logic [2:0] band,
     input  logic       en,
+    input  real        restart,         // en rising to the first ring edge, ns
+    input  logic       pump_off,
+    input  real        loss,            // phase lost when the pump returns, ns of the running ring
     input  real        ibn,
     input  real        temperature,
     output real        phase,           // cycles at the last event
@@ -43,6 +45,8 @@ module scofab_vco_model
     logic running = 1'b0;
     logic was_running = 1'b0;
     int   wakes = 0;
+    logic paused = 1'b0;
+    int   returns = 0;
 
     initial begin
         phase = 0.0;
@@ -55,10 +59,10 @@ module scofab_vco_model
     end
 
     // RESTART
-    // The stopped ring holds its phase. Its first edge comes RESTART after en rises, so the phase then jumps
+    // The stopped ring holds its phase. Its first edge comes restart after en rises, so the phase then jumps
     // to the next whole cycle. A fall of en inside that time cancels the start.
     task automatic start_after(input int number);
-        #(RESTART) if (number == wakes) running = 1'b1;
+        #(restart) if (number == wakes) running = 1'b1;
     endtask
 
     always @(en) begin
@@ -71,7 +75,23 @@ module scofab_vco_model
             join_none
     end
 
-    always @(idac, vprop, vprop_aim, vprop_tau, vcm, band, running, ibn, temperature) begin
+    // PUMP RETURN
+    // When the pump comes back on, the ring loses phase while the bias lines recover from the pump's
+    // switching. The model holds its phase for that loss, from the fall of pump_off.
+    task automatic resume_after(input int number);
+        #(loss) if (number == returns) paused = 1'b0;
+    endtask
+
+    always @(negedge pump_off)
+        if (loss > 0.0) begin
+            returns = returns + 1;
+            paused = 1'b1;
+            fork
+                resume_after(returns);
+            join_none
+        end
+
+    always @(idac, vprop, vprop_aim, vprop_tau, vcm, band, running, paused, ibn, temperature) begin
         phase = phase + advance(hertz, gain, start, aim, tau, $realtime - last);
         if (running && !was_running)
             phase = $floor(phase) + 1.0;
@@ -82,7 +102,7 @@ module scofab_vco_model
         aim = vprop_aim - vcm;
         tau = vprop_tau > 0.0 ? vprop_tau : 1.0;
         current = idac - SHUNT * ibn / IBN;
-        if (!running || current <= 0.0 || $isunknown(band)) begin
+        if (!running || paused || current <= 0.0 || $isunknown(band)) begin
             hertz = 0.0;
             gain = 0.0;
         end else begin

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from scofab import equations, loop, pfdcp, spice, standby, vco
+from scofab import equations, loop, pfdcp, spice, vco, wake
 from scofab.measure import MeasureError, charge, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,6 +62,8 @@ DETECTOR_STEP = 20e-12
 # PARTS NOT FITTED
 TE0 = 35e-12  # the plan's decision point, as the sampler bench measures the transistor one
 RETIME = 200e-12  # counter retiming, moves the phase only
+# The transistor wake runs at the ends and middle of the ratios; a model wake takes the nearest.
+WAKE_RATIOS = (12, 16, 20)
 
 
 class ModelError(ValueError):
@@ -450,8 +452,8 @@ def header(fit):
               "FIT_BAND_STEP": fit.band_step, "FIT_GM": fit.gm, "FIT_RING_SHUNT": fit.ring_shunt, "FIT_TE0": fit.te0,
               "FIT_RETIME": fit.retime}
     values.update({f"FIT_DAC_{code}": value for code, value in zip(fit.dac_codes, fit.dac_amps)})
-    if fit.restart is not None:
-        values["FIT_RESTART"] = fit.restart
+    # Without a fitted restart the ring model starts at once; a wake run passes its own.
+    values["FIT_RESTART"] = fit.restart if fit.restart is not None else 0.0
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is {value}, not a number")
@@ -776,15 +778,8 @@ def fit_corner(folder, includes, vdd, workers=2, log=print):
         ring_c = pool.submit(ring, "ring_c")
         found = pool.submit(operating_run, folder, includes, timed)
         impedances = pool.submit(filter_run, folder, includes, timed)
-        woken = pool.submit(wake_run, folder, includes, vdd, timed)
         points = ring_a.result() + ring_b.result() + ring_c.result()
         fit = assemble(found.result(), impedances.result(), charges.result(), points, log)
-        ring_first, fb_first = woken.result()
-        fit.restart = fb_first - fit.retime
-        fit.checks["wake_ring_first"] = ring_first
-        fit.checks["wake_fb_first"] = fb_first
-        log(f"wake from the standby operating point: first ring edge {ring_first * 1e9:.3f} ns and first fb edge "
-            f"{fb_first * 1e9:.3f} ns after en, so the ring model restarts {fit.restart * 1e9:.3f} ns after en")
         return fit, costs
 
 
@@ -821,19 +816,37 @@ def detector_run(folder, includes, vdd, timed):
     return detector_charges(wave, vectors)
 
 
-def wake_run(folder, includes, vdd, timed):
-    """First ring and fb edges after en rises from a long standby, at the band nearest 1 GHz at code 512.
+def wake_runs(pool, folder, includes, vdd, locks, log=print):
+    """Whole scofab_pll woken from a long standby at the cold starts' locks of WAKE_RATIOS, on transistors.
 
-    The model's ring restarts at the first fb edge less the retiming, so that its first fb edge after a
-    wake lands where the transistor counter's does.
+    locks maps N to (band, code, trim). Returns {N: Wake}. The model's ring restarts at the first fb edge
+    less the retiming, so that its first fb edge lands where the transistors' does, and it holds its phase
+    for the fitted loss when the pump returns.
     """
-    name = spice.corner()["name"]
-    if name not in standby.GUESSES:
-        raise ModelError(f"no band guess for the wake run at corner {name}")
-    band, hertz = standby.GUESSES[name]
-    folder = Path(folder) / "wake"
-    timed("wake", lambda: spice.run(standby.wake_deck(includes, band, standby.step_for(hertz)), folder, "wake"))
-    return standby.read_wake(spice.read_table(folder / "wave.txt"), vdd)
+    def one(ratio):
+        band, code, trim = locks[ratio]
+        run_folder = Path(folder) / f"n{ratio}"
+        began = time.time()
+        spice.run(wake.deck(wake.top_includes(includes), band, code, trim, ratio), run_folder, "wake")
+        found = wake.read(spice.read_table(run_folder / "wave.txt"), vdd)
+        log(f"wake of scofab_pll at N = {ratio}, band {band}, code {code}, trim {trim}: first ring edge "
+            f"{found.ring_first * 1e9:.3f} ns and first fb edge {found.fb_first * 1e9:.3f} ns after en, fb less its "
+            f"reference edge " + ", ".join(f"{value * 1e9:.2f}" for value in found.lateness)
+            + f" ns, {found.pump_loss * 1e9:.2f} ns lost at the pump's return ({time.time() - began:.0f} s)")
+        return found
+
+    missing = [ratio for ratio in WAKE_RATIOS if ratio not in locks]
+    if missing:
+        raise ModelError(f"no cold-start lock at N = {missing} for the wake runs")
+    jobs = {ratio: pool.submit(one, ratio) for ratio in WAKE_RATIOS}
+    return {ratio: job.result() for ratio, job in jobs.items()}
+
+
+def wake_settings(woken, ratio, retime=RETIME):
+    """Plusargs of a model wake at N from the transistor wake at the nearest fitted ratio (below on a tie)."""
+    nearest = min(woken, key=lambda fitted: (abs(fitted - ratio), fitted))
+    found = woken[nearest]
+    return {"restart_ns": f"{(found.fb_first - retime) * 1e9:.4f}", "pump_loss_ns": f"{max(found.pump_loss, 0.0) * 1e9:.4f}"}
 
 
 def band_fit(found, impedances, charges, band, points, log=print):

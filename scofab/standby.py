@@ -41,13 +41,6 @@ RESTARTED = 0.01  # of the settled period
 CURRENT_SETTLED = 0.02  # between the halves of the standby window
 STOP_ROOM = 3e-9  # after en falls, for the last edge of the stopping ring and the prescaler's reset
 
-# WAKE FROM A LONG STANDBY
-# The wake run starts at the operating point with en low and the divider in reset, the state that the stopped
-# ring's floating nodes drift to in a long standby, and releases both together. The slowest corner's first
-# fb edge came about 10 ns after en.
-WAKE_AT = 2e-9
-WAKE_STOP = WAKE_AT + 20e-9
-
 START = ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 SPINE = ["* SPINE",
          f"cspine_near clk_out 0 {loop.SPINE_NEAR:g}",
@@ -162,13 +155,6 @@ def deck(includes, band, step, top_text=None, code=CODE):
     reset = f"pwl(0 0 {SLEEP:.6g} 0 {SLEEP + EDGE:.6g} {{vdd}} {WAKE:.6g} {{vdd}} {WAKE + EDGE:.6g} 0)"
     return block_deck(f"* standby and wake, band {band}, code {code}", includes, band, step, enable, reset, START,
                       STOP, top_text, code)
-
-
-def wake_deck(includes, band, step, top_text=None, code=CODE):
-    enable = f"pwl(0 0 {WAKE_AT:.6g} 0 {WAKE_AT + EDGE:.6g} {{vdd}})"
-    reset = f"pwl(0 {{vdd}} {WAKE_AT:.6g} {{vdd}} {WAKE_AT + EDGE:.6g} 0)"
-    return block_deck(f"* wake from the standby operating point, band {band}, code {code}", includes, band, step,
-                      enable, reset, "", WAKE_STOP, top_text, code)
 
 
 def block_deck(title, includes, band, step, enable, reset, start, stop, top_text, code):
@@ -324,27 +310,6 @@ def read(wave, vdd):
     fb_any = crossings(time, wave["v(fb)"], vdd / 2, "both")
     fb_held = int(numpy.count_nonzero((fb_any > asleep[0]) & (fb_any < asleep[1])))
     return Result(before_hz, after_hz, running, standby, restart, wake, held, fb_held, halves, counts)
-
-
-def read_wake(wave, vdd):
-    """Time from en's rise to the first ring edge and to the first fb edge of a wake run, in s."""
-    check_columns(wave, ("time", "v(en)", "v(ring)", "v(fb)"), "the wake run")
-    time = wave["time"]
-    rises = crossings(time, wave["v(en)"], vdd / 2, "rise")
-    if rises.size != 1 or crossings(time, wave["v(en)"], vdd / 2, "fall").size:
-        raise StandbyError(f"en must rise once in the wake run, not {rises.size} times")
-    wake = float(rises[0])
-    firsts = []
-    for signal in ("v(ring)", "v(fb)"):
-        edges = crossings(time, wave[signal], vdd / 2, "rise")
-        if edges[edges < wake].size:
-            raise StandbyError(f"{signal} rose before en did")
-        if not edges.size:
-            raise StandbyError(f"no rising edge of {signal} in the {(time[-1] - wake) * 1e9:.1f} ns after en rose")
-        firsts.append(float(edges[0]) - wake)
-    if not firsts[0] < firsts[1]:
-        raise StandbyError("fb rose before the ring's first edge")
-    return tuple(firsts)
 
 
 def check_steps(result, step):

@@ -175,6 +175,18 @@ def cold_locks(folder, ratios):
     return locks
 
 
+def lock_points(folder, ratios):
+    """{N: (band, code, trim)} of the cold starts in folder; each must have reached a lock."""
+    points = {}
+    for ratio in ratios:
+        path = Path(folder) / f"cold_ratio{ratio}.log"
+        found = re.findall(r"^LOCK band (\d+) code (\d+) trim (\d+)\b", path.read_text() if path.is_file() else "", re.M)
+        if len(found) != 1:
+            raise TemperatureError(f"the cold start at N = {ratio} gave {len(found)} locks with a trim ({path})")
+        points[ratio] = tuple(map(int, found[0]))
+    return points
+
+
 def ramp(program, folder, ratio, table, temperature, lines):
     """One ramp after a cold start at N; the RAMPED record of the run."""
     folder = Path(folder)
@@ -195,13 +207,15 @@ def ramp(program, folder, ratio, table, temperature, lines):
     return record
 
 
-def wake(program, folder, ratio, table, temperature, degrees):
-    """Standby at the corner's temperature, wake at degrees; the RELOCK record of the run."""
+def wake(program, folder, ratio, table, temperature, degrees, settings=None):
+    """Standby at the corner's temperature, wake at degrees; the RELOCK record of the run.
+
+    settings holds the ring's restart and pump loss as plusargs (model.wake_settings)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_drift(table, folder / "drift.txt")
     text = calibration.run(program, folder, "drift_wake", ratio=ratio, drift="drift.txt", corner=f"{temperature:g}",
-                           target=f"{degrees:g}")
+                           target=f"{degrees:g}", **(settings or {}))
     failed, errors = calibration.outcome(text, f"wake at N = {ratio}")
     if errors:
         raise TemperatureError(f"wake at N = {ratio}: {errors[0]}")
@@ -214,7 +228,8 @@ def wake(program, folder, ratio, table, temperature, degrees):
 
 RAMPED = ("ratio", "band", "start", "lowest", "highest", "final", "losses", "lock", "move", "search", "cycles",
           "failed_after")
-RELOCK = ("ratio", "band", "from", "to", "drift", "code", "to_code", "us", "lock", "move", "search", "failed_after")
+RELOCK = ("ratio", "band", "from", "to", "drift", "code", "to_code", "us", "lock", "move", "search", "first",
+          "failed_after")
 
 
 def fields(text, word, pattern):
@@ -239,7 +254,7 @@ def read_ramp(text):
 def read_relock(text):
     number = r"(-?[0-9.]+(?:e[-+]?\d+)?)"
     pattern = (rf"ratio (\d+) band (\d+) from {number} to {number} drift {number} code (\d+) to (\d+) us {number} "
-               r"lock ([01]) move ([01]) search ([01]) failed (\d+)")
+               r"lock ([01]) move ([01]) search ([01]) first (-?\d+) failed (\d+)")
     values = fields(text, "RELOCK", pattern)
     record = {name: float(value) if name in ("from", "to", "drift", "us") else int(value)
               for name, value in zip(RELOCK, values)}
@@ -255,8 +270,16 @@ def rail_margin(records):
 
 # The testbench watches 2500 fb edges after the wake, and the last 500 must all lie within 100 ps.
 WATCH_EDGES = 2500
+WINDOW = 64  # reference cycles a count window, scofab_search's WINDOW
 WATCH_US = WATCH_EDGES * 1e6 / equations.REFERENCE_HZ
 HOLD_CHECK = "last edge off by 100 ps or more"
+
+
+def window_misses(records, window=WINDOW):
+    """Wakes whose first count window after the wake did not read window fb edges, or never closed (-1)."""
+    if not records:
+        raise TemperatureError("no wake records")
+    return sum(record["first"] != window for record in records)
 
 
 def relock_time(records):

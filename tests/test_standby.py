@@ -329,63 +329,6 @@ def test_deck_holds_the_code_band_and_timeline():
     assert "xpfdcp" not in text
 
 
-def test_wake_deck_starts_in_standby_at_the_operating_point():
-    text = standby.wake_deck(".include cells", 3, 20e-12, top_text=(CASES / "top.spice").read_text())
-    lines = text.split("\n")
-    assert lines[0] == "* wake from the standby operating point, band 3, code 512"
-    assert "venable enable_source 0 pwl(0 0 2e-09 0 2.05e-09 {vdd})" in lines
-    assert "vreset reset_source 0 pwl(0 {vdd} 2e-09 {vdd} 2.05e-09 0)" in lines
-    assert ".tran 2e-11 2.2e-08 0 2e-11" in lines
-    assert not any(line.startswith(".ic") for line in lines)
-    assert "xcounter prescaled p0 s mc fb rst vdd_counter 0 scofab_counter" in lines
-
-
-def wake_wave(path, ring_first=7.5e-9, fb_first=8.3e-9, rises=1, drop=None):
-    """A wake run's table: en rising at WAKE_AT, the ring running from ring_first, fb pulses from fb_first."""
-    time = numpy.arange(0, standby.WAKE_STOP, STEP)
-    en = numpy.where(time >= standby.WAKE_AT, VDD, 0.0)
-    if rises == 2:
-        en = numpy.where((time >= standby.WAKE_AT + 5e-9) & (time < standby.WAKE_AT + 6e-9), 0.0, en)
-    ring = numpy.where((time >= standby.WAKE_AT + ring_first) &
-                       ((time - standby.WAKE_AT - ring_first) % PERIOD < PERIOD / 2), VDD, 0.0)
-    fb = pulses(time, [standby.WAKE_AT + fb_first])
-    columns = {"time": time, "v(en)": en, "v(ring)": ring, "v(fb)": fb}
-    if drop:
-        del columns[drop]
-    numpy.savetxt(path, numpy.column_stack(list(columns.values())), header=" ".join(columns), comments="")
-    return spice.read_table(path)
-
-
-def test_wake_run_gives_the_first_ring_and_fb_edges(tmp_path):
-    ring, fb = standby.read_wake(wake_wave(tmp_path / "wave.txt", 7.5e-9, 8.3e-9), VDD)
-    assert ring == pytest.approx(7.5e-9, abs=2 * STEP)
-    assert fb == pytest.approx(8.3e-9, abs=2 * STEP)
-    ring, fb = standby.read_wake(wake_wave(tmp_path / "wave.txt", 9.6e-9, 12.0e-9), VDD)
-    assert ring == pytest.approx(9.6e-9, abs=2 * STEP)
-    assert fb == pytest.approx(12.0e-9, abs=2 * STEP)
-
-
-def test_wake_run_with_fb_ahead_of_the_ring_fails(tmp_path):
-    with pytest.raises(standby.StandbyError, match="before the ring"):
-        standby.read_wake(wake_wave(tmp_path / "wave.txt", 8.3e-9, 7.5e-9), VDD)
-
-
-def test_wake_run_with_no_fb_edge_fails(tmp_path):
-    with pytest.raises(standby.StandbyError, match="no rising edge of v\\(fb\\)"):
-        standby.read_wake(wake_wave(tmp_path / "wave.txt", 7.5e-9, 30e-9), VDD)
-
-
-@pytest.mark.parametrize("drop", ["v(en)", "v(ring)", "v(fb)"])
-def test_wake_run_missing_a_column_fails(tmp_path, drop):
-    with pytest.raises(standby.StandbyError, match="no column"):
-        standby.read_wake(wake_wave(tmp_path / "wave.txt", drop=drop), VDD)
-
-
-def test_wake_run_with_en_toggling_fails(tmp_path):
-    with pytest.raises(standby.StandbyError, match="rise once"):
-        standby.read_wake(wake_wave(tmp_path / "wave.txt", rises=2), VDD)
-
-
 def test_step_gives_the_margin_over_fifty_a_cycle():
     assert standby.step_for(1e9) == pytest.approx(1 / (50 * 1.1 * 1e9))
     assert standby.step_for(0.5e9) == pytest.approx(2 * standby.step_for(1e9))

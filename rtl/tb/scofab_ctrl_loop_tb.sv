@@ -63,16 +63,21 @@ module scofab_ctrl_loop_tb;
 
     real         ring_noise = 1.0;       // white current noise a reference cycle, so the ring's phase walks
 
+    // The ring's restart and its loss of phase when the pump returns are fitted to the whole scofab_pll woken
+    // at a few lock points. A wake run takes those of the nearest from plusargs. Every other run restarts as
+    // the fit gives and loses nothing at the pump's return.
+    real         ring_restart = `FIT_RESTART * 1e9;  // ns
+    real         pump_loss = 0.0;                    // ns
+
     // The noise scales the current that reaches the ring past the offset sinks' shunt, so that the ring's
     // phase walks by the same step at every code and corner.
     always @* ring_current = idac * current_scale +
                              (idac * current_scale - `FIT_RING_SHUNT * ibn / `FIT_IBN) * (ring_noise - 1.0);
 
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
-                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN),
-                       .RESTART(`FIT_RESTART * 1e9)) vco (
+                       .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
         .idac(ring_current), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm),
-        .band(band), .en(ring_enable), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
+        .band(band), .en(ring_enable), .restart(ring_restart), .pump_off(pump_off), .loss(pump_loss), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
         .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates));
 
     // The divider model reads the ring's phase from the time of the last update it has seen. When the ring
@@ -865,7 +870,7 @@ module scofab_ctrl_loop_tb;
     localparam int HELD = 500;             // last edges that must all lie within 100 ps
 
     task automatic drift_wake(input int ratio);
-        int    waited, held_code, last_bad = -1, failed_before;
+        int    waited, held_code, last_bad = -1, failed_before, first_count = -1;
         real   target, woken, back = -1.0;
         string what = $sformatf("wake at N = %0d", ratio);
         calibrate(ratio, what);
@@ -885,6 +890,15 @@ module scofab_ctrl_loop_tb;
                 woken = $realtime;
             end
         join
+        // The counter reopens on the wake, and its first window must read WINDOW fb edges, or the sequencer
+        // takes a phase transient for a frequency error. No window closes while the counter settles.
+        fork
+            begin
+                wait (dut.state == WAKE && dut.search.settling === 1'b1);
+                @(posedge dut.window_done);
+                #1 first_count = dut.count;
+            end
+        join_none
         for (int i = 0; i < WATCH; i++) begin
             @(posedge fb);
             if (phase_error >= 0.1 || phase_error <= -0.1) begin
@@ -898,9 +912,9 @@ module scofab_ctrl_loop_tb;
         check(last_bad < WATCH - HELD && lock && !visited[SEARCH],
               $sformatf("%s: last edge off by 100 ps or more at %0d of %0d, lock %0d, search %0d", what, last_bad,
                         WATCH, lock, visited[SEARCH]));
-        $display("RELOCK ratio %0d band %0d from %.2f to %.2f drift %.6f code %0d to %0d us %.4f lock %0d move %0d search %0d failed %0d",
+        $display("RELOCK ratio %0d band %0d from %.2f to %.2f drift %.6f code %0d to %0d us %.4f lock %0d move %0d search %0d first %0d failed %0d",
                  ratio, band, corner_temperature, target, drift_at(target), held_code, dut.code, back * 1e-3, lock,
-                 visited[MOVE], visited[SEARCH], failures - failed_before);
+                 visited[MOVE], visited[SEARCH], first_count, failures - failed_before);
     endtask
 
     // RUN
@@ -931,6 +945,8 @@ module scofab_ctrl_loop_tb;
         void'($value$plusargs("jitter_fs=%d", jitter_fs));
         void'($value$plusargs("ring_jitter_fs=%d", ring_jitter_fs));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("restart_ns=%f", ring_restart));
+        void'($value$plusargs("pump_loss_ns=%f", pump_loss));
         ring_seed = seed + 7919;
         $timeformat(-9, 1, " ns", 0);
         #1;
