@@ -241,21 +241,20 @@ module scofab_seq #(
     end
 
     // RING AND DIVIDER RELEASE
-    // The ring stops and the divider is reset on the falling edge with the other pins, but both are released
-    // together on the next rising edge. Through standby the detector's reference latch stays set, and the
-    // first fb edge after the wake, 7 to 11 ns after the release, only ends that stale pulse. Released on a
-    // falling edge it would come just ahead of the next reference edge, and every later fb edge would pair
-    // with the reference edge a period before its own. The ring is still stopped at the release, so the
-    // divider's reset never ends near a ring edge.
-    logic ring_released;                 // ring_run, taken on the rising edge
+    // The ring stops and the divider is reset on the falling edge with the other pins. On a wake the ring
+    // starts on that falling edge, and the divider is released half a period later, on the rising edge.
+    // Through standby the detector's reference latch stays set, so the first fb edge only ends that stale
+    // pulse, and it must come after the rising edge to pair with its own reference edge. The ring's first
+    // edge comes 7 to 10 ns after its release after a long standby, and with the divider released with it
+    // the first fb edge came up to 1.1 ns past the reference's falling edge at ss. Started half a period
+    // ahead, the ring is running or about to start when the divider lets go, so fb first rises a divider
+    // delay to a ring period after the rising edge at every corner.
     logic divider_released;              // !divider_hold, taken on the rising edge
 
-    always_ff @(posedge clk) begin
-        ring_released <= rst || ring_run;
+    always_ff @(posedge clk)
         divider_released <= !rst && !divider_hold;
-    end
 
-    assign ring_enable = ring_run && ring_released;
+    assign ring_enable = ring_run;
     assign divider_reset = divider_hold || !divider_released;
 
     // TIMER, BAND AND MOVES

@@ -31,6 +31,7 @@ EDGE = 50e-12
 # settled by the end of the run reads as a restart of the whole 52 ns and misses the row.
 SLEEP = 32e-9  # en falls
 WAKE = 47e-9  # en rises
+DIVIDER_LAG = 10e-9  # the sequencer releases the divider on the rising edge half a reference period after the ring
 STOP = WAKE + 52e-9
 BEFORE = (20e-9, SLEEP)
 STANDBY_WINDOW = (SLEEP + 9e-9, WAKE)
@@ -152,7 +153,8 @@ def step_for(hertz):
 
 def deck(includes, band, step, top_text=None, code=CODE):
     enable = f"pwl(0 {{vdd}} {SLEEP:.6g} {{vdd}} {SLEEP + EDGE:.6g} 0 {WAKE:.6g} 0 {WAKE + EDGE:.6g} {{vdd}})"
-    reset = f"pwl(0 0 {SLEEP:.6g} 0 {SLEEP + EDGE:.6g} {{vdd}} {WAKE:.6g} {{vdd}} {WAKE + EDGE:.6g} 0)"
+    release = WAKE + DIVIDER_LAG
+    reset = f"pwl(0 0 {SLEEP:.6g} 0 {SLEEP + EDGE:.6g} {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)"
     return block_deck(f"* standby and wake, band {band}, code {code}", includes, band, step, enable, reset, START,
                       STOP, top_text, code)
 
@@ -169,7 +171,8 @@ def block_deck(title, includes, band, step, enable, reset, start, stop, top_text
              *supplies,
              "",
              "* STANDBY",
-             "* The divider's reset moves with en, as the sequencer registers both from one state.",
+             "* The sequencer stops the ring and resets the divider on one edge, and releases the divider half a",
+             "* reference period after the ring.",
              f"venable enable_source 0 {enable}",
              f"renable enable_source en {SOURCE_OHMS}",
              f"vreset reset_source 0 {reset}",

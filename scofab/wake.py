@@ -19,9 +19,9 @@ from scofab.measure import crossings
 PERIOD = loop.PERIOD
 FIRST_EDGE = 2e-9             # first rising edge of the reference source
 WAKE_CYCLE = 2                # the divider is released on the reference's third rising edge
-# scofab_seq registers the wake on a falling edge and releases the ring and the divider together on the next
-# rising edge. The pump returns on the falling edge a cycle and a half after that (PUMP_DELAY = 2).
-RING_RELEASE = 0.0            # from the rising edge that releases the divider, s
+# scofab_seq starts the ring on the falling edge that takes it into its wake state and releases the divider
+# on the next rising edge. The pump returns on the falling edge two cycles after the ring (PUMP_DELAY = 2).
+RING_RELEASE = -PERIOD / 2    # from the rising edge that releases the divider, s
 PUMP_RETURN = 1.5 * PERIOD    # from the same edge, s
 WATCH = 2.25 * PERIOD         # run on after the pump's return, s
 STEPS_PER_CYCLE = 50

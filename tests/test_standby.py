@@ -321,7 +321,7 @@ def test_deck_holds_the_code_band_and_timeline():
     assert "vs s_source 0 {vdd}" in lines
     assert not any(line.startswith("vmc") or line.startswith("ccounter") for line in lines)
     assert "venable enable_source 0 pwl(0 {vdd} 3.2e-08 {vdd} 3.205e-08 0 4.7e-08 0 4.705e-08 {vdd})" in lines
-    assert "vreset reset_source 0 pwl(0 0 3.2e-08 0 3.205e-08 {vdd} 4.7e-08 {vdd} 4.705e-08 0)" in lines
+    assert "vreset reset_source 0 pwl(0 0 3.2e-08 0 3.205e-08 {vdd} 5.7e-08 {vdd} 5.705e-08 0)" in lines
     assert ".tran 2e-11 9.9e-08 0 2e-11" in lines
     assert [line.split()[0] for line in lines if line.startswith("vsupply_")] == \
         [f"vsupply_{block}" for block in standby.BLOCKS]

@@ -80,10 +80,9 @@ module scofab_ctrl_loop_tb;
         .band(band), .en(ring_enable), .restart(ring_restart), .pump_off(pump_off), .loss(pump_loss), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
         .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates));
 
-    // The divider model reads the ring's phase from the time of the last update it has seen. When the ring
-    // starts on the same edge that releases the divider, it can take the release first and count from a
-    // stale time, which holds fb off for as long as the ring was stopped. Its reset is therefore released
-    // 1 ps after the logic's edge, once the ring's update has reached it.
+    // The divider model reads the ring's phase from the time of the last update it has seen. A ring update in
+    // the time step of the divider's release could reach it after the release, and it would then count from a
+    // stale time. Its reset is therefore released 1 ps after the logic's edge, once such an update is in.
     logic divider_held;
 
     always @(divider_reset) divider_held <= #0.001 divider_reset;

@@ -188,8 +188,8 @@ module scofab_ctrl_tb;
             check(pump_off === !(dut.state == LOCKED ||
                                  (!open_ring && (dut.state == ACQUIRE || (dut.state == WAKE && wake_age > 2)))),
                   $sformatf("pump off outside acquisition, for two cycles after the wake release and while the ring is open, state %0d", dut.state));
-            check(ring_enable === (dut.state != STANDBY && last_state != STANDBY),
-                  "ring stopped in standby alone, and released on the rising edge after it");
+            check(ring_enable === (dut.state != STANDBY),
+                  "ring stopped in standby alone, and released on the falling edge that leaves it");
             check(settle === (dut.state == RESET || dut.state == BIAS_WAIT),
                   "bias filters bypassed in reset and bias wait alone");
         end
@@ -358,8 +358,11 @@ module scofab_ctrl_tb;
             @(ring_enable or reference);
         end
         #0.1;
-        check(ring_enable && !divider_reset && reference && dut.state == WAKE,
-              "ring and divider released together on a rising edge");
+        check(ring_enable && divider_reset && !reference && dut.state == WAKE,
+              "ring released on a falling edge, with the divider still held");
+        @(posedge reference);
+        #0.1;
+        check(ring_enable && !divider_reset, "divider released on the next rising edge");
         wait_state(LOCKED, 6000, waited);
         check(dut.state == LOCKED && !visited[SEARCH] && !visited[SLOPE] && band == held_band,
               "relock after a 3% drift without a search");
