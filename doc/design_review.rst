@@ -501,3 +501,10 @@ landing. The others are open, each on the pending list with the run that will co
      - serious
      - Halves and wiring drawn as mirror images, and fb's driver as fast as ref's.
      - Rows at every crossing, extracted block.
+   * - 34
+     - After a long standby the first fb edge came up to 11.7 ns behind its reference edge, and the pump's
+       return cost the ring 4.6 to 6.6 ns, so every first count window after a wake read 65.
+     - serious
+     - The ring starts half a period ahead of the divider; a 20 pF capacitor holds vbcp.
+     - Model bench fitted to the whole scofab_pll woken on transistors (wake_fb_late, wake_first_window,
+       relock).

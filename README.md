@@ -125,7 +125,7 @@ The transistor cycles start from the settling run's node voltages on vprop, vcm,
 
 The ring's middle halves cover 369 to 1454 MHz at tt, and every band spans about ±27% over the DAC codes (tuning curves below). The held code drifts by 3.6% over −40 to 125 °C at tt (vco bench). The ring's proportional transconductor is an nfet follower into res_high_po, so its gm follows 1/R as Rp does, and the bandwidth rows are met at every corner (note on the bandwidth at the slow and fast corners). The vco bench, the model bench's ring runs and the loop bench's preset points take the DAC's output and supply currents at each code from operating points of the transistor DAC into the ring, and drive the ring with them, because the DAC's static devices took most of each time point (note on the cost of the vco bench). The detector's minimum pulse tr is 141 ps at tt and 172 ps at ss on the schematic from the pfdcp bench's 100 ps points, against 208 ps in release one, and longer on the extracted block (below). The jitter budget, an estimate from the ring's impulse sensitivity and .noise, now runs in the model bench at every corner. With RC filters on the bias's vbt, vbn and vcm lines, bypassed by the sequencer's settle output through a bias wait of 384 reference cycles, it gives 62.0, 58.3 and 70.5 ps rms at tt, ss and ff from 10 kHz to 25 MHz against 196.0, 198.3 and 157.2 ps before (model bench of the CI run at 6fdbcff), led by the ring's input diode and offset sinks (54.4 ps at tt). The phase-noise plots below come from the same run. vcm now comes from the bias, not from a divider of vdd (note on the bias filters). Longer channels in the ring's mirror gave 48.3 ps but missed relock at tt and the standby current at ff, so they are kept apart (note on the quiet ring mirrors).
 
-Rows still open (jitter and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. The divider and ring models wake as the transistors do, and the sequencer releases the ring and the divider on a rising edge of the reference, so the first fb edge after a wake ends the detector's pulse left from standby and every later fb edge pairs with its own reference edge (note on the first fb edge after a wake). The closed-loop testbench walks the ring's phase by 3 ps rms a reference cycle at every code and corner, the ring's own share of the noise (note on the ring's phase walk). Every wake at every N from 12 to 20 relocks within 1.92 µs at tt, ss and ff (model, model bench of the CI run at 6fdbcff). The loop can still fall into the limit cycle across the detector's step, because no signal of the zero-error side reaches the logic: 3 of 36 wakes do, with errors up to 64 ps (model, development runs of the closed-loop testbench with the fits of the CI run at 818dccd; pending, lock-limit-cycle). The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
+Rows still open (jitter and the spur on the extracted layout) are on the pending list with their best figures and reasons, with every other open item. On a wake the sequencer starts the ring on a falling edge of the reference and releases the divider on the next rising edge, so the first fb edge ends the detector's pulse left from standby, every later fb edge pairs with its own reference edge, and fb stays ahead of the falling edge where the counter samples it. A 20 pF capacitor on vbcp keeps the pump's return from slowing the DAC and the ring. The model bench fits its wake to the whole scofab_pll woken on transistors from a long standby, where the latest fb edge came 1.55, 2.18 and 4.13 ns after its reference edge at tt, ss and ff (wake_fb_late), and every first count window after a wake read 64 (notes on the first fb edge and the first count window after a wake). The closed-loop testbench walks the ring's phase by 3 ps rms a reference cycle at every code and corner, the ring's own share of the noise (note on the ring's phase walk). Every wake at every N from 12 to 20 relocks within 1.92 µs at tt, ss and ff (model, model bench of the CI run at 6fdbcff). The loop can still fall into the limit cycle across the detector's step, because no signal of the zero-error side reaches the logic: 3 of 36 wakes do, with errors up to 64 ps (model, development runs of the closed-loop testbench with the fits of the CI run at 818dccd; pending, lock-limit-cycle). The fitted decision point and retiming and the restorer's footer are kept out of the netlists and the model until the logic breaks the limit cycle (note on the limit cycle after a wake).
 
 The drawn detector and pump (scofab_pfdcp, layout/scofab_pfdcp.tcl, 27,998 µm²) pass DRC in Magic and KLayout, LVS in netgen and extraction in their own configuration, signoff/scofab_pfdcp.toml. The fb half and the DN drivers are drawn as the mirror image of the ref half and the UP drivers, wiring included, and the counter's fb driver gives fb the reference buffer's edge. On the extracted block the detector's step lies between −1.2 and −2.6 ps at tt, ss, ff and each crossing of 1.71 and 1.89 V with −40 and 125 °C, detector_sign is 32.76, 33.95 and 30.41 fC at tt, ss and ff and at least 29.58 fC at the crossings, and detector_monotonic is 1.08, 2.29 and 1.25 fC. detector_monotonic is missed at three cold crossings (−2.31 fC at tt and 1.71 V, −1.51 and −1.52 fC at ss and 1.71 and 1.89 V), where the charge near zero error does not grow steadily (pending, note on the drawn detector's step at the crossings). The minimum pulse is longer than the schematic's (tr_wide_ps 270 ps at tt, pending detector-tr). These come from the CI run at 6fdbcff. The models configuration still simulates the block's schematic, without the drawing's wiring (see the layout note).
 

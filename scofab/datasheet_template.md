@@ -72,11 +72,11 @@ If the loop settles outside the middle half, or at a rail, the band moves one st
 | 7 | move | off | running |
 | 8 | failed | off | running |
 | 9 | standby | off | ring stopped, divider in reset |
-| 10 | wake | on a cycle and a half after the release | released together on a rising edge |
+| 10 | wake | on two cycles after the ring's release | ring on the falling edge, divider on the next rising edge |
 
 ### Standby
 
-Standby is asked for by control bit 1 while locked. The pump turns off, the ring stops, the divider is held in reset, and the band, code, gear and trim are held. When the bit drops, ring and divider are released together on the next rising edge of the reference, the pump returns a cycle and a half later, and the loop relocks from gear 2⁰ without a band search. The release on the rising edge puts the first fb edge after the restarting ring 7 to 11 ns behind a reference edge, so it ends the detector's pulse left over from standby and every later fb edge pairs with its own reference edge. The bias enable is tied high inside scofab_pll, so en stops the ring alone and the bias stays up. The standby bench shows the stop and the restart on transistors, and the relock row is judged on the model.
+Standby is asked for by control bit 1 while locked. The pump turns off, the ring stops, the divider is held in reset, and the band, code, gear and trim are held. When the bit drops, the ring starts on the next falling edge of the reference and the divider is released on the rising edge after it. The pump returns two cycles after the ring, and the loop relocks from gear 2⁰ without a band search. The first fb edge after the wake comes shortly after the rising edge that released the divider, so it ends the detector's pulse left over from standby and every later fb edge pairs with its own reference edge, ahead of the falling edge where the counter samples fb. The bias enable is tied high inside scofab_pll, so en stops the ring alone and the bias stays up. The standby bench shows the stop and the restart on transistors, and the relock row is judged on the model.
 
 ### Overrides
 

@@ -93,12 +93,12 @@ The bias's enable is tied high inside scofab_pll, so ring_enable low stops the r
 | 7 | move | off | running | 512, or held if the move fails | slope with the band one step towards the rail, or failed after two moves or past band 0 or 7 |
 | 8 | failed | off | running | held at the code that failed | reset (rst or the enable bit) only |
 | 9 | standby | off | ring stopped, divider in reset | band, code, gear and trim held | wake when the request drops |
-| 10 | wake | on a cycle and a half after the release, off from a missed window until one matches | released together on the rising edge after the state changes | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
+| 10 | wake | on two cycles after the ring's release, off from a missed window until one matches | ring on the falling edge of the state change, divider on the next rising edge | gear 2⁰, held for the first window, then aided (2² while more than 5% off) | acquire when a window matches, move at a rail or after 64 windows |
 
 - A code settled above 512 moves to the faster band (one lower), a code below it to the slower band. After a time-out the direction follows the last missed window of that acquisition (fb slow moves to the faster band), or the code when no window missed.
 - Every move repeats the slope count and the trim before acquiring, and the move count is cleared only by a search.
 - An accepted write of N sends the sequencer to search from any state but reset, bias wait and failed, and the search clears the move count. Rewriting the same N searches again.
-- The pump stays off for two cycles after the wake release, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
+- The pump stays off for two cycles after the ring's release on a wake, because the detector's reference latch has been set through standby and would otherwise give a pulse of a whole reference period.
 - settle is high in reset and bias wait only, and it is registered like the other analog pins. It shorts the bias filters' resistors so that the bias lines settle with the diodes' own speed during the wait, and it stays low through standby and wake, because the bias stays up.
 - A cold start takes 64 cycles of bias wait, 8 band counts of about 70 cycles and two slope counts of about 520 cycles, about 1670 cycles (33 µs) before acquisition.
 

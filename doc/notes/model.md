@@ -66,13 +66,13 @@ N = 2P + S. scofab_counter's reset leaves its count at 1, so after rst falls the
 | Rp, C2 | AC impedance of scofab_cp, off, between vprop and vcm, with the stopped ring's input on vprop, at 1 kHz and 3 MHz | RP, C2 (10 and 30 MHz held out) |
 | tr | transient of scofab_pfd and scofab_cp behind two scofab_refbuf, errors of +-10 ps, 500 ps and 1 ns, charge from the switch currents | TR |
 | ring | transients of scofab_bias, scofab_dac, scofab_vco, scofab_outbuf and the prescaler load, one run a band, windows of 14 cycles 13 ns after each step | HZ, IREF, EXPONENT, BAND_STEP, GM |
-| restart | transient of scofab_bias, scofab_dac at code 512, scofab_vco, scofab_outbuf, scofab_prescaler and scofab_counter from the operating point with en low and rst high, both released together, in the band nearest 1 GHz | RESTART, the first fb edge after en less RETIME |
+| wake | transient of the whole scofab_pll from the operating point with en low, rst and off high, at the cold starts' locks at N = 12, 16 and 20, with en, rst and off moved as scofab_seq moves them (scofab/wake.py) | the restart, the first fb edge after en less RETIME, and the ring's loss when the pump returns, for the wake runs |
 
 The ring is fitted on bands 1 and 6 at codes 256 and 768, with vprop at vcm - 0.1 V and vcm + 0.1 V at band 1, code 512, and at vcm + 0.1 V at band 6, code 256. K, a and c come from a least-squares fit in log frequency. The two vprop steps give Kvp/f at two DAC currents, and since 1 / g is linear in I they set gm and the shunt. The two fits take turns until the shunt holds still. Band 1 and band 3 at code 512 are held out, and so is band 3 at code 512 with vprop at vcm + 0.1 V, which checks the Kvp law. Each window must hold its frequency within 0.3% between its halves, as the vco bench requires, and the 0.1 V step keeps a wander of 0.1% to about 2% of Kvp.
 
 A first version had no shunt, so its Kvp/f fell as 1 / idac. It missed the held-out Kvp at band 6, code 256 by -4.4% at tt and -11% at ss, where the bandwidth then stood at 2.92 MHz against the 3 MHz limit, so the shunt was added.
 
-The restart run starts where a long standby leaves the stopped ring's floating nodes. RESTART carries the counter's delay beyond RETIME, so that the model's first fb edge after a wake lands where the transistors' does: 8.86, 10.23 and 7.74 ns after en at tt, ss and ff (model bench, schematic, signoff sim at 159485c).
+The wake run starts where a long standby leaves the stopped ring's floating nodes and the bias lines. The restart carries the counter's delay beyond RETIME, so that the model's first fb edge after a wake lands where the transistors' does. The loss is the ring's extra time, over the periods that end within a reference period after off falls, against its period just before. The model's ring holds its phase for that time when the pump returns. A model wake at N takes the figures of the nearest of the three ratios. Cold starts and ramps run without a loss and with the ring starting at once. Figures are in the note on the first count window after a wake.
 
 te0 is the plan's 35 ps and the counter's retiming delay a nominal 200 ps. Neither is fitted, since the sampler bench's bisection is too long for this bench, and a constant retiming delay moves the phase only.
 

@@ -1,6 +1,6 @@
 # Standby on transistors
 
-In standby the sequencer takes ring_enable low and divider_reset and pump_off high, and holds band, code, gear and trim. On the transistor side en low opens the ring's pass switch, pulls the sink gate vn to vss and the source gate vp to vdd, and holds a1 low, so the ring draws no stage current. The prescaler and counter are held in reset, the pump is off and vprop rests at vcm. The bias stays up, because its enable is tied high inside scofab_pll. The DAC keeps its held code and its current keeps flowing into the ring's input diode and offset sinks, so idac stays at its running voltage and the transconductor stays biased. Wake raises en and releases the divider together on a rising edge of the reference, and the pump follows on the falling edge a cycle and a half later (note on the first fb edge after a wake).
+In standby the sequencer takes ring_enable low and divider_reset and pump_off high, and holds band, code, gear and trim. On the transistor side en low opens the ring's pass switch, pulls the sink gate vn to vss and the source gate vp to vdd, and holds a1 low, so the ring draws no stage current. The prescaler and counter are held in reset, the pump is off and vprop rests at vcm. The bias stays up, because its enable is tied high inside scofab_pll. The DAC keeps its held code and its current keeps flowing into the ring's input diode and offset sinks, so idac stays at its running voltage and the transconductor stays biased. Wake raises en on a falling edge of the reference and releases the divider on the next rising edge, and the pump follows on the falling edge two cycles after en (notes on the first fb edge and the first count window after a wake). The standby bench releases the divider 10 ns after en, as the sequencer does.
 
 Before this change scofab_pll fed the bias's enable from the ring's `en` pin, so a standby would also have stopped the bias. No output of scofab_ctrl drives the bias, so no pin was added, and the loop bench's deck is unchanged.
 

@@ -12,9 +12,9 @@ The whole scofab_pll on transistors showed it at tt (development deck: band 2, c
 
 ## Fix
 
-scofab_seq still stops the ring and resets the divider on the falling edge, but releases both together on the next rising edge of the reference. The first fb edge then comes 7.7 to 10.2 ns after that reference edge, so it ends the stale pulse of its own reference edge and every later fb edge pairs with its own. The loop pulls in from a phase error of about the restart time. The ring is still stopped at the release, so the divider's reset does not end near a ring edge, and the pump returns on the falling edge a cycle and a half after the release.
+scofab_seq still stops the ring and resets the divider on the falling edge, but releases the divider on the next rising edge of the reference. The first fb edge then comes after that reference edge, so it ends the stale pulse of its own reference edge and every later fb edge pairs with its own. This fix released the ring together with the divider, which put the first fb edge 7.7 to 11.7 ns behind the reference edge. The ring now starts half a period ahead, on the falling edge, which brings the first fb edge to within about 2 ns of the rising edge (note on the first count window after a wake). The pump returns on the falling edge two cycles after the ring's release.
 
-On the same transistor deck with the release 0.3 ns after a rising edge, fb first rose 7.77, 9.97 and 7.66 ns after the reference edge at tt, ss and ff, every fb period held 20 ring edges, and the detector gave only UP pulses, shrinking after the pump returned (7.7, 13.5, 11.7, 9.6 and 7.7 ns at tt). When off falls, idac dips by about 80 mV at tt and one ring period stretches to 2.1 to 3.5 ns at the three corners, so fb comes about 6 ns later in that period, whichever edge releases the ring. The model does not have this dip, which is on the pending list (pump-return).
+On the same transistor deck with the release 0.3 ns after a rising edge, fb first rose 7.77, 9.97 and 7.66 ns after the reference edge at tt, ss and ff, every fb period held 20 ring edges, and the detector gave only UP pulses, shrinking after the pump returned (7.7, 13.5, 11.7, 9.6 and 7.7 ns at tt). When off falls, idac dips by about 80 mV at tt and one ring period stretches to 2.1 to 3.5 ns at the three corners, so fb comes about 6 ns later in that period, whichever edge releases the ring. A capacitor on vbcp now removes this dip (note on the first count window after a wake).
 
 ## Results
 
