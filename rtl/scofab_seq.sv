@@ -246,7 +246,7 @@ module scofab_seq #(
     // Through standby the detector's reference latch stays set, so the first fb edge only ends that stale
     // pulse, and it must come after the rising edge to pair with its own reference edge. The ring's first
     // edge comes 7 to 10 ns after its release after a long standby, and with the divider released with it
-    // the first fb edge came up to 1.1 ns past the reference's falling edge at ss. Started half a period
+    // the first fb edge came up to 1.7 ns past the reference's falling edge at ss. Started half a period
     // ahead, the ring is running or about to start when the divider lets go, so fb first rises a divider
     // delay to a ring period after the rising edge at every corner.
     logic divider_released;              // !divider_hold, taken on the rising edge

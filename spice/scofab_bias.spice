@@ -87,7 +87,7 @@ xpc vbcp vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xnc vbcp sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
 * The pump turns its groups off at their cascode gates, and when off falls those gates, held at vdd,
 * share their charge with vbcp. The DAC's cascodes hang on the same line, so without this capacitor vbcp
-* rose by about 0.4 V, the DAC current dipped and the ring lost 4 to 6 ns of phase on each return of
+* rose by about 0.4 V, the DAC current dipped and the ring lost 4.6 to 6.6 ns of phase on each return of
 * the pump. It holds the step to about 5 mV.
 xcbcp vdd vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=15 m=15   $ 20 pF against about 0.3 pF of cascode gates
 xpn vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

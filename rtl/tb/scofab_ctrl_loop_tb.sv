@@ -77,7 +77,8 @@ module scofab_ctrl_loop_tb;
     scofab_vco_model #(.HZ(`FIT_RING_HZ), .IREF(`FIT_RING_AMPS), .EXPONENT(`FIT_RING_EXPONENT),
                        .BAND_STEP(`FIT_BAND_STEP), .GM(`FIT_GM), .SHUNT(`FIT_RING_SHUNT), .IBN(`FIT_IBN)) vco (
         .idac(ring_current), .vprop(vprop), .vprop_aim(vprop_aim), .vprop_tau(vprop_tau), .vcm(vcm),
-        .band(band), .en(ring_enable), .restart(ring_restart), .pump_off(pump_off), .loss(pump_loss), .ibn(ibn), .temperature(temperature), .phase(phase), .hertz(hertz_ring),
+        .band(band), .en(ring_enable), .restart(ring_restart), .pump_off(pump_off), .loss(pump_loss), .ibn(ibn),
+        .temperature(temperature), .phase(phase), .hertz(hertz_ring),
         .gain(gain), .start(start), .aim(aim), .tau(tau), .updates(updates));
 
     // The divider model reads the ring's phase from the time of the last update it has seen. A ring update in
